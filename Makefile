@@ -19,12 +19,6 @@ setup:
 	mkdir -p $(HOME)/.xschem
 
 # LEAF CELLS
-.PHONY: schematics
-schematics:
-	@for generator in $(filter-out %/xschem_writer.py,$(wildcard scripts/schematics/*.py)); do \
-	  $(PYTHON) $$generator xschem || exit 1; \
-	done
-
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
