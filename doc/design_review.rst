@@ -109,11 +109,62 @@ Second review of the plan
      - The dco bench also runs fine codes 64, 127, 128 and 192 at three coarse codes of each DCO and prints the least step and the gain ratio.
      - dco bench figures fine_min_step_mhz and fine_gain_ratio. Pending: the model's use of the curve and bandwidth at the extreme lock codes.
 
-Changes to the plan since the review
-------------------------------------
+Review of the first cut and of the plan's changes
+-------------------------------------------------
 
-These departures from the plan were made during the first cut. None has had an independent review yet, and ``signoff/pending`` lists that.
+The first cut was reviewed against the specification and the updated plan by a reviewer who had no part in it, from the plan, the netlists, the benches and their records, and from the waveforms of the dco bench, one 60 ns run of the low-band DCO at tt and run b of the loop bench at tt. The same review covered the first cut's departures from the plan: the latch pair with its steered fine DAC in each DCO stage, the third synchroniser flop of fcount and the single-inverter TDC stage. Finding 19 concerns the steered DAC; the other two drew no finding.
 
-- Each DCO stage has a cross-coupled latch pair beside its main pair, and the fine DAC steers a constant current between the two tails. The tail DAC alone tuned only 8% for a 2:1 current change and moved the swing from 190 to 390 mV.
-- fcount has a third synchroniser flop on the opposite edge, so the gate enable changes only while the gated clock is low.
-- The TDC stage is a single inverter (35.5 ps at tt, 50.1 ps at slow), because a two-inverter buffer is about 55 ps at tt in this kit.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With restart high the counters load S on every edge and mc follows it, so a calibration count at N = 31 runs the prescaler in /5, the AFC settles 25% high and KDCO reads 20% low. Nine of the 13 ratios are hit.
+     - high
+     - restart is held high with s = 00 through every fcount gate, and the real S is loaded only with the closing restart. The model takes the modulus from restart, s and mc as the counters do.
+     - Logic unit test of the N = 31 calibration, and the model bench's lock at all 13 ratios.
+   * - 13
+     - Run b's sign check compared the TDC error with the RTL's code, so a reversed fine bus still printed locked = 1.
+     - high
+     - The sign is judged on the transistor edges: the DCO period must move with the code with the fitted KDCO's sign and size, and the divider phase error must shrink. Run b starts with a phase step of about 8 TDC steps.
+     - Loop bench at every corner, and a unit test of the judgement on synthetic edges of a reversed fine bus.
+   * - 14
+     - A step comparison in % of the step fails a correct model and passes one with half or 1.6 times the loop gain.
+     - high
+     - The model starts from the state that run b measures before its first code change, and the difference is taken in % of run b's own correction.
+     - Loop bench row model_agreement. Run b records its starting state; the comparison itself is listed in ``signoff/pending``.
+   * - 15
+     - restart from the CKR domain is not retimed to the prescaler, so a release in the setup window puts the first divider edge up to two prescaler periods off, where an early edge reads as late.
+     - medium
+     - restart is retimed by two TSPC flops on the prescaler output before the load gate.
+     - Divider bench releasing restart across one prescaler period.
+   * - 16
+     - The loop bench re-ran the block benches for the model and then the transistor deck, about 43 minutes serial a corner, and the CI aim was given as 60 minutes.
+     - medium
+     - One set of fits drives the model and the transistor deck, run b starts from the fits, and the loop rows stand first in the locked file. The aim stays 30 minutes and a miss is listed.
+     - Wall time printed by ``.ci/run`` and recorded in the README.
+   * - 17
+     - The dco, divider and prescaler benches fed their blocks from an ideal 20 uA, while the bias cell gives 23.7 uA at slow and 17.4 uA at fast.
+     - medium
+     - Every block bench is fed from the bias cell at its corner.
+     - dco, divider and prescaler benches at every corner.
+   * - 18
+     - The tails kick the shared gate node vbn, which dips 10 mV at start-up and recovers over 15 ns after the dco bench took its periods. The 150:1 mirror also multiplies the unit's noise.
+     - medium
+     - vbn is filtered by a series resistor and a MIM capacitor with a start-up short, and the dco bench takes the period once it has settled.
+     - dco bench; the DCO noise estimate with the bias's share shown.
+   * - 19
+     - A one-LSB fine step first lost about 10 ps of phase before adding its 3.9 ps, because the DAC's switching transient outweighed the step.
+     - high
+     - Each bit steers its unit with complementary gates from one driver, make before break, all bits on one edge. The bench measures the phase of one-LSB steps up and down at the usual codes and at the carries, and the model carries the measured response.
+     - dco bench figures of the one-LSB step phase; the model's jitter with the measured step response.
+   * - 20
+     - A dither spanning seven eighths of a step linearises the TDC only where every bin is narrower than the span, and the first cut's bins differ by up to 0.86 LSB.
+     - medium
+     - refdtc spans two steps (16 levels of t_res/8), and the tdc bench measures the DNL around the lock code with a sweep step of a tenth of a bin.
+     - tdc bench figures of refdtc and of the DNL near the lock code; the model's bandwidth with the sample's own bins.
