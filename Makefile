@@ -29,8 +29,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 # LOGIC
+LOGIC_SOURCES := $(filter-out rtl/loop_filter_cosim.sv,$(wildcard rtl/*.sv))
+
 rtl:
 	@mkdir -p build
+	iverilog -g2012 -Wall -o build/adpll_ctrl.vvp -s adpll_ctrl $(LOGIC_SOURCES)
 	iverilog -g2012 -Wall -o build/loop_filter_cosim.vvp rtl/loop_filter_cosim.sv rtl/loop_filter.sv
 
 # TESTS
@@ -44,7 +47,7 @@ loop: setup netlists
 signoff: all
 	signoff run signoff/adpll.toml
 
-include mk/loop.mk
+include mk/loop.mk mk/regs.mk mk/logic.mk
 
 clean:
 	rm -rf build

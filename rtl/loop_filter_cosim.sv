@@ -74,9 +74,12 @@ module loop_filter_cosim (
   // FILTER
   logic [7:0]        fine;
   logic signed [6:0] err;
+  logic signed [9:0] err_fine;
+  logic [3:0]        dither;
   logic [5:0]        ones;
   logic              sat;
 
+  // The deck has no refdtc yet, so the dither stays stopped.
   loop_filter core (
     .clk         (ckr),
     .rst_n       (rst_n),
@@ -85,8 +88,11 @@ module loop_filter_cosim (
     .ki          (KI),
     .load        (restart),
     .preset_fine (PRESET_FINE),
+    .dither_stop (1'b1),
     .fine        (fine),
+    .dither      (dither),
     .err         (err),
+    .err_fine    (err_fine),
     .ones        (ones),
     .sat         (sat)
   );

@@ -11,7 +11,9 @@ module tb_loop_filter;
   logic              load;
   logic [7:0]        preset_fine;
   logic [7:0]        fine;
+  logic [3:0]        dither;
   logic signed [6:0] err;
+  logic signed [9:0] err_fine;
   logic [5:0]        ones;
   logic              sat;
 
@@ -28,8 +30,11 @@ module tb_loop_filter;
     .ki          (ki),
     .load        (load),
     .preset_fine (preset_fine),
+    .dither_stop (1'b1),
     .fine        (fine),
+    .dither      (dither),
     .err         (err),
+    .err_fine    (err_fine),
     .ones        (ones),
     .sat         (sat)
   );
@@ -54,7 +59,7 @@ module tb_loop_filter;
   endtask
 
   logic outputs_known;
-  assign outputs_known = !$isunknown({fine, err, ones, sat});
+  assign outputs_known = !$isunknown({fine, dither, err, err_fine, ones, sat});
 
   task automatic load_preset(input logic [7:0] code, input int count);
     preset_fine = code;
@@ -161,7 +166,7 @@ module tb_loop_filter;
   // SIGN AND INTEGRAL RATE
   task automatic run_sign(input int count, input int direction);
     int i, error, first_code;
-    logic [19:0] last_integral;
+    logic [21:0] last_integral;
     error = 2 * count - 31;
     kp = 8'd18;
     ki = 8'd18;
@@ -173,7 +178,7 @@ module tb_loop_filter;
     for (i = 0; i < 100; i++) begin
       last_integral = dut.integral;
       step();
-      check(int'(dut.integral) - int'(last_integral) == -18 * error,
+      check(int'(dut.integral) - int'(last_integral) == -18 * 4 * error,
             $sformatf("%0d ones: integral step %0d", count, int'(dut.integral) - int'(last_integral)));
       check(direction * (fine - 128) > 0,
             $sformatf("%0d ones: fine %0d on the wrong side of the preset", count, fine));
@@ -214,7 +219,7 @@ module tb_loop_filter;
 
     // integral at the top, then released
     run_rail(8'd250, 0, 8'd0, 8'd255, 8'd255);
-    check(dut.integral == 20'hFFFFF, "integral not held at its top");
+    check(dut.integral == 22'h3FFFFF, "integral not held at its top");
     therm = code_of(32);
     left = 1'b0;
     for (i = 0; i < 3; i++) begin
@@ -225,7 +230,7 @@ module tb_loop_filter;
 
     // integral at the bottom, then released
     run_rail(8'd5, 32, 8'd0, 8'd255, 8'd0);
-    check(dut.integral == 20'h00000, "integral not held at its bottom");
+    check(dut.integral == 22'h000000, "integral not held at its bottom");
     therm = code_of(0);
     left = 1'b0;
     for (i = 0; i < 3; i++) begin
@@ -252,15 +257,15 @@ module tb_loop_filter;
     step();
     ki = 8'd0;
     step(4);
-    target = 4096 * preset - k * (2 * count - 31);
+    target = 16384 * preset - 4 * k * (2 * count - 31);
     check(dut.integral == target, $sformatf("integral %0d, expected %0d", dut.integral, target));
     sum = 0;
-    for (i = 0; i < 4096; i++) begin
+    for (i = 0; i < 16384; i++) begin
       sum += fine;
       step();
     end
     check(sum - target <= 1 && target - sum <= 1,
-          $sformatf("sum of fine over 4096 cycles %0d, expected %0d", sum, target));
+          $sformatf("sum of fine over 16384 cycles %0d, expected %0d", sum, target));
   endtask
 
   task automatic test_sigma_delta();

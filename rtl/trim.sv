@@ -1,0 +1,375 @@
+// Loop gain trim from TDC ring counts and fine-code counts of the chosen DCO.
+`timescale 1ps/1ps
+
+module trim #(
+  parameter int GAIN_Q16        = 2753,  // loop gain G = 0.042
+  parameter int LINE_TO_RING_Q8 = 287    // TDC line stage over ring stage, 1.12
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        run,           // low stops a count or computation
+  input  logic        start_ring,    // count the TDC ring at 32 and 16 stages
+  input  logic        start_fine,    // count at two fine codes, then compute
+  input  logic [5:0]  n,
+  input  logic [12:0] count,         // fcount sum of both phases
+  input  logic [7:0]  kdco_expect,   // 2^-10 of the 192-cycle target
+  output logic        ring_en,
+  output logic        ring_half,
+  output logic        fc_gate,
+  output logic        fc_clear,
+  output logic        counting,      // fcount on the prescaler
+  output logic [7:0]  fine_code,
+  output logic        done,
+
+  output logic [12:0] ring_long,
+  output logic [12:0] ring_short,
+  output logic [12:0] count_low,
+  output logic [12:0] count_high,
+  output logic [7:0]  lock_code,
+  output logic [7:0]  kp,
+  output logic        fail_kdco,
+  output logic        fail_ring
+);
+
+  localparam int SETTLE      = 4;
+  localparam int RING_GATE   = 32;
+  localparam int FINE_GATE   = 192;
+  localparam int READ        = 2;
+  localparam int DIVIDE_BITS = 10;
+  localparam int FRACTION    = 8;       // extra bits of the ring quotient
+  localparam int RATIO_BITS  = 28;
+  localparam int GAIN_BITS   = 36;      // scaled N times (short - long)
+  localparam int FEED_BITS   = GAIN_BITS + FRACTION;
+
+  // 6144 G times the line-to-ring ratio, in 2^-8
+  localparam longint SCALE_Q8 = (longint'(GAIN_Q16) * 6144 * LINE_TO_RING_Q8) >>> 16;
+  localparam logic [16:0] GAIN_SCALE = 17'(SCALE_Q8);
+
+  // The search leaves the lock code near 128, so the fine counts are taken
+  // 64 codes either side of it. The lock code itself is then interpolated.
+  localparam logic [7:0] CENTRE = 8'd128;
+  localparam logic [7:0] LOW    = CENTRE - 8'd64;
+  localparam logic [7:0] HIGH   = CENTRE + 8'd64;
+  localparam int         SPAN   = HIGH - LOW;
+
+  // one-hot, so the fcount and ring controls come glitch-free from flops
+  typedef enum logic [5:0] {
+    IDLE     = 6'b00_0001,
+    SETTLING = 6'b00_0010,
+    GATING   = 6'b00_0100,
+    READING  = 6'b00_1000,
+    DIVIDE   = 6'b01_0000,
+    FINISH   = 6'b10_0000
+  } phase_t;
+
+  phase_t     phase;
+  logic [7:0] cycle;
+  logic       second;              // second count of a pair
+  logic       ring_mode;
+
+  // COUNT SEQUENCE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= IDLE;
+      cycle      <= '0;
+      second     <= 1'b0;
+      ring_mode  <= 1'b0;
+      ring_long  <= '0;
+      ring_short <= '0;
+      count_low  <= '0;
+      count_high <= '0;
+    end else if (!run) begin
+      phase  <= IDLE;
+      cycle  <= '0;
+      second <= 1'b0;
+    end else begin
+      case (phase)
+        IDLE: begin
+          cycle  <= '0;
+          second <= 1'b0;
+          if (start_ring || start_fine) begin
+            phase     <= SETTLING;
+            ring_mode <= start_ring;
+          end
+        end
+
+        SETTLING: begin
+          cycle <= cycle + 8'd1;
+          if (cycle == SETTLE - 1) begin
+            phase <= GATING;
+            cycle <= '0;
+          end
+        end
+
+        GATING: begin
+          cycle <= cycle + 8'd1;
+          if (cycle == (ring_mode ? RING_GATE : FINE_GATE) - 1) begin
+            phase <= READING;
+            cycle <= '0;
+          end
+        end
+
+        READING: begin
+          cycle <= cycle + 8'd1;
+          if (cycle == READ - 1) begin
+            cycle  <= '0;
+            second <= !second;
+            if (ring_mode) begin
+              if (second)
+                ring_short <= count;
+              else
+                ring_long <= count;
+            end else begin
+              if (second)
+                count_high <= count;
+              else
+                count_low <= count;
+            end
+            if (!second)
+              phase <= SETTLING;
+            else if (ring_mode)
+              phase <= FINISH;
+            else
+              phase <= DIVIDE;
+          end
+        end
+
+        DIVIDE: begin
+          cycle <= cycle + 8'd1;
+          if (cycle == DIVIDE_BITS - 1)
+            phase <= FINISH;
+        end
+
+        FINISH: phase <= IDLE;
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+  assign ring_en   = ring_mode && (phase == SETTLING || phase == GATING);
+  assign ring_half = ring_mode && second;
+  assign fc_gate   = phase == GATING;
+  assign fc_clear  = phase == SETTLING;
+  assign counting  = !ring_mode && (phase == SETTLING || phase == GATING);
+  assign fine_code = second ? HIGH : LOW;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      done <= 1'b0;
+    else
+      done <= phase == FINISH;
+  end
+
+  // RING QUOTIENT DURING THE FINE COUNTS
+  // kp = 6144 G r N SPAN (short - long) / (short long (high - low)) follows
+  // from G = 2 (kp/64) KDCO Tref / (f t_res) with f Tref = N, the ring count
+  // 64 Tref / period and t_res = r (T32 - T16) / 32. The part without the
+  // fine counts, ratio = SCALE N (short - long) 2^8 / (short long), is formed
+  // by shift-and-add and a long division while the fine counts run, which
+  // leaves one small division by (high - low) for the end.
+  typedef enum logic [3:0] {
+    PREP_IDLE     = 4'b0001,
+    PREP_MULTIPLY = 4'b0010,
+    PREP_DIVIDE   = 4'b0100,
+    PREP_DONE     = 4'b1000
+  } prep_t;
+
+  prep_t                 prep;
+  logic [5:0]            step;
+  logic [25:0]           ring_product, ring_addend;
+  logic [12:0]           ring_bits;
+  logic [GAIN_BITS-1:0]  gain_product, gain_addend;
+  logic [12:0]           gain_bits;
+  logic [FEED_BITS-1:0]  feed;
+  logic [26:0]           partial, partial_shifted;
+  logic [RATIO_BITS-1:0] ratio;
+  logic                  ratio_overflow;
+  logic signed [13:0]    ring_delta;
+  logic [22:0]           scale_n;
+
+  assign ring_delta      = $signed({1'b0, ring_short}) - $signed({1'b0, ring_long});
+  assign scale_n         = GAIN_SCALE * n;
+  assign partial_shifted = {partial[25:0], feed[FEED_BITS-1]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prep           <= PREP_IDLE;
+      step           <= '0;
+      ring_product   <= '0;
+      ring_addend    <= '0;
+      ring_bits      <= '0;
+      gain_product   <= '0;
+      gain_addend    <= '0;
+      gain_bits      <= '0;
+      feed           <= '0;
+      partial        <= '0;
+      ratio          <= '0;
+      ratio_overflow <= 1'b0;
+    end else if (!run) begin
+      prep <= PREP_IDLE;
+    end else begin
+      case (prep)
+        PREP_IDLE: begin
+          step <= '0;
+          if (start_fine) begin
+            prep           <= PREP_MULTIPLY;
+            ring_product   <= '0;
+            ring_addend    <= {13'd0, ring_short};
+            ring_bits      <= ring_long;
+            gain_product   <= '0;
+            gain_addend    <= GAIN_BITS'(scale_n);
+            gain_bits      <= ring_delta[12:0];
+            ratio          <= '0;
+            ratio_overflow <= 1'b0;
+          end
+        end
+
+        PREP_MULTIPLY: begin
+          if (ring_bits[0])
+            ring_product <= ring_product + ring_addend;
+          if (gain_bits[0])
+            gain_product <= gain_product + gain_addend;
+          ring_addend <= ring_addend << 1;
+          ring_bits   <= ring_bits >> 1;
+          gain_addend <= gain_addend << 1;
+          gain_bits   <= gain_bits >> 1;
+          step        <= step + 6'd1;
+          if (step == 12) begin
+            prep <= PREP_DIVIDE;
+            step <= '0;
+          end
+        end
+
+        PREP_DIVIDE: begin
+          // long division, one numerator bit a cycle from the top
+          if (step == 0) begin
+            feed    <= {gain_product, {FRACTION{1'b0}}};
+            partial <= '0;
+            step    <= 6'd1;
+          end else begin
+            feed <= feed << 1;
+            if (partial_shifted >= {1'b0, ring_product}) begin
+              partial <= partial_shifted - {1'b0, ring_product};
+              ratio   <= {ratio[RATIO_BITS-2:0], 1'b1};
+              if (ratio[RATIO_BITS-1])
+                ratio_overflow <= 1'b1;
+            end else begin
+              partial <= partial_shifted;
+              ratio   <= {ratio[RATIO_BITS-2:0], 1'b0};
+              if (ratio[RATIO_BITS-1])
+                ratio_overflow <= 1'b1;
+            end
+            step <= step + 6'd1;
+            if (step == FEED_BITS)
+              prep <= PREP_DONE;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // GAIN AND LOCK CODE
+  // 2 kp = ratio / ((high - low) 2^8), and the lock code is LOW plus or minus
+  // SPAN |96 N - low| / (high - low). Both quotients carry one extra bit for
+  // rounding and come from restoring divisions that shift the remainder up.
+  localparam int GAIN_WIDTH = RATIO_BITS + 4;
+  localparam int CODE_WIDTH = 26;
+
+  logic signed [14:0]    delta;                 // count_high - count_low
+  logic [11:0]           target_fine;           // 96 N, the 192-cycle target
+  logic signed [14:0]    offset;                // target - count_low
+  logic [14:0]           distance;
+  logic                  kdco_low;
+  logic [GAIN_WIDTH-1:0] remainder, remainder_in, divisor, difference;
+  logic [CODE_WIDTH-1:0] code_numerator, code_remainder, code_remainder_in;
+  logic [CODE_WIDTH-1:0] code_divisor, code_difference;
+  logic [DIVIDE_BITS-1:0] quotient, code_quotient;
+  logic                  take, code_take, gain_overflow, code_overflow;
+
+  assign delta       = $signed({2'b0, count_high}) - $signed({2'b0, count_low});
+  assign target_fine = 12'd96 * n;
+  assign offset      = $signed({3'b0, target_fine}) - $signed({2'b0, count_low});
+  assign distance    = offset < 0 ? 15'(-offset) : 15'(offset);
+  assign kdco_low    = delta <= 0 ||
+                       (22'(delta) << 2) < ((22'(target_fine) * 22'(kdco_expect)) >> 10);
+
+  assign code_numerator    = CODE_WIDTH'(distance) * CODE_WIDTH'(2 * SPAN);
+  assign divisor           = GAIN_WIDTH'(delta[13:0]) << (FRACTION + DIVIDE_BITS - 1);
+  assign code_divisor      = CODE_WIDTH'(delta[13:0]) << (DIVIDE_BITS - 1);
+  assign remainder_in      = cycle == 0 ? GAIN_WIDTH'(ratio) : remainder;
+  assign code_remainder_in = cycle == 0 ? code_numerator : code_remainder;
+  assign take              = remainder_in >= divisor;
+  assign code_take         = code_remainder_in >= code_divisor;
+  assign difference        = take ? remainder_in - divisor : remainder_in;
+  assign code_difference   = code_take ? code_remainder_in - code_divisor : code_remainder_in;
+  assign gain_overflow     = ratio_overflow || prep != PREP_DONE ||
+                             GAIN_WIDTH'(ratio) >= (divisor << 1);
+  assign code_overflow     = code_numerator >= (code_divisor << 1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      remainder      <= '0;
+      code_remainder <= '0;
+      quotient       <= '0;
+      code_quotient  <= '0;
+      kp             <= '0;
+      lock_code      <= CENTRE;
+      fail_kdco      <= 1'b0;
+      fail_ring      <= 1'b0;
+    end else begin
+      case (phase)
+        DIVIDE: begin
+          remainder      <= difference << 1;
+          code_remainder <= code_difference << 1;
+          quotient       <= {quotient[DIVIDE_BITS-2:0], take};
+          code_quotient  <= {code_quotient[DIVIDE_BITS-2:0], code_take};
+          if (cycle == 0) begin
+            fail_ring <= ring_long == 0 || ring_delta <= 0;
+            fail_kdco <= kdco_low;
+          end
+        end
+
+        FINISH: begin
+          if (!ring_mode) begin
+            kp        <= rounded_gain(quotient, gain_overflow);
+            lock_code <= interpolated(code_quotient, code_overflow, offset < 0);
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  function automatic logic [7:0] rounded_gain(input logic [DIVIDE_BITS-1:0] twice,
+                                              input logic overflow);
+    logic [DIVIDE_BITS:0] half;
+    half = ({1'b0, twice} + 1) >> 1;
+    if (overflow || half > 255)
+      rounded_gain = 8'd255;
+    else if (half == 0)
+      rounded_gain = 8'd1;
+    else
+      rounded_gain = half[7:0];
+  endfunction
+
+  function automatic logic [7:0] interpolated(input logic [DIVIDE_BITS-1:0] twice,
+                                              input logic overflow, input logic below);
+    logic [DIVIDE_BITS:0] half;
+    int                   code;
+    half = ({1'b0, twice} + 1) >> 1;
+    code = below ? int'(LOW) - int'(half) : int'(LOW) + int'(half);
+    if (overflow)
+      code = below ? 0 : 255;
+    if (code < 0)
+      interpolated = 8'd0;
+    else if (code > 255)
+      interpolated = 8'd255;
+    else
+      interpolated = code[7:0];
+  endfunction
+
+endmodule
