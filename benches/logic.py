@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT))
 
+import model_suite  # noqa: E402
 import run  # noqa: E402
 
 # Every suite must run; the reset case writes its count of unknown output bits.
@@ -31,6 +33,20 @@ def main():
             sys.exit(f"logic bench: {suite} ran no case")
         print(f"{suite}: {cases - failed} of {cases} cases passed", file=sys.stderr)
         failures += failed
+
+    # The same loops closed around the edge-by-edge model.
+    try:
+        results = model_suite.run(work)
+    except Exception as error:  # a build or simulator failure voids the bench
+        sys.exit(f"logic bench: model: {error}")
+    if not results:
+        sys.exit("logic bench: model ran no case")
+    for result in results:
+        if not result["passed"]:
+            print(f"model: {result['name']} failed: {result.get('detail')}", file=sys.stderr)
+    missed = sum(1 for result in results if not result["passed"])
+    print(f"model: {len(results) - missed} of {len(results)} cases passed", file=sys.stderr)
+    failures += missed
 
     try:
         unknown = int(report.read_text().strip())

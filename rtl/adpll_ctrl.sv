@@ -50,7 +50,8 @@ module adpll_ctrl (
   logic        enable, auto_relock, dither_stop, manual, gain_override;
   logic        manual_band;
   logic [4:0]  manual_coarse;
-  logic [7:0]  manual_fine, override_kp, override_ki;
+  logic [7:0]  manual_fine;
+  logic [9:0]  override_kp, override_ki;
   logic [7:0]  bias_cycles, settle_cycles, acquire_units;
   logic [3:0]  restart_cycles;
   logic [7:0]  dead_floor, error_limit, kdco_expect;
@@ -67,7 +68,8 @@ module adpll_ctrl (
   logic [12:0] error_lb, error_hb, count_lb, count_hb, choice_count;
   logic        dead_lb, dead_hb, choice;
   logic [12:0] ring_long, ring_short, count_low, count_high;
-  logic [7:0]  lock_code, trim_kp, kp, ki;
+  logic [7:0]  lock_code, predicted;
+  logic [9:0]  trim_kp, kp, ki;
 
   logic [5:0]  ratio;
   logic        ratio_error, ratio_written;
@@ -115,7 +117,6 @@ module adpll_ctrl (
     .hwif_in_fine_count_high         (count_high),
     .hwif_in_gains_kp                (kp),
     .hwif_in_gains_ki                (ki),
-    .hwif_in_gains_lock_code         (lock_code),
     .hwif_out_manual_band            (manual_band),
     .hwif_out_manual_coarse          (manual_coarse),
     .hwif_out_manual_fine            (manual_fine),
@@ -127,7 +128,9 @@ module adpll_ctrl (
     .hwif_out_timing_acquire         (acquire_units),
     .hwif_out_limits_dead_floor      (dead_floor),
     .hwif_out_limits_error_limit     (error_limit),
-    .hwif_out_limits_kdco_expect     (kdco_expect)
+    .hwif_out_limits_kdco_expect     (kdco_expect),
+    .hwif_in_trim_codes_predicted    (predicted),
+    .hwif_in_trim_codes_lock_code    (lock_code)
   );
 
   // RATIO SHADOW
@@ -264,6 +267,9 @@ module adpll_ctrl (
     .start_fine  (trim_start_fine),
     .n           (n),
     .count       (count),
+    .cal_count   (choice_count),
+    .manual      (manual),
+    .manual_fine (manual_fine),
     .kdco_expect (kdco_expect),
     .ring_en     (trim_ring),
     .ring_half   (ring_half),
@@ -276,6 +282,7 @@ module adpll_ctrl (
     .ring_short  (ring_short),
     .count_low   (count_low),
     .count_high  (count_high),
+    .predicted   (predicted),
     .lock_code   (lock_code),
     .kp          (trim_kp),
     .fail_kdco   (trim_fail_kdco),

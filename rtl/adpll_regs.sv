@@ -46,21 +46,22 @@ module adpll_regs (
         input wire [12:0] hwif_in_ring_count_short_ring,
         input wire [12:0] hwif_in_fine_count_low,
         input wire [12:0] hwif_in_fine_count_high,
-        input wire [7:0] hwif_in_gains_kp,
-        input wire [7:0] hwif_in_gains_ki,
-        input wire [7:0] hwif_in_gains_lock_code,
+        input wire [9:0] hwif_in_gains_kp,
+        input wire [9:0] hwif_in_gains_ki,
         output logic hwif_out_manual_band,
         output logic [4:0] hwif_out_manual_coarse,
         output logic [7:0] hwif_out_manual_fine,
-        output logic [7:0] hwif_out_gain_override_kp,
-        output logic [7:0] hwif_out_gain_override_ki,
+        output logic [9:0] hwif_out_gain_override_kp,
+        output logic [9:0] hwif_out_gain_override_ki,
         output logic [7:0] hwif_out_timing_bias,
         output logic [7:0] hwif_out_timing_settle,
         output logic [3:0] hwif_out_timing_restart,
         output logic [7:0] hwif_out_timing_acquire,
         output logic [7:0] hwif_out_limits_dead_floor,
         output logic [7:0] hwif_out_limits_error_limit,
-        output logic [7:0] hwif_out_limits_kdco_expect
+        output logic [7:0] hwif_out_limits_kdco_expect,
+        input wire [7:0] hwif_in_trim_codes_predicted,
+        input wire [7:0] hwif_in_trim_codes_lock_code
     );
 
     //--------------------------------------------------------------------------
@@ -161,6 +162,7 @@ module adpll_regs (
     logic decoded_reg_strb_gain_override;
     logic decoded_reg_strb_timing;
     logic decoded_reg_strb_limits;
+    logic decoded_reg_strb_trim_codes;
     logic decoded_strb_is_external;
 
     logic decoded_req;
@@ -190,6 +192,7 @@ module adpll_regs (
         decoded_reg_strb_gain_override = cpuif_req_masked & (cpuif_addr == 8'h28);
         decoded_reg_strb_timing = cpuif_req_masked & (cpuif_addr == 8'h2c);
         decoded_reg_strb_limits = cpuif_req_masked & (cpuif_addr == 8'h30);
+        decoded_reg_strb_trim_codes = cpuif_req_masked & (cpuif_addr == 8'h34) & !cpuif_req_is_wr;
         decoded_strb_is_external = is_external;
         external_req = is_external;
     end
@@ -242,12 +245,12 @@ module adpll_regs (
     logic [7:0] field_combo_manual_fine_next;
     logic field_combo_manual_fine_load_next;
     // Field: adpll_regs.gain_override.kp
-    logic [7:0] field_storage_gain_override_kp_value;
-    logic [7:0] field_combo_gain_override_kp_next;
+    logic [9:0] field_storage_gain_override_kp_value;
+    logic [9:0] field_combo_gain_override_kp_next;
     logic field_combo_gain_override_kp_load_next;
     // Field: adpll_regs.gain_override.ki
-    logic [7:0] field_storage_gain_override_ki_value;
-    logic [7:0] field_combo_gain_override_ki_next;
+    logic [9:0] field_storage_gain_override_ki_value;
+    logic [9:0] field_combo_gain_override_ki_next;
     logic field_combo_gain_override_ki_load_next;
     // Field: adpll_regs.timing.bias
     logic [7:0] field_storage_timing_bias_value;
@@ -469,12 +472,12 @@ module adpll_regs (
     end
     assign hwif_out_manual_fine = field_storage_manual_fine_value;
     always @(*) begin
-        logic [7:0] next_c;
+        logic [9:0] next_c;
         logic load_next_c;
         next_c = field_storage_gain_override_kp_value;
         load_next_c = '0;
         if(decoded_reg_strb_gain_override && decoded_req_is_wr) begin // SW write
-            next_c = (field_storage_gain_override_kp_value & ~decoded_wr_biten[7:0]) | (decoded_wr_data[7:0] & decoded_wr_biten[7:0]);
+            next_c = (field_storage_gain_override_kp_value & ~decoded_wr_biten[9:0]) | (decoded_wr_data[9:0] & decoded_wr_biten[9:0]);
             load_next_c = '1;
         end
         field_combo_gain_override_kp_next = next_c;
@@ -482,19 +485,19 @@ module adpll_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage_gain_override_kp_value <= 8'h12;
+            field_storage_gain_override_kp_value <= 10'h120;
         end else if(field_combo_gain_override_kp_load_next) begin
             field_storage_gain_override_kp_value <= field_combo_gain_override_kp_next;
         end
     end
     assign hwif_out_gain_override_kp = field_storage_gain_override_kp_value;
     always @(*) begin
-        logic [7:0] next_c;
+        logic [9:0] next_c;
         logic load_next_c;
         next_c = field_storage_gain_override_ki_value;
         load_next_c = '0;
         if(decoded_reg_strb_gain_override && decoded_req_is_wr) begin // SW write
-            next_c = (field_storage_gain_override_ki_value & ~decoded_wr_biten[15:8]) | (decoded_wr_data[15:8] & decoded_wr_biten[15:8]);
+            next_c = (field_storage_gain_override_ki_value & ~decoded_wr_biten[25:16]) | (decoded_wr_data[25:16] & decoded_wr_biten[25:16]);
             load_next_c = '1;
         end
         field_combo_gain_override_ki_next = next_c;
@@ -502,7 +505,7 @@ module adpll_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage_gain_override_ki_value <= 8'h12;
+            field_storage_gain_override_ki_value <= 10'h120;
         end else if(field_combo_gain_override_ki_load_next) begin
             field_storage_gain_override_ki_value <= field_combo_gain_override_ki_next;
         end
@@ -742,9 +745,8 @@ always @(*) begin
             readback_data_var[28:16] = hwif_in_fine_count_high;
         end
         if(rd_mux_addr == 8'h20) begin
-            readback_data_var[7:0] = hwif_in_gains_kp;
-            readback_data_var[15:8] = hwif_in_gains_ki;
-            readback_data_var[23:16] = hwif_in_gains_lock_code;
+            readback_data_var[9:0] = hwif_in_gains_kp;
+            readback_data_var[25:16] = hwif_in_gains_ki;
         end
         if(rd_mux_addr == 8'h24) begin
             readback_data_var[0] = field_storage_manual_band_value;
@@ -752,8 +754,8 @@ always @(*) begin
             readback_data_var[23:16] = field_storage_manual_fine_value;
         end
         if(rd_mux_addr == 8'h28) begin
-            readback_data_var[7:0] = field_storage_gain_override_kp_value;
-            readback_data_var[15:8] = field_storage_gain_override_ki_value;
+            readback_data_var[9:0] = field_storage_gain_override_kp_value;
+            readback_data_var[25:16] = field_storage_gain_override_ki_value;
         end
         if(rd_mux_addr == 8'h2c) begin
             readback_data_var[7:0] = field_storage_timing_bias_value;
@@ -765,6 +767,10 @@ always @(*) begin
             readback_data_var[7:0] = field_storage_limits_dead_floor_value;
             readback_data_var[15:8] = field_storage_limits_error_limit_value;
             readback_data_var[23:16] = field_storage_limits_kdco_expect_value;
+        end
+        if(rd_mux_addr == 8'h34) begin
+            readback_data_var[7:0] = hwif_in_trim_codes_predicted;
+            readback_data_var[15:8] = hwif_in_trim_codes_lock_code;
         end
         readback_data = readback_data_var;
         readback_done = decoded_req & ~decoded_req_is_wr & ~decoded_strb_is_external;

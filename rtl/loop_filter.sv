@@ -5,8 +5,8 @@ module loop_filter (
   input  logic              clk,          // CKR
   input  logic              rst_n,
   input  logic [31:0]       therm,        // therm[0] is the first tap
-  input  logic [7:0]        kp,           // 2^-6 fine LSB per unit of error
-  input  logic [7:0]        ki,           // 2^-12 fine LSB per unit of error
+  input  logic [9:0]        kp,           // 2^-10 fine LSB per unit of error
+  input  logic [9:0]        ki,           // 2^-16 fine LSB per unit of error
   input  logic              load,
   input  logic [7:0]        preset_fine,
   input  logic              dither_stop,  // holds dither at 0
@@ -18,12 +18,12 @@ module loop_filter (
   output logic              sat
 );
 
-  localparam int FRAC  = 14;
-  localparam int CODE  = 22;              // integer 8 bits, fraction 14 bits
-  localparam int WIDTH = 26;              // signed working width with guard bits
+  localparam int FRAC  = 18;
+  localparam int CODE  = 26;              // integer 8 bits, fraction 18 bits
+  localparam int WIDTH = 30;              // signed working width with guard bits
 
-  localparam logic [CODE-1:0] MID = 22'h200000;  // fine code 128 in reset
-  localparam logic signed [WIDTH-1:0] TOP = 26'sh03FFFFF;
+  localparam logic [CODE-1:0] MID = 26'h2000000;  // fine code 128 in reset
+  localparam logic signed [WIDTH-1:0] TOP = 30'sh03FFFFFF;
   localparam logic [14:0] SEED = 15'h0001;
 
   function automatic logic [CODE-1:0] clip(input logic signed [WIDTH-1:0] x);
@@ -109,7 +109,7 @@ module loop_filter (
   assign error_fine = (load || !valid_q) ? 10'sd0 : 10'(error) * 10'sd4 - 10'(dither_q);
 
   // PI UPDATE
-  logic signed [8:0]       ki_signed, kp_signed;
+  logic signed [10:0]      ki_signed, kp_signed;
   logic signed [WIDTH-1:0] ki_term, kp_term;
   logic signed [WIDTH-1:0] integral_wide, integral_sum, value_wide, value_sum;
   logic [CODE-1:0]         integral, integral_next, value, value_next;
@@ -117,7 +117,7 @@ module loop_filter (
   assign ki_signed     = {1'b0, ki};
   assign kp_signed     = {1'b0, kp};
   assign ki_term       = ki_signed * error_fine;
-  assign kp_term       = (kp_signed * error_fine) <<< (FRAC - 8);
+  assign kp_term       = (kp_signed * error_fine) <<< (FRAC - 12);
 
   assign integral_wide = {{(WIDTH-CODE){1'b0}}, integral};
   assign integral_sum  = integral_wide - ki_term;

@@ -21,9 +21,11 @@
 `define LOAD_CYCLES 4
 `endif
 
-// G = 2 (KP/64) KDCO Tref / (f t_res), because one TDC step moves the error
-// by 2. KDCO 0.6 MHz/LSB, f 3.2 GHz and t_res 25 ps give KP = 17.9 for
-// G = 0.042, rounded to 18 (G = 0.0422), and KI = KP makes Ki = Kp/64.
+// KP is in 2^-6 fine LSB and KI in 2^-12 fine LSB per unit of error, and
+// both are widened here to the filter's 2^-10 and 2^-16. G = 2 (KP/64) KDCO
+// Tref / (f t_res), because one TDC step moves the error by 2. KDCO
+// 0.6 MHz/LSB, f 3.2 GHz and t_res 25 ps give KP = 17.9 for G = 0.042,
+// rounded to 18 (G = 0.0422), and KI = KP makes Ki = Kp/64.
 `ifndef KP
 `define KP 18
 `endif
@@ -43,9 +45,19 @@ module loop_filter_cosim (
   localparam logic        PRESET_SEL    = `PRESET_SEL;
   localparam logic [2:0]  PRESET_PM1    = `PRESET_PM1;
   localparam logic [1:0]  PRESET_S      = `PRESET_S;
-  localparam logic [7:0]  KP            = `KP;
-  localparam logic [7:0]  KI            = `KI;
+  localparam int          KP            = `KP;
+  localparam int          KI            = `KI;
   localparam int          LOAD_CYCLES   = `LOAD_CYCLES;
+
+  // GAIN UNITS
+  // The filter's 10-bit gains hold KP and KI up to 63. A larger value would
+  // wrap, so it stops the elaboration instead.
+  localparam logic [9:0] KP_FILTER = 10'(KP * 16);
+  localparam logic [9:0] KI_FILTER = 10'(KI * 16);
+
+  if (KP < 0 || KP > 63 || KI < 0 || KI > 63) begin : gain_range
+    $error("KP or KI outside 0 to 63");
+  end
 
   logic [31:0] therm;
   logic        ckr, rst_n;
@@ -84,8 +96,8 @@ module loop_filter_cosim (
     .clk         (ckr),
     .rst_n       (rst_n),
     .therm       (therm),
-    .kp          (KP),
-    .ki          (KI),
+    .kp          (KP_FILTER),
+    .ki          (KI_FILTER),
     .load        (restart),
     .preset_fine (PRESET_FINE),
     .dither_stop (1'b1),

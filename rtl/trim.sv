@@ -2,8 +2,9 @@
 `timescale 1ps/1ps
 
 module trim #(
-  parameter int GAIN_Q16        = 2753,  // loop gain G = 0.042
-  parameter int LINE_TO_RING_Q8 = 287    // TDC line stage over ring stage, 1.12
+  parameter int GAIN_Q16         = 2753,  // loop gain G = 0.042
+  parameter int LINE_TO_RING_Q8  = 287,   // TDC line stage over ring stage, 1.12
+  parameter int KDCO_NOMINAL_KHZ = 1250   // fine gain for the lock code prediction
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +13,9 @@ module trim #(
   input  logic        start_fine,    // count at two fine codes, then compute
   input  logic [5:0]  n,
   input  logic [12:0] count,         // fcount sum of both phases
+  input  logic [12:0] cal_count,     // chosen code at fine 128, 32-cycle gate
+  input  logic        manual,        // centre on manual_fine instead
+  input  logic [7:0]  manual_fine,
   input  logic [7:0]  kdco_expect,   // 2^-10 of the 192-cycle target
   output logic        ring_en,
   output logic        ring_half,
@@ -25,8 +29,9 @@ module trim #(
   output logic [12:0] ring_short,
   output logic [12:0] count_low,
   output logic [12:0] count_high,
+  output logic [7:0]  predicted,     // centre of the fine counts
   output logic [7:0]  lock_code,
-  output logic [7:0]  kp,
+  output logic [9:0]  kp,            // 2^-10 fine LSB per unit of error
   output logic        fail_kdco,
   output logic        fail_ring
 );
@@ -35,7 +40,7 @@ module trim #(
   localparam int RING_GATE   = 32;
   localparam int FINE_GATE   = 192;
   localparam int READ        = 2;
-  localparam int DIVIDE_BITS = 10;
+  localparam int DIVIDE_BITS = 12;
   localparam int FRACTION    = 8;       // extra bits of the ring quotient
   localparam int RATIO_BITS  = 28;
   localparam int GAIN_BITS   = 36;      // scaled N times (short - long)
@@ -45,12 +50,38 @@ module trim #(
   localparam longint SCALE_Q8 = (longint'(GAIN_Q16) * 6144 * LINE_TO_RING_Q8) >>> 16;
   localparam logic [16:0] GAIN_SCALE = 17'(SCALE_Q8);
 
-  // The search leaves the lock code near 128, so the fine counts are taken
-  // 64 codes either side of it. The lock code itself is then interpolated.
   localparam logic [7:0] CENTRE = 8'd128;
-  localparam logic [7:0] LOW    = CENTRE - 8'd64;
-  localparam logic [7:0] HIGH   = CENTRE + 8'd64;
-  localparam int         SPAN   = HIGH - LOW;
+  localparam int         SPAN   = 128;
+
+  // LOCK CODE PREDICTION
+  // The chosen code's count at fine 128 is off the target by whole counts of
+  // 6.25 MHz, which the nominal fine gain turns into codes (5 at 1.25 MHz/LSB).
+  // 1.25 MHz/LSB lies in the 1.0 to 1.3 MHz/LSB that the dco bench measured on
+  // the first cut, and the loop bench fits 1.256 at tt. The prediction is
+  // clamped to 64 to 191, so both fine counts stay inside the DAC and always
+  // span 128 codes. Manual codes skip the search, so the counts are centred
+  // on the manual fine code instead.
+  localparam int CODES_PER_COUNT_Q4 = (6250 * 16 + KDCO_NOMINAL_KHZ / 2) / KDCO_NOMINAL_KHZ;
+
+  logic signed [13:0] count_error;     // target - count at fine 128
+  logic signed [22:0] shift_q4;
+  logic signed [22:0] guess, wanted;
+  logic [7:0]         centre, low_code, high_code;
+
+  assign count_error = $signed({4'd0, n, 4'd0}) - $signed({1'b0, cal_count});
+  assign shift_q4    = 23'(count_error) * 23'(CODES_PER_COUNT_Q4);
+  assign guess       = 23'sd128 + ((shift_q4 + 23'sd8) >>> 4);
+  assign wanted      = manual ? 23'(manual_fine) : guess;
+  assign low_code    = centre - 8'd64;
+  assign high_code   = centre + 8'd64;
+  assign predicted   = centre;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      centre <= CENTRE;
+    else if (run && start_fine)
+      centre <= wanted < 64 ? 8'd64 : wanted > 191 ? 8'd191 : 8'(wanted);
+  end
 
   // one-hot, so the fcount and ring controls come glitch-free from flops
   typedef enum logic [5:0] {
@@ -152,7 +183,7 @@ module trim #(
   assign fc_gate   = phase == GATING;
   assign fc_clear  = phase == SETTLING;
   assign counting  = !ring_mode && (phase == SETTLING || phase == GATING);
-  assign fine_code = second ? HIGH : LOW;
+  assign fine_code = second ? high_code : low_code;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -272,9 +303,14 @@ module trim #(
   end
 
   // GAIN AND LOCK CODE
-  // 2 kp = ratio / ((high - low) 2^8), and the lock code is LOW plus or minus
-  // SPAN |96 N - low| / (high - low). Both quotients carry one extra bit for
-  // rounding and come from restoring divisions that shift the remainder up.
+  // kp is kept in 2^-10 because the smallest gain the trim can ask for, 0.081
+  // fine LSB per unit of error (2.0 GHz, t_res 25 ps, KDCO 1.3 MHz/LSB), is 83
+  // units there, so rounding stays within 0.6%. The largest, 0.56 at 3.2 GHz,
+  // 50 ps and 0.6 MHz/LSB, is 573 units.
+  // In units of 2^-10, 2 kp = ratio / ((high - low) 2^4), and the lock code is
+  // low_code plus or minus SPAN |96 N - low| / (high - low). Both quotients
+  // carry one extra bit for rounding and come from restoring divisions that
+  // shift the remainder up.
   localparam int GAIN_WIDTH = RATIO_BITS + 4;
   localparam int CODE_WIDTH = 26;
 
@@ -297,7 +333,7 @@ module trim #(
                        (22'(delta) << 2) < ((22'(target_fine) * 22'(kdco_expect)) >> 10);
 
   assign code_numerator    = CODE_WIDTH'(distance) * CODE_WIDTH'(2 * SPAN);
-  assign divisor           = GAIN_WIDTH'(delta[13:0]) << (FRACTION + DIVIDE_BITS - 1);
+  assign divisor           = GAIN_WIDTH'(delta[13:0]) << (FRACTION - 4 + DIVIDE_BITS - 1);
   assign code_divisor      = CODE_WIDTH'(delta[13:0]) << (DIVIDE_BITS - 1);
   assign remainder_in      = cycle == 0 ? GAIN_WIDTH'(ratio) : remainder;
   assign code_remainder_in = cycle == 0 ? code_numerator : code_remainder;
@@ -344,16 +380,16 @@ module trim #(
     end
   end
 
-  function automatic logic [7:0] rounded_gain(input logic [DIVIDE_BITS-1:0] twice,
+  function automatic logic [9:0] rounded_gain(input logic [DIVIDE_BITS-1:0] twice,
                                               input logic overflow);
     logic [DIVIDE_BITS:0] half;
     half = ({1'b0, twice} + 1) >> 1;
-    if (overflow || half > 255)
-      rounded_gain = 8'd255;
+    if (overflow || half > 1023)
+      rounded_gain = 10'd1023;
     else if (half == 0)
-      rounded_gain = 8'd1;
+      rounded_gain = 10'd1;
     else
-      rounded_gain = half[7:0];
+      rounded_gain = half[9:0];
   endfunction
 
   function automatic logic [7:0] interpolated(input logic [DIVIDE_BITS-1:0] twice,
@@ -361,7 +397,7 @@ module trim #(
     logic [DIVIDE_BITS:0] half;
     int                   code;
     half = ({1'b0, twice} + 1) >> 1;
-    code = below ? int'(LOW) - int'(half) : int'(LOW) + int'(half);
+    code = below ? int'(low_code) - int'(half) : int'(low_code) + int'(half);
     if (overflow)
       code = below ? 0 : 255;
     if (code < 0)

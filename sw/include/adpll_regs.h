@@ -123,18 +123,14 @@ extern "C" {
 #define ADPLL_REGS__FINE_COUNT__HIGH_reset 0x0
 
 // reg - adpll_regs::gains
-#define ADPLL_REGS__GAINS__KP_bm 0xff
+#define ADPLL_REGS__GAINS__KP_bm 0x3ff
 #define ADPLL_REGS__GAINS__KP_bp 0
-#define ADPLL_REGS__GAINS__KP_bw 8
+#define ADPLL_REGS__GAINS__KP_bw 10
 #define ADPLL_REGS__GAINS__KP_reset 0x0
-#define ADPLL_REGS__GAINS__KI_bm 0xff00
-#define ADPLL_REGS__GAINS__KI_bp 8
-#define ADPLL_REGS__GAINS__KI_bw 8
+#define ADPLL_REGS__GAINS__KI_bm 0x3ff0000
+#define ADPLL_REGS__GAINS__KI_bp 16
+#define ADPLL_REGS__GAINS__KI_bw 10
 #define ADPLL_REGS__GAINS__KI_reset 0x0
-#define ADPLL_REGS__GAINS__LOCK_CODE_bm 0xff0000
-#define ADPLL_REGS__GAINS__LOCK_CODE_bp 16
-#define ADPLL_REGS__GAINS__LOCK_CODE_bw 8
-#define ADPLL_REGS__GAINS__LOCK_CODE_reset 0x0
 
 // reg - adpll_regs::manual
 #define ADPLL_REGS__MANUAL__BAND_bm 0x1
@@ -151,14 +147,14 @@ extern "C" {
 #define ADPLL_REGS__MANUAL__FINE_reset 0x80
 
 // reg - adpll_regs::gain_override
-#define ADPLL_REGS__GAIN_OVERRIDE__KP_bm 0xff
+#define ADPLL_REGS__GAIN_OVERRIDE__KP_bm 0x3ff
 #define ADPLL_REGS__GAIN_OVERRIDE__KP_bp 0
-#define ADPLL_REGS__GAIN_OVERRIDE__KP_bw 8
-#define ADPLL_REGS__GAIN_OVERRIDE__KP_reset 0x12
-#define ADPLL_REGS__GAIN_OVERRIDE__KI_bm 0xff00
-#define ADPLL_REGS__GAIN_OVERRIDE__KI_bp 8
-#define ADPLL_REGS__GAIN_OVERRIDE__KI_bw 8
-#define ADPLL_REGS__GAIN_OVERRIDE__KI_reset 0x12
+#define ADPLL_REGS__GAIN_OVERRIDE__KP_bw 10
+#define ADPLL_REGS__GAIN_OVERRIDE__KP_reset 0x120
+#define ADPLL_REGS__GAIN_OVERRIDE__KI_bm 0x3ff0000
+#define ADPLL_REGS__GAIN_OVERRIDE__KI_bp 16
+#define ADPLL_REGS__GAIN_OVERRIDE__KI_bw 10
+#define ADPLL_REGS__GAIN_OVERRIDE__KI_reset 0x120
 
 // reg - adpll_regs::timing
 #define ADPLL_REGS__TIMING__BIAS_bm 0xff
@@ -192,6 +188,16 @@ extern "C" {
 #define ADPLL_REGS__LIMITS__KDCO_EXPECT_bw 8
 #define ADPLL_REGS__LIMITS__KDCO_EXPECT_reset 0x1a
 
+// reg - adpll_regs::trim_codes
+#define ADPLL_REGS__TRIM_CODES__PREDICTED_bm 0xff
+#define ADPLL_REGS__TRIM_CODES__PREDICTED_bp 0
+#define ADPLL_REGS__TRIM_CODES__PREDICTED_bw 8
+#define ADPLL_REGS__TRIM_CODES__PREDICTED_reset 0x80
+#define ADPLL_REGS__TRIM_CODES__LOCK_CODE_bm 0xff00
+#define ADPLL_REGS__TRIM_CODES__LOCK_CODE_bp 8
+#define ADPLL_REGS__TRIM_CODES__LOCK_CODE_bw 8
+#define ADPLL_REGS__TRIM_CODES__LOCK_CODE_reset 0x80
+
 // addrmap - adpll_regs
 typedef struct __attribute__ ((__packed__)) {
     uint32_t control;
@@ -207,10 +213,11 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t gain_override;
     uint32_t timing;
     uint32_t limits;
+    uint32_t trim_codes;
 } adpll_regs_t;
 
 
-static_assert(sizeof(adpll_regs_t) == 0x34, "Packing error");
+static_assert(sizeof(adpll_regs_t) == 0x38, "Packing error");
 
 #ifdef __cplusplus
 }

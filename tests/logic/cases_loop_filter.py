@@ -92,6 +92,6 @@ async def error_less_quarter_dither(dut):
             expected = 4 * (2 * ones[k - 2] - 31) - dither[k - 3]
             got = dut.err_fine.value.to_signed()
             assert got == expected, (k, got, expected)
-            # ki = 1 is 2^-14 fine LSB per quarter of e
+            # ki = 1 is 2^-18 fine LSB per quarter of e
             assert integral[k] - integral[k - 1] == -expected, (k, integral[k] - integral[k - 1])
     assert len({dither[k] for k in dither}) == 16

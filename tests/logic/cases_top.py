@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 import harness
 from harness import (AUTO_RELOCK, CAL_COUNT, CAL_HB, CAL_LB, CONTROL, DITHER_STOP, ENABLE,
                      GAIN_OVERRIDE, GAIN_OVERRIDE_ON, GAINS, MANUAL, MANUAL_MODE, RATIO, STATUS,
-                     TIMING, Apb, after_edge, field, state_name)
+                     TIMING, TRIM_CODES, Apb, after_edge, field, state_name)
 from world import COUNT_HZ, Record, World, linear_table, start
 
 # Worked by hand in the docstring of afc_hand_worked.
@@ -146,11 +146,14 @@ async def afc_hand_worked(dut):
     assert total <= 2000, f"lock {total} cycles after calibration start"
     assert int(dut.lock.value) == 1
 
-    # G = 0.042 with KDCO 0.5 MHz, t_res 25 ps and N = 25 needs Kp = 16.8
+    # G = 0.042 with KDCO 0.5 MHz, t_res 25 ps and N = 25 needs Kp = 268.8 in 2^-10. The
+    # counts of the world are whole, so the trim gets within 2%.
     gains = await apb.read(GAINS)
-    kp, ki, lock_code = field(gains, 0, 8), field(gains, 8, 8), field(gains, 16, 8)
-    assert kp in (16, 17, 18) and ki == kp, hex(gains)
-    assert abs(lock_code - 128) <= 1, lock_code
+    kp, ki = field(gains, 0, 10), field(gains, 16, 10)
+    assert abs(kp - 268.8) <= 0.02 * 268.8 and ki == kp, (kp, ki)
+    codes = await apb.read(TRIM_CODES)
+    predicted, lock_code = field(codes, 0, 8), field(codes, 8, 8)
+    assert predicted == 128 and abs(lock_code - 128) <= 1, (predicted, lock_code)
     dut._log.info("kp %d, lock code %d, locked %d cycles after SELECT, %d after CAL_LB",
                   kp, lock_code, cycles, total)
     dut._log.info("errors after closing: %s", record.errors[:80])
@@ -411,18 +414,19 @@ async def lock_loss_and_relock(dut):
 
 @cocotb.test()
 async def manual_codes_and_gain_override(dut):
-    """Manual band 1, coarse 20 and preset 128 at N = 31 skip the search; Kp 12, Ki 5 are used."""
+    """Manual band 1, coarse 20 and preset 128 at N = 31 skip the search; Kp 192, Ki 80 are used."""
     manual = 1 | (20 << 8) | (128 << 16)
     apb, record, _ = await bring_up(
         dut, world_a(), 31, ENABLE | MANUAL_MODE | GAIN_OVERRIDE_ON,
-        before=[(MANUAL, manual), (GAIN_OVERRIDE, 12 | (5 << 8))])
+        before=[(MANUAL, manual), (GAIN_OVERRIDE, 192 | (80 << 16))])
     await wait_state(dut, ["SELECT"], 200)
     await wait_state(dut, ["LOCKED", "CAL_FAIL"], 3000)
     assert state_name(dut) == "LOCKED"
     gains = await apb.read(GAINS)
-    assert (field(gains, 0, 8), field(gains, 8, 8)) == (12, 5), hex(gains)
+    assert (field(gains, 0, 10), field(gains, 16, 10)) == (192, 80), hex(gains)
     assert int(dut.coarse.value) == 20 and int(dut.sel.value) == 1 and int(dut.en_hb.value) == 1
     gates = dco_gates(record)
     assert [cycles for _, cycles, _ in gates] == [192, 192], gates
+    assert [source[5] for source, _, _ in gates] == [64, 192], gates
     assert record.closing_n == [31]
     check_no_faults(record)

@@ -7,7 +7,7 @@ module tb_loop_filter;
   logic              clk = 1'b0;
   logic              rst_n;
   logic [31:0]       therm;
-  logic [7:0]        kp, ki;
+  logic [9:0]        kp, ki;
   logic              load;
   logic [7:0]        preset_fine;
   logic [7:0]        fine;
@@ -85,8 +85,8 @@ module tb_loop_filter;
     check(fine == 8'd128 && err == 0 && ones == 0 && sat == 1'b0, "reset values");
 
     therm = code_of(16);
-    kp = 8'd18;
-    ki = 8'd18;
+    kp = 10'd288;
+    ki = 10'd288;
     load = 1'b0;
     preset_fine = 8'd128;
     #2000;
@@ -110,8 +110,8 @@ module tb_loop_filter;
   // ERROR TABLE
   task automatic test_error_table();
     int count;
-    kp = 8'd0;
-    ki = 8'd0;
+    kp = 10'd0;
+    ki = 10'd0;
     load = 1'b0;
     for (count = 0; count <= 32; count++) begin
       therm = code_of(count);
@@ -131,45 +131,48 @@ module tb_loop_filter;
   endtask
 
   // PROPORTIONAL SCALE AND LATENCY
-  // kp = 64 is one fine LSB per unit of error and gives integer codes.
+  // kp = 512 is half a fine LSB per unit of error. The error is odd, so the
+  // value carries a half that the sigma-delta turns into two codes.
   task automatic test_proportional();
     int count;
-    kp = 8'd64;
-    ki = 8'd0;
+    kp = 10'd512;
+    ki = 10'd0;
     load_preset(8'd128, 16);
     step(4);
     for (count = 0; count <= 32; count += 8) begin
       therm = code_of(count);
       step(3);
-      check(fine == 128 - (2 * count - 31),
-            $sformatf("fine %0d for %0d ones with kp 64", fine, count));
+      check(dut.value == (256 - (2 * count - 31)) * 2 ** 17,
+            $sformatf("value %0d for %0d ones with kp 512", dut.value, count));
+      check(2 * fine == 256 - (2 * count - 31) - 1 || 2 * fine == 256 - (2 * count - 31) + 1,
+            $sformatf("fine %0d for %0d ones with kp 512", fine, count));
     end
   endtask
 
   task automatic test_latency();
-    kp = 8'd64;
-    ki = 8'd0;
+    kp = 10'd1023;
+    ki = 10'd0;
     therm = code_of(16);
     step(4);
-    check(fine == 8'd127, $sformatf("fine %0d before the step", fine));
+    check(fine == 8'd127 || fine == 8'd128, $sformatf("fine %0d before the step", fine));
 
     therm = code_of(20);
     @(posedge clk);
     #1000;
-    check(fine == 8'd127, "fine moved one cycle after the step");
+    check(fine == 8'd127 || fine == 8'd128, "fine moved one cycle after the step");
     #(PERIOD - 1000 - 1);
-    check(fine == 8'd127, "fine moved before the second rising edge");
+    check(fine == 8'd127 || fine == 8'd128, "fine moved before the second rising edge");
     #2;
-    check(fine == 8'd119, $sformatf("fine %0d just after the second rising edge", fine));
+    check(fine == 8'd119 || fine == 8'd120, $sformatf("fine %0d just after the second rising edge", fine));
   endtask
 
   // SIGN AND INTEGRAL RATE
   task automatic run_sign(input int count, input int direction);
     int i, error, first_code;
-    logic [21:0] last_integral;
+    logic [25:0] last_integral;
     error = 2 * count - 31;
-    kp = 8'd18;
-    ki = 8'd18;
+    kp = 10'd288;
+    ki = 10'd288;
     load_preset(8'd128, count);
     step(3);
     first_code = fine;
@@ -178,7 +181,7 @@ module tb_loop_filter;
     for (i = 0; i < 100; i++) begin
       last_integral = dut.integral;
       step();
-      check(int'(dut.integral) - int'(last_integral) == -18 * 4 * error,
+      check(int'(dut.integral) - int'(last_integral) == -288 * 4 * error,
             $sformatf("%0d ones: integral step %0d", count, int'(dut.integral) - int'(last_integral)));
       check(direction * (fine - 128) > 0,
             $sformatf("%0d ones: fine %0d on the wrong side of the preset", count, fine));
@@ -189,12 +192,12 @@ module tb_loop_filter;
 
   // SATURATION
   task automatic run_rail(input logic [7:0] preset, input int count,
-                          input logic [7:0] kp_value, input logic [7:0] ki_value,
+                          input logic [9:0] kp_value, input logic [9:0] ki_value,
                           input logic [7:0] rail);
     int i;
     logic reached;
-    kp = 8'd0;
-    ki = 8'd0;
+    kp = 10'd0;
+    ki = 10'd0;
     load_preset(preset, count);
     kp = kp_value;
     ki = ki_value;
@@ -205,9 +208,10 @@ module tb_loop_filter;
         check(fine >= preset, $sformatf("fine %0d wrapped below preset %0d", fine, preset));
       else
         check(fine <= preset, $sformatf("fine %0d wrapped above preset %0d", fine, preset));
+      // the sigma-delta may still carry a code off the rail on the way in
+      reached = reached || (dut.value == (rail == 8'd255 ? 26'h3FFFFFF : 26'h0));
       if (reached)
         check(fine == rail, $sformatf("fine %0d left rail %0d", fine, rail));
-      reached = reached || (fine == rail);
     end
     check(reached, $sformatf("rail %0d never reached", rail));
     check(sat, $sformatf("sat low at rail %0d", rail));
@@ -218,72 +222,73 @@ module tb_loop_filter;
     logic left;
 
     // integral at the top, then released
-    run_rail(8'd250, 0, 8'd0, 8'd255, 8'd255);
-    check(dut.integral == 22'h3FFFFF, "integral not held at its top");
+    run_rail(8'd250, 0, 10'd0, 10'd1023, 8'd255);
+    check(dut.integral == 26'h3FFFFFF, "integral not held at its top");
     therm = code_of(32);
     left = 1'b0;
-    for (i = 0; i < 3; i++) begin
+    for (i = 0; i < 6; i++) begin
       step();
       left = left || (fine < 8'd255);
     end
     check(left, "integral wound up at the top");
 
     // integral at the bottom, then released
-    run_rail(8'd5, 32, 8'd0, 8'd255, 8'd0);
-    check(dut.integral == 22'h000000, "integral not held at its bottom");
+    run_rail(8'd5, 32, 10'd0, 10'd1023, 8'd0);
+    check(dut.integral == 26'h0000000, "integral not held at its bottom");
     therm = code_of(0);
     left = 1'b0;
-    for (i = 0; i < 3; i++) begin
+    for (i = 0; i < 6; i++) begin
       step();
       left = left || (fine > 8'd0);
     end
     check(left, "integral wound up at the bottom");
 
     // proportional path alone past either rail
-    run_rail(8'd200, 0, 8'd255, 8'd0, 8'd255);
-    run_rail(8'd128, 32, 8'd255, 8'd0, 8'd0);
+    run_rail(8'd240, 0, 10'd1023, 10'd0, 8'd255);
+    run_rail(8'd20, 32, 10'd1023, 10'd0, 8'd0);
   endtask
 
   // SIGMA-DELTA MEAN
   // One update with ki = k and a known error leaves a known fraction, then
-  // kp = ki = 0 hold the integral while the codes are summed.
-  task automatic run_mean(input logic [7:0] preset, input int count, input logic [7:0] k);
+  // kp = ki = 0 hold the integral while the codes are summed. The sum over
+  // 2^14 cycles is the integral in units of 2^-4 fine LSB, within one code.
+  task automatic run_mean(input logic [7:0] preset, input int count, input logic [9:0] k);
     int i, target, sum;
-    kp = 8'd0;
-    ki = 8'd0;
+    kp = 10'd0;
+    ki = 10'd0;
     load_preset(preset, count);
     step(4);
     ki = k;
     step();
-    ki = 8'd0;
+    ki = 10'd0;
     step(4);
-    target = 16384 * preset - 4 * k * (2 * count - 31);
+    target = 262144 * preset - 4 * k * (2 * count - 31);
     check(dut.integral == target, $sformatf("integral %0d, expected %0d", dut.integral, target));
     sum = 0;
     for (i = 0; i < 16384; i++) begin
       sum += fine;
       step();
     end
-    check(sum - target <= 1 && target - sum <= 1,
-          $sformatf("sum of fine over 16384 cycles %0d, expected %0d", sum, target));
+    check(16 * sum - target <= 16 && target - 16 * sum <= 16,
+          $sformatf("sum of fine over 16384 cycles %0d, expected %0d / 16", sum, target));
   endtask
 
   task automatic test_sigma_delta();
-    run_mean(8'd100, 0, 8'd1);
-    run_mean(8'd100, 0, 8'd66);
-    run_mean(8'd100, 0, 8'd132);
-    run_mean(8'd100, 32, 8'd1);
-    run_mean(8'd200, 0, 8'd255);
-    run_mean(8'd0, 0, 8'd100);
-    run_mean(8'd254, 0, 8'd132);
+    run_mean(8'd100, 0, 10'd1);
+    run_mean(8'd100, 0, 10'd66);
+    run_mean(8'd100, 0, 10'd132);
+    run_mean(8'd100, 32, 10'd17);
+    run_mean(8'd200, 0, 10'd1023);
+    run_mean(8'd0, 0, 10'd100);
+    run_mean(8'd254, 0, 10'd132);
   endtask
 
   // LOAD
   // The samples taken while load is high and the one just after it falls give
   // zero error.
   task automatic test_load();
-    kp = 8'd64;
-    ki = 8'd0;
+    kp = 10'd512;
+    ki = 10'd0;
     therm = code_of(24);
     step(3);
     preset_fine = 8'd77;
@@ -297,7 +302,8 @@ module tb_loop_filter;
     step();
     check(err == 0 && fine == 8'd77, "second update after load");
     step();
-    check(err == 17 && fine == 8'd60, $sformatf("third update after load: err %0d fine %0d", err, fine));
+    check(err == 17 && dut.value == 137 * 2 ** 17,
+          $sformatf("third update after load: err %0d value %0d", err, dut.value));
   endtask
 
   initial begin

@@ -71,7 +71,7 @@ module tb_loop_filter_cosim;
 
   initial begin
     int edges, error;
-    logic [21:0] last_integral;
+    logic [25:0] last_integral;
 
     void'($value$plusargs("expect_fine=%d", expect_fine));
     void'($value$plusargs("expect_coarse=%d", expect_coarse));
@@ -126,9 +126,10 @@ module tb_loop_filter_cosim;
     repeat (20) begin
       last_integral = dut.core.integral;
       step(1);
-      check(int'(dut.core.integral) - int'(last_integral) == -expect_ki * 4 * error,
+      // KI in 2^-12 is 2^-14 per quarter of e, 16 LSB of the 2^-18 integral
+      check(int'(dut.core.integral) - int'(last_integral) == -expect_ki * 64 * error,
             $sformatf("integral step %0d", int'(dut.core.integral) - int'(last_integral)));
-      check(int'(dut.core.value) - int'(dut.core.integral) == -expect_kp * error * 256,
+      check(int'(dut.core.value) - int'(dut.core.integral) == -expect_kp * error * 4096,
             $sformatf("proportional term %0d", int'(dut.core.value) - int'(dut.core.integral)));
       check(fine < expect_fine, $sformatf("fine %0d not below the preset", fine));
       check_static();

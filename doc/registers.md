@@ -10,7 +10,7 @@ Don't override. Generated from: adpll_regs
 
 - Absolute Address: 0x0
 - Base Offset: 0x0
-- Size: 0x34
+- Size: 0x38
 
 <p>APB3 registers of the ADPLL control logic, clocked by CKR.</p>
 
@@ -29,6 +29,7 @@ Don't override. Generated from: adpll_regs
 | 0x28 |gain_override|    Gain override    |
 | 0x2C |    timing   |        Timing       |
 | 0x30 |    limits   |  Calibration limits |
+| 0x34 |  trim_codes |      Trim codes     |
 
 ### control register
 
@@ -232,21 +233,16 @@ Don't override. Generated from: adpll_regs
 
 | Bits|Identifier|Access|Reset|Name|
 |-----|----------|------|-----|----|
-| 7:0 |    kp    |   r  | 0x0 |  — |
-| 15:8|    ki    |   r  | 0x0 |  — |
-|23:16| lock_code|   r  | 0x0 |  — |
+| 9:0 |    kp    |   r  | 0x0 |  — |
+|25:16|    ki    |   r  | 0x0 |  — |
 
 #### kp field
 
-<p>Proportional gain in use, 2^-6 fine LSB per unit of error.</p>
+<p>Proportional gain in use, 2^-10 fine LSB per unit of error.</p>
 
 #### ki field
 
-<p>Integral gain in use, 2^-12 fine LSB per unit of error.</p>
-
-#### lock_code field
-
-<p>Predicted lock code, the preset of the integral.</p>
+<p>Integral gain in use, 2^-16 fine LSB per unit of error.</p>
 
 ### manual register
 
@@ -278,18 +274,18 @@ Don't override. Generated from: adpll_regs
 - Base Offset: 0x28
 - Size: 0x4
 
-|Bits|Identifier|Access|Reset|Name|
-|----|----------|------|-----|----|
-| 7:0|    kp    |  rw  | 0x12|  — |
-|15:8|    ki    |  rw  | 0x12|  — |
+| Bits|Identifier|Access|Reset|Name|
+|-----|----------|------|-----|----|
+| 9:0 |    kp    |  rw  |0x120|  — |
+|25:16|    ki    |  rw  |0x120|  — |
 
 #### kp field
 
-<p>Proportional gain.</p>
+<p>Proportional gain, 2^-10 fine LSB per unit of error.</p>
 
 #### ki field
 
-<p>Integral gain.</p>
+<p>Integral gain, 2^-16 fine LSB per unit of error.</p>
 
 ### timing register
 
@@ -343,3 +339,22 @@ Don't override. Generated from: adpll_regs
 #### kdco_expect field
 
 <p>Expected fine count difference over 128 codes, in 2^-10 of the 192-cycle target. A difference under a quarter of it fails.</p>
+
+### trim_codes register
+
+- Absolute Address: 0x34
+- Base Offset: 0x34
+- Size: 0x4
+
+|Bits|Identifier|Access|Reset|Name|
+|----|----------|------|-----|----|
+| 7:0| predicted|   r  | 0x80|  — |
+|15:8| lock_code|   r  | 0x80|  — |
+
+#### predicted field
+
+<p>Lock code predicted from the chosen code's count error, the centre of the two fine counts.</p>
+
+#### lock_code field
+
+<p>Lock code interpolated from the two fine counts, the preset of the integral.</p>
