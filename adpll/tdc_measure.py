@@ -119,3 +119,76 @@ def dnl(offset, code, lsb):
     if not widths:
         raise ValueError("no code has both edges inside the sweep")
     return {level: width / lsb - 1.0 for level, width in widths.items()}
+
+
+def brackets(offset, code):
+    """Pair of sweep offsets around the point where the code falls below each level c + 0.5.
+
+    Returns a dict from c to (earlier, later) for every level that the sweep crosses once.
+    """
+    offset, code = _sweep(offset, code)
+    result = {}
+    for level in range(TAPS):
+        above = code > level
+        changes = np.nonzero(above[:-1] != above[1:])[0]
+        if changes.size == 1 and above[changes[0]] and not above[changes[0] + 1]:
+            index = changes[0]
+            result[level] = (offset[index], offset[index + 1])
+    return result
+
+
+def bin_widths(offset, code):
+    """Width of each code whose two edges lie inside the sweep, and the uncertainty of that width.
+
+    Returns a dict from code to (width, uncertainty). Each edge is known to within half the gap
+    between the sweep points around it.
+    """
+    edges = brackets(offset, code)
+    widths = {}
+    for level in range(1, TAPS):
+        if level in edges and level - 1 in edges:
+            upper, lower = edges[level], edges[level - 1]
+            width = 0.5 * (lower[0] + lower[1]) - 0.5 * (upper[0] + upper[1])
+            widths[level] = (width, 0.5 * ((lower[1] - lower[0]) + (upper[1] - upper[0])))
+    return widths
+
+
+def fine_offsets(offset, code, levels, resolution):
+    """Offsets that split the bracket of each level into gaps no wider than resolution."""
+    if not np.isfinite(resolution) or resolution <= 0:
+        raise ValueError("the resolution must be positive")
+    edges = brackets(offset, code)
+    missing = [level for level in levels if level not in edges]
+    if missing:
+        raise ValueError(f"the sweep crosses levels {missing} more than once or never")
+    points = []
+    for level in levels:
+        earlier, later = edges[level]
+        parts = int(np.ceil((later - earlier) / resolution))
+        points += list(np.linspace(earlier, later, parts + 1)[1:-1])
+    return np.array(points)
+
+
+def dither_figures(delays, lsb):
+    """Step figures of the reference dither from its 16 delays relative to d = 0.
+
+    The error is the worst |step - lsb/8| in % of lsb/8, and the span is 16 mean steps in lsb,
+    the range over which the dither spreads the reference phase.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (16,):
+        raise ValueError(f"{delays.size} dither delays, 16 expected")
+    if not np.all(np.isfinite(delays)) or delays[0] != 0.0:
+        raise ValueError("dither delays must be finite and start at 0")
+    if not np.isfinite(lsb) or lsb <= 0:
+        raise ValueError("the LSB must be positive")
+    steps = np.diff(delays)
+    target = lsb / 8
+    mean = delays[-1] / 15
+    return {
+        "step_ps": mean * 1e12,
+        "step_lsb": mean / lsb,
+        "step_error_pct": float(np.max(np.abs(steps - target)) / target * 100),
+        "monotonic_errors": int(np.count_nonzero(steps <= 0)),
+        "span_steps": 16 * mean / lsb,
+    }

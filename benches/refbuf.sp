@@ -20,10 +20,10 @@ xsquare in_square out_square vdd_square 0 refbuf
 xramp in_ramp out_ramp vdd_ramp 0 refbuf
 
 * LOADS
-* Each output drives the TDC replica input and the logic clock root.
-xmux_sine out_sine vdd 0 vdd mux_sine_y mux_sine_b vdd 0 tdc_mux
-xmux_square out_square vdd 0 vdd mux_square_y mux_square_b vdd 0 tdc_mux
-xmux_ramp out_ramp vdd 0 vdd mux_ramp_y mux_ramp_b vdd 0 tdc_mux
+* Each output drives the reference dither cell ahead of the TDC replica, and the logic clock root.
+xdtc_sine out_sine 0 0 0 0 dtc_sine vdd 0 refdtc
+xdtc_square out_square 0 0 0 0 dtc_square vdd 0 refdtc
+xdtc_ramp out_ramp 0 0 0 0 dtc_ramp vdd 0 refdtc
 xclock_sine out_sine 0 cparasitic C=50f
 xclock_square out_square 0 cparasitic C=50f
 xclock_ramp out_ramp 0 cparasitic C=50f

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,16 +9,26 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import measure, ngspice, tdc_measure  # noqa: E402
+from adpll import bench_env, measure, ngspice, refdtc_fit, tdc_measure  # noqa: E402
 
 # SWEEP SETTINGS
-# div moves from 400 ps late to 400 ps early in 16 ps steps, finer than the fastest stage.
-PERIOD = 10e-9
+# The reference runs at 5 ns rather than 10 ns, because the second half of a 10 ns cycle only
+# repeats the idle state. div stays high for 2.2 ns, longer than the line at slow.
+PERIOD = 5e-9
+DIV_HIGH = 2.2e-9
 EDGE = 50e-12
 OFFSETS = np.arange(400e-12, -400e-12 - 1e-15, -16e-12)
 # div is launched this much after ref at the sources, so that the refbuf delay is roughly taken out
 REFBUF_DELAY = 200e-12
 SWEEP_STEP = "20p"
+REFERENCE_PERIOD = 10e-9
+QUIET = 1e-9
+
+# LOCK WINDOW
+# With the dither on the loop sits on codes 15 to 18. The edges of codes 14 to 18 are refined
+# to a tenth of a step.
+LOCK_LEVELS = range(13, 19)
+FINE_FRACTION = 0.1
 
 # RING SETTINGS
 RING_ENABLE = 1e-9
@@ -31,31 +42,7 @@ TAP_LOAD = "5f"
 CKR_LOAD = "50f"
 RING_LOAD = "10f"
 
-# The models need the kit's OSDI libraries, which the system spinit does not load.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
-
 TAPS = " ".join(f"t{k}" for k in range(31, -1, -1))
-
-
-def environment():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"tdc bench: {missing} is not set")
-    for path in (header, netlist):
-        if not path.is_file():
-            sys.exit(f"tdc bench: {path} is missing")
-    return header, netlist, workdir, vdd
 
 
 def pwl(edges, vdd):
@@ -66,11 +53,10 @@ def pwl(edges, vdd):
     return " ".join(points)
 
 
-def common(title, header, netlist, vdd, ring_en, ring_half):
+def common(title, bench, ring_en, ring_half):
     return [
         title,
-        f".include {header}",
-        f".include {netlist}",
+        bench.includes().rstrip(),
         f".include {ROOT / 'spice' / 'tdc.sp'}",
         "",
         "* SUPPLIES",
@@ -82,9 +68,11 @@ def common(title, header, netlist, vdd, ring_en, ring_half):
         f"rring_en ring_en_drive ring_en {CONTROL_OHMS}",
         f"vring_half ring_half_drive 0 {ring_half}",
         f"rring_half ring_half_drive ring_half {CONTROL_OHMS}",
+        "vdither dither_drive 0 dc 0",
+    ] + [f"rd{bit} dither_drive d{bit} {CONTROL_OHMS}" for bit in range(4)] + [
         "",
         "* DEVICE UNDER TEST",
-        f"xtdc ref div ring_en ring_half ckr ring_out {TAPS} vtdc 0 tdc",
+        f"xtdc ref div ring_en ring_half d3 d2 d1 d0 ckr ring_out {TAPS} vtdc 0 tdc",
         "",
         "* LOADS",
         f"xckr_load ckr 0 cparasitic C={CKR_LOAD}",
@@ -92,15 +80,16 @@ def common(title, header, netlist, vdd, ring_en, ring_half):
     ] + [f"xt{k}_load t{k} 0 cparasitic C={TAP_LOAD}" for k in range(32)]
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(bench, offsets, name):
+    vdd = bench.vdd
     ref_edges, div_edges = [], []
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         start = (index + 1) * PERIOD
         ref_edges.append((start, start + PERIOD / 2))
         launch = start + offset + REFBUF_DELAY
-        div_edges.append((launch, launch + PERIOD / 2))
-    stop = (len(OFFSETS) + 1) * PERIOD + PERIOD / 2
-    lines = common("tdc bench, offset sweep", header, netlist, vdd, "dc 0", "dc 0")
+        div_edges.append((launch, launch + DIV_HIGH))
+    stop = (len(offsets) + 1) * PERIOD + PERIOD / 2 + QUIET
+    lines = common(f"tdc bench, {name}", bench, "dc 0", "dc 0")
     lines += [
         "",
         "* STIMULI",
@@ -115,8 +104,9 @@ def sweep_deck(header, netlist, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
+        "save v(ref) v(div) v(ckr) " + " ".join(f"v(t{k})" for k in range(32)) + " i(vtdc)",
         f"tran {SWEEP_STEP} {stop:.5e}",
-        "wrdata tdc_sweep.txt v(ref) v(div) v(ckr) " + " ".join(f"v(t{k})" for k in range(32)) + " i(vtdc)",
+        f"wrdata {name}.txt v(ref) v(div) v(ckr) " + " ".join(f"v(t{k})" for k in range(32)) + " i(vtdc)",
         "quit",
         ".endc",
         ".end",
@@ -125,9 +115,10 @@ def sweep_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def ring_deck(header, netlist, vdd, half, name):
+def ring_deck(bench, half, name):
+    vdd = bench.vdd
     enable = f"pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + EDGE:.4e} {vdd})"
-    lines = common(f"tdc bench, ring of {16 if half else 32}", header, netlist, vdd, enable, f"dc {vdd * half}")
+    lines = common(f"tdc bench, ring of {16 if half else 32}", bench, enable, f"dc {vdd * half}")
     lines += [
         "",
         "* STIMULI",
@@ -139,6 +130,7 @@ def ring_deck(header, netlist, vdd, half, name):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
+        "save v(ring_out)",
         f"tran {RING_STEP} {RING_STOP:.4e}",
         f"wrdata {name}.txt v(ring_out)",
         "quit",
@@ -149,14 +141,19 @@ def ring_deck(header, netlist, vdd, half, name):
     return "\n".join(lines)
 
 
-def read_sweep(path, vdd):
+def read_sweep(path, vdd, count):
+    """Offsets at the block pins, codes read on the falling CKR edge, and the supply current at 100 MHz.
+
+    The charge of one cycle comes from the sweep and the static current from the idle tail, so the
+    current is the one the block draws at the reference rate, not at the sweep's.
+    """
     data = ngspice.read_wrdata(path)
     t = data[:, 0]
     ref, div, ckr = data[:, 1], data[:, 2], data[:, 3]
     taps = data[:, 4:36].T
     supply = data[:, 36]
     level = vdd / 2
-    offset, ref_edges = tdc_measure.offsets(t, ref, div, level, len(OFFSETS))
+    offset, ref_edges = tdc_measure.offsets(t, ref, div, level, count)
     rising = measure.crossings(t, ckr, level, "rise")
     falling = measure.crossings(t, ckr, level, "fall")
     samples = []
@@ -170,49 +167,101 @@ def read_sweep(path, vdd):
         samples.append(sample[0])
     code = tdc_measure.ones_at(t, taps, samples, level)
     window = (t >= ref_edges[0]) & (t <= ref_edges[-1])
-    current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
+    idle = t >= t[-1] - QUIET / 2
+    if np.count_nonzero(window) < 2 or np.count_nonzero(idle) < 2:
+        raise ValueError("too few points in the sweep window or the idle tail")
+    charge = -np.trapezoid(supply[window], t[window]) / (count - 1)
+    static = -np.trapezoid(supply[idle], t[idle]) / (t[idle][-1] - t[idle][0])
+    current = (charge - static * PERIOD) / REFERENCE_PERIOD + static
     return offset, code, current
 
 
-def main():
-    header, netlist, workdir, vdd = environment()
-    workdir.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+def sweep(bench, offsets, name):
+    ngspice.run(sweep_deck(bench, offsets, name), bench.workdir, name)
+    return read_sweep(bench.workdir / f"{name}.txt", bench.vdd, len(offsets))
 
-    # OFFSET SWEEP
+
+def main():
+    started = time.monotonic()
     try:
-        ngspice.run(sweep_deck(header, netlist, vdd), workdir, "tdc_sweep")
-        offset, code, current = read_sweep(workdir / "tdc_sweep.txt", vdd)
-    except (OSError, RuntimeError, ValueError) as error:
-        sys.exit(f"tdc bench: sweep: {error}")
-    (workdir / "tdc_codes.csv").write_text(
-        "offset_ps,code\n" + "".join(f"{o * 1e12:.2f},{c}\n" for o, c in zip(offset, code)))
+        bench = bench_env.from_environment("tdc")
+    except bench_env.BenchError as error:
+        sys.exit(str(error))
+    workdir = bench.workdir
+
+    # COARSE SWEEP
     try:
+        offset, code, current = sweep(bench, OFFSETS, "tdc_sweep")
         lsb = tdc_measure.step(offset, code)
         zero = tdc_measure.code_at_zero(offset, code)
-        errors = tdc_measure.monotonic_errors(offset, code)
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"tdc bench: sweep: {error}")
+
+    # LOCK WINDOW
+    # Source offsets follow the pin offsets with the skew of the coarse sweep.
+    try:
+        wanted = tdc_measure.fine_offsets(offset, code, LOCK_LEVELS, FINE_FRACTION * lsb)
+        skew = float(np.mean(OFFSETS - offset))
+        fine_offset, fine_code, _ = sweep(bench, wanted + skew, "tdc_fine")
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"tdc bench: lock window: {error}")
+    every_offset = np.concatenate([offset, fine_offset])
+    every_code = np.concatenate([code, fine_code])
+    (workdir / "tdc_codes.csv").write_text(
+        "offset_ps,code\n" + "".join(f"{o * 1e12:.2f},{c}\n" for o, c in sorted(zip(every_offset, every_code))))
+    try:
+        errors = tdc_measure.monotonic_errors(every_offset, every_code)
+        widths = tdc_measure.bin_widths(every_offset, every_code)
         linearity = tdc_measure.dnl(offset, code, lsb)
     except ValueError as error:
         sys.exit(f"tdc bench: sweep: {error}")
+    window = [level for level in range(LOCK_LEVELS[0] + 1, LOCK_LEVELS[-1] + 1)]
+    missing = [level for level in window if level not in widths]
+    if missing:
+        sys.exit(f"tdc bench: lock window: codes {missing} have no measured width")
+    lock_dnl = max(abs(widths[level][0] / lsb - 1) for level in window)
+    lock_resolution = max(widths[level][1] for level in window) / lsb
+    print("bin widths (code, width ps, +- ps, DNL lsb):")
+    for level, (width, uncertainty) in sorted(widths.items()):
+        print(f"  {level:2d} {width * 1e12:7.2f} {uncertainty * 1e12:5.2f} {width / lsb - 1:+.3f}")
+    (workdir / "tdc_bins.csv").write_text(
+        "code,width_ps,uncertainty_ps,dnl_lsb\n"
+        + "".join(f"{level},{width * 1e12:.3f},{uncertainty * 1e12:.3f},{width / lsb - 1:.4f}\n"
+                  for level, (width, uncertainty) in sorted(widths.items())))
+
+    # REFERENCE DITHER
+    try:
+        delays = refdtc_fit.fit(bench)
+        dither = tdc_measure.dither_figures(delays, lsb)
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"tdc bench: refdtc: {error}")
+    print("refdtc delays (d, ps): " + " ".join(f"{d}:{value * 1e12:.2f}" for d, value in enumerate(delays)))
 
     # RING MODE
     rings = {}
     for half, name in ((0, "ring32"), (1, "ring16")):
         try:
-            ngspice.run(ring_deck(header, netlist, vdd, half, name), workdir, name)
+            ngspice.run(ring_deck(bench, half, name), workdir, name)
             data = ngspice.read_wrdata(workdir / f"{name}.txt")
-            rings[name] = measure.frequency(data[:, 0], data[:, 1], vdd / 2, settle=RING_SETTLE)
+            rings[name] = measure.frequency(data[:, 0], data[:, 1], bench.vdd / 2, settle=RING_SETTLE)
         except (OSError, RuntimeError, ValueError) as error:
             sys.exit(f"tdc bench: {name}: {error}")
 
     print(f"step_ps = {lsb * 1e12:.4g}")
     print(f"code_at_zero = {zero}")
     print(f"dnl_max_lsb = {max(abs(v) for v in linearity.values()):.4g}")
+    print(f"dnl_lock_max_lsb = {lock_dnl:.4g}")
+    print(f"dnl_lock_resolution_lsb = {lock_resolution:.3g}")
     print(f"monotonic_errors = {errors}")
     print(f"tdc_current_ma = {current * 1e3:.4g}")
     print(f"ring32_mhz = {rings['ring32'] / 1e6:.5g}")
     print(f"ring16_mhz = {rings['ring16'] / 1e6:.5g}")
+    print(f"dtc_step_ps = {dither['step_ps']:.4g}")
+    print(f"dtc_step_lsb = {dither['step_lsb']:.4g}")
+    print(f"dtc_step_error_pct = {dither['step_error_pct']:.3g}")
+    print(f"dtc_monotonic_errors = {dither['monotonic_errors']}")
+    print(f"dtc_span_steps = {dither['span_steps']:.4g}")
+    print(f"bench time: {(time.monotonic() - started) / 60:.3g} minutes")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 + t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ckr f7 f6 f5 f4 f3 f2 f1
 + f0 c4 c3 c2 c1 c0 sel en_lb en_hb pm1_2 pm1_1 pm1_0 s1 s0 restart bias_en ring_en
 + ring_half fc_sel fc_gate fc_clear a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8
-+ b7 b6 b5 b4 b3 b2 b1 b0 vcc vdd vss
++ b7 b6 b5 b4 b3 b2 b1 b0 d3 d2 d1 d0 vcc vdd vss
 
 * BIAS
 * The three spare unit outputs are tied to vcc, so their mirrors carry no current.
@@ -17,7 +17,7 @@ xbuf muxp muxn ib_buf outp outn vcc vdd vss outbuf
 * FEEDBACK
 xdiv muxp muxn pm1_2 pm1_1 pm1_0 s1 s0 restart ib_div div pout vcc vdd vss divider
 xref ref refi vdd vss refbuf
-xtdc refi div ring_en ring_half ckr ring t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
+xtdc refi div ring_en ring_half d3 d2 d1 d0 ckr ring t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20
 + t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss tdc
 xfc pout ring fc_sel fc_gate fc_clear a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss fcount

@@ -1,4 +1,4 @@
-.subckt tdc ref div ring_en ring_half ckr ring_out t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss
+.subckt tdc ref div ring_en ring_half d3 d2 d1 d0 ckr ring_out t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss
 
 * CONTROL
 xctl ring_en ring_half enb halfb vdd vss tdc_ctl
@@ -75,9 +75,15 @@ xflop29 n29 ckr t29 open29 vdd vss tdc_saff
 xflop30 n30 ckr open30 t30 vdd vss tdc_saff
 xflop31 n31 ckr t31 open31 vdd vss tdc_saff
 
+* REFERENCE DITHER
+* refdtc sits ahead of the replica, so the flop clocks and the logic clock move with d together.
+xdtc ref d3 d2 d1 d0 ref_d vdd vss refdtc
+
 * REFERENCE REPLICA
-* 9 line stages, the three-inverter CKR driver and the flop aperture add up to 16 line stages, so code 16 is centred on zero offset.
-xrmux ref vdd vss vdd r_in r_gate vdd vss tdc_mux
+* refdtc at d = 0, the mux, 6 line stages, the three-inverter CKR driver and the flop aperture
+* place code 16 near zero offset at d = 0. refdtc inverts, so the replica has an even number of
+* line stages.
+xrmux ref_d vdd vss vdd r_in r_gate vdd vss tdc_mux
 xrline0 r_in r0 vdd vss tdc_inv
 xrload0 r0 vdd vss tdc_load
 xrline1 r0 r1 vdd vss tdc_inv
@@ -90,12 +96,6 @@ xrline4 r3 r4 vdd vss tdc_inv
 xrload4 r4 vdd vss tdc_load
 xrline5 r4 r5 vdd vss tdc_inv
 xrload5 r5 vdd vss tdc_load
-xrline6 r5 r6 vdd vss tdc_inv
-xrload6 r6 vdd vss tdc_load
-xrline7 r6 r7 vdd vss tdc_inv
-xrload7 r7 vdd vss tdc_load
-xrline8 r7 r8 vdd vss tdc_inv
-xrload8 r8 vdd vss tdc_load
-xckdrv r8 ckr vdd vss tdc_ckdrv
+xckdrv r5 ckr vdd vss tdc_ckdrv
 
 .ends tdc

@@ -119,3 +119,78 @@ def test_sweep_without_codes_fails():
         tdc_measure.step(np.array([]), np.array([]))
     with pytest.raises(ValueError):
         tdc_measure.dnl(np.array([0.0, 1e-12]), np.array([16, 16]), 25e-12)
+
+
+# LOCK WINDOW
+
+def test_bin_widths_with_fine_points():
+    coarse = sweep(step=16e-12)
+    fine = np.array([offset + step for offset in coarse for step in (4e-12, 8e-12, 12e-12)])
+    offset = np.concatenate([coarse, fine])
+    code = ideal(offset)
+    code[(offset >= 12.5e-12) & (offset < 22.5e-12)] = 16
+    widths = tdc_measure.bin_widths(offset, code)
+    assert widths[16][0] == pytest.approx(35e-12, abs=4e-12)
+    assert widths[15][0] == pytest.approx(15e-12, abs=4e-12)
+    assert widths[14][0] == pytest.approx(25e-12, abs=4e-12)
+    assert widths[16][1] == pytest.approx(4e-12)
+    backward = tdc_measure.bin_widths(offset[::-1], code[::-1])
+    assert backward[16] == pytest.approx(widths[16])
+
+
+def test_fine_offsets_split_each_bracket():
+    offset = sweep(step=16e-12)
+    points = tdc_measure.fine_offsets(offset, ideal(offset), range(12, 20), 3.5e-12)
+    assert points.size == 8 * 4
+    edges = tdc_measure.brackets(offset, ideal(offset))
+    for level in range(12, 20):
+        earlier, later = edges[level]
+        inside = np.sort(points[(points > earlier) & (points < later)])
+        gaps = np.diff(np.concatenate([[earlier], inside, [later]]))
+        assert gaps.max() <= 3.5e-12 + 1e-18
+
+
+def test_fine_offsets_need_every_level():
+    offset = sweep(step=16e-12, span=100e-12)
+    with pytest.raises(ValueError):
+        tdc_measure.fine_offsets(offset, ideal(offset), range(8, 24), 3.5e-12)
+    with pytest.raises(ValueError):
+        tdc_measure.fine_offsets(offset, ideal(offset), range(15, 17), 0.0)
+
+
+# DITHER
+
+def test_dither_of_an_ideal_cell():
+    figures = tdc_measure.dither_figures(np.arange(16) * 4e-12, 32e-12)
+    assert figures["step_ps"] == pytest.approx(4.0)
+    assert figures["step_lsb"] == pytest.approx(0.125)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["monotonic_errors"] == 0
+    assert figures["span_steps"] == pytest.approx(2.0)
+
+
+def test_dither_error_is_the_worst_step_in_both_orders():
+    steps = np.full(15, 4e-12)
+    steps[3], steps[10] = 4.4e-12, 3.2e-12
+    figures = tdc_measure.dither_figures(np.concatenate([[0.0], np.cumsum(steps)]), 32e-12)
+    assert figures["step_error_pct"] == pytest.approx(20.0)
+    steps[3], steps[10] = 3.2e-12, 4.4e-12
+    figures = tdc_measure.dither_figures(np.concatenate([[0.0], np.cumsum(steps)]), 32e-12)
+    assert figures["step_error_pct"] == pytest.approx(20.0)
+
+
+def test_dither_in_the_wrong_direction():
+    figures = tdc_measure.dither_figures(-np.arange(16) * 4e-12, 32e-12)
+    assert figures["monotonic_errors"] == 15
+    assert figures["step_error_pct"] == pytest.approx(200.0)
+
+
+def test_garbled_dither_fails():
+    with pytest.raises(ValueError):
+        tdc_measure.dither_figures(np.arange(15) * 4e-12, 32e-12)
+    with pytest.raises(ValueError):
+        tdc_measure.dither_figures(np.full(16, np.nan), 32e-12)
+    with pytest.raises(ValueError):
+        tdc_measure.dither_figures(np.arange(16) * 4e-12 + 1e-12, 32e-12)
+    with pytest.raises(ValueError):
+        tdc_measure.dither_figures(np.arange(16) * 4e-12, 0.0)
