@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from adpll.measure import crossings
+
 
 def _times(values, name):
     values = np.asarray(values, dtype=float)
@@ -72,3 +74,63 @@ def transitions(t, v, level, start=0.0):
     keep = t >= start
     above = v[keep] > level
     return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def program(ratio):
+    """Program and swallow words of a ratio, P - 1 in 3 bits and S in 2 bits."""
+    p, s = divmod(int(ratio), 4)
+    if not 20 <= ratio <= 32:
+        raise ValueError(f"ratio {ratio} is outside 20 to 32")
+    return p - 1, s
+
+
+def restart_cycles(ratio):
+    """Input cycles from the prescaler edge that samples the fall of restart to the one that launches div.
+
+    The two retiming flops hold the load for one more edge, and while restart is high the
+    counters keep mc at (S not zero), so the prescaler divides by 5 for the two periods
+    after the sampling edge when S is not zero.
+    """
+    _, s = program(ratio)
+    return int(ratio) + (2 if s else 0)
+
+
+def restart_count(input_edges, prescaler_edges, release, div_edge, ratio):
+    """Slip and count of the first div edge after restart falls at release.
+
+    The launching prescaler edge is the last one before div_edge. The edge that sampled the
+    release is P edges before it, and the slip is its index less that of the first edge
+    after release (0 or 1 when the setup window is met either way). The count is the input
+    cycles between the sampling and launching edges.
+    """
+    input_edges = _times(input_edges, "input_edges")
+    prescaler_edges = _times(prescaler_edges, "prescaler_edges")
+    p = program(ratio)[0] + 1
+    first = int(np.searchsorted(prescaler_edges, release, side="right"))
+    launch = int(np.searchsorted(prescaler_edges, div_edge, side="left")) - 1
+    if first >= prescaler_edges.size:
+        raise ValueError(f"no prescaler edge after the release at {release:.4e} s")
+    if launch < 0 or launch < first:
+        raise ValueError(f"no prescaler edge between the release and the div edge at {div_edge:.4e} s")
+    sample = launch - p
+    if sample < 0:
+        raise ValueError("the div edge comes fewer than P prescaler edges after the first edge")
+    cycles = cycle_counts(input_edges, prescaler_edges[[sample, launch]])[0]
+    return sample - first, int(cycles)
+
+
+def restart_error(slip, cycles, ratio):
+    """True when the first div edge is not P prescaler edges and the designed count after the sampling edge."""
+    return slip not in (0, 1) or cycles != restart_cycles(ratio)
+
+
+def high_times(t, v, level):
+    """Durations from each rising crossing of level to the next falling one."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    durations = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            durations.append(later[0] - rise)
+    return np.array(durations)

@@ -6,32 +6,42 @@ ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
 from adpll import measure, ngspice  # noqa: E402
+from adpll.bench_env import BenchError, from_environment  # noqa: E402
 
 # STIMULUS
 SWING = 0.25          # single-ended CML swing, the least the dcomux gives
 SOURCE_OHMS = 50
 LOGIC_OHMS = 200
 LOGIC_EDGE = 50e-12
-RAMP = 1e-9           # supply ramp
-BIAS_RAMP = 5e-9      # the bias current follows the supplies, slowly as from the bias block
-# Steps above about 15 ps let the power-up transient of the converter followers diverge
-# (VBIC self-heating gets a NaN), so every run caps its step.
-MAX_STEP = 8e-12
+# Steps above about 15 ps let a power-up of the converter followers diverge (VBIC self-heating
+# gets a NaN). The fine runs start settled, but still cap their step.
+MAX_STEP = 15e-12
 
+# POWER-UP
+# The operating point of the latches, the TSPC counters and the bias core does not converge from
+# scratch, and the bias cell takes about 300 ns to start. Two ways reach the powered state, and
+# the last point of either starts every fine run as .ic lines:
+# - ramp: the whole deck ramps its supplies and runs 500 ns in 1 ns steps (gear). At slow a latch
+#   regenerates while its tail current creeps up, and VBIC self-heating gets a NaN at 103 ns.
+# - held bias: the bias cell settles alone into a copy of the prescaler's tail reference, and the
+#   whole deck finds its operating point with the bias nodes held there and settles in fine steps.
+#   With the counters in the deck this converges at slow only.
+POWER_RAMP = 20e-9
+BIAS_UP = 500e-9
+BIAS_STEP = 1e-9
+SETTLE_UP = 12e-9
+SETTLE_STEP = 8e-12
 
 def environment(bench):
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"{bench} bench: {missing} is not set")
-    for path in (header, netlist):
-        if not path.is_file():
-            sys.exit(f"{bench} bench: {path} is missing")
-    return header, netlist, workdir, corner, vdd
+        return from_environment(bench)
+    except BenchError as error:
+        sys.exit(str(error))
+
+
+def bias_cell(node="ibias"):
+    """The bias cell at the corner, one unit into node, the other outputs parked on vcc."""
+    return f"xbias vdd {node} vcc vcc vcc vcc vcc vcc vcc vcc 0 bias"
 
 
 def cml_clock(frequency, start=0.0):
@@ -47,40 +57,115 @@ def cml_clock(frequency, start=0.0):
     ])
 
 
+def cml_static():
+    """Both inputs at the common mode, so the coupled clock gates already sit at the running clock's mean."""
+    return "\n".join([
+        f"vclkp clkp 0 {{vcc-{SWING / 2}}}",
+        f"vclkn clkn 0 {{vcc-{SWING / 2}}}",
+        f"rclkp clkp inp {SOURCE_OHMS}",
+        f"rclkn clkn inn {SOURCE_OHMS}",
+    ])
+
+
 def logic_level(name, node, high):
     level = "{vdd}" if high else "0"
     return f"v{name} {node}_src 0 {level}\nr{name} {node}_src {node} {LOGIC_OHMS}"
 
 
-def deck(title, header, netlist, blocks, body, step, stop, vectors, data):
+def _supplies(ramp):
+    if ramp:
+        return [f"vcc vcc 0 pwl(0 0 {POWER_RAMP:.3e} {{vcc}})",
+                f"vdd vdd 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})",
+                f"vload vload 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})"]
+    return ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vload vload 0 {vdd}"]
+
+
+def _top(title, bench, blocks, body, ramp):
     includes = [f".include {ROOT / 'spice' / block}.sp" for block in blocks]
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        *includes,
-        ".options method=trap",
-        "",
-        "* SUPPLIES",
-        "* Every run powers up from zero, because the operating point of the latches does not converge.",
-        f"vcc vcc 0 pwl(0 0 {RAMP:.3e} {{vcc}})",
-        f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        f"vload vload 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        f"ibias 0 ibias pwl(0 0 {RAMP:.3e} 0 {RAMP + BIAS_RAMP:.3e} 20u)",
-        "",
-        body,
-        "",
-        f".tran {min(step, MAX_STEP):.4e} {stop:.4e} uic",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return [title, bench.includes().rstrip(), *includes, "", "* SUPPLIES AND BIAS", *_supplies(ramp),
+            bias_cell(), "", body, ""]
+
+
+def _run_to_state(lines, bench, name):
+    raw = bench.workdir / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    ngspice.run("\n".join(lines), bench.workdir, name)
+    return last_point(raw)
+
+
+def _ic_lines(state):
+    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items()))
+
+
+def _gear_control(name, stop, step):
+    return [".options method=gear", ".control", "set num_threads=1", "set filetype=ascii",
+            f"tran {step:.3e} {stop:.4e} {stop - 2 * step:.4e} {step:.3e}", f"write {name}.raw", "quit", ".endc", ".end", ""]
+
+
+def ramp_state(bench, blocks, body, name):
+    lines = _top(f"{name}, power-up", bench, blocks, body, ramp=True)
+    return _run_to_state(lines + _gear_control(name, BIAS_UP, BIAS_STEP), bench, name)
+
+
+def held_bias_state(bench, blocks, body, name):
+    bias_lines = [f"{name}, bias start-up", bench.includes().rstrip(), f".include {ROOT / 'spice' / 'prescaler'}.sp",
+                  "", "* SUPPLIES AND BIAS", *_supplies(ramp=True), bias_cell(), "",
+                  "* LOAD", f"vcm cm 0 {{vcc-{SWING / 2}}}", "xload cm cm ibias nb ckp ckn vref vcc 0 div_bias", ""]
+    first = _run_to_state(bias_lines + _gear_control(f"{name}_bias", BIAS_UP, BIAS_STEP), bench, f"{name}_bias")
+    bias = {node: value for node, value in first.items() if node == "ibias" or node.startswith("xbias.")}
+    if "ibias" not in bias:
+        raise BenchError(f"{name}: the bias start-up gave no ibias")
+    lines = _top(f"{name}, settle from the bias", bench, blocks, body, ramp=False)
+    lines += [_ic_lines(bias), ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii",
+              f"tran {SETTLE_STEP:.3e} {SETTLE_UP:.4e} {SETTLE_UP - 4 * SETTLE_STEP:.4e} {SETTLE_STEP:.3e}",
+              f"write {name}.raw", "quit", ".endc", ".end", ""]
+    return _run_to_state(lines, bench, name)
+
+
+def power_up(bench, blocks, body, name, keep, ramp_first=False):
+    """Node voltages of the powered and settled deck, as .ic lines for the nodes that keep accepts."""
+    if ramp_first:
+        try:
+            state = ramp_state(bench, blocks, body, name)
+        except (BenchError, RuntimeError) as error:
+            print(f"power-up ramp failed ({error}), the held-bias start is used")
+            state = held_bias_state(bench, blocks, body, f"{name}_held")
+    else:
+        state = held_bias_state(bench, blocks, body, name)
+    kept = {node: value for node, value in state.items() if keep(node)}
+    if not kept:
+        raise BenchError(f"{name}: the power-up kept no node")
+    return _ic_lines(kept)
+
+
+def last_point(path):
+    """Node voltages of the last point of an ASCII raw file, by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:")
+    except ValueError:
+        raise BenchError(f"{path}: raw file not understood") from None
+    names = [line.split()[1] for line in lines[first:values]]
+    numbers = [line.split()[-1] for line in lines[values + 1:] if line.strip()]
+    if not names or len(numbers) < len(names):
+        raise BenchError(f"{path}: raw file holds no point")
+    last = [float(number) for number in numbers[-len(names):]]
+    return {name[2:-1]: value for name, value in zip(names, last)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def deck(title, bench, blocks, body, state, step, stop, vectors, data):
+    lines = _top(title, bench, blocks, body, ramp=False)
+    lines += [state, ".options method=trap",
+              f".tran {min(step, MAX_STEP):.4e} {stop:.4e}",
+              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def simulate(text, workdir, name):

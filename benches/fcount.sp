@@ -19,7 +19,8 @@ vsel sel_src 0 0
 rsel sel_src sel 50
 vgate gate_src 0 pulse(0 {vdd} {gate_on} 80p 80p {320n - 80p} 1u)
 rgate gate_src gate 50
-vclear clear_src 0 pulse(0 {vdd} 2.48n 80p 80p 8n 1u)
+* clear is high from the start, so the operating point finds every counter bit through its reset path.
+vclear clear_src 0 pwl(0 {vdd} 10.48n {vdd} 10.56n 0)
 rclear clear_src clear 50
 
 * DUT

@@ -1,4 +1,4 @@
-fcount bench, ring input at 2.2 GHz in a 320 ns gate
+fcount bench, ring input at 2.2 GHz in a 40 ns gate
 .include $ROOT/spice/fcount.sp
 
 .param period=454.5454545p
@@ -17,9 +17,10 @@ vring ring_src 0 pulse(0 {vdd} 0.13n 30p 30p {period/2 - 30p} {period})
 rring ring_src ring 50
 vsel sel_src 0 {vdd}
 rsel sel_src sel 50
-vgate gate_src 0 pulse(0 {vdd} {gate_on} 80p 80p {320n - 80p} 1u)
+vgate gate_src 0 pulse(0 {vdd} {gate_on} 80p 80p {40n - 80p} 1u)
 rgate gate_src gate 50
-vclear clear_src 0 pulse(0 {vdd} 2.48n 80p 80p 8n 1u)
+* clear is high from the start, so the operating point finds every counter bit through its reset path.
+vclear clear_src 0 pwl(0 {vdd} 10.48n {vdd} 10.56n 0)
 rclear clear_src clear 50
 
 * DUT
@@ -57,7 +58,7 @@ xload_b11 b11 nb11 vlogic 0 fcount_inv
 .control
 set num_threads=1
 save vdd i(vdd) a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7 a8 b8 a9 b9 a10 b10 a11 b11
-tran 5p 350n 0 9p
+tran 5p 70n 0 9p
 
 * READ AFTER THE GATE
 let last = length(time) - 1
@@ -72,11 +73,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
   let undefined_bits = undefined_bits + (abs(v(b$bit)[last] - half) lt 0.6 * half)
 end
 let fast_sum_count = count_a + count_b
-let fast_sum_error = abs(fast_sum_count - 1408)
+let fast_sum_error = abs(fast_sum_count - 176)
 
 * SUPPLY CURRENT
-meas tran counting_mean avg i(vdd) from=20n to=320n > /dev/null
-meas tran idle_mean avg i(vdd) from=340n to=350n > /dev/null
+meas tran counting_mean avg i(vdd) from=20n to=55n > /dev/null
+meas tran idle_mean avg i(vdd) from=60n to=70n > /dev/null
 let fast_current_ua = -1e6 * counting_mean
 let fast_idle_current_ua = -1e6 * idle_mean
 

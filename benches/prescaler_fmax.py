@@ -3,24 +3,30 @@ import sys
 
 import numpy as np
 
-from divider_deck import cml_clock, deck, environment, input_rises, logic_level, simulate
+from divider_deck import cml_clock, cml_static, deck, environment, input_rises, logic_level, power_up, simulate
 from adpll import divider_measure, measure
+from adpll.bench_env import BenchError
 
 # RUN SETTINGS
 # Top input frequency of each corner, the fastest DCO code with margin, and the slowest.
 TOP = {"tt": 5.2e9, "slow": 3.4e9, "fast": 6.0e9}
 BOTTOM = 1.2e9
-SETTLE = 12e-9
+SETTLE = 4e-9
 PERIODS = {"top": 12, "bottom": 6}
 STEPS_PER_CYCLE = 50
 COUNTER_FLOPS = 9
+STIMULUS_NODES = {"inp", "inn", "clkp", "clkn", "mc", "mc_src", "vcc", "vdd", "vload"}
 
 
-def body(frequency, modulus_control):
+def keep(node):
+    return node not in STIMULUS_NODES
+
+
+def body(clock, modulus_control):
     loads = [f"xck{index} 0 out ckq{index} vload 0 div_tspc" for index in range(COUNTER_FLOPS)]
     return "\n".join([
         "* STIMULI",
-        cml_clock(frequency),
+        clock,
         logic_level("mc", "mc", modulus_control),
         "",
         "* DUT",
@@ -35,9 +41,14 @@ def body(frequency, modulus_control):
 
 
 def main():
-    header, netlist, workdir, corner, vdd = environment("prescaler_fmax")
+    bench = environment("prescaler_fmax")
+    corner, vdd = bench.corner, bench.vdd
     if corner not in TOP:
         sys.exit(f"prescaler_fmax bench: no top frequency for corner {corner}")
+    try:
+        state = power_up(bench, ["prescaler"], body(cml_static(), 0), "prescaler_fmax_power_up", keep)
+    except (BenchError, RuntimeError) as error:
+        sys.exit(f"prescaler_fmax bench: {error}")
     vectors = ["v(inp)", "v(inn)", "v(out)", "i(vcc)", "i(vdd)"]
     errors = 0
     for place, frequency in (("top", TOP[corner]), ("bottom", BOTTOM)):
@@ -46,10 +57,10 @@ def main():
             period = 1.0 / frequency
             stop = SETTLE + (PERIODS[place] + 1.5) * ratio * period
             name = f"prescaler_fmax_{place}_mc{modulus_control}"
-            text = deck(f"prescaler at {frequency / 1e9:.2f} GHz, mc {modulus_control}", header, netlist,
-                        ["prescaler"], body(frequency, modulus_control), period / STEPS_PER_CYCLE, stop,
+            text = deck(f"prescaler at {frequency / 1e9:.2f} GHz, mc {modulus_control}", bench, ["prescaler"],
+                        body(cml_clock(frequency), modulus_control), state, period / STEPS_PER_CYCLE, stop,
                         vectors, f"{name}.txt")
-            columns = simulate(text, workdir, name)
+            columns = simulate(text, bench.workdir, name)
             time = columns["time"]
             if place == "top" and modulus_control == 0:
                 window = time >= SETTLE

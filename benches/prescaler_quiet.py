@@ -3,13 +3,16 @@ import sys
 
 import numpy as np
 
-from divider_deck import SOURCE_OHMS, SWING, deck, environment, logic_level, simulate
+from divider_deck import SOURCE_OHMS, SWING, deck, environment, logic_level, power_up, simulate
 from adpll import divider_measure
+from adpll.bench_env import BenchError
 
 # RUN SETTINGS
-SETTLE = 12e-9
+# The fine run starts from the power-up's last point, so it settles in a few ns.
+SETTLE = 2e-9
 WINDOW = 50e-9
 STEP = 8e-12
+STIMULUS_NODES = {"cm", "inp", "inn", "mc", "mc_src", "vcc", "vdd", "vload"}
 
 
 def body(modulus_control):
@@ -30,17 +33,26 @@ def body(modulus_control):
     ])
 
 
+def keep(node):
+    return node not in STIMULUS_NODES
+
+
 def main():
-    header, netlist, workdir, corner, vdd = environment("prescaler_quiet")
+    bench = environment("prescaler_quiet")
+    vdd = bench.vdd
     vectors = ["v(out)", "v(outb)", "v(xdut.ckp)", "v(xdut.ckn)"]
     toggles = 0
     swings = []
     offsets = []
     for modulus_control in (0, 1):
         name = f"prescaler_quiet_mc{modulus_control}"
-        text = deck(f"prescaler with no input, mc {modulus_control}", header, netlist, ["prescaler"],
-                    body(modulus_control), STEP, SETTLE + WINDOW, vectors, f"{name}.txt")
-        columns = simulate(text, workdir, name)
+        try:
+            state = power_up(bench, ["prescaler"], body(modulus_control), f"{name}_power_up", keep)
+        except (BenchError, RuntimeError) as error:
+            sys.exit(f"prescaler_quiet bench: {error}")
+        text = deck(f"prescaler with no input, mc {modulus_control}", bench, ["prescaler"],
+                    body(modulus_control), state, STEP, SETTLE + WINDOW, vectors, f"{name}.txt")
+        columns = simulate(text, bench.workdir, name)
         time = columns["time"]
         window = time >= SETTLE
         for output in ("v(out)", "v(outb)"):

@@ -9,9 +9,15 @@ xw1 e1 clk w1 vdd vss div_tspc
 xmc f clk mc vdd vss div_tspc
 xdv g clk dq vdd vss div_tspc
 
+* RESTART RETIMING
+* restart comes from the CKR domain. Two flops on the prescaler output move it to just after a
+* clock edge, so every counter flop sees one load level for a whole period.
+xr1 restart clk r1 vdd vss div_tspc
+xr2 r1 clk rs vdd vss div_tspc
+
 * LOAD ON RESTART OR TERMINAL COUNT
 xzero c2 c1 c0 zero vdd vss div_nor3
-xloadb restart zero loadb vdd vss div_nor2
+xloadb rs zero loadb vdd vss div_nor2
 xload loadb load vdd vss div_inv
 
 * PROGRAM COUNTER
@@ -38,10 +44,15 @@ xsnz s1 s0 sz vdd vss div_nor2
 xsnzb sz snz vdd vss div_inv
 xf snz w1 load f vdd vss div_mux2
 
-* DIVIDER OUTPUT, HIGH FOR THE CYCLE AFTER COUNT ONE
-xone restart c2 c1 one vdd vss div_nor3
-xgb one c0 gb vdd vss div_nand2
-xg gb g vdd vss div_inv
+* DIVIDER OUTPUT
+* Set after count one and cleared after count four, so div is high for P - 3 prescaler periods
+* (about half the reference period) and low for three. It stays low through restart.
+xone c2 c1 k0 one vdd vss div_nor3
+xfourb c2 low fourb vdd vss div_nand2
+xholdb dq fourb holdb vdd vss div_nand2
+xhold holdb hold vdd vss div_inv
+xidle one hold idle vdd vss div_nor2
+xg rs idle g vdd vss div_nor2
 xdb dq db vdd vss div_inv
 xdiv db div vdd vss div_inv4
 
@@ -77,7 +88,7 @@ xcw28 u0 vss cparasitic c=1f
 xcw29 sz vss cparasitic c=1f
 xcw30 snz vss cparasitic c=1f
 xcw31 one vss cparasitic c=1f
-xcw32 gb vss cparasitic c=1f
+xcw32 fourb vss cparasitic c=1f
 xcw33 db vss cparasitic c=1f
 xcw34 div vss cparasitic c=4f
 xcw35 restart vss cparasitic c=3f
@@ -86,4 +97,9 @@ xcw37 pm1_1 vss cparasitic c=2f
 xcw38 pm1_2 vss cparasitic c=2f
 xcw39 s0 vss cparasitic c=2f
 xcw40 s1 vss cparasitic c=2f
+xcw41 r1 vss cparasitic c=1f
+xcw42 rs vss cparasitic c=2f
+xcw43 holdb vss cparasitic c=1f
+xcw44 hold vss cparasitic c=1f
+xcw45 idle vss cparasitic c=1f
 .ends counters

@@ -92,3 +92,82 @@ def test_garbled_waveform_fails(t, v):
 def test_a_run_that_ends_early_fails():
     with pytest.raises(ValueError):
         dm.transitions([0.0, 1e-9], [0.0, 1.0], 0.5, start=2e-9)
+
+
+def test_program_words_of_the_extreme_ratios():
+    assert dm.program(20) == (4, 0)
+    assert dm.program(32) == (7, 0)
+    assert dm.program(23) == (4, 3)
+    with pytest.raises(ValueError):
+        dm.program(19)
+    with pytest.raises(ValueError):
+        dm.program(33)
+
+
+def test_restart_cycles_add_two_fifths_only_with_a_swallow():
+    assert dm.restart_cycles(20) == 20
+    assert dm.restart_cycles(28) == 28
+    assert dm.restart_cycles(21) == 23
+    assert dm.restart_cycles(31) == 33
+
+
+def test_restart_count_of_a_right_first_edge():
+    clock = np.arange(200) + 0.1
+    prescaler = clock[::4] + 0.35
+    first = int(np.searchsorted(prescaler, 30.0, side="right"))
+    for slip in (0, 1):
+        div = prescaler[first + slip + 5] + 0.2
+        result = dm.restart_count(clock, prescaler, 30.0, div, 20)
+        assert result == (slip, 20)
+        assert not dm.restart_error(*result, 20)
+
+
+def test_restart_count_catches_a_late_edge_and_a_wrong_count():
+    clock = np.arange(200) + 0.1
+    prescaler = clock[::4] + 0.35
+    release = 30.0
+    first = int(np.searchsorted(prescaler, release, side="right"))
+    # Launched P = 5 prescaler edges after the edge two after the first: a slip of 2.
+    div = prescaler[first + 2 + 5] + 0.2
+    slip, cycles = dm.restart_count(clock, prescaler, release, div, 20)
+    assert (slip, cycles) == (2, 20)
+    assert dm.restart_error(slip, cycles, 20)
+    assert dm.restart_error(0, 24, 20)
+    assert dm.restart_error(0, 20, 21)
+    assert not dm.restart_error(1, 23, 21)
+
+
+def test_restart_count_needs_edges_after_the_release():
+    clock = np.arange(100) + 0.1
+    prescaler = clock[::4] + 0.35
+    with pytest.raises(ValueError):
+        dm.restart_count(clock, prescaler, 200.0, 210.0, 20)
+    with pytest.raises(ValueError):
+        dm.restart_count(clock, prescaler, 30.0, 31.0, 20)
+    with pytest.raises(ValueError):
+        dm.restart_count(clock, prescaler[::-1], 30.0, 60.0, 20)
+
+
+def test_high_times_of_a_known_pulse():
+    t = np.linspace(0, 100e-9, 100001)
+    v = np.where((t % 10e-9) < 4e-9, 1.2, 0.0)
+    highs = dm.high_times(t[1:], v[1:], 0.6)
+    assert highs == pytest.approx(np.full(highs.size, 4e-9), abs=2e-12)
+    lows = dm.high_times(t[1:], 1.2 - v[1:], 0.6)
+    assert lows == pytest.approx(np.full(lows.size, 6e-9), abs=2e-12)
+
+
+def test_high_times_skip_a_pulse_without_a_fall():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t > 5e-9, 1.2, 0.0)
+    assert dm.high_times(t, v, 0.6).size == 0
+
+
+def test_restart_count_catches_a_halved_prescaler():
+    clock = np.arange(300) + 0.1
+    prescaler = clock[::8] + 0.35
+    first = int(np.searchsorted(prescaler, 30.0, side="right"))
+    div = prescaler[first + 5] + 0.2
+    slip, cycles = dm.restart_count(clock, prescaler, 30.0, div, 20)
+    assert (slip, cycles) == (0, 40)
+    assert dm.restart_error(slip, cycles, 20)

@@ -19,19 +19,22 @@ The CML-to-CMOS converter drops the CML levels by one Vbe in emitter followers, 
 
 ## Counters
 
-Seven TSPC flops hold the program counter (3 bits), the swallow counter (2 bits), mc and div. Static gates form the next state.
+Nine TSPC flops hold the restart retimer (2), the program counter (3 bits), the swallow counter (2 bits), mc and div. Static gates form the next state.
 
 | Signal | Next state |
 |---|---|
-| load | restart or program counter at zero |
+| r1, rs | restart, then r1, both on the prescaler output |
+| load | rs or program counter at zero |
 | program counter | pm1 on load, else count down |
 | swallow counter | s on load, else count down and hold at zero |
 | mc | (s not zero) on load, else swallow counter at 2 or more |
-| div | restart low and program counter at one |
+| div | rs low and (program counter at one, or div high and program counter not at four) |
 
-While restart is high the counters reload on every edge. The count starts on the first prescaler edge after restart falls, and the first div edge follows P - 1 prescaler periods later. div is a flop output buffered by an inverter and a 4x inverter.
+restart comes from the CKR domain. It passes two flops clocked by the prescaler output before it reaches the load gate, so rs changes just after a prescaler edge and every counter flop sees the same load level for a whole period. A release inside the setup window of r1 moves the whole count by one prescaler period and never corrupts it. While rs is high the counters reload on every edge and div is held low.
 
-Note that restart comes from the CKR domain and is not synchronised. If it falls within the setup window of a prescaler edge, some flops can load and others count, which corrupts the first period only.
+div rises on the edge that takes the program counter from one to zero and falls on the edge that leaves four. It is therefore high for P - 3 prescaler periods and low for three, which is 35 to 63% of the reference period over the ratios. The high time is longer than the TDC line at slow, and the low time leaves room to capture an early edge. div is a flop output buffered by an inverter and a 4x inverter.
+
+The first div edge after a release comes P prescaler edges after the edge on which r1 samples restart low, two edges later than without the retimer. While restart is high mc follows (S not zero), so the prescaler divides by 5 for the first two of those periods when S is not zero. Counted in input cycles from the sampling edge, the first edge comes at N, or N + 2 when S is not zero, and every later period is N. The logic and the model must expect this count, with the sampling edge being the first prescaler edge after the release or the one after it.
 
 ## Ports
 
@@ -43,25 +46,52 @@ Note that restart comes from the CKR domain and is not synchronised. If it falls
 
 ## Benches
 
-Every bench powers up from zero (supplies in 1 ns, ibias over the next 1 ns), because the DC operating point of the latches does not converge reliably. Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, through 50 ohm. Steps are 1/50 of the input period and never above 8 ps.
+The tails are fed from the bias cell at the corner, one 20 uA unit with the other seven parked on vcc. Neither the latches, the TSPC counters nor the bias core have a DC operating point that converges from scratch, and the bias cell needs about 300 ns to start. Each bench therefore first reaches a powered state in one of two ways, and the last point of that run starts every fine run as .ic lines, stimulus nodes left out.
+
+- Ramp. The whole deck ramps its supplies over 20 ns and runs 500 ns in 1 ns steps (gear). The divider bench tries this first. At slow a latch regenerates at 103 ns while its tail current creeps up, and the VBIC self-heating node gets a NaN at any step long enough for the run (0.25 ns steps failed too).
+- Held bias. The bias cell alone, loaded by a copy of the prescaler's tail reference (div_bias), ramps and runs 500 ns in 1 ns steps. The whole deck then finds its operating point with the bias nodes held at that run's last point, and settles for 12 ns in 8 ps steps. The prescaler benches use this at every corner. With the counters in the deck it converges only at slow, where the divider bench falls back to it and says so in its log.
+
+Both hold the inputs at the CML common mode and restart high. A static differential level would shift the AC-coupled clock gates, and the prescaler then divides by 2 and 3 for the first 8 ns of the clock.
+
+Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, through 50 ohm. Fine steps are 1/20 of the input period and never above 15 ps in the divider bench, and 1/50 in the prescaler benches.
 
 | Bench | What runs | Figures |
 |---|---|---|
-| divider | ratios 20 to 32 at N x 100 MHz, restart falls at 6 ns, two div periods each | ratio_errors, div_delay_ps, div_delay_spread_ps, presc_current_ma, divider_vdd_current_ma |
-| prescaler_quiet | inp = inn at the common mode, mc 0 and 1, 50 ns counted after 10 ns of power-up | quiet_toggles, out_swing_v, clock_offset_mv |
+| divider | ratios 20 to 32 at N x 100 MHz, restart falls at 4.5 ns, the first div edge and one full period each; then one run at N = 20 that releases restart six times, at -1 ns and at -160, -110, -70, -40 and -10 ps from a prescaler edge | ratio_errors, restart_errors, div_high_ns, div_low_ns, div_delay_ps, div_delay_spread_ps, presc_current_ma, divider_vdd_current_ma |
+| prescaler_quiet | inp = inn at the common mode, mc 0 and 1, 50 ns counted after 2 ns | quiet_toggles, out_swing_v, clock_offset_mv |
 | prescaler_fmax | /4 and /5 at the corner's top frequency (5.2, 3.4, 6.0 GHz) and at 1.2 GHz | fmax_errors, presc_current_ma, presc_vdd_current_ma, out_swing_v |
+
+A first div edge counts as wrong in restart_errors when it is not launched P prescaler edges after the sampling edge, when the sampling edge is neither the first prescaler edge after the release nor the next one, or when the input cycles between them differ from N (N + 2 with S not zero). The ratio runs add their own first edge to the same figure.
+
+The planted fault tests/faults/prescaler_gate_offset_zero.patch feeds both clock-pair gates from vbn, so the 130 mV offset is lost and prescaler_quiet must see toggles.
+
+## Frequency counter operating point
+
+Every TSPC flop leaves one node without a DC path at either clock level, so a DC operating point of fcount is not defined. With clear low at the start, the fcount benches reached it only through ngspice's transient fallback, with the state node of every ripple bit at 0.6 to 0.8 V. Both fcount benches now hold clear high from the start until 10.5 ns. clear pulls x low and y high in each toggle flop and forces the gated clock high, so every state node is pulled low through its own reset path and the operating point converges by gmin stepping alone.
+
+The six synchroniser and retiming flops (three a phase) still come out of the operating point with their dynamic nodes between 0.5 and 0.9 V (sync1, sync2 and hold). We leave them so, because nothing reads them before they are written. The input clock runs from 0.2 ns and gate stays low for the first 15 ns, so each of these flops is clocked at least nine times with a settled input before the gate opens, and while clear is high the gated clock does not depend on hold.
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim` of each bench and corner, from the block-level configuration of the divider alone, which held the same cells and benches as `signoff/adpll.toml`.
+Schematic with estimated wire loads and the bias cell, from `signoff sim signoff/adpll.toml BENCH --corner CORNER`, one bench and corner at a time on one core. The two fcount rows are the frequency counter benches.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | divider.ratio_errors | 0 | 0 | 0 |
-| divider.div_delay_ps | 553.8 | 745.5 | 424.1 |
-| divider.presc_current_ma (vcc, N = 32) | 2.337 | 2.29 | 2.424 |
+| divider.restart_errors | 0 | 0 | 0 |
+| divider.div_high_ns (least, N = 23) | 3.528 | 3.548 | 3.514 |
+| divider.div_low_ns (least, N = 32) | 3.698 | 3.68 | 3.712 |
+| divider.div_delay_ps | 588.2 | 770.2 | 466.0 |
+| divider.presc_current_ma (vcc, N = 32) | 2.349 | 2.661 | 2.150 |
 | prescaler_fmax.fmax_errors | 0 | 0 | 0 |
-| prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.34 | 2.299 | 2.45 |
-| prescaler_fmax.presc_vdd_current_ma | 0.256 | 0.158 | 0.323 |
+| prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.344 | 2.657 | 2.165 |
+| prescaler_fmax.presc_vdd_current_ma | 0.256 | 0.156 | 0.329 |
 | prescaler_quiet.quiet_toggles | 0 | 0 | 0 |
-| prescaler_quiet.clock_offset_mv | 129.9 | 121.4 | 138.7 |
+| prescaler_quiet.clock_offset_mv | 130.2 | 121.8 | 138.9 |
+| fcount.sum_error (401 expected) | 0 | 0 | 0 |
+| fcount_fast.fast_sum_error (176 expected) | 0 | 0 | 0 |
+| CPU time of the divider bench (min) | 7.7 | 13.0 | 9.0 |
+
+The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy, prescaler_quiet counted 516 toggles at tt.
+
+The 2.2 GHz counter bench now gates 40 ns (88 periods a phase) instead of 320 ns, at the same rate. It took 3.0 CPU minutes at tt against 15.0 before.
