@@ -146,29 +146,6 @@ def cycle_counts(fast_edges, slow_edges):
     return np.diff(placed)
 
 
-def correction_sign_ok(errors, codes, reference, latency=2, minimum=3):
-    """True when the code moves against the measured error.
-
-    Each cycle's code, taken latency cycles after its error, is compared with
-    the reference (preset) code. The correction is right when the code lies
-    below the reference for a positive error and above it for a negative one,
-    summed over the cycles with |e| >= minimum. Raises ValueError when no cycle
-    has an error that large, because the sign is then not shown.
-    """
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if errors.shape != codes.shape:
-        raise ValueError("errors and codes must be of one length")
-    if errors.size <= latency:
-        raise ValueError("the record is shorter than the latency")
-    cause = errors[:-latency]
-    moved = codes[latency:] - reference
-    used = np.abs(cause) >= minimum
-    if not np.any(used):
-        raise ValueError(f"no cycle with |e| >= {minimum}, the sign is not shown")
-    return float(np.sum(cause[used] * moved[used])) < 0
-
-
 def periodic_deviation(edge_times, per_cycle):
     """Peak periodic time deviation of each harmonic of the reference.
 
@@ -206,3 +183,102 @@ def spur_dbc(edge_times, per_cycle, frequency):
     if worst <= 0:
         return -math.inf
     return 20.0 * math.log10(math.pi * frequency * worst)
+
+
+# CORRECTION ON THE TRANSISTOR EDGES
+
+def _rising_times(values, label, minimum):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise ValueError(f"{label}: at least {minimum} edges are needed, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"{label} must be finite and rising")
+    return values
+
+
+def cycle_periods(dco_edges, boundaries, settle=0.0):
+    """Mean DCO period inside each interval between consecutive boundaries.
+
+    Edges closer than settle after the start of an interval are left out, so the
+    oscillator has time to follow a code that changed on the boundary.
+    """
+    dco_edges = _rising_times(dco_edges, "DCO edges", 3)
+    boundaries = _rising_times(boundaries, "code boundaries", 2)
+    periods = []
+    for start, end in zip(boundaries[:-1], boundaries[1:]):
+        inside = dco_edges[(dco_edges >= start + settle) & (dco_edges < end)]
+        if inside.size < 3:
+            raise ValueError(f"only {inside.size} DCO edges between {start:.4e} and {end:.4e} s")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return np.array(periods)
+
+
+def period_gain(periods, codes, kdco, frequency, times=None):
+    """Measured slope of the DCO period against the fine code, over the fitted one, and the drift.
+
+    The fitted slope is -kdco / frequency^2, so a DCO that follows its code with
+    the fitted gain gives 1 and a reversed or swapped bus gives a value far from
+    it, often negative. With times, a straight drift of the period in time is
+    fitted beside the code and returned in s/s, otherwise the drift is 0. Raises
+    ValueError when the codes take fewer than two values (or three with times),
+    because the gain is then not shown.
+    """
+    periods = np.asarray(periods, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    columns = [codes, np.ones_like(codes)]
+    if times is not None:
+        times = np.asarray(times, dtype=float)
+        if times.shape != codes.shape or not np.all(np.isfinite(times)):
+            raise ValueError("times must be finite and of the length of the codes")
+        columns.insert(1, times - times.mean())
+    if periods.shape != codes.shape or periods.ndim != 1:
+        raise ValueError("periods and codes must be 1-D and of one length")
+    if not (np.all(np.isfinite(periods)) and np.all(np.isfinite(codes))) or np.any(periods <= 0):
+        raise ValueError("periods and codes must be finite and periods positive")
+    if not (math.isfinite(kdco) and kdco != 0 and frequency > 0):
+        raise ValueError(f"fitted KDCO {kdco} or frequency {frequency} unusable")
+    if np.unique(codes).size < 2 or codes.size < len(columns) + 1:
+        raise ValueError("the fine code takes too few values, the gain is not shown")
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < len(columns):
+        raise ValueError("the code follows time exactly, the gain is not shown")
+    solution = np.linalg.lstsq(matrix, periods, rcond=None)[0]
+    drift = float(solution[1]) if times is not None else 0.0
+    return float(solution[0] / (-kdco / frequency ** 2)), drift
+
+
+def phase_errors(divider_edges, reference_edges, target):
+    """Divider edge time less its reference edge and the lock target, one per divider edge.
+
+    Each divider edge is paired with the reference edge nearest to it less target.
+    """
+    divider_edges = _rising_times(divider_edges, "divider edges", 1)
+    reference_edges = _rising_times(reference_edges, "reference edges", 1)
+    wanted = divider_edges - target
+    index = np.clip(np.searchsorted(reference_edges, wanted), 1, max(reference_edges.size - 1, 1))
+    if reference_edges.size == 1:
+        index = np.zeros_like(index)
+    else:
+        before = reference_edges[index - 1]
+        after = reference_edges[index]
+        index = np.where(np.abs(wanted - before) <= np.abs(wanted - after), index - 1, index)
+    return divider_edges - reference_edges[index] - target
+
+
+def correction_ok(gain_ratio, errors, tolerance=2.0, shrink=0.1, minimum=0.0):
+    """True when the DCO follows its code with the fitted gain and the phase error shrinks.
+
+    gain_ratio must lie within a factor tolerance of 1, and the last phase error
+    must be smaller in size than the first by at least the fraction shrink.
+    Raises ValueError when the first error is below minimum (the step is not
+    shown) or the record is too short.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("at least two finite phase errors are needed")
+    if not math.isfinite(gain_ratio) or tolerance <= 1:
+        raise ValueError(f"gain ratio {gain_ratio} or tolerance {tolerance} unusable")
+    if abs(errors[0]) < minimum:
+        raise ValueError(f"first phase error {errors[0]:.3e} s is below {minimum:.3e} s, the step is not shown")
+    gain_ok = 1 / tolerance <= gain_ratio <= tolerance
+    return bool(gain_ok and abs(errors[-1]) <= (1 - shrink) * abs(errors[0]))

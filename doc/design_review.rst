@@ -19,12 +19,12 @@ First review of the plan
      - A 1 MHz crossover with one cycle of latency gives a closed-loop -3 dB point of 1.38 MHz, so the bandwidth row fails with a perfect trim.
      - high
      - G = 0.042 with two cycles of latency (1.01 MHz, 64.5 degrees). Bandwidth is the -3 dB point of the reference-to-output phase transfer.
-     - Pending: model bench rows bandwidth and phase_margin, and a unit test of the bandwidth measurement. The two-cycle latency itself is tested in the loop filter test.
+     - Model bench rows bandwidth and phase_margin at N = 20 and 32 and at the extreme lock codes, and a unit test of both measurements on a z-domain loop of known gain (within 2% of 1.01 MHz and 64.5 degrees). The two-cycle latency is tested in the loop filter test.
    * - 2
      - The KDCO count over 64 codes with a 128-cycle gate resolves only 6 to 8% of Kp, and a ring count of t_res includes the mux.
      - medium
      - KDCO counted 128 codes apart with a 192-cycle gate, t_res from the difference of 32- and 16-stage ring counts.
-     - Pending: trim logic and its unit test. The TDC bench prints both ring frequencies.
+     - Trim unit tests with counts of known answer (Kp within 0.6% at the smallest gain), and the model bench's trim at every ratio. The TDC bench prints both ring frequencies.
    * - 3
      - The corners move the ring by -19% and +25%, so the high band's top falls below 3.2 GHz at slow and the low band's bottom rises above 2.0 GHz at fast.
      - high
@@ -34,7 +34,7 @@ First review of the plan
      - An integer fine code and a dead-zone TDC let the locked phase wander across a whole bin (7 to 11.5 ps rms).
      - high
      - Mid-rise error e = 2 code - 31, 12 fractional bits in the integral, first-order sigma-delta on the fine code.
-     - Loop filter test (no code gives zero error, sigma-delta mean equals the fraction). Pending: model row jitter.
+     - Loop filter test (no code gives zero error, sigma-delta mean equals the fraction), and the model bench's row jitter, whose model carries both quantisers.
    * - 5
      - Stacked HBT latches do not fit in 1.425 V at -40 C.
      - high
@@ -59,17 +59,17 @@ First review of the plan
      - A CML divider with no input self-oscillates, so a dead DCO reads a steady count.
      - medium
      - The prescaler stays quiet with no input. Zero or flat counts mark a dead DCO.
-     - prescaler_quiet bench. Pending: logic bench cases with a zero and a constant count.
+     - prescaler_quiet bench, and logic bench cases with both DCOs at a zero count and at a constant count, each ending in CAL_FAIL.
    * - 10
      - One synchroniser for both fcount phases makes the falling count equal the rising one.
      - medium
      - Each phase has its own synchroniser on its own edge.
-     - fcount bench at 200.5 periods in the gate (sum 401). Pending: the same case in the model.
+     - fcount bench at 200.5 periods in the gate (sum 401). The model counts both phases of the prescaler in the gate.
    * - 11
      - A ratio written while locked or calibrating leaves the code at a rail or compares the DCOs against different targets.
      - medium
      - Shadow ratio register, restart at CAL_LB, target and N latched at calibration start, out-of-range writes refused.
-     - Pending: logic bench cases.
+     - Logic bench cases with a ratio write in each of the 11 states, refused writes of 0, 19, 33 and 63, and lock at N = 20, 26, 31 and 32 around the model.
 
 Second review of the plan
 -------------------------
@@ -87,7 +87,7 @@ Second review of the plan
      - In lock the integer TDC acts as a bang-bang detector. With 4 ps of jitter the slope of the mean error is about 2.5 times the linear 2/t_res, so the real bandwidth is above 2.5 MHz while a bandwidth taken from the linear gain still reads 1 MHz.
      - high
      - The model carries the integer bins and the device noise, and measures bandwidth and phase margin with a phase modulation well below one TDC step on the locked loop. Where the measured bandwidth is out of its row, the divider-to-reference delay is dithered over one step and its noise budgeted.
-     - Not built yet: the model. Listed in ``signoff/pending``.
+     - Model bench figure bw_nodither_mhz beside the row bandwidth, which is measured with a reference modulation of a fifth of a step, dither on. refdtc and the LFSR dither are built.
    * - 2
      - The overlap row compared a high band corrected for extraction with an uncorrected low band, which hides a hole at every corner.
      - high
@@ -97,7 +97,7 @@ Second review of the plan
      - A ratio write during BIAS_UP starts calibration before the bias has settled, so a good chip can end in CAL_FAIL.
      - medium
      - In BIAS_UP a valid write updates only the ratio, and CAL_LB is entered when the bias timer ends.
-     - Not built yet: the sequencer and its bench case with writes throughout BIAS_UP and a DCO model that follows the bias settling. Listed in ``signoff/pending``.
+     - Logic bench case with a ratio write in BIAS_UP around a model DCO that follows the bias settling.
    * - 4
      - The 16-stage TDC ring runs near 2.1 GHz at fast, above the 1.5 GHz that fcount was specified for, so a lost edge zeroes t_res and Kp.
      - medium
@@ -107,7 +107,7 @@ Second review of the plan
      - The DCO bench ran only fine codes 0 and 255, so the model could not see fine-DAC curvature or a reversed step at the major carry.
      - medium
      - The dco bench also runs fine codes 64, 127, 128 and 192 at three coarse codes of each DCO and prints the least step and the gain ratio.
-     - dco bench figures fine_min_step_mhz and fine_gain_ratio. Pending: the model's use of the curve and bandwidth at the extreme lock codes.
+     - dco bench figures fine_min_step_mhz and fine_gain_ratio, and the model bench's bandwidth at the extreme lock codes. The model's DCO table takes the fine curve at its fitted points.
 
 Review of the first cut and of the plan's changes
 -------------------------------------------------
@@ -132,7 +132,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - Run b's sign check compared the TDC error with the RTL's code, so a reversed fine bus still printed locked = 1.
      - high
      - The sign is judged on the transistor edges: the DCO period must move with the code with the fitted KDCO's sign and size, and the divider phase error must shrink. Run b starts with a phase step of about 8 TDC steps.
-     - Loop bench at every corner, and a unit test of the judgement on synthetic edges of a reversed fine bus.
+     - Loop bench at every corner, and a unit test of the judgement on synthetic edges of a reversed fine bus. No ``[[fault]]`` reverses the bus in the deck, because it would rerun the 38-minute loop bench at every corner.
    * - 14
      - A step comparison in % of the step fails a correct model and passes one with half or 1.6 times the loop gain.
      - high
@@ -142,7 +142,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - restart from the CKR domain is not retimed to the prescaler, so a release in the setup window puts the first divider edge up to two prescaler periods off, where an early edge reads as late.
      - medium
      - restart is retimed by two TSPC flops on the prescaler output before the load gate.
-     - Divider bench releasing restart across one prescaler period.
+     - Divider bench releasing restart at six points across one prescaler period (row divider_restart). The model counts N cycles from the release, so the logic bench's start case covers only a late first edge, and the early-edge case is listed in ``signoff/pending``.
    * - 16
      - The loop bench re-ran the block benches for the model and then the transistor deck, about 43 minutes serial a corner, and the CI aim was given as 60 minutes.
      - medium
@@ -152,19 +152,19 @@ The first cut was reviewed against the specification and the updated plan by a r
      - The dco, divider and prescaler benches fed their blocks from an ideal 20 uA, while the bias cell gives 23.7 uA at slow and 17.4 uA at fast.
      - medium
      - Every block bench is fed from the bias cell at its corner.
-     - dco, divider and prescaler benches at every corner.
+     - Divider, prescaler_quiet and prescaler_fmax benches at every corner. The dco bench is still fed from an ideal 20 uA and is listed in ``signoff/pending``.
    * - 18
      - The tails kick the shared gate node vbn, which dips 10 mV at start-up and recovers over 15 ns after the dco bench took its periods. The 150:1 mirror also multiplies the unit's noise.
      - medium
      - vbn is filtered by a series resistor and a MIM capacitor with a start-up short, and the dco bench takes the period once it has settled.
-     - dco bench; the DCO noise estimate with the bias's share shown.
+     - Not built: the first filter drifted the loop at tt and was taken out (see the design failures). Listed in ``signoff/pending``.
    * - 19
      - A one-LSB fine step first lost about 10 ps of phase before adding its 3.9 ps, because the DAC's switching transient outweighed the step.
      - high
      - Each bit steers its unit with complementary gates from one driver, make before break, all bits on one edge. The bench measures the phase of one-LSB steps up and down at the usual codes and at the carries, and the model carries the measured response.
-     - dco bench figures of the one-LSB step phase; the model's jitter with the measured step response.
+     - Not built: the first driver failed at the 63/64 carry and was taken out with the filter. Listed in ``signoff/pending``.
    * - 20
      - A dither spanning seven eighths of a step linearises the TDC only where every bin is narrower than the span, and the first cut's bins differ by up to 0.86 LSB.
      - medium
      - refdtc spans two steps (16 levels of t_res/8), and the tdc bench measures the DNL around the lock code with a sweep step of a tenth of a bin.
-     - tdc bench figures of refdtc and of the DNL near the lock code; the model's bandwidth with the sample's own bins.
+     - tdc bench rows dtc_step, dtc_monotonic and dtc_span, and its DNL figures near the lock code. The model still takes equal bins, which is listed in ``signoff/pending``.

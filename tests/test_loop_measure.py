@@ -103,7 +103,7 @@ def test_error_at_the_end_is_not_settled():
     assert loop_measure.settling(np.arange(101) * 1e-8, errors) == (False, None)
 
 
-# COUNT AND SIGN
+# COUNT
 
 def test_cycle_counts():
     fast = np.arange(200) * 0.3125e-9 + 0.1e-9
@@ -116,21 +116,6 @@ def test_cycle_counts_needs_sorted_edges():
         loop_measure.cycle_counts([3.0, 2.0, 4.0], [1.0, 5.0])
     with pytest.raises(ValueError):
         loop_measure.cycle_counts([1.0, 2.0], [1.5])
-
-
-def test_correction_sign():
-    errors = [7, 7, 7, 7, 5, 5]
-    right = [110, 110, 108, 108, 108, 109]
-    wrong = [110, 110, 112, 112, 112, 111]
-    assert loop_measure.correction_sign_ok(errors, right, 110)
-    assert not loop_measure.correction_sign_ok(errors, wrong, 110)
-    negative = [-7, -7, -7, -7, -5, -5]
-    assert loop_measure.correction_sign_ok(negative, wrong, 110)
-
-
-def test_correction_sign_needs_an_error():
-    with pytest.raises(ValueError):
-        loop_measure.correction_sign_ok([1, -1, 1, -1], [110, 110, 110, 110], 110)
 
 
 # SPUR
@@ -165,3 +150,171 @@ def test_spur_rejects_bad_edges():
     edges[5] = edges[3]
     with pytest.raises(ValueError):
         loop_measure.spur_dbc(edges, 32, 3.2e9)
+
+
+# CORRECTION ON THE EDGES
+
+T_REF = 10e-9
+T_RES = 35e-12
+KDCO = 1.25e6
+F_LOCK = 3.2e9
+PRESET = 124
+CKR_DELAY = 0.7e-9
+
+
+def _reversed(code):
+    return int(f"{code:08b}"[::-1], 2)
+
+
+def _step_record(reverse=False, lead_steps=8, cycles=10, kp=12, ki=12):
+    """Edges of a loop that starts with its divider edge lead_steps TDC steps early.
+
+    The DCO runs at F_LOCK at the preset and follows the fine code with KDCO, or follows the
+    bit-reversed code when reverse is set. The filter has two cycles of latency like the RTL.
+    """
+    def frequency(code):
+        dac = _reversed(code) if reverse else code
+        reference = _reversed(PRESET) if reverse else PRESET
+        return F_LOCK + KDCO * (dac - reference)
+
+    references = np.arange(cycles + 1) * T_REF
+    boundaries = references + CKR_DELAY
+    schedule = {0: PRESET, 1: PRESET}
+    first = references[1] - lead_steps * T_RES
+    edges = [first - 40 / F_LOCK]
+    dividers, errors, integral = [], [], 0.0
+    count = None
+    while len(dividers) < cycles:
+        now = edges[-1]
+        passed = int(np.searchsorted(boundaries, now, side="right")) - 1
+        code = schedule.get(max(passed, 0), schedule[max(schedule)])
+        edges.append(now + 1 / frequency(code))
+        if count is None and edges[-1] >= first - 0.5 / F_LOCK:
+            count = 0
+        if count is not None:
+            if count % 32 == 0:
+                dividers.append(edges[-1])
+                index = len(dividers)
+                ones = int(np.clip(16 + np.floor((references[index] - edges[-1]) / T_RES), 0, 32))
+                error = 2 * ones - 31
+                errors.append(error)
+                integral += ki * error / 4096
+                schedule[index + 2] = int(np.clip(round(PRESET - integral - kp * error / 64), 0, 255))
+            count += 1
+    codes = np.array([schedule.get(index, schedule[max(schedule)]) for index in range(cycles)])
+    return np.array(edges), np.array(dividers), boundaries, codes, references
+
+
+def _judge(record, tolerance=2.0):
+    edges, dividers, boundaries, codes, references = record
+    periods = loop_measure.cycle_periods(edges, boundaries, settle=T_REF / 4)
+    middles = (boundaries[:-1] + boundaries[1:]) / 2
+    ratio, _ = loop_measure.period_gain(periods, codes, KDCO, F_LOCK, middles)
+    phases = loop_measure.phase_errors(dividers, references, 0.0)
+    return ratio, phases, loop_measure.correction_ok(ratio, phases, tolerance, 0.1, 2 * T_RES)
+
+
+def test_cycle_periods_of_known_edges():
+    edges = np.concatenate([np.arange(0, 10e-9, 300e-12), 10e-9 + np.arange(0, 10e-9, 320e-12)])
+    periods = loop_measure.cycle_periods(edges, [0.0, 10e-9, 20e-9])
+    assert periods == pytest.approx([300e-12, 320e-12], rel=1e-9)
+    settled = loop_measure.cycle_periods(edges, [0.0, 10e-9, 20e-9], settle=2e-9)
+    assert settled == pytest.approx([300e-12, 320e-12], rel=1e-9)
+
+
+def test_period_gain_known_slope_and_sign():
+    codes = np.array([120, 121, 122, 123, 124])
+    periods = 1 / (F_LOCK + KDCO * (codes - 124))
+    assert loop_measure.period_gain(periods, codes, KDCO, F_LOCK)[0] == pytest.approx(1.0, rel=0.01)
+    assert loop_measure.period_gain(periods, codes[::-1], KDCO, F_LOCK)[0] == pytest.approx(-1.0, rel=0.01)
+    assert loop_measure.period_gain(periods, codes, 2 * KDCO, F_LOCK)[0] == pytest.approx(0.5, rel=0.01)
+
+
+def test_period_gain_apart_from_a_drift():
+    codes = np.array([127, 127, 124, 124, 123, 124, 122, 123, 122])
+    times = np.arange(codes.size) * 10e-9
+    drift = -0.01e-12 / 1e-9
+    periods = 1 / (F_LOCK + KDCO * (codes - 124)) + drift * times
+    ratio, fitted = loop_measure.period_gain(periods, codes, KDCO, F_LOCK, times)
+    assert ratio == pytest.approx(1.0, rel=0.01)
+    assert fitted == pytest.approx(drift, rel=0.01)
+    assert not 0.5 <= loop_measure.period_gain(periods, codes, KDCO, F_LOCK)[0] <= 2
+    with pytest.raises(ValueError):
+        loop_measure.period_gain(periods[:4], [124, 123, 122, 121], KDCO, F_LOCK, times[:4])
+
+
+def test_phase_errors_pair_nearest_reference():
+    references = np.array([10e-9, 20e-9, 30e-9])
+    dividers = np.array([9.7e-9, 20.2e-9, 29.95e-9])
+    assert loop_measure.phase_errors(dividers, references, 0.0) == pytest.approx([-0.3e-9, 0.2e-9, -0.05e-9])
+    assert loop_measure.phase_errors(dividers, references, 0.1e-9) == pytest.approx([-0.4e-9, 0.1e-9, -0.15e-9])
+
+
+def test_correct_loop_passes():
+    ratio, phases, ok = _judge(_step_record())
+    assert ok
+    assert ratio == pytest.approx(1.0, abs=0.2)
+    assert phases[0] == pytest.approx(-8 * T_RES, abs=1e-12)
+    assert abs(phases[-1]) < 0.8 * abs(phases[0])
+
+
+def test_late_step_passes_too():
+    assert _judge(_step_record(lead_steps=-8))[2]
+
+
+def test_reversed_fine_bus_fails():
+    ratio, phases, ok = _judge(_step_record(reverse=True))
+    assert not ok
+    assert not 0.5 <= ratio <= 2
+
+
+def test_gain_outside_the_tolerance_fails():
+    edges, dividers, boundaries, codes, references = _step_record()
+    periods = loop_measure.cycle_periods(edges, boundaries, settle=T_REF / 4)
+    for kdco in (KDCO / 3, 3 * KDCO, -KDCO):
+        ratio, _ = loop_measure.period_gain(periods, codes, kdco, F_LOCK)
+        phases = loop_measure.phase_errors(dividers, references, 0.0)
+        assert not loop_measure.correction_ok(ratio, phases, 2.0, 0.1, 2 * T_RES)
+
+
+def test_growing_phase_error_fails():
+    errors = np.array([-280e-12, -300e-12, -320e-12])
+    assert not loop_measure.correction_ok(1.0, errors)
+    assert loop_measure.correction_ok(1.0, errors[::-1])
+
+
+def test_step_not_shown_fails():
+    with pytest.raises(ValueError):
+        loop_measure.correction_ok(1.0, [20e-12, 5e-12], minimum=70e-12)
+
+
+def test_one_code_shows_no_gain():
+    with pytest.raises(ValueError):
+        loop_measure.period_gain([312e-12, 313e-12], [124, 124], KDCO, F_LOCK)
+
+
+@pytest.mark.parametrize("edges, boundaries", [
+    ([], [0.0, 1e-9]),
+    ([0.1e-9, 0.2e-9, float("nan"), 0.4e-9], [0.0, 1e-9]),
+    ([0.3e-9, 0.2e-9, 0.4e-9, 0.5e-9], [0.0, 1e-9]),
+    (np.arange(0, 10e-9, 0.3e-9), [0.0]),
+    (np.arange(0, 10e-9, 0.3e-9), [0.0, 0.1e-9, 10e-9]),
+])
+def test_garbled_edges_fail(edges, boundaries):
+    with pytest.raises(ValueError):
+        loop_measure.cycle_periods(edges, boundaries)
+
+
+def test_garbled_gain_and_phase_inputs_fail():
+    with pytest.raises(ValueError):
+        loop_measure.period_gain([312e-12, float("nan")], [123, 124], KDCO, F_LOCK)
+    with pytest.raises(ValueError):
+        loop_measure.period_gain([312e-12], [123, 124], KDCO, F_LOCK)
+    with pytest.raises(ValueError):
+        loop_measure.period_gain([312e-12, 313e-12], [123, 124], 0.0, F_LOCK)
+    with pytest.raises(ValueError):
+        loop_measure.phase_errors([], [10e-9], 0.0)
+    with pytest.raises(ValueError):
+        loop_measure.correction_ok(float("nan"), [1e-10, 0.5e-10])
+    with pytest.raises(ValueError):
+        loop_measure.correction_ok(1.0, [1e-10])

@@ -1,0 +1,288 @@
+"""The RTL of the logic in Icarus under cocotb, with the model as the world around it."""
+
+import os
+import pickle
+from pathlib import Path
+
+from adpll.model import Codes
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "model_top"
+HALF_NS = 5
+APB_WAIT = 16
+
+REGISTER_FILE = ROOT / "rtl" / "regs" / "adpll_regs.rdl"
+
+STATES = ("OFF", "BIAS_UP", "CAL_LB", "CAL_HB", "SELECT", "TDC_CAL", "TRIM", "ACQUIRE", "LOCKED", "LOST",
+          "CAL_FAIL")
+
+# Output fields of the wrapper's one vector, least significant first, with their widths.
+OUTPUTS = (("bias_en", 1), ("en_lb", 1), ("en_hb", 1), ("sel", 1), ("coarse", 5), ("fine", 8), ("pm1", 3),
+           ("s", 2), ("restart", 1), ("ring_en", 1), ("ring_half", 1), ("fc_sel", 1), ("fc_gate", 1),
+           ("fc_clear", 1), ("dither", 4), ("lock", 1), ("pready", 1), ("pslverr", 1))
+
+
+def wrapper_text():
+    """A top that packs the logic's outputs into one vector, so each cycle reads one handle."""
+    ports = ", ".join(f".{name}({name})" for name, _ in OUTPUTS)
+    wires = "\n".join(f"  logic [{width - 1}:0] {name};" for name, width in OUTPUTS)
+    packed = ", ".join(name for name, _ in reversed(OUTPUTS))
+    width = sum(width for _, width in OUTPUTS)
+    return f"""// Cosimulation top of the logic, written by adpll/cosim.py.
+`timescale 1ps/1ps
+
+module {TOP} (
+  input  logic        ckr,
+  input  logic        rst_n,
+  input  logic [31:0] therm,
+  input  logic [11:0] fc_a,
+  input  logic [11:0] fc_b,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic [{width - 1}:0] outs
+);
+{wires}
+
+  adpll_ctrl ctrl (.ckr(ckr), .rst_n(rst_n), .therm(therm), .fc_a(fc_a), .fc_b(fc_b), {ports},
+                   .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+                   .prdata(prdata));
+
+  assign outs = {{{packed}}};
+
+endmodule
+"""
+
+
+class RegisterMap:
+    """Addresses and fields of the logic's registers, read from the SystemRDL file."""
+
+    def __init__(self, path=REGISTER_FILE):
+        from systemrdl import RDLCompiler, RDLCompileError
+
+        compiler = RDLCompiler()
+        try:
+            compiler.compile_file(str(path))
+            root = compiler.elaborate()
+        except RDLCompileError as error:
+            raise RuntimeError(f"{path}: {error}") from None
+        self.registers = {}
+        for register in root.top.registers():
+            fields = {field.inst_name: (field.lsb, field.width) for field in register.fields()}
+            self.registers[register.inst_name] = (register.absolute_address, fields)
+
+    def address(self, register):
+        try:
+            return self.registers[register][0]
+        except KeyError:
+            raise RuntimeError(f"the register map has no register {register}") from None
+
+    def _field(self, register, name):
+        self.address(register)
+        try:
+            return self.registers[register][1][name]
+        except KeyError:
+            raise RuntimeError(f"register {register} has no field {name}") from None
+
+    def get(self, register, name, value):
+        lsb, width = self._field(register, name)
+        return (value >> lsb) & ((1 << width) - 1)
+
+    def fields(self, register, value):
+        return {name: self.get(register, name, value) for name in self.registers[register][1]}
+
+    def word(self, register, **fields):
+        value = 0
+        for name, field in fields.items():
+            lsb, width = self._field(register, name)
+            if not 0 <= int(field) < 1 << width:
+                raise RuntimeError(f"{field} does not fit {register}.{name}")
+            value |= int(field) << lsb
+        return value
+
+
+def unpack(value):
+    fields = {}
+    for name, width in OUTPUTS:
+        fields[name] = value & ((1 << width) - 1)
+        value >>= width
+    return fields
+
+
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "adpll_ctrl.sv" for path in sources):
+        raise RuntimeError("rtl/adpll_ctrl.sv is missing")
+    return sources
+
+
+class Driver:
+    """Clocks the logic one reference cycle at a time and keeps the world in step.
+
+    CKR rises, the logic's outputs go to the world at that edge, and the thermometer word of the
+    reference edge is presented before CKR falls. APB transfers take a setup and an access cycle.
+    """
+
+    def __init__(self, dut, world, registers=None):
+        from cocotb.triggers import ReadOnly, Timer
+
+        self.dut = dut
+        self.world = world
+        self.registers = registers or RegisterMap()
+        self.timer = Timer
+        self.read_only = ReadOnly
+        self.outputs = None
+        self.raw = None
+        self.codes = None
+        self.cycle = 0
+        dut.ckr.value = 0
+        dut.rst_n.value = 0
+        dut.therm.value = 0
+        dut.fc_a.value = 0
+        dut.fc_b.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+
+    async def step(self, before_rise=None):
+        """One reference cycle: CKR rises with the new word, the codes go out, CKR falls with the counts.
+
+        The word changes on the rising edge because the logic registers it on the falling edge. The
+        counts are written with the falling edge, half a cycle before the logic can read them.
+        before_rise runs 1 ns ahead of the next rising edge, where APB inputs change.
+        """
+        dut, world = self.dut, self.world
+        dut.therm.value = world.to_rising()
+        dut.ckr.value = 1
+        await self.read_only()
+        value = dut.outs.value
+        if not value.is_resolvable:
+            raise RuntimeError(f"cycle {self.cycle}: an output of the logic is unknown ({value})")
+        raw = value.to_unsigned()
+        if raw != self.raw:
+            self.raw = raw
+            self.outputs = unpack(raw)
+            self.codes = Codes(**{name: self.outputs[name] for name in Codes.names()})
+        world.apply(self.codes)
+        world.to_falling()
+        await self.timer(HALF_NS, "ns")
+        dut.fc_a.value = world.fc_a
+        dut.fc_b.value = world.fc_b
+        dut.ckr.value = 0
+        if before_rise:
+            await self.timer(HALF_NS - 1, "ns")
+            await before_rise()
+            await self.timer(1, "ns")
+        else:
+            await self.timer(HALF_NS, "ns")
+        self.cycle += 1
+
+    async def run(self, cycles, until=None):
+        """Run so many cycles, or until until(driver) holds; gives the cycles run."""
+        for count in range(cycles):
+            await self.step()
+            if until and until(self):
+                return count + 1
+        return cycles
+
+    async def reset(self, cycles=4):
+        """Reset asserted over so many cycles and released between edges, away from the rising edge."""
+        async def release():
+            self.dut.rst_n.value = 1
+
+        self.dut.rst_n.value = 0
+        await self.run(cycles - 1)
+        await self.step(before_rise=release)
+        await self.run(2)
+
+    async def _transfer(self, address, write, data=0):
+        dut = self.dut
+        access = {}
+
+        async def setup():
+            dut.paddr.value = address
+            dut.pwrite.value = int(write)
+            dut.pwdata.value = data
+            dut.psel.value = 1
+            dut.penable.value = 0
+
+        async def enable():
+            dut.penable.value = 1
+            await self.read_only()
+            access.update(self.outputs_now())
+            access["prdata"] = 0 if write else dut.prdata.value.to_unsigned()
+
+        async def idle():
+            dut.psel.value = 0
+            dut.penable.value = 0
+
+        await self.step(before_rise=setup)
+        for _ in range(APB_WAIT):
+            await self.step(before_rise=enable)
+            if access["pready"]:
+                break
+        else:
+            raise RuntimeError(f"APB transfer at 0x{address:02x} never completed")
+        await self.step(before_rise=idle)
+        return access["prdata"], access["pslverr"]
+
+    def outputs_now(self):
+        value = self.dut.outs.value
+        if not value.is_resolvable:
+            raise RuntimeError(f"cycle {self.cycle}: an output of the logic is unknown ({value})")
+        return unpack(value.to_unsigned())
+
+    async def write(self, register, **fields):
+        """Write fields of a register by name; fields left out are written as 0."""
+        _, error = await self._transfer(self.registers.address(register), True, self.registers.word(register, **fields))
+        return error
+
+    async def read(self, register):
+        """All fields of a register by name."""
+        value, _ = await self._transfer(self.registers.address(register), False)
+        return self.registers.fields(register, value)
+
+    async def state(self):
+        return (await self.read("status"))["state"]
+
+
+# RUNNER
+
+def simulate(jobs, workdir, test_module="adpll.cosim_cases", seed=1, paths=()):
+    """Run the cases of jobs with the RTL in Icarus; gives the results that the cases wrote.
+
+    jobs is pickled into the run folder and read back by the cocotb test module, which writes its
+    results beside it. paths go on the test's PYTHONPATH, for modules that hold World subclasses.
+    A test that does not pass raises RuntimeError.
+    """
+    from cocotb_tools.runner import get_results, get_runner
+
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    wrapper = workdir / f"{TOP}.sv"
+    wrapper.write_text(wrapper_text())
+    job_file = workdir / "model_jobs.pickle"
+    result_file = workdir / "model_results.pickle"
+    job_file.write_bytes(pickle.dumps(jobs))
+    if result_file.exists():
+        result_file.unlink()
+    runner = get_runner("icarus")
+    build = workdir / "sim_build"
+    log = workdir / "cocotb.log"
+    runner.build(sources=[*rtl_sources(), wrapper], hdl_toplevel=TOP, build_dir=build, always=True,
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=workdir / "iverilog.log")
+    environment = {"MODEL_JOBS": str(job_file), "MODEL_RESULTS": str(result_file),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), *map(str, paths), os.environ.get("PYTHONPATH", "")])}
+    xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
+                      extra_env=environment, seed=seed, results_xml=str(workdir / "results.xml"), log_file=log)
+    tests, failed = get_results(xml)
+    if tests == 0 or failed:
+        raise RuntimeError(f"cocotb: {failed} of {tests} tests failed, see {log}")
+    if not result_file.is_file():
+        raise RuntimeError(f"cocotb wrote no results, see {log}")
+    return pickle.loads(result_file.read_bytes())

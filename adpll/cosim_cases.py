@@ -1,0 +1,180 @@
+"""cocotb test of the model bench: lock, bandwidth, phase margin and jitter cases on the RTL."""
+
+import importlib
+import math
+import os
+import pickle
+import time
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+
+from adpll import cosim, loop_analysis
+from adpll.model import World
+
+POLL_READS = 400
+
+
+def world_for(jobs, case):
+    kind = World
+    if case.get("world"):
+        module, name = case["world"].split(":")
+        kind = getattr(importlib.import_module(module), name)
+    return kind(jobs["params"], seed=case.get("seed", 1), **case.get("world_args", {}))
+
+
+def tone(frequency, amplitude, start, t_ref):
+    def value(cycle):
+        return amplitude * math.sin(2 * math.pi * frequency * (cycle - start) * t_ref)
+    return value
+
+
+def periodic(frequencies, cycles, t_ref):
+    """Each frequency moved to a whole number of periods in the record."""
+    return sorted({round(frequency * cycles * t_ref) / (cycles * t_ref) for frequency in frequencies})
+
+
+async def start_and_lock(driver, case, result):
+    """Reset, program the ratio and start; run until lock or the cycle limit."""
+    await driver.reset()
+    for register, fields in case.get("writes", []):
+        await driver.write(register, **fields)
+    await driver.write("ratio", n=case["ratio"])
+    await driver.write("control", enable=1, auto_relock=1, dither_stop=int(not case.get("dither", True)))
+
+    # A read shows the state after the rising edge on which its setup is sampled, one after the
+    # read begins. Calibration is taken to start on the edge after that of the last read below
+    # CAL_LB, the earliest it can, so the lock time is never short.
+    before = driver.cycle
+    for _ in range(POLL_READS):
+        begun = driver.cycle
+        state = await driver.state()
+        if state >= 2:
+            break
+        before = begun + 2
+    else:
+        raise RuntimeError(f"the sequencer stayed in {cosim.STATES[state]}")
+    result["start_cycle"] = before
+    result["states"] = [cosim.STATES[state]]
+
+    def locked(drv):
+        return drv.outputs["lock"] == 1
+
+    await driver.run(case.get("lock_cycles", 4000), until=locked)
+    result["locked"] = bool(driver.outputs["lock"])
+    if result["locked"]:
+        result["lock_cycle"] = driver.cycle - 1
+        result["lock_us"] = (result["lock_cycle"] - before) * driver.world.params.t_ref * 1e6
+    state = await driver.state()
+    result["state"] = cosim.STATES[state] if state < len(cosim.STATES) else state
+
+
+async def codes_at_lock(driver, result, cycles=64):
+    fines = []
+    for _ in range(cycles):
+        await driver.step()
+        fines.append(driver.outputs["fine"])
+    outputs = driver.outputs
+    result.update(band="hb" if outputs["sel"] else "lb", coarse=outputs["coarse"], fine_mean=float(np.mean(fines)),
+                  ratio_out=4 * (outputs["pm1"] + 1) + outputs["s"], lock_held=bool(outputs["lock"]))
+    for register in ("gains", "trim_codes", "cal_lb", "cal_hb", "cal_count", "ring_count", "fine_count"):
+        result[register] = await driver.read(register)
+    result.update(kp=result["gains"]["kp"], ki=result["gains"]["ki"], lock_code=result["trim_codes"]["lock_code"])
+
+
+async def response(driver, settings, result):
+    """Reference-to-output response and loop gain, from tones on the reference and at the TDC input.
+
+    Each record carries one tone on the reference and one injected at the detector, at different
+    frequencies. Both are whole numbers of periods in the record, so the two fits do not see each other.
+    """
+    world = driver.world
+    t_ref = world.params.t_ref
+    amplitude = settings.get("amplitude_steps", 0.2) * world.params.t_res
+    cycles = settings.get("cycles", 4096)
+    references = periodic(settings.get("reference", []), cycles, t_ref)
+    injections = periodic(settings.get("injection", []), cycles, t_ref)
+    closed, loop = {}, {}
+    for index in range(max(len(references), len(injections))):
+        on_reference = references[index] if index < len(references) else None
+        injected = injections[index] if index < len(injections) else None
+        if on_reference and on_reference == injected:
+            raise ValueError(f"{injected:.4g} Hz is used on the reference and at the detector at once")
+        world.reference = tone(on_reference, amplitude, world.cycle, t_ref) if on_reference else None
+        world.injection = tone(injected, amplitude, world.cycle, t_ref) if injected else None
+        await driver.run(settings.get("settle", 1000))
+        world.record()
+        await driver.run(cycles)
+        world.record(False)
+        records = world.arrays()
+        if on_reference:
+            closed[on_reference] = loop_analysis.transfer(records["ref"], records["out"], on_reference, t_ref)
+        if injected:
+            detector = records["ref"] + records["inj"] - records["div"]
+            loop[injected] = loop_analysis.loop_gain(records["div"], detector, injected, t_ref)
+    world.reference = world.injection = None
+    if closed:
+        result["bandwidth"] = closed
+        try:
+            result["bw_mhz"] = loop_analysis.minus_3db(list(closed), list(closed.values())) / 1e6
+        except ValueError as error:
+            result["bw_error"] = str(error)
+    if loop:
+        result["margin"] = loop
+        try:
+            unity, degrees = loop_analysis.phase_margin(list(loop), list(loop.values()))
+            result.update(unity_mhz=unity / 1e6, pm_deg=degrees)
+        except ValueError as error:
+            result["pm_error"] = str(error)
+
+
+async def jitter(driver, settings, result):
+    world = driver.world
+    result["jitter"] = {}
+    for name, noise in settings["runs"].items():
+        world.set_noise(noise)
+        await driver.run(settings.get("settle", 2000))
+        world.record()
+        await driver.run(settings["cycles"] if name == "all" else settings.get("part_cycles", settings["cycles"]))
+        world.record(False)
+        records = world.arrays()
+        if not np.all(np.abs(np.diff(records["out"])) < world.params.t_ref / 4):
+            raise RuntimeError(f"jitter run {name}: the loop slipped a cycle")
+        result["jitter"][name] = loop_analysis.integrated_jitter(records["out"], world.params.t_ref)
+
+
+async def run_case(dut, jobs, case, registers):
+    world = world_for(jobs, case)
+    if case.get("lock_noise") is not None:
+        world.set_noise(case["lock_noise"])
+    driver = cosim.Driver(dut, world, registers)
+    result = {"name": case["name"], "ratio": case["ratio"]}
+    started = time.process_time()
+    await start_and_lock(driver, case, result)
+    if result["locked"]:
+        await codes_at_lock(driver, result)
+        if case.get("response"):
+            await response(driver, case["response"], result)
+        if case.get("jitter"):
+            await jitter(driver, case["jitter"], result)
+    result["cycles"] = driver.cycle
+    result["cpu_s"] = time.process_time() - started
+    result["cycles_per_s"] = driver.cycle / max(result["cpu_s"], 1e-9)
+    return result
+
+
+@cocotb.test()
+async def model_cases(dut):
+    jobs = pickle.loads(Path(os.environ["MODEL_JOBS"]).read_bytes())
+    registers = cosim.RegisterMap()
+    results = []
+    for case in jobs["cases"]:
+        try:
+            results.append(await run_case(dut, jobs, case, registers))
+        except Exception as error:  # one case's failure is reported with its name and the rest still run
+            results.append({"name": case["name"], "ratio": case["ratio"], "error": f"{type(error).__name__}: {error}",
+                            "trace": traceback.format_exc()})
+    Path(os.environ["MODEL_RESULTS"]).write_bytes(pickle.dumps(results))

@@ -1,0 +1,906 @@
+"""Noise estimates of the DCOs and the CMOS edges from simulated sensitivities and device noise."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from adpll import measure, ngspice
+from adpll.bench_env import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# DCO SETTINGS
+# The middle stage is kicked: it drives and is driven by a stage like itself, while the last stage
+# also drives the mux. Its outputs, main tail and latch tail carry every device noise of one stage.
+KICK_NODES = ("outp", "outn", "tail", "ltail")
+KICKS_PER_NODE = 9
+# Kicks stay near 2% of a ring node's charge swing (about 40 fC). A tail node holds less charge,
+# so it gets a quarter of that to stay linear.
+KICK_CHARGE = {"outp": 1e-15, "outn": 1e-15, "tail": 0.25e-15, "ltail": 0.25e-15}
+KICK_WIDTH = 0.05  # of a period
+KICK_GAP = 1.6  # least periods between kicks
+KICK_SETTLE = 1.0  # periods after a kick before its phase is read
+KICK_SEED = 1
+SETTLE_PERIODS = 6  # before the first kick
+STEPS_PER_PERIOD = 40
+PERIOD_RUN = 14  # periods of the runs that only measure the period
+PERIOD_READ = 5  # periods read at the end of those runs
+STATIC_CURRENT = 20e-6  # into a tail node, for the slow sensitivity
+PERIOD_STEPS = 30
+BIAS_POINTS = 8
+NOISE_SWEEP = (2, 1e4, 1e9)  # points a decade, start, stop
+WHITE_HZ = 1e9
+SLOW_NODES = ("tail", "ltail")
+WEIGHT_SCALE = 1e13  # rad/C, keeps the weighted sum near the size of a current
+OFFSET_HZ = 1e6
+CODE_DRIVE_OHMS = 200
+# The off bank switches leave their plates floating, so every node gets 1 Tohm to ground.
+DECK_OPTIONS = "rshunt=1e12"
+# Bias and DAC devices drive the three stages' tails together, so their share adds coherently.
+STAGE_WEIGHT = {"ring": 3, "tail": 3, "bias": 9}
+
+# JITTER SETTINGS
+JITTER_BAND = (10e3, 50e6)  # slow noise, counted in the loop's band
+
+
+# PHASE NOISE FROM THE ISF
+# Hajimiri and Lee, A general theory of phase noise in electrical oscillators, IEEE Journal of
+# Solid-State Circuits, 1998, sections on the impulse sensitivity function and on cyclostationary
+# noise. A source of one-sided density S (A^2/Hz) into a node of charge swing q_max, with ISF Gamma
+# (the noise modulation folded in), gives
+#   white:  L(df) = mean(Gamma^2 S) / (8 pi^2 q_max^2 df^2)
+#   slow:   L(df) = mean(Gamma sqrt(S(df)))^2 / (8 pi^2 q_max^2 df^2)
+# and a 1/f source of corner f_1/f a 1/f^3 corner at f_1/f (Gamma_dc / Gamma_rms)^2.
+
+def _samples(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} must hold at least two samples over the cycle")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _positive(value, name):
+    if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def white_phase_noise(isf, q_max, density, offset):
+    """L(offset) as a power ratio from white noise, ISF and density sampled evenly over one cycle."""
+    isf = _samples(isf, "isf")
+    density = np.broadcast_to(np.asarray(density, dtype=float), isf.shape)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("density must be finite and not negative")
+    q_max, offset = _positive(q_max, "q_max"), _positive(offset, "offset")
+    return float(np.mean(isf**2 * density)) / (8 * math.pi**2 * q_max**2 * offset**2)
+
+
+def slow_phase_noise(isf, q_max, density, offset):
+    """L(offset) as a power ratio from a source slow against the cycle, its density taken at offset."""
+    isf = _samples(isf, "isf")
+    density = np.broadcast_to(np.asarray(density, dtype=float), isf.shape)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("density must be finite and not negative")
+    q_max, offset = _positive(q_max, "q_max"), _positive(offset, "offset")
+    return float(np.mean(isf * np.sqrt(density)))**2 / (8 * math.pi**2 * q_max**2 * offset**2)
+
+
+def flicker_corner(isf, flicker_corner_hz):
+    """1/f^3 corner of the phase noise from a 1/f source of corner f_1/f."""
+    isf = _samples(isf, "isf")
+    rms = math.sqrt(float(np.mean(isf**2)))
+    if rms == 0:
+        raise ValueError("isf is zero everywhere")
+    return _positive(flicker_corner_hz, "flicker_corner_hz") * (float(np.mean(isf)) / rms)**2
+
+
+def dbc(ratio):
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"phase noise {ratio!r} is not a positive ratio")
+    return 10 * math.log10(ratio)
+
+
+# FM COEFFICIENTS FOR THE MODEL
+# With L(df) = b_w / df^2 (1 + f_c / df) and the fractional frequency y of one-sided density
+# S_y(f) = h0 + h_1 / f:
+#   L(df) = f0^2 S_y(df) / (2 df^2), so h0 = 2 b_w / f0^2 and h_1 = 2 b_w f_c / f0^2.
+# White FM makes every period independent: T_k = T (1 + y_k), with the rms deviation of one period
+#   sigma_T = sqrt(h0 T / 2) = df sqrt(L_white(df) / f0^3).
+# Flicker FM gives the period sequence a one-sided density T^2 h_1 / f (s^2/Hz).
+
+def fm_coefficients(l_offset_dbc, corner_hz, f0, offset=OFFSET_HZ):
+    """Per-cycle timing noise of white and flicker FM from L at offset, the 1/f^3 corner and f0."""
+    if not isinstance(l_offset_dbc, (int, float)) or not math.isfinite(l_offset_dbc):
+        raise ValueError(f"L(offset) {l_offset_dbc!r} is not a number in dBc/Hz")
+    if not isinstance(corner_hz, (int, float)) or not math.isfinite(corner_hz) or corner_hz < 0:
+        raise ValueError(f"corner {corner_hz!r} is not a frequency")
+    f0, offset = _positive(f0, "f0"), _positive(offset, "offset")
+    total = 10 ** (l_offset_dbc / 10)
+    white = total / (1 + corner_hz / offset)
+    b_white = white * offset**2
+    period = 1 / f0
+    h0 = 2 * b_white / f0**2
+    h_minus1 = h0 * corner_hz
+    return {
+        "h0": h0,
+        "h_minus1": h_minus1,
+        "white_period_jitter_s": math.sqrt(h0 * period / 2),
+        "flicker_period_psd_s2": period**2 * h_minus1,
+    }
+
+
+# KICK PHASE
+def pair_crossings(kicked, reference, period):
+    """Crossing-time differences, kicked less reference, paired to the nearest reference crossing."""
+    kicked = np.asarray(kicked, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if kicked.size < 2 or reference.size < 2:
+        raise ValueError("too few crossings to pair")
+    # a phase step can move one crossing past either end of the reference's run
+    kicked = kicked[(kicked > reference[0] - period / 2) & (kicked < reference[-1] + period / 2)]
+    index = np.clip(np.searchsorted(reference, kicked), 1, reference.size - 1)
+    nearer = np.where(np.abs(kicked - reference[index - 1]) < np.abs(kicked - reference[index]), index - 1, index)
+    difference = kicked - reference[nearer]
+    if np.any(np.abs(difference) > 0.25 * period):
+        raise ValueError("a kicked crossing lies more than a quarter period from the reference")
+    return reference[nearer], difference
+
+
+def kick_phase_shifts(series, kick_times, period, settle=KICK_SETTLE, least=3):
+    """Phase shift in radians that each kick leaves, from paired crossing series.
+
+    series holds (kicked crossings, reference crossings) pairs. A kick that moves the later crossings
+    earlier advances the phase and reads positive. Crossings within settle periods after a kick are
+    left out, and each step is the change of the mean difference between the windows either side.
+    """
+    period = _positive(period, "period")
+    kicks = np.asarray(kick_times, dtype=float)
+    if kicks.ndim != 1 or kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("kick times must be a rising list")
+    times, differences = [], []
+    for kicked, reference in series:
+        at, difference = pair_crossings(kicked, reference, period)
+        times.append(at)
+        differences.append(difference)
+    times = np.concatenate(times)
+    differences = np.concatenate(differences)
+    edges = np.concatenate([[kicks[0] - (kicks[1] - kicks[0] if kicks.size > 1 else 2 * period)], kicks, [np.inf]])
+    levels = []
+    for window in range(kicks.size + 1):
+        start = edges[window] + (settle * period if window > 0 else 0.0)
+        inside = (times >= start) & (times < edges[window + 1])
+        if np.count_nonzero(inside) < least:
+            raise ValueError(f"only {np.count_nonzero(inside)} crossings to read kick {window}")
+        levels.append(float(np.mean(differences[inside])))
+    # each step is scaled by the reference's own period around its kick
+    reference = np.asarray(series[0][1], dtype=float)
+    local = []
+    for at in kicks:
+        near = reference[np.abs(reference - at) < 3 * period]
+        if near.size < 3:
+            raise ValueError(f"too few reference crossings around the kick at {at:.4e} s")
+        local.append(float(np.median(np.diff(near))))
+    return -2 * math.pi * np.diff(levels) / np.array(local)
+
+
+def fourier_fit(phases, values, harmonics):
+    """Least-squares Fourier series of a periodic function sampled at phases in radians."""
+    phases = _samples(phases, "phases")
+    values = _samples(values, "values")
+    if phases.shape != values.shape or values.size < 2 * harmonics + 1:
+        raise ValueError("too few samples for the harmonics asked")
+    basis = _basis(phases, harmonics)
+    if np.linalg.cond(basis) > 1e3:
+        raise ValueError("the phases do not cover the cycle")
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients
+
+
+def fourier_eval(coefficients, phases):
+    harmonics = (len(coefficients) - 1) // 2
+    return _basis(np.asarray(phases, dtype=float), harmonics) @ coefficients
+
+
+def _basis(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * phases), np.sin(k * phases)]
+    return np.column_stack(columns)
+
+
+# DCO DECKS
+def ring_stages(band):
+    """Stage instances of the band's ring, in order, each with its output nodes."""
+    path = ROOT / "spice" / f"dco_{band}.sp"
+    if not path.is_file():
+        raise BenchError(f"no DCO netlist {path}")
+    stages = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("xstage"):
+            stages.append((fields[0].lower(), fields[3].lower(), fields[4].lower()))
+    if len(stages) != 3:
+        raise BenchError(f"dco_{band} holds {len(stages)} stage instances, 3 expected")
+    return stages
+
+
+def _code_lines(coarse, fine):
+    if not (0 <= coarse < 32 and 0 <= fine < 256):
+        raise BenchError(f"code {coarse}, {fine} out of range")
+    bits = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
+    bits.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    bits["en"] = 1
+    return [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}" for name, level in bits.items()]
+
+
+def _dco_lines(band, copy, ibias_dco, ibias_mux):
+    pins = "en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0"
+    inputs = f"{copy}p {copy}n vcc vcc 0" if band == "lb" else f"vcc vcc {copy}p {copy}n vdd"
+    return [
+        f"x{copy} {pins} {ibias_dco} {copy}p {copy}n vcc vdd 0 dco_{band}",
+        f"xmux{copy} {inputs} {ibias_mux} {copy}mp {copy}mn vcc vdd 0 dcomux",
+        f"xw{copy}p {copy}p 0 cparasitic c=10f",
+        f"xw{copy}n {copy}n 0 cparasitic c=10f",
+        f"xw{copy}mp {copy}mp 0 cparasitic c=15f",
+        f"xw{copy}mn {copy}mn 0 cparasitic c=15f",
+    ]
+
+
+def _start(copy, stages):
+    # A noiseless ring rests at its balanced point, and an .ic on two copies fails the operating
+    # point, so the same short pulse starts every copy.
+    return f"istart_{copy} 0 x{copy}.{stages[0][1]} pulse(0 50u 20p 10p 10p 30p 1)"
+
+
+def _common(bench, band, coarse, fine, copies):
+    lines = [bench.includes().rstrip(), (ROOT / "spice" / f"dco_{band}.sp").read_text(),
+             "* SUPPLIES, BIAS AND CODES", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+             "xbias vdd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc 0 bias"]
+    lines += _code_lines(coarse, fine)
+    for index, copy in enumerate(copies):
+        lines += _dco_lines(band, copy, f"ib{2 * index}", f"ib{2 * index + 1}")
+    lines += [f"rspare{unit} ib{unit} vcc 1" for unit in range(2 * len(copies), 8)]
+    return lines
+
+
+def _crossing_nodes(copy, stages):
+    return [(f"x{copy}.{p}", f"x{copy}.{n}") for _, p, n in stages[:2]] + [(f"{copy}p", f"{copy}n")]
+
+
+def _stage_nodes(copy, stages):
+    nodes = []
+    for instance, p, n in stages:
+        nodes += [f"x{copy}.{p}" if instance != stages[-1][0] else f"{copy}p",
+                  f"x{copy}.{n}" if instance != stages[-1][0] else f"{copy}n",
+                  f"x{copy}.{instance}.tail", f"x{copy}.{instance}.ltail"]
+    return nodes
+
+
+def _kicked_node(copy, stages, name):
+    instance, p, n = stages[1]
+    return {"outp": f"x{copy}.{p}", "outn": f"x{copy}.{n}", "tail": f"x{copy}.{instance}.tail",
+            "ltail": f"x{copy}.{instance}.ltail"}[name]
+
+
+def _tran_control(name, period, stop, saves, steps=STEPS_PER_PERIOD):
+    step = period / steps
+    return [f".options method=trap {DECK_OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", f"save {' '.join(saves)}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"wrdata {name}.dat {' '.join(saves)}", "quit", ".endc", ".end"]
+
+
+def _rising(time, data, pair, edge="rise"):
+    return fine_crossings(time, data[f"v({pair[0]})"] - data[f"v({pair[1]})"], edge)
+
+
+def fine_crossings(time, value, edge="rise"):
+    """Zero crossings refined on the cubic through the two points either side.
+
+    A kick moves a crossing by a few hundred fs at a time step of a few ps, and linear interpolation
+    would add errors of the size of the smaller kicks' shifts.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    coarse = measure.crossings(time, value, 0.0, edge)
+    index = np.searchsorted(time, coarse) - 1
+    refined = []
+    for at, left in zip(coarse, index):
+        if left < 1 or left + 2 >= time.size:
+            refined.append(at)
+            continue
+        window = slice(left - 1, left + 3)
+        origin, scale = time[left], time[left + 1] - time[left]
+        cubic = np.polyfit((time[window] - origin) / scale, value[window], 3)
+        roots = np.roots(cubic)
+        real = roots[np.isreal(roots)].real
+        real = real[(real >= -0.01) & (real <= 1.01)]
+        refined.append(origin + scale * real[np.argmin(np.abs(real - (at - origin) / scale))] if real.size else at)
+    return np.array(refined)
+
+
+def _run(bench, text, name):
+    try:
+        ngspice.run(text, bench.workdir, name)
+        return ngspice.read_columns(Path(bench.workdir) / f"{name}.dat")
+    except (RuntimeError, OSError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def dco_period(bench, band, coarse, fine, guess, inject=None):
+    """Period of the band at a code over the last periods of one short run of a single copy.
+
+    inject names a kicked node of the middle stage that takes STATIC_CURRENT in DC.
+    """
+    stages = ring_stages(band)
+    name = f"noise_{band}_period" + (f"_{inject}" if inject else "")
+    lines = [f"dco period for noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
+    lines.append(_start("r", stages))
+    if inject:
+        lines.append(f"istatic 0 {_kicked_node('r', stages, inject)} dc {STATIC_CURRENT:.4e}")
+    output = _crossing_nodes("r", stages)[-1]
+    saves = [f"v({node})" for node in output]
+    control = _tran_control(name, guess, PERIOD_RUN * guess, saves, PERIOD_STEPS)
+    data = _run(bench, "\n".join(lines + control) + "\n", name)
+    rises = _rising(data["time"], data, output)
+    if rises.size < PERIOD_READ + 4:
+        raise BenchError(f"dco_{band} at {coarse}, {fine}: only {rises.size} rising crossings")
+    late = rises[-PERIOD_READ - 1:]
+    return float((late[-1] - late[0]) / PERIOD_READ)
+
+
+def static_sensitivity(bench, band, coarse, fine, period):
+    """Angular frequency change per ampere of DC into each tail node (rad/s/A), for slow noise."""
+    sensitivity = {}
+    for node in SLOW_NODES:
+        shifted = dco_period(bench, band, coarse, fine, period, inject=node)
+        sensitivity[node] = 2 * math.pi * (1 / shifted - 1 / period) / STATIC_CURRENT
+    return sensitivity
+
+
+def kick_schedule(period, seed=KICK_SEED):
+    """Kick times, node names and charges, the nodes in turn.
+
+    Each node's kicks fall one in each of its shuffled strata of the cycle, and every kick waits
+    KICK_GAP periods and then for its phase. An error in the period guess then adds a drift that
+    the shuffle breaks up, where evenly stepped phases could bunch.
+    """
+    generator = np.random.default_rng(seed)
+    order = {node: generator.permutation(KICKS_PER_NODE) for node in KICK_NODES}
+    schedule = []
+    at = SETTLE_PERIODS - KICK_GAP
+    for index in range(KICKS_PER_NODE * len(KICK_NODES)):
+        node = KICK_NODES[index % len(KICK_NODES)]
+        stratum = order[node][index // len(KICK_NODES)]
+        phase = (stratum + generator.uniform(0.1, 0.9)) / KICKS_PER_NODE
+        at += KICK_GAP + (phase - (at + KICK_GAP)) % 1.0
+        schedule.append((at * period, node, KICK_CHARGE[node]))
+    return schedule
+
+
+def _pulse(schedule, node, period):
+    width = KICK_WIDTH * period
+    points = ["0 0"]
+    for time, name, charge in schedule:
+        if name == node:
+            peak = 2 * charge / width
+            points += [f"{time:.6e} 0", f"{time + width / 2:.6e} {peak:.6e}", f"{time + width:.6e} 0"]
+    return " ".join(points)
+
+
+def dco_isf(bench, band, coarse, fine, period):
+    """Phase sensitivity (rad/C) of the middle stage's nodes at their kick phases, and the frozen bias.
+
+    One transient holds two copies of the DCO, each with its own bias outputs and mux load. Only copy
+    k is kicked, and each kick's phase shift is read from the crossings of all three stages against
+    copy r, so the drift of the tail bias after start-up cancels.
+    """
+    stages = ring_stages(band)
+    schedule = kick_schedule(period)
+    stop = schedule[-1][0] + (KICK_GAP + 1) * period
+    name = f"noise_{band}_isf"
+    lines = [f"dco kicks for noise, {band}"] + _common(bench, band, coarse, fine, ["k", "r"])
+    lines += ["* KICKS"]
+    for node in KICK_NODES:
+        lines.append(f"ikick_{node} 0 {_kicked_node('k', stages, node)} pwl({_pulse(schedule, node, period)})")
+    lines.append(_start("k", stages))
+    lines.append(_start("r", stages))
+    saves = sorted({f"v({node})" for copy in "kr" for pair in _crossing_nodes(copy, stages) for node in pair}
+                   | {f"v({node})" for node in _stage_nodes("r", stages)})
+    data = _run(bench, "\n".join(lines + _tran_control(name, period, stop, saves)) + "\n", name)
+    time = data["time"]
+
+    series = []
+    for kicked, reference in zip(_crossing_nodes("k", stages), _crossing_nodes("r", stages)):
+        for edge in ("rise", "fall"):
+            series.append((_rising(time, data, kicked, edge=edge), _rising(time, data, reference, edge=edge)))
+    kick_times = [entry[0] + KICK_WIDTH * period / 2 for entry in schedule]
+    try:
+        shifts = kick_phase_shifts(series, kick_times, period)
+    except ValueError as error:
+        raise BenchError(f"dco_{band} kicks: {error}") from None
+
+    # phase zero at the reference copy's rising output crossing
+    anchors = _rising(time, data, _crossing_nodes("r", stages)[-1])
+    local = []
+    for at in kick_times:
+        before = anchors[anchors <= at]
+        if before.size < 2:
+            raise BenchError(f"dco_{band}: no rising crossing before the kick at {at:.3e} s")
+        local.append(2 * math.pi * ((at - before[-1]) / (before[-1] - before[-2]) % 1.0))
+    sensitivity = {}
+    for node in KICK_NODES:
+        picks = [index for index, entry in enumerate(schedule) if entry[1] == node]
+        sensitivity[node] = (np.array([local[index] for index in picks]),
+                             np.array([shifts[index] / schedule[index][2] for index in picks]))
+
+    # The bias points are the time steps nearest to evenly spaced instants of the last cycle, so the
+    # held voltages are one solution of the circuit. Interpolated voltages put the pair junctions a
+    # few mV off, and the operating point then fails or takes minutes.
+    last = anchors[-3], anchors[-2]
+    cycle = last[1] - last[0]
+    instants = last[0] + cycle * np.arange(BIAS_POINTS) / BIAS_POINTS
+    steps = [int(np.argmin(np.abs(time - instant))) for instant in instants]
+    frozen = [{node: float(data[f"v({node})"][step]) for node in _stage_nodes("r", stages)} for step in steps]
+    phases = 2 * math.pi * (time[steps] - last[0]) / cycle
+    swing = float(np.ptp(data[f"v({_crossing_nodes('r', stages)[-1][0]})"][time > last[0]]))
+    return {"sensitivity": sensitivity, "phases": phases, "frozen": frozen, "frequency": 1 / cycle,
+            "swing": swing, "stages": stages, "shifts": shifts}
+
+
+# FROZEN BIAS NOISE
+def read_ascii_raw(path):
+    """Vectors of the one plot in an ASCII raw file, real values only."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count]]
+    tokens = " ".join(lines[values:]).split()
+    if len(names) != count or len(tokens) != points * (count + 1):
+        raise ValueError(f"{path} holds {len(tokens)} numbers, {points * (count + 1)} expected")
+    table = np.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def _frozen_options(bench, lines, name):
+    """Options of the frozen deck, from one operating point at the first bias point.
+
+    Where gmin stepping fails there (at fast, every point then fails it before source stepping
+    passes), the deck goes to source stepping at once, which is three times faster. Where it passes
+    (tt), source stepping alone can take minutes a point, so gmin stepping stays.
+    """
+    control = [f".options {DECK_OPTIONS}", ".control", "set num_threads=1", "op", "quit", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines + control) + "\n", bench.workdir, f"{name}_probe").read_text()
+    if re.search(r"gmin stepping failed", log, re.IGNORECASE):
+        return f"{DECK_OPTIONS} gminsteps=0"
+    return DECK_OPTIONS
+
+
+def frozen_noise(bench, band, coarse, fine, isf, weights, static):
+    """Noise densities at the frozen bias points, each device's share listed.
+
+    The six ring outputs and the main and latch tail of every stage are held by DC sources at their
+    voltages at one instant of the reference copy's last cycle. Every other node finds its own
+    operating point. At each point two outputs are read: the sum of the middle stage's held-node
+    currents weighted by their ISF there (weights[point], rad/C), and the sum of its two tail
+    currents weighted by their static sensitivities (static, rad/s/A). Each keeps the correlation
+    of a device that feeds two nodes.
+    """
+    stages = ring_stages(band)
+    nodes = _stage_nodes("r", stages)
+    measured = {name: nodes.index(_kicked_node("r", stages, name)) for name in KICK_NODES}
+    lines = [f"dco frozen noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
+    lines += ["* HELD NODES"]
+    first = isf["frozen"][0]
+    for index, node in enumerate(nodes):
+        lines.append(f"vhold{index} {node} 0 dc {first[node]:.6f}")
+    chain = "0"
+    for name, index in measured.items():
+        lines.append(f"hweight_{name} weight_{name} {chain} vhold{index} 1")
+        chain = f"weight_{name}"
+    slow_chain = "0"
+    for name in SLOW_NODES:
+        gain = static[name] / WEIGHT_SCALE
+        lines.append(f"hslow_{name} slow_{name} {slow_chain} vhold{measured[name]} {gain:.6e}")
+        slow_chain = f"slow_{name}"
+    lines += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1g"]
+    points, start, stop = NOISE_SWEEP
+    control = [".control", "set num_threads=1", "set filetype=ascii"]
+    outputs = {"isf": chain, "slow": slow_chain}
+    plot = 0
+    for point, frozen in enumerate(isf["frozen"]):
+        control += [f"alter vhold{index} dc={frozen[node]:.6f}" for index, node in enumerate(nodes)]
+        control += [f"alter hweight_{name} gain={weights[point][name] / WEIGHT_SCALE:.6e}" for name in KICK_NODES]
+        for output, node in outputs.items():
+            plot += 2
+            control += [f"noise v({node}) vnoise_in dec {points} {start:.3e} {stop:.3e} 1",
+                        f"setplot noise{plot - 1}", f"write noise_{band}_{point:02d}_{output}.raw"]
+    control += ["quit", ".endc", ".end"]
+    name = f"noise_{band}_frozen"
+    try:
+        options = _frozen_options(bench, lines, name)
+        ngspice.run("\n".join(lines + [f".options {options}"] + control) + "\n", bench.workdir, name)
+    except RuntimeError as error:
+        raise BenchError(f"{name}: {error}") from None
+    spectra = {}
+    for point in range(len(isf["frozen"])):
+        for output in outputs:
+            try:
+                path = Path(bench.workdir) / f"noise_{band}_{point:02d}_{output}.raw"
+                spectra[(point, output)] = read_ascii_raw(path)
+            except ValueError as error:
+                raise BenchError(f"{name}: {error}") from None
+    return spectra
+
+
+# DCO ESTIMATE
+def tail_devices(netlist_text, band):
+    """Instances of the stage cell whose drain is a tail node (main or latch)."""
+    match = re.search(rf"^\.subckt\s+dco_stage_{band}\b(.*?)^\.ends", netlist_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"the cells hold no dco_stage_{band}")
+    devices = set()
+    for line in match.group(1).splitlines():
+        fields = line.lower().split()
+        if len(fields) > 4 and fields[0].startswith("xm") and fields[1] in ("tail", "ltail"):
+            devices.add(fields[0])
+    if not devices:
+        raise BenchError(f"dco_stage_{band} holds no MOS on its tail nodes")
+    return devices
+
+
+def device_totals(spectrum):
+    """Each device's own density from a .noise plot, leaving out its per-source parts."""
+    names = {name for name in spectrum if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and index > len("onoise_")]
+        if any(name[:index] in names for index in cuts):
+            continue
+        totals[name[len("onoise_"):]] = spectrum[name]
+    return totals
+
+
+def source_group(device, tails, copy="xr"):
+    """ring, tail or bias for a device of the DCO or the bias cell, None for the bench's own parts."""
+    path = device.split(".", 1)[1] if "." in device else ""
+    parts = path.split(".")
+    if parts[0] == "xbias":
+        return "bias"
+    if parts[0] != copy or len(parts) < 3:
+        return None
+    if parts[1].startswith("xstage"):
+        return "tail" if parts[2] in tails else "ring"
+    return "bias"
+
+
+def _fit_isf(phases, values, node):
+    harmonics = min(3, (len(values) - 1) // 2)
+    try:
+        return fourier_fit(phases, values, harmonics)
+    except ValueError as error:
+        raise BenchError(f"ISF of {node}: {error}") from None
+
+
+def isf_at(isf, phases):
+    """Each kicked node's ISF (rad/C) from its Fourier fit, at the given phases."""
+    gammas = {}
+    for node in KICK_NODES:
+        sample_phases, values = isf["sensitivity"][node]
+        gammas[node] = fourier_eval(_fit_isf(sample_phases, values, node), phases)
+    return gammas
+
+
+def _powers(spectra, output, points, size):
+    powers = {}
+    for point in range(points):
+        for device, density in device_totals(spectra[(point, output)]).items():
+            powers.setdefault(device, np.zeros((points, size)))[point] = density**2
+    return powers
+
+
+def combine(isf, spectra, tails, offsets=(OFFSET_HZ,)):
+    """Phase noise parts by source group at each offset, and the white and slow terms behind them.
+
+    White: the mean over the bias points of the ISF-weighted density at WHITE_HZ. Slow: the excess
+    over that density at each frequency, from the tails' static-weighted output where the device
+    reaches a tail node, which assumes that its transfer keeps one sign over the cycle. Any other
+    device takes the mean of its ISF-weighted magnitude, which bounds it from above.
+    """
+    phases = isf["phases"]
+    points = len(phases)
+    frequency = next(iter(spectra.values()))["frequency"]
+    white_index = int(np.argmin(np.abs(np.log(frequency / WHITE_HZ))))
+    white = {group: 0.0 for group in STAGE_WEIGHT}
+    slow = {group: np.zeros_like(frequency) for group in STAGE_WEIGHT}
+    weighted = _powers(spectra, "isf", points, frequency.size)
+    through_tails = _powers(spectra, "slow", points, frequency.size)
+    for device, power in weighted.items():
+        group = source_group(device, tails)
+        if group is None:
+            continue
+        weight = STAGE_WEIGHT[group]
+        white[group] += weight * float(np.mean(power[:, white_index])) * WEIGHT_SCALE**2
+        drive = np.zeros((points, frequency.size))
+        if device in through_tails:
+            tail_power = through_tails[device]
+            drive = np.sqrt(np.clip(tail_power - tail_power[:, [white_index]], 0, None)) * WEIGHT_SCALE
+        if not drive.any():
+            drive = np.sqrt(np.clip(power - power[:, [white_index]], 0, None)) * WEIGHT_SCALE
+        slow[group] += weight * np.mean(drive, axis=0)**2
+    parts = {}
+    for offset in offsets:
+        for group in STAGE_WEIGHT:
+            slow_here = float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(slow[group] + 1e-300))))
+            parts[(group, offset)] = (white[group] + slow_here) / (8 * math.pi**2 * offset**2)
+    return parts, white, slow, frequency
+
+
+def corner_from_terms(frequency, white, slow):
+    """Offset at which the slow term equals the white one, 1/f assumed beyond the swept range."""
+    if white <= 0:
+        raise ValueError("the white term is not positive")
+    ratio = np.asarray(slow, dtype=float) / white
+    if np.any(~np.isfinite(ratio)):
+        raise ValueError("the slow term is not finite")
+    above = ratio >= 1
+    if not above.any():
+        return float(frequency[0] * ratio[0])
+    if above.all():
+        return float(frequency[-1] * ratio[-1])
+    last = int(np.nonzero(above)[0][-1])
+    if last == frequency.size - 1:
+        return float(frequency[-1] * ratio[-1])
+    x0, x1 = np.log(frequency[last]), np.log(frequency[last + 1])
+    y0, y1 = np.log(ratio[last]), np.log(max(ratio[last + 1], 1e-300))
+    return float(np.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def dco_noise(bench, band, coarse, fine, period_guess=None):
+    """Estimated phase noise of one DCO at a code: L(1 MHz), 1/f^3 corner, frequency and parts.
+
+    Figures are estimates from simulated sensitivities and device noise.
+    """
+    if band not in ("lb", "hb"):
+        raise BenchError(f"no band {band!r}")
+    guess = period_guess or (1 / 3.2e9 if band == "hb" else 1 / 2.0e9)
+    period = dco_period(bench, band, coarse, fine, guess)
+    static = static_sensitivity(bench, band, coarse, fine, period)
+    isf = dco_isf(bench, band, coarse, fine, period)
+    gammas = isf_at(isf, isf["phases"])
+    weights = [{node: float(gammas[node][point]) for node in KICK_NODES} for point in range(len(isf["phases"]))]
+    spectra = frozen_noise(bench, band, coarse, fine, isf, weights, static)
+    tails = tail_devices(Path(bench.netlist).read_text(), band)
+    parts, white, slow, frequency = combine(isf, spectra, tails)
+    total = sum(parts[(group, OFFSET_HZ)] for group in STAGE_WEIGHT)
+    try:
+        corner = corner_from_terms(frequency, sum(white.values()), sum(slow.values()))
+    except ValueError as error:
+        raise BenchError(f"dco_{band} corner: {error}") from None
+    fine_phases = np.linspace(0, 2 * math.pi, 96, endpoint=False)
+    shapes = isf_at(isf, fine_phases)
+    result = {
+        "frequency": isf["frequency"],
+        "l_1mhz_dbc": dbc(total),
+        "corner_hz": corner,
+        "parts_dbc": {group: dbc(parts[(group, OFFSET_HZ)]) for group in STAGE_WEIGHT},
+        "swing": isf["swing"],
+        "static_hz_per_a": {node: value / (2 * math.pi) for node, value in static.items()},
+        "isf_rms_dc": {node: (math.sqrt(float(np.mean(shape**2))), float(np.mean(shape)))
+                       for node, shape in shapes.items()},
+    }
+    result.update(fm_coefficients(result["l_1mhz_dbc"], corner, result["frequency"]))
+    return result
+
+
+# BLOCK JITTER
+# A stage's edge is frozen at the instant its output crosses vdd/2: its input and output are held at
+# their voltages of that instant, and .noise gives the current noise S_i into the held output. The
+# noise charge gathered while the output swings to the crossing, over the switching current I (the
+# held output's current there), is the time error:
+#   sigma_t^2 = (1 / I^2) int S_i(f) (sin(pi f t_e) / (pi f))^2 df,   t_e = (vdd / 2) / slope,
+# which is the output noise voltage over the slope at the switching point. A stage with a slow input
+# adds its threshold noise over the input slope, S_i / g^2 over slope_in^2 up to 1 / (2 t_in), where
+# g is the output current's change with the held input.
+EDGE = 50e-12
+SOURCE_OHMS = 50
+CHAIN_STEP = 2e-12
+CHAIN_STOP = 2.2e-9
+CHAIN_EDGES = (0.3e-9, 1.2e-9)
+FIRST_EDGE_STOP = 0.8e-9
+REFERENCE_STOP = 4.5e-9  # the sine starts at its trough and rises through vdd/2 at 2.5 ns
+JITTER_SWEEP = (3, 1e4, 1e11)
+CKR_FLOPS = 32
+
+
+def _square(node, vdd):
+    rise, fall = CHAIN_EDGES
+    return [f"vsource {node}_source 0 pwl(0 0 {rise:.4e} 0 {rise + EDGE:.4e} {vdd:.4f} {fall:.4e} {vdd:.4f} "
+            f"{fall + EDGE:.4e} 0)", f"rsource {node}_source {node} {SOURCE_OHMS}"]
+
+
+def jitter_chains(vdd):
+    """Stage chains with their loads: deck lines, the measured stages and the source's edges."""
+    line = ["xpre a n0 vdd 0 tdc_inv", "xdut n0 n1 vdd 0 tdc_inv", "xnext n1 n2 vdd 0 tdc_inv",
+            "xend n2 n3 vdd 0 tdc_inv"]
+    line += [f"xflop{tap} n{tap} 0 q{tap} qb{tap} vdd 0 tdc_saff" for tap in range(4)]
+    replica = ["xpre a r_in vdd 0 tdc_inv", "xrline0 r_in r0 vdd 0 tdc_inv", "xrload0 r0 vdd 0 tdc_load",
+               "xrline1 r0 r1 vdd 0 tdc_inv", "xrload1 r1 vdd 0 tdc_load", "xckdrv r1 ckr vdd 0 tdc_ckdrv",
+               "xwckr ckr 0 cparasitic c=30f"]
+    replica += [f"xflop{tap} 0 ckr q{tap} qb{tap} vdd 0 tdc_saff" for tap in range(CKR_FLOPS)]
+    reference = ["vsource a_source 0 sin({vdd/2} 0.5 100meg 0 0 -90)", f"rsource a_source a {SOURCE_OHMS}",
+                 "xrefbuf a out vdd 0 refbuf", "xmux out vdd 0 vdd mux_y mux_b vdd 0 tdc_mux",
+                 "xclock out 0 cparasitic c=50f"]
+    divider = ["xdq a dq vdd 0 div_inv", "xdb dq db vdd 0 div_inv", "xdiv db div vdd 0 div_inv4",
+               "xcwdb db 0 cparasitic c=1f", "xcwdiv div 0 cparasitic c=4f", "xwdiv div 0 cparasitic c=15f",
+               "xmux div 0 0 vdd mux_y mux_b vdd 0 tdc_mux"]
+    return {
+        "tdc_line": (_square("a", vdd) + line, [("stage", "n0", "n1", "both")], CHAIN_STOP),
+        "tdc_replica": (_square("a", vdd) + replica,
+                        [("line", "r0", "r1", "first"), ("driver1", "r1", "xckdrv.m1", "first"),
+                         ("driver2", "xckdrv.m1", "xckdrv.m2", "first"), ("driver3", "xckdrv.m2", "ckr", "first")],
+                        FIRST_EDGE_STOP),
+        "refbuf": (reference,
+                   [("input", "a", "xrefbuf.x", "rise_in"), ("inverter1", "xrefbuf.x", "xrefbuf.m1", "rise_in"),
+                    ("inverter2", "xrefbuf.m1", "xrefbuf.m2", "rise_in"),
+                    ("inverter3", "xrefbuf.m2", "xrefbuf.m3", "rise_in"),
+                    ("inverter4", "xrefbuf.m3", "xrefbuf.m4", "rise_in"),
+                    ("output", "xrefbuf.m4", "out", "rise_in")], REFERENCE_STOP),
+        "divider": (_square("a", vdd) + divider, [("inverter", "dq", "db", "both"), ("output", "db", "div", "both")],
+                    CHAIN_STOP),
+    }
+
+
+def _edge_instants(time, values, vdd, which):
+    """(time, direction) of the output crossings a stage is judged at."""
+    half = vdd / 2
+    rises = measure.crossings(time, values, half, "rise")
+    falls = measure.crossings(time, values, half, "fall")
+    rises, falls = rises[rises > 0.2e-9], falls[falls > 0.2e-9]
+    if which == "both":
+        if rises.size == 0 or falls.size == 0:
+            raise ValueError("the output does not both rise and fall")
+        return [(rises[0], "rise"), (falls[0], "fall")]
+    both = sorted([(at, "rise") for at in rises] + [(at, "fall") for at in falls])
+    if not both:
+        raise ValueError("the output never crosses half the supply")
+    return both[:1]
+
+
+def window_integral(frequency, density, duration):
+    """int S(f) (sin(pi f t) / (pi f))^2 df over the swept frequencies, trapezoidal in f."""
+    frequency = _samples(frequency, "frequency")
+    density = _samples(density, "density")
+    if frequency.shape != density.shape or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise ValueError("frequency must rise and density must not be negative")
+    duration = _positive(duration, "duration")
+    window = (np.sin(math.pi * frequency * duration) / (math.pi * frequency))**2
+    values = density * window
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(frequency)) / 2)
+
+
+def band_integral(frequency, density, low, high):
+    frequency = _samples(frequency, "frequency")
+    density = _samples(density, "density")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        return 0.0
+    values, band = density[inside], frequency[inside]
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(band)) / 2)
+
+
+def _chain_run(bench, name, lines, stop, saves):
+    text = "\n".join([f"{name} jitter chain", bench.includes().rstrip(), "vdd vdd 0 {vdd}"] + lines + [
+        ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"save {' '.join(saves)}", f"tran {CHAIN_STEP:.1e} {stop:.4e} 0 {CHAIN_STEP:.1e}",
+        f"wrdata {name}.dat {' '.join(saves)}", "quit", ".endc", ".end"]) + "\n"
+    return _run(bench, text, name)
+
+
+def _frozen_edge(bench, name, lines, source_value, node_in, value_in, node_out, value_out):
+    """Switching current, input transconductance and output current noise of one frozen edge."""
+    fixed = [line for line in lines if not line.startswith("vsource")]
+    fixed.append(f"vsource a_source 0 dc {source_value:.6f}")
+    fixed += [f"vhold_in {node_in} 0 dc {value_in:.6f}", f"vhold_out {node_out} 0 dc {value_out:.6f}",
+              "hsense sense 0 vhold_out 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1g"]
+    points, start, stop = JITTER_SWEEP
+    control = [".control", "set num_threads=1", "set filetype=ascii",
+               f"noise v(sense) vnoise_in dec {points} {start:.3e} {stop:.3e}", "setplot noise1",
+               f"write {name}.raw onoise_spectrum", "op", "print i(vhold_out)",
+               f"alter vhold_in dc={value_in + 1e-3:.6f}", "op", "print i(vhold_out)", "quit", ".endc", ".end"]
+    text = "\n".join([f"{name} frozen edge", bench.includes().rstrip(), "vdd vdd 0 {vdd}"] + fixed + control) + "\n"
+    try:
+        log = ngspice.run(text, bench.workdir, name).read_text()
+        spectrum = read_ascii_raw(Path(bench.workdir) / f"{name}.raw")
+    except (RuntimeError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
+    currents = [float(value) for value in re.findall(r"^i\(vhold_out\) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)]
+    if len(currents) != 2:
+        raise BenchError(f"{name}: the log holds {len(currents)} held currents, 2 expected")
+    return currents[0], (currents[1] - currents[0]) / 1e-3, spectrum["frequency"], spectrum["onoise_spectrum"]**2
+
+
+def edge_jitter(current, gain, frequency, density, slope_out, vdd, slope_in=None):
+    """rms time error of one frozen edge (s), from the terms described above."""
+    current = abs(current)
+    if current <= 0 or not math.isfinite(current):
+        raise ValueError(f"switching current {current!r} is not positive")
+    variance = window_integral(frequency, density, (vdd / 2) / _positive(abs(slope_out), "slope_out")) / current**2
+    if slope_in is not None:
+        slope_in = _positive(abs(slope_in), "slope_in")
+        if gain == 0 or not math.isfinite(gain):
+            raise ValueError(f"input transconductance {gain!r} is not usable")
+        top = slope_in / vdd
+        variance += band_integral(frequency, np.asarray(density) / gain**2, JITTER_BAND[0], top) / slope_in**2
+    return math.sqrt(variance)
+
+
+def replica_stages():
+    """Line stages of the TDC's reference replica, counted in its netlist."""
+    path = ROOT / "spice" / "tdc.sp"
+    count = sum(1 for line in path.read_text().splitlines() if line.lower().startswith("xrline"))
+    if count == 0:
+        raise BenchError(f"{path} holds no replica line stage (xrline)")
+    return count
+
+
+def block_jitter(bench):
+    """Estimated rms jitter per edge (s) of the TDC stage and replica path, refbuf and divider output.
+
+    Figures are estimates from simulated sensitivities and device noise.
+    """
+    vdd = bench.vdd
+    results = {}
+    for chain, (lines, stages, stop) in jitter_chains(vdd).items():
+        nodes = sorted({node for _, node_in, node_out, _ in stages for node in (node_in, node_out)} | {"a"})
+        saves = [f"v({node})" for node in nodes]
+        data = _chain_run(bench, f"jitter_{chain}", lines, stop, saves)
+        time = data["time"]
+        for label, node_in, node_out, which in stages:
+            output, source = data[f"v({node_out})"], data["v(a)"]
+            try:
+                if which == "rise_in":
+                    rising = measure.crossings(time, source, vdd / 2, "rise")
+                    after = _edge_instants(time[time > rising[0]], output[time > rising[0]], vdd, "first")
+                    instants = after[:1]
+                else:
+                    instants = _edge_instants(time, output, vdd, which)
+            except (ValueError, IndexError) as error:
+                raise BenchError(f"jitter {chain} {label}: {error}") from None
+            variances = []
+            for at, direction in instants:
+                slope_out = float(np.interp(at, time[1:], np.diff(output) / np.diff(time)))
+                slope_in = float(np.interp(at, time[1:], np.diff(data[f"v({node_in})"]) / np.diff(time)))
+                frozen = {node: float(np.interp(at, time, data[f"v({node})"])) for node in (node_in, node_out, "a")}
+                name = f"jitter_{chain}_{label}_{direction}"
+                current, gain, frequency, density = _frozen_edge(
+                    bench, name, lines, frozen["a"], node_in, frozen[node_in], node_out, frozen[node_out])
+                try:
+                    sigma = edge_jitter(current, gain, frequency, density, slope_out, vdd,
+                                        slope_in if label == "input" and chain == "refbuf" else None)
+                except ValueError as error:
+                    raise BenchError(f"{name}: {error}") from None
+                variances.append(sigma**2)
+            results[(chain, label)] = math.sqrt(float(np.mean(variances)))
+    stage = results[("tdc_line", "stage")]
+    # The replica's mux and the three inverters of refdtc are taken as line stages.
+    replica = 4 * stage**2 + replica_stages() * results[("tdc_replica", "line")]**2
+    replica += sum(results[("tdc_replica", label)]**2 for label in ("driver1", "driver2", "driver3"))
+    refbuf = sum(value**2 for (chain, _), value in results.items() if chain == "refbuf")
+    divider = sum(value**2 for (chain, _), value in results.items() if chain == "divider")
+    return {"tdc_stage_s": stage, "tdc_replica_s": math.sqrt(replica), "refbuf_s": math.sqrt(refbuf),
+            "divider_s": math.sqrt(divider), "stages": results}

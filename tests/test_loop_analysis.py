@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from adpll import loop_analysis
+
+T_REF = 10e-9
+GAIN = 0.042
+INTEGRAL = 1 / 64
+LATENCY = 2
+SETTLE = 3000
+RECORD = 8192
+BW_GRID = np.array([0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5, 2.0]) * 1e6
+PM_GRID = np.array([0.3, 0.45, 0.55, 0.65, 0.75, 0.9, 1.2]) * 1e6
+
+
+def open_loop(frequency, gain=GAIN):
+    z = np.exp(2j * np.pi * frequency * T_REF)
+    return gain * (1 + INTEGRAL / (1 - 1 / z)) * z ** -LATENCY / (z - 1)
+
+
+def exact():
+    """-3 dB point and phase margin of the linear loop, from its transfer function."""
+    grid = np.logspace(5, 7, 400001)
+    loop = open_loop(grid)
+    closed = np.abs(loop / (1 + loop))
+    bandwidth = grid[np.nonzero(closed < 1 / math.sqrt(2))[0][0]]
+    unity = np.nonzero(np.abs(loop) < 1)[0][0]
+    return bandwidth, 180 + math.degrees(np.angle(loop[unity]))
+
+
+def simulate(frequency, mode, gain=GAIN, amplitude=0.2):
+    """Linear z-domain loop in TDC steps; a tone on the reference or injected at the detector."""
+    cycles = SETTLE + RECORD
+    tone = amplitude * np.sin(2 * np.pi * frequency * T_REF * np.arange(cycles))
+    reference = tone if mode == "reference" else np.zeros(cycles)
+    injected = tone if mode == "injection" else np.zeros(cycles)
+    output = np.zeros(cycles + 1)
+    detector = np.zeros(cycles)
+    control = np.zeros(cycles)
+    integral = 0.0
+    for k in range(cycles):
+        detector[k] = reference[k] + injected[k] - output[k]
+        integral += INTEGRAL * detector[k]
+        control[k] = detector[k] + integral
+        drive = control[k - LATENCY] if k >= LATENCY else 0.0
+        output[k + 1] = output[k] + gain * drive
+    window = slice(SETTLE, cycles)
+    return reference[window], injected[window], output[:-1][window], detector[window]
+
+
+def measured_bandwidth(gain=GAIN, grid=BW_GRID):
+    responses = []
+    for frequency in grid:
+        reference, _, output, _ = simulate(frequency, "reference", gain)
+        responses.append(loop_analysis.transfer(reference, output, frequency, T_REF))
+    return loop_analysis.minus_3db(grid, responses)
+
+
+def measured_margin(gain=GAIN, sign=1, grid=PM_GRID):
+    gains = []
+    for frequency in grid:
+        _, _, output, detector = simulate(frequency, "injection", gain)
+        gains.append(loop_analysis.loop_gain(sign * output, detector, frequency, T_REF))
+    return loop_analysis.phase_margin(grid, gains)
+
+
+# KNOWN LOOP
+def test_exact_answers_match_the_plan():
+    bandwidth, margin = exact()
+    assert bandwidth == pytest.approx(1.01e6, rel=0.01)
+    assert margin == pytest.approx(64.5, abs=0.3)
+
+
+def test_bandwidth_of_known_loop():
+    bandwidth, _ = exact()
+    assert measured_bandwidth() == pytest.approx(bandwidth, rel=0.02)
+
+
+def test_bandwidth_sees_double_gain():
+    bandwidth, _ = exact()
+    assert measured_bandwidth(2 * GAIN, 2 * BW_GRID) > 1.3 * bandwidth
+
+
+def test_phase_margin_of_known_loop():
+    _, margin = exact()
+    unity, measured = measured_margin()
+    assert measured == pytest.approx(margin, rel=0.02)
+    assert unity == pytest.approx(0.67e6, rel=0.1)
+
+
+def test_phase_margin_sees_swapped_sign():
+    _, margin = exact()
+    _, measured = measured_margin(sign=-1)
+    assert abs(measured - margin) > 90
+
+
+def test_unity_gain_sees_double_gain():
+    unity, _ = measured_margin()
+    doubled, _ = measured_margin(2 * GAIN, grid=2 * PM_GRID)
+    assert doubled == pytest.approx(2 * unity, rel=0.1)
+
+
+# TONES
+def test_tone_amplitude_and_phase():
+    time = np.arange(5000) * T_REF
+    values = 3e-12 * np.cos(2 * np.pi * 1e6 * time - 0.7) + 1e-12
+    amplitude = loop_analysis.tone(values, 1e6, T_REF)
+    assert abs(amplitude) == pytest.approx(3e-12, rel=1e-6)
+    assert np.angle(amplitude) == pytest.approx(-0.7, abs=1e-6)
+
+
+def test_transfer_sign():
+    time = np.arange(5000) * T_REF
+    stimulus = np.sin(2 * np.pi * 1e6 * time)
+    assert loop_analysis.transfer(stimulus, -0.5 * stimulus, 1e6, T_REF) == pytest.approx(-0.5, abs=1e-9)
+
+
+# JITTER
+def test_jitter_of_sinusoid():
+    time = np.arange(100_000) * T_REF
+    values = 2e-12 * np.sin(2 * np.pi * 1.3e6 * time)
+    assert loop_analysis.integrated_jitter(values, T_REF) == pytest.approx(2e-12 / math.sqrt(2), rel=0.02)
+
+
+def test_jitter_leaves_out_tones_outside_band():
+    time = np.arange(100_000) * T_REF
+    values = 2e-12 * np.sin(2 * np.pi * 1.3e6 * time) + 20e-12 * np.sin(2 * np.pi * 1.5e3 * time)
+    assert loop_analysis.integrated_jitter(values, T_REF) == pytest.approx(2e-12 / math.sqrt(2), rel=0.05)
+
+
+def test_jitter_of_white_phase():
+    values = np.random.default_rng(3).normal(0, 1e-12, 200_000)
+    assert loop_analysis.integrated_jitter(values, T_REF) == pytest.approx(1e-12, rel=0.03)
+    assert loop_analysis.integrated_jitter(values, T_REF, 1e4, 25e6) == pytest.approx(1e-12 / math.sqrt(2), rel=0.03)
+
+
+@pytest.mark.parametrize("values", [
+    np.array([]),
+    np.r_[np.zeros(100_000), np.nan],
+    np.zeros(30_000),
+])
+def test_jitter_refuses_bad_records(values):
+    with pytest.raises(ValueError):
+        loop_analysis.integrated_jitter(values, T_REF)
+
+
+def test_tone_refuses_short_or_garbled_records():
+    with pytest.raises(ValueError):
+        loop_analysis.tone(np.zeros(10), 1e6, T_REF)
+    with pytest.raises(ValueError):
+        loop_analysis.tone(np.r_[np.ones(5000), np.inf], 1e6, T_REF)
+    with pytest.raises(ValueError):
+        loop_analysis.tone([], 1e6, T_REF)
+
+
+def test_crossings_must_exist():
+    flat = np.ones(4)
+    with pytest.raises(ValueError):
+        loop_analysis.minus_3db([1e5, 2e5, 3e5, 4e5], flat)
+    with pytest.raises(ValueError):
+        loop_analysis.phase_margin([1e5, 2e5, 3e5, 4e5], 0.5 * flat)
+    with pytest.raises(ValueError):
+        loop_analysis.minus_3db([1e5, 2e5], [1.0, np.nan])
+
+
+# WORST OF
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_both_orders(order):
+    items = list({"n20": 0.78, "n26": 1.05, "n32": 1.21}.items())[::order]
+    values = dict(items)
+    assert loop_analysis.farthest(values, 1.0) == ("n20", 0.78)
+    assert loop_analysis.least(values) == ("n20", 0.78)
+    assert loop_analysis.most(values) == ("n32", 1.21)
+    pair = dict(list({"a": 0.9, "b": 1.15}.items())[::order])
+    assert loop_analysis.farthest(pair, 1.0) == ("b", 1.15)
+
+
+def test_worst_of_refuses_missing_values():
+    with pytest.raises(ValueError):
+        loop_analysis.least({})
+    with pytest.raises(ValueError):
+        loop_analysis.most({"n20": 1.0, "n21": None})
+    with pytest.raises(ValueError):
+        loop_analysis.farthest({"n20": math.nan}, 1.0)

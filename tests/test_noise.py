@@ -1,0 +1,261 @@
+import math
+
+import numpy as np
+import pytest
+
+from adpll import noise
+
+PHASES = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+
+
+# ISF TO PHASE NOISE
+def test_white_phase_noise_of_a_sinusoidal_isf():
+    # Gamma = 0.8 sin x has Gamma_rms^2 = 0.32. With q_max = 50 fC and 1e-22 A^2/Hz at 1 MHz:
+    # L = 0.32e-22 / (8 pi^2 (50e-15)^2 1e12) = 1.6211e-10, -97.90 dBc/Hz.
+    isf = 0.8 * np.sin(PHASES)
+    ratio = noise.white_phase_noise(isf, 50e-15, 1e-22, 1e6)
+    assert ratio == pytest.approx(1.6211e-10, rel=1e-3)
+    assert noise.dbc(ratio) == pytest.approx(-97.90, abs=0.01)
+
+
+def test_white_phase_noise_follows_the_noise_modulation():
+    # The same density gated to the half cycle where the ISF is positive halves the result.
+    isf = 0.8 * np.sin(PHASES)
+    gated = np.where(isf > 0, 2e-22, 0.0)
+    assert noise.white_phase_noise(isf, 50e-15, gated, 1e6) == pytest.approx(1.6211e-10, rel=1e-3)
+    assert noise.white_phase_noise(isf, 50e-15, gated / 2, 1e6) == pytest.approx(0.5 * 1.6211e-10, rel=1e-3)
+
+
+def test_slow_phase_noise_takes_the_mean_of_the_isf():
+    # Gamma = 0.3 + 0.8 sin x: the slow term uses Gamma_dc^2 = 0.09, the white one Gamma_rms^2 = 0.41.
+    isf = 0.3 + 0.8 * np.sin(PHASES)
+    slow = noise.slow_phase_noise(isf, 50e-15, 1e-22, 1e6)
+    white = noise.white_phase_noise(isf, 50e-15, 1e-22, 1e6)
+    assert slow / white == pytest.approx(0.09 / 0.41, rel=1e-6)
+    assert noise.flicker_corner(isf, 1e6) == pytest.approx(1e6 * 0.09 / 0.41, rel=1e-6)
+
+
+def test_corner_from_terms_on_a_one_over_f_source():
+    frequency = np.logspace(3, 10, 22)
+    white = 2.0
+    slow = white * 3e5 / frequency
+    assert noise.corner_from_terms(frequency, white, slow) == pytest.approx(3e5, rel=1e-6)
+    # beyond the swept range the 1/f law is extended
+    assert noise.corner_from_terms(frequency, white, white * 100 / frequency) == pytest.approx(100, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.corner_from_terms(frequency, 0.0, slow)
+
+
+# FM COEFFICIENTS
+def test_white_fm_against_period_jitter():
+    # sigma_T^2 = L(df) df^2 / f0^3: -100 dBc/Hz at 1 MHz and 3.2 GHz give 55.24 fs a period.
+    coefficients = noise.fm_coefficients(-100.0, 0.0, 3.2e9)
+    assert coefficients["white_period_jitter_s"] == pytest.approx(5.524e-14, rel=1e-3)
+    assert coefficients["h_minus1"] == 0.0
+
+
+def test_white_fm_against_a_simulated_random_walk():
+    # Independent period errors of known rms; L(df) from the phase's averaged periodogram.
+    f0 = 3.2e9
+    sigma = noise.fm_coefficients(-95.0, 0.0, f0)["white_period_jitter_s"]
+    generator = np.random.default_rng(7)
+    segment, count = 4096, 64
+    period = 1 / f0
+    offsets = np.fft.rfftfreq(segment, period)
+    spectrum = np.zeros(offsets.size)
+    for _ in range(count):
+        phase = 2 * math.pi * f0 * np.cumsum(sigma * generator.standard_normal(segment))
+        phase -= np.polyval(np.polyfit(np.arange(segment), phase, 1), np.arange(segment))
+        window = np.hanning(segment)
+        transform = np.fft.rfft(phase * window)
+        spectrum += 2 * period * np.abs(transform)**2 / np.sum(window**2) / count
+    band = (offsets > 20e6) & (offsets < 200e6)
+    measured = np.mean(spectrum[band] / 2 * offsets[band]**2) / 1e12
+    assert noise.dbc(measured) == pytest.approx(-95.0, abs=0.5)
+
+
+def test_flicker_fm_splits_l_at_one_mhz():
+    # With a 1 MHz corner half of L(1 MHz) is flicker, so the white part is 3 dB down.
+    both = noise.fm_coefficients(-97.0, 1e6, 3.2e9)
+    white = noise.fm_coefficients(-100.0103, 0.0, 3.2e9)
+    assert both["h0"] == pytest.approx(white["h0"], rel=1e-3)
+    assert both["h_minus1"] == pytest.approx(both["h0"] * 1e6, rel=1e-9)
+    assert both["flicker_period_psd_s2"] == pytest.approx(both["h_minus1"] / 3.2e9**2, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(math.nan, 0.0, 3.2e9), (-98.0, -1.0, 3.2e9), (-98.0, 0.0, 0.0),
+                                       ("-98", 0.0, 3.2e9), (-98.0, None, 3.2e9)])
+def test_fm_coefficients_refuse_bad_input(arguments):
+    with pytest.raises(ValueError):
+        noise.fm_coefficients(*arguments)
+
+
+# KICK PHASE
+def synthetic(steps, drift=0.0):
+    """Crossings of a kicked and a reference sinusoid, the kicked one stepped in phase at each kick."""
+    f0 = 3e9
+    period = 1 / f0
+    time = np.arange(0, 60 * period, period / 50)
+    kicks = np.array([10.3, 20.7, 30.1, 40.5]) * period
+    phase = np.zeros_like(time)
+    for at, step in zip(kicks, steps):
+        phase += np.where(time > at, step, 0.0)
+    wander = 2 * math.pi * drift * (time / time[-1])**2
+    kicked = np.sin(2 * math.pi * f0 * time + phase + wander)
+    reference = np.sin(2 * math.pi * f0 * time + wander)
+    series = [(noise.fine_crossings(time, kicked, edge), noise.fine_crossings(time, reference, edge))
+              for edge in ("rise", "fall")]
+    return series, kicks, period
+
+
+def test_kick_phase_of_a_sinusoid():
+    steps = [0.02, -0.015, 0.004, 0.03]
+    series, kicks, period = synthetic(steps, drift=0.05)
+    shifts = noise.kick_phase_shifts(series, kicks, period)
+    assert shifts == pytest.approx(steps, abs=2e-5)
+
+
+def test_kick_phase_sign():
+    # A kick that moves the later crossings earlier is a phase advance and reads positive.
+    series, kicks, period = synthetic([0.02, 0.02, 0.02, 0.02])
+    assert np.all(noise.kick_phase_shifts(series, kicks, period) > 0.0199)
+    series, kicks, period = synthetic([-0.02, -0.02, -0.02, -0.02])
+    assert np.all(noise.kick_phase_shifts(series, kicks, period) < -0.0199)
+
+
+def test_kick_phase_refuses_bad_input():
+    series, kicks, period = synthetic([0.02, 0.0, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        noise.kick_phase_shifts(series, kicks[::-1], period)
+    with pytest.raises(ValueError):
+        noise.kick_phase_shifts([(series[0][0][:3], series[0][1][:3])], kicks, period)
+    with pytest.raises(ValueError):
+        noise.kick_phase_shifts(series, kicks, -period)
+    # a kicked series half a period off its reference is not the same edge
+    with pytest.raises(ValueError):
+        noise.kick_phase_shifts([(series[0][0] + period / 2, series[0][1])], kicks, period)
+
+
+def test_fine_crossings_beat_linear_interpolation():
+    time = np.arange(0, 1e-9, 6e-12)
+    true = 0.25e-9 + np.arange(3) / 3e9
+    value = np.sin(2 * math.pi * 3e9 * (time - 0.25e-9))
+    found = noise.fine_crossings(time, value, "rise")
+    assert found[:3] == pytest.approx(true, abs=2e-16)
+
+
+def test_fourier_fit_and_coverage():
+    phases = np.array([0.1, 0.9, 1.7, 2.2, 3.0, 3.9, 4.4, 5.1, 5.9])
+    values = 1.0 + 2.0 * np.cos(phases) - 0.5 * np.sin(2 * phases)
+    coefficients = noise.fourier_fit(phases, values, 3)
+    assert noise.fourier_eval(coefficients, [0.0, math.pi]) == pytest.approx([3.0, -1.0], abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.fourier_fit(np.full(9, 1.0) + np.linspace(0, 0.01, 9), values, 3)
+
+
+def test_kick_schedule_covers_each_node():
+    schedule = noise.kick_schedule(300e-12)
+    assert len(schedule) == noise.KICKS_PER_NODE * len(noise.KICK_NODES)
+    assert np.all(np.diff([entry[0] for entry in schedule]) > 1.0 * 300e-12)
+    for node in noise.KICK_NODES:
+        phases = sorted(((entry[0] / 300e-12) % 1.0) for entry in schedule if entry[1] == node)
+        assert np.max(np.diff(phases + [phases[0] + 1])) < 2.5 / noise.KICKS_PER_NODE
+
+
+# NOISE FILES AND SOURCES
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_r.xr.xstage2.xr1.nr1\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e3
+\t2.0e-12
+\t3.0e-12
+
+ 1\t1.0e4
+\t2.0e-12
+\t3.0e-12
+"""
+
+
+def test_read_ascii_raw(tmp_path):
+    path = tmp_path / "good.raw"
+    path.write_text(RAW)
+    vectors = noise.read_ascii_raw(path)
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    assert vectors["onoise_spectrum"] == pytest.approx([3e-12, 3e-12])
+
+
+def test_read_ascii_raw_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_ascii_raw(tmp_path / "missing.raw")
+    short = tmp_path / "short.raw"
+    short.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ValueError):
+        noise.read_ascii_raw(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(RAW.replace("3.0e-12", "nan"))
+    with pytest.raises(ValueError):
+        noise.read_ascii_raw(garbled)
+    text = tmp_path / "text.raw"
+    text.write_text("no raw file here\n")
+    with pytest.raises(ValueError):
+        noise.read_ascii_raw(text)
+
+
+def test_device_totals_leave_out_the_parts():
+    spectrum = {"frequency": [1.0], "onoise_spectrum": [5.0], "onoise_n.xr.xstage2.xmt.nsg13_lv_nmos": [4.0],
+                "onoise_n.xr.xstage2.xmt.nsg13_lv_nmos_flicker": [3.0], "onoise_r.xr.xstage2.xr1.nr1": [1.0],
+                "onoise_r.xr.xstage2.xr1.nr1_body": [1.0], "inoise_spectrum": [9.0]}
+    assert set(noise.device_totals(spectrum)) == {"n.xr.xstage2.xmt.nsg13_lv_nmos", "r.xr.xstage2.xr1.nr1"}
+
+
+def test_source_groups():
+    tails = {"xmt", "xml"}
+    assert noise.source_group("n.xr.xstage2.xmt.nsg13_lv_nmos", tails) == "tail"
+    assert noise.source_group("q.xr.xstage3.xq1.qnpn13g2", tails) == "ring"
+    assert noise.source_group("n.xr.xdac.xrf.nr1", tails) == "bias"
+    assert noise.source_group("n.xbias.xm2.nsg13_lv_pmos", tails) == "bias"
+    assert noise.source_group("q.xmuxr.xq1.qnpn13g2", tails) is None
+    assert noise.source_group("r.rspare2", tails) is None
+
+
+def test_tail_devices_from_the_stage_cell():
+    text = """.subckt dco_stage_hb inp inn outp outn vbn lbias mbias vcc vss
+XQ1 outn inp tail vss npn13G2 Nx=1
+XMT tail vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=50
+XML ltail lbias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 m=1
+XMP0 bp0 c0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+    assert noise.tail_devices(text, "hb") == {"xmt", "xml"}
+    with pytest.raises(noise.BenchError):
+        noise.tail_devices(text, "lb")
+
+
+# EDGE JITTER
+def test_window_integral_of_white_noise():
+    # Charge of white noise gathered over t: S t / 2.
+    frequency = np.logspace(4, 13, 4000)
+    assert noise.window_integral(frequency, np.full(frequency.size, 1e-22), 20e-12) == pytest.approx(1e-33, rel=0.01)
+
+
+def test_edge_jitter_of_a_known_edge():
+    # 1e-22 A^2/Hz over (0.6 V / 30 V/ns) = 20 ps is 1e-33 C^2; over 1 mA that is 31.6 fs.
+    frequency = np.logspace(4, 13, 4000)
+    density = np.full(frequency.size, 1e-22)
+    sigma = noise.edge_jitter(1e-3, 1e-3, frequency, density, 30e9, 1.2)
+    assert sigma == pytest.approx(31.6e-15, rel=0.01)
+    assert noise.edge_jitter(-1e-3, 1e-3, frequency, density, -30e9, 1.2) == pytest.approx(sigma, rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.edge_jitter(0.0, 1e-3, frequency, density, 30e9, 1.2)
+    with pytest.raises(ValueError):
+        noise.edge_jitter(1e-3, 0.0, frequency, density, 30e9, 1.2, slope_in=1e9)
+    with pytest.raises(ValueError):
+        noise.window_integral(frequency[::-1], density, 20e-12)

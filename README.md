@@ -11,7 +11,9 @@ REF --> refbuf --+--> TDC (32 stages, SA flops) --> therm[31:0] --> loop_filter 
                                                                              +--> outbuf --> OUTP/OUTN
 ```
 
-This first release has every analog block as a transistor-level schematic with estimated wire loads and the loop filter in RTL. The start-up sequencer, calibration, gain trim, lock detection, the register block, the Python model, the C bring-up code and the drawn high-band DCO follow in later releases, and every row that waits on them is listed in `signoff/pending`.
+This release has every analog block as a transistor-level schematic with estimated wire loads, the whole logic in SystemVerilog (start-up sequencer, dual-oscillator calibration, gain trim, lock detection, the dithered PI filter and an APB3 register block generated from SystemRDL), and the edge-by-edge Python model that drives that logic in Icarus through cocotb. The C bring-up code, the OpenROAD flow and the drawn high-band DCO follow in later releases, and every row that waits on them is listed in `signoff/pending`.
+
+Calibration searches the five coarse bits of each DCO in turn with the two-phase frequency counter, keeps a minimum-error register for each and chooses the DCO with the smaller error, a tie going to the low band (after the dual-mode VCO synthesizer with optimized AFC of the reference list, its sections on the AFC and on the two-phase counter). Every count runs with restart high and S = 0, so the prescaler divides by 4, and the real S is loaded with the restart that closes the loop. The trim then counts the chosen DCO at L - 64 and L + 64 around the predicted lock code L and the TDC ring at 32 and 16 stages, and sets Kp and Ki for a loop gain of 0.042. In lock refdtc delays the reference by d t_res/8, with d from a 15-bit LFSR, and the filter subtracts the same amount from the TDC error, so the detector stays linear below one step.
 
 ## Results
 

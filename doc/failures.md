@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that is in the design now. The runs named are the block benches at the corner given, on the schematics with estimated wire loads.
+Each entry is a failure met while designing, with its cause and its fix. Where a fix was tried and taken out again, the entry says so and signoff/pending lists what is still open. The runs named are the block benches at the corner given, on the schematics with estimated wire loads.
 
 ## Bias reference
 
@@ -17,6 +17,11 @@ Each entry is a failure met while designing the first cut, with its cause and th
 - **Strong fine-gain curvature.** With the latch current reaching zero at code 255, the gain of the top segment was 1.5 times the mean. A latch floor of 15 uA (low band) and 20 uA (high band) brings the ratio to 1.1 to 1.24, still above the plan's 5% (dco bench, fine_gain_ratio).
 - **False first coarse step.** The first run of a sweep used the initial step guess, which moved its frequency by 0.3% and showed a false 2.56% coarse step. The bench now makes a warm-up run before each sweep.
 - **Operating point failed under mismatch.** Off bank switches leave their bottom plates floating, and one mismatch sample failed its operating point. The bench sets rshunt = 1e12.
+- **Filtered vbn drifted the loop at tt.** The first try at the plan's vbn filter (160 kOhm rppd and 1.0 pF MIM, a 1.0 MHz corner, with a bypass switch opened by an RC delay from en 101 to 140 ns after enable) met every dco bench row, but in the loop deck the ring's period drifted by about -10 ps/us through run b, about 0.8 fine LSB a reference cycle, because the 160 ns node never settles within the deck's warm-up. Run b's phase error grew from -278 to -582 ps while the code moved the right way, and lock_typical read 0 (loop bench at tt). Setting vbn to the diode's voltage in the deck cut the drift from -40 to -10 ps/us but not to zero. The DCO cells went back to the first cut, and the filter waits for a deck start that settles it (signoff/pending, vbn_filter).
+- **Filter resistor noise.** In the same try the 160 kOhm resistor's thermal noise, passed up to the 1 MHz corner and multiplied by the tail mirror, set the DCO's phase noise (about -76 dBc/Hz at 1 MHz of the -75.5 total at tt, noise estimate). A corner well below the loop bandwidth, with a larger resistor or capacitor, is the next step.
+- **Fine DAC carry at 63/64.** With make-before-break NAND drivers, one-LSB steps at 124/125 added their static share within 12% at every corner, but at the 63/64 carry lbias and mbias sit 77 mV apart and lbias discharged into mbias while both switches conducted, adding about +5.5 ps whichever way the code moved (-113% and +99% at tt, a wrong sign going down). The driver went back with the DCO cells, and the step rows are listed.
+- **Filter capacitor too large for the enable budget.** A 2 pF filter capacitor did not charge from the 17 to 24 uA bias unit within the enable budget, and a 4 um bypass switch left 0.5 mV on vbn. The try used 1 pF, 160 kOhm, a 1 um switch and a half-size dummy.
+- **Late MSB in the first driver.** The first driver switched the MSB 300 ps after the low bits with both switches off, so the unit drain floated and kicked the PMOS reference. The try sized each driver to its load and used a cross-coupled NAND pair.
 
 ## DCO multiplexer and output buffer
 
@@ -37,6 +42,10 @@ Each entry is a failure met while designing the first cut, with its cause and th
 - **CKR too late.** The first CKR driver was undersized and put the sampling point about six stages late. The driver was upsized, the replica cut to nine stages and the first driver stage tuned (0.6/1.0 um) so that code 16 centres on zero offset.
 - **Stage delay over the plan.** A two-inverter buffer is about 55 ps at tt in this kit, so the line uses single-inverter stages, and even these give 35.5 ps at tt and 50.1 ps at slow against the plan's 25 and 40 ps (tdc bench). The row tdc_step stays pending at slow, and the noise budget must use 50 ps there.
 
+- **Binary carry of refdtc.** One small inverter made each bit's inverted switch gate, and the swing on the middle node coupled into the larger bits' PMOS gates. Bit 3 came out 5% short, so the 7-to-8 step was 0.36 of the target. Each bit now has two local inverters sized with the bit.
+- **Replica length with refdtc.** refdtc at d = 0 was taken as about 5 line stages and the replica cut to 4 stages, which moved code_at_zero to 14 at tt. It is worth about 3 stages, so the replica now has 6 (code 16 at tt and slow, 15 at fast).
+- **In-situ dither measurement.** Measuring refdtc inside the whole TDC with a 100 ps maximum step scattered its steps by about half a step. It is now measured in its own deck at a 2 ps maximum step.
+
 ## Divider
 
 - **Clock pair too weak.** A minimum-length NMOS gives only about 15 uA/um at Vgs = 0.6 V, so the prescaler tails sat at 0.1 V in triode. The clock pairs are now 10 um wide with 0.3 mA tails and gates near 0.8 V.
@@ -45,6 +54,10 @@ Each entry is a failure met while designing the first cut, with its cause and th
 - **Slow bias start-up, then overshoot.** 20 uA needed about 30 ns to charge 1.5 pF of mirror gates. A source-follower helper fixed that, but with a 1 ns ibias step the mirror bias overshot to 0.55 V at slow, the latches drew twice their current and the HBT model's self-heating returned NaN. The helper is now 10 um wide, and the benches ramp ibias over 5 ns as the bias block does.
 - **Replica HBT for the OR reference.** Its base was on vcc, and at power-up its collector lagged by about 0.5 V, which gave the same NaN. The replica HBT is now diode-connected, and its leg was rescaled (3 kOhm) to put the reference mid-swing.
 - **No DC operating point.** The latches and the HBT model's NaN stopped the operating point at some program words. Every divider bench powers up from zero with uic and caps its step at 8 ps, because steps above about 15 ps also failed during power-up.
+
+- **First count 19 instead of 20.** With a static differential input during power-up, the AC-coupled clock gates took about 8 ns to settle and the prescaler divided by 2 and 3 meanwhile. The power-up now holds both inputs at the common mode.
+- **NaN in the slow power-up.** With the bias cell in the deck, a latch regenerated at 103 ns as its tail current crept up, and VBIC self-heating gave a NaN with 1 ns and 0.25 ns steps. At slow the bench now starts from the settled bias cell held at its operating point.
+- **fcount operating point through the transient fallback.** clear was low at the start, so every ripple-counter bit floated in DC. The fcount benches now hold clear high from t = 0, and the operating point converges by gmin stepping at every corner.
 
 ## Closed loop
 
@@ -56,3 +69,27 @@ Each entry is a failure met while designing the first cut, with its cause and th
 - **Limited capture range.** div is high for only four DCO cycles (1.25 ns at 3.2 GHz), shorter than the TDC line at slow. A div edge more than about 0.7 ns early lets its falling edge into the line, the code reads as late and the loop pulls the wrong way, which ran away in run a. The plan's claim that a saturated TDC still pulls with the right sign does not hold there. Both runs start a few TDC steps from lock for now, and the pulse width is listed in signoff/pending.
 - **d_osc left a stale edge.** The XSPICE oscillator queues an edge at its first call that nothing withdraws, which broke a divide-by-N model built on it. The behavioural oscillator runs free and a gated d_fdiv divides it.
 - **d_cosim lost two input bits.** The Icarus shim passes at most 32 bits through one port, so din[33:32] (ckr and rst_n) were lost. The bench compiles a small adapter that splits the input into a 2-bit and a 32-bit port.
+- **vbn off after the supply ramp.** The vbn filter's 160 ns time constant left vbn 17 mV off after the 500 ns ramp, and starting the ring moved it another 7 mV, so the DCO fit came out about 3 LSB off and run b drifted. Setting vbn to the diode's voltage in the deck cut the drift from about -40 to -10 ps/us; what was left still stopped lock at tt.
+- **Supply ramp stalled with the retimed counters.** The divider fit's supply ramp stopped on "Timestep too small" at 13.5 ns in the prescaler bias HBT. A 0.2 ns first step fixed it.
+- **Phase step aimed off by the retimed restart.** The retimed restart moves the first divider edge by up to a prescaler period, so the planned 8-step phase step came out +160 ps instead of -278 ps. A short aim run on the same deck now finds that edge, and run b's reference edge is placed from it.
+- **refdtc missing from the loop cells.** The loop bench's cell list lacked refdtc.
+
+## Logic
+
+- **Gate left open after a cut-short count.** A ratio write or a cleared enable in the middle of a count left fc_gate high for one cycle after the DCO enables and the band had changed, because afc and trim saw the stop a cycle late. The top now gates fc_gate, fc_clear, fc_sel and ring_en with the sequencer's run flags, which switch on the same edge as the enables.
+- **LOST and LOCKED alternating.** Found by reading the code, with no test written for it: without auto-relock, a fine code at a rail with a small error would have made LOST and LOCKED alternate every cycle. LOST now returns to LOCKED only while the loss condition is clear.
+- **Trim too large.** The first trim used full combinational multipliers and shifted-divisor dividers (7k cells, 11k for the whole logic). The ring part of the gain is now formed by shift-and-add and a long division during the fine counts: 2.5k cells (6.5k in all), 12 cycles after the last count.
+- **Reset case hid a flop left out of reset.** Run after the other cases in one simulation, the reset case missed a flop left out of reset (shown by a planted bug). It now runs first, and the world counts unknown codes instead of crashing.
+- **Prediction from a cleared count.** With manual codes, the lock-code prediction would have used the cleared search count and put the KDCO counts at 127 and 255. With manual codes the counts are now centred on the manual fine code.
+- **Kp quantisation of 2.9%.** Kp in 2^-6 steps rounded by up to 2.9% at the smallest gain. Kp now has 10 bits in 2^-10 steps (0.6% at the smallest Kp of 82.7 units), and Ki uses the same integer in 2^-16 steps.
+
+## Model and noise estimates
+
+- **DCO drift after a kick start.** The first-cut DCO drifted 1.5% over its first 8 ns after a kick start (the vbn kick of the design review's finding 18). With the filtered vbn it settles by the fourth cycle, so the model's DCO table is measured from 1.2 ns on.
+- **Coarse bank not a sum of bit weights.** A linear fit of the period against the bit weights missed code 31 by 1.1%. The table now fits period = p0 + S + aS^2 exactly through code 0, the single bits and code 31.
+- **Slow ring fit.** The ring fit with two TDCs took 248 s. One TDC switched from 32 to 16 stages takes 53 to 68 s.
+- **Noise estimate time-step failure.** The DCO noise estimate failed once with "timestep too small". The model bench now prints the figures that need no noise and exits 1.
+- **Two DCO copies failed their operating point with an initial condition.** Both copies are now started by the same current pulse.
+- **Interpolated bias points.** Freezing the ring at interpolated times put the junctions a few mV off, and the operating point failed or took minutes. The frozen points are now taken at exact simulation steps.
+- **gmin stepping.** Skipping gmin stepping broke the transient at tt and slow but was three times faster at fast. A one-point probe now chooses per deck.
+- **Correlated nodes.** Treating the held nodes as independent put the ring's white noise 7 dB too high, so ISF-weighted current sums are used instead.
