@@ -137,7 +137,11 @@ RUN_START = 1.2e-9
 RUN_CYCLES = 4
 STEPS_PER_PERIOD = 50
 DRIVE_OHMS = 200
-PER_DECK = 9
+# One DCO a run. Under mismatch every instance draws its own devices, so points on separate DCOs of
+# one deck mix several DCOs' mismatch into one table: the 127 to 128 carry took the difference of two
+# DCOs, tens of MHz. Runs of one DCO have the same netlist but for the code pins, so with the header's
+# seed each draws the same devices, and the table is that of one DCO.
+PER_DECK = 1
 # Expected extremes of each band by corner, with margin, which set the time step and the run length.
 # A point outside them fails rather than being measured with too few steps or cycles.
 FASTEST = {"slow": {"lb": 2.6e9, "hb": 4.2e9}, "tt": {"lb": 3.3e9, "hb": 5.4e9}, "fast": {"lb": 4.2e9, "hb": 6.8e9}}

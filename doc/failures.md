@@ -85,7 +85,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 
 ## Model and noise estimates
 
-- **DCO drift after a kick start.** The first-cut DCO drifted 1.5% over its first 8 ns after a kick start (the vbn kick of the design review's finding 18). With the filtered vbn it settles by the fourth cycle, so the model's DCO table is measured from 1.2 ns on.
+- **DCO drift after a kick start.** The first-cut DCO drifted 1.5% over its first 8 ns after a kick start (the vbn kick of the design review's finding 18). The model's DCO table is measured from 1.2 ns after the kick, which suited the filtered vbn that was tried. With the first-cut DCO back, the table carries part of that drift, which is listed in signoff/pending (model_dco_table).
 - **Coarse bank not a sum of bit weights.** A linear fit of the period against the bit weights missed code 31 by 1.1%. The table now fits period = p0 + S + aS^2 exactly through code 0, the single bits and code 31.
 - **Slow ring fit.** The ring fit with two TDCs took 248 s. One TDC switched from 32 to 16 stages takes 53 to 68 s.
 - **Noise estimate time-step failure.** The DCO noise estimate failed once with "timestep too small". The model bench now prints the figures that need no noise and exits 1.

@@ -8,7 +8,7 @@ We follow Hajimiri and Lee (A general theory of phase noise in electrical oscill
 
 - Short runs of one copy (14 periods at 30 time steps a period, the last 5 read) give the period, and the period with 20 uA of DC into the middle stage's main tail and, separately, its latch tail. These static sensitivities (Hz/A) carry every slow source.
 - One transient holds two identical copies of the DCO. Copy k takes 36 charge kicks, 9 on each node of the middle stage (outp, outn, main tail, latch tail), each in its own shuffled ninth of the cycle and at least 1.6 periods apart. Each kick's phase shift is read from the differential crossings of all three stages of copy k against copy r, with the first period after the kick left out, at 40 time steps a period. The reference copy cancels the tail bias's drift after start-up and most of the time-step noise. The ISF of each node is a Fourier series of third order fitted to its 9 samples.
-- Eight bias points are frozen from the last cycle of copy r, at the time steps nearest to its eighths, so that the held voltages are one solution of the circuit (interpolated ones put the pair junctions a few mV off, and the operating point then failed or took minutes). At each, the six ring outputs and both tails of every stage are held by DC sources at their voltages of that instant, and every other node (bias cell, DAC, vbn filter, bank plates) finds its own operating point. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities. One operating point at the first bias point decides the solver path. Where gmin stepping fails there (fast), every point goes to source stepping at once, three times faster. Where it passes (tt), gmin stepping stays, because source stepping alone took minutes a point.
+- Eight bias points are frozen from the last cycle of copy r, at the time steps nearest to its eighths, so that the held voltages are one solution of the circuit (interpolated ones put the pair junctions a few mV off, and the operating point then failed or took minutes). At each, the six ring outputs and both tails of every stage are held by DC sources at their voltages of that instant, and every other node (bias cell, DAC, bank plates) finds its own operating point. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities. One operating point at the first bias point decides the solver path. Where gmin stepping fails there (fast), every point goes to source stepping at once, three times faster. Where it passes (tt), gmin stepping stays, because source stepping alone took minutes a point.
 
 A weighted sum keeps the correlation of a device that feeds two held nodes, such as a pair transistor between its collector and the tail. Treating the nodes as independent put the ring's white part 7 dB higher. For each device the white term is the mean over the bias points of its ISF-weighted density at 1 GHz. The slow term is its excess density at the offset in the static-weighted output, which assumes that the device's transfer to the tails keeps one sign over the cycle. A device that reaches no tail node takes the mean magnitude of its ISF-weighted excess, which bounds it from above. Then
 
@@ -55,7 +55,7 @@ A band takes 55 to 130 s of CPU and the CMOS edges about 35 s. benches/noise.py 
 
 ## Results
 
-Estimates from simulated sensitivities and device noise, schematics with estimated wire loads, at fine code 128. The plan's budget for the DCO is about -98 dBc/Hz at 1 MHz.
+Estimates from simulated sensitivities and device noise, schematics with estimated wire loads, at fine code 128. The plan's budget for the DCO is about -98 dBc/Hz at 1 MHz. These figures were made with the first try at the vbn filter in dco_dac (160 kOhm and 1.0 pF), which was taken out again because it drifted the loop deck. The DCOs of this release feed their tails from the DAC diode directly, and the model bench prints their estimate at each corner.
 
 | Corner | Band | f (GHz) | L(1 MHz) (dBc/Hz) | ring | tail | bias | 1/f^3 corner (MHz) | sigma_T white (fs) |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The high band at fast cannot reach 3.2 GHz (its slowest code runs at 3.50 GHz), 
 
 ## Findings
 
-- The DCO misses the budget by about 22 dB at 3.2 GHz, and the bias share is the largest. Most of it is the thermal noise of the vbn filter resistor in dco_dac (XRF), which the filter passes below its corner near 1 MHz and the 50:1 tail mirror turns into tail current. The DAC diode's and the bias cell's mirror flicker come next. A larger filter capacitor (a corner well below the loop bandwidth), a smaller tail mirror ratio or a degenerated tail would cut it.
+- With the filter tried, the DCO missed the budget by about 22 dB at 3.2 GHz, and the bias share was the largest. Most of it was the thermal noise of the vbn filter resistor, which the filter passes below its corner near 1 MHz and the 50:1 tail mirror turns into tail current. The DAC diode's and the bias cell's mirror flicker came next. A larger filter capacitor (a corner well below the loop bandwidth), a smaller tail mirror ratio or a degenerated tail would cut it.
 - Integrating 2 L(f) of the typical high band from 1 to 50 MHz, where the loop no longer suppresses the DCO, gives about 9 ps rms at 3.2 GHz before the loop's peaking and the other sources. The jitter row (12 ps) is therefore at risk until the bias share comes down.
 - The ring devices alone give about -86 dBc/Hz at 3.2 GHz, mostly the pair transistors' collector shot noise and the load resistors. At 5 mW that is a figure of merit of about -149 dBc/Hz, while -98 dBc/Hz would need about -161, so the budget's DCO line needs revisiting as well.
 - The latch tail's static sensitivity is five times the main tail's and of the opposite sign, so noise on lbias (fine DAC) moves the frequency strongly.
