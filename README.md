@@ -3,14 +3,14 @@
 An integer-N all-digital PLL for IHP SG13G2. It multiplies a 100 MHz reference by N = 20 to 32 and gives 2.0 to 3.2 GHz on a differential CML output into 100 fF a side. Two banded three-stage npn13G2 CML ring DCOs share the range, and only the selected one is powered. A CML 4/5 prescaler with TSPC program and swallow counters divides the DCO, a CMOS delay-line TDC with sense-amplifier flops compares the divider edge with the reference, and a SystemVerilog PI filter with a first-order sigma-delta on the fine code closes the loop. The logic is clocked by CKR, the reference delayed through the TDC's replica line.
 
 ```
-REF --> refbuf --+--> TDC (32 stages, SA flops) --> therm[31:0] --> loop_filter (PI + sigma-delta)
-                 |        ^ div           CKR --> logic                   | fine[7:0], coarse[4:0], sel
-  bias (PTAT) ---+        |                                               v
-      20 uA units         +-- counters (TSPC, P and S) <-- prescaler 4/5 <--+-- dcomux <-- dco_lb
-                                    pout --> fcount (two-phase)              |         <-- dco_hb
-                                                                             +--> outbuf --> OUTP/OUTN
+REF --> refbuf --> refdtc --+--> TDC (32 stages, SA flops) --> therm[31:0] --> adpll_ctrl (PI + sigma-delta,
+            dither[3:0] ^   |        ^ div            CKR --> logic               AFC, trim, sequencer,
+                            |        |                                           lock detect, APB registers)
+  bias (PTAT) ---------------+        |                                               | fine, coarse, sel, en
+      20 uA units                     +-- counters (TSPC, P and S) <-- prescaler 4/5 <--+-- dcomux <-- dco_lb
+                                              pout --> fcount (two-phase)              |         <-- dco_hb
+                                                                                       +--> outbuf --> OUTP/OUTN
 ```
-
 This release has every analog block as a transistor-level schematic with estimated wire loads, the whole logic in SystemVerilog (start-up sequencer, dual-oscillator calibration, gain trim, lock detection, the dithered PI filter and an APB3 register block generated from SystemRDL), and the edge-by-edge Python model that drives that logic in Icarus through cocotb. The C bring-up code, the OpenROAD flow and the drawn high-band DCO follow in later releases, and every row that waits on them is listed in `signoff/pending`.
 
 Calibration searches the five coarse bits of each DCO in turn with the two-phase frequency counter, keeps a minimum-error register for each and chooses the DCO with the smaller error, a tie going to the low band (after the dual-mode VCO synthesizer with optimized AFC of the reference list, its sections on the AFC and on the two-phase counter). Every count runs with restart high and S = 0, so the prescaler divides by 4, and the real S is loaded with the restart that closes the loop. The trim then counts the chosen DCO at L - 64 and L + 64 around the predicted lock code L and the TDC ring at 32 and 16 stages, and sets Kp and Ki for a loop gain of 0.042. In lock refdtc delays the reference by d t_res/8, with d from a 15-bit LFSR, and the filter subtracts the same amount from the TDC error, so the detector stays linear below one step.
@@ -62,24 +62,29 @@ The project needs the `signoff` command, which is installed on the build machine
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the chip tools and the PDK under `$PDK_ROOT`:
+These commands do all the set-up on a fresh machine with the chip tools and the PDK under `$PDK_ROOT`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the leaf cells and runs the closed loop at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
-| `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`) |
+| `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`), the logic's cocotb cases among them |
+| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 25 minutes on one core) |
+| `make loop` | runs the closed loop on transistors at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
+| `make logic` | runs the self-checking logic bench around the model and the reset test in Icarus |
+| `make regs` | regenerates the register block, the C header and the register table from `rtl/regs/adpll_regs.rdl` |
+| `make loop-full` | the full transistor settling run, outside CI (estimated at about 450 minutes) |
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run. The run of commit 4e39a21 on this 8-core machine took 3,690 s (61.5 minutes, one minute and a half over the 60 minutes aimed at), while one other ngspice job of about 25 minutes shared the machine. The loop bench at tt and slow (about 35 CPU minutes each) and the 2.2 GHz counter, divider and TDC benches (15 to 22 minutes a corner) set that time.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. CI_TIME_SENTENCE
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics, netlisted by `make netlists` into `build/xschem/` |
+| `xschem/` | leaf cells as xschem schematics, the sources, netlisted by `make netlists` into `build/xschem/` |
 | `spice/` | block levels as SPICE subcircuits (`dco_lb`, `dco_hb`, `prescaler`, `counters`, `divider`, `tdc`, `fcount`, the analog top `adpll_top`) and the behavioural development models in `spice/behav/` |
-| `rtl/` | the loop filter and its wrapper for ngspice's d_cosim |
+| `rtl/` | the logic (`adpll_ctrl` and its modules), the register description in `rtl/regs/`, the generated register block, and the loop filter's wrapper for ngspice's d_cosim |
+| `sw/include/` | the C header generated from the register description |
+| `adpll/` | the edge-by-edge model and its cocotb driver, the block fits, the deck builder, the noise estimates and the measurement code of the benches |
 | `benches/` | ngspice decks and the command benches that run them |
-| `adpll/` | measurement code used by the benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, RTL testbenches, and test inputs in `tests/cases/` |
-| `doc/` | design review, design failures and the datasheet |
+| `tests/` | unit tests, the logic's cocotb cases in `tests/logic/`, RTL testbenches, planted faults in `tests/faults/`, and test inputs in `tests/cases/` |
+| `doc/` | datasheet, register table, design review, design failures and notes on the divider, TDC and noise estimates |
