@@ -147,7 +147,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - The loop bench re-ran the block benches for the model and then the transistor deck, about 43 minutes serial a corner, and the CI aim was given as 60 minutes.
      - medium
      - One set of fits drives the model and the transistor deck, run b starts from the fits, and the loop rows stand first in the locked file. The aim stays 30 minutes and a miss is listed.
-     - Wall time printed by ``.ci/run`` and recorded in the README.
+     - Wall time printed by ``.ci/run`` and recorded in the README: 2,102 s for commit 8f2ac43, over the aim and listed in ``signoff/pending``. The loop bench still fits its own blocks and does not yet share them with the model.
    * - 17
      - The dco, divider and prescaler benches fed their blocks from an ideal 20 uA, while the bias cell gives 23.7 uA at slow and 17.4 uA at fast.
      - medium
