@@ -78,7 +78,7 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`), the logic's cocotb cases among them |
-| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 25 minutes on one core) |
+| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 10 minutes on one core) |
 | `make loop` | runs the closed loop on transistors at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
 | `make logic` | runs the self-checking logic bench around the model and the reset test in Icarus |
 | `make regs` | regenerates the register block, the C header and the register table from `rtl/regs/adpll_regs.rdl` |
