@@ -47,7 +47,7 @@ loop: setup netlists
 signoff: all
 	signoff run signoff/adpll.toml
 
-include mk/loop.mk mk/regs.mk mk/logic.mk mk/model.mk
+include mk/loop.mk mk/regs.mk mk/logic.mk mk/model.mk mk/crossings.mk
 
 clean:
 	rm -rf build

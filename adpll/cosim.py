@@ -119,17 +119,81 @@ def rtl_sources():
     return sources
 
 
-class Driver:
+# APB
+
+def quiet_inputs(dut, therm=0):
+    """The bus idle, both counts zero and the thermometer word at therm."""
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "fc_a", "fc_b"):
+        getattr(dut, name).value = 0
+    dut.therm.value = therm
+
+
+class ApbMaster:
+    """APB3 transfers of a setup cycle and access cycles until pready, with the bus idle after.
+
+    bus_cycle() runs each bus change where the bus may change for the next rising CKR edge, and
+    settle() waits until the response of an access cycle can be read before that edge. The
+    first change of a transfer is made where the caller stands.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def bus_cycle(self, action, first=False):
+        raise NotImplementedError
+
+    async def settle(self):
+        raise NotImplementedError
+
+    def response(self):
+        """pready and pslverr of the access cycle."""
+        return int(self.dut.pready.value), int(self.dut.pslverr.value)
+
+    async def transfer(self, address, data=None):
+        """One transfer, a write when data is given; gives prdata (0 for a write) and pslverr."""
+        dut = self.dut
+        write = data is not None
+        access = {}
+
+        async def setup():
+            dut.paddr.value = address
+            dut.pwrite.value = int(write)
+            dut.pwdata.value = data or 0
+            dut.psel.value = 1
+            dut.penable.value = 0
+
+        async def enable():
+            dut.penable.value = 1
+            await self.settle()
+            access["pready"], access["pslverr"] = self.response()
+            access["prdata"] = 0 if write else dut.prdata.value.to_unsigned()
+
+        async def idle():
+            dut.psel.value = 0
+            dut.penable.value = 0
+
+        await self.bus_cycle(setup, first=True)
+        for _ in range(APB_WAIT):
+            await self.bus_cycle(enable)
+            if access["pready"]:
+                break
+        else:
+            raise RuntimeError(f"APB transfer at 0x{address:02x} never completed")
+        await self.bus_cycle(idle)
+        return access["prdata"], access["pslverr"]
+
+
+class Driver(ApbMaster):
     """Clocks the logic one reference cycle at a time and keeps the world in step.
 
     CKR rises, the logic's outputs go to the world at that edge, and the thermometer word of the
-    reference edge is presented before CKR falls. APB transfers take a setup and an access cycle.
+    reference edge is presented before CKR falls. Bus changes are made 1 ns ahead of a rising edge.
     """
 
     def __init__(self, dut, world, registers=None):
         from cocotb.triggers import ReadOnly, Timer
 
-        self.dut = dut
+        super().__init__(dut)
         self.world = world
         self.registers = registers or RegisterMap()
         self.timer = Timer
@@ -140,14 +204,7 @@ class Driver:
         self.cycle = 0
         dut.ckr.value = 0
         dut.rst_n.value = 0
-        dut.therm.value = 0
-        dut.fc_a.value = 0
-        dut.fc_b.value = 0
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
-        dut.paddr.value = 0
-        dut.pwdata.value = 0
+        quiet_inputs(dut)
 
     async def step(self, before_rise=None):
         """One reference cycle: CKR rises with the new word, the codes go out, CKR falls with the counts.
@@ -200,36 +257,15 @@ class Driver:
         await self.step(before_rise=release)
         await self.run(2)
 
-    async def _transfer(self, address, write, data=0):
-        dut = self.dut
-        access = {}
+    async def bus_cycle(self, action, first=False):
+        await self.step(before_rise=action)
 
-        async def setup():
-            dut.paddr.value = address
-            dut.pwrite.value = int(write)
-            dut.pwdata.value = data
-            dut.psel.value = 1
-            dut.penable.value = 0
+    async def settle(self):
+        await self.read_only()
 
-        async def enable():
-            dut.penable.value = 1
-            await self.read_only()
-            access.update(self.outputs_now())
-            access["prdata"] = 0 if write else dut.prdata.value.to_unsigned()
-
-        async def idle():
-            dut.psel.value = 0
-            dut.penable.value = 0
-
-        await self.step(before_rise=setup)
-        for _ in range(APB_WAIT):
-            await self.step(before_rise=enable)
-            if access["pready"]:
-                break
-        else:
-            raise RuntimeError(f"APB transfer at 0x{address:02x} never completed")
-        await self.step(before_rise=idle)
-        return access["prdata"], access["pslverr"]
+    def response(self):
+        outputs = self.outputs_now()
+        return outputs["pready"], outputs["pslverr"]
 
     def outputs_now(self):
         value = self.dut.outs.value
@@ -239,12 +275,12 @@ class Driver:
 
     async def write(self, register, **fields):
         """Write fields of a register by name; fields left out are written as 0."""
-        _, error = await self._transfer(self.registers.address(register), True, self.registers.word(register, **fields))
+        _, error = await self.transfer(self.registers.address(register), self.registers.word(register, **fields))
         return error
 
     async def read(self, register):
         """All fields of a register by name."""
-        value, _ = await self._transfer(self.registers.address(register), False)
+        value, _ = await self.transfer(self.registers.address(register))
         return self.registers.fields(register, value)
 
     async def state(self):

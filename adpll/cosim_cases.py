@@ -85,37 +85,73 @@ async def codes_at_lock(driver, result, cycles=64):
     result.update(kp=result["gains"]["kp"], ki=result["gains"]["ki"], lock_code=result["trim_codes"]["lock_code"])
 
 
-async def response(driver, settings, result):
-    """Reference-to-output response and loop gain, from tones on the reference and at the TDC input.
+def checked_records(records, t_ref, label):
+    """Records of one tone run, refused when a reference cycle missed its divider edge or slipped."""
+    div = records["div"]
+    if div.size == 0 or not np.all(np.isfinite(div)):
+        raise RuntimeError(f"{label}: a reference cycle came before the first divider edge")
+    missed = int(np.count_nonzero(np.abs(div - np.median(div)) > t_ref / 4))
+    if missed:
+        raise RuntimeError(f"{label}: {missed} of {div.size} reference cycles did not see their own divider edge")
+    if not np.all(np.abs(np.diff(records["out"])) < t_ref / 4):
+        raise RuntimeError(f"{label}: the loop slipped a cycle")
+    return records
 
-    Each record carries one tone on the reference and one injected at the detector, at different
-    frequencies. Both are whole numbers of periods in the record, so the two fits do not see each other.
-    """
+
+async def tone_runs(driver, settings, plan):
+    """Records of each (reference, injection) pair of plan, each after its own settling time, and
+    the state of the model's random generator at the end of each record."""
     world = driver.world
     t_ref = world.params.t_ref
     amplitude = settings.get("amplitude_steps", 0.2) * world.params.t_res
+    runs, draws = [], []
+    for on_reference, injected in plan:
+        world.reference = tone(on_reference, amplitude, world.cycle, t_ref) if on_reference else None
+        world.injection = tone(injected, amplitude, world.cycle, t_ref) if injected else None
+        await driver.run(settings.get("settle", 1000))
+        world.record()
+        await driver.run(settings.get("cycles", 4096))
+        world.record(False)
+        label = ", ".join(f"{name} {frequency / 1e6:.3f} MHz" for name, frequency in
+                          (("reference", on_reference), ("injection", injected)) if frequency) or "no tone"
+        runs.append(checked_records(world.arrays(), t_ref, label))
+        draws.append(world.rng.bit_generator.state["state"])
+    world.reference = world.injection = None
+    return runs, draws
+
+
+def response_plan(settings, t_ref):
+    """Pairs of a reference tone and a detector tone that share one record."""
     cycles = settings.get("cycles", 4096)
     references = periodic(settings.get("reference", []), cycles, t_ref)
     injections = periodic(settings.get("injection", []), cycles, t_ref)
-    closed, loop = {}, {}
+    plan = []
     for index in range(max(len(references), len(injections))):
         on_reference = references[index] if index < len(references) else None
         injected = injections[index] if index < len(injections) else None
         if on_reference and on_reference == injected:
             raise ValueError(f"{injected:.4g} Hz is used on the reference and at the detector at once")
-        world.reference = tone(on_reference, amplitude, world.cycle, t_ref) if on_reference else None
-        world.injection = tone(injected, amplitude, world.cycle, t_ref) if injected else None
-        await driver.run(settings.get("settle", 1000))
-        world.record()
-        await driver.run(cycles)
-        world.record(False)
-        records = world.arrays()
+        plan.append((on_reference, injected))
+    return plan
+
+
+def response(t_ref, plan, runs, quiet_runs, result):
+    """Reference-to-output response and loop gain from the tone runs.
+
+    Each record carries one tone on the reference and one injected at the detector, at different
+    frequencies. Both are whole numbers of periods in the record, so the two fits do not see each other.
+    The quiet runs repeat the case without tones and are subtracted, so the tones are fitted
+    against the loop's quantisation only and not against its own noise.
+    """
+    closed, loop = {}, {}
+    for (on_reference, injected), records, quiet in zip(plan, runs, quiet_runs or [None] * len(runs)):
+        if quiet is not None:
+            records = dict(records, out=records["out"] - quiet["out"], div=records["div"] - quiet["div"])
         if on_reference:
             closed[on_reference] = loop_analysis.transfer(records["ref"], records["out"], on_reference, t_ref)
         if injected:
             detector = records["ref"] + records["inj"] - records["div"]
             loop[injected] = loop_analysis.loop_gain(records["div"], detector, injected, t_ref)
-    world.reference = world.injection = None
     if closed:
         result["bandwidth"] = closed
         try:
@@ -146,23 +182,54 @@ async def jitter(driver, settings, result):
         result["jitter"][name] = loop_analysis.integrated_jitter(records["out"], world.params.t_ref)
 
 
-async def run_case(dut, jobs, case, registers):
+async def locked_driver(dut, jobs, case, registers, result):
     world = world_for(jobs, case)
     if case.get("lock_noise") is not None:
         world.set_noise(case["lock_noise"])
     driver = cosim.Driver(dut, world, registers)
-    result = {"name": case["name"], "ratio": case["ratio"]}
-    started = time.process_time()
     await start_and_lock(driver, case, result)
     if result["locked"]:
         await codes_at_lock(driver, result)
+    return driver
+
+
+async def quiet_twin(dut, jobs, case, registers, plan, locked, draws):
+    """The case again from reset with the same seed, and the tone runs of plan without their tones.
+
+    Both runs carry the same noise only if the model drew the same numbers in each, so the state
+    of its generator after every record must match that of the case.
+    """
+    twin = {}
+    driver = await locked_driver(dut, jobs, case, registers, twin)
+    if not twin["locked"] or twin["lock_cycle"] != locked["lock_cycle"]:
+        raise RuntimeError(f"the quiet run locked on cycle {twin.get('lock_cycle')}, the case on "
+                           f"{locked['lock_cycle']}, so the two do not carry the same noise")
+    runs, twin_draws = await tone_runs(driver, case["response"], [(None, None)] * len(plan))
+    if twin_draws != draws:
+        raise RuntimeError("the quiet run drew other random numbers than the case, so its noise differs")
+    return runs, driver.cycle
+
+
+async def run_case(dut, jobs, case, registers):
+    result = {"name": case["name"], "ratio": case["ratio"]}
+    started = time.process_time()
+    driver = await locked_driver(dut, jobs, case, registers, result)
+    cycles = 0
+    if result["locked"]:
         if case.get("response"):
-            await response(driver, case["response"], result)
+            settings = case["response"]
+            t_ref = driver.world.params.t_ref
+            plan = response_plan(settings, t_ref)
+            runs, draws = await tone_runs(driver, settings, plan)
+            quiet_runs = None
+            if settings.get("quiet_twin", True):
+                quiet_runs, cycles = await quiet_twin(dut, jobs, case, registers, plan, result, draws)
+            response(t_ref, plan, runs, quiet_runs, result)
         if case.get("jitter"):
             await jitter(driver, case["jitter"], result)
-    result["cycles"] = driver.cycle
+    result["cycles"] = cycles + driver.cycle
     result["cpu_s"] = time.process_time() - started
-    result["cycles_per_s"] = driver.cycle / max(result["cpu_s"], 1e-9)
+    result["cycles_per_s"] = result["cycles"] / max(result["cpu_s"], 1e-9)
     return result
 
 

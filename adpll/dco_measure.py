@@ -13,29 +13,65 @@ FINE_COARSE = (0, 15, 31)
 BANDS = ("lb", "hb")
 
 
-def oscillation(time, outp, outn, supply, start, skipped_edges, cycles, least_steps):
+def oscillation(time, outp, outn, supply, start, skipped_edges, cycles, least_steps, settled_change):
     """Frequency, least single-ended swing and mean supply current of one settled run.
 
-    The window opens at start or at the rising edge after skipped_edges, whichever is later, and must
-    hold at least cycles periods with least_steps time points a period on average.
+    The window is the first run of cycles periods, from start or the rising edge after skipped_edges,
+    whichever is later, whose first and last periods differ by less than settled_change of their
+    mean. It must hold least_steps time points a period on average.
     """
     differential = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
     rising = measure.crossings(time, differential, 0.0, "rise")
     if rising.size <= skipped_edges:
         raise ValueError(f"only {rising.size} rising crossings")
-    settle = max(start, rising[skipped_edges])
-    window = rising[rising >= settle]
-    if window.size < cycles + 1:
-        raise ValueError(f"{window.size - 1} cycles after settling, {cycles} needed")
+    edges = rising[rising >= max(start, rising[skipped_edges])]
+    if edges.size < cycles + 1:
+        raise ValueError(f"{edges.size - 1} cycles after the skipped edges, {cycles} needed")
+    periods = np.diff(edges)
+    changes = [abs(periods[first + cycles - 1] - periods[first]) / np.mean(periods[first:first + cycles])
+               for first in range(periods.size - cycles + 1)]
+    settled = [first for first, change in enumerate(changes) if change < settled_change]
+    if not settled:
+        raise ValueError(f"not settled: the least change over {cycles} cycles is {100 * min(changes):.3f}%")
+    window = edges[settled[0]:settled[0] + cycles + 1]
     time = np.asarray(time, dtype=float)
-    late = (time >= settle) & (time <= window[-1])
-    steps = np.count_nonzero(late) / (window.size - 1)
+    late = (time >= window[0]) & (time <= window[-1])
+    steps = np.count_nonzero(late) / cycles
     if steps < least_steps:
         raise ValueError(f"only {steps:.0f} time steps a cycle, {least_steps} needed")
-    frequency = (window.size - 1) / (window[-1] - window[0])
+    frequency = cycles / (window[-1] - window[0])
     swing = min(np.ptp(np.asarray(outp)[late]), np.ptp(np.asarray(outn)[late]))
     current = -float(np.mean(np.asarray(supply)[late]))
     return frequency, swing, current
+
+
+def start_up(time, outp, outn, short, enable_time, threshold, cycles, delay, span):
+    """Release of the vbn short and the ring's period drift after it, from a run that starts at enable.
+
+    Returns the release delay after enable (s), the largest change between periods cycles apart
+    from the last cycles before the release on, as a fraction of the period, and the slope of a line
+    fitted to the periods from delay to delay + span after the release (s/s).
+    """
+    time = np.asarray(time, dtype=float)
+    falls = measure.crossings(time, short, threshold, "fall")
+    falls = falls[falls > enable_time]
+    if falls.size == 0:
+        raise ValueError("the vbn short is never released")
+    release = float(falls[0])
+    differential = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
+    rising = measure.crossings(time, differential, 0.0, "rise")
+    first = int(np.searchsorted(rising, release))
+    if first < cycles + 1:
+        raise ValueError(f"only {first} cycles before the release, {cycles + 1} needed")
+    edges = rising[first - cycles - 1:]
+    if edges[-1] < release + delay + span:
+        raise ValueError(f"the run ends {1e9 * (time[-1] - release):.1f} ns after the release, "
+                         f"{1e9 * (delay + span):.0f} ns needed")
+    periods = np.diff(edges)
+    change = float(np.max(np.abs(periods[cycles:] - periods[:-cycles]) / periods[cycles:]))
+    inside = (edges[:-1] >= release + delay) & (edges[1:] <= release + delay + span)
+    slope = float(np.polyfit(edges[1:][inside], periods[inside], 1)[0])
+    return release - enable_time, change, slope
 
 
 def required_points():

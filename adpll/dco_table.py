@@ -133,19 +133,31 @@ class DcoTable:
 
 # TRANSISTOR FIT
 
-RUN_START = 1.2e-9
-RUN_CYCLES = 4
 STEPS_PER_PERIOD = 50
 DRIVE_OHMS = 200
 # One DCO a run. Under mismatch every instance draws its own devices, so points on separate DCOs of
 # one deck mix several DCOs' mismatch into one table: the 127 to 128 carry took the difference of two
 # DCOs, tens of MHz. Runs of one DCO have the same netlist but for the code pins, so with the header's
 # seed each draws the same devices, and the table is that of one DCO.
-PER_DECK = 1
-# Expected extremes of each band by corner, with margin, which set the time step and the run length.
-# A point outside them fails rather than being measured with too few steps or cycles.
+# Expected extremes of each band by corner, with margin, which set the time step and the run length
+# of the bank's fine-0 ends. A point outside them fails rather than being measured with too few steps
+# or cycles.
 FASTEST = {"slow": {"lb": 2.6e9, "hb": 4.2e9}, "tt": {"lb": 3.3e9, "hb": 5.4e9}, "fast": {"lb": 4.2e9, "hb": 6.8e9}}
 SLOWEST = {"slow": {"lb": 0.95e9, "hb": 1.6e9}, "tt": {"lb": 1.2e9, "hb": 2.1e9}, "fast": {"lb": 1.5e9, "hb": 2.6e9}}
+
+# SETTLING
+# After the kick the period of a lone DCO still grows by 0.6 % from 3 to 25 ns (hb, coarse 19, fine
+# 127, tt) and then holds within 0.03 %. Warm-ups of each band run through that, and every point
+# starts from the last state of the warm-up nearest its fine code, so only the move to its own code
+# is left to settle. Fine 0 has its own warm-up because a fine-0 point started from fine 128 still
+# drifted by 0.4 % over 10 ns.
+WARM_CODES = ((16, 0), (16, MID_FINE))
+WARM_UP_S = 24e-9
+CODE_SETTLE_S = (1.5e-9, 9e-9)    # tried in turn while the period still moves
+WINDOW_CYCLES = 10
+SETTLED = 5e-4                  # largest change of the period from one window to the next
+RUN_MARGIN = 0.08
+FINE_SPAN = 0.15                # largest fine range expected, as a share of the frequency at fine 0
 
 
 def band_limits(corner, band):
@@ -153,6 +165,30 @@ def band_limits(corner, band):
     if corner in FASTEST:
         return FASTEST[corner][band], SLOWEST[corner][band]
     return max(values[band] for values in FASTEST.values()), min(values[band] for values in SLOWEST.values())
+
+
+class Unsettled(ValueError):
+    """The period still moves between the last two windows."""
+
+
+def settled_period(edges, start, cycles=WINDOW_CYCLES, limit=SETTLED):
+    """Mean period of the last window of cycles after start, once it agrees with the window before.
+
+    Raises ValueError when fewer than two whole windows follow start, and Unsettled when the two
+    differ by more than limit, as a fraction of the period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    edges = edges[edges >= start]
+    if edges.size < 2 * cycles + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} cycles after {start * 1e9:.2f} ns, {2 * cycles} needed")
+    last = (edges[-1] - edges[-1 - cycles]) / cycles
+    before = (edges[-1 - cycles] - edges[-1 - 2 * cycles]) / cycles
+    change = last / before - 1
+    if abs(change) > limit:
+        raise Unsettled(f"the period still moves by {change * 100:+.3f} % over {cycles} cycles")
+    return float(last)
 
 
 def band_deck(bench, band, points, rest):
@@ -191,47 +227,84 @@ def band_deck(bench, band, points, rest):
     return "\n".join([bench.includes(), block_levels()] + lines) + "\n"
 
 
-def fit_points(bench, band, points, name):
-    """Settled frequencies of one band's DCO at up to PER_DECK (coarse, fine) points, one ngspice run."""
+def warm_state(bench, band, code, name):
+    """Node voltages of one DCO of the band at a code after its start-up, as .ic lines."""
+    from adpll.deck import power_up, ring_kick, warm_up
+
+    state = power_up(bench, band_deck(bench, band, [code], rest=True), f"{name}_power_up")
+    state += ring_kick("xdco0", 0)
+    return warm_up(bench, band_deck(bench, band, [code], rest=False), state, f"{name}_warm_up", WARM_UP_S)
+
+
+def nearest_warm(point):
+    """The warm code nearest the point's fine code, ties going to the one nearer mid-scale."""
+    return min(WARM_CODES, key=lambda code: (abs(code[1] - point[1]), abs(code[1] - MID_FINE)))
+
+
+def fit_point(bench, band, point, name, state, slowest, fastest):
+    """Settled frequency of one band's DCO at one (coarse, fine) point, started from a warm state.
+
+    A run lasts two windows of cycles at the slowest frequency given after the code has settled,
+    and its time step is set by the fastest. A point whose period still moves runs again with the
+    next, longer settling time.
+    """
     from adpll import measure
     from adpll.bench_env import BenchError
-    from adpll.deck import power_up, ring_kick, run, wrdata
+    from adpll.deck import run, wrdata
 
-    state = power_up(bench, band_deck(bench, band, points, rest=True), f"{name}_power_up")
-    state += "".join(ring_kick(f"xdco{index}", index) for index in range(len(points)))
-    saves = [f"v({node}{index})" for index in range(len(points)) for node in ("p", "n")]
-    fastest, slowest = band_limits(bench.corner, band)
     step = 1 / (STEPS_PER_PERIOD * fastest)
-    stop = RUN_START + (RUN_CYCLES + 1) / slowest
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {' '.join(saves)}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-               f"wrdata {name}.dat {' '.join(saves)}", "quit", ".endc", ".end"]
-    text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, points, rest=False)}{state}"
-    run(bench, text + "\n".join(control) + "\n", name)
-    data = wrdata(bench, f"{name}.dat")
-    frequencies = {}
-    for index, point in enumerate(points):
+    text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, [point], rest=False)}{state}"
+    for attempt, settle in enumerate(CODE_SETTLE_S):
+        stop = settle + (2 * WINDOW_CYCLES + 1) / slowest
+        label = name if attempt == 0 else f"{name}_again"
+        control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   "save v(p0) v(n0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {label}.dat v(p0) v(n0)",
+                   "quit", ".endc", ".end"]
+        run(bench, text + "\n".join(control) + "\n", label)
+        data = wrdata(bench, f"{label}.dat")
         try:
-            edges = measure.crossings(data["time"], data[f"v(p{index})"] - data[f"v(n{index})"], 0.0, "rise")
-            edges = edges[edges >= RUN_START]
-            if edges.size < RUN_CYCLES + 1:
-                raise ValueError(f"{edges.size - 1} cycles after {RUN_START * 1e9} ns, {RUN_CYCLES} needed")
-            frequency = (edges.size - 1) / (edges[-1] - edges[0])
+            edges = measure.crossings(data["time"], data["v(p0)"] - data["v(n0)"], 0.0, "rise")
+            frequency = 1 / settled_period(edges, settle)
             if frequency > fastest:
                 raise ValueError(f"{frequency / 1e9:.3f} GHz is above the {fastest / 1e9} GHz that sets the time step")
+            return frequency
+        except Unsettled as error:
+            if attempt == len(CODE_SETTLE_S) - 1:
+                raise BenchError(f"dco_{band} at coarse {point[0]} fine {point[1]}: {error}") from None
+            print(f"{label}: {error}, again with {CODE_SETTLE_S[attempt + 1] * 1e9:.1f} ns to settle", flush=True)
         except ValueError as error:
             raise BenchError(f"dco_{band} at coarse {point[0]} fine {point[1]}: {error}") from None
-        frequencies[point] = frequency
-    return frequencies
+
+
+def run_limits(slow_ends, coarse):
+    """Slowest and fastest expected frequency at a coarse code from the measured fine-0 ends of the bank.
+
+    The period at fine 0, the slowest fine code, is taken as straight in the coarse code between the
+    ends, with RUN_MARGIN either way for the bank's curvature, and the fine DAC adds FINE_SPAN.
+    """
+    low, high = (1 / slow_ends[end] for end in CURVE_COARSE)
+    period = low + (high - low) * (coarse - CURVE_COARSE[0]) / (CURVE_COARSE[1] - CURVE_COARSE[0])
+    return 1 / (period * (1 + RUN_MARGIN)), (1 + RUN_MARGIN) * (1 + FINE_SPAN) / period
 
 
 def fit_band(bench, band, log=print):
-    """The band's whole table from sample_points(), in runs of PER_DECK DCOs."""
-    points = sample_points()
-    measured = {}
-    for start in range(0, len(points), PER_DECK):
-        group = points[start:start + PER_DECK]
-        measured.update(fit_points(bench, band, group, f"dco_{band}_{start // PER_DECK}"))
+    """The band's whole table from sample_points(), one DCO a run, each run from a warm state.
+
+    The fine-0 ends of the bank run first for the band's slowest expected frequency, and they set
+    how long the other runs last.
+    """
+    states = {code: warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}") for code in WARM_CODES}
+    fastest, slowest = band_limits(bench.corner, band)
+    measured, slow_ends = {}, {}
+    for coarse in CURVE_COARSE:
+        point = (coarse, 0)
+        measured[point] = fit_point(bench, band, point, f"dco_{band}_{coarse}_0", states[nearest_warm(point)],
+                                    slowest, fastest)
+        slow_ends[coarse] = measured[point]
+    for point in sample_points():
+        if point not in measured:
+            measured[point] = fit_point(bench, band, point, f"dco_{band}_{point[0]}_{point[1]}",
+                                        states[nearest_warm(point)], *run_limits(slow_ends, point[0]))
     table = DcoTable.from_points(measured)
     log(f"dco_{band}: {len(measured)} points simulated, bank curvature {table.curvature * 100:+.2f} % of the period "
         f"at code 31, "

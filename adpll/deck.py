@@ -24,6 +24,17 @@ REF_SLEW_S = 100e-12
 POWER_RAMP_S = 20e-9
 POWER_UP_S = 500e-9
 POWER_UP_STEPS = (1e-9, 0.2e-9)
+POWER_SPLIT_S = 60e-9
+POWER_HOLD_STEP_S = 1e-9
+HOLD_FINE_STEP_S = 50e-12
+HOLD_FINE_BEFORE_S = 5e-9
+HOLD_FINE_AFTER_S = 15e-9
+HOLD_TRIES = 6
+# At slow the prescaler's output toggled during the supply hold with both mux outputs at one level,
+# and a run with long steps stalls on such edges. This resistor holds the mux outputs about 25 mV
+# apart through the hold, so the prescaler's input is never left balanced. With it in the ramp as
+# well, the hold stalled again. The warm-up and the loop runs go without it.
+POWER_UP_TILT = "rtilt xtop.muxn 0 20k\n"
 WARM_UP_S = 6e-9
 STEPS_PER_PERIOD = 50
 CODE_DRIVE_OHMS = 200
@@ -151,8 +162,24 @@ def top(behavioural_blocks=(), name="adpll_top"):
     return "\n".join(lines).replace(".subckt adpll_top", f".subckt {name}", 1) + "\n"
 
 
-def settle_top():
-    return (ROOT / "spice" / "behav" / "settle_top.sp").read_text()
+def settle_top(band="hb"):
+    """The settling run's top, with the behavioural oscillator enabled by the chosen band's enable."""
+    text = (ROOT / "spice" / "behav" / "settle_top.sp").read_text()
+    if band not in ("lb", "hb"):
+        raise BenchError(f"no band {band!r}")
+    if "xosc en_hb " not in text:
+        raise BenchError("the settling top has no oscillator on en_hb")
+    return text.replace("xosc en_hb ", f"xosc en_{band} ", 1)
+
+
+def band_of(macros):
+    return "hb" if macros["PRESET_SEL"] else "lb"
+
+
+def dco_outputs(macros):
+    """Output nodes of the DCO that the preset selects, in the transistor deck."""
+    band = band_of(macros)
+    return f"xtop.{band}p", f"xtop.{band}n"
 
 
 def device_count(text, top_name):
@@ -420,7 +447,7 @@ def _figure(text, label):
     return float(match.group(1))
 
 
-def power_up(bench, body, name, override=None):
+def power_up(bench, body, name, override=None, stop=POWER_UP_S):
     """Node voltages after a supply ramp with the logic at rest, as .ic lines.
 
     The operating point of the whole deck fails by gmin and source stepping (the bias core,
@@ -429,7 +456,7 @@ def power_up(bench, body, name, override=None):
     """
     for attempt, step in enumerate(POWER_UP_STEPS):
         control = [".options method=gear", ".control", "set num_threads=1", "set filetype=ascii",
-                   f"tran {step:.1e} {POWER_UP_S:.4e} {POWER_UP_S - 2e-9:.4e} 1e-9", f"write {name}.raw", "rusage all",
+                   f"tran {step:.1e} {stop:.4e} {stop - 2e-9:.4e} 1e-9", f"write {name}.raw", "rusage all",
                    "quit", ".endc", ".end"]
         try:
             run(bench, f"{name}\n{body}\n" + "\n".join(control) + "\n", name)
@@ -445,10 +472,9 @@ def power_up(bench, body, name, override=None):
     return initial_conditions(Path(bench.workdir) / f"{name}.raw", name, override)
 
 
-def warm_up(bench, body, state, name, stop, override=None):
+def warm_up(bench, body, state, name, stop, override=None, method="trap", step=1 / F_OUT / STEPS_PER_PERIOD):
     """Node voltages at the end of a run with the supplies up and the logic at rest, as .ic lines."""
-    step = 1 / F_OUT / STEPS_PER_PERIOD
-    control = [".options method=trap", ".control", "set num_threads=1", "set filetype=ascii",
+    control = [f".options method={method}", ".control", "set num_threads=1", "set filetype=ascii",
                f"tran {step:.4e} {stop:.4e} {stop - 20 * step:.4e} {step:.4e}", f"write {name}.raw", "rusage all",
                "quit", ".endc", ".end"]
     run(bench, f"{name}\n{body}\n{state}" + "\n".join(control) + "\n", name)
@@ -481,6 +507,48 @@ def initial_conditions(path, name, override=None):
     return "".join(f".ic {node}={value:.6g}\n" for node, value in state.items())
 
 
+def stall_time(log):
+    """Time at which a transient stalled on a time step too small, from its log, or None."""
+    log = Path(log)
+    if not log.is_file():
+        return None
+    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", log.read_text())
+    return float(match.group(1)) if match else None
+
+
+def hold_supplies(bench, body, state, name, length):
+    """Node voltages after the supplies have been held up for length, with gear and long steps.
+
+    A hold that stalls on a time step too small goes on in parts: long steps up to
+    HOLD_FINE_BEFORE_S ahead of the stall, fine steps to HOLD_FINE_AFTER_S past it, and long steps
+    again, at most HOLD_TRIES times. At slow the hold stalled where the prescaler's converter
+    output switched as its bias came up (36 ns in), in a different HBT with every method, step
+    and tolerance tried, and 50 ps steps went through that edge.
+    """
+    held = 0.0
+    for attempt in range(HOLD_TRIES):
+        label = name if attempt == 0 else f"{name}_{attempt}"
+        rest = length - held
+        try:
+            return warm_up(bench, body, state, label, rest, method="gear", step=min(POWER_HOLD_STEP_S, rest / 25))
+        except BenchError:
+            stall = stall_time(Path(bench.workdir) / f"{label}.log")
+            if stall is None or not 0 < stall < rest or attempt == HOLD_TRIES - 1:
+                raise
+        print(f"{label}: time step too small at {stall * 1e9:.2f} ns, on with {HOLD_FINE_STEP_S * 1e12:.0f} ps "
+              "steps around it", flush=True)
+        lead = stall - HOLD_FINE_BEFORE_S
+        if lead > 21 * POWER_HOLD_STEP_S:
+            state = warm_up(bench, body, state, f"{label}_lead", lead, method="gear", step=POWER_HOLD_STEP_S)
+        else:
+            lead = 0.0
+        fine = min(stall + HOLD_FINE_AFTER_S, rest) - lead
+        state = warm_up(bench, body, state, f"{label}_fine", fine, method="gear", step=HOLD_FINE_STEP_S)
+        held += lead + fine
+        if held >= length:
+            return state
+
+
 def transistor_state(bench, name, macros):
     """Initial conditions of the whole transistor deck at the preset codes with the ring running.
 
@@ -490,9 +558,10 @@ def transistor_state(bench, name, macros):
     top_text = top()
     common = [bench.includes(), block_levels(), top_text]
     ramp = "\n".join(common + [stimulus_text(top_text, "adpll_top", macros, power_up=True)])
-    state = power_up(bench, ramp, f"{name}_power_up")
-    state += ring_kick("xtop.xdco_hb", "hb")
     steady = "\n".join(common + [stimulus_text(top_text, "adpll_top", macros, power_up=True, ramp=False)])
+    state = power_up(bench, ramp, f"{name}_power_up", stop=POWER_SPLIT_S)
+    state = hold_supplies(bench, steady + POWER_UP_TILT, state, f"{name}_power_hold", POWER_UP_S - POWER_SPLIT_S)
+    state += ring_kick(f"xtop.xdco_{band_of(macros)}", band_of(macros))
     return warm_up(bench, steady, state, f"{name}_warm_up", WARM_UP_S)
 
 

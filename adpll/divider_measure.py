@@ -76,6 +76,21 @@ def transitions(t, v, level, start=0.0):
     return int(np.count_nonzero(above[1:] != above[:-1]))
 
 
+def differential_transitions(t, v, band, start=0.0):
+    """Moves of a differential signal from above +band to below -band or back, after start.
+
+    A signal that stays inside the band, or rings inside it, makes none.
+    """
+    if not band > 0:
+        raise ValueError(f"band must be positive, not {band}")
+    transitions(t, v, 0.0, start)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)[t >= start]
+    side = np.where(v > band, 1, np.where(v < -band, -1, 0))
+    side = side[side != 0]
+    return int(np.count_nonzero(side[1:] != side[:-1]))
+
+
 def program(ratio):
     """Program and swallow words of a ratio, P - 1 in 3 bits and S in 2 bits."""
     p, s = divmod(int(ratio), 4)

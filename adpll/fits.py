@@ -1,4 +1,4 @@
-"""Block fits of the transistor DCO, TDC and divider at one corner."""
+"""Transistor TDC and divider fits at one corner, and the loop decks' figures from the block fits."""
 
 import math
 
@@ -6,74 +6,14 @@ import numpy as np
 
 from adpll import loop_measure, measure
 from adpll.bench_env import BenchError
-from adpll.deck import (COARSE, CODE_DRIVE_OHMS, F_OUT, FINE, POWER_RAMP_S, RATIO, ROOT, STEPS_PER_PERIOD, T_REF,
-                        THERM, WARM_UP_S, block_levels, instance, power_up, ring_kick, run,
-                        subckt_ports, warm_up, wrdata)
+from adpll.deck import (CODE_DRIVE_OHMS, F_OUT, POWER_RAMP_S, RATIO, ROOT, STEPS_PER_PERIOD, T_REF, THERM,
+                        block_levels, instance, power_up, run, subckt_ports, wrdata)
 
 # FIT SETTINGS
-GAIN = 0.042
-COARSE_PROBES = (0, 10, 20, 31)
-FINE_CODES = (0, 64, 128, 192, 255)
-FIT_START = 1.5e-9
-PROBE_CYCLES = 5
-FIT_CYCLES = 12
+FINE_CODES = (0, 64, 128, 192, 255)     # points of run a's behavioural fine curve
+KDCO_SPAN = 16
+GAIN_UNIT = 16                          # RTL gain LSB per loop_filter_cosim macro LSB
 DIV_CYCLES = 2
-
-
-def fit_dco(bench, probes, cycles, settle=FIT_START):
-    """Frequencies of the transistor high-band DCO at (coarse, fine) points, loaded by the mux."""
-
-    def deck(rest):
-        if rest:
-            lines = [f"vcc vcc 0 pwl(0 0 {POWER_RAMP_S:.4e} {{vcc}})", f"vdd vdd 0 pwl(0 0 {POWER_RAMP_S:.4e} {{vdd}})"]
-        else:
-            lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
-        lines.append(f"ren vdd en {CODE_DRIVE_OHMS}")
-        for index, (coarse, fine) in enumerate(probes):
-            bits = [(coarse >> bit) & 1 for bit in range(4, -1, -1)] + [(fine >> bit) & 1 for bit in range(7, -1, -1)]
-            pins = []
-            for pin, bit in zip(COARSE + FINE, bits):
-                lines.append(f"r{pin}_{index} {'vdd' if bit else '0'} {pin}_{index} {CODE_DRIVE_OHMS}")
-                pins.append(f"{pin}_{index}")
-            group, unit = divmod(index, 4)
-            if unit == 0:
-                lines.append(f"xbias{group} vdd ibd{group}_0 ibd{group}_1 ibd{group}_2 ibd{group}_3 "
-                             f"ibm{group}_0 ibm{group}_1 ibm{group}_2 ibm{group}_3 vcc 0 bias")
-            lines += [
-                f"xdco{index} en {' '.join(pins)} ibd{group}_{unit} hbp{index} hbn{index} vcc vdd 0 dco_hb",
-                f"xmux{index} vcc vcc hbp{index} hbn{index} vdd ibm{group}_{unit} muxp{index} muxn{index} "
-                "vcc vdd 0 dcomux",
-                f"xwp{index} hbp{index} 0 cparasitic c=10f",
-                f"xwn{index} hbn{index} 0 cparasitic c=10f",
-                f"xwmp{index} muxp{index} 0 cparasitic c=15f",
-                f"xwmn{index} muxn{index} 0 cparasitic c=15f",
-            ]
-        for index in range(len(probes), 4 * math.ceil(len(probes) / 4)):
-            group, unit = divmod(index, 4)
-            lines.append(f"rspare{index}d ibd{group}_{unit} vcc 1")
-            lines.append(f"rspare{index}m ibm{group}_{unit} vcc 1")
-        return "\n".join([bench.includes(), block_levels()] + lines) + "\n"
-
-    name = f"dco_fit_{probes[0][0]}_{probes[0][1]}"
-    state = power_up(bench, deck(rest=True), f"{name}_power_up")
-    state += "".join(ring_kick(f"xdco{index}", index) for index in range(len(probes)))
-    state = warm_up(bench, deck(rest=False), state, f"{name}_warm_up", WARM_UP_S)
-    saves = [f"v({node}{index})" for index in range(len(probes)) for node in ("hbp", "hbn")]
-    stop = settle + (cycles + 2) / 2.3e9
-    step = 1 / (STEPS_PER_PERIOD * 5.5e9)
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {' '.join(saves)}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-               f"wrdata {name}.dat {' '.join(saves)}", "quit", ".endc", ".end"]
-    run(bench, f"dco fit at {bench.corner}\n{deck(rest=False)}{state}" + "\n".join(control) + "\n", name)
-    data = wrdata(bench, f"{name}.dat")
-    frequencies = {}
-    for index, point in enumerate(probes):
-        try:
-            frequencies[point] = measure.frequency(data["time"], data[f"v(hbp{index})"] - data[f"v(hbn{index})"],
-                                                   0.0, settle=settle)
-        except ValueError as error:
-            raise BenchError(f"dco at coarse {point[0]} fine {point[1]}: {error}") from None
-    return frequencies
 
 
 def fit_tdc(bench):
@@ -123,7 +63,7 @@ def fit_tdc(bench):
     # code in the middle of its bin.
     skew = (code - 15.5) * step_s - lead
     return {"step": step_s, "refbuf_delay": float(buffered - reference), "ckr_delay": float(clocked - reference),
-            "code": code, "lead": float(lead), "skew": float(skew)}
+            "code": code, "lead": float(lead), "skew": float(skew), "arrivals": [float(value) for value in arrivals]}
 
 
 def tdc_instance():
@@ -197,7 +137,11 @@ def fit_divider(bench, frequency):
     first_mean = first - wait + period / 2
     lead = first_mean - (RATIO - 0.5) * period - edge / 2
     skipped = max(0, math.ceil(-lead / period))
-    return {"delay": delay, "first": first, "first_mean": first_mean, "model_delay": max(1e-12, lead + skipped * period),
+    # Counting from the release can take in a prescaler cycle that began before it (at fast the first
+    # edge came 442 ps before the 32nd input edge), so the delay between steady edges is also given
+    # inside one prescaler cycle.
+    return {"delay": delay, "steady_delay": delay % (4 * period), "first": first, "first_mean": first_mean,
+            "model_delay": max(1e-12, lead + skipped * period),
             "count0": 1 + skipped,
             "high": int(np.clip(round((falls[0] - rises[0]) * frequency), 1, RATIO - 1)), "edge": edge,
             "counts": counts}
@@ -215,40 +159,34 @@ def _edge_time(time, value, vdd, near):
     return max(10e-12, (high[0] - low[0]) / 0.8)
 
 
-def fit_blocks(bench):
-    probes = fit_dco(bench, [(coarse, 128) for coarse in COARSE_PROBES], PROBE_CYCLES)
-    codes = np.array(COARSE_PROBES, dtype=float)
-    periods = np.array([1 / probes[(coarse, 128)] for coarse in COARSE_PROBES])
-    slope, offset = np.polyfit(codes, periods, 1)
-    if slope <= 0:
-        raise BenchError("the DCO period does not rise with the coarse code")
-    coarse = int(np.clip(round((1 / F_OUT - offset) / slope), 0, 31))
-    for _ in range(3):
-        table = fit_dco(bench, [(coarse, fine) for fine in FINE_CODES], FIT_CYCLES)
-        frequencies = np.array([table[(coarse, fine)] for fine in FINE_CODES])
-        if np.any(np.diff(frequencies) <= 0):
-            raise BenchError(f"fine DAC not monotonic at coarse {coarse}: {frequencies / 1e9}")
-        lock_code = float(np.interp(F_OUT, frequencies, FINE_CODES, left=-1, right=256))
-        if 16 <= lock_code <= 240:
-            break
-        step = 1 if lock_code < 16 else -1
-        if not 0 <= coarse + step <= 31:
-            raise BenchError(f"{F_OUT / 1e9} GHz lies outside the high band")
-        coarse += step
-    else:
-        raise BenchError(f"no coarse code puts {F_OUT / 1e9} GHz inside the fine range")
-    segment = min(int(np.searchsorted(FINE_CODES, lock_code)), len(FINE_CODES) - 1)
-    segment = max(segment, 1)
-    kdco = (frequencies[segment] - frequencies[segment - 1]) / (FINE_CODES[segment] - FINE_CODES[segment - 1])
-    tdc = fit_tdc(bench)
-    step_s = tdc["step"]
-    divider = fit_divider(bench, F_OUT)
-    if np.any(divider["counts"][1:] != RATIO):
-        raise BenchError(f"the divider counts {divider['counts']} at N = {RATIO}")
-    kp = int(np.clip(round(GAIN * 32 * F_OUT * step_s / (kdco * T_REF)), 1, 255))
-    return {"coarse": coarse, "table": dict(zip(FINE_CODES, frequencies)), "lock_code": lock_code,
-            "kdco": kdco, "cstep": slope / (offset + slope * coarse), "step": step_s,
-            "tdc": tdc, "divider": divider, "kp": kp,
-            "gain": 2 * kp / 64 * kdco * T_REF / (F_OUT * step_s)}
+def loop_fit(blocks, lock):
+    """Figures of the loop decks from the block fits and the RTL's calibration in the model.
 
-
+    lock is a lock result of adpll.cosim_cases. The RTL's gains are in 2^-10 and 2^-16 fine LSB, the
+    deck's filter macros in 2^-6 and 2^-12, so both are divided by 16 and rounded.
+    """
+    try:
+        band, coarse, fine = lock["band"], int(lock["coarse"]), float(lock["fine_mean"])
+        kp_rtl, ki_rtl = int(lock["kp"]), int(lock["ki"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"calibration result not understood: {error!r}") from None
+    if band not in ("lb", "hb") or band not in blocks.params.dco:
+        raise BenchError(f"calibration chose band {band!r}, which has no DCO table")
+    if not 0 <= coarse <= 31 or not 0 <= fine <= 255 or not math.isfinite(fine):
+        raise BenchError(f"calibration gave coarse {coarse} and fine {fine}")
+    kp, ki = round(kp_rtl / GAIN_UNIT), round(ki_rtl / GAIN_UNIT)
+    if not (1 <= kp <= 63 and 1 <= ki <= 63):
+        raise BenchError(f"the RTL's gains kp {kp_rtl} and ki {ki_rtl} fall outside the loop deck's filter")
+    table = blocks.params.dco[band]
+    curve = [table.frequency(coarse, code) for code in range(256)]
+    if np.any(np.diff(curve) <= 0):
+        raise BenchError(f"fine DAC not monotonic at {band} coarse {coarse}")
+    neighbour = coarse + 1 if coarse < 31 else coarse - 1
+    ratio = table.frequency(neighbour, 128) / table.frequency(coarse, 128)
+    kdco = table.kdco(coarse, int(round(fine)), span=KDCO_SPAN)
+    step = blocks.tdc["step"]
+    return {"band": band, "sel": int(band == "hb"), "coarse": coarse,
+            "table": {code: curve[code] for code in FINE_CODES}, "curve": curve, "lock_code": fine,
+            "kdco": kdco, "cstep": 1 - ratio ** (1 / (neighbour - coarse)), "step": step,
+            "tdc": blocks.tdc, "divider": blocks.divider, "kp": kp, "ki": ki, "kp_rtl": kp_rtl, "ki_rtl": ki_rtl,
+            "gain": 2 * kp / 64 * kdco * T_REF / (F_OUT * step)}

@@ -282,3 +282,27 @@ def correction_ok(gain_ratio, errors, tolerance=2.0, shrink=0.1, minimum=0.0):
         raise ValueError(f"first phase error {errors[0]:.3e} s is below {minimum:.3e} s, the step is not shown")
     gain_ok = 1 / tolerance <= gain_ratio <= tolerance
     return bool(gain_ok and abs(errors[-1]) <= (1 - shrink) * abs(errors[0]))
+
+
+def lock_code_at(dco_edges, start, code, curve, frequency):
+    """Fine code at which the DCO runs at frequency, from its edges at one code after start.
+
+    curve holds the fitted frequency at every fine code. The DCO is taken to follow it scaled by
+    the ratio measured at code, so the fitted gain scales with it. Gives the code and the mean
+    period of the edges after start.
+    """
+    edges = _rising_times(dco_edges, "DCO edges", 3)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} DCO edges after {start:.3e} s, at least 3 are needed")
+    curve = np.asarray(curve, dtype=float)
+    if curve.ndim != 1 or curve.size < 2 or not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+        raise ValueError("the fitted fine curve must be finite and rising")
+    if not 0 <= code < curve.size or not frequency > 0:
+        raise ValueError(f"code {code} or frequency {frequency} unusable")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    wanted = frequency * curve[code] * period
+    if not curve[0] <= wanted <= curve[-1]:
+        raise ValueError(f"{frequency / 1e9:.4f} GHz lies outside the fine range of a DCO running "
+                         f"{1 / period / 1e9:.4f} GHz at fine {code}")
+    return float(np.interp(wanted, curve, np.arange(curve.size))), float(period)

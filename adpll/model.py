@@ -464,3 +464,39 @@ class BiasSettling(World):
             return frequency
         elapsed = max(0.0, self.time - self.bias_since)
         return frequency * (1 - (1 - self.start) * math.exp(-elapsed / self.settle_s))
+
+
+class SlippedRelease(World):
+    """A closing restart whose release slips until the first divider edge lands between low_s and
+    high_s after the next reference edge.
+
+    A restart caught in the setup window of its retiming flops releases a prescaler period late, and
+    the ring's phase at release is arbitrary, so the release moves in steps of step_cycles DCO cycles,
+    or of a prescaler period when step_cycles is None. first_offset_s and slipped record where the
+    first edge fell and after how many steps.
+    """
+
+    def __init__(self, params, low_s=5.5e-9, high_s=8.5e-9, step_cycles=None, **options):
+        super().__init__(params, **options)
+        self.low_s = low_s
+        self.high_s = high_s
+        self.step_cycles = step_cycles
+        self.first_offset_s = None
+        self.slipped = None
+
+    def apply(self, codes):
+        releasing = self.codes.restart and not codes.restart
+        super().apply(codes)
+        if not releasing or self.frequency <= 0:
+            return
+        reference = self.cycle * self.params.t_ref
+        step = self.step_cycles or self.modulus
+        for slip in range(64):
+            first = (self.time + (self.release + self.ratio - self.phase) / self.frequency
+                     + self.params.divider_delay_s)
+            if self.low_s < first - reference < self.high_s:
+                self.first_offset_s = first - reference
+                self.slipped = slip
+                return
+            self.release += step
+        raise RuntimeError("no slip of the release puts the first divider edge in the band")

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # The middle stage is kicked: it drives and is driven by a stage like itself, while the last stage
 # also drives the mux. Its outputs, main tail and latch tail carry every device noise of one stage.
 KICK_NODES = ("outp", "outn", "tail", "ltail")
-KICKS_PER_NODE = 9
+KICKS_PER_NODE = 12
 # Kicks stay near 2% of a ring node's charge swing (about 40 fC). A tail node holds less charge,
 # so it gets a quarter of that to stay linear.
 KICK_CHARGE = {"outp": 1e-15, "outn": 1e-15, "tail": 0.25e-15, "ltail": 0.25e-15}
@@ -25,7 +25,7 @@ KICK_SETTLE = 1.0  # periods after a kick before its phase is read
 KICK_SEED = 1
 SETTLE_PERIODS = 6  # before the first kick
 STEPS_PER_PERIOD = 40
-PERIOD_RUN = 14  # periods of the runs that only measure the period
+PERIOD_RUN = 14  # periods of the first run, which only finds the period
 PERIOD_READ = 5  # periods read at the end of those runs
 STATIC_CURRENT = 20e-6  # into a tail node, for the slow sensitivity
 PERIOD_STEPS = 30
@@ -36,10 +36,25 @@ SLOW_NODES = ("tail", "ltail")
 WEIGHT_SCALE = 1e13  # rad/C, keeps the weighted sum near the size of a current
 OFFSET_HZ = 1e6
 CODE_DRIVE_OHMS = 200
+# Free bias nodes of the frozen deck, checked against the running DCO at the first bias point.
+BIAS_NODES = ("ib0", "xr.lbias", "xr.mbias")
+BIAS_TOLERANCE = 0.03  # V, vbn carries a few mV of ripple at twice the ring frequency
 # The off bank switches leave their plates floating, so every node gets 1 Tohm to ground.
 DECK_OPTIONS = "rshunt=1e12"
 # Bias and DAC devices drive the three stages' tails together, so their share adds coherently.
 STAGE_WEIGHT = {"ring": 3, "tail": 3, "bias": 9}
+# Reporting classes, first match by instance path
+DEVICE_CLASSES = (
+    (r"\.xstage\d+\.xq[12]\.", "main pair"),
+    (r"\.xstage\d+\.xq[34]\.", "latch pair"),
+    (r"\.xstage\d+\.xr[12]\.", "loads"),
+    (r"\.xstage\d+\.xm[tm]\.", "main tail"),
+    (r"\.xstage\d+\.xml", "latch tail"),
+    (r"\.xstage\d+\.", "bank"),
+    (r"\.xdac\.xmd\.", "vbn diode"),
+    (r"\.xdac\.", "DAC"),
+    (r"\.xbias\.", "bias cell"),
+)
 
 # JITTER SETTINGS
 JITTER_BAND = (10e3, 50e6)  # slow noise, counted in the loop's band
@@ -330,20 +345,21 @@ def _run(bench, text, name):
         raise BenchError(f"{name}: {error}") from None
 
 
-def dco_period(bench, band, coarse, fine, guess, inject=None):
-    """Period of the band at a code over the last periods of one short run of a single copy.
+def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN):
+    """Period of the band at a code over the last periods of one run of a single copy.
 
-    inject names a kicked node of the middle stage that takes STATIC_CURRENT in DC.
+    inject names a kicked node of the middle stage that takes current in DC. The run lasts periods
+    times guess.
     """
     stages = ring_stages(band)
-    name = f"noise_{band}_period" + (f"_{inject}" if inject else "")
+    name = f"noise_{band}_period" + (f"_{inject}_{'up' if current > 0 else 'down'}" if inject else "")
     lines = [f"dco period for noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
     lines.append(_start("r", stages))
     if inject:
-        lines.append(f"istatic 0 {_kicked_node('r', stages, inject)} dc {STATIC_CURRENT:.4e}")
+        lines.append(f"istatic 0 {_kicked_node('r', stages, inject)} dc {current:.4e}")
     output = _crossing_nodes("r", stages)[-1]
     saves = [f"v({node})" for node in output]
-    control = _tran_control(name, guess, PERIOD_RUN * guess, saves, PERIOD_STEPS)
+    control = _tran_control(name, guess, periods * guess, saves, PERIOD_STEPS)
     data = _run(bench, "\n".join(lines + control) + "\n", name)
     rises = _rising(data["time"], data, output)
     if rises.size < PERIOD_READ + 4:
@@ -352,21 +368,36 @@ def dco_period(bench, band, coarse, fine, guess, inject=None):
     return float((late[-1] - late[0]) / PERIOD_READ)
 
 
-def static_sensitivity(bench, band, coarse, fine, period):
-    """Angular frequency change per ampere of DC into each tail node (rad/s/A), for slow noise."""
+def kick_run_periods(period):
+    """Length of the kick runs in periods."""
+    return kick_schedule(period)[-1][0] / period + KICK_GAP + 1
+
+
+def static_sensitivity(bench, band, coarse, fine, period, stop):
+    """Angular frequency change per ampere of DC into each tail node (rad/s/A), for slow noise.
+
+    The DCO still drifts by about 1% over its first 15 ns, so the period must be read at the same
+    instant in every run. Each node takes +STATIC_CURRENT and -STATIC_CURRENT in two runs that stop
+    at stop, the end of the kick runs, whose last cycle gives the frozen bias points. A base run of
+    another length once gave the main tail's term the wrong sign.
+    """
+    periods = stop / period
     sensitivity = {}
     for node in SLOW_NODES:
-        shifted = dco_period(bench, band, coarse, fine, period, inject=node)
-        sensitivity[node] = 2 * math.pi * (1 / shifted - 1 / period) / STATIC_CURRENT
+        up, down = (dco_period(bench, band, coarse, fine, period, node, sign * STATIC_CURRENT, periods)
+                    for sign in (1, -1))
+        sensitivity[node] = 2 * math.pi * (1 / up - 1 / down) / (2 * STATIC_CURRENT)
     return sensitivity
 
 
-def kick_schedule(period, seed=KICK_SEED):
+def kick_schedule(period, seed=KICK_SEED, crossings=None):
     """Kick times, node names and charges, the nodes in turn.
 
     Each node's kicks fall one in each of its shuffled strata of the cycle, and every kick waits
-    KICK_GAP periods and then for its phase. An error in the period guess then adds a drift that
-    the shuffle breaks up, where evenly stepped phases could bunch.
+    KICK_GAP periods and then for its phase. Phase zero is a rising output crossing of a run without
+    kicks (crossings), or t = 0 and the period where none is given. The ring drifts by about 1% over
+    its first 15 ns, so kicks placed by a fixed period bunched in phase (one node's twelve samples
+    left a gap of a third of the cycle).
     """
     generator = np.random.default_rng(seed)
     order = {node: generator.permutation(KICKS_PER_NODE) for node in KICK_NODES}
@@ -377,16 +408,25 @@ def kick_schedule(period, seed=KICK_SEED):
         stratum = order[node][index // len(KICK_NODES)]
         phase = (stratum + generator.uniform(0.1, 0.9)) / KICKS_PER_NODE
         at += KICK_GAP + (phase - (at + KICK_GAP)) % 1.0
-        schedule.append((at * period, node, KICK_CHARGE[node]))
+        schedule.append((_cycle_time(at, period, crossings), node, KICK_CHARGE[node]))
     return schedule
 
 
-def _pulse(schedule, node, period):
+def _cycle_time(at, period, crossings):
+    if crossings is None:
+        return at * period
+    cycle = int(math.floor(at))
+    if cycle + 1 >= len(crossings):
+        raise ValueError(f"the run without kicks holds {len(crossings)} crossings, {cycle + 2} needed")
+    return float(crossings[cycle] + (at - cycle) * (crossings[cycle + 1] - crossings[cycle]))
+
+
+def _pulse(schedule, node, period, scale=1.0):
     width = KICK_WIDTH * period
     points = ["0 0"]
     for time, name, charge in schedule:
         if name == node:
-            peak = 2 * charge / width
+            peak = 2 * charge / width * scale
             points += [f"{time:.6e} 0", f"{time + width / 2:.6e} {peak:.6e}", f"{time + width:.6e} 0"]
     return " ".join(points)
 
@@ -394,36 +434,51 @@ def _pulse(schedule, node, period):
 def dco_isf(bench, band, coarse, fine, period):
     """Phase sensitivity (rad/C) of the middle stage's nodes at their kick phases, and the frozen bias.
 
-    One transient holds two copies of the DCO, each with its own bias outputs and mux load. Only copy
-    k is kicked, and each kick's phase shift is read from the crossings of all three stages against
-    copy r, so the drift of the tail bias after start-up cancels.
+    A run without kicks places the kicks by its rising output crossings. Two transients of the same
+    single copy then differ only in the kicks: the reference run carries the kick sources at zero
+    charge, so both runs break their time steps at the same instants. Each kick's phase shift is
+    read from the crossings of all three stages against the reference run, so the drift of the tail
+    bias after start-up cancels. A mismatch sample draws every copy of a deck apart (two copies in
+    one deck ran 2% apart in period), and a deck of one copy draws the same devices as the period
+    and frozen decks.
     """
     stages = ring_stages(band)
-    schedule = kick_schedule(period)
+    output = _crossing_nodes("r", stages)[-1]
+    name = f"noise_{band}_isf_pilot"
+    lines = [f"dco phases for the kicks, {band}"] + _common(bench, band, coarse, fine, ["r"]) + [_start("r", stages)]
+    pilot_stop = (kick_run_periods(period) + 3) * period
+    pilot = _run(bench, "\n".join(lines + _tran_control(name, period, pilot_stop, [f"v({node})" for node in output]))
+                 + "\n", name)
+    try:
+        schedule = kick_schedule(period, crossings=_rising(pilot["time"], pilot, output))
+    except ValueError as error:
+        raise BenchError(f"dco_{band} kicks: {error}") from None
     stop = schedule[-1][0] + (KICK_GAP + 1) * period
-    name = f"noise_{band}_isf"
-    lines = [f"dco kicks for noise, {band}"] + _common(bench, band, coarse, fine, ["k", "r"])
-    lines += ["* KICKS"]
-    for node in KICK_NODES:
-        lines.append(f"ikick_{node} 0 {_kicked_node('k', stages, node)} pwl({_pulse(schedule, node, period)})")
-    lines.append(_start("k", stages))
-    lines.append(_start("r", stages))
-    saves = sorted({f"v({node})" for copy in "kr" for pair in _crossing_nodes(copy, stages) for node in pair}
-                   | {f"v({node})" for node in _stage_nodes("r", stages)})
-    data = _run(bench, "\n".join(lines + _tran_control(name, period, stop, saves)) + "\n", name)
+    saves = sorted({f"v({node})" for pair in _crossing_nodes("r", stages) for node in pair}
+                   | {f"v({node})" for node in _stage_nodes("r", stages) + list(BIAS_NODES)})
+    runs = {}
+    for run, scale in (("reference", 0.0), ("kicked", 1.0)):
+        name = f"noise_{band}_isf_{run}"
+        lines = [f"dco kicks for noise, {band}, {run}"] + _common(bench, band, coarse, fine, ["r"])
+        lines += ["* KICKS"]
+        for node in KICK_NODES:
+            lines.append(f"ikick_{node} 0 {_kicked_node('r', stages, node)} pwl({_pulse(schedule, node, period, scale)})")
+        lines.append(_start("r", stages))
+        runs[run] = _run(bench, "\n".join(lines + _tran_control(name, period, stop, saves)) + "\n", name)
+    kicked, data = runs["kicked"], runs["reference"]
     time = data["time"]
 
     series = []
-    for kicked, reference in zip(_crossing_nodes("k", stages), _crossing_nodes("r", stages)):
+    for pair in _crossing_nodes("r", stages):
         for edge in ("rise", "fall"):
-            series.append((_rising(time, data, kicked, edge=edge), _rising(time, data, reference, edge=edge)))
+            series.append((_rising(kicked["time"], kicked, pair, edge=edge), _rising(time, data, pair, edge=edge)))
     kick_times = [entry[0] + KICK_WIDTH * period / 2 for entry in schedule]
     try:
         shifts = kick_phase_shifts(series, kick_times, period)
     except ValueError as error:
         raise BenchError(f"dco_{band} kicks: {error}") from None
 
-    # phase zero at the reference copy's rising output crossing
+    # phase zero at the reference run's rising output crossing
     anchors = _rising(time, data, _crossing_nodes("r", stages)[-1])
     local = []
     for at in kick_times:
@@ -445,15 +500,22 @@ def dco_isf(bench, band, coarse, fine, period):
     instants = last[0] + cycle * np.arange(BIAS_POINTS) / BIAS_POINTS
     steps = [int(np.argmin(np.abs(time - instant))) for instant in instants]
     frozen = [{node: float(data[f"v({node})"][step]) for node in _stage_nodes("r", stages)} for step in steps]
+    bias = {node: float(data[f"v({node})"][steps[0]]) for node in BIAS_NODES}
     phases = 2 * math.pi * (time[steps] - last[0]) / cycle
     swing = float(np.ptp(data[f"v({_crossing_nodes('r', stages)[-1][0]})"][time > last[0]]))
     return {"sensitivity": sensitivity, "phases": phases, "frozen": frozen, "frequency": 1 / cycle,
-            "swing": swing, "stages": stages, "shifts": shifts}
+            "swing": swing, "stages": stages, "shifts": shifts, "bias": bias, "stop": stop}
 
 
 # FROZEN BIAS NOISE
 def read_ascii_raw(path):
     """Vectors of the one plot in an ASCII raw file, real values only."""
+    names, table = _raw_columns(path)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def _raw_columns(path):
+    """Names and columns of an ASCII raw file, names repeated as ngspice writes them."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no raw file {path}")
@@ -463,16 +525,51 @@ def read_ascii_raw(path):
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         first = lines.index("Variables:") + 1
         values = lines.index("Values:") + 1
+        names = [line.split()[1] for line in lines[first:first + count]]
+        table = np.array([float(token) for token in " ".join(lines[values:]).split()])
     except (StopIteration, ValueError, IndexError):
         raise ValueError(f"{path} is not an ASCII raw file") from None
-    names = [line.split()[1] for line in lines[first:first + count]]
-    tokens = " ".join(lines[values:]).split()
-    if len(names) != count or len(tokens) != points * (count + 1):
-        raise ValueError(f"{path} holds {len(tokens)} numbers, {points * (count + 1)} expected")
-    table = np.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
+    if len(names) != count or table.size != points * (count + 1):
+        raise ValueError(f"{path} holds {table.size} numbers, {points * (count + 1)} expected")
+    table = table.reshape(points, count + 1)[:, 1:]
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path} holds a value that is not finite")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return names, table
+
+
+def is_flicker(frequency, power):
+    """A noise part is flicker where its power falls by more than sqrt(10) over the sweep's first decade.
+
+    The kit's resistor model names its flicker and thermal parts alike (two body parts), so the part
+    is judged by its shape rather than by its name.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    decade = int(np.argmin(np.abs(np.log10(frequency / (10 * frequency[0])))))
+    if decade == 0 or abs(frequency[decade] / frequency[0] - 10) > 1:
+        raise ValueError("the sweep does not span a decade from its first point")
+    return bool(power[0] > math.sqrt(10) * power[decade])
+
+
+def noise_parts(path):
+    """Frequency and, for each device, its total power density and the flicker share of it (V^2/Hz)."""
+    names, table = _raw_columns(path)
+    if "frequency" not in names:
+        raise ValueError(f"{path} holds no frequency")
+    frequency = table[:, names.index("frequency")]
+    totals = set(device_totals({name: None for name in names}))
+    devices = {}
+    for device in totals:
+        total = table[:, names.index(f"onoise_{device}")]**2
+        prefix = f"onoise_{device}_"
+        parts = [table[:, index]**2 for index, name in enumerate(names) if name.startswith(prefix)]
+        if not parts:
+            parts = [total]
+        summed = np.sum(parts, axis=0)
+        if np.any(np.abs(summed - total) > 0.01 * total + 1e-60):
+            raise ValueError(f"{path}: the parts of {device} do not add up to its total")
+        flicker = np.sum([part for part in parts if is_flicker(frequency, part)] or [np.zeros_like(total)], axis=0)
+        devices[device] = (total, flicker)
+    return frequency, devices
 
 
 def _frozen_options(bench, lines, name):
@@ -482,11 +579,27 @@ def _frozen_options(bench, lines, name):
     passes), the deck goes to source stepping at once, which is three times faster. Where it passes
     (tt), source stepping alone can take minutes a point, so gmin stepping stays.
     """
-    control = [f".options {DECK_OPTIONS}", ".control", "set num_threads=1", "op", "quit", ".endc", ".end"]
+    control = [f".options {DECK_OPTIONS}", ".control", "set num_threads=1", "op"]
+    control += [f"print v({node})" for node in BIAS_NODES] + ["quit", ".endc", ".end"]
     log = ngspice.run("\n".join(lines + control) + "\n", bench.workdir, f"{name}_probe").read_text()
-    if re.search(r"gmin stepping failed", log, re.IGNORECASE):
-        return f"{DECK_OPTIONS} gminsteps=0"
-    return DECK_OPTIONS
+    held = {}
+    for node in BIAS_NODES:
+        match = re.search(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{name}: the probe prints no v({node})")
+        held[node] = float(match.group(1))
+    options = f"{DECK_OPTIONS} gminsteps=0" if re.search(r"gmin stepping failed", log, re.IGNORECASE) else DECK_OPTIONS
+    return options, held
+
+
+def check_bias(held, running, name, tolerance=BIAS_TOLERANCE):
+    """The frozen operating point must keep the bias where the running DCO has it."""
+    for node, value in running.items():
+        if node not in held:
+            raise BenchError(f"{name}: no operating point of {node}")
+        if abs(held[node] - value) > tolerance:
+            raise BenchError(f"{name}: {node} is {held[node]:.4f} V at the frozen point against {value:.4f} V "
+                             "in the running DCO")
 
 
 def frozen_noise(bench, band, coarse, fine, isf, weights, static):
@@ -531,7 +644,8 @@ def frozen_noise(bench, band, coarse, fine, isf, weights, static):
     control += ["quit", ".endc", ".end"]
     name = f"noise_{band}_frozen"
     try:
-        options = _frozen_options(bench, lines, name)
+        options, held = _frozen_options(bench, lines, name)
+        check_bias(held, isf["bias"], name)
         ngspice.run("\n".join(lines + [f".options {options}"] + control) + "\n", bench.workdir, name)
     except RuntimeError as error:
         raise BenchError(f"{name}: {error}") from None
@@ -539,8 +653,8 @@ def frozen_noise(bench, band, coarse, fine, isf, weights, static):
     for point in range(len(isf["frozen"])):
         for output in outputs:
             try:
-                path = Path(bench.workdir) / f"noise_{band}_{point:02d}_{output}.raw"
-                spectra[(point, output)] = read_ascii_raw(path)
+                frequency, devices = noise_parts(Path(bench.workdir) / f"noise_{band}_{point:02d}_{output}.raw")
+                spectra[(point, output)] = {"frequency": frequency, "devices": devices}
             except ValueError as error:
                 raise BenchError(f"{name}: {error}") from None
     return spectra
@@ -606,68 +720,104 @@ def isf_at(isf, phases):
 
 
 def _powers(spectra, output, points, size):
+    """Total and flicker power of each device at each bias point, arrays of points by frequency."""
     powers = {}
     for point in range(points):
-        for device, density in device_totals(spectra[(point, output)]).items():
-            powers.setdefault(device, np.zeros((points, size)))[point] = density**2
+        for device, (total, flicker) in spectra[(point, output)]["devices"].items():
+            entry = powers.setdefault(device, (np.zeros((points, size)), np.zeros((points, size))))
+            entry[0][point] = total
+            entry[1][point] = flicker
     return powers
 
 
-def combine(isf, spectra, tails, offsets=(OFFSET_HZ,)):
-    """Phase noise parts by source group at each offset, and the white and slow terms behind them.
+def _excess(power, white_index):
+    return np.sqrt(np.clip(power - power[:, [white_index]], 0, None))
+
+
+def combine(isf, spectra, tails, classes=None):
+    """White, slow thermal and flicker terms of each device in rad^2/s^2/Hz, so that L(df) is their sum
+    over 8 pi^2 df^2.
 
     White: the mean over the bias points of the ISF-weighted density at WHITE_HZ. Slow: the excess
-    over that density at each frequency, from the tails' static-weighted output where the device
-    reaches a tail node, which assumes that its transfer keeps one sign over the cycle. Any other
-    device takes the mean of its ISF-weighted magnitude, which bounds it from above.
+    over that density at each frequency, split into its flicker and thermal parts. Where the device
+    reaches a tail node the excess is read from the tails' static-weighted output, which assumes that
+    its transfer keeps one sign over the cycle. Any other device takes the mean of its ISF-weighted
+    magnitude, which bounds it from above. Thermal noise of the bias path below its poles is slow
+    against the cycle and counts as white FM at the offsets read.
     """
-    phases = isf["phases"]
-    points = len(phases)
-    frequency = next(iter(spectra.values()))["frequency"]
+    points = len(isf["phases"])
+    frequency = spectra[(0, "isf")]["frequency"]
     white_index = int(np.argmin(np.abs(np.log(frequency / WHITE_HZ))))
-    white = {group: 0.0 for group in STAGE_WEIGHT}
-    slow = {group: np.zeros_like(frequency) for group in STAGE_WEIGHT}
     weighted = _powers(spectra, "isf", points, frequency.size)
     through_tails = _powers(spectra, "slow", points, frequency.size)
-    for device, power in weighted.items():
+    terms = {}
+    for device, (total, flicker) in weighted.items():
         group = source_group(device, tails)
         if group is None:
             continue
-        weight = STAGE_WEIGHT[group]
-        white[group] += weight * float(np.mean(power[:, white_index])) * WEIGHT_SCALE**2
-        drive = np.zeros((points, frequency.size))
-        if device in through_tails:
-            tail_power = through_tails[device]
-            drive = np.sqrt(np.clip(tail_power - tail_power[:, [white_index]], 0, None)) * WEIGHT_SCALE
-        if not drive.any():
-            drive = np.sqrt(np.clip(power - power[:, [white_index]], 0, None)) * WEIGHT_SCALE
-        slow[group] += weight * np.mean(drive, axis=0)**2
-    parts = {}
-    for offset in offsets:
-        for group in STAGE_WEIGHT:
-            slow_here = float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(slow[group] + 1e-300))))
-            parts[(group, offset)] = (white[group] + slow_here) / (8 * math.pi**2 * offset**2)
-    return parts, white, slow, frequency
+        weight = STAGE_WEIGHT[group] * WEIGHT_SCALE**2
+        white = weight * float(np.mean(total[:, white_index]))
+        slow_total, slow_flicker = through_tails.get(device, (np.zeros_like(total), np.zeros_like(total)))
+        if not _excess(slow_total, white_index).any():
+            slow_total, slow_flicker = total, flicker
+        thermal = weight * np.mean(_excess(slow_total - slow_flicker, white_index), axis=0)**2
+        flicker_term = weight * np.mean(_excess(slow_flicker, white_index), axis=0)**2
+        terms[device] = {"group": group, "class": device_class(device, classes), "white": white,
+                         "thermal": thermal, "flicker": flicker_term}
+    return terms, frequency
 
 
-def corner_from_terms(frequency, white, slow):
-    """Offset at which the slow term equals the white one, 1/f assumed beyond the swept range."""
-    if white <= 0:
-        raise ValueError("the white term is not positive")
-    ratio = np.asarray(slow, dtype=float) / white
-    if np.any(~np.isfinite(ratio)):
-        raise ValueError("the slow term is not finite")
-    above = ratio >= 1
-    if not above.any():
-        return float(frequency[0] * ratio[0])
-    if above.all():
-        return float(frequency[-1] * ratio[-1])
-    last = int(np.nonzero(above)[0][-1])
-    if last == frequency.size - 1:
-        return float(frequency[-1] * ratio[-1])
-    x0, x1 = np.log(frequency[last]), np.log(frequency[last + 1])
-    y0, y1 = np.log(ratio[last]), np.log(max(ratio[last + 1], 1e-300))
-    return float(np.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0)))
+def device_class(device, classes=None):
+    """Reporting class of a DCO or bias device, from the first pattern that its path contains."""
+    for pattern, name in (classes or DEVICE_CLASSES):
+        if re.search(pattern, device):
+            return name
+    return "other"
+
+
+def phase_noise_terms(terms, frequency, offset=OFFSET_HZ):
+    """L(offset), its white FM level and its flicker FM share, and the 1/f^3 corner.
+
+    The corner is the offset times the flicker share over the white one at that offset, so that
+    b (1 + f_c / df) / df^2 gives L back at the offset.
+    """
+    offset = _positive(offset, "offset")
+    if not terms:
+        raise ValueError("no device of the DCO or its bias is in the noise output")
+    frequency = _samples(frequency, "frequency")
+    if not frequency[0] <= offset <= frequency[-1]:
+        raise ValueError(f"the offset {offset:.3g} Hz lies outside the swept range")
+
+    def at(values):
+        return float(np.interp(np.log(offset), np.log(frequency), np.asarray(values, dtype=float)))
+
+    white = sum(term["white"] + at(term["thermal"]) for term in terms.values())
+    flicker = sum(at(term["flicker"]) for term in terms.values())
+    if not math.isfinite(white) or white <= 0 or not math.isfinite(flicker) or flicker < 0:
+        raise ValueError(f"white term {white!r} and flicker term {flicker!r} are not usable")
+    scale = 8 * math.pi**2 * offset**2
+    low = int(np.argmin(np.abs(np.log(frequency / (offset / 10)))))
+    high = int(np.argmin(np.abs(np.log(frequency / offset))))
+    summed = np.sum([term["flicker"] for term in terms.values()], axis=0)
+    slope = (math.log(summed[high] / summed[low]) / math.log(frequency[high] / frequency[low])
+             if summed[low] > 0 and summed[high] > 0 and high > low else math.nan)
+    return {"l_dbc": dbc((white + flicker) / scale), "white_dbc": dbc(white / scale),
+            "flicker_dbc": dbc(flicker / scale) if flicker > 0 else -math.inf,
+            "corner_hz": offset * flicker / white, "flicker_slope": slope}
+
+
+def _class_table(terms, frequency, kind, offset=OFFSET_HZ):
+    """L(offset) in dBc/Hz of each device class, white FM (white and thermal terms) or flicker FM."""
+    position = np.log(offset)
+    table = {}
+    for term in terms.values():
+        if kind == "white":
+            value = term["white"] + float(np.interp(position, np.log(frequency), term["thermal"]))
+        else:
+            value = float(np.interp(position, np.log(frequency), term["flicker"]))
+        table[term["class"]] = table.get(term["class"], 0.0) + value
+    scale = 8 * math.pi**2 * offset**2
+    return {name: dbc(value / scale) if value > 0 else -math.inf for name, value in table.items()}
 
 
 def dco_noise(bench, band, coarse, fine, period_guess=None):
@@ -679,31 +829,40 @@ def dco_noise(bench, band, coarse, fine, period_guess=None):
         raise BenchError(f"no band {band!r}")
     guess = period_guess or (1 / 3.2e9 if band == "hb" else 1 / 2.0e9)
     period = dco_period(bench, band, coarse, fine, guess)
-    static = static_sensitivity(bench, band, coarse, fine, period)
     isf = dco_isf(bench, band, coarse, fine, period)
+    static = static_sensitivity(bench, band, coarse, fine, period, isf["stop"])
     gammas = isf_at(isf, isf["phases"])
     weights = [{node: float(gammas[node][point]) for node in KICK_NODES} for point in range(len(isf["phases"]))]
     spectra = frozen_noise(bench, band, coarse, fine, isf, weights, static)
     tails = tail_devices(Path(bench.netlist).read_text(), band)
-    parts, white, slow, frequency = combine(isf, spectra, tails)
-    total = sum(parts[(group, OFFSET_HZ)] for group in STAGE_WEIGHT)
+    terms, frequency = combine(isf, spectra, tails)
     try:
-        corner = corner_from_terms(frequency, sum(white.values()), sum(slow.values()))
+        summary = phase_noise_terms(terms, frequency)
     except ValueError as error:
-        raise BenchError(f"dco_{band} corner: {error}") from None
+        raise BenchError(f"dco_{band}: {error}") from None
+    parts = {}
+    for group in STAGE_WEIGHT:
+        chosen = {device: term for device, term in terms.items() if term["group"] == group}
+        parts[group] = phase_noise_terms(chosen, frequency)["l_dbc"] if chosen else -math.inf
     fine_phases = np.linspace(0, 2 * math.pi, 96, endpoint=False)
     shapes = isf_at(isf, fine_phases)
     result = {
         "frequency": isf["frequency"],
-        "l_1mhz_dbc": dbc(total),
-        "corner_hz": corner,
-        "parts_dbc": {group: dbc(parts[(group, OFFSET_HZ)]) for group in STAGE_WEIGHT},
+        "l_1mhz_dbc": summary["l_dbc"],
+        "white_1mhz_dbc": summary["white_dbc"],
+        "flicker_1mhz_dbc": summary["flicker_dbc"],
+        "corner_hz": summary["corner_hz"],
+        "flicker_slope": summary["flicker_slope"],
+        "parts_dbc": parts,
+        "classes_white_dbc": _class_table(terms, frequency, "white"),
+        "classes_flicker_dbc": _class_table(terms, frequency, "flicker"),
         "swing": isf["swing"],
         "static_hz_per_a": {node: value / (2 * math.pi) for node, value in static.items()},
         "isf_rms_dc": {node: (math.sqrt(float(np.mean(shape**2))), float(np.mean(shape)))
                        for node, shape in shapes.items()},
+        "bias_check_v": isf.get("bias_check_v", {}),
     }
-    result.update(fm_coefficients(result["l_1mhz_dbc"], corner, result["frequency"]))
+    result.update(fm_coefficients(result["l_1mhz_dbc"], result["corner_hz"], result["frequency"]))
     return result
 
 
@@ -745,6 +904,9 @@ def jitter_chains(vdd):
     reference = ["vsource a_source 0 sin({vdd/2} 0.5 100meg 0 0 -90)", f"rsource a_source a {SOURCE_OHMS}",
                  "xrefbuf a out vdd 0 refbuf", "xmux out vdd 0 vdd mux_y mux_b vdd 0 tdc_mux",
                  "xclock out 0 cparasitic c=50f"]
+    # every dither bit set, so the middle inverter carries its whole switched load
+    dither = ["xdtc a vdd vdd vdd vdd ref_d vdd 0 refdtc", "xrmux ref_d vdd 0 vdd r_in r_gate vdd 0 tdc_mux",
+              "xrline0 r_in r0 vdd 0 tdc_inv", "xrload0 r0 vdd 0 tdc_load"]
     divider = ["xdq a dq vdd 0 div_inv", "xdb dq db vdd 0 div_inv", "xdiv db div vdd 0 div_inv4",
                "xcwdb db 0 cparasitic c=1f", "xcwdiv div 0 cparasitic c=4f", "xwdiv div 0 cparasitic c=15f",
                "xmux div 0 0 vdd mux_y mux_b vdd 0 tdc_mux"]
@@ -760,6 +922,9 @@ def jitter_chains(vdd):
                     ("inverter3", "xrefbuf.m2", "xrefbuf.m3", "rise_in"),
                     ("inverter4", "xrefbuf.m3", "xrefbuf.m4", "rise_in"),
                     ("output", "xrefbuf.m4", "out", "rise_in")], REFERENCE_STOP),
+        "refdtc": (_square("a", vdd) + dither,
+                   [("inverter1", "a", "xdtc.a", "both"), ("inverter2", "xdtc.a", "xdtc.x", "both"),
+                    ("inverter3", "xdtc.x", "ref_d", "both")], CHAIN_STOP),
         "divider": (_square("a", vdd) + divider, [("inverter", "dq", "db", "both"), ("output", "db", "div", "both")],
                     CHAIN_STOP),
     }
@@ -897,10 +1062,10 @@ def block_jitter(bench):
                 variances.append(sigma**2)
             results[(chain, label)] = math.sqrt(float(np.mean(variances)))
     stage = results[("tdc_line", "stage")]
-    # The replica's mux and the three inverters of refdtc are taken as line stages.
-    replica = 4 * stage**2 + replica_stages() * results[("tdc_replica", "line")]**2
+    refbuf, refdtc, divider = (sum(value**2 for (chain, _), value in results.items() if chain == name)
+                               for name in ("refbuf", "refdtc", "divider"))
+    # the replica's mux is taken as a line stage
+    replica = stage**2 + refdtc + replica_stages() * results[("tdc_replica", "line")]**2
     replica += sum(results[("tdc_replica", label)]**2 for label in ("driver1", "driver2", "driver3"))
-    refbuf = sum(value**2 for (chain, _), value in results.items() if chain == "refbuf")
-    divider = sum(value**2 for (chain, _), value in results.items() if chain == "divider")
     return {"tdc_stage_s": stage, "tdc_replica_s": math.sqrt(replica), "refbuf_s": math.sqrt(refbuf),
-            "divider_s": math.sqrt(divider), "stages": results}
+            "refdtc_s": math.sqrt(refdtc), "divider_s": math.sqrt(divider), "stages": results}

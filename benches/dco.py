@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
+import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import dco_measure, ngspice  # noqa: E402
+from adpll import bench_env, dco_measure, ngspice  # noqa: E402
+from adpll.bench_env import BenchError  # noqa: E402
 
 # BAND SETTINGS
 # First guesses of the coarse-0 period: the shortest at the fast corner sets the first time step, the
@@ -16,37 +19,22 @@ BANDS = {
     "hb": {"shortest": 170e-12, "longest": 350e-12},
 }
 START = 0.3e-9
-RUN_PERIODS = 14
-STEPS_PER_PERIOD = 50
+RUN_PERIODS = 20
+STEPS_PER_PERIOD = 40
 SKIPPED_EDGES = 2
 CYCLES = 10
+SETTLED_CHANGE = 5e-4  # of the period, first to last of CYCLES periods
 CODE_DRIVE_OHMS = 200
 MID_CODE = (15, 128)
 
-# The models need the kit's OSDI libraries, which the system spinit does not load.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
-
-
-def environment():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vcc = float(os.environ["SIGNOFF_VCC"])
-    except KeyError as missing:
-        sys.exit(f"dco bench: {missing} is not set")
-    for path in (header, netlist):
-        if not path.is_file():
-            sys.exit(f"dco bench: {path} is missing")
-    return header, netlist, workdir, vdd, vcc
+# START-UP RUN
+# Codes near 3.2 GHz (high band) and 2.0 GHz (low band) at tt, about 60 steps a period there
+START_CODES = {"lb": (16, 128), "hb": (20, 128)}
+START_STEP = {"lb": 8e-12, "hb": 5e-12}
+ENABLE_TIME = 1e-9
+START_STOP = 380e-9
+DRIFT_DELAY = 20e-9  # the release's own step is in the ten-cycle change
+DRIFT_SPAN = 100e-9
 
 
 def run_order():
@@ -58,30 +46,15 @@ def run_order():
     return order
 
 
-def deck(band, header, netlist, vdd, vcc):
-    settings = BANDS[band]
-    block = (ROOT / "spice" / f"dco_{band}.sp").read_text()
+def supplies_and_load(bench, band):
     lines = [
-        f"dco bench, {band}",
-        f".include {header}",
-        f".include {netlist}",
-        block,
+        bench.includes().rstrip(),
+        (ROOT / "spice" / f"dco_{band}.sp").read_text(),
         "* SUPPLIES AND BIAS",
         "vccdco vccdco 0 {vcc}",
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",
-        "iibias vcc ibias 20u",
-        "",
-        "* CODES",
-    ]
-    codes = ["en"] + [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
-    for name in codes:
-        lines.append(f"v{name} {name}_drive 0 dc 0")
-        lines.append(f"r{name} {name}_drive {name} {CODE_DRIVE_OHMS}")
-    lines += [
-        "",
-        "* DEVICE UNDER TEST",
-        f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}",
+        "xbias vdd ibias vcc vcc vcc vcc vcc vcc vcc vcc 0 bias",
         "",
         "* DCOMUX INPUT PAIR AS LOAD",
         "xroutep outp 0 cparasitic C=10f",
@@ -94,8 +67,28 @@ def deck(band, header, netlist, vdd, vcc):
         "xmmuxref muxbias muxbias 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
         "xmmuxtail muxtail muxbias 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=50",
         "",
-        # small imbalance on the first ring node so the ring leaves its balanced point
-        f".ic v(xdco.ring1p)={vcc - 0.10:.4f} v(xdco.ring1n)={vcc - 0.12:.4f}",
+    ]
+    return lines
+
+
+def deck(band, bench):
+    settings = BANDS[band]
+    vdd = bench.vdd
+    lines = [f"dco bench, {band}"] + supplies_and_load(bench, band) + ["* CODES"]
+    codes = ["en"] + [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
+    for name in codes:
+        lines.append(f"v{name} {name}_drive 0 dc 0")
+        lines.append(f"r{name} {name}_drive {name} {CODE_DRIVE_OHMS}")
+    lines += [
+        "",
+        "* DEVICE UNDER TEST",
+        f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}",
+        "",
+        # A noiseless ring rests at its balanced point, so a short current pulse starts it. An .ic
+        # imbalance instead stops the operating point with the bias cell in the deck.
+        "ikick 0 xdco.ring1p pulse(0 50u 20p 10p 10p 30p 1)",
+        # Without a first guess on the tail gates, the operating point fails at slow for some coarse codes.
+        ".nodeset v(ibias)=0.45 v(xdco.vbn)=0.45",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -152,50 +145,119 @@ def measure_point(path):
     if data.shape[1] != 4:
         raise ValueError(f"{path.name} holds {data.shape[1]} columns, 4 expected")
     return dco_measure.oscillation(data[:, 0], data[:, 1], data[:, 2], data[:, 3], START,
-                                   SKIPPED_EDGES, CYCLES, 0.8 * STEPS_PER_PERIOD)
+                                   SKIPPED_EDGES, CYCLES, 0.8 * STEPS_PER_PERIOD, SETTLED_CHANGE)
 
 
-def main():
-    header, netlist, workdir, vdd, vcc = environment()
-    workdir.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+def start_deck(band, bench):
+    coarse, fine = START_CODES[band]
+    vdd = bench.vdd
+    bits = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
+    bits.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    lines = [f"dco start-up, {band}"] + supplies_and_load(bench, band) + ["* CODES AND ENABLE"]
+    lines += [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}" for name, level in bits.items()]
+    lines += [
+        f"ven en_drive 0 pwl(0 0 {ENABLE_TIME:.3e} 0 {ENABLE_TIME + 0.1e-9:.3e} {vdd})",
+        f"ren en_drive en {CODE_DRIVE_OHMS}",
+        "",
+        "* DEVICE UNDER TEST",
+        f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}",
+        # A noiseless ring rests at its balanced point, so a short current pulse starts it.
+        f"ikick 0 xdco.ring1p pulse(0 50u {ENABLE_TIME + 1e-9:.3e} 10p 10p 40p 1)",
+        "",
+        ".options method=trap rshunt=1e12",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {START_STEP[band]:.3e} {START_STOP:.3e} 0 {START_STEP[band]:.3e}",
+        f"wrdata dco_{band}_start.txt v(outp) v(outn) v(xdco.xdac.short)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
 
+
+def start_figures(bench):
+    figures = {}
+    for band in dco_measure.BANDS:
+        name = f"dco_{band}_start"
+        try:
+            ngspice.run(start_deck(band, bench), bench.workdir, name)
+            data = ngspice.read_wrdata(bench.workdir / f"{name}.txt")
+            if data.shape[1] != 4:
+                raise ValueError(f"{name}.txt holds {data.shape[1]} columns, 4 expected")
+            release, change, slope = dco_measure.start_up(data[:, 0], data[:, 1], data[:, 2], data[:, 3],
+                                                          ENABLE_TIME, bench.vdd / 2, CYCLES, DRIFT_DELAY,
+                                                          DRIFT_SPAN)
+        except (RuntimeError, OSError, ValueError) as error:
+            raise BenchError(f"dco bench: {band} start-up: {error}") from None
+        figures[f"{band}_release_ns"] = release * 1e9
+        figures[f"{band}_start_change_pct"] = change * 100
+        figures[f"{band}_drift_ps_per_us"] = slope * 1e6
+    figures["release_ns"] = max(figures[f"{band}_release_ns"] for band in dco_measure.BANDS)
+    figures["start_change_pct"] = max(figures[f"{band}_start_change_pct"] for band in dco_measure.BANDS)
+    figures["drift_ps_per_us"] = max(abs(figures[f"{band}_drift_ps_per_us"]) for band in dco_measure.BANDS)
+    return figures
+
+
+def table_figures(bench):
     points = dco_measure.required_points()
     tables, swings, currents = {}, {}, {}
     for band in dco_measure.BANDS:
-        text = deck(band, header, netlist, vdd, vcc)
         try:
-            ngspice.run(text, workdir, f"dco_{band}")
+            ngspice.run(deck(band, bench), bench.workdir, f"dco_{band}")
         except RuntimeError as error:
-            sys.exit(f"dco bench: {error}")
+            raise BenchError(f"dco bench: {error}") from None
         tables[band] = {}
         swings[band] = []
         for coarse, fine in points:
-            path = workdir / result_name(band, coarse, fine)
+            path = bench.workdir / result_name(band, coarse, fine)
             try:
                 frequency, swing, current = measure_point(path)
             except (OSError, ValueError) as error:
-                sys.exit(f"dco bench: {band} coarse {coarse} fine {fine}: {error}")
+                raise BenchError(f"dco bench: {band} coarse {coarse} fine {fine}: {error}") from None
             tables[band][(coarse, fine)] = frequency
             swings[band].append(swing)
             if (coarse, fine) == MID_CODE:
                 currents[band] = current
-        table_path = workdir / f"dco_{band}_table.csv"
+        table_path = bench.workdir / f"dco_{band}_table.csv"
         table_path.write_text("coarse,fine,f_ghz\n" + "".join(
             f"{coarse},{fine},{tables[band][(coarse, fine)] / 1e9:.5f}\n" for coarse, fine in points))
 
     try:
         figures = dco_measure.summarize(tables)
     except ValueError as error:
-        sys.exit(f"dco bench: {error}")
+        raise BenchError(f"dco bench: {error}") from None
     figures["i_lb_ma"] = currents["lb"] * 1e3
     figures["i_hb_ma"] = currents["hb"] * 1e3
     figures["swing_min_mv"] = min(min(swings["lb"]), min(swings["hb"])) * 1e3
     figures["swing_max_mv"] = max(max(swings["lb"]), max(swings["hb"])) * 1e3
+    return figures
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DCO range, coarse and fine figures, or the start-up")
+    parser.add_argument("--start", action="store_true", help="run each band from its enable instead")
+    args = parser.parse_args()
+    try:
+        bench = bench_env.from_environment("dco")
+        figures = start_figures(bench) if args.start else table_figures(bench)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

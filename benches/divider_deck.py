@@ -19,18 +19,24 @@ MAX_STEP = 15e-12
 
 # POWER-UP
 # The operating point of the latches, the TSPC counters and the bias core does not converge from
-# scratch, and the bias cell takes about 300 ns to start. Two ways reach the powered state, and
-# the last point of either starts every fine run as .ic lines:
+# scratch, and the bias cell takes about 300 ns to start. Three ways reach the powered state, and
+# the last point of any of them starts every fine run as .ic lines:
 # - ramp: the whole deck ramps its supplies and runs 500 ns in 1 ns steps (gear). At slow a latch
 #   regenerates while its tail current creeps up, and VBIC self-heating gets a NaN at 103 ns.
 # - held bias: the bias cell settles alone into a copy of the prescaler's tail reference, and the
 #   whole deck finds its operating point with the bias nodes held there and settles in fine steps.
 #   With the counters in the deck this converges at slow only.
+# - from rest: the settled bias cell sits on its own steady supplies while the rest of the deck
+#   ramps up from zero, so no operating point of the latches is needed and a prescaler that runs
+#   free still starts.
 POWER_RAMP = 20e-9
 BIAS_UP = 500e-9
 BIAS_STEP = 1e-9
 SETTLE_UP = 12e-9
 SETTLE_STEP = 8e-12
+REST_RAMP = 5e-9
+REST_SETTLE = 25e-9
+REST_SUPPLIES = ("vcc_bias", "vdd_bias")
 
 def environment(bench):
     try:
@@ -39,9 +45,9 @@ def environment(bench):
         sys.exit(str(error))
 
 
-def bias_cell(node="ibias"):
+def bias_cell(node="ibias", vcc="vcc", vdd="vdd"):
     """The bias cell at the corner, one unit into node, the other outputs parked on vcc."""
-    return f"xbias vdd {node} vcc vcc vcc vcc vcc vcc vcc vcc 0 bias"
+    return f"xbias {vdd} {node} {vcc} {vcc} {vcc} {vcc} {vcc} {vcc} {vcc} {vcc} 0 bias"
 
 
 def cml_clock(frequency, start=0.0):
@@ -72,11 +78,11 @@ def logic_level(name, node, high):
     return f"v{name} {node}_src 0 {level}\nr{name} {node}_src {node} {LOGIC_OHMS}"
 
 
-def _supplies(ramp):
+def _supplies(ramp, ramp_time=POWER_RAMP):
     if ramp:
-        return [f"vcc vcc 0 pwl(0 0 {POWER_RAMP:.3e} {{vcc}})",
-                f"vdd vdd 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})",
-                f"vload vload 0 pwl(0 0 {POWER_RAMP:.3e} {{vdd}})"]
+        return [f"vcc vcc 0 pwl(0 0 {ramp_time:.3e} {{vcc}})",
+                f"vdd vdd 0 pwl(0 0 {ramp_time:.3e} {{vdd}})",
+                f"vload vload 0 pwl(0 0 {ramp_time:.3e} {{vdd}})"]
     return ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vload vload 0 {vdd}"]
 
 
@@ -108,7 +114,7 @@ def ramp_state(bench, blocks, body, name):
     return _run_to_state(lines + _gear_control(name, BIAS_UP, BIAS_STEP), bench, name)
 
 
-def held_bias_state(bench, blocks, body, name):
+def held_bias_state(bench, blocks, body, name, from_rest=False):
     bias_lines = [f"{name}, bias start-up", bench.includes().rstrip(), f".include {ROOT / 'spice' / 'prescaler'}.sp",
                   "", "* SUPPLIES AND BIAS", *_supplies(ramp=True), bias_cell(), "",
                   "* LOAD", f"vcm cm 0 {{vcc-{SWING / 2}}}", "xload cm cm ibias nb ckp ckn vref vcc 0 div_bias", ""]
@@ -116,6 +122,8 @@ def held_bias_state(bench, blocks, body, name):
     bias = {node: value for node, value in first.items() if node == "ibias" or node.startswith("xbias.")}
     if "ibias" not in bias:
         raise BenchError(f"{name}: the bias start-up gave no ibias")
+    if from_rest:
+        return _rest_state(bench, blocks, body, name, bias)
     lines = _top(f"{name}, settle from the bias", bench, blocks, body, ramp=False)
     lines += [_ic_lines(bias), ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii",
               f"tran {SETTLE_STEP:.3e} {SETTLE_UP:.4e} {SETTLE_UP - 4 * SETTLE_STEP:.4e} {SETTLE_STEP:.3e}",
@@ -123,16 +131,34 @@ def held_bias_state(bench, blocks, body, name):
     return _run_to_state(lines, bench, name)
 
 
-def power_up(bench, blocks, body, name, keep, ramp_first=False):
+def _rest_state(bench, blocks, body, name, bias):
+    vcc_bias, vdd_bias = REST_SUPPLIES
+    includes = [f".include {ROOT / 'spice' / block}.sp" for block in blocks]
+    lines = [f"{name}, power-up from rest with the bias settled", bench.includes().rstrip(), *includes, "",
+             "* SUPPLIES AND BIAS", *_supplies(ramp=True, ramp_time=REST_RAMP),
+             f"v{vcc_bias} {vcc_bias} 0 {{vcc}}", f"v{vdd_bias} {vdd_bias} 0 {{vdd}}",
+             bias_cell(vcc=vcc_bias, vdd=vdd_bias), "", body, "",
+             _ic_lines(bias), ".options method=trap", ".control", "set num_threads=1", "set filetype=ascii",
+             f"tran {SETTLE_STEP:.3e} {REST_SETTLE:.4e} {REST_SETTLE - 4 * SETTLE_STEP:.4e} {SETTLE_STEP:.3e}",
+             f"write {name}.raw", "quit", ".endc", ".end", ""]
+    state = _run_to_state(lines, bench, name)
+    return {node: value for node, value in state.items() if node not in REST_SUPPLIES}
+
+
+def power_up(bench, blocks, body, name, keep, ramp_first=False, from_rest=False):
     """Node voltages of the powered and settled deck, as .ic lines for the nodes that keep accepts."""
     if ramp_first:
         try:
             state = ramp_state(bench, blocks, body, name)
         except (BenchError, RuntimeError) as error:
             print(f"power-up ramp failed ({error}), the held-bias start is used")
-            state = held_bias_state(bench, blocks, body, f"{name}_held")
+            try:
+                state = held_bias_state(bench, blocks, body, f"{name}_held")
+            except (BenchError, RuntimeError) as error:
+                print(f"held-bias start failed ({error}), the start from rest is used")
+                state = held_bias_state(bench, blocks, body, f"{name}_rest", from_rest=True)
     else:
-        state = held_bias_state(bench, blocks, body, name)
+        state = held_bias_state(bench, blocks, body, name, from_rest)
     kept = {node: value for node, value in state.items() if keep(node)}
     if not kept:
         raise BenchError(f"{name}: the power-up kept no node")

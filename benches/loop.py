@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import bench_env, deck, fits, loop_measure, measure  # noqa: E402
+from adpll import bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.deck import F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
 
@@ -23,6 +23,7 @@ SETTLE_LAG_STEPS = 6
 LOCK_LIMIT = 3
 LOCK_WINDOW = 64
 BUDGET_MIN = 25
+CALIBRATION_CYCLES = 4000
 
 # RUN B
 XTOR_CYCLES = 10
@@ -30,6 +31,9 @@ XTOR_RELEASE_S = 0.9e-9         # start of the reference ramp that releases rest
 XTOR_AIM_S = 16e-9              # aim run length after that ramp
 XTOR_STEP_STEPS = 8             # divider edge this many TDC steps early of the fitted lock phase
 XTOR_SETTLE_S = T_REF / 4       # DCO edges left out after each code change
+# The fine bus holds the filter's reset code (128) for about 1.7 ns before the preset, and the DAC
+# takes over 10 ns to recover from that step, so the aim run's period is taken at its end.
+AIM_WINDOW_S = 4e-9
 GAIN_TOLERANCE = 2.0
 PHASE_SHRINK = 0.1
 STEP_SHOWN_STEPS = 2
@@ -53,7 +57,7 @@ def lock_target(fit):
 
 
 def aim_run(bench, macros, vvp, state, name):
-    """Time of the first divider edge after restart, from the start of run b alone.
+    """First divider edge after restart and the DCO edges, from the start of run b alone.
 
     Restart reaches the counters through flops on the prescaler output, so the first divider
     edge can move by a prescaler period with the ring's phase at release. A short run of the
@@ -61,20 +65,49 @@ def aim_run(bench, macros, vvp, state, name):
     places its next reference edge from it.
     """
     stop = XTOR_RELEASE_S + XTOR_AIM_S
-    text = deck.transistor_deck(bench, "loop transistor run b aim", name, macros, vvp, stop, ["v(xtop.div)"],
-                                ["l_ckr", "l_restart"], extra=f"wrdata {name}.dat v(xtop.div)\n",
+    positive, negative = deck.dco_outputs(macros)
+    saves = ["v(xtop.div)", f"v({positive})", f"v({negative})"]
+    text = deck.transistor_deck(bench, "loop transistor run b aim", name, macros, vvp, stop, saves,
+                                ["l_ckr", "l_restart"], extra=f"wrdata {name}.dat {' '.join(saves)}\n",
                                 reference=deck.reference_pwl([XTOR_RELEASE_S], stop, repeat=False), state=state)
     log, cpu = deck.run(bench, text, name)
     closed = restart_fall(read_vcd(bench, name))
     data = deck.wrdata(bench, f"{name}.dat")
     try:
         edges = measure.crossings(data["time"], data["v(xtop.div)"], bench.vdd / 2, "rise")
+        dco_edges = measure.crossings(data["time"], data[f"v({positive})"] - data[f"v({negative})"], 0.0, "rise")
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
     edges = edges[edges > closed]
     if edges.size == 0:
         raise BenchError(f"{name}: no divider edge within {XTOR_AIM_S * 1e9:.1f} ns of release")
-    return float(edges[0]), cpu
+    return {"first_edge": float(edges[0]), "closed": closed, "dco_edges": dco_edges, "end": stop, "cpu": cpu}
+
+
+def deck_preset(fit, preset, aim):
+    """Fine code at which the deck's DCO runs at F_OUT, from the end of the aim run.
+
+    Run b must start within about one LSB (0.04 %) of the deck's own lock code to show its phase
+    error shrink in ten cycles. The deck's DCO runs faster than the table of a lone DCO by far more
+    than that (0.35 % at tt and 1.4 % at fast with the first-cut DCO), so the lock code is taken
+    from the deck itself: the aim run's period at the model's code, with the table's fine curve
+    scaled to it. That costs no run of its own.
+    """
+    try:
+        code, period = loop_measure.lock_code_at(aim["dco_edges"], aim["end"] - AIM_WINDOW_S, preset,
+                                                 fit["curve"], F_OUT)
+    except ValueError as error:
+        raise BenchError(f"aim run: {error}") from None
+    chosen = int(round(code))
+    if not 0 <= chosen <= 255:
+        raise BenchError(f"the deck's DCO needs fine code {code:.1f} for {F_OUT / 1e9:.1f} GHz")
+
+    # The first divider edge comes N DCO periods after release, which the new code scales.
+    scale = fit["curve"][preset] / fit["curve"][chosen]
+    first_edge = aim["closed"] + (aim["first_edge"] - aim["closed"]) * scale
+    print(f"aim run: DCO period {period * 1e12:.3f} ps at fine {preset}, so run b starts at fine {chosen} "
+          f"({code:.2f}) with its first divider edge at {first_edge * 1e9:.4f} ns", flush=True)
+    return chosen, first_edge, period
 
 
 def step_reference(first_edge, target):
@@ -120,8 +153,10 @@ def read_vcd(bench, name):
 def settle_run(bench, fit, macros):
     """Run a: fitted oscillator, divider and TDC with the transistor reference buffer and the logic.
 
-    The transistor TDC costs about 20 s of CPU a reference cycle at tt, so a settling run of a
-    few hundred cycles on it does not fit a corner's budget, and the TDC is fitted here too.
+    The behavioural oscillator takes the chosen band's fine curve at the chosen coarse code (its
+    parameters keep the hb_ names for either band). The transistor TDC costs about 20 s of CPU a
+    reference cycle at tt, so a settling run of a few hundred cycles on it does not fit a corner's
+    budget, and the TDC is fitted here too.
     """
     values = deck.default_params()
     values.update({f"hb_f{code}": f"{fit['table'][code]:.6e}" for code in fits.FINE_CODES})
@@ -135,7 +170,7 @@ def settle_run(bench, fit, macros):
     ckr = fit["tdc"]["refbuf_delay"] + max(fit["tdc"]["skew"], 0) + 16 * fit["step"]
     delay, released = restart_delay(fit, ckr, lock_target(fit) + SETTLE_LAG_STEPS * fit["step"])
     stop = released + delay + (SETTLE_CYCLES + 1) * T_REF
-    top_text = deck.settle_top()
+    top_text = deck.settle_top(fit["band"])
     text = "\n".join([
         f"loop settling run a at {bench.corner}",
         bench.includes(), deck.block_levels(), deck.params_text(values),
@@ -162,17 +197,21 @@ def settle_run(bench, fit, macros):
 
 
 def step_run(bench, fit, macros, name="xtor"):
-    """Run b: the whole transistor deck for ten reference cycles, from the fitted lock code and a phase step."""
-    preset = int(round(fit["lock_code"]))
+    """Run b: the whole transistor deck for ten reference cycles, from the deck's lock code and a phase step."""
+    model_preset = int(round(fit["lock_code"]))
+    aim_macros = dict(macros, PRESET_FINE=model_preset)
+    state = deck.transistor_state(bench, name, aim_macros)
+    aim = aim_run(bench, aim_macros, deck.compile_logic(bench.workdir, f"logic_{name}_aim", aim_macros), state,
+                  f"{name}_aim")
+    preset, first_edge, aim_period = deck_preset(fit, model_preset, aim)
     local = dict(macros, PRESET_FINE=preset)
     vvp = deck.compile_logic(bench.workdir, f"logic_{name}", local)
-    state = deck.transistor_state(bench, name, local)
-    first_edge, aim_cpu = aim_run(bench, local, vvp, state, f"{name}_aim")
     target = lock_target(fit) - XTOR_STEP_STEPS * fit["step"]
     rises = step_reference(first_edge, target)
     references = np.array(rises) + REF_SLEW_S / 2
     stop = references[-1] + T_REF / 2 + fit["tdc"]["ckr_delay"] + 0.2e-9
-    saves = ["v(xtop.hbp)", "v(xtop.hbn)", "v(xtop.div)", "i(vcc)", "i(vdd)", "v(ckr)"]
+    positive, negative = deck.dco_outputs(local)
+    saves = [f"v({positive})", f"v({negative})", "v(xtop.div)", "i(vcc)", "i(vdd)", "v(ckr)"]
     text = deck.transistor_deck(
         bench, "loop transistor run b", name, local, vvp, stop, saves,
         ["l_ckr", "l_restart"] + ["l_" + item for item in THERM + FINE],
@@ -183,7 +222,7 @@ def step_run(bench, fit, macros, name="xtor"):
     data = deck.wrdata(bench, f"{name}.dat")
     time = data["time"]
     try:
-        dco_edges = measure.crossings(time, data["v(xtop.hbp)"] - data["v(xtop.hbn)"], 0.0, "rise")
+        dco_edges = measure.crossings(time, data[f"v({positive})"] - data[f"v({negative})"], 0.0, "rise")
         div_edges = measure.crossings(time, data["v(xtop.div)"], bench.vdd / 2, "rise")
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
@@ -203,10 +242,10 @@ def step_run(bench, fit, macros, name="xtor"):
     # The ring starts at the kick just before release, and its period settles over the first
     # reference period, so the gain is taken from the cycles after the first divider edge.
     judged = boundaries[boundaries > rises[1]]
-    result = {"cpu": cpu, "aim_cpu": aim_cpu, "aimed_edge": first_edge, "timepoints": usage.timepoints,
-              "simulated": stop, "counts": counts,
-              "count_errors": int(np.count_nonzero(counts != RATIO)), "errors": errors, "codes": codes,
-              "preset": preset, "first_period": rises[1] - rises[0]}
+    result = {"cpu": cpu, "aim_cpu": aim["cpu"], "aimed_edge": first_edge, "timepoints": usage.timepoints,
+              "simulated": stop, "counts": counts, "model_preset": model_preset, "aim_period": aim_period,
+              "count_errors": int(np.count_nonzero(counts != RATIO)), "errors": errors,
+              "codes": codes, "preset": preset, "first_period": rises[1] - rises[0]}
     try:
         middles = (boundaries[:-1] + boundaries[1:]) / 2
         cycle_codes = loop_measure.word(signals, ["l_" + item for item in FINE], middles)
@@ -227,6 +266,7 @@ def step_run(bench, fit, macros, name="xtor"):
     changed = np.nonzero(result.get("cycle_codes", np.array([])) != preset)[0]
     change = float(boundaries[changed[0]]) if changed.size else float(div_edges[-1])
     result["start"] = start_state(bench, fit, local, closed, change, dco_edges, div_edges, references)
+    result["record"] = run_record(bench, fit, signals, closed, dco_edges, div_edges, references)
 
     window = (time > div_edges[-1] - 5 * T_REF) & (time <= div_edges[-1])
     result["power_w"] = -(bench.vcc * data["i(vcc)"][window].mean() + bench.vdd * data["i(vdd)"][window].mean())
@@ -252,11 +292,14 @@ def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, refere
     phases = loop_measure.phase_errors(first, references, lock_target(fit)) if first.size else np.array([])
     state = {
         "corner": bench.corner,
+        "band": fit["band"],
+        "coarse": fit["coarse"],
         "restart_fall_s": closed,
         "first_code_change_s": change,
         "dco_period_s": period,
         "divider_edges_s": [float(value) for value in first],
         "divider_phase_s": [float(value) for value in phases],
+        "divider_delay_s": fit["divider"]["steady_delay"],
         "lock_target_s": lock_target(fit),
         "reference_edges_s": [float(value) for value in references],
         "tdc_step_s": fit["step"],
@@ -267,9 +310,35 @@ def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, refere
     path = Path(bench.workdir) / "run_b_start.json"
     path.write_text(json.dumps(state, indent=1) + "\n")
     print(f"run b start: DCO period {period * 1e12 if period else float('nan'):.3f} ps, divider phase "
-          f"{[round(value * 1e12, 1) for value in phases]} ps, fine and integral {preset}, "
+          f"{listed(phases, 1e12, 1)} ps, fine and integral {preset}, "
           f"first code change {change * 1e9:.3f} ns ({path.name})")
     return state
+
+
+def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
+    """Run b cycle by cycle, for the comparison with the model.
+
+    Cycle k ends on the k-th divider edge after restart and pairs with the reference edge after
+    the release edge. Its code is the fine code in the middle of the cycle and its period the mean
+    DCO period between the divider edges around it.
+    """
+    count = min(div_edges.size, references.size - 1)
+    if count < 2:
+        raise BenchError(f"run b: {count} divider edges pair with a reference edge")
+    edges = div_edges[:count]
+    try:
+        codes = loop_measure.word(signals, ["l_" + item for item in FINE], edges - T_REF / 2)
+        periods = loop_measure.cycle_periods(dco_edges, np.concatenate([[closed], edges]))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"run b record: {error}") from None
+    record = {
+        "divider_phase_s": [float(value) for value in edges - references[1:count + 1] - lock_target(fit)],
+        "cycle_codes": [int(value) for value in codes],
+        "dco_periods_s": [float(value) for value in periods],
+        "reference_edges_s": [float(value) for value in references[:count + 1]],
+    }
+    (Path(bench.workdir) / "run_b_record.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
 
 
 def full_run(bench, fit, macros, name="full"):
@@ -297,8 +366,29 @@ def block_ready(block):
 
 
 def logic_macros(fit, preset):
-    return {"PRESET_FINE": preset, "PRESET_COARSE": fit["coarse"], "PRESET_SEL": 1, "PRESET_PM1": RATIO // 4 - 1,
-            "PRESET_S": RATIO % 4, "KP": fit["kp"], "KI": fit["kp"], "LOAD_CYCLES": LOAD_CYCLES}
+    return {"PRESET_FINE": preset, "PRESET_COARSE": fit["coarse"], "PRESET_SEL": fit["sel"],
+            "PRESET_PM1": RATIO // 4 - 1, "PRESET_S": RATIO % 4, "KP": fit["kp"], "KI": fit["ki"],
+            "LOAD_CYCLES": LOAD_CYCLES}
+
+
+def calibrate(bench, params):
+    """The RTL's calibration and lock in the model at N = 32, noiseless, from the corner's block fits."""
+    case = {"name": "calibration", "ratio": RATIO, "lock_cycles": CALIBRATION_CYCLES, "seed": bench.seed,
+            "lock_noise": None}
+    try:
+        result = cosim.simulate({"params": params, "cases": [case]}, Path(bench.workdir) / "cosim")[0]
+    except (RuntimeError, IndexError) as error:
+        raise BenchError(f"calibration in the model: {error}") from None
+    if "error" in result:
+        raise BenchError(f"calibration in the model: {result['error']}\n{result.get('trace', '')}")
+    if not result["locked"]:
+        raise BenchError(f"the model did not lock at N = {RATIO} within {CALIBRATION_CYCLES} cycles, "
+                         f"state {result['state']}")
+    print(f"calibration in the model: {result['band']} coarse {result['coarse']} fine {result['fine_mean']:.1f} "
+          f"(predicted {result['lock_code']}), kp {result['kp']} ki {result['ki']}, "
+          f"lock in {result['lock_us']:.2f} us, count errors lb {result['cal_lb']['error']} "
+          f"hb {result['cal_hb']['error']}", flush=True)
+    return result
 
 
 def estimate(result):
@@ -328,6 +418,10 @@ def main():
     parser.add_argument("--standalone", action="store_true", help="typical corner and cells of signoff/parts")
     args = parser.parse_args()
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    def log(text):
+        print(text, flush=True)
+
     try:
         if args.standalone:
             if not args.workdir:
@@ -337,21 +431,27 @@ def main():
         missing = [block for block in BLOCKS if not block_ready(block)]
         if missing:
             raise BenchError(f"no transistor netlist for {', '.join(missing)}")
-        fit = fits.fit_blocks(bench)
-        print(f"coarse {fit['coarse']}, lock code {fit['lock_code']:.1f}, KDCO {fit['kdco'] / 1e6:.3f} MHz/LSB, "
-              f"TDC step {fit['step'] * 1e12:.2f} ps, KP = KI = {fit['kp']}, G {fit['gain']:.4f}")
+        measured = blocks.fit_blocks(bench, log)
+        lock = calibrate(bench, measured.params)
+        fit = fits.loop_fit(measured, lock)
+        print(f"{fit['band']} coarse {fit['coarse']}, lock code {fit['lock_code']:.1f} in the model, KDCO "
+              f"{fit['kdco'] / 1e6:.3f} MHz/LSB, TDC step {fit['step'] * 1e12:.2f} ps, KP {fit['kp']} KI {fit['ki']} "
+              f"(RTL {fit['kp_rtl']} and {fit['ki_rtl']}), G {fit['gain']:.4f}", flush=True)
         preset = int(round(fit["lock_code"] + OFFSET_HZ / fit["kdco"]))
         macros = logic_macros(fit, preset)
         mos, hbt = deck.device_count(deck.block_levels() + deck.top() + bench.netlist.read_text(), "adpll_top")
         print(f"transistor deck: {mos} MOS and {hbt} HBT")
 
-        # BLOCK FITS AT THIS CORNER (transistors)
+        # BLOCK FITS AND CALIBRATION AT THIS CORNER (transistors, then the model)
         figures = {
+            "band_high": fit["sel"],
             "coarse_code": fit["coarse"],
+            "model_fine": fit["lock_code"],
             "kdco_mhz": fit["kdco"] / 1e6,
             "tdc_step_ps": fit["step"] * 1e12,
             "div_delay_ps": fit["divider"]["delay"] * 1e12,
             "kp": fit["kp"],
+            "ki": fit["ki"],
             "loop_gain": fit["gain"],
         }
 
@@ -372,8 +472,14 @@ def main():
         # RUN A (fitted behavioural oscillator, divider and TDC, transistor reference buffer)
         settle = settle_run(bench, fit, macros)
 
-        # RUN B (whole transistor deck, ten reference cycles from the fitted lock and a phase step)
+        # RUN B (whole transistor deck, ten reference cycles from the deck's lock code and a phase step)
         xtor = step_run(bench, fit, macros)
+        agreement_error = None
+        try:
+            from adpll import agreement
+            step_error = agreement.step_error_pct(xtor["start"], xtor["record"], bench.workdir)
+        except (ImportError, RuntimeError, ValueError) as error:
+            step_error, agreement_error = None, f"no model comparison with run b: {error}"
         step_s, full_minutes = estimate(xtor)
         spent = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
         locked = settle["settled"] and xtor["count_errors"] == 0 and xtor["correction_ok"]
@@ -394,12 +500,15 @@ def main():
             "run_a_cpu_s": settle["cpu"],
             "run_b_cpu_s": xtor["cpu"],
             "run_b_aim_cpu_s": xtor["aim_cpu"],
+            "preset_fine": xtor["preset"],  # run b, from the aim run
+            "aim_period_ps": xtor["aim_period"] * 1e12,  # aim run, last 4 ns at the model's fine code
             "xtor_count_errors": xtor["count_errors"],  # run b
             "xtor_gain_ratio": xtor["gain_ratio"],  # run b, DCO period slope against the fitted KDCO
             "xtor_drift_ps_per_us": xtor["drift"] * 1e6 if xtor["drift"] is not None else None,  # run b, period drift
             "xtor_correction_ok": int(xtor["correction_ok"]),  # run b, transistor edges
             "power_mw": xtor["power_w"] * 1e3,  # run b, last five reference cycles
             "spur_dbc": xtor["spur"],  # run b, noiseless, folded DCO edges after the first divider edge
+            "step_error_pct": step_error,  # model from run b's start against run b
         })
         print(f"run a: errors {listed(settle['errors'])}")
         print(f"run b: errors {listed(xtor['errors'])}, codes {listed(xtor['codes'])}, preset {xtor['preset']}, "
@@ -409,6 +518,10 @@ def main():
             print(f"run b: phase errors {listed(xtor['phases'], 1e12, 1)} ps, cycle codes {listed(xtor['cycle_codes'])}, "
                   f"DCO periods {listed(xtor['periods'], 1e12, 3)} ps")
         report(figures)
+        print(f"loop bench: {(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60:.1f} CPU min "
+              "in subprocesses")
+        if agreement_error:
+            raise BenchError(agreement_error)
     except BenchError as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

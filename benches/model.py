@@ -12,9 +12,10 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import bench_env, cosim, dco_table, deck, loop_analysis, measure  # noqa: E402
+from adpll import bench_env, cosim, deck, loop_analysis  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
-from adpll.model import T_REF, Noise, Params, tdc_line, tdc_offset  # noqa: E402
+from adpll.blocks import fit_params  # noqa: E402
+from adpll.model import T_REF, Noise  # noqa: E402
 
 # MODEL SETTINGS
 RATIOS = range(20, 33)
@@ -32,65 +33,8 @@ PART_CYCLES = 66_000
 JITTER_SETTLE = 1000
 SEED = 1
 
-# RING FIT
-# One TDC runs its ring with 32 stages and then with 16, and each length is timed over whole periods
-# after it has settled. The slowest 32-stage ring by corner, with margin, sets when the length changes.
-RING_ENABLE = 0.5e-9
-RING_SETTLE = 1.2e-9
-RING_PERIODS = 1
-RING_SLOWEST = {"slow": 220e6, "tt": 300e6, "fast": 380e6}
-RING_STEP = 10e-12
 
-
-def fit_rings(bench):
-    """Frequencies of the TDC ring with 32 and 16 stages."""
-    slowest = RING_SLOWEST.get(bench.corner, min(RING_SLOWEST.values()))
-    switch = RING_ENABLE + RING_SETTLE + (RING_PERIODS + 1) / slowest
-    stop = switch + RING_SETTLE + (RING_PERIODS + 1) / (1.5 * slowest)
-    ports = deck.subckt_ports((ROOT / "spice" / "tdc.sp").read_text(), "tdc")
-    nodes = {"ref": "low", "div": "low", "ring_en": "en", "ring_half": "half", "ckr": "ckr", "ring_out": "ring",
-             "vdd": "vdd", "vss": "0"}
-    nodes.update({f"t{stage}": f"t{stage}" for stage in range(32)})
-    lines = [f"tdc rings at {bench.corner}", bench.includes(), deck.block_levels(), "vdd vdd 0 {vdd}", "vlow low 0 0",
-             f"ven ensource 0 pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + 50e-12:.4e} {{vdd}})", "ren ensource en 200",
-             f"vhalf halfsource 0 pwl(0 0 {switch:.4e} 0 {switch + 50e-12:.4e} {{vdd}})", "rhalf halfsource half 200",
-             deck.instance("xtdc", "tdc", ports, nodes),
-             "xwring ring 0 cparasitic c=10f", "xwckr ckr 0 cparasitic c=50f"]
-    lines += [f"xwt{stage} t{stage} 0 cparasitic c=5f" for stage in range(32)]
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(ring)", f"tran {RING_STEP:.4e} {stop:.4e} 0 {RING_STEP:.4e}", "wrdata rings.dat v(ring)",
-               "quit", ".endc", ".end"]
-    deck.run(bench, "\n".join(lines + control) + "\n", "rings")
-    data = deck.wrdata(bench, "rings.dat")
-    try:
-        rises = measure.crossings(data["time"], data["v(ring)"], bench.vdd / 2, "rise")
-    except ValueError as error:
-        raise BenchError(f"tdc ring: {error}") from None
-    frequencies = {}
-    for name, start, end in (("long", RING_ENABLE + RING_SETTLE, switch), ("short", switch + RING_SETTLE, stop)):
-        edges = rises[(rises >= start) & (rises <= end)]
-        if edges.size < RING_PERIODS + 1:
-            raise BenchError(f"tdc ring ({name}): {edges.size} rising edges between {start * 1e9:.2f} and "
-                             f"{end * 1e9:.2f} ns, {RING_PERIODS + 1} needed")
-        frequencies[name] = (edges.size - 1) / (edges[-1] - edges[0])
-    return frequencies
-
-
-def refdtc_steps(bench, t_res, log):
-    try:
-        from adpll import refdtc_fit
-    except ImportError:
-        log(f"refdtc: no fit of the circuit yet, steps taken as t_res/8 = {t_res / 8 * 1e12:.2f} ps")
-        return np.arange(16) * t_res / 8
-    try:
-        delays = np.asarray(refdtc_fit.fit(bench), dtype=float)
-    except (RuntimeError, ValueError, OSError) as error:
-        raise BenchError(f"refdtc fit: {error}") from None
-    if delays.shape != (16,) or not np.all(np.isfinite(delays)):
-        raise BenchError(f"refdtc fit gave {delays!r}, not 16 delays")
-    log(f"refdtc: steps from the circuit, {np.round(np.diff(delays) * 1e12, 2).tolist()} ps")
-    return delays - delays[0]
-
+# NOISE ESTIMATES
 
 def noise_estimates(bench, band, coarse, fine, log):
     """Noise of the blocks from simulated sensitivities and device noise, or None until that exists."""
@@ -109,33 +53,6 @@ def noise_estimates(bench, band, coarse, fine, log):
         f"TDC line, CKR path and refdtc {estimate.tdc_rms_s * 1e15:.0f} fs, refbuf "
         f"{estimate.reference_rms_s * 1e15:.0f} fs, divider {estimate.divider_rms_s * 1e15:.0f} fs rms per edge")
     return estimate
-
-
-def fit_params(bench, log):
-    from adpll import fits
-
-    tables = {}
-    for band in ("lb", "hb"):
-        tables[band], _ = dco_table.fit_band(bench, band, log)
-    tdc = fits.fit_tdc(bench)
-    t_res = tdc["step"]
-    divider = fits.fit_divider(bench, JITTER_RATIO / T_REF)
-    rings = fit_rings(bench)
-    if "arrivals" in tdc:
-        bins, offset = tdc_line(tdc["arrivals"], t_res, tdc["code"], tdc["lead"], tdc["refbuf_delay"])
-        shape = f"bins {np.round(bins * 1e12, 1).tolist()} ps"
-    else:
-        bins, offset = np.full(32, t_res), tdc_offset(t_res, tdc["refbuf_delay"], tdc["skew"])
-        shape = "uniform bins, the fit gives no tap arrivals"
-    log(f"tdc: step {t_res * 1e12:.2f} ps, {shape}, CKR "
-        f"{tdc['ckr_delay'] * 1e9:.3f} ns after the reference, rings {rings['long'] / 1e6:.1f} and "
-        f"{rings['short'] / 1e6:.1f} MHz")
-    log(f"divider: {divider['delay'] * 1e12:.1f} ps from the counted DCO edge, high for {divider['high']} DCO cycles")
-    log("fine DAC: the excess phase of a one-LSB step is not measured here and is taken as zero")
-    return Params(dco=tables, tdc_bins=bins, tdc_offset_s=offset, ring32_hz=rings["long"],
-                  ring16_hz=rings["short"], refdtc_s=refdtc_steps(bench, t_res, log),
-                  divider_delay_s=divider["delay"], ckr_delay_s=tdc["ckr_delay"],
-                  div_high_s=divider["high"] / (JITTER_RATIO / T_REF))
 
 
 # MODEL RUNS

@@ -12,6 +12,9 @@ from adpll.bench_env import BenchError
 SETTLE = 2e-9
 WINDOW = 50e-9
 STEP = 8e-12
+# A free-running latch ring can run faster than the CML-to-CMOS converter follows (about 3.3 GHz
+# at fast with the clock gate offset lost), so the core output q2 is counted as well as out and outb.
+CORE_BAND = 0.05
 STIMULUS_NODES = {"cm", "inp", "inn", "mc", "mc_src", "vcc", "vdd", "vload"}
 
 
@@ -40,14 +43,15 @@ def keep(node):
 def main():
     bench = environment("prescaler_quiet")
     vdd = bench.vdd
-    vectors = ["v(out)", "v(outb)", "v(xdut.ckp)", "v(xdut.ckn)"]
+    vectors = ["v(out)", "v(outb)", "v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.q2)", "v(xdut.q2b)"]
     toggles = 0
+    core_toggles = 0
     swings = []
     offsets = []
     for modulus_control in (0, 1):
         name = f"prescaler_quiet_mc{modulus_control}"
         try:
-            state = power_up(bench, ["prescaler"], body(modulus_control), f"{name}_power_up", keep)
+            state = power_up(bench, ["prescaler"], body(modulus_control), f"{name}_power_up", keep, from_rest=True)
         except (BenchError, RuntimeError) as error:
             sys.exit(f"prescaler_quiet bench: {error}")
         text = deck(f"prescaler with no input, mc {modulus_control}", bench, ["prescaler"],
@@ -60,9 +64,15 @@ def main():
             toggles += count
             swings.append(np.ptp(columns[output][window]))
             print(f"mc {modulus_control}: {output} makes {count} transitions after {SETTLE * 1e9:.0f} ns")
+        core = columns["v(xdut.q2)"] - columns["v(xdut.q2b)"]
+        count = divider_measure.differential_transitions(time, core, CORE_BAND, start=SETTLE)
+        core_toggles += count
+        print(f"mc {modulus_control}: q2 - q2b makes {count} transitions beyond +-{CORE_BAND * 1e3:.0f} mV, "
+              f"last {core[-1] * 1e3:+.0f} mV")
         offsets.append(np.mean(columns["v(xdut.ckn)"][window] - columns["v(xdut.ckp)"][window]))
 
-    print(f"quiet_toggles = {toggles}")
+    print(f"quiet_toggles = {toggles + core_toggles}")
+    print(f"core_toggles = {core_toggles}")
     print(f"out_swing_v = {max(swings):.4g}")
     print(f"clock_offset_mv = {min(offsets) * 1e3:.1f}")
     return 0

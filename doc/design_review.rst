@@ -137,27 +137,27 @@ The first cut was reviewed against the specification and the updated plan by a r
      - A step comparison in % of the step fails a correct model and passes one with half or 1.6 times the loop gain.
      - high
      - The model starts from the state that run b measures before its first code change, and the difference is taken in % of run b's own correction.
-     - Loop bench row model_agreement. Run b records its starting state; the comparison itself is listed in ``signoff/pending``.
+     - Loop bench row model_agreement: the model replays the loop filter's RTL from run b's start state and is compared cycle by cycle (adpll/agreement.py, with unit tests that fail a factor of 2 in KDCO either way). The row is not met yet and stands in ``signoff/pending``.
    * - 15
      - restart from the CKR domain is not retimed to the prescaler, so a release in the setup window puts the first divider edge up to two prescaler periods off, where an early edge reads as late.
      - medium
      - restart is retimed by two TSPC flops on the prescaler output before the load gate.
-     - Divider bench releasing restart at six points across one prescaler period (row divider_restart). The model counts N cycles from the release, so the logic bench's start case covers only a late first edge, and the early-edge case is listed in ``signoff/pending``.
+     - Divider bench releasing restart at six points across one prescaler period (row divider_restart), and the logic bench's cases early_first_edge_n20 and early_first_edge_n32, in which the model slips the retimed release so that the first divider edge comes 4.4 and 4.7 ns early and reads as late. Both lock.
    * - 16
      - The loop bench re-ran the block benches for the model and then the transistor deck, about 43 minutes serial a corner, and the CI aim was given as 60 minutes.
      - medium
      - One set of fits drives the model and the transistor deck, run b starts from the fits, and the loop rows stand first in the locked file. The aim stays 30 minutes and a miss is listed.
-     - Wall time printed by ``.ci/run`` and recorded in the README: 2,102 s for commit 8f2ac43, over the aim and listed in ``signoff/pending``. The loop bench still fits its own blocks and does not yet share them with the model.
+     - Wall time printed by ``.ci/run`` and recorded in the README, over the aim and listed in ``signoff/pending``. The model and loop benches share one set of fits (adpll/blocks.py), and the loop bench takes its band, codes and gains from the RTL's calibration in the model at its corner.
    * - 17
      - The dco, divider and prescaler benches fed their blocks from an ideal 20 uA, while the bias cell gives 23.7 uA at slow and 17.4 uA at fast.
      - medium
      - Every block bench is fed from the bias cell at its corner.
-     - Divider, prescaler_quiet and prescaler_fmax benches at every corner. The dco bench is still fed from an ideal 20 uA and is listed in ``signoff/pending``.
+     - dco, dco_start, divider, prescaler_quiet and prescaler_fmax benches at every corner, each fed from the bias cell.
    * - 18
      - The tails kick the shared gate node vbn, which dips 10 mV at start-up and recovers over 15 ns after the dco bench took its periods. The 150:1 mirror also multiplies the unit's noise.
      - medium
      - vbn is filtered by a series resistor and a MIM capacitor with a start-up short, and the dco bench takes the period once it has settled.
-     - Not built: the first filter drifted the loop at tt and was taken out (see the design failures). Listed in ``signoff/pending``.
+     - The second filter (about 3 MOhm and 2 pF, a corner near 25 kHz, its short released 150 to 162 ns after enable) is in both DCOs. The dco bench takes each period once its change over ten cycles is under 0.05%, and the dco_start bench measures the release and the drift after it. The drift after release (the bank plates', see the design failures) misses its own rows, which stand in ``signoff/pending``.
    * - 19
      - A one-LSB fine step first lost about 10 ps of phase before adding its 3.9 ps, because the DAC's switching transient outweighed the step.
      - high
@@ -167,4 +167,4 @@ The first cut was reviewed against the specification and the updated plan by a r
      - A dither spanning seven eighths of a step linearises the TDC only where every bin is narrower than the span, and the first cut's bins differ by up to 0.86 LSB.
      - medium
      - refdtc spans two steps (16 levels of t_res/8), and the tdc bench measures the DNL around the lock code with a sweep step of a tenth of a bin.
-     - tdc bench rows dtc_step, dtc_monotonic and dtc_span, and its DNL figures near the lock code. The model still takes equal bins, which is listed in ``signoff/pending``.
+     - tdc bench rows dtc_step, dtc_monotonic and dtc_span, and its DNL figures near the lock code. The model takes the 32 bins from the tap arrival times of the TDC fit at its corner.

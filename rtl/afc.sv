@@ -33,15 +33,10 @@ module afc (
   output logic        fail_dead
 );
 
-  localparam int SETTLE = 4;
   localparam int GATE   = 32;
-  localparam int READ   = 2;
   localparam int COUNTS = 6;
 
-  typedef enum logic [3:0] {IDLE = 4'b0001, SETTLING = 4'b0010, GATING = 4'b0100, READING = 4'b1000} phase_t;
-
-  phase_t      phase;
-  logic [5:0]  cycle;
+  logic        idle, settling, gating, read_last;
   logic [2:0]  index;                // counts done in this search
   logic        searching_hb;
   logic [12:0] first_count;
@@ -82,10 +77,22 @@ module afc (
     end
   end
 
+  // COUNTS
+  count_sequence #(.WIDTH(6)) phases (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .stop      (clear || !run),
+    .start     (start),
+    .again     (!last),
+    .gate_last (6'(GATE - 1)),
+    .idle      (idle),
+    .settling  (settling),
+    .gating    (gating),
+    .read_last (read_last)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= IDLE;
-      cycle        <= '0;
       index        <= '0;
       searching_hb <= 1'b0;
       first_count  <= '0;
@@ -103,7 +110,6 @@ module afc (
       done <= 1'b0;
 
       if (clear) begin
-        phase    <= IDLE;
         code     <= 5'd16;
         code_lb  <= '0;
         code_hb  <= '0;
@@ -113,84 +119,52 @@ module afc (
         count_hb <= '0;
         dead_lb  <= 1'b0;
         dead_hb  <= 1'b0;
-      end else if (!run) begin
-        phase <= IDLE;
-      end else begin
-        case (phase)
-          IDLE: begin
-            if (start) begin
-              phase        <= SETTLING;
-              cycle        <= '0;
-              index        <= '0;
-              searching_hb <= band;
-              code         <= 5'd16;
-              if (band)
-                dead_hb <= 1'b0;
-              else
-                dead_lb <= 1'b0;
+      end else if (run) begin
+        if (idle && start) begin
+          index        <= '0;
+          searching_hb <= band;
+          code         <= 5'd16;
+          if (band)
+            dead_hb <= 1'b0;
+          else
+            dead_lb <= 1'b0;
+        end
+
+        if (read_last) begin
+          if (index == 0)
+            first_count <= count;
+
+          // keep the best code visited, which need not be the last
+          if (better) begin
+            if (searching_hb) begin
+              code_hb  <= code;
+              error_hb <= error;
+              count_hb <= count;
+            end else begin
+              code_lb  <= code;
+              error_lb <= error;
+              count_lb <= count;
             end
           end
-
-          SETTLING: begin
-            cycle <= cycle + 6'd1;
-            if (cycle == SETTLE - 1) begin
-              phase <= GATING;
-              cycle <= '0;
-            end
+          if (dead_now) begin
+            if (searching_hb)
+              dead_hb <= 1'b1;
+            else
+              dead_lb <= 1'b1;
           end
 
-          GATING: begin
-            cycle <= cycle + 6'd1;
-            if (cycle == GATE - 1) begin
-              phase <= READING;
-              cycle <= '0;
-            end
-          end
-
-          READING: begin
-            cycle <= cycle + 6'd1;
-            if (cycle == READ - 1) begin
-              if (index == 0)
-                first_count <= count;
-
-              // keep the best code visited, which need not be the last
-              if (better) begin
-                if (searching_hb) begin
-                  code_hb  <= code;
-                  error_hb <= error;
-                  count_hb <= count;
-                end else begin
-                  code_lb  <= code;
-                  error_lb <= error;
-                  count_lb <= count;
-                end
-              end
-              if (dead_now) begin
-                if (searching_hb)
-                  dead_hb <= 1'b1;
-                else
-                  dead_lb <= 1'b1;
-              end
-
-              cycle <= '0;
-              index <= index + 3'd1;
-              code  <= decided;
-              if (last) begin
-                phase <= IDLE;
-                done  <= 1'b1;
-              end else begin
-                phase <= SETTLING;
-              end
-            end
-          end
-        endcase
+          index <= index + 3'd1;
+          code  <= decided;
+          if (last)
+            done <= 1'b1;
+        end
       end
     end
   end
 
-  assign fc_gate  = phase == GATING;
-  assign fc_clear = phase == SETTLING;
-  assign counting = phase == SETTLING || phase == GATING;
+  assign fc_gate  = gating;
+  assign fc_clear = settling;
+  assign counting = settling || gating;
 
   // BAND CHOICE
   // The smaller error wins and a tie goes to the low band, which draws less.

@@ -36,10 +36,8 @@ module trim #(
   output logic        fail_ring
 );
 
-  localparam int SETTLE      = 4;
   localparam int RING_GATE   = 32;
   localparam int FINE_GATE   = 192;
-  localparam int READ        = 2;
   localparam int DIVIDE_BITS = 12;
   localparam int FRACTION    = 8;       // extra bits of the ring quotient
   localparam int RATIO_BITS  = 28;
@@ -83,25 +81,37 @@ module trim #(
       centre <= wanted < 64 ? 8'd64 : wanted > 191 ? 8'd191 : 8'(wanted);
   end
 
-  // one-hot, so the fcount and ring controls come glitch-free from flops
-  typedef enum logic [5:0] {
-    IDLE     = 6'b00_0001,
-    SETTLING = 6'b00_0010,
-    GATING   = 6'b00_0100,
-    READING  = 6'b00_1000,
-    DIVIDE   = 6'b01_0000,
-    FINISH   = 6'b10_0000
+  typedef enum logic [2:0] {
+    COUNTS = 3'b001,
+    DIVIDE = 3'b010,
+    FINISH = 3'b100
   } phase_t;
 
   phase_t     phase;
-  logic [7:0] cycle;
+  logic [3:0] cycle;               // of the division
   logic       second;              // second count of a pair
   logic       ring_mode;
+  logic       idle, settling, gating, read_last, waiting;
+
+  assign waiting = idle && phase == COUNTS;
 
   // COUNT SEQUENCE
+  count_sequence #(.WIDTH(8)) counts (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .stop      (!run),
+    .start     (waiting && (start_ring || start_fine)),
+    .again     (!second),
+    .gate_last (ring_mode ? 8'(RING_GATE - 1) : 8'(FINE_GATE - 1)),
+    .idle      (idle),
+    .settling  (settling),
+    .gating    (gating),
+    .read_last (read_last)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase      <= IDLE;
+      phase      <= COUNTS;
       cycle      <= '0;
       second     <= 1'b0;
       ring_mode  <= 1'b0;
@@ -110,40 +120,19 @@ module trim #(
       count_low  <= '0;
       count_high <= '0;
     end else if (!run) begin
-      phase  <= IDLE;
+      phase  <= COUNTS;
       cycle  <= '0;
       second <= 1'b0;
     end else begin
       case (phase)
-        IDLE: begin
-          cycle  <= '0;
-          second <= 1'b0;
-          if (start_ring || start_fine) begin
-            phase     <= SETTLING;
-            ring_mode <= start_ring;
+        COUNTS: begin
+          cycle <= '0;
+          if (waiting) begin
+            second <= 1'b0;
+            if (start_ring || start_fine)
+              ring_mode <= start_ring;
           end
-        end
-
-        SETTLING: begin
-          cycle <= cycle + 8'd1;
-          if (cycle == SETTLE - 1) begin
-            phase <= GATING;
-            cycle <= '0;
-          end
-        end
-
-        GATING: begin
-          cycle <= cycle + 8'd1;
-          if (cycle == (ring_mode ? RING_GATE : FINE_GATE) - 1) begin
-            phase <= READING;
-            cycle <= '0;
-          end
-        end
-
-        READING: begin
-          cycle <= cycle + 8'd1;
-          if (cycle == READ - 1) begin
-            cycle  <= '0;
+          if (read_last) begin
             second <= !second;
             if (ring_mode) begin
               if (second)
@@ -156,33 +145,31 @@ module trim #(
               else
                 count_low <= count;
             end
-            if (!second)
-              phase <= SETTLING;
-            else if (ring_mode)
+            if (second && ring_mode)
               phase <= FINISH;
-            else
+            else if (second)
               phase <= DIVIDE;
           end
         end
 
         DIVIDE: begin
-          cycle <= cycle + 8'd1;
+          cycle <= cycle + 4'd1;
           if (cycle == DIVIDE_BITS - 1)
             phase <= FINISH;
         end
 
-        FINISH: phase <= IDLE;
+        FINISH: phase <= COUNTS;
 
-        default: phase <= IDLE;
+        default: phase <= COUNTS;
       endcase
     end
   end
 
-  assign ring_en   = ring_mode && (phase == SETTLING || phase == GATING);
+  assign ring_en   = ring_mode && (settling || gating);
   assign ring_half = ring_mode && second;
-  assign fc_gate   = phase == GATING;
-  assign fc_clear  = phase == SETTLING;
-  assign counting  = !ring_mode && (phase == SETTLING || phase == GATING);
+  assign fc_gate   = gating;
+  assign fc_clear  = settling;
+  assign counting  = !ring_mode && (settling || gating);
   assign fine_code = second ? high_code : low_code;
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -104,7 +104,7 @@ def ring_wave(frequency, duration, points, swing=0.3, current=2.8e-3):
 
 def test_oscillation_of_known_wave():
     time, outp, outn, supply = ring_wave(2.5e9, 8e-9, 2001)
-    frequency, swing, current = dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40)
+    frequency, swing, current = dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40, 5e-4)
     assert frequency == pytest.approx(2.5e9, rel=1e-4)
     assert swing == pytest.approx(0.3, rel=1e-3)
     assert current == pytest.approx(2.8e-3)
@@ -113,24 +113,88 @@ def test_oscillation_of_known_wave():
 def test_oscillation_needs_ten_cycles_after_settling():
     time, outp, outn, supply = ring_wave(2.5e9, 4e-9, 2001)
     with pytest.raises(ValueError):
-        dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40)
+        dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40, 5e-4)
 
 
 def test_oscillation_needs_enough_steps():
     time, outp, outn, supply = ring_wave(2.5e9, 8e-9, 401)
     with pytest.raises(ValueError):
-        dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40)
+        dco_measure.oscillation(time, outp, outn, supply, 0.3e-9, 2, 10, 40, 5e-4)
 
 
 def test_dead_ring_fails():
     time = np.linspace(0.0, 8e-9, 2001)
     level = np.full_like(time, 1.5)
     with pytest.raises(ValueError):
-        dco_measure.oscillation(time, level, level - 0.3, level * 0, 0.3e-9, 2, 10, 40)
+        dco_measure.oscillation(time, level, level - 0.3, level * 0, 0.3e-9, 2, 10, 40, 5e-4)
 
 
 def test_smaller_swing_side_is_reported():
     time, outp, outn, supply = ring_wave(2.5e9, 8e-9, 2001)
     for first, second in ((outp, outn * 0.5 + 0.75), (outp * 0.5 + 0.75, outn)):
-        _, swing, _ = dco_measure.oscillation(time, first, second, supply, 0.3e-9, 2, 10, 40)
+        _, swing, _ = dco_measure.oscillation(time, first, second, supply, 0.3e-9, 2, 10, 40, 5e-4)
         assert swing == pytest.approx(0.15, rel=1e-3)
+
+
+def chirp_wave(periods, points_per_period=80, swing=0.3):
+    """Ring outputs whose successive periods are given, with a sine inside each period."""
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    time = np.concatenate([np.linspace(edges[k], edges[k + 1], points_per_period, endpoint=False)
+                           for k in range(len(periods))] + [edges[-1:]])
+    cycle = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(periods) - 1)
+    phase = 2 * np.pi * (time - edges[cycle]) / np.asarray(periods)[cycle]
+    outp = 1.5 - swing / 2 + swing / 2 * np.sin(phase)
+    outn = 1.5 - swing / 2 - swing / 2 * np.sin(phase)
+    return time, outp, outn, np.full_like(time, -2.8e-3)
+
+
+def test_settled_window_skips_the_start():
+    # the period approaches 400 ps from 1% above with a three-cycle time constant
+    periods = 400e-12 * (1 + 0.01 * np.exp(-np.arange(30) / 3.0))
+    time, outp, outn, supply = chirp_wave(periods)
+    frequency, _, _ = dco_measure.oscillation(time, outp, outn, supply, 0.0, 2, 10, 40, 5e-4)
+    assert frequency == pytest.approx(1 / 400e-12, rel=2e-4)
+    early = 10 / np.sum(periods[2:12])
+    assert abs(frequency - early) / early > 1e-3
+
+
+def test_drifting_ring_is_not_settled():
+    periods = 400e-12 * (1 + 1e-4 * np.arange(30))
+    time, outp, outn, supply = chirp_wave(periods)
+    with pytest.raises(ValueError, match="not settled"):
+        dco_measure.oscillation(time, outp, outn, supply, 0.0, 2, 10, 40, 5e-4)
+    frequency, _, _ = dco_measure.oscillation(time, outp, outn, supply, 0.0, 2, 10, 40, 2e-3)
+    assert frequency == pytest.approx(10 / np.sum(periods[2:12]), rel=1e-6)
+
+
+def start_wave(step, slope, release=50e-9, period=300e-12, stop=200e-9, threshold=0.6):
+    """A ring that steps its period by step at the release and then drifts by slope (s/s)."""
+    periods, now = [], 0.0
+    while now < stop:
+        value = period + (step + slope * (now - release) if now >= release else 0.0)
+        periods.append(value)
+        now += value
+    time, outp, outn, _ = chirp_wave(np.array(periods), points_per_period=40)
+    short = np.where(time < release, 2 * threshold, 0.0)
+    return time, outp, outn, short
+
+
+@pytest.mark.parametrize("slope", [0.5e-6, -0.5e-6])
+def test_start_up_figures(slope):
+    time, outp, outn, short = start_wave(0.3e-12, slope)
+    release, change, drift = dco_measure.start_up(time, outp, outn, short, 1e-9, 0.6, 10, 20e-9, 100e-9)
+    assert release == pytest.approx(49e-9, abs=0.1e-9)
+    assert drift == pytest.approx(slope, rel=0.05)
+    assert change == pytest.approx(0.3e-12 / 300e-12, rel=0.1)
+
+
+def test_start_up_without_release_fails():
+    time, outp, outn, short = start_wave(0.0, 0.0)
+    with pytest.raises(ValueError, match="never released"):
+        dco_measure.start_up(time, outp, outn, short * 0 + 1.2, 1e-9, 0.6, 10, 20e-9, 100e-9)
+
+
+def test_start_up_run_too_short_fails():
+    time, outp, outn, short = start_wave(0.0, 0.0, release=90e-9)
+    with pytest.raises(ValueError, match="after the release"):
+        dco_measure.start_up(time, outp, outn, short, 1e-9, 0.6, 10, 20e-9, 100e-9)

@@ -171,13 +171,13 @@ def test_missing_raw_fails(tmp_path):
 def test_one_deck_for_run_b_and_the_full_run(tmp_path, monkeypatch):
     calls = []
 
-    def power_up(bench, body, name, override=None):
-        calls.append((name, body, override))
+    def power_up(bench, body, name, override=None, stop=deck.POWER_UP_S):
+        calls.append((name, body, override, stop))
         return ".ic v(xtop.hbp)=1.3\n"
 
-    def warm_up(bench, body, state, name, stop, override=None):
-        calls.append((name, body, state))
-        return ".ic v(xtop.hbp)=1.1\n"
+    def warm_up(bench, body, state, name, stop, override=None, method="trap", step=None):
+        calls.append((name, body, state, stop, method))
+        return f".ic v(xtop.hbp)={1.2 if method == 'gear' else 1.1}\n"
 
     monkeypatch.setattr(deck, "power_up", power_up)
     monkeypatch.setattr(deck, "warm_up", warm_up)
@@ -186,11 +186,15 @@ def test_one_deck_for_run_b_and_the_full_run(tmp_path, monkeypatch):
     text = deck.transistor_deck(bench, "loop transistor run b", "xtor", MACROS, tmp_path / "logic.vvp", 30e-9,
                                 ["v(xtop.div)"], ["l_ckr"], reference=reference)
     assert text.startswith("loop transistor run b at tt\n")
-    assert [call[0] for call in calls] == ["xtor_power_up", "xtor_warm_up"]
+    assert [call[0] for call in calls] == ["xtor_power_up", "xtor_power_hold", "xtor_warm_up"]
     assert "vref refsource 0 {vdd}" in calls[0][1]
-    assert "pwl(0 0" in calls[0][1] and "vcc vcc 0 {vcc}" in calls[1][1]
+    assert "pwl(0 0" in calls[0][1] and "vcc vcc 0 {vcc}" in calls[1][1] and "vcc vcc 0 {vcc}" in calls[2][1]
     assert calls[0][2] is None
-    assert "ikick_hb 0 xtop.xdco_hb.ring1p" in calls[1][2]
+    assert "rtilt" not in calls[0][1] and "rtilt xtop.muxn" in calls[1][1]
+    assert "rtilt" not in calls[2][1] and "rtilt" not in text
+    assert calls[0][3] + calls[1][3] == pytest.approx(deck.POWER_UP_S)
+    assert calls[1][2] == ".ic v(xtop.hbp)=1.3\n" and calls[1][4] == "gear" and "ikick" not in calls[1][2]
+    assert "ikick_hb 0 xtop.xdco_hb.ring1p" in calls[2][2] and ".ic v(xtop.hbp)=1.2" in calls[2][2]
     assert f"vref refsource 0 {reference}" in text
     assert "ikick_hb" not in text
     assert ".ic v(xtop.hbp)=1.1" in text
@@ -232,3 +236,92 @@ def test_power_up_fails_on_other_errors_and_on_a_second_stall(tmp_path, monkeypa
     for message in ("Error: unknown subckt\n", "Timestep too small\n"):
         with pytest.raises(BenchError):
             deck.power_up(_fake_bench(tmp_path), "* body", "up")
+
+
+# LOW BAND
+
+def test_low_band_deck_kicks_and_reads_the_low_band(tmp_path, monkeypatch):
+    kicked = []
+
+    def power_up(bench, body, name, override=None, stop=deck.POWER_UP_S):
+        return ""
+
+    def warm_up(bench, body, state, name, stop, override=None, method="trap", step=None):
+        kicked.append(state)
+        return ""
+
+    monkeypatch.setattr(deck, "power_up", power_up)
+    monkeypatch.setattr(deck, "warm_up", warm_up)
+    low = dict(MACROS, PRESET_SEL=0)
+    deck.transistor_state(_fake_bench(tmp_path), "xtor", low)
+    assert "ikick_lb 0 xtop.xdco_lb.ring1p" in kicked[-1] and "xdco_hb" not in kicked[-1]
+    assert deck.dco_outputs(low) == ("xtop.lbp", "xtop.lbn")
+    assert deck.dco_outputs(MACROS) == ("xtop.hbp", "xtop.hbn")
+    codes = deck.static_codes(low, power_up=False)
+    assert "rcode_sel sel 0" in codes and "rcode_en_lb en_lb vdd" in codes and "rcode_en_hb en_hb 0" in codes
+
+
+def test_settling_top_enables_the_chosen_band():
+    assert "xosc en_lb " in deck.settle_top("lb") and "xosc en_hb " not in deck.settle_top("lb")
+    assert "xosc en_hb " in deck.settle_top("hb")
+    with pytest.raises(BenchError):
+        deck.settle_top("mb")
+
+
+# SUPPLY HOLD
+
+def test_stalled_hold_runs_again_with_fine_steps_around_the_stall(tmp_path, monkeypatch):
+    runs = []
+
+    def run(bench, text, name):
+        tran = re.search(r"^tran (\S+) (\S+)", text, re.MULTILINE)
+        runs.append((name, float(tran.group(1)), float(tran.group(2))))
+        if name == "xtor_power_hold":
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.628e-08, "
+                                                  "timestep = 1.25e-21\n")
+            raise BenchError("ngspice error")
+        (tmp_path / f"{name}.raw").write_text(RAW)
+        return tmp_path / f"{name}.log", 1.0
+
+    monkeypatch.setattr(deck, "run", run)
+    state = deck.hold_supplies(_fake_bench(tmp_path), "* body", ".ic v(a)=1\n", "xtor_power_hold", 440e-9)
+    assert state == ".ic v(a)=1.2\n"
+    names = [name for name, _, _ in runs]
+    assert names == ["xtor_power_hold", "xtor_power_hold_lead", "xtor_power_hold_fine", "xtor_power_hold_1"]
+    steps = {name: (step, stop) for name, step, stop in runs}
+    assert steps["xtor_power_hold_lead"] == pytest.approx((1e-9, 31.28e-9))
+    assert steps["xtor_power_hold_fine"] == pytest.approx((50e-12, 20e-9))
+    assert steps["xtor_power_hold_1"] == pytest.approx((1e-9, 440e-9 - 51.28e-9))
+
+
+def test_hold_that_keeps_stalling_gives_up_after_its_tries(tmp_path, monkeypatch):
+    runs = []
+
+    def run(bench, text, name):
+        runs.append(name)
+        if "_lead" in name or "_fine" in name:
+            (tmp_path / f"{name}.raw").write_text(RAW)
+            return tmp_path / f"{name}.log", 1.0
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.0e-08\n")
+        raise BenchError("ngspice error")
+
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(BenchError):
+        deck.hold_supplies(_fake_bench(tmp_path), "* body", "", "hold", 440e-9)
+    tries = [name for name in runs if not name.endswith(("_lead", "_fine"))]
+    assert tries == ["hold"] + [f"hold_{attempt}" for attempt in range(1, deck.HOLD_TRIES)]
+    assert len([name for name in runs if name.endswith("_fine")]) == deck.HOLD_TRIES - 1
+
+
+def test_hold_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    runs = []
+
+    def run(bench, text, name):
+        runs.append(name)
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise BenchError("ngspice error")
+
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(BenchError):
+        deck.hold_supplies(_fake_bench(tmp_path), "* body", "", "xtor_power_hold", 440e-9)
+    assert runs == ["xtor_power_hold"]

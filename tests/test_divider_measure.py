@@ -62,6 +62,40 @@ def test_a_quiet_line_has_no_transitions():
     assert dm.transitions(t, np.full_like(t, 1.2), 0.6) == 0
 
 
+def test_differential_transitions_of_a_known_ring():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.2 * np.sin(2 * np.pi * 3e9 * t)
+    assert dm.differential_transitions(t, v, 0.05) == 59
+    assert dm.differential_transitions(t, 0.2 * np.sin(2 * np.pi * 1.5e9 * t), 0.05) == 29
+    assert dm.differential_transitions(t, v, 0.05, start=5e-9) == 29
+
+
+def test_differential_transitions_ignore_ripple_in_the_band():
+    t = np.linspace(0, 50e-9, 5001)
+    held = 0.2 + 0.01 * np.sin(2 * np.pi * 1e9 * t)
+    assert dm.differential_transitions(t, held, 0.05) == 0
+    assert dm.differential_transitions(t, -held, 0.05) == 0
+    assert dm.differential_transitions(t, 0.04 * np.sin(2 * np.pi * 1e9 * t), 0.05) == 0
+
+
+def test_differential_transitions_count_one_flip_either_way():
+    t = np.linspace(0, 10e-9, 1001)
+    rising = np.where(t < 5e-9, -0.2, 0.2)
+    assert dm.differential_transitions(t, rising, 0.05) == 1
+    assert dm.differential_transitions(t, -rising, 0.05) == 1
+
+
+@pytest.mark.parametrize("t, v, band", [
+    ([0.0, 1.0, 2.0], [0.2, float("nan"), -0.2], 0.05),
+    ([0.0, 1.0], [0.2], 0.05),
+    ([0.0, 1.0, 2.0], [0.2, -0.2, 0.2], 0.0),
+    ([], [], 0.05),
+])
+def test_garbled_differential_waveform_fails(t, v, band):
+    with pytest.raises(ValueError):
+        dm.differential_transitions(t, v, band)
+
+
 @pytest.mark.parametrize("clock, output", [
     ([], [1.0, 2.0]),
     ([0.0, 1.0, 2.0], [1.0]),

@@ -3,66 +3,75 @@ import pytest
 
 from adpll import fits
 from adpll.bench_env import BenchError
+from adpll.blocks import Blocks, tdc_shape
+from adpll.dco_table import DcoTable
+from adpll.model import Params
 
 KDCO = 1.25e6
 STEP = 35e-12
 
 
-def dco(slope=KDCO, lock=(20, 124.0)):
-    """A DCO whose period rises 1 % a coarse code and whose frequency rises KDCO a fine code."""
-    coarse_lock, fine_lock = lock
-
-    def frequency(coarse, fine):
-        return 3.2e9 * 0.99 ** (coarse - coarse_lock) + slope * (fine - fine_lock)
-
-    def fit_dco(bench, probes, cycles, settle=0.0):
-        return {(coarse, fine): frequency(coarse, fine) for coarse, fine in probes}
-
-    return fit_dco
+def table(slope=KDCO, lock=(20, 124.0)):
+    """A band whose period rises 1 % a coarse code and whose frequency rises KDCO a fine code."""
+    coarse, fine = np.meshgrid(np.arange(32), np.arange(256), indexing="ij")
+    return DcoTable(3.2e9 * 0.99 ** (coarse - lock[0]) + slope * (fine - lock[1]))
 
 
-def divider(counts=(31, 32, 32)):
-    def fit_divider(bench, frequency):
-        return {"delay": 150e-12, "counts": np.array(counts)}
-
-    return fit_divider
-
-
-@pytest.fixture
-def blocks(monkeypatch):
-    monkeypatch.setattr(fits, "fit_dco", dco())
-    monkeypatch.setattr(fits, "fit_tdc", lambda bench: {"step": STEP})
-    monkeypatch.setattr(fits, "fit_divider", divider())
-    return monkeypatch
+def blocks(slope=KDCO):
+    params = Params(dco={"lb": table(lock=(4, 124.0)), "hb": table(slope)}, tdc_bins=np.full(32, STEP),
+                    tdc_offset_s=-600e-12, ring32_hz=300e6, ring16_hz=560e6, refdtc_s=np.arange(16) * STEP / 8,
+                    divider_delay_s=900e-12, ckr_delay_s=1.2e-9)
+    return Blocks(params, {"step": STEP, "refbuf_delay": 50e-12, "skew": 5e-12}, {"delay": 900e-12})
 
 
-def test_fit_of_known_blocks(blocks):
-    fit = fits.fit_blocks(None)
-    assert fit["coarse"] == 20
-    assert fit["lock_code"] == pytest.approx(124.0, abs=0.01)
-    assert fit["kdco"] == pytest.approx(KDCO, rel=1e-6)
-    kp = round(fits.GAIN * 32 * 3.2e9 * STEP / (KDCO * 1e-8))
-    assert fit["kp"] == kp
-    assert fit["gain"] == pytest.approx(2 * kp / 64 * KDCO * 1e-8 / (3.2e9 * STEP))
+def lock(**changes):
+    result = {"band": "hb", "coarse": 20, "fine_mean": 124.3, "kp": 176, "ki": 176}
+    result.update(changes)
+    return result
 
 
-def test_coarse_code_moves_to_keep_lock_inside_the_fine_range(blocks):
-    blocks.setattr(fits, "fit_dco", dco(lock=(20, 250.0)))
-    fit = fits.fit_blocks(None)
-    assert 16 <= fit["lock_code"] <= 240
-    assert fit["coarse"] != 20
+def test_loop_fit_of_known_blocks():
+    fit = fits.loop_fit(blocks(), lock())
+    assert fit["band"] == "hb" and fit["sel"] == 1 and fit["coarse"] == 20
+    assert fit["lock_code"] == pytest.approx(124.3)
+    assert fit["kdco"] == pytest.approx(KDCO, rel=1e-9)
+    assert fit["table"][128] == pytest.approx(3.2e9 + 4 * KDCO)
+    assert fit["cstep"] == pytest.approx(1 - table().frequency(21, 128) / table().frequency(20, 128), rel=1e-9)
+    assert fit["cstep"] == pytest.approx(0.01, rel=0.01)
+    assert (fit["kp"], fit["ki"]) == (11, 11)
+    assert fit["gain"] == pytest.approx(2 * 11 / 64 * KDCO * 1e-8 / (3.2e9 * STEP))
 
 
-def test_falling_fine_curve_fails(blocks):
-    blocks.setattr(fits, "fit_dco", dco(slope=-KDCO))
+def test_low_band_takes_its_own_table():
+    fit = fits.loop_fit(blocks(), lock(band="lb", coarse=4))
+    assert fit["sel"] == 0
+    assert fit["table"][128] == pytest.approx(3.2e9 + 4 * KDCO)
+    assert fits.loop_fit(blocks(), lock(coarse=4))["table"][128] == pytest.approx(3.2e9 * 0.99 ** -16 + 4 * KDCO)
+
+
+def test_gains_round_to_the_deck_filter_units():
+    fit = fits.loop_fit(blocks(), lock(kp=184, ki=200))
+    assert (fit["kp"], fit["ki"]) == (12, 12)
+    assert (fit["kp_rtl"], fit["ki_rtl"]) == (184, 200)
+
+
+@pytest.mark.parametrize("changes", [{"band": "xb"}, {"coarse": 32}, {"fine_mean": float("nan")},
+                                     {"kp": 2000}, {"ki": 0}, {"kp": "many"}])
+def test_garbled_calibration_fails(changes):
+    with pytest.raises(BenchError):
+        fits.loop_fit(blocks(), lock(**changes))
+
+
+def test_missing_calibration_field_fails():
+    result = lock()
+    del result["fine_mean"]
+    with pytest.raises(BenchError):
+        fits.loop_fit(blocks(), result)
+
+
+def test_falling_fine_curve_fails():
     with pytest.raises(BenchError, match="monotonic"):
-        fits.fit_blocks(None)
-
-
-def test_wrong_divider_count_fails(blocks):
-    blocks.setattr(fits, "fit_divider", divider((32, 32, 33)))
-    with pytest.raises(BenchError, match="counts"):
-        fits.fit_blocks(None)
+        fits.loop_fit(blocks(slope=-KDCO), lock())
 
 
 def test_tdc_instance_maps_every_port():
@@ -72,3 +81,29 @@ def test_tdc_instance_maps_every_port():
     assert words[1:3] == ["refi", "div"]
     for name in fits.THERM:
         assert name in words
+
+
+# TDC LINE OF THE MODEL
+
+def test_tdc_bins_come_from_the_tap_arrivals():
+    arrivals = 1e-9 + np.cumsum(np.where(np.arange(32) % 2, 30e-12, 40e-12))
+    tdc = {"arrivals": list(arrivals), "step": 35e-12, "code": 16, "lead": 600e-12, "refbuf_delay": 50e-12}
+    bins, offset = tdc_shape(tdc)
+    assert bins[0] == pytest.approx(35e-12)
+    assert bins[1:] == pytest.approx(np.diff(arrivals))
+    reached = np.cumsum(bins)
+    assert offset == pytest.approx(600e-12 - 50e-12 - (reached[15] + reached[16]) / 2)
+
+
+@pytest.mark.parametrize("change", ["missing", "falling", "short"])
+def test_garbled_tdc_fit_fails(change):
+    arrivals = list(1e-9 + 35e-12 * np.arange(32))
+    tdc = {"arrivals": arrivals, "step": 35e-12, "code": 16, "lead": 600e-12, "refbuf_delay": 50e-12}
+    if change == "missing":
+        del tdc["arrivals"]
+    elif change == "falling":
+        arrivals[5], arrivals[6] = arrivals[6], arrivals[5]
+    else:
+        tdc["arrivals"] = arrivals[:31]
+    with pytest.raises(BenchError):
+        tdc_shape(tdc)

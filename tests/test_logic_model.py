@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import model_suite  # noqa: E402
 import model_world  # noqa: E402
-from adpll.model import Codes  # noqa: E402
+from adpll.model import Codes, SlippedRelease  # noqa: E402
 
-MODEL_CASES = 30
+MODEL_CASES = 32
 FAULT = ROOT / "tests" / "faults" / "logic_tie_high_band.patch"
 
 
@@ -47,11 +47,9 @@ def test_ideal_kp_known_answer():
     assert model_world.ideal_kp(twice, "lb", 17, 30) == pytest.approx(165.2 / 2, abs=0.1)
 
 
-def test_late_release_reads_early():
-    """Restart falls at N = 20, the first divider edge lands 5.5 to 8.5 ns after the next
-    reference edge, and the sample after that finds div high on every tap."""
-    params = model_world.params(bins=np.full(32, 30e-12))
-    world = model_world.LateRelease(params)
+def released(world, params):
+    """Restart held at N = 20 for 20 cycles, then released; the words of the next three edges and
+    the reference edge that the band is taken from."""
     hold = Codes(bias_en=1, en_lb=1, coarse=13, fine=110, pm1=4, s=0, restart=1)
     for _ in range(20):
         world.to_rising()
@@ -65,10 +63,36 @@ def test_late_release_reads_early():
         if cycle == 0:
             reference = world.cycle * params.t_ref
         world.to_falling()
+    return words, reference
+
+
+def test_late_release_reads_early():
+    """The first divider edge lands 5.5 to 8.5 ns after the next reference edge, and the sample
+    after that finds div high on every tap."""
+    params = model_world.params(bins=np.full(32, 30e-12))
+    world = SlippedRelease(params)
+    words, reference = released(world, params)
     assert 5.5e-9 < world.first_offset_s < 8.5e-9
     assert world.slipped >= 1
     assert world.div_rises[0] - reference == pytest.approx(world.first_offset_s, abs=1e-12)
     assert words[2] == 0xFFFFFFFF, hex(words[2])
+
+
+def test_early_release_reads_late():
+    """With div high for 3.5 ns, an edge 4.13 to 4.85 ns early of its reference has fallen before
+    the taps 16 stages ahead of the lock tap are read, so every tap reads low."""
+    params = model_world.params(bins=np.full(32, 30e-12), div_high_s=3.5e-9)
+    world = SlippedRelease(params, low_s=5.15e-9, high_s=5.87e-9, step_cycles=1)
+    words, reference = released(world, params)
+    assert 5.15e-9 < world.first_offset_s < 5.87e-9
+    assert world.div_rises[0] - reference == pytest.approx(world.first_offset_s, abs=1e-12)
+    assert words[2] == 0, hex(words[2])
+
+
+def test_release_band_out_of_reach_fails():
+    params = model_world.params(bins=np.full(32, 30e-12))
+    with pytest.raises(RuntimeError, match="no slip"):
+        released(SlippedRelease(params, low_s=300e-9, high_s=301e-9), params)
 
 
 # CASES AROUND THE MODEL

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adpll import loop_analysis
+from adpll import cosim_cases, loop_analysis
 
 T_REF = 10e-9
 GAIN = 0.042
@@ -30,12 +30,16 @@ def exact():
     return bandwidth, 180 + math.degrees(np.angle(loop[unity]))
 
 
-def simulate(frequency, mode, gain=GAIN, amplitude=0.2):
-    """Linear z-domain loop in TDC steps; a tone on the reference or injected at the detector."""
+def simulate(frequency, mode, gain=GAIN, amplitude=0.2, noise=0.0, seed=1):
+    """Linear z-domain loop in TDC steps; a tone on the reference or injected at the detector.
+
+    noise is the rms of a random walk added to the output phase each cycle, a stand-in for DCO noise.
+    """
     cycles = SETTLE + RECORD
     tone = amplitude * np.sin(2 * np.pi * frequency * T_REF * np.arange(cycles))
     reference = tone if mode == "reference" else np.zeros(cycles)
     injected = tone if mode == "injection" else np.zeros(cycles)
+    walk = np.random.default_rng(seed).normal(0.0, noise, cycles)
     output = np.zeros(cycles + 1)
     detector = np.zeros(cycles)
     control = np.zeros(cycles)
@@ -45,7 +49,7 @@ def simulate(frequency, mode, gain=GAIN, amplitude=0.2):
         integral += INTEGRAL * detector[k]
         control[k] = detector[k] + integral
         drive = control[k - LATENCY] if k >= LATENCY else 0.0
-        output[k + 1] = output[k] + gain * drive
+        output[k + 1] = output[k] + gain * drive + walk[k]
     window = slice(SETTLE, cycles)
     return reference[window], injected[window], output[:-1][window], detector[window]
 
@@ -100,6 +104,89 @@ def test_unity_gain_sees_double_gain():
     unity, _ = measured_margin()
     doubled, _ = measured_margin(2 * GAIN, grid=2 * PM_GRID)
     assert doubled == pytest.approx(2 * unity, rel=0.1)
+
+
+# NOISY LOOP AND ITS QUIET TWIN
+NOISE = 0.1
+
+
+def records(frequency, mode, amplitude, seed):
+    reference, injected, output, _ = simulate(frequency, mode, amplitude=amplitude, noise=NOISE, seed=seed)
+    return {"ref": reference, "inj": injected, "out": output, "div": output}
+
+
+def noisy_response(twin, sign=1):
+    injections = list(PM_GRID) + [None] * (len(BW_GRID) - len(PM_GRID))
+    plan = list(zip(BW_GRID, injections))
+    runs, quiet_runs = [], []
+    for index, (reference, injected) in enumerate(plan):
+        seed = 10 + index
+        quiet = records(reference, "reference", 0.0, seed)
+        run = records(reference, "reference", 0.2, seed)
+        if injected:
+            # The loop is linear, so the two tones of one record add.
+            detector = records(injected, "injection", 0.2, seed)
+            run = {"ref": run["ref"], "inj": detector["inj"], "out": run["out"] + detector["out"] - quiet["out"],
+                   "div": run["div"] + detector["div"] - quiet["div"]}
+        runs.append(run)
+        quiet_runs.append({name: sign * values for name, values in quiet.items()})
+    result = {}
+    cosim_cases.response(T_REF, plan, runs, quiet_runs if twin else None, result)
+    return result
+
+
+def worst_errors(result):
+    closed = max(abs(value / exact_closed(frequency) - 1) for frequency, value in result["bandwidth"].items())
+    loop = max(abs(value / open_loop(frequency) - 1) for frequency, value in result["margin"].items())
+    return closed, loop
+
+
+def exact_closed(frequency):
+    loop = open_loop(frequency)
+    return loop / (1 + loop)
+
+
+def test_quiet_twin_recovers_the_known_loop():
+    bandwidth, margin = exact()
+    result = noisy_response(twin=True)
+    assert max(worst_errors(result)) < 0.05
+    assert result["bw_mhz"] * 1e6 == pytest.approx(bandwidth, rel=0.02)
+    assert result["pm_deg"] == pytest.approx(margin, rel=0.02)
+
+
+def test_noise_swamps_the_tones_without_the_twin():
+    assert min(worst_errors(noisy_response(twin=False))) > 0.2
+
+
+def test_quiet_twin_added_rather_than_subtracted_is_seen():
+    assert min(worst_errors(noisy_response(twin=True, sign=-1))) > 0.2
+
+
+# RECORD CHECKS
+def clean_records(cycles=1000):
+    return {"div": np.full(cycles, 230e-12) + np.linspace(0, 5e-12, cycles),
+            "out": np.linspace(0, 20e-12, cycles)}
+
+
+def test_clean_records_pass():
+    cosim_cases.checked_records(clean_records(), T_REF, "clean")
+
+
+@pytest.mark.parametrize("damage", ["missed", "extra", "slip", "nan", "empty"])
+def test_records_with_a_lost_edge_or_slip_fail(damage):
+    values = clean_records()
+    if damage == "missed":
+        values["div"][400] -= T_REF
+    elif damage == "extra":
+        values["div"][400] += T_REF
+    elif damage == "slip":
+        values["out"][600:] += T_REF
+    elif damage == "nan":
+        values["div"][0] = math.nan
+    else:
+        values = {"div": np.array([]), "out": np.array([])}
+    with pytest.raises(RuntimeError):
+        cosim_cases.checked_records(values, T_REF, damage)
 
 
 # TONES

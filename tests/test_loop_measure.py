@@ -318,3 +318,54 @@ def test_garbled_gain_and_phase_inputs_fail():
         loop_measure.correction_ok(float("nan"), [1e-10, 0.5e-10])
     with pytest.raises(ValueError):
         loop_measure.correction_ok(1.0, [1e-10])
+
+
+# LOCK CODE OF THE DECK
+
+CURVE = 3.1e9 + 1.25e6 * np.arange(256)
+
+
+def steady_edges(period, count, start=0.0):
+    return start + period * np.arange(count + 1)
+
+
+def test_dco_on_the_fitted_curve_keeps_its_code():
+    code, period = loop_measure.lock_code_at(steady_edges(1 / CURVE[80], 40), 0.0, 80, CURVE, 3.2e9)
+    assert period == pytest.approx(1 / CURVE[80])
+    assert code == pytest.approx(80, abs=1e-6)
+
+
+def test_slow_dco_raises_the_code_and_fast_lowers_it():
+    slow, _ = loop_measure.lock_code_at(steady_edges(1.01 / CURVE[80], 40), 0.0, 80, CURVE, 3.2e9)
+    fast, _ = loop_measure.lock_code_at(steady_edges(0.99 / CURVE[80], 40), 0.0, 80, CURVE, 3.2e9)
+    assert slow == pytest.approx((3.2e9 * 1.01 - 3.1e9) / 1.25e6, abs=1e-6)
+    assert fast == pytest.approx((3.2e9 * 0.99 - 3.1e9) / 1.25e6, abs=1e-6)
+    assert slow > 80 > fast
+
+
+def test_edges_before_start_are_left_out():
+    edges = np.concatenate([steady_edges(280e-12, 10), steady_edges(1 / CURVE[120], 40, 3e-9)[1:]])
+    code, period = loop_measure.lock_code_at(edges, 3e-9, 120, CURVE, CURVE[120])
+    assert period == pytest.approx(1 / CURVE[120], rel=1e-9)
+    assert code == pytest.approx(120, abs=1e-3)
+
+
+@pytest.mark.parametrize("edges", [np.arange(2) * 3e-10,
+                                   np.array([0, 3e-10, 2e-10] + [k * 3e-10 for k in range(3, 20)]),
+                                   np.array([float("nan")] + [k * 3e-10 for k in range(1, 20)])])
+def test_lock_code_of_garbled_or_short_edges_fails(edges):
+    with pytest.raises(ValueError):
+        loop_measure.lock_code_at(edges, 0.0, 100, CURVE, 3.2e9)
+
+
+@pytest.mark.parametrize("curve", [CURVE[::-1], CURVE[:1], np.where(np.arange(256) == 9, np.nan, CURVE)])
+def test_lock_code_with_a_bad_curve_fails(curve):
+    with pytest.raises(ValueError):
+        loop_measure.lock_code_at(steady_edges(312e-12, 40), 0.0, 0, curve, 3.2e9)
+
+
+def test_lock_code_outside_the_fine_range_or_after_the_edges_fails():
+    with pytest.raises(ValueError, match="outside"):
+        loop_measure.lock_code_at(steady_edges(0.8 / CURVE[80], 40), 0.0, 80, CURVE, 3.2e9)
+    with pytest.raises(ValueError):
+        loop_measure.lock_code_at(steady_edges(312e-12, 40), 1e-6, 100, CURVE, 3.2e9)

@@ -1,8 +1,11 @@
+import math
 import shutil
+from pathlib import Path
 
 import pytest
 
 from adpll import cosim
+from adpll.model import Noise, World
 from model_support import params
 
 
@@ -42,6 +45,64 @@ def test_lock_follows_bias_settling(tmp_path):
     result, = simulate(cases, tmp_path)
     assert "error" not in result, result.get("trace")
     assert result["locked"] and result["lock_us"] < 20
+
+
+# RESPONSE WITH NOISE
+NOISY = Noise(dco_white_dbc=-77.6, dco_flicker_corner_hz=450e3, carrier_hz=3.2e9, tdc_rms_s=175e-15,
+              reference_rms_s=327e-15, divider_rms_s=75e-15)
+TONES_HZ = [0.5e6, 2.2e6]
+
+
+def response_case(name, noise, twin):
+    return {"name": name, "ratio": 32, "lock_cycles": 3000, "seed": 5, "lock_noise": noise,
+            "response": {"reference": TONES_HZ, "injection": [0.6e6], "cycles": 4096, "settle": 600,
+                         "quiet_twin": twin}}
+
+
+def test_quiet_twin_takes_the_noise_out_of_the_response(tmp_path):
+    quiet, noisy = simulate([response_case("quiet", None, False), response_case("noisy", NOISY, True)], tmp_path)
+    for result in (quiet, noisy):
+        assert "error" not in result, result.get("trace")
+        assert result["locked"]
+    assert noisy["cycles"] > 2 * quiet["cycles"] - 4000
+    low, high = sorted(quiet["bandwidth"])
+    for frequency in (low, high):
+        ratio = noisy["bandwidth"][frequency] / quiet["bandwidth"][frequency]
+        assert abs(ratio - 1) < 0.15, (frequency, ratio)
+    injected, = quiet["margin"]
+    assert abs(noisy["margin"][injected] / quiet["margin"][injected] - 1) < 0.15
+    assert 20 * math.log10(abs(quiet["bandwidth"][low])) > -1.5
+    assert 20 * math.log10(abs(quiet["bandwidth"][high])) < -4
+
+
+def test_lost_divider_edges_fail_the_response(tmp_path):
+    # The counted DCO edge lands after the CKR edge, as with a negative divider delay, so the
+    # divider edge of some reference cycles is not made in time for the TDC.
+    case = response_case("late", None, False)
+    result, = cosim.simulate({"params": params(divider_delay_s=-0.70e-9), "cases": [case]}, tmp_path)
+    assert "did not see their own divider edge" in result.get("error", ""), result
+
+
+class RestlessWorld(World):
+    """Every second instance draws one more random number in each recorded cycle."""
+
+    made = 0
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        RestlessWorld.made += 1
+        self.restless = RestlessWorld.made % 2 == 0
+
+    def to_rising(self):
+        if self.recording and self.restless:
+            self.rng.random()
+        return super().to_rising()
+
+
+def test_quiet_twin_with_other_draws_fails(tmp_path):
+    case = dict(response_case("restless", None, True), world="test_model_cosim:RestlessWorld")
+    result, = cosim.simulate({"params": params(), "cases": [case]}, tmp_path, paths=[Path(__file__).parent])
+    assert "drew other random numbers" in result.get("error", ""), result
 
 
 def test_output_fields_unpack():

@@ -65,3 +65,51 @@ def test_refuses_bad_points(change):
 def test_refuses_wrong_shape():
     with pytest.raises(ValueError):
         DcoTable(np.ones((31, 256)))
+
+
+# SETTLING OF A MEASURED POINT
+
+def edges_of(periods):
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_settled_period_is_the_last_window():
+    periods = np.concatenate([np.full(10, 300e-12), np.full(10, 310e-12), np.full(10, 310.1e-12)])
+    assert dco_table.settled_period(edges_of(periods), 0.0) == pytest.approx(310.1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_period_still_moving_fails_either_way(sign):
+    periods = 300e-12 * (1 + sign * 2e-4 * np.arange(40))
+    with pytest.raises(dco_table.Unsettled, match="still moves"):
+        dco_table.settled_period(edges_of(periods), 0.0)
+
+
+def test_too_few_cycles_after_start_fail():
+    edges = edges_of(np.full(25, 300e-12))
+    assert dco_table.settled_period(edges, 0.0) == pytest.approx(300e-12)
+    with pytest.raises(ValueError, match="cycles after") as raised:
+        dco_table.settled_period(edges, 6 * 300e-12)
+    assert not isinstance(raised.value, dco_table.Unsettled)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 1e-10, 1e-10] + [2e-10 + k * 1e-10 for k in range(30)],
+                                   [float("nan")] + [k * 1e-10 for k in range(30)]])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        dco_table.settled_period(edges, 0.0)
+
+
+def test_run_limits_follow_the_bank_ends():
+    ends = {0: 4e9, 31: 2.5e9}
+    margin, span = 1 + dco_table.RUN_MARGIN, 1 + dco_table.FINE_SPAN
+    assert dco_table.run_limits(ends, 0) == pytest.approx((4e9 / margin, 4e9 * margin * span))
+    assert dco_table.run_limits(ends, 31) == pytest.approx((2.5e9 / margin, 2.5e9 * margin * span))
+    middle = 1 / (0.5 / 4e9 + 0.5 / 2.5e9)
+    assert dco_table.run_limits(ends, 15.5) == pytest.approx((middle / margin, middle * margin * span))
+
+
+def test_points_start_from_the_warm_state_nearest_their_fine_code():
+    assert dco_table.nearest_warm((31, 0)) == (16, 0)
+    assert dco_table.nearest_warm((0, 64)) == (16, 128)
+    assert dco_table.nearest_warm((5, 255)) == (16, 128)

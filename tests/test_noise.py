@@ -35,15 +35,65 @@ def test_slow_phase_noise_takes_the_mean_of_the_isf():
     assert noise.flicker_corner(isf, 1e6) == pytest.approx(1e6 * 0.09 / 0.41, rel=1e-6)
 
 
-def test_corner_from_terms_on_a_one_over_f_source():
-    frequency = np.logspace(3, 10, 22)
-    white = 2.0
-    slow = white * 3e5 / frequency
-    assert noise.corner_from_terms(frequency, white, slow) == pytest.approx(3e5, rel=1e-6)
-    # beyond the swept range the 1/f law is extended
-    assert noise.corner_from_terms(frequency, white, white * 100 / frequency) == pytest.approx(100, rel=1e-6)
+def one_device(white, thermal, flicker):
+    return {"device": {"group": "ring", "class": "loads", "white": white, "thermal": thermal, "flicker": flicker}}
+
+
+def test_phase_noise_terms_of_known_parts():
+    # Per 8 pi^2 df^2 at 1 MHz: white 2e3 and a flat thermal 1e3 below its pole give 3e3 of white
+    # FM, and a flicker part of 1.5e3 at 1 MHz puts the corner at 0.5 MHz.
+    frequency = np.logspace(4, 9, 11)
+    scale = 8 * math.pi**2 * 1e12
+    thermal = np.where(frequency < 1e7, 1e3, 0.0) * scale
+    flicker = 1.5e3 * scale * 1e6 / frequency
+    summary = noise.phase_noise_terms(one_device(2e3 * scale, thermal, flicker), frequency)
+    assert summary["white_dbc"] == pytest.approx(10 * math.log10(3e3), abs=1e-6)
+    assert summary["flicker_dbc"] == pytest.approx(10 * math.log10(1.5e3), abs=1e-6)
+    assert summary["l_dbc"] == pytest.approx(10 * math.log10(4.5e3), abs=1e-6)
+    assert summary["corner_hz"] == pytest.approx(0.5e6, rel=1e-6)
+    assert summary["flicker_slope"] == pytest.approx(-1.0, abs=1e-6)
+    # twice the flicker doubles the corner, and the white part alone leaves it at zero
+    doubled = noise.phase_noise_terms(one_device(2e3 * scale, thermal, 2 * flicker), frequency)
+    assert doubled["corner_hz"] == pytest.approx(1e6, rel=1e-6)
+    assert noise.phase_noise_terms(one_device(2e3 * scale, thermal, 0 * flicker), frequency)["corner_hz"] == 0.0
+
+
+def test_phase_noise_terms_refuse_bad_input():
+    frequency = np.logspace(4, 9, 11)
+    flat = np.ones(frequency.size)
     with pytest.raises(ValueError):
-        noise.corner_from_terms(frequency, 0.0, slow)
+        noise.phase_noise_terms({}, frequency)
+    with pytest.raises(ValueError):
+        noise.phase_noise_terms(one_device(0.0, 0 * flat, flat), frequency)
+    with pytest.raises(ValueError):
+        noise.phase_noise_terms(one_device(1.0, flat, flat), frequency, offset=1e10)
+    with pytest.raises(ValueError):
+        noise.phase_noise_terms(one_device(math.nan, flat, flat), frequency)
+
+
+def test_is_flicker_by_shape():
+    frequency = np.logspace(4, 9, 11)
+    assert noise.is_flicker(frequency, 1e-20 / frequency)
+    assert noise.is_flicker(frequency, 1e-20 / frequency**2)
+    assert not noise.is_flicker(frequency, np.full(frequency.size, 1e-24))
+    # a thermal part behind a pole at 10 MHz is still flat over the first decade
+    assert not noise.is_flicker(frequency, 1e-24 / (1 + (frequency / 1e7)**2))
+    with pytest.raises(ValueError):
+        noise.is_flicker(np.array([1e4, 2e4, 3e4]), np.ones(3))
+
+
+def test_device_classes():
+    assert noise.device_class("q.xr.xstage2.xq1.qnpn13g2") == "main pair"
+    assert noise.device_class("r.xr.xstage2.xq4.rsub") == "latch pair"
+    assert noise.device_class("n.xr.xstage2.xr2.nr1") == "loads"
+    assert noise.device_class("n.xr.xstage2.xmt.nsg13_lv_nmos") == "main tail"
+    assert noise.device_class("n.xr.xstage2.xmm.nsg13_lv_nmos") == "main tail"
+    assert noise.device_class("n.xr.xstage2.xmlf.nsg13_lv_nmos") == "latch tail"
+    assert noise.device_class("n.xr.xstage2.xmp3.nsg13_lv_nmos") == "bank"
+    assert noise.device_class("n.xr.xdac.xmd.nsg13_lv_nmos") == "vbn diode"
+    assert noise.device_class("n.xr.xdac.xmu7.nsg13_lv_pmos") == "DAC"
+    assert noise.device_class("q.xbias.xq1[3].qnpn13g2") == "bias cell"
+    assert noise.device_class("n.xmuxr.xq1.qnpn13g2") == "other"
 
 
 # FM COEFFICIENTS
@@ -153,6 +203,20 @@ def test_fourier_fit_and_coverage():
         noise.fourier_fit(np.full(9, 1.0) + np.linspace(0, 0.01, 9), values, 3)
 
 
+def test_kick_schedule_follows_a_drifting_ring():
+    # A ring whose period grows by 1% over the run keeps each node's kicks in their strata.
+    period = 300e-12
+    crossings = 0.1e-9 + np.cumsum(period * (1 + 0.01 * np.linspace(0, 1, 200)))
+    schedule = noise.kick_schedule(period, crossings=crossings)
+    for node in noise.KICK_NODES:
+        times = np.array([entry[0] for entry in schedule if entry[1] == node])
+        index = np.searchsorted(crossings, times) - 1
+        phases = np.sort((times - crossings[index]) / (crossings[index + 1] - crossings[index]))
+        assert np.max(np.diff(np.concatenate([phases, [phases[0] + 1]]))) < 2.0 / noise.KICKS_PER_NODE
+    with pytest.raises(ValueError):
+        noise.kick_schedule(period, crossings=crossings[:20])
+
+
 def test_kick_schedule_covers_each_node():
     schedule = noise.kick_schedule(300e-12)
     assert len(schedule) == noise.KICKS_PER_NODE * len(noise.KICK_NODES)
@@ -207,6 +271,78 @@ def test_read_ascii_raw_refuses_missing_and_garbled(tmp_path):
     text.write_text("no raw file here\n")
     with pytest.raises(ValueError):
         noise.read_ascii_raw(text)
+
+
+PARTS_RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_n.xr.xstage2.xr1.nr1\tvoltage-density
+\t2\tonoise_n.xr.xstage2.xr1.nr1_body\tvoltage-density
+\t3\tonoise_n.xr.xstage2.xr1.nr1_body\tvoltage-density
+\t4\tonoise_spectrum\tvoltage-density
+Values:
+"""
+
+
+def parts_raw(tmp_path, total_scale=1.0):
+    # a 1/f body part of 3e-12 V/rtHz at 10 kHz and a flat one of 4e-12, 5e-12 in all at 10 kHz
+    text = PARTS_RAW
+    for index, frequency in enumerate((1e4, 1e5, 1e6)):
+        flicker, flat = 3e-12 / math.sqrt(frequency / 1e4), 4e-12
+        total = math.sqrt(flicker**2 + flat**2) * total_scale
+        text += f" {index}\t{frequency:.3e}\n\t{total:.6e}\n\t{flicker:.6e}\n\t{flat:.6e}\n\t{total:.6e}\n\n"
+    path = tmp_path / f"parts_{total_scale}.raw"
+    path.write_text(text)
+    return path
+
+
+def test_noise_parts_split_flicker_from_parts_of_one_name(tmp_path):
+    frequency, devices = noise.noise_parts(parts_raw(tmp_path))
+    assert frequency == pytest.approx([1e4, 1e5, 1e6])
+    total, flicker = devices["n.xr.xstage2.xr1.nr1"]
+    assert total == pytest.approx([25e-24, 25e-24 - 9e-24 + 0.9e-24, 16.09e-24], rel=1e-5)
+    assert flicker == pytest.approx([9e-24, 0.9e-24, 0.09e-24], rel=1e-5)
+    assert set(devices) == {"n.xr.xstage2.xr1.nr1"}
+
+
+def test_noise_parts_refuse_parts_that_miss_the_total(tmp_path):
+    with pytest.raises(ValueError):
+        noise.noise_parts(parts_raw(tmp_path, total_scale=1.2))
+    with pytest.raises(ValueError):
+        noise.noise_parts(tmp_path / "missing.raw")
+
+
+def test_check_bias():
+    running = {"ib0": 0.612, "xr.lbias": 0.55}
+    noise.check_bias({"ib0": 0.62, "xr.lbias": 0.54}, running, "deck")
+    with pytest.raises(noise.BenchError):
+        noise.check_bias({"ib0": 0.40, "xr.lbias": 0.55}, running, "deck")
+    with pytest.raises(noise.BenchError):
+        noise.check_bias({"xr.lbias": 0.55}, running, "deck")
+
+
+def test_static_sensitivity_reads_every_run_at_one_instant(monkeypatch):
+    # A DCO that drifts 0.1% a period after its start and moves 300 MHz/mA with some curvature: the
+    # central difference gives the slope, and every run lasts as long as the kick runs.
+    lengths = []
+
+    def period(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14):
+        lengths.append(periods)
+        slope = {"tail": -300e9, "ltail": 1800e9}.get(inject, 0.0)
+        frequency = 3.2e9 * (1 - 1e-3 * periods) + slope * current + 2e15 * current**2
+        return 1 / frequency
+
+    monkeypatch.setattr(noise, "dco_period", period)
+    sensitivity = noise.static_sensitivity(None, "hb", 20, 128, 1 / 3.2e9, 80 / 3.2e9)
+    assert sensitivity["tail"] / (2 * math.pi) == pytest.approx(-300e9, rel=1e-6)
+    assert sensitivity["ltail"] / (2 * math.pi) == pytest.approx(1800e9, rel=1e-6)
+    assert len(lengths) == 4 and len(set(lengths)) == 1
+    assert lengths[0] == pytest.approx(80)
 
 
 def test_device_totals_leave_out_the_parts():

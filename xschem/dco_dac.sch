@@ -14,6 +14,7 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=f2}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=f1}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=f0}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=ibias}
+C {opin.sym} -400 -120 0 0 {name=p15 lab=vbn}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=lbias}
 C {opin.sym} -400 -180 0 0 {name=p12 lab=mbias}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=vdd}
@@ -23,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="pulls every tail gate low when en is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="pulls ibias low when en is low, and vbn with it through the short"}
 C {lab_pin.sym} 180 -30 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 180 30 0 0 {name=l7 lab=vss}
@@ -38,12 +39,12 @@ C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 460 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 500 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MR l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="20 uA into the PMOS reference"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MR l=0.26u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X comment="80 uA into the PMOS reference, four units so that pbias settles within the enable budget"}
 C {lab_pin.sym} 660 -30 0 0 {name=l17 lab=pbias}
 C {lab_pin.sym} 620 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 660 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPR l=4u w=0.5u ng=1 m=92 model=sg13_lv_pmos spiceprefix=X comment="92 DAC units, so one unit carries 20/92 uA and the full scale is 55 uA"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPR l=4u w=0.5u ng=1 m=368 model=sg13_lv_pmos spiceprefix=X comment="368 DAC units at 80 uA, so one unit carries 20/92 uA and the full scale is 55 uA"}
 C {lab_pin.sym} 820 30 0 0 {name=l21 lab=pbias}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=vdd}
@@ -351,3 +352,99 @@ C {lab_pin.sym} 800 990 0 0 {name=l252 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 960 0 0 {name=CWV model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 960 930 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 960 990 0 0 {name=l254 lab=vss}
+T {VBN FILTER} 0 1080 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RF w=0.5u l=100u m=1 b=9 body=vss model=rhigh spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l255 lab=ibias}
+C {lab_pin.sym} 0 1230 0 0 {name=l256 lab=vbn}
+T {about 3 Mohm. With CF the corner is near 25 kHz, so its own noise and the bias noise fall well below the ring's at 1 MHz} -60 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1200 0 0 {name=CF model=cap_cmim w=26u l=26u m=2 spiceprefix=X}
+C {lab_pin.sym} 160 1170 0 0 {name=l257 lab=vbn}
+C {lab_pin.sym} 160 1230 0 0 {name=l258 lab=vss}
+T {2 pF. The bias unit charges it through MSH before the timer opens the short} 100 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MSH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1170 0 0 {name=l259 lab=ibias}
+C {lab_pin.sym} 300 1200 0 0 {name=l260 lab=short}
+C {lab_pin.sym} 340 1230 0 0 {name=l261 lab=vbn}
+C {lab_pin.sym} 340 1200 0 0 {name=l262 lab=vss}
+T {shorts RF from enable until the ramp trips, kept small for its charge injection} 260 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 0 {name=l263 lab=vbn}
+C {lab_pin.sym} 460 1200 0 0 {name=l264 lab=release}
+C {lab_pin.sym} 500 1230 0 0 {name=l265 lab=vbn}
+C {lab_pin.sym} 500 1200 0 0 {name=l266 lab=vss}
+T {half-size dummy takes back the channel charge that MSH leaves on vbn. It is driven after MSH has opened, so none of its charge escapes through MSH} 440 1280 0 0 0.2 0.2 {}
+T {START-UP TIMER} 0 1360 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MTU l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=l267 lab=ramp}
+C {lab_pin.sym} -20 1480 0 0 {name=l268 lab=pbias}
+C {lab_pin.sym} 20 1450 0 0 {name=l269 lab=vdd}
+C {lab_pin.sym} 20 1480 0 0 {name=l270 lab=vdd}
+T {one DAC unit, so the delay follows the bias unit that charges vbn} -60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1480 0 0 {name=CT model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1450 0 0 {name=l271 lab=ramp}
+C {lab_pin.sym} 160 1510 0 0 {name=l272 lab=vss}
+T {30 fF, trips about 175 ns after enable at tt} 120 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1480 0 0 {name=MTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1450 0 0 {name=l273 lab=ramp}
+C {lab_pin.sym} 300 1480 0 0 {name=l274 lab=enb}
+C {lab_pin.sym} 340 1510 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 340 1480 0 0 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MTP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1470 0 0 {name=l277 lab=rampb}
+C {lab_pin.sym} 460 1440 0 0 {name=l278 lab=ramp}
+C {lab_pin.sym} 500 1410 0 0 {name=l279 lab=vdd}
+C {lab_pin.sym} 500 1440 0 0 {name=l280 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1540 0 0 {name=MTN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1510 0 0 {name=l281 lab=rampb}
+C {lab_pin.sym} 460 1540 0 0 {name=l282 lab=ramp}
+C {lab_pin.sym} 500 1570 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 500 1540 0 0 {name=l284 lab=vss}
+T {long and narrow, as the ramp passes its threshold slowly} 440 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1440 0 0 {name=MTP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1470 0 0 {name=l285 lab=shortb}
+C {lab_pin.sym} 620 1440 0 0 {name=l286 lab=rampb}
+C {lab_pin.sym} 660 1410 0 0 {name=l287 lab=vdd}
+C {lab_pin.sym} 660 1440 0 0 {name=l288 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1540 0 0 {name=MTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1510 0 0 {name=l289 lab=shortb}
+C {lab_pin.sym} 620 1540 0 0 {name=l290 lab=rampb}
+C {lab_pin.sym} 660 1570 0 0 {name=l291 lab=vss}
+C {lab_pin.sym} 660 1540 0 0 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1440 0 0 {name=MTP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l293 lab=short}
+C {lab_pin.sym} 780 1440 0 0 {name=l294 lab=shortb}
+C {lab_pin.sym} 820 1410 0 0 {name=l295 lab=vdd}
+C {lab_pin.sym} 820 1440 0 0 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=MTN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1510 0 0 {name=l297 lab=short}
+C {lab_pin.sym} 780 1540 0 0 {name=l298 lab=shortb}
+C {lab_pin.sym} 820 1570 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 820 1540 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MTP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1470 0 0 {name=l311 lab=release}
+C {lab_pin.sym} 940 1440 0 0 {name=l312 lab=short}
+C {lab_pin.sym} 980 1410 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 980 1440 0 0 {name=l314 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1540 0 0 {name=MTN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1510 0 0 {name=l315 lab=release}
+C {lab_pin.sym} 940 1540 0 0 {name=l316 lab=short}
+C {lab_pin.sym} 980 1570 0 0 {name=l317 lab=vss}
+C {lab_pin.sym} 980 1540 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 1200 0 0 {name=CWRL model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1760 1170 0 0 {name=l319 lab=release}
+C {lab_pin.sym} 1760 1230 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CWVB model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 1170 0 0 {name=l301 lab=vbn}
+C {lab_pin.sym} 960 1230 0 0 {name=l302 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 1200 0 0 {name=CWR model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 0 {name=l303 lab=ramp}
+C {lab_pin.sym} 1120 1230 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1200 0 0 {name=CWRB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1280 1170 0 0 {name=l305 lab=rampb}
+C {lab_pin.sym} 1280 1230 0 0 {name=l306 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1440 1200 0 0 {name=CWSB model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1440 1170 0 0 {name=l307 lab=shortb}
+C {lab_pin.sym} 1440 1230 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=CWS model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l309 lab=short}
+C {lab_pin.sym} 1600 1230 0 0 {name=l310 lab=vss}

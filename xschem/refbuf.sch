@@ -61,32 +61,32 @@ C {lab_pin.sym} 180 190 0 0 {name=l37 lab=m2}
 C {lab_pin.sym} 140 160 0 0 {name=l38 lab=m1}
 C {lab_pin.sym} 180 130 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 180 160 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=M9N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=M9N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 130 0 0 {name=l41 lab=m3}
 C {lab_pin.sym} 300 160 0 0 {name=l42 lab=m2}
 C {lab_pin.sym} 340 190 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 340 160 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=M9P l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=M9P l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 190 0 0 {name=l45 lab=m3}
 C {lab_pin.sym} 460 160 0 0 {name=l46 lab=m2}
 C {lab_pin.sym} 500 130 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 500 160 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=M10N l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=M10N l=0.13u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 130 0 0 {name=l49 lab=m4}
 C {lab_pin.sym} 620 160 0 0 {name=l50 lab=m3}
 C {lab_pin.sym} 660 190 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 660 160 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=M10P l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=M10P l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 0 {name=l53 lab=m4}
 C {lab_pin.sym} 780 160 0 0 {name=l54 lab=m3}
 C {lab_pin.sym} 820 130 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 820 160 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=M11N l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=M11N l=0.13u w=20u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 130 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 940 160 0 0 {name=l58 lab=m4}
 C {lab_pin.sym} 980 190 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 980 160 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 160 0 0 {name=M11P l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 160 0 0 {name=M11P l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 190 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 1100 160 0 0 {name=l62 lab=m4}
 C {lab_pin.sym} 1140 130 0 0 {name=l63 lab=vdd}
@@ -116,4 +116,6 @@ C {sg13g2_pr/cap_cpara.sym} 1120 320 0 0 {name=C8 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1120 290 0 0 {name=l79 lab=out}
 C {lab_pin.sym} 1120 350 0 0 {name=l80 lab=vss}
 T {to the TDC replica input and clock root, 80 um} 1090 365 0 0 0.15 0.15 {}
-T {Driver tapered by about 2.2 so that the edge stays under 60 ps at the slow corner.} -300 -420 0 0 0.25 0.25 {}
+T {Driver tapered by about 2.2 so that the edge stays under 60 ps at the slow corner.
+The last three stages are drawn in fingers of 2 to 4.5 um. As single stripes their drain
+junctions doubled the load and the slow rising edge was 80 ps.} -300 -440 0 0 0.25 0.25 {}

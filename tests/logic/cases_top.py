@@ -88,14 +88,7 @@ async def reset_leaves_no_unknown_output(dut):
     await after_edge(dut, 4)
     unknown += harness.unknown_bits(dut)
 
-    dut.psel.value = 0
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-    dut.paddr.value = 0
-    dut.pwdata.value = 0
-    dut.therm.value = (1 << 16) - 1
-    dut.fc_a.value = 0
-    dut.fc_b.value = 0
+    harness.quiet_inputs(dut, harness.MID_THERM)
     dut.rst_n.value = 1
     record = Record()
     start(dut, world_a(), record)

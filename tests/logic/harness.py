@@ -2,8 +2,11 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from adpll.cosim import ApbMaster, quiet_inputs
+
 PERIOD_NS = 10
 SETTLE_NS = 1   # inputs change this long after the rising edge
+MID_THERM = (1 << 16) - 1
 
 # REGISTER OFFSETS
 CONTROL = 0x00
@@ -64,44 +67,25 @@ async def after_edge(dut, cycles=1):
 
 async def reset(dut):
     dut.rst_n.value = 0
-    dut.psel.value = 0
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-    dut.paddr.value = 0
-    dut.pwdata.value = 0
-    dut.therm.value = (1 << 16) - 1
-    dut.fc_a.value = 0
-    dut.fc_b.value = 0
+    quiet_inputs(dut, MID_THERM)
     await after_edge(dut, 3)
     dut.rst_n.value = 1
     await after_edge(dut, 3)
 
 
-class Apb:
-    """APB3 master. The bus runs from a coroutine, so a world model keeps stepping."""
+class Apb(ApbMaster):
+    """APB3 master on the free-running clock, so a world model keeps stepping.
 
-    def __init__(self, dut):
-        self.dut = dut
+    Bus changes are made 1 ns after a rising edge and the response is read on the falling edge.
+    """
 
-    async def transfer(self, address, data=None):
-        dut = self.dut
-        dut.psel.value = 1
-        dut.penable.value = 0
-        dut.paddr.value = address
-        dut.pwrite.value = int(data is not None)
-        dut.pwdata.value = data or 0
-        await after_edge(dut)
-        dut.penable.value = 1
-        for _ in range(16):
-            await FallingEdge(dut.ckr)
-            if int(dut.pready.value):
-                read = int(dut.prdata.value)
-                error = int(dut.pslverr.value)
-                await after_edge(dut)
-                dut.psel.value = 0
-                dut.penable.value = 0
-                return read, error
-        raise AssertionError(f"APB access to {address:#04x} got no pready")
+    async def bus_cycle(self, action, first=False):
+        if not first:
+            await after_edge(self.dut)
+        await action()
+
+    async def settle(self):
+        await FallingEdge(self.dut.ckr)
 
     async def write(self, address, data):
         _, error = await self.transfer(address, data)

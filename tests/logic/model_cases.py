@@ -288,7 +288,7 @@ async def reset_midway(driver, case):
     return await check_lock(driver, case["ratio"])
 
 
-async def late_start(driver, case):
+async def slipped_start(driver, case, ones, reading):
     """The first divider edge lands in the band where the sample reads the wrong way."""
     world = driver.world
     await bring_up(driver, case["ratio"])
@@ -299,14 +299,24 @@ async def late_start(driver, case):
     check(world.first_offset_s is not None, "the start never reached the band")
     records = world.arrays()
     first = int(np.flatnonzero(np.isfinite(records["div"]))[0])
-    check(records["ones"][first] == 32, f"the first edge read {records['ones'][first]:.0f} ones, not early")
+    check(records["ones"][first] == ones, f"the first edge read {records['ones'][first]:.0f} ones, not {reading}")
     figures = await check_lock(driver, case["ratio"])
-    figures.update(first_offset_ns=world.first_offset_s * 1e9, slipped=world.slipped)
+    figures.update(first_offset_ns=world.first_offset_s * 1e9, slipped=world.slipped,
+                   first_phase_ns=records["div"][first] * 1e9)
     return figures
 
 
+async def late_start(driver, case):
+    return await slipped_start(driver, case, 32, "early")
+
+
+async def early_start(driver, case):
+    return await slipped_start(driver, case, 0, "late")
+
+
 KINDS = {"lock": lock, "fail": fail, "dead_one": dead_one, "tie": tie, "ratio_write": ratio_write,
-         "refused": refused, "relock": relock, "reset_midway": reset_midway, "late_start": late_start}
+         "refused": refused, "relock": relock, "reset_midway": reset_midway, "late_start": late_start,
+         "early_start": early_start}
 
 
 def world_for(case):

@@ -8,6 +8,7 @@ import numpy as np
 from cocotb_tools.runner import get_results, get_runner
 
 from adpll import cosim
+from adpll.model import T_REF
 
 import model_world
 from model_world import COUNT_HZ, bands, counted_table, params
@@ -19,6 +20,8 @@ STATES = ("OFF", "BIAS_UP", "CAL_LB", "CAL_HB", "SELECT", "TDC_CAL", "TRIM", "AC
           "CAL_FAIL")
 SETTLING = {"world": "model_world:SettlingScaled", "world_args": {"settle_s": 0.2e-6, "start": 0.6}}
 DEAD_BOTH = {"world": "adpll.model:DeadDco", "world_args": {"dead": ("lb", "hb")}}
+EARLY_DIV_HIGH_S = 3.5e-9
+EARLY_MARGIN_S = 0.15e-9
 
 
 def jobs():
@@ -75,9 +78,20 @@ def jobs():
          "world": "model_world:Scaled"},
         {"name": "reset_in_cal_hb", "kind": "reset_midway", "ratio": 26, "state": "CAL_HB", "into": 30},
         {"name": "reset_in_trim", "kind": "reset_midway", "ratio": 26, "state": "TRIM", "into": 100},
-        {"name": "late_first_edge_n20", "kind": "late_start", "ratio": 20, "world": "model_world:LateRelease"},
-        {"name": "late_first_edge_n32", "kind": "late_start", "ratio": 32, "world": "model_world:LateRelease"},
+        {"name": "late_first_edge_n20", "kind": "late_start", "ratio": 20, "world": "adpll.model:SlippedRelease"},
+        {"name": "late_first_edge_n32", "kind": "late_start", "ratio": 32, "world": "adpll.model:SlippedRelease"},
     ]
+
+    # EARLY FIRST EDGE
+    # div high for 3.5 ns, as the divider bench measures it at tt. An edge early of its reference by
+    # more than that and the 16 stages ahead of the lock tap has fallen before the taps are read, so
+    # the first sample reads late. The release moves a DCO cycle at a time, because the band is
+    # narrower than a prescaler period at N = 20.
+    early = params(div_high_s=EARLY_DIV_HIGH_S)
+    lead = EARLY_DIV_HIGH_S + 16 * float(np.mean(early.tdc_bins)) + EARLY_MARGIN_S
+    band = {"low_s": T_REF / 2 + EARLY_MARGIN_S, "high_s": T_REF - lead, "step_cycles": 1}
+    cases += [{"name": f"early_first_edge_n{ratio}", "kind": "early_start", "ratio": ratio, "params": early,
+               "world": "adpll.model:SlippedRelease", "world_args": band} for ratio in (20, 32)]
     for case in cases:
         case.setdefault("params", nominal)
     return {"cases": cases}

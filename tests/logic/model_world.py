@@ -81,38 +81,3 @@ class SettlingScaled(BiasSettling):
 
     def dco_frequency(self, band, coarse, fine):
         return self.scale * super().dco_frequency(band, coarse, fine)
-
-
-class LateRelease(World):
-    """The divider's release slips by whole prescaler periods, as a restart caught in the
-    setup window of its retiming would, until the first divider edge comes later than its
-    reference edge by between low_s and high_s.
-
-    div is still high at the next sample, which then reads the edge as early, the wrong
-    sign, and the loop has to slip a cycle. first_offset_s and slipped record where the
-    first edge fell and by how many prescaler periods.
-    """
-
-    def __init__(self, params, low_s=5.5e-9, high_s=8.5e-9, **options):
-        super().__init__(params, **options)
-        self.low_s = low_s
-        self.high_s = high_s
-        self.first_offset_s = None
-        self.slipped = None
-
-    def apply(self, codes):
-        releasing = self.codes.restart and not codes.restart
-        super().apply(codes)
-        if not releasing or self.frequency <= 0:
-            return
-        reference = self.cycle * self.params.t_ref
-        for slip in range(64):
-            first = (self.time + (self.release + self.ratio - self.phase) / self.frequency
-                     + self.params.divider_delay_s)
-            if self.low_s < first - reference < self.high_s:
-                self.first_offset_s = first - reference
-                self.slipped = slip
-                return
-            self.release += self.modulus
-        raise RuntimeError("no slip of the release puts the first divider edge in the band")
-

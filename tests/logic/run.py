@@ -8,14 +8,14 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 CASES = Path(__file__).resolve().parent
 
-DESIGN = ["adpll_regs.sv", "afc.sv", "trim.sv", "lock_detect.sv", "loop_filter.sv",
+DESIGN = ["adpll_regs.sv", "count_sequence.sv", "afc.sv", "trim.sv", "lock_detect.sv", "loop_filter.sv",
           "sequencer.sv", "adpll_ctrl.sv"]
 
 # toplevel, case module, sources
 SUITES = {
     "top": ("adpll_ctrl", "cases_top", DESIGN),
     "loop_filter": ("loop_filter", "cases_loop_filter", ["loop_filter.sv"]),
-    "trim": ("trim", "cases_trim", ["trim.sv"]),
+    "trim": ("trim", "cases_trim", ["count_sequence.sv", "trim.sv"]),
     "lock_detect": ("lock_detect", "cases_lock_detect", ["lock_detect.sv"]),
 }
 
@@ -36,7 +36,7 @@ def run(suite, work, rtl=RTL, extra_env=None, testcase=None):
     runner.build(sources=paths, hdl_toplevel=toplevel, build_dir=work,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
                  log_file=work / "build.log")
-    environment = {"PYTHONPATH": os.pathsep.join([str(CASES), os.environ.get("PYTHONPATH", "")])}
+    environment = {"PYTHONPATH": os.pathsep.join([str(CASES), str(ROOT), os.environ.get("PYTHONPATH", "")])}
     environment.update(extra_env or {})
     results = work / "results.xml"
     results.unlink(missing_ok=True)

@@ -77,11 +77,13 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 
 | Command | What it does |
 |---|---|
+| `make cold-start` | calibrates and locks the model with the RTL at N = 32 at tt in a few seconds, from the block fits in `adpll/cold_start_tt.toml`, and prints each AFC count and decision, the chosen band and codes, the trimmed gains and the lock time (`make cold-start-params` fits the blocks again and rewrites that file, about 8 minutes) |
 | `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`), the logic's cocotb cases among them |
 | `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 10 minutes on one core) |
 | `make loop` | runs the closed loop on transistors at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
 | `make logic` | runs the self-checking logic bench around the model and the reset test in Icarus |
 | `make regs` | regenerates the register block, the C header and the register table from `rtl/regs/adpll_regs.rdl` |
+| `make crossings` | runs each block's shortest bench at the specification's crossings of process, supply, temperature and passives (`mk/crossings.toml`), outside CI, with the logs in `build/crossings/` |
 | `make loop-full` | the full transistor settling run, outside CI (estimated at about 450 minutes) |
 
 CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit 8f2ac43 on this 8-core machine took 2,102 s (35.0 minutes), five minutes over that aim, and the run of 39c5b86 before it took 1,863 s. The loop bench (about 38 CPU minutes at tt, one chain) and the model bench (eight runs of about 10 minutes) set that time, and the miss is listed in `signoff/pending`.

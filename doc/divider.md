@@ -50,6 +50,7 @@ The tails are fed from the bias cell at the corner, one 20 uA unit with the othe
 
 - Ramp. The whole deck ramps its supplies over 20 ns and runs 500 ns in 1 ns steps (gear). The divider bench tries this first. At slow a latch regenerates at 103 ns while its tail current creeps up, and the VBIC self-heating node gets a NaN at any step long enough for the run (0.25 ns steps failed too).
 - Held bias. The bias cell alone, loaded by a copy of the prescaler's tail reference (div_bias), ramps and runs 500 ns in 1 ns steps. The whole deck then finds its operating point with the bias nodes held at that run's last point, and settles for 12 ns in 8 ps steps. The prescaler benches use this at every corner. With the counters in the deck it converges only at slow, where the divider bench falls back to it and says so in its log.
+- Power-up from rest. The bias cell settles alone as in the held-bias start. The whole deck then starts with the bias cell on its own steady supplies and every other node at zero, ramps vcc, vdd and the load supply over 5 ns and settles for 25 ns in 8 ps steps. No operating point of the latches is needed, so a prescaler that runs free still gets through its start. prescaler_quiet uses this at every corner, and the divider bench falls back to it when the held-bias start fails too.
 
 Both hold the inputs at the CML common mode and restart high. A static differential level would shift the AC-coupled clock gates, and the prescaler then divides by 2 and 3 for the first 8 ns of the clock.
 
@@ -58,12 +59,14 @@ Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, throug
 | Bench | What runs | Figures |
 |---|---|---|
 | divider | ratios 20 to 32 at N x 100 MHz, restart falls at 4.5 ns, the first div edge and one full period each; then one run at N = 20 that releases restart six times, at -1 ns and at -160, -110, -70, -40 and -10 ps from a prescaler edge | ratio_errors, restart_errors, div_high_ns, div_low_ns, div_delay_ps, div_delay_spread_ps, presc_current_ma, divider_vdd_current_ma |
-| prescaler_quiet | inp = inn at the common mode, mc 0 and 1, 50 ns counted after 2 ns | quiet_toggles, out_swing_v, clock_offset_mv |
-| prescaler_fmax | /4 and /5 at the corner's top frequency (5.2, 3.4, 6.0 GHz) and at 1.2 GHz | fmax_errors, presc_current_ma, presc_vdd_current_ma, out_swing_v |
+| prescaler_quiet | inp = inn at the common mode, mc 0 and 1, 50 ns counted after 2 ns | quiet_toggles, core_toggles, out_swing_v, clock_offset_mv |
+| prescaler_fmax | /4 and /5 at the corner's top frequency (5.2, 3.4, 6.0 GHz, and the DCO's top with about 3% margin at each crossing of make crossings) and at 1.2 GHz | fmax_errors, presc_current_ma, presc_vdd_current_ma, out_swing_v |
 
 A first div edge counts as wrong in restart_errors when it is not launched P prescaler edges after the sampling edge, when the sampling edge is neither the first prescaler edge after the release nor the next one, or when the input cycles between them differ from N (N + 2 with S not zero). The ratio runs add their own first edge to the same figure.
 
-The planted fault tests/faults/prescaler_gate_offset_zero.patch feeds both clock-pair gates from vbn, so the 130 mV offset is lost and prescaler_quiet must see toggles.
+quiet_toggles counts the transitions of out and outb through vdd/2 and those of the core output q2 - q2b from beyond +50 mV to beyond -50 mV or back. core_toggles is the core's share. The core is counted because a latch ring that runs free can be faster than the CML-to-CMOS converter follows, and then out stays still while the prescaler oscillates.
+
+The planted fault tests/faults/prescaler_gate_offset_zero.patch feeds both clock-pair gates from vbn, so the 130 mV offset is lost and the prescaler runs free. With the held-bias start the operating point of the faulted deck failed at slow and fast, which is why prescaler_quiet now powers up from rest.
 
 ## Frequency counter operating point
 
@@ -87,11 +90,17 @@ Schematic with estimated wire loads and the bias cell, from `signoff sim signoff
 | prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.344 | 2.657 | 2.165 |
 | prescaler_fmax.presc_vdd_current_ma | 0.256 | 0.156 | 0.329 |
 | prescaler_quiet.quiet_toggles | 0 | 0 | 0 |
-| prescaler_quiet.clock_offset_mv | 130.2 | 121.8 | 138.9 |
+| prescaler_quiet.clock_offset_mv | 130.5 | 122.2 | 139.0 |
 | fcount.sum_error (401 expected) | 0 | 0 | 0 |
 | fcount_fast.fast_sum_error (176 expected) | 0 | 0 | 0 |
 | CPU time of the divider bench (min) | 7.7 | 13.0 | 9.0 |
 
-The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy, prescaler_quiet counted 516 toggles at tt.
+The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy and its netlists rebuilt, prescaler_quiet gave the figures below. At fast the faulted latch ring runs at about 3.3 GHz and its swing stays inside the core (about 220 mV differential), so the converter output never toggles and only the core count catches it.
+
+| Planted fault | tt | slow | fast |
+|---|---|---|---|
+| prescaler_quiet.quiet_toggles | 1033 | 1184 | 669 |
+| prescaler_quiet.core_toggles | 517 | 395 | 669 |
+| prescaler_quiet.clock_offset_mv | 0 | 0 | 0 |
 
 The 2.2 GHz counter bench now gates 40 ns (88 periods a phase) instead of 320 ns, at the same rate. It took 3.0 CPU minutes at tt against 15.0 before.

@@ -22,6 +22,12 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Fine DAC carry at 63/64.** With make-before-break NAND drivers, one-LSB steps at 124/125 added their static share within 12% at every corner, but at the 63/64 carry lbias and mbias sit 77 mV apart and lbias discharged into mbias while both switches conducted, adding about +5.5 ps whichever way the code moved (-113% and +99% at tt, a wrong sign going down). The driver went back with the DCO cells, and the step rows are listed.
 - **Filter capacitor too large for the enable budget.** A 2 pF filter capacitor did not charge from the 17 to 24 uA bias unit within the enable budget, and a 4 um bypass switch left 0.5 mV on vbn. The try used 1 pF, 160 kOhm, a 1 um switch and a half-size dummy.
 - **Late MSB in the first driver.** The first driver switched the MSB 300 ps after the low bits with both switches off, so the unit drain floated and kicked the PMOS reference. The try sized each driver to its load and used a cross-coupled NAND pair.
+- **Slow DAC reference.** With the filtered vbn, the DAC's pbias (about 6 pF of gates on 20 uA) moved the period by 0.5% for 150 ns after enable. The DAC reference now takes 80 uA.
+- **Floating bank plates after enable (open).** At enable the ring's DC level drops by about 0.3 V and pushes the off bank capacitors' plates to -0.16 V, and they recover over microseconds, so after the vbn short is released the period still drifts by -0.7 to -2.5 ps/us (dco_start bench). The first cut drifts the same way. PMOS keepers of 0.15/10 um put their channel capacitance back on the bank (coarse 0 ran 35% slower) and were taken out.
+- **Gate of the DAC's reference on vbn.** Hanging the DAC reference's gate on the filtered vbn cut the release step to 0.03%, but the table runs then drifted by about 0.09% over ten cycles. Reverted.
+- **Later dummy drive.** Driving the short's dummy later had no effect on the release step (0.057% against 0.058%).
+- **Operating point with the bias cell in the dco bench.** The operating point failed at slow for eight odd coarse codes and at tt with the ring's initial imbalance. A 0.45 V nodeset and a kick pulse start every point.
+- **Second vbn filter: release and noise met, drift not.** About 3 MOhm rhigh and 2 pF MIM (a corner near 25 kHz), with a 0.6 um short and a half-size dummy released by a timer that charges 30 fF from one DAC unit (150 to 162 ns after enable). The noise estimate at tt improved from -75.0 to -82.9 dBc/Hz at 1 MHz, and the ring's start kicks vbn by about 2.5 mV, which the filter holds for microseconds. The drift after release is the bank plates' (above).
 
 ## DCO multiplexer and output buffer
 
@@ -45,6 +51,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Binary carry of refdtc.** One small inverter made each bit's inverted switch gate, and the swing on the middle node coupled into the larger bits' PMOS gates. Bit 3 came out 5% short, so the 7-to-8 step was 0.36 of the target. Each bit now has two local inverters sized with the bit.
 - **Replica length with refdtc.** refdtc at d = 0 was taken as about 5 line stages and the replica cut to 4 stages, which moved code_at_zero to 14 at tt. It is worth about 3 stages, so the replica now has 6 (code 16 at tt and slow, 15 at fast).
 - **In-situ dither measurement.** Measuring refdtc inside the whole TDC with a 100 ps maximum step scattered its steps by about half a step. It is now measured in its own deck at a 2 ps maximum step.
+- **refbuf drivers in one stripe.** The single-stripe last stages doubled the output load through their junctions, and the edge was 79.9 ps at slow. The last three driver stages are now drawn in fingers (29.7, 42.6, 21.6 ps at tt, slow, fast).
+- **Faster TDC stage, not taken.** Fingers alone gave 44.8 ps at slow in a 12-stage chain. A doubled stage in fingers, with refdtc scaled and the replica cut to 4 stages, met every row at tt (26.8 ps) and slow (36.7 ps), but at fast (19.7 ps) the bench's fine window read the flops' 2 to 4 ps time-step scatter as non-monotonic at a 20 ps step and failed to bracket the code edges at 5 ps. The first cut's figures carry the same time-step error.
 
 ## Divider
 
@@ -58,6 +66,11 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **First count 19 instead of 20.** With a static differential input during power-up, the AC-coupled clock gates took about 8 ns to settle and the prescaler divided by 2 and 3 meanwhile. The power-up now holds both inputs at the common mode.
 - **NaN in the slow power-up.** With the bias cell in the deck, a latch regenerated at 103 ns as its tail current crept up, and VBIC self-heating gave a NaN with 1 ns and 0.25 ns steps. At slow the bench now starts from the settled bias cell held at its operating point.
 - **fcount operating point through the transient fallback.** clear was low at the start, so every ripple-counter bit floated in DC. The fcount benches now hold clear high from t = 0, and the operating point converges by gmin stepping at every corner.
+- **Faulted prescaler had no operating point.** With the clock-pair offset at zero the prescaler has no stable point, so prescaler_quiet's start crashed at slow and fast and the fault was not caught. The bench now starts from rest with the settled bias cell on its own supplies.
+- **Bias collapse in a start from rest.** A start from rest with no held state collapsed the bias cell for over 100 ns, and the real prescaler toggled 8 times at slow. The bias cell now stays on steady supplies.
+- **Faulted ring invisible at the output at fast.** The faulted core ran at about 3.3 GHz and the CMOS output never toggled. The bench also counts the core's differential output beyond 50 mV.
+- **Miscounts at the fast-resistor crossings (open).** At the crossings with fast resistors and 1.14 V the bias unit is 29 uA, and prescaler_fmax misses one or two input cycles a period at 1.2 GHz while the divider gives 6 wrong ratios at fast_hot_low (doc/crossings.md). Not traced yet.
+- **Short range-end run.** The dco_ends crossing deck sized its coarse-31 run from the coarse-0 period, which was too short. It steps four codes at a time.
 
 ## Closed loop
 
@@ -73,6 +86,11 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Supply ramp stalled with the retimed counters.** The divider fit's supply ramp stopped on "Timestep too small" at 13.5 ns in the prescaler bias HBT. A 0.2 ns first step fixed it.
 - **Phase step aimed off by the retimed restart.** The retimed restart moves the first divider edge by up to a prescaler period, so the planned 8-step phase step came out +160 ps instead of -278 ps. A short aim run on the same deck now finds that edge, and run b's reference edge is placed from it.
 - **refdtc missing from the loop cells.** The loop bench's cell list lacked refdtc.
+- **Deck DCO faster than the table.** The whole deck's DCO ran 0.35% (tt) and 1.4% (fast) faster than the lone, settled DCO of the table at the same code, so the model's presets were 9 to 28 fine LSB off the deck's lock code and run b's phase walked away. Run b now takes its fine code from the aim run's measured period. A version that projected the aim run's drift forward picked fine 142 instead of about 127 at tt and was dropped.
+- **DCO table taken too early.** The table was taken 1.2 ns after the kick while the period grew by 0.6% up to 25 ns. Each point now starts from a warmed-up state and counts once its period changes by less than 0.05% over ten cycles.
+- **Fine-code glitch after reset.** The fine bus holds its reset code 128 for about 1.7 ns, and the DAC takes over 10 ns to recover, so the aim run's period is taken at its end.
+- **Slow power-up stall (open).** The whole deck's ramp at slow stops on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. A 60 ns ramp, a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall got further, but no slow run b has finished.
+- **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 
 ## Logic
 
@@ -93,3 +111,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Interpolated bias points.** Freezing the ring at interpolated times put the junctions a few mV off, and the operating point failed or took minutes. The frozen points are now taken at exact simulation steps.
 - **gmin stepping.** Skipping gmin stepping broke the transient at tt and slow but was three times faster at fast. A one-point probe now chooses per deck.
 - **Correlated nodes.** Treating the held nodes as independent put the ring's white noise 7 dB too high, so ISF-weighted current sums are used instead.
+- **Static runs of unequal length.** The period with no injected current came from a run of 14 low-band periods while the injected runs were 14 high-band periods long, and in a still-drifting ring that gave the main tail's term the wrong sign (+669 instead of -282 MHz/mA at fast) and a 112 MHz flicker corner. Every static run now stops at the same instant, with central differences of +-20 uA.
+- **Thermal noise counted as flicker.** The kit's resistor labels both of its noise parts alike, and the bias path's thermal noise below its 3 MHz pole was counted as flicker. The parts are now told apart by their spectral shape.
+- **Two copies under mismatch.** Two DCO copies in one deck drew different mismatch and ran 2% apart, so a kicked crossing fell far from the other copy's. Each deck now holds one copy, with a kick-free reference run on the same breakpoints.
+- **Kicks bunched in phase.** Kicks placed by a fixed period bunched in phase under the start-up drift, and the ring's share moved by 3 dB from seed to seed. They are now placed from the crossings of a kick-free run, 12 per node.
+- **Divider fit under mismatch (open).** In mismatch samples 4 and 5 the divider fit's supply ramp stops on a NaN in the HBT model's temperature limiting (the prescaler bias HBT, the mux HBT), so the model bench gives no figure there.

@@ -4,19 +4,30 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## DCO phase noise
 
-We follow Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998, sections on the impulse sensitivity function and on cyclostationary noise). The DCO is fed from the bias cell and loaded by the dcomux input pair, as in the loop. Three kinds of run are made for a band at a code:
+We follow Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998, sections on the impulse sensitivity function and on cyclostationary noise). The DCO is fed from the bias cell and loaded by the dcomux input pair, as in the loop. Every deck holds one copy of the DCO with the same instances in the same order, so a mismatch sample draws the same devices in each of them. A band at a code takes these runs:
 
-- Short runs of one copy (14 periods at 30 time steps a period, the last 5 read) give the period, and the period with 20 uA of DC into the middle stage's main tail and, separately, its latch tail. These static sensitivities (Hz/A) carry every slow source.
-- One transient holds two identical copies of the DCO. Copy k takes 36 charge kicks, 9 on each node of the middle stage (outp, outn, main tail, latch tail), each in its own shuffled ninth of the cycle and at least 1.6 periods apart. Each kick's phase shift is read from the differential crossings of all three stages of copy k against copy r, with the first period after the kick left out, at 40 time steps a period. The reference copy cancels the tail bias's drift after start-up and most of the time-step noise. The ISF of each node is a Fourier series of third order fitted to its 9 samples.
-- Eight bias points are frozen from the last cycle of copy r, at the time steps nearest to its eighths, so that the held voltages are one solution of the circuit (interpolated ones put the pair junctions a few mV off, and the operating point then failed or took minutes). At each, the six ring outputs and both tails of every stage are held by DC sources at their voltages of that instant, and every other node (bias cell, DAC, bank plates) finds its own operating point. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities. One operating point at the first bias point decides the solver path. Where gmin stepping fails there (fast), every point goes to source stepping at once, three times faster. Where it passes (tt), gmin stepping stays, because source stepping alone took minutes a point.
+- A short run (14 periods of the guessed period, the last 5 read) finds the period.
+- A run without kicks, as long as the kick runs, gives the rising output crossings by which the kicks are placed, so that the ring's drift after its start cannot bunch them in phase. Phase zero is a rising crossing.
+- Two transients of the same copy differ only in the kicks. The kicked run takes 48 charge kicks, 12 on each node of the middle stage (outp, outn, main tail, latch tail), each in its own shuffled twelfth of the cycle and at least 1.6 periods apart. The reference run carries the same kick sources at zero charge, so both runs break their time steps at the same instants. Each kick's phase shift is read from the differential crossings of all three stages against the reference run, with the first period after the kick left out, at 40 time steps a period. The ISF of each node is a Fourier series of third order fitted to its 12 samples.
+- Four runs that stop where the kick runs stop inject +20 uA and -20 uA of DC into the middle stage's main tail, and into its latch tail. The central differences are the static sensitivities (Hz/A), which carry every slow source.
+- Eight bias points are frozen from the last cycle of the reference run, at the time steps nearest to its eighths. At each, the six ring outputs and both tails of every stage are held by DC sources, and every other node (bias cell, DAC, bank plates) finds its own operating point. One operating point at the first bias point decides the solver path (source stepping at once where gmin stepping fails, as at fast) and must put vbn, lbias and mbias within 30 mV of the reference run at that instant. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities.
 
-A weighted sum keeps the correlation of a device that feeds two held nodes, such as a pair transistor between its collector and the tail. Treating the nodes as independent put the ring's white part 7 dB higher. For each device the white term is the mean over the bias points of its ISF-weighted density at 1 GHz. The slow term is its excess density at the offset in the static-weighted output, which assumes that the device's transfer to the tails keeps one sign over the cycle. A device that reaches no tail node takes the mean magnitude of its ISF-weighted excess, which bounds it from above. Then
+A weighted sum keeps the correlation of a device that feeds two held nodes, such as a pair transistor between its collector and the tail. Each device's .noise output is split into flicker and thermal parts. A part whose density falls by more than a factor of sqrt(10) over the first decade of the sweep is flicker. The shape decides rather than the name, because the kit's resistor model calls its flicker and thermal parts both `body`. For each device:
 
-    L(df) = sum over devices of (white + slow(df)) / (8 pi^2 df^2)
+- the white term is the mean over the bias points of its ISF-weighted density at 1 GHz,
+- the slow thermal and the flicker terms are the excess over that density at the offset, read from the static-weighted output where the device reaches a tail node (its transfer is assumed to keep one sign over the cycle), and otherwise from the mean magnitude of its ISF-weighted excess, which bounds it from above.
 
-in the form where the ISF is in rad/C, so q_max drops out. The middle stage stands for all three: its ring and tail devices count three times, and the bias cell and DAC, which drive the three stages' tails together, count nine times. The 1/f^3 corner is the offset where the summed slow term equals the white one.
+Then
 
-We checked the kicks against the static runs at tt (high band, coarse 17). The mean of the fitted ISF gave -397 MHz/mA for the main tail against -261 MHz/mA from DC into it, and 1590 against 1383 MHz/mA for the latch tail. Nine or ten samples do not pin the mean of a sharp ISF, so the slow term uses the static figures.
+    L(df) = sum over devices of (white + thermal(df) + flicker(df)) / (8 pi^2 df^2)
+
+in the form where the ISF is in rad/C, so q_max drops out. The middle stage stands for all three: its ring and tail devices count three times, and the bias cell and DAC, which drive the three stages' tails together, count nine times. The thermal noise of the bias path is slow against the cycle but white up to the bias cell's pole (about 3 MHz), so it is white FM at 1 MHz. The 1/f^3 corner is 1 MHz times the flicker term over the white and thermal terms at 1 MHz, so that b (1 + f_c / df) / df^2 gives L(1 MHz) back. The flicker term falls as 1/f^1.00 between 100 kHz and 1 MHz at every corner. Above the bias pole the model's white FM is pessimistic.
+
+The mean of a fitted ISF is a small difference of large values, and twelve samples pin it only roughly. At tt (high band, coarse 20) the kicks give -411 MHz/mA for the main tail and +1197 MHz/mA for the latch tail, against -254 and +1452 MHz/mA from the static runs. A 20 uA step into the main tail moved the frequency by -309 MHz/mA in the first cycle after it and by -257 MHz/mA once settled, about 60 periods later, and a step into the latch tail by +1391 MHz/mA. The slow terms therefore use the static figures.
+
+### Mismatch samples
+
+Two copies of the DCO in one deck draw different devices in a mismatch sample. In tt_sample_1 they ran 2% apart in period (318.5 against 312.2 ps), so after 80 periods the kicked copy was 1.6 periods away from its reference, and the read stopped on a crossing more than a quarter period off. The frozen deck of one copy also drew other devices than the reference copy whose voltages it held. With one copy in every deck the kicked run differs from its reference only by the kicks (the two runs agree exactly up to the first kick), and the frozen and static decks draw the same devices.
 
 ## Edge jitter
 
@@ -29,7 +40,8 @@ from 10 kHz to 100 GHz. This is the output noise voltage over the slope at the s
 | Figure | Stages simulated |
 |---|---|
 | tdc_stage | tdc_inv driving tdc_inv and tdc_saff, mean of rise and fall |
-| tdc_replica | the replica's line stages with tdc_load and the three stages of tdc_ckdrv into 32 flop clocks and 30 fF, plus the mux and refdtc's three inverters counted as line stages |
+| refdtc | its three inverters with every dither bit set, into the replica's tdc_mux and first line stage, mean of rise and fall |
+| tdc_replica | the replica's line stages with tdc_load and the three stages of tdc_ckdrv into 32 flop clocks and 30 fF, plus refdtc and the mux counted as a line stage |
 | refbuf | the Schmitt input and the five inverters, rising reference, into tdc_mux and 50 fF |
 | divider | div_inv and div_inv4 into the TDC mux and 19 fF, mean of rise and fall |
 
@@ -47,37 +59,62 @@ White FM makes each period independent with rms deviation sigma_T. Flicker FM gi
 
 | Function | Returns |
 |---|---|
-| `dco_noise(bench, band, coarse, fine, period_guess)` | frequency, `l_1mhz_dbc`, `corner_hz`, `parts_dbc` (ring, tail, bias), `h0`, `h_minus1`, `white_period_jitter_s`, `flicker_period_psd_s2`, static tail sensitivities and ISF rms and mean |
-| `block_jitter(bench)` | `tdc_stage_s`, `tdc_replica_s`, `refbuf_s`, `divider_s` (rms per edge) and each stage's figure |
+| `dco_noise(bench, band, coarse, fine, period_guess)` | frequency, `l_1mhz_dbc`, `white_1mhz_dbc`, `flicker_1mhz_dbc`, `corner_hz`, `flicker_slope`, `parts_dbc` (ring, tail, bias), `classes_white_dbc` and `classes_flicker_dbc` by device class, `h0`, `h_minus1`, `white_period_jitter_s`, `flicker_period_psd_s2`, static tail sensitivities and ISF rms and mean |
+| `block_jitter(bench)` | `tdc_stage_s`, `tdc_replica_s`, `refbuf_s`, `refdtc_s`, `divider_s` (rms per edge) and each stage's figure |
 | `fm_coefficients(l_1mhz_dbc, corner_hz, f0)` | `h0`, `h_minus1`, `white_period_jitter_s`, `flicker_period_psd_s2` |
 
-A band takes 55 to 130 s of CPU and the CMOS edges about 35 s. benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero.
+A band takes 140 s of CPU at tt and 165 s at slow and fast. benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero. `--bands hb`, `--bands none` and `--no-blocks` narrow a run.
 
 ## Results
 
-Estimates from simulated sensitivities and device noise, schematics with estimated wire loads, at fine code 128. The plan's budget for the DCO is about -98 dBc/Hz at 1 MHz. These figures were made with the first try at the vbn filter in dco_dac (160 kOhm and 1.0 pF), which was taken out again because it drifted the loop deck. The DCOs of this release feed their tails from the DAC diode directly, and the model bench prints their estimate at each corner.
+Estimates from simulated sensitivities and device noise, on the schematics with estimated wire loads, at the codes that the model bench locks at 3.2 GHz. Each row is one run of `benches/noise.py --bands BAND --no-blocks` with the corner's header.
 
-| Corner | Band | f (GHz) | L(1 MHz) (dBc/Hz) | ring | tail | bias | 1/f^3 corner (MHz) | sigma_T white (fs) |
-|---|---|---|---|---|---|---|---|---|
-| tt | hb | 3.190 | -75.5 | -85.7 | -90.2 | -76.1 | 2.9 | 471 |
-| tt | lb | 1.987 | -79.8 | -88.8 | -92.0 | -80.7 | 2.4 | 624 |
-| slow | hb | 3.249 | -78.7 | -87.8 | -91.2 | -79.6 | 2.4 | 339 |
-| slow | lb | 1.993 | -81.9 | -90.8 | -93.9 | -82.9 | 2.4 | 489 |
-| fast | hb | 3.504 | -75.2 | -84.0 | -89.0 | -76.1 | 2.6 | 442 |
-| fast | lb | 2.067 | -80.2 | -88.2 | -92.5 | -81.2 | 2.4 | 567 |
+| Corner | Band, coarse, fine | f (GHz) | L(1 MHz) (dBc/Hz) | white FM | flicker FM | 1/f^3 corner (kHz) | main, latch tail (MHz/mA) |
+|---|---|---|---|---|---|---|---|
+| tt | hb 20, 128 | 3.163 | -75.9 | -77.7 | -80.6 | 513 | -254, +1452 |
+| slow | hb 6, 132 | 3.129 | -77.5 | -79.4 | -82.0 | 543 | -197, +1105 |
+| fast | lb 5, 137 | 3.120 | -76.1 | -77.7 | -81.4 | 423 | -282, +1864 |
+| tt_sample_1 | hb 19, 128 | 3.138 | -75.7 | -77.5 | -80.2 | 537 | -267, +1457 |
+| tt_sample_2 to 5 | hb 20, 128 | 3.135 to 3.169 | -75.9 to -76.2 | -77.7 to -78.0 | -80.6 to -80.8 | 508 to 530 | -243 to -256, +1378 to +1489 |
 
-| Corner | TDC stage (fs) | CKR replica (fs) | refbuf (fs) | divider (fs) | bench CPU (s) |
-|---|---|---|---|---|---|
-| tt | 39 | 208 | 498 | 119 | 149 |
-| slow | 72 | 341 | 704 | 213 | 181 |
-| fast | 25 | 124 | 327 | 75 | 293 |
+The bias path sets the estimate at every corner. At tt, by device class:
 
-The high band at fast cannot reach 3.2 GHz (its slowest code runs at 3.50 GHz), so the low band serves there. The bench CPU at fast is over its 4-minute aim: one frozen operating point of the high band in sixteen takes about 80 s of gmin and then source stepping.
+| Class | Devices | White FM (dBc/Hz) | Flicker FM (dBc/Hz) |
+|---|---|---|---|
+| bias cell | PTAT core, its resistor and PMOS mirrors (xm2, xr1, xm10 lead) | -79.1 | -89.2 |
+| vbn diode | dco_dac xmd, mirrored 50:1 into each main tail | -88.6 | -81.8 |
+| main pair | xq1, xq2 of each stage | -87.5 | -114.7 |
+| main tail | xmt, xmm | -91.4 | -100.4 |
+| loads | xr1, xr2 | -92.9 | -103.2 |
+| DAC | xmr, xml, xmpr and the units | -95.7 | -93.0 |
+| latch tail | xml, xmlf | -105.4 | -98.1 |
+| latch pair | xq3, xq4 | -105.7 | -145.5 |
+| bank | switches and plates | -115.7 | |
+
+CMOS edges, `benches/noise.py --bands none` (rms per edge, fs):
+
+| Corner | TDC stage | CKR replica | refbuf | refdtc | divider | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 39 | 243 | 498 | 142 | 119 | 31 |
+| slow | 72 | 393 | 704 | 232 | 213 | 43 |
+| fast | 25 | 145 | 327 | 86 | 75 | 44 |
+
+refdtc stays under its budget of 0.3 ps (ADPLL architecture, Blocks) at every corner, with every dither bit set.
+
+We checked the kick ISF and its units once at tt (high band, coarse 20, fine 128) against a seeded white current into a ring node, a PWL of 4 ps steps over 100 periods, beside a run with the same source at zero. The rms of the period differences over 90 periods should be Gamma_rms sqrt(S T / 2) / omega_0:
+
+| Node | ISF rms (rad/pC) | Period jitter measured (fs) | Predicted from the ISF (fs) |
+|---|---|---|---|
+| outp | 14.5 | 496 | 475 |
+| main tail | 11.1 | 367 | 363 |
+
+Ninety periods pin the measured figure to about 8%.
 
 ## Findings
 
-- With the filter tried, the DCO missed the budget by about 22 dB at 3.2 GHz, and the bias share was the largest. Most of it was the thermal noise of the vbn filter resistor, which the filter passes below its corner near 1 MHz and the 50:1 tail mirror turns into tail current. The DAC diode's and the bias cell's mirror flicker came next. A larger filter capacitor (a corner well below the loop bandwidth), a smaller tail mirror ratio or a degenerated tail would cut it.
-- Integrating 2 L(f) of the typical high band from 1 to 50 MHz, where the loop no longer suppresses the DCO, gives about 9 ps rms at 3.2 GHz before the loop's peaking and the other sources. The jitter row (12 ps) is therefore at risk until the bias share comes down.
-- The ring devices alone give about -86 dBc/Hz at 3.2 GHz, mostly the pair transistors' collector shot noise and the load resistors. At 5 mW that is a figure of merit of about -149 dBc/Hz, while -98 dBc/Hz would need about -161, so the budget's DCO line needs revisiting as well.
-- The latch tail's static sensitivity is five times the main tail's and of the opposite sign, so noise on lbias (fine DAC) moves the frequency strongly.
+- The 112 MHz corner that the model bench once printed at fast came from the static runs. The first run lasted 14 guessed periods of the low band (500 ps), the injected runs 14 measured periods (320 ps), and the ring was still drifting after its start, so the main tail's term read +669 MHz/mA where runs read at one instant give -282. The same fault raised the bias path's share by about 11 dB, and the thermal noise of that path below its pole was counted as flicker. With both fixed the corner is 0.42 to 0.54 MHz at every corner and in every sample, and its flicker falls as 1/f.
+- At tt the bias cell's thermal noise (white FM -79.1 dBc/Hz) and the vbn diode's flicker (-81.8) lead. Both reach the tails through the 50:1 mirror of vbn, and the main tail's static term (-254 MHz/mA) turns them into frequency. The DAC is next (-91 in all, mostly the flicker of xml and xmr, which reach the latch tails with their five times larger term). The stage's own devices give -84.7, of which the main pair is -87.5.
+- A vbn filter with its corner near 100 kHz removes most of the bias share. Drawn into a copy of the high-band stage at tt as 1.2 MOhm of rhigh (0.5 by 441 um) and 1.35 pF of MIM (30 by 30 um) in each stage, which adds like one shared 400 kOhm and 4 pF, it gave -82.4 dBc/Hz at 1 MHz (white FM -83.3, flicker FM -89.9, corner 222 kHz). The main pair then leads (-87.4), followed by the filter resistor's own thermal noise (-90.4), the main tail (-91.7), the loads (-92.9), the DAC's flicker (-93.0) and the bias cell (-94.4). A larger resistor with the same corner cuts the resistor's share, because its noise above the corner falls as 1/R. Note that the filtered copy ran 2.8% slower at the same code (3.073 against 3.163 GHz), because the tails no longer see the ripple on vbn.
+- The budget's -98 dBc/Hz at 1 MHz and 3.2 GHz (ADPLL architecture, Noise and spur budget) is out of reach for this ring. Its stage devices alone give -84.7 dBc/Hz, a figure of merit of about -148 dB at 5 mW, while -98 would need about -161 dB. The bound for an ideal inverter ring is about -165 dB (Abidi, Phase noise and jitter in CMOS ring oscillators, IEEE Journal of Solid-State Circuits, 2006), and white FM falls only as 1/P at fixed swing and frequency, so the missing 13 dB would cost about 20 times the current. Larger or degenerated tails would change little once vbn is filtered, since the tails give -91 to -92 dBc/Hz. The budget's DCO line should therefore be about -83 dBc/Hz, whose white FM integrated above a 1 MHz loop bandwidth is about 5 ps at 3.2 GHz before the loop's peaking.
+- Kicks placed by the period of the short run bunched in phase, because the ring drifts by about 1% over its first 15 ns. With nine kicks a node placed that way, three kick seeds at tt put the ring's share at -78.0 to -80.9 dBc/Hz and L(1 MHz) at -73.8 to -74.9, and with twelve one node's samples still left a third of the cycle empty. Placed by the crossings of a run without kicks, twelve kicks a node with the same seeds give -86.2 to -87.0 and -75.91 to -75.96.
 - The refbuf figure is dominated by its Schmitt input on the slow 100 MHz sine. A square reference with fast edges would cut it.

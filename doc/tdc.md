@@ -43,7 +43,7 @@ With ring_en high the mux feeds the inverted tap 31 (or tap 15 with ring_half hi
 
 ## Reference buffer
 
-refbuf is a six-transistor Schmitt trigger followed by three inverters tapered by about 3. It drives refdtc, whose first inverter is a line stage (4.8 um of gate against the 2 um of the mux it replaced), and the logic clock root, modelled as 50 fF.
+refbuf is a six-transistor Schmitt trigger followed by five inverters tapered by about 2.2. The last three are drawn as fingers of 2 to 4.5 um. As single stripes their drain junctions doubled the load of the output stage, and the rising edge was 79.9 ps at slow against the 60 ps limit. It drives refdtc, whose first inverter is a line stage (4.8 um of gate against the 2 um of the mux it replaced), and the logic clock root, modelled as 50 fF.
 
 ## Wire loads
 
@@ -83,23 +83,23 @@ All figures come from the schematics with their wire loads, run with `signoff si
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| tdc.step_ps | 35.6 | 49.8 | 25.7 |
-| tdc.code_at_zero | 16 | 16 | 15 |
-| tdc.dnl_max_lsb | 0.58 | 0.37 | 0.87 |
-| tdc.dnl_lock_max_lsb | 0.50 | 0.36 | 0.59 |
-| tdc.dnl_lock_resolution_lsb | 0.093 | 0.089 | 0.086 |
+| tdc.step_ps | 35.3 | 49.8 | 26.0 |
+| tdc.code_at_zero | 16 | 16 | 16 |
+| tdc.dnl_max_lsb | 0.56 | 0.36 | 0.85 |
+| tdc.dnl_lock_max_lsb | 0.47 | 0.50 | 0.34 |
+| tdc.dnl_lock_resolution_lsb | 0.114 | 0.108 | 0.121 |
 | tdc.monotonic_errors | 0 | 0 | 0 |
-| tdc.tdc_current_ma | 0.192 | 0.181 | 0.206 |
+| tdc.tdc_current_ma | 0.192 | 0.181 | 0.205 |
 | tdc.ring32_mhz | 366.8 | 257.8 | 509.1 |
 | tdc.ring16_mhz | 582.7 | 407.9 | 812.6 |
 | tdc.dtc_step_ps | 4.40 | 6.09 | 3.15 |
-| tdc.dtc_step_lsb | 0.124 | 0.122 | 0.123 |
-| tdc.dtc_step_error_pct | 5.0 | 5.8 | 6.6 |
+| tdc.dtc_step_lsb | 0.124 | 0.122 | 0.121 |
+| tdc.dtc_step_error_pct | 4.6 | 6.0 | 7.7 |
 | tdc.dtc_monotonic_errors | 0 | 0 | 0 |
-| tdc.dtc_span_steps | 1.98 | 1.96 | 1.96 |
-| refbuf.edge_ps | 52.8 | 79.9 | 35.8 |
-| refbuf.hysteresis_mv | 295 | 286 | 289 |
-| refbuf.current_ma | 0.054 | 0.048 | 0.061 |
+| tdc.dtc_span_steps | 1.99 | 1.96 | 1.94 |
+| refbuf.edge_ps | 29.7 | 42.6 | 21.6 |
+| refbuf.hysteresis_mv | 295 | 285 | 289 |
+| refbuf.current_ma | 0.047 | 0.042 | 0.055 |
 
 Notes on the figures:
 
@@ -108,5 +108,19 @@ Notes on the figures:
 - refdtc's steps grow slightly with d (the slower edge on x also slows the third inverter), so the worst step error is the first or the last step. Its step follows the TDC step to within 2% over the corners.
 - The ring difference gives t_res = (T32 - T16) / 32. The measured step is 1.12 to 1.13 times that figure at every corner, so the gain trim should scale the ring figure by 1.12.
 - The 16-stage ring stays below 0.82 GHz at fast, well inside the 1.5 GHz that fcount counts.
-- The step misses the 40 ps upper bound at slow, and the refbuf edge misses 60 ps at slow. Both are limited by the inverter speed of the kit at 1.14 V and 125 C. refdtc's larger input load adds 2 to 3 ps to the refbuf edge.
+- The step misses the 40 ps upper bound at slow (see below).
 - The bench took 12.6 minutes at tt, 11.8 at slow and 15.5 at fast on one core.
+
+## Step at the slow corner
+
+The step at slow is set by the stage's own drain junctions and the fixed load of the flop input and tap wire. We tried two changes.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | stage devices in 2 fingers each, widths kept | 44.8 ps at slow in a 12-stage chain with flop loads, against 49.1 ps for the present stage in the same chain, so it was not taken to the bench |
+| 2 | stage of 3 um N and 6.6 um P in 2 and 4 fingers, refdtc's inverters alike and its units 1.8 times larger, replica cut to 4 stages | tdc bench: step 36.7 ps at slow and 26.8 ps at tt with every row met, 19.7 ps at fast from the coarse sweep, with code 16 at zero offset at slow and tt |
+
+Attempt 2 meets the step at every corner, but the bench could not finish its lock window at tt and fast. With a 20 ps time step the fine sweep read code 16 between two readings of 15 at tt, a non-monotonic point. A run of those points at 5 ps and 10 ps showed that the flop decisions move by 2 to 4 ps with the time step. With the fine sweep at 5 ps every row was met at tt, but at fast the fine points, placed from the coarse sweep at 20 ps, no longer bracketed the code edges, and the bench stopped. Both sweeps at one fine time step would cost about 2.5 times the bench time. The design therefore keeps the first cut's stage, and attempt 2 is kept in this note for the next try.
+
+The first cut's figures also carry this time-step error. Its fine sweep at 20 ps read no non-monotonic point, but its lock-window DNL has not been checked at a finer step.
+
