@@ -18,42 +18,42 @@ Calibration searches the five coarse bits of each DCO in turn with the two-phase
 
 ## Results
 
-Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit 8f2ac43 on a clean clone with an empty HOME, which ended SIGNOFF OPEN with every failing item in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
+Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit 8bb216e on a clean clone with an empty HOME, which ended SIGNOFF OPEN with every failing item in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
-| range_low (lowest low-band frequency) | <= 2.0 GHz | 1.434 | 1.149 | 1.818 | dco, schematic |
-| range_high (highest high-band frequency) | >= 3.2 GHz | 4.525 | 3.488 | 5.918 | dco, schematic |
-| band_overlap | >= 100 MHz | 342 | 239 | 469 | dco, schematic |
-| band_coverage (least coarse-code overlap) | >= 0 MHz | 203 | 148 | 295 | dco, schematic |
-| band_overlap_mismatch, band_coverage_mismatch (5 samples at tt) | >= 100, >= 0 MHz | 306, 178 least | | | dco, schematic |
-| lock_time | <= 20 us | 14.6 | 13.4 | no figure | model |
-| bandwidth (farthest from 1 MHz) | 0.75 to 1.25 MHz | 0.82 | 0.95 | no figure | model |
-| phase_margin | >= 50 deg | 59.9 | 61.9 | no figure | model |
-| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 25.1 | 21.4 | no figure | model, estimate |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | no figure | | | model, estimate |
-| lock_typical, lock | locked | 0 | no figure | no figure | loop (two-run form), schematic |
-| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.50 | | | loop run b, schematic |
-| reference_spur (noiseless run b) | <= -35 dBc | -47.3 | no figure | no figure | loop run b, schematic |
-| model_agreement | <= 20% | no figure | no figure | no figure | loop |
+| range_low (lowest low-band frequency) | <= 2.0 GHz | 1.453 | 1.181 | 1.825 | dco, schematic |
+| range_high (highest high-band frequency) | >= 3.2 GHz | 4.606 | 3.609 | 5.921 | dco, schematic |
+| band_overlap | >= 100 MHz | 309 | 227 | 403 | dco, schematic |
+| band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
+| band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 282 least | | | dco, schematic |
+| lock_time (worst of 13 ratios) | <= 20 us | 14.35 | 13.42 | 15.11 | model |
+| bandwidth (farthest from 1 MHz) | 0.75 to 1.25 MHz | 1.062 | 0.945 | 1.029 | model |
+| phase_margin | >= 50 deg | 63.1 | 61.4 | 64.5 | model |
+| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 8.89 | 8.08 | 10.30 | model, estimate |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 8.76 in sample 3, no figure in the other four | | | model, estimate |
+| lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
+| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.25 | 13.62 | 12.69 | loop run b, schematic |
+| reference_spur (noiseless run b) | <= -35 dBc | -38.8 | -53.8 | -38.7 | loop run b, schematic |
+| model_agreement | <= 20% | 21.7 | 3.7 | 21.0 | loop run b against the model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
-The model bench fits every block at its corner and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 20, fine 111 at N = 32, Kp 204 in 2^-10 steps), and at slow the low band serves N = 20 to 22 and the high band the rest (coarse 6 at N = 32). At fast calibration chooses the low band at every ratio (coarse 5 at N = 32), because the high band starts above 3.2 GHz there, and all 13 ratios lock (worst 14.1 us), but the bench then stops: the DCO noise estimate at fast gives a 1/f^3 corner of 112 MHz, which is not credible, and under it the bandwidth case at N = 20 loses lock, so fast prints no model figure. The jitter at tt and slow is almost all the DCO's estimated phase noise (24.3 and 20.9 ps), which is far above the plan's budget (doc/noise.md). With the dither stopped the bandwidth reads 0.82 MHz at tt and 0.95 MHz at slow (bw_nodither_mhz), close to the dithered figure, because the DCO's estimated noise already spreads the phase over several TDC bins. The model runs about 5,700 reference cycles a second with the RTL in cocotb, and the model bench takes about 10 minutes a corner.
+The model bench fits every block at its corner and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 181 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin come from tone runs from which a quiet twin run with the same noise and no tone is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps a tone of a fifth of a step. The jitter is almost all the DCO's estimated phase noise (8.69, 7.40 and 9.94 ps), from -84.7, -86.3 and -83.6 dBc/Hz at 1 MHz with 1/f^3 corners of 0.43 to 0.54 MHz now that vbn is filtered (doc/noise.md). With the dither stopped the bandwidth reads 1.56, 2.35 and 0.96 MHz (bw_nodither_mhz), the bang-bang behaviour of the second review. Under mismatch the noise estimate stops in samples 1 and 2 on a transient operating point of the filtered DCO, and the divider fit's supply ramp stops in samples 4 and 5, so jitter_mismatch stays listed. The model runs about 4,600 reference cycles a second with the RTL in cocotb, and the model bench takes about 16 minutes a corner.
 
-The loop bench fits the transistor blocks at its corner and uses the two-run form of the specification, because run b costs 66 ms a step on the whole transistor deck of 1,835 MOS and 131 HBT devices, which puts a full settling run at about 450 minutes. At tt run a settles in 1.21 us, and run b counts 32 DCO cycles in every divider period, but it is now judged on the transistor edges with a phase step of 8 TDC steps (design review finding 13). Run b starts with the DCO about 10 fine LSB faster than the fitted lock code 97 predicts, so with Kp = 11 the phase error grows from -278 to -499 ps over ten cycles while the code falls from 97 to 92, with the right sign and 0.90 of the fitted KDCO, and the bench prints locked = 0. The first cut's locked = 1 came from the sign check that finding 13 showed to pass a reversed fine bus. At slow run b's supply ramp stops on an ngspice time-step error, and at fast the bench's own preset keeps the high band, which can't reach 3.2 GHz there, while the RTL's calibration in the model chooses the low band. Power and spur come from run b at tt.
+The loop bench uses the model bench's block fits, runs the RTL's calibration in the model at N = 32 at its corner and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b starts with a phase step of about 8 TDC steps, and at every corner the phase error shrinks over its ten reference cycles (from -289 to -167 ps at tt, -425 to -306 ps at slow, -214 to -78 ps at fast) while the DCO period follows the code with 1.03 to 1.05 times the fitted KDCO and every divider period counts 32 DCO cycles, so locked = 1 at tt, slow and fast. The model started from run b's own state follows it within 3.7% at slow but differs by 21.7% and 21.0% of run b's correction at tt and fast, just over the row. A full settling run on the whole transistor deck is estimated at about 450 minutes and is not run (`make loop-full`).
 
 Block figures of the project's own rows:
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| TDC step (ps) | 35.6 | 49.8 | 25.7 | tdc |
+| TDC step (ps) | 35.3 | 49.8 | 26.0 | tdc |
 | TDC code with div and ref together | 16 | 16 | 15 | tdc |
-| worst DNL near the lock code, tenth-of-a-bin sweep (LSB) | 0.50 | 0.36 | 0.59 | tdc |
+| worst DNL near the lock code, tenth-of-a-bin sweep (LSB) | 0.47 | 0.50 | 0.34 | tdc |
 | 32- and 16-stage ring (MHz) | 367, 583 | 258, 408 | 509, 813 | tdc |
-| refdtc step (ps), error against t_res/8 (%) | 4.40, 5.0 | 6.09, 5.8 | 3.15, 6.6 | tdc |
-| refdtc span (TDC steps), monotonic errors | 1.98, 0 | 1.96, 0 | 1.96, 0 | tdc |
-| refbuf edge (ps) | 52.8 | 79.9 | 35.8 | refbuf |
+| refdtc step (ps), error against t_res/8 (%) | 4.40, 4.6 | 6.09, 6.0 | 3.15, 7.7 | tdc |
+| refdtc span (TDC steps), monotonic errors | 1.99, 0 | 1.96, 0 | 1.94, 0 | tdc |
+| refbuf edge (ps) | 29.7 | 42.6 | 21.6 | refbuf |
 | wrong divider ratios of 13, wrong first edges after restart | 0, 0 | 0, 0 | 0, 0 | divider |
 | div high and low (ns) | 3.53, 3.70 | 3.55, 3.68 | 3.51, 3.71 | divider |
 | divider delay (ps) | 588 | 770 | 466 | divider |
@@ -63,9 +63,10 @@ Block figures of the project's own rows:
 | two-phase count of the 2.2 GHz ring (176 expected), error | 0 | 0 | 0 | fcount_fast |
 | bias settling (ns) | 278 | 325 | 241 | bias |
 | output swing at 3.2 GHz into 100 fF (mV) | 356 | 454 | 289 | outbuf |
-| least fine range (% of f) | 9.9 | 9.4 | 10.9 | dco |
+| least fine range (% of f) | 8.6 | 8.2 | 9.2 | dco |
+| vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.058, 0.88 | 153, 0.245, 2.50 | 161, 0.030, 0.39 | dco_start |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step and reference edge at slow, the CML swing at slow, the fine-DAC curvature, the vbn filter and the DAC's switching (both tried and taken out again), and the DCO's phase noise.
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine-DAC curvature and its switching, the model's agreement with run b at tt and fast, and the noise estimate and divider fit under mismatch.
 
 ## Sign-off
 
@@ -79,14 +80,14 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 |---|---|
 | `make cold-start` | calibrates and locks the model with the RTL at N = 32 at tt in a few seconds, from the block fits in `adpll/cold_start_tt.toml`, and prints each AFC count and decision, the chosen band and codes, the trimmed gains and the lock time (`make cold-start-params` fits the blocks again and rewrites that file, about 8 minutes) |
 | `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`), the logic's cocotb cases among them |
-| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 10 minutes on one core) |
+| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 16 minutes on one core) |
 | `make loop` | runs the closed loop on transistors at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
 | `make logic` | runs the self-checking logic bench around the model and the reset test in Icarus |
 | `make regs` | regenerates the register block, the C header and the register table from `rtl/regs/adpll_regs.rdl` |
 | `make crossings` | runs each block's shortest bench at the specification's crossings of process, supply, temperature and passives (`mk/crossings.toml`), outside CI, with the logs in `build/crossings/` |
 | `make loop-full` | the full transistor settling run, outside CI (estimated at about 450 minutes) |
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit 8f2ac43 on this 8-core machine took 2,102 s (35.0 minutes), five minutes over that aim, and the run of 39c5b86 before it took 1,863 s. The loop bench (about 38 CPU minutes at tt, one chain) and the model bench (eight runs of about 10 minutes) set that time, and the miss is listed in `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit 8bb216e on this 8-core machine took 3,438 s (57.3 minutes), over that aim, and the miss is listed in `signoff/pending`. The loop bench (32 to 38 CPU minutes a corner, one chain each), the model bench (about 16 minutes a corner and for each of five mismatch samples) and the dco bench (12 to 17 minutes a run) set that time.
 
 ## Layout of the repository
 

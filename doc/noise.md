@@ -118,3 +118,4 @@ Ninety periods pin the measured figure to about 8%.
 - The budget's -98 dBc/Hz at 1 MHz and 3.2 GHz (ADPLL architecture, Noise and spur budget) is out of reach for this ring. Its stage devices alone give -84.7 dBc/Hz, a figure of merit of about -148 dB at 5 mW, while -98 would need about -161 dB. The bound for an ideal inverter ring is about -165 dB (Abidi, Phase noise and jitter in CMOS ring oscillators, IEEE Journal of Solid-State Circuits, 2006), and white FM falls only as 1/P at fixed swing and frequency, so the missing 13 dB would cost about 20 times the current. Larger or degenerated tails would change little once vbn is filtered, since the tails give -91 to -92 dBc/Hz. The budget's DCO line should therefore be about -83 dBc/Hz, whose white FM integrated above a 1 MHz loop bandwidth is about 5 ps at 3.2 GHz before the loop's peaking.
 - Kicks placed by the period of the short run bunched in phase, because the ring drifts by about 1% over its first 15 ns. With nine kicks a node placed that way, three kick seeds at tt put the ring's share at -78.0 to -80.9 dBc/Hz and L(1 MHz) at -73.8 to -74.9, and with twelve one node's samples still left a third of the cycle empty. Placed by the crossings of a run without kicks, twelve kicks a node with the same seeds give -86.2 to -87.0 and -75.91 to -75.96.
 - The refbuf figure is dominated by its Schmitt input on the slow 100 MHz sine. A square reference with fast edges would cut it.
+- Both DCOs now filter vbn (about 3 MOhm of rhigh and 2 pF of MIM, a corner near 25 kHz). In the CI run of 8bb216e the model bench's estimate of the DCO at its 3.2 GHz lock point is -84.7, -86.3 and -83.6 dBc/Hz at 1 MHz (white FM, tt, slow, fast) with 1/f^3 corners of 428, 537 and 465 kHz, and the model's jitter is 8.89, 8.08 and 10.30 ps, of which the DCO gives 8.69, 7.40 and 9.94 ps. The figures above the filter (Results) were taken on the first-cut DCO.
