@@ -89,7 +89,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Deck DCO faster than the table.** The whole deck's DCO ran 0.35% (tt) and 1.4% (fast) faster than the lone, settled DCO of the table at the same code, so the model's presets were 9 to 28 fine LSB off the deck's lock code and run b's phase walked away. Run b now takes its fine code from the aim run's measured period. A version that projected the aim run's drift forward picked fine 142 instead of about 127 at tt and was dropped.
 - **DCO table taken too early.** The table was taken 1.2 ns after the kick while the period grew by 0.6% up to 25 ns. Each point now starts from a warmed-up state and counts once its period changes by less than 0.05% over ten cycles.
 - **Fine-code glitch after reset.** The fine bus holds its reset code 128 for about 1.7 ns, and the DAC takes over 10 ns to recover, so the aim run's period is taken at its end.
-- **Slow power-up stall (open).** The whole deck's ramp at slow stops on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. A 60 ns ramp, a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall got further, but no slow run b has finished.
+- **Slow power-up stall.** The whole deck's ramp at slow stopped on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. The ramp is now 60 ns, followed by a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall, and run b ran and locked at slow in the CI run of 8bb216e.
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 
 ## Logic
@@ -116,3 +116,5 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Two copies under mismatch.** Two DCO copies in one deck drew different mismatch and ran 2% apart, so a kicked crossing fell far from the other copy's. Each deck now holds one copy, with a kick-free reference run on the same breakpoints.
 - **Kicks bunched in phase.** Kicks placed by a fixed period bunched in phase under the start-up drift, and the ring's share moved by 3 dB from seed to seed. They are now placed from the crossings of a kick-free run, 12 per node.
 - **Divider fit under mismatch (open).** In mismatch samples 4 and 5 the divider fit's supply ramp stops on a NaN in the HBT model's temperature limiting (the prescaler bias HBT, the mux HBT), so the model bench gives no figure there.
+- **Lost divider edges at fast.** The divider fit at fast gave a delay of -442 ps from the counted DCO edge, and the model, which makes each divider edge once the DCO reaches its count, put some edges after the CKR edge, so the TDC saw no edge in 1 to 3% of cycles. The tone runs read +55 dB and 0 degrees, and later 11 of 13 ratios stayed in TRIM. The model now takes the delay within one prescaler cycle (808 ps at fast).
+- **Tone fits swamped by the loop's noise.** The loop's own wander (about 20 ps rms) swamped a tone of a fifth of a step over 8,192 cycles, so single points scattered by 5 dB and margins read 55 to 102 degrees at tt. Each tone run now subtracts a quiet twin run from reset with the same seed and no tone, which must draw the same random numbers.
