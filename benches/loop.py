@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
+from adpll import agreement, bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.deck import F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
 
@@ -476,9 +476,8 @@ def main():
         xtor = step_run(bench, fit, macros)
         agreement_error = None
         try:
-            from adpll import agreement
             step_error = agreement.step_error_pct(xtor["start"], xtor["record"], bench.workdir)
-        except (ImportError, RuntimeError, ValueError) as error:
+        except (RuntimeError, ValueError) as error:
             step_error, agreement_error = None, f"no model comparison with run b: {error}"
         step_s, full_minutes = estimate(xtor)
         spent = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
