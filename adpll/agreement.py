@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "loop_filter_cosim"
 SOURCES = (ROOT / "rtl" / "loop_filter_cosim.sv", ROOT / "rtl" / "loop_filter.sv")
 STAGES = 32
+BITS = 8
 HALF_NS = 5
 MATCH_S = 1e-12                 # agreement of figures that run b writes twice
 PERIOD_SPREAD = 0.02            # start period from the divider against the mean DCO period
@@ -77,6 +78,11 @@ def read_start(start):
     delay = _number(_field(start, "divider_delay_s", "start"), "start divider_delay_s")
     restart = _number(_field(start, "restart_fall_s", "start"), "start restart_fall_s")
     registers = _field(start, "registers", "start")
+    steps = _field(start, "fine_steps", "start")
+    rise = _series(_field(steps, "rise_s", "start fine_steps"), "start fine_steps rise_s", BITS)
+    fall = _series(_field(steps, "fall_s", "start fine_steps"), "start fine_steps fall_s", BITS)
+    if rise.size != BITS or fall.size != BITS:
+        raise ValueError(f"start fine_steps must hold {BITS} rise and {BITS} fall figures")
 
     preset = _integer(_field(registers, "fine", "registers"), "registers fine", 0, 255)
     for name in LOAD_REGISTERS:
@@ -114,7 +120,8 @@ def read_start(start):
                              f"{mean_period * 1e12:.3f} ps, not N = {RATIO}")
     return {"references": references.tolist(), "divider_edges": edges.tolist(), "lock_target": target,
             "ckr_delay": ckr_delay, "period": period, "tdc_step": step, "kdco": kdco, "divider_delay": delay,
-            "preset": preset, "kp": kp, "ki": ki, "ratio": RATIO}
+            "preset": preset, "kp": kp, "ki": ki, "ratio": RATIO, "fine_rise": rise.tolist(),
+            "fine_fall": fall.tolist()}
 
 
 def read_record(record, state):
@@ -151,7 +158,8 @@ class StepWorld:
 
     Divider edges up to the first code change are run b's. Later edges come N DCO cycles after
     the counted edge of the one before, with the DCO at the start period moved by KDCO for every
-    code away from the preset. Codes act from the rising CKR edge on which they are put out.
+    code away from the preset. Codes act from the rising CKR edge on which they are put out, and
+    each change adds the fine DAC's measured excess phase of the bits that it toggles.
     """
 
     def __init__(self, state, cycles):
@@ -171,6 +179,14 @@ class StepWorld:
         if frequency <= 0:
             raise ValueError(f"code {code} stops the DCO")
         return frequency
+
+    def excess(self, old, new):
+        """Advance of a code change in s, summed over the bits that toggle."""
+        total = 0.0
+        for bit in range(BITS):
+            if (old >> bit) & 1 != (new >> bit) & 1:
+                total += self.state["fine_rise"][bit] if (new >> bit) & 1 else self.state["fine_fall"][bit]
+        return total
 
     def code_at(self, segment):
         if segment < 0:
@@ -196,6 +212,12 @@ class StepWorld:
                 remaining -= frequency * (end - time)
                 time = end
                 segment += 1
+                old, new = self.code_at(segment - 1), self.code_at(segment)
+                if new != old:
+                    remaining -= self.frequency(new) * self.excess(old, new)
+                    if remaining <= 0:
+                        time += remaining / self.frequency(new)
+                        break
             self.edges.append(time + delay)
         return self.edges[index - 1]
 

@@ -2,11 +2,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from adpll import dco_table, deck, fits, measure
+from adpll import dco_table, deck, fine_step, fits, measure
 from adpll.bench_env import BenchError
 from adpll.model import T_REF, Params, tdc_line
 
 DIVIDER_RATIO = 32
+
+# FINE DAC STEPS
+# Each bit is toggled from mid-scale at a mid coarse code, and the model sums the bits that a code
+# change toggles.
+STEP_COARSE = 16
+STEP_BASE = 128
 
 # RING FIT
 # One TDC runs its ring with 32 stages and then with 16, and each length is timed over whole periods
@@ -85,9 +91,10 @@ def tdc_shape(tdc):
 
 def fit_blocks(bench, log):
     """Every block fit at the bench's corner, and the model's parameters made from them."""
-    tables = {}
+    tables, steps = {}, {}
     for band in ("lb", "hb"):
         tables[band], _ = dco_table.fit_band(bench, band, log)
+        steps[band] = fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log)
     tdc = fits.fit_tdc(bench)
     t_res = tdc["step"]
     divider = fits.fit_divider(bench, DIVIDER_RATIO / T_REF)
@@ -98,11 +105,10 @@ def fit_blocks(bench, log):
         f"{rings['short'] / 1e6:.1f} MHz")
     log(f"divider: {divider['delay'] * 1e12:.1f} ps from the counted DCO edge ({divider['steady_delay'] * 1e12:.1f} ps "
         f"within one prescaler cycle, which the model takes), high for {divider['high']} DCO cycles")
-    log("fine DAC: the excess phase of a one-LSB step is not measured here and is taken as zero")
     params = Params(dco=tables, tdc_bins=bins, tdc_offset_s=offset, ring32_hz=rings["long"],
                     ring16_hz=rings["short"], refdtc_s=refdtc_steps(bench, t_res, log),
                     divider_delay_s=divider["steady_delay"], ckr_delay_s=tdc["ckr_delay"],
-                    div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF))
+                    div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps)
     return Blocks(params, tdc, divider)
 
 

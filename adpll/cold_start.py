@@ -19,6 +19,7 @@ import cocotb  # noqa: E402
 from adpll import cosim  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.dco_table import DcoTable, sample_points  # noqa: E402
+from adpll.fine_step import FineSteps  # noqa: E402
 from adpll.model import T_REF, Params, World  # noqa: E402
 
 PARAMETERS = ROOT / "adpll" / "cold_start_tt.toml"
@@ -55,6 +56,9 @@ def parameter_text(params, command):
         lines += ["", f"[dco.{band}]", "points = ["]
         lines += [f"  [{coarse}, {fine}, {value!r}]," for coarse, fine, value in points]
         lines.append("]")
+    for band in ("lb", "hb"):
+        steps = params.fine_steps[band]
+        lines += ["", f"[fine_steps.{band}]", f"rise_s = {_values(steps.rise)}", f"fall_s = {_values(steps.fall)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -71,6 +75,8 @@ def read_parameters(path=PARAMETERS):
         values["dco"] = {band: DcoTable.from_points({(int(coarse), int(fine)): float(value)
                                                      for coarse, fine, value in data["dco"][band]["points"]})
                          for band in ("lb", "hb")}
+        values["fine_steps"] = {band: FineSteps(data["fine_steps"][band]["rise_s"], data["fine_steps"][band]["fall_s"])
+                                for band in ("lb", "hb")}
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: {error!r}") from None
     finite = [math.isfinite(values[name]) for name in SCALARS] + [np.all(np.isfinite(values[name])) for name in ARRAYS]
@@ -80,7 +86,7 @@ def read_parameters(path=PARAMETERS):
 
 
 def fit(workdir):
-    """Block fits at tt through ngspice, about 8 minutes on one core, written to the parameter file."""
+    """Block fits at tt through ngspice, about 12 minutes on one core, written to the parameter file."""
     from adpll import bench_env, deck
     from adpll.blocks import fit_params
 

@@ -23,7 +23,7 @@ REF_EDGE_S = REF_FALL_S + T_REF / 2
 REF_SLEW_S = 100e-12
 POWER_RAMP_S = 20e-9
 POWER_UP_S = 500e-9
-POWER_UP_STEPS = (1e-9, 0.2e-9)
+POWER_UP_STEPS = ((1e-9, 1e-9), (0.2e-9, 1e-9), (0.2e-9, 50e-12))  # first and longest step of each try
 POWER_SPLIT_S = 60e-9
 POWER_HOLD_STEP_S = 1e-9
 HOLD_FINE_STEP_S = 50e-12
@@ -454,21 +454,25 @@ def power_up(bench, body, name, override=None, stop=POWER_UP_S):
     the DCO stages and the TDC each give trouble), so a slow ramp of the supplies finds it,
     bias start-up included, and the loop run starts from it.
     """
-    for attempt, step in enumerate(POWER_UP_STEPS):
+    for attempt, (step, longest) in enumerate(POWER_UP_STEPS):
         control = [".options method=gear", ".control", "set num_threads=1", "set filetype=ascii",
-                   f"tran {step:.1e} {stop:.4e} {stop - 2e-9:.4e} 1e-9", f"write {name}.raw", "rusage all",
+                   f"tran {step:.1e} {stop:.4e} {stop - 2e-9:.4e} {longest:.1e}", f"write {name}.raw", "rusage all",
                    "quit", ".endc", ".end"]
         try:
             run(bench, f"{name}\n{body}\n" + "\n".join(control) + "\n", name)
             break
         except BenchError:
-            # A ramp that stalls on a too-small time step is run again with a finer first step,
-            # which moves the breakpoints that the stall sits on.
+            # A ramp that stalls on a too-small time step is run again with a finer first step, which
+            # moves the breakpoints that the stall sits on, and then with 50 ps steps throughout. In
+            # two mismatch samples the divider fit's ramp stalled with 1 ns steps in an HBT whose model
+            # met a NaN (the prescaler bias at 14 ns, the mux at 54 ns), and 50 ps steps went through.
             log = Path(bench.workdir) / f"{name}.log"
             stalled = log.is_file() and "Timestep too small" in log.read_text()
             if not stalled or attempt == len(POWER_UP_STEPS) - 1:
                 raise
-            print(f"{name}: time step too small, again with a first step of {POWER_UP_STEPS[attempt + 1]:.1e} s")
+            step, longest = POWER_UP_STEPS[attempt + 1]
+            print(f"{name}: time step too small, again with steps of {step:.1e} s first and {longest:.1e} s "
+                  "at most", flush=True)
     return initial_conditions(Path(bench.workdir) / f"{name}.raw", name, override)
 
 

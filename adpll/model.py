@@ -59,8 +59,7 @@ class Params:
     ckr_delay_s: float                      # reference edge to the rising CKR edge
     div_high_s: float = 5e-9
     restart_edges: int = 2                  # retiming flops of restart on the prescaler output
-    fine_step_up_s: float = 0.0             # excess phase of a one-LSB step up, s of output advance
-    fine_step_down_s: float = 0.0           # excess phase of a one-LSB step down
+    fine_steps: dict = field(default_factory=dict)  # band to its FineSteps; a band without one steps at once
     t_ref: float = T_REF
     noise: Noise = field(default_factory=Noise)
 
@@ -398,10 +397,9 @@ class World:
 
         # FINE STEP TRANSIENT
         self._update_frequency()
-        step = codes.fine - old.fine
-        if step and self.frequency > 0:
-            excess = params.fine_step_up_s if step > 0 else params.fine_step_down_s
-            self.phase += self.frequency * excess * abs(step)
+        steps = params.fine_steps.get("hb" if codes.sel else "lb")
+        if codes.fine != old.fine and self.frequency > 0 and steps is not None:
+            self.phase += self.frequency * steps.excess(old.fine, codes.fine)
 
         # DCO NOISE
         if self.params.noise.dco_white_dbc is not None and self.frequency > 0:

@@ -271,7 +271,7 @@ def _start(copy, stages):
     return f"istart_{copy} 0 x{copy}.{stages[0][1]} pulse(0 50u 20p 10p 10p 30p 1)"
 
 
-def _common(bench, band, coarse, fine, copies):
+def _common(bench, band, coarse, fine, copies, nodesets=""):
     lines = [bench.includes().rstrip(), (ROOT / "spice" / f"dco_{band}.sp").read_text(),
              "* SUPPLIES, BIAS AND CODES", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
              "xbias vdd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc 0 bias"]
@@ -279,7 +279,50 @@ def _common(bench, band, coarse, fine, copies):
     for index, copy in enumerate(copies):
         lines += _dco_lines(band, copy, f"ib{2 * index}", f"ib{2 * index + 1}")
     lines += [f"rspare{unit} ib{unit} vcc 1" for unit in range(2 * len(copies), 8)]
+    if nodesets:
+        lines += ["* STARTING POINT", nodesets.rstrip()]
     return lines
+
+
+def nodesets_from_raw(path):
+    """.nodeset lines for the node voltages of the last point of an ASCII raw file.
+
+    Internal nodes of the compiled models (their names hold '#') are left out.
+    """
+    names, table = _raw_columns(path)
+    nodes = [(name, table[-1, index]) for index, name in enumerate(names)
+             if name.startswith("v(") and "#" not in name]
+    if not nodes:
+        raise ValueError(f"{path} holds no node voltage")
+    return "".join(f".nodeset {name}={value:.6g}\n" for name, value in nodes)
+
+
+def without_nodes(nodesets, nodes):
+    """nodesets less the lines of the given nodes."""
+    held = {f"v({node})" for node in nodes}
+    return "".join(line + "\n" for line in nodesets.splitlines() if line.split()[1].split("=")[0] not in held)
+
+
+def starting_point(bench, band, coarse, fine):
+    """.nodeset lines for the single-copy decks, from an operating point with vbn tied to ibias.
+
+    vbn reaches ibias only through the DAC's filter resistor (about 3 Mohm), so gmin stepping holds
+    it near ground, with the tails off, until its last steps, where the whole ring turns on at once.
+    In two mismatch samples the operating point failed there with every fallback. Tied to ibias
+    (the start-up short closed), vbn moves by under a millivolt and the point is found. The decks
+    keep the filter and only start from these voltages. Where this point fails too, the decks run
+    without them.
+    """
+    name = f"noise_{band}_start"
+    lines = [f"dco starting point for noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
+    lines += ["rtie_r xr.vbn ib0 1", f".options {DECK_OPTIONS}", ".control", "set num_threads=1",
+              "set filetype=ascii", "op", f"write {name}.raw", "quit", ".endc", ".end"]
+    try:
+        ngspice.run("\n".join(lines) + "\n", bench.workdir, name)
+        return nodesets_from_raw(Path(bench.workdir) / f"{name}.raw")
+    except (RuntimeError, OSError, ValueError) as error:
+        print(f"{name}: no starting point ({error}), the decks find their own", flush=True)
+        return ""
 
 
 def _crossing_nodes(copy, stages):
@@ -345,7 +388,8 @@ def _run(bench, text, name):
         raise BenchError(f"{name}: {error}") from None
 
 
-def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN):
+def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN,
+               nodesets=""):
     """Period of the band at a code over the last periods of one run of a single copy.
 
     inject names a kicked node of the middle stage that takes current in DC. The run lasts periods
@@ -353,7 +397,7 @@ def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CUR
     """
     stages = ring_stages(band)
     name = f"noise_{band}_period" + (f"_{inject}_{'up' if current > 0 else 'down'}" if inject else "")
-    lines = [f"dco period for noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
+    lines = [f"dco period for noise, {band}"] + _common(bench, band, coarse, fine, ["r"], nodesets)
     lines.append(_start("r", stages))
     if inject:
         lines.append(f"istatic 0 {_kicked_node('r', stages, inject)} dc {current:.4e}")
@@ -373,7 +417,7 @@ def kick_run_periods(period):
     return kick_schedule(period)[-1][0] / period + KICK_GAP + 1
 
 
-def static_sensitivity(bench, band, coarse, fine, period, stop):
+def static_sensitivity(bench, band, coarse, fine, period, stop, nodesets=""):
     """Angular frequency change per ampere of DC into each tail node (rad/s/A), for slow noise.
 
     The DCO still drifts by about 1% over its first 15 ns, so the period must be read at the same
@@ -384,7 +428,7 @@ def static_sensitivity(bench, band, coarse, fine, period, stop):
     periods = stop / period
     sensitivity = {}
     for node in SLOW_NODES:
-        up, down = (dco_period(bench, band, coarse, fine, period, node, sign * STATIC_CURRENT, periods)
+        up, down = (dco_period(bench, band, coarse, fine, period, node, sign * STATIC_CURRENT, periods, nodesets)
                     for sign in (1, -1))
         sensitivity[node] = 2 * math.pi * (1 / up - 1 / down) / (2 * STATIC_CURRENT)
     return sensitivity
@@ -431,7 +475,7 @@ def _pulse(schedule, node, period, scale=1.0):
     return " ".join(points)
 
 
-def dco_isf(bench, band, coarse, fine, period):
+def dco_isf(bench, band, coarse, fine, period, nodesets=""):
     """Phase sensitivity (rad/C) of the middle stage's nodes at their kick phases, and the frozen bias.
 
     A run without kicks places the kicks by its rising output crossings. Two transients of the same
@@ -445,7 +489,8 @@ def dco_isf(bench, band, coarse, fine, period):
     stages = ring_stages(band)
     output = _crossing_nodes("r", stages)[-1]
     name = f"noise_{band}_isf_pilot"
-    lines = [f"dco phases for the kicks, {band}"] + _common(bench, band, coarse, fine, ["r"]) + [_start("r", stages)]
+    lines = [f"dco phases for the kicks, {band}"] + _common(bench, band, coarse, fine, ["r"], nodesets)
+    lines.append(_start("r", stages))
     pilot_stop = (kick_run_periods(period) + 3) * period
     pilot = _run(bench, "\n".join(lines + _tran_control(name, period, pilot_stop, [f"v({node})" for node in output]))
                  + "\n", name)
@@ -459,7 +504,7 @@ def dco_isf(bench, band, coarse, fine, period):
     runs = {}
     for run, scale in (("reference", 0.0), ("kicked", 1.0)):
         name = f"noise_{band}_isf_{run}"
-        lines = [f"dco kicks for noise, {band}, {run}"] + _common(bench, band, coarse, fine, ["r"])
+        lines = [f"dco kicks for noise, {band}, {run}"] + _common(bench, band, coarse, fine, ["r"], nodesets)
         lines += ["* KICKS"]
         for node in KICK_NODES:
             lines.append(f"ikick_{node} 0 {_kicked_node('r', stages, node)} pwl({_pulse(schedule, node, period, scale)})")
@@ -602,7 +647,7 @@ def check_bias(held, running, name, tolerance=BIAS_TOLERANCE):
                              "in the running DCO")
 
 
-def frozen_noise(bench, band, coarse, fine, isf, weights, static):
+def frozen_noise(bench, band, coarse, fine, isf, weights, static, nodesets=""):
     """Noise densities at the frozen bias points, each device's share listed.
 
     The six ring outputs and the main and latch tail of every stage are held by DC sources at their
@@ -610,12 +655,13 @@ def frozen_noise(bench, band, coarse, fine, isf, weights, static):
     operating point. At each point two outputs are read: the sum of the middle stage's held-node
     currents weighted by their ISF there (weights[point], rad/C), and the sum of its two tail
     currents weighted by their static sensitivities (static, rad/s/A). Each keeps the correlation
-    of a device that feeds two nodes.
+    of a device that feeds two nodes. The free nodes start from nodesets, the held ones go without.
     """
     stages = ring_stages(band)
     nodes = _stage_nodes("r", stages)
     measured = {name: nodes.index(_kicked_node("r", stages, name)) for name in KICK_NODES}
-    lines = [f"dco frozen noise, {band}"] + _common(bench, band, coarse, fine, ["r"])
+    free = without_nodes(nodesets, nodes)
+    lines = [f"dco frozen noise, {band}"] + _common(bench, band, coarse, fine, ["r"], free)
     lines += ["* HELD NODES"]
     first = isf["frozen"][0]
     for index, node in enumerate(nodes):
@@ -828,12 +874,13 @@ def dco_noise(bench, band, coarse, fine, period_guess=None):
     if band not in ("lb", "hb"):
         raise BenchError(f"no band {band!r}")
     guess = period_guess or (1 / 3.2e9 if band == "hb" else 1 / 2.0e9)
-    period = dco_period(bench, band, coarse, fine, guess)
-    isf = dco_isf(bench, band, coarse, fine, period)
-    static = static_sensitivity(bench, band, coarse, fine, period, isf["stop"])
+    nodesets = starting_point(bench, band, coarse, fine)
+    period = dco_period(bench, band, coarse, fine, guess, nodesets=nodesets)
+    isf = dco_isf(bench, band, coarse, fine, period, nodesets)
+    static = static_sensitivity(bench, band, coarse, fine, period, isf["stop"], nodesets)
     gammas = isf_at(isf, isf["phases"])
     weights = [{node: float(gammas[node][point]) for node in KICK_NODES} for point in range(len(isf["phases"]))]
-    spectra = frozen_noise(bench, band, coarse, fine, isf, weights, static)
+    spectra = frozen_noise(bench, band, coarse, fine, isf, weights, static, nodesets)
     tails = tail_devices(Path(bench.netlist).read_text(), band)
     terms, frequency = combine(isf, spectra, tails)
     try:

@@ -279,6 +279,13 @@ def step_run(bench, fit, macros, name="xtor"):
     return result
 
 
+def fine_steps_record(fit):
+    steps = fit.get("fine_steps")
+    if steps is None:
+        raise BenchError(f"no fine DAC step response for band {fit['band']}")
+    return {"rise_s": [float(value) for value in steps.rise], "fall_s": [float(value) for value in steps.fall]}
+
+
 def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, references):
     """What run b holds before its first code change, for a model started from the same state.
 
@@ -304,6 +311,7 @@ def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, refere
         "reference_edges_s": [float(value) for value in references],
         "tdc_step_s": fit["step"],
         "kdco_hz": fit["kdco"],
+        "fine_steps": fine_steps_record(fit),
         "registers": {"fine": preset, "integral_code": preset, "value_code": preset, "fraction": 0, "residue": 0,
                       "kp": macros["KP"], "ki": macros["KI"], "dither": 0, "dither_stop": 1},
     }

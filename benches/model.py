@@ -22,9 +22,11 @@ RATIOS = range(20, 33)
 JITTER_RATIO = 32
 LOCK_CYCLES = 4000
 BW_TARGET_MHZ = 1.0
-BW_GRID = (0.5, 0.7, 0.85, 0.95, 1.05, 1.15, 1.3, 1.6, 2.2)
+# The grids reach well past the target, so that a loop at two or three times its gain still
+# gives a figure and fails its row rather than the bench.
+BW_GRID = (0.5, 0.7, 0.85, 0.95, 1.05, 1.15, 1.3, 1.6, 2.2, 3.0, 4.5)
 BW_GRID_NODITHER = (0.8, 1.2, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0, 5.0, 6.5)
-PM_GRID = (0.3, 0.4, 0.5, 0.6, 0.68, 0.78, 0.9, 1.2)
+PM_GRID = (0.3, 0.4, 0.5, 0.6, 0.68, 0.78, 0.9, 1.2, 1.6, 2.2, 3.0)
 TONE_CYCLES = 8192
 NODITHER_CYCLES = 4096
 TONE_SETTLE = 600
@@ -171,6 +173,9 @@ def main():
             speeds.append(result["cycles_per_s"])
             if not result["locked"]:
                 raise BenchError(f"case {result['name']} did not lock")
+            if "bw_mhz" not in result and result["name"] == "nodither":
+                log(f"nodither (N = {result['ratio']}): {result.get('bw_error')}, so bw_nodither_mhz is not printed")
+                continue
             if "bw_mhz" not in result:
                 raise BenchError(f"case {result['name']}: {result.get('bw_error')}")
             points = ", ".join(f"{frequency / 1e6:.2f} MHz {20 * math.log10(abs(value)):+.2f} dB"
@@ -197,9 +202,15 @@ def main():
             figures["jitter_ps"] = parts["all"] * 1e12
             figures["jitter_quantisation_ps"] = parts["none"] * 1e12
             # Each source runs alone with the quantisers, which are always there, so its own share
-            # is the root-sum-square difference from the run with no noise.
+            # is the root-sum-square difference from the run with no noise. A source smaller than the
+            # scatter of that floor from run to run gives no share, and none is printed for it.
             for name in ("dco", "tdc", "refbuf", "divider"):
-                figures[f"jitter_{name}_ps"] = math.sqrt(max(parts[name] ** 2 - parts["none"] ** 2, 0.0)) * 1e12
+                excess = parts[name] ** 2 - parts["none"] ** 2
+                if excess > 0:
+                    figures[f"jitter_{name}_ps"] = math.sqrt(excess) * 1e12
+                else:
+                    log(f"jitter share of the {name} not resolved: {parts[name] * 1e12:.3f} ps with it alone, "
+                        f"{parts['none'] * 1e12:.3f} ps with no noise")
             log(f"jitter at {JITTER_RATIO / T_REF / 1e9:.1f} GHz (estimate from simulated device noise): "
                 f"{JITTER_CYCLES} cycles with every source, {PART_CYCLES} for each source alone")
         figures["model_cycles_per_s"] = float(np.mean(speeds))

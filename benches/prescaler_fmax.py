@@ -11,7 +11,7 @@ from adpll.bench_env import BenchError
 # Top input frequency of each corner, the fastest DCO code with margin, and the slowest. The
 # crossings of make crossings take the dco_ends top with about 3% margin.
 TOP = {"tt": 5.2e9, "slow": 3.4e9, "fast": 6.0e9,
-       "slow_cold": 4.0e9, "fast_hot_low": 5.3e9, "slow_fast_passives": 4.7e9, "fast_slow_passives": 4.7e9}
+       "slow_cold": 4.0e9, "fast_hot_low": 5.65e9, "slow_fast_passives": 4.93e9, "fast_slow_passives": 4.7e9}
 BOTTOM = 1.2e9
 SETTLE = 4e-9
 PERIODS = {"top": 12, "bottom": 6}

@@ -137,7 +137,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - A step comparison in % of the step fails a correct model and passes one with half or 1.6 times the loop gain.
      - high
      - The model starts from the state that run b measures before its first code change, and the difference is taken in % of run b's own correction.
-     - Loop bench row model_agreement: the model replays the loop filter's RTL from run b's start state and is compared cycle by cycle (adpll/agreement.py, with unit tests that fail a factor of 2 in KDCO either way). The row is not met yet and stands in ``signoff/pending``.
+     - Loop bench row model_agreement: the model replays the loop filter's RTL from run b's start state, with the fine DAC's measured rise and fall of each bit, and is compared cycle by cycle (adpll/agreement.py, with unit tests that fail a factor of 2 in KDCO either way). Without the step response the model differed by 21.7 % and 21.0 % at tt and fast. With it the branch runs of the loop bench gave 7.0 %, 7.1 % and 6.1 % at tt, slow and fast.
    * - 15
      - restart from the CKR domain is not retimed to the prescaler, so a release in the setup window puts the first divider edge up to two prescaler periods off, where an early edge reads as late.
      - medium
@@ -162,7 +162,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - A one-LSB fine step first lost about 10 ps of phase before adding its 3.9 ps, because the DAC's switching transient outweighed the step.
      - high
      - Each bit steers its unit with complementary gates from one driver, make before break, all bits on one edge. The bench measures the phase of one-LSB steps up and down at the usual codes and at the carries, and the model carries the measured response.
-     - Not built: the first driver failed at the 63/64 carry and was taken out with the filter. Listed in ``signoff/pending``.
+     - dco_step bench rows fine_step_lb and fine_step_hb (one-LSB steps up and down at 124/125, 127/128 and 63/64, excess phase in % of the step's own phase over a reference cycle). The switches are now one finger per unit, which brings 124/125 within 4 % at tt, but the carries still lag both ways, so both rows stand in ``signoff/pending`` after three recorded attempts (see the design failures). The model and the run b comparison carry each bit's measured rise and fall, fitted at the corner by the model and loop benches (adpll/fine_step.py).
    * - 20
      - A dither spanning seven eighths of a step linearises the TDC only where every bin is narrower than the span, and the first cut's bins differ by up to 0.86 LSB.
      - medium

@@ -11,7 +11,7 @@ model-tt: netlists
 
 # COLD START
 # Calibration and lock at N = 32 in the model at tt, from the committed parameter file, in seconds.
-# cold-start-params runs the block fits at tt again (about 8 minutes) and rewrites that file.
+# cold-start-params runs the block fits at tt again (about 12 minutes) and rewrites that file.
 
 COLD_START := build/cold_start
 

@@ -9,6 +9,7 @@ import pytest
 from adpll import agreement
 
 CASE = json.loads((Path(__file__).parent / "cases" / "run_b_tt.json").read_text())
+STEPS_CASE = json.loads((Path(__file__).parent / "cases" / "run_b_tt_steps.json").read_text())
 LIMIT_PCT = 20.0
 
 
@@ -72,6 +73,21 @@ def test_world_moves_the_edge_by_kdco():
     assert expected < state["divider_edges"][-1] + state["ratio"] * state["period"] - 0.5e-12
 
 
+def test_code_change_adds_the_excess_of_its_bits():
+    plain, stepped = start(), start()
+    stepped["fine_steps"] = {"rise_s": [0.0, 0.0, -3e-12] + [0.0] * 5, "fall_s": [-5e-12, -4e-12] + [0.0] * 6}
+    edges = []
+    for value in (plain, stepped):
+        world = agreement.StepWorld(agreement.read_start(value), 10)
+        world.codes = [97, 97, 97, 98, 98]      # 97 to 98: bit 0 falls, bit 1 rises
+        edges.append(world.divider_edge(4))
+    assert edges[1] - edges[0] == pytest.approx(5e-12, rel=1e-6)
+    stepped["fine_steps"]["rise_s"][1] = 2e-12
+    world = agreement.StepWorld(agreement.read_start(stepped), 10)
+    world.codes = [97, 97, 97, 98, 98]
+    assert world.divider_edge(4) - edges[0] == pytest.approx(3e-12, rel=1e-6)
+
+
 def test_held_code_runs_free():
     state = agreement.read_start(start())
     world = agreement.StepWorld(state, 10)
@@ -117,6 +133,15 @@ def test_ci_run_b_at_tt(tmp_path):
         assert agreement.step_error_pct(changed, record(), tmp_path) > LIMIT_PCT
 
 
+def test_step_response_in_the_model_of_a_later_run_b(tmp_path):
+    with_steps = agreement.compare(copy.deepcopy(STEPS_CASE["start"]), STEPS_CASE["record"], tmp_path)
+    assert with_steps["step_error_pct"] == pytest.approx(7.4, abs=0.3)
+    assert list(with_steps["model_codes"][:4]) == [126, 126, 126, 123]
+    without = copy.deepcopy(STEPS_CASE["start"])
+    without["fine_steps"] = {"rise_s": [0.0] * 8, "fall_s": [0.0] * 8}
+    assert agreement.step_error_pct(without, STEPS_CASE["record"], tmp_path) == pytest.approx(21.7, abs=0.3)
+
+
 # GARBLED INPUT
 
 def _without(mapping, key):
@@ -127,6 +152,9 @@ def _without(mapping, key):
 START_FAULTS = {
     "no divider delay": lambda value: _without(value, "divider_delay_s"),
     "no registers": lambda value: _without(value, "registers"),
+    "no fine steps": lambda value: _without(value, "fine_steps"),
+    "seven fine bits": lambda value: value["fine_steps"].update(rise_s=[0.0] * 7),
+    "nan fine step": lambda value: value["fine_steps"]["fall_s"].__setitem__(3, math.nan),
     "text period": lambda value: value.update(dco_period_s="311 ps"),
     "nan kdco": lambda value: value.update(kdco_hz=math.nan),
     "integral off the load": lambda value: value["registers"].update(integral_code=100),

@@ -6,6 +6,7 @@ import pytest
 
 from adpll import loop_analysis
 from adpll.model import T_REF, BiasSettling, Codes, DeadDco, FlickerFm, Noise, World, tdc_line, tdc_offset
+from adpll.fine_step import FineSteps
 from model_support import T_RES, PiStandIn, closest, flat, params, run
 
 LOCKED = dict(bias_en=1, en_hb=1, sel=1, fc_sel=1, fc_clear=1)
@@ -187,15 +188,28 @@ def test_stage_delays_are_the_bins():
 
 # FINE STEP
 def test_fine_step_excess_phase():
-    settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)}, fine_step_up_s=-10e-12, fine_step_down_s=-2e-12)
+    rise = np.array([-1, -2, -3, -4, -5, -6, -7, -8]) * 1e-12
+    fall = np.array([0.5, 0.25, 0, 0, 0, 0, 0, 3]) * 1e-12
+    settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)}, fine_steps={"hb": FineSteps(rise, fall)})
+    world = World(settings)
+    step(world, LOCKED)
+    assert world.codes.sel and world.codes.fine == 128
+    before = world.phase
+    world.apply(Codes(**dict(LOCKED, fine=129)))
+    assert world.phase - before == pytest.approx(-1e-12 * 3.2e9)
+    before = world.phase
+    world.apply(Codes(**dict(LOCKED, fine=127)))
+    assert world.phase - before == pytest.approx((rise[1:7].sum() + fall[7]) * 3.2e9)
+
+
+def test_fine_step_other_band_steps_at_once():
+    settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)},
+                      fine_steps={"lb": FineSteps(np.full(8, -5e-12), np.full(8, -5e-12))})
     world = World(settings)
     step(world, LOCKED)
     before = world.phase
     world.apply(Codes(**dict(LOCKED, fine=129)))
-    assert world.phase - before == pytest.approx(-10e-12 * 3.2e9)
-    before = world.phase
-    world.apply(Codes(**dict(LOCKED, fine=127)))
-    assert world.phase - before == pytest.approx(-2 * 2e-12 * 3.2e9)
+    assert world.phase == pytest.approx(before)
 
 
 # NOISE

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from adpll import noise
+from adpll import bench_env, noise
 
 PHASES = np.linspace(0, 2 * math.pi, 64, endpoint=False)
 
@@ -331,7 +332,7 @@ def test_static_sensitivity_reads_every_run_at_one_instant(monkeypatch):
     # central difference gives the slope, and every run lasts as long as the kick runs.
     lengths = []
 
-    def period(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14):
+    def period(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14, nodesets=""):
         lengths.append(periods)
         slope = {"tail": -300e9, "ltail": 1800e9}.get(inject, 0.0)
         frequency = 3.2e9 * (1 - 1e-3 * periods) + slope * current + 2e15 * current**2
@@ -395,3 +396,101 @@ def test_edge_jitter_of_a_known_edge():
         noise.edge_jitter(1e-3, 0.0, frequency, density, 30e9, 1.2, slope_in=1e9)
     with pytest.raises(ValueError):
         noise.window_integral(frequency[::-1], density, 20e-12)
+
+
+# STARTING POINT
+OP_RAW = """Title: dco starting point for noise, hb
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vcc)\tvoltage
+\t1\tv(xr.vbn)\tvoltage
+\t2\tv(n.xr.xdac.xmd.nsg13_lv_nmos#gp)\tvoltage
+\t3\ti(vcc)\tcurrent
+Values:
+ 0\t1.5
+\t0.4562
+\t0.4
+\t-2.5e-3
+"""
+
+
+def _bench(tmp_path):
+    return bench_env.Bench("model", Path("h.spice"), Path("c.spice"), tmp_path, "tt", 1.2, 1.5, 27.0, 1)
+
+
+def test_nodesets_from_an_operating_point(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(OP_RAW)
+    assert noise.nodesets_from_raw(path) == ".nodeset v(vcc)=1.5\n.nodeset v(xr.vbn)=0.4562\n"
+
+
+def test_nodesets_refuse_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        noise.nodesets_from_raw(tmp_path / "missing.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(OP_RAW.replace("0.4562", "nan"))
+    with pytest.raises(ValueError):
+        noise.nodesets_from_raw(garbled)
+    short = tmp_path / "short.raw"
+    short.write_text(OP_RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(ValueError):
+        noise.nodesets_from_raw(short)
+    currents = tmp_path / "currents.raw"
+    currents.write_text(OP_RAW.replace("v(vcc)", "i(vdd)").replace("v(xr.vbn)", "i(vx)"))
+    with pytest.raises(ValueError):
+        noise.nodesets_from_raw(currents)
+
+
+def test_starting_point_ties_vbn_and_reads_the_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, workdir, name):
+        decks.append(text)
+        (Path(workdir) / f"{name}.raw").write_text(OP_RAW)
+        return Path(workdir) / f"{name}.log"
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    nodesets = noise.starting_point(_bench(tmp_path), "hb", 18, 133)
+    assert nodesets == ".nodeset v(vcc)=1.5\n.nodeset v(xr.vbn)=0.4562\n"
+    assert "rtie_r xr.vbn ib0 1" in decks[0] and "\nop\n" in decks[0] and "tran" not in decks[0]
+    assert "xr en c4" in decks[0]
+
+
+def test_starting_point_that_fails_leaves_the_decks_alone(tmp_path, monkeypatch):
+    def run(text, workdir, name):
+        raise RuntimeError("ngspice error: gmin stepping failed")
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    assert noise.starting_point(_bench(tmp_path), "hb", 18, 133) == ""
+
+    def run_without_raw(text, workdir, name):
+        return Path(workdir) / f"{name}.log"
+
+    monkeypatch.setattr(noise.ngspice, "run", run_without_raw)
+    assert noise.starting_point(_bench(tmp_path), "hb", 18, 133) == ""
+
+
+def test_period_deck_starts_from_the_nodesets(tmp_path, monkeypatch):
+    decks = []
+
+    def run(bench, text, name):
+        decks.append(text)
+        time = np.arange(0, 14 / 3.2e9, 1 / 3.2e9 / 30)
+        return {"time": time, "v(rp)": np.sin(2 * math.pi * 3.2e9 * time), "v(rn)": -np.sin(2 * math.pi * 3.2e9 * time)}
+
+    monkeypatch.setattr(noise, "_run", run)
+    period = noise.dco_period(_bench(tmp_path), "hb", 18, 133, 1 / 3.2e9, nodesets=".nodeset v(xr.vbn)=0.4562\n")
+    assert period == pytest.approx(1 / 3.2e9, rel=1e-4)
+    assert ".nodeset v(xr.vbn)=0.4562" in decks[0].split(".control")[0]
+    noise.dco_period(_bench(tmp_path), "hb", 18, 133, 1 / 3.2e9)
+    assert ".nodeset" not in decks[1]
+
+
+def test_held_nodes_leave_the_nodesets():
+    nodesets = ".nodeset v(rp)=1.2\n.nodeset v(xr.vbn)=0.4562\n.nodeset v(xr.xstage1.tail)=0.39\n"
+    assert noise.without_nodes(nodesets, ["rp", "xr.xstage1.tail"]) == ".nodeset v(xr.vbn)=0.4562\n"
+    assert noise.without_nodes(nodesets, ["xr.vb"]) == nodesets
+    assert noise.without_nodes("", ["rp"]) == ""

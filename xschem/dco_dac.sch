@@ -54,22 +54,22 @@ C {lab_pin.sym} 980 30 0 0 {name=l25 lab=u0}
 C {lab_pin.sym} 940 0 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 980 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MPI0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MPI0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 1140 30 0 0 {name=l29 lab=fb0}
 C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=f0}
 C {lab_pin.sym} 1140 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1140 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 1300 -30 0 0 {name=l33 lab=fb0}
 C {lab_pin.sym} 1260 0 0 0 {name=l34 lab=f0}
 C {lab_pin.sym} 1300 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 1460 -30 0 0 {name=l37 lab=u0}
 C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=fb0}
 C {lab_pin.sym} 1460 30 0 0 {name=l39 lab=lbias}
 C {lab_pin.sym} 1460 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 1620 -30 0 0 {name=l41 lab=u0}
 C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=f0}
 C {lab_pin.sym} 1620 30 0 0 {name=l43 lab=mbias}
@@ -88,22 +88,22 @@ C {lab_pin.sym} 340 190 0 0 {name=l51 lab=u1}
 C {lab_pin.sym} 300 160 0 0 {name=l52 lab=pbias}
 C {lab_pin.sym} 340 130 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 340 160 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=MPI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=MPI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 500 190 0 0 {name=l55 lab=fb1}
 C {lab_pin.sym} 460 160 0 0 {name=l56 lab=f1}
 C {lab_pin.sym} 500 130 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 500 160 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 660 130 0 0 {name=l59 lab=fb1}
 C {lab_pin.sym} 620 160 0 0 {name=l60 lab=f1}
 C {lab_pin.sym} 660 190 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 660 160 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 820 130 0 0 {name=l63 lab=u1}
 C {lab_pin.sym} 780 160 0 0 {name=l64 lab=fb1}
 C {lab_pin.sym} 820 190 0 0 {name=l65 lab=lbias}
 C {lab_pin.sym} 820 160 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 160 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 980 130 0 0 {name=l67 lab=u1}
 C {lab_pin.sym} 940 160 0 0 {name=l68 lab=f1}
 C {lab_pin.sym} 980 190 0 0 {name=l69 lab=mbias}
@@ -122,22 +122,22 @@ C {lab_pin.sym} 1620 190 0 0 {name=l77 lab=u2}
 C {lab_pin.sym} 1580 160 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 1620 130 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1620 160 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 160 0 0 {name=MPI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 160 0 0 {name=MPI2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 1780 190 0 0 {name=l81 lab=fb2}
 C {lab_pin.sym} 1740 160 0 0 {name=l82 lab=f2}
 C {lab_pin.sym} 1780 130 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1780 160 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MNI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one finger for the one to four units of its bit, near the larger bits' edge"}
 C {lab_pin.sym} 20 290 0 0 {name=l85 lab=fb2}
 C {lab_pin.sym} -20 320 0 0 {name=l86 lab=f2}
 C {lab_pin.sym} 20 350 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 320 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 320 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 180 290 0 0 {name=l89 lab=u2}
 C {lab_pin.sym} 140 320 0 0 {name=l90 lab=fb2}
 C {lab_pin.sym} 180 350 0 0 {name=l91 lab=lbias}
 C {lab_pin.sym} 180 320 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 340 290 0 0 {name=l93 lab=u2}
 C {lab_pin.sym} 300 320 0 0 {name=l94 lab=f2}
 C {lab_pin.sym} 340 350 0 0 {name=l95 lab=mbias}
@@ -156,22 +156,22 @@ C {lab_pin.sym} 980 350 0 0 {name=l103 lab=u3}
 C {lab_pin.sym} 940 320 0 0 {name=l104 lab=pbias}
 C {lab_pin.sym} 980 290 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 980 320 0 0 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 320 0 0 {name=MPI3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 320 0 0 {name=MPI3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 1140 350 0 0 {name=l107 lab=fb3}
 C {lab_pin.sym} 1100 320 0 0 {name=l108 lab=f3}
 C {lab_pin.sym} 1140 290 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1140 320 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 320 0 0 {name=MNI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 320 0 0 {name=MNI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 1300 290 0 0 {name=l111 lab=fb3}
 C {lab_pin.sym} 1260 320 0 0 {name=l112 lab=f3}
 C {lab_pin.sym} 1300 350 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1300 320 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 320 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 320 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 1460 290 0 0 {name=l115 lab=u3}
 C {lab_pin.sym} 1420 320 0 0 {name=l116 lab=fb3}
 C {lab_pin.sym} 1460 350 0 0 {name=l117 lab=lbias}
 C {lab_pin.sym} 1460 320 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MN3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 1620 290 0 0 {name=l119 lab=u3}
 C {lab_pin.sym} 1580 320 0 0 {name=l120 lab=f3}
 C {lab_pin.sym} 1620 350 0 0 {name=l121 lab=mbias}
@@ -190,22 +190,22 @@ C {lab_pin.sym} 340 510 0 0 {name=l129 lab=u4}
 C {lab_pin.sym} 300 480 0 0 {name=l130 lab=pbias}
 C {lab_pin.sym} 340 450 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 340 480 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=MPI4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 480 0 0 {name=MPI4 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 500 510 0 0 {name=l133 lab=fb4}
 C {lab_pin.sym} 460 480 0 0 {name=l134 lab=f4}
 C {lab_pin.sym} 500 450 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 500 480 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=MNI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=MNI4 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 660 450 0 0 {name=l137 lab=fb4}
 C {lab_pin.sym} 620 480 0 0 {name=l138 lab=f4}
 C {lab_pin.sym} 660 510 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 660 480 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MS4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 820 450 0 0 {name=l141 lab=u4}
 C {lab_pin.sym} 780 480 0 0 {name=l142 lab=fb4}
 C {lab_pin.sym} 820 510 0 0 {name=l143 lab=lbias}
 C {lab_pin.sym} 820 480 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 980 450 0 0 {name=l145 lab=u4}
 C {lab_pin.sym} 940 480 0 0 {name=l146 lab=f4}
 C {lab_pin.sym} 980 510 0 0 {name=l147 lab=mbias}
@@ -224,22 +224,22 @@ C {lab_pin.sym} 1620 510 0 0 {name=l155 lab=u5}
 C {lab_pin.sym} 1580 480 0 0 {name=l156 lab=pbias}
 C {lab_pin.sym} 1620 450 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 1620 480 0 0 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 480 0 0 {name=MPI5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 480 0 0 {name=MPI5 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 1780 510 0 0 {name=l159 lab=fb5}
 C {lab_pin.sym} 1740 480 0 0 {name=l160 lab=f5}
 C {lab_pin.sym} 1780 450 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 1780 480 0 0 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MNI5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MNI5 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 20 610 0 0 {name=l163 lab=fb5}
 C {lab_pin.sym} -20 640 0 0 {name=l164 lab=f5}
 C {lab_pin.sym} 20 670 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 640 0 0 {name=MS5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 640 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 180 610 0 0 {name=l167 lab=u5}
 C {lab_pin.sym} 140 640 0 0 {name=l168 lab=fb5}
 C {lab_pin.sym} 180 670 0 0 {name=l169 lab=lbias}
 C {lab_pin.sym} 180 640 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=MN5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 340 610 0 0 {name=l171 lab=u5}
 C {lab_pin.sym} 300 640 0 0 {name=l172 lab=f5}
 C {lab_pin.sym} 340 670 0 0 {name=l173 lab=mbias}
@@ -258,22 +258,22 @@ C {lab_pin.sym} 980 670 0 0 {name=l181 lab=u6}
 C {lab_pin.sym} 940 640 0 0 {name=l182 lab=pbias}
 C {lab_pin.sym} 980 610 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 980 640 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 640 0 0 {name=MPI6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 640 0 0 {name=MPI6 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 1140 670 0 0 {name=l185 lab=fb6}
 C {lab_pin.sym} 1100 640 0 0 {name=l186 lab=f6}
 C {lab_pin.sym} 1140 610 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1140 640 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 640 0 0 {name=MNI6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 640 0 0 {name=MNI6 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 1300 610 0 0 {name=l189 lab=fb6}
 C {lab_pin.sym} 1260 640 0 0 {name=l190 lab=f6}
 C {lab_pin.sym} 1300 670 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 1300 640 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 640 0 0 {name=MS6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 640 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 1460 610 0 0 {name=l193 lab=u6}
 C {lab_pin.sym} 1420 640 0 0 {name=l194 lab=fb6}
 C {lab_pin.sym} 1460 670 0 0 {name=l195 lab=lbias}
 C {lab_pin.sym} 1460 640 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 640 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 1620 610 0 0 {name=l197 lab=u6}
 C {lab_pin.sym} 1580 640 0 0 {name=l198 lab=f6}
 C {lab_pin.sym} 1620 670 0 0 {name=l199 lab=mbias}
@@ -292,22 +292,22 @@ C {lab_pin.sym} 340 830 0 0 {name=l207 lab=u7}
 C {lab_pin.sym} 300 800 0 0 {name=l208 lab=pbias}
 C {lab_pin.sym} 340 770 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 340 800 0 0 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MPI7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 800 0 0 {name=MPI7 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 500 830 0 0 {name=l211 lab=fb7}
 C {lab_pin.sym} 460 800 0 0 {name=l212 lab=f7}
 C {lab_pin.sym} 500 770 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 500 800 0 0 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=MNI7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=MNI7 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X comment="one finger per eight units of its bit, so every latch switch gate moves on the same edge"}
 C {lab_pin.sym} 660 770 0 0 {name=l215 lab=fb7}
 C {lab_pin.sym} 620 800 0 0 {name=l216 lab=f7}
 C {lab_pin.sym} 660 830 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 660 800 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MS7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MS7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the latch while the bit is low. One 0.15 um finger per unit, so at a carry the gate charge of the bits that fall cancels that of the bit that rises"}
 C {lab_pin.sym} 820 770 0 0 {name=l219 lab=u7}
 C {lab_pin.sym} 780 800 0 0 {name=l220 lab=fb7}
 C {lab_pin.sym} 820 830 0 0 {name=l221 lab=lbias}
 C {lab_pin.sym} 820 800 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MN7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high. Both switches are NMOS and wide, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MN7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X comment="steers the unit to the main pair while the bit is high, one finger per unit as its twin. Both switches are NMOS, so the unit drain sits near 0.5 V on either side and the carry stays monotonic"}
 C {lab_pin.sym} 980 770 0 0 {name=l223 lab=u7}
 C {lab_pin.sym} 940 800 0 0 {name=l224 lab=f7}
 C {lab_pin.sym} 980 830 0 0 {name=l225 lab=mbias}

@@ -1,0 +1,185 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+BITS = 8
+T_REF = 10e-9
+
+# STEP RUN
+# One DCO runs from a warm state at the first code and then steps through the others. Each step
+# is judged against an instant step at the middle of its bit edges: lines through the settled edges
+# before and after give the lag that the step's transient left behind. The bit drives have the
+# loop deck's 40 ps edges and all change together, as the RTL's outputs do.
+# A fitted window holds at least five cycles of the slowest low band.
+FIRST_HOLD_S = 4.5e-9
+HOLD_S = 6.5e-9
+FIRST_SETTLE_S = 0.5e-9
+SETTLE_S = 2.5e-9               # the glitch of a low bit is over by then, the rest of the hold is fitted
+LONG_HOLD_S = 12e-9             # the two top bits move the DAC's mirrors for longer
+LONG_SETTLE_S = 8e-9
+EDGE_S = 40e-12
+DRIVE_OHMS = 200
+MIN_FIT_EDGES = 5
+FIT_SCATTER_S = 0.05e-12        # largest rms distance of a fitted edge from its line
+
+
+@dataclass
+class FineSteps:
+    """Excess phase of each fine bit's switching, s of output advance beyond an instant step."""
+
+    rise: np.ndarray
+    fall: np.ndarray
+
+    def __post_init__(self):
+        self.rise = np.asarray(self.rise, dtype=float)
+        self.fall = np.asarray(self.fall, dtype=float)
+        if self.rise.shape != (BITS,) or self.fall.shape != (BITS,):
+            raise ValueError(f"fine steps need {BITS} rise and {BITS} fall figures")
+        if not (np.all(np.isfinite(self.rise)) and np.all(np.isfinite(self.fall))):
+            raise ValueError("fine step figures must be finite")
+
+    def excess(self, old, new):
+        """Advance of a code change, as the sum over the bits that toggle."""
+        total = 0.0
+        for bit in range(BITS):
+            was, now = (old >> bit) & 1, (new >> bit) & 1
+            if was != now:
+                total += self.rise[bit] if now else self.fall[bit]
+        return total
+
+
+def bit_codes(base):
+    """Codes that toggle each bit of the base in turn and come back to it, with their holds and settling."""
+    codes, holds, settles = [base], [FIRST_HOLD_S], []
+    for bit in range(BITS):
+        hold, settle = (LONG_HOLD_S, LONG_SETTLE_S) if bit >= BITS - 2 else (HOLD_S, SETTLE_S)
+        codes += [base ^ (1 << bit), base]
+        holds += [hold, hold]
+        settles += [settle, settle]
+    return codes, holds, settles
+
+
+def from_bit_steps(base, steps):
+    """FineSteps from the 16 steps of a bit_codes(base) run."""
+    if len(steps) != 2 * BITS:
+        raise ValueError(f"{len(steps)} steps, {2 * BITS} needed for the bits of code {base}")
+    rise, fall = np.zeros(BITS), np.zeros(BITS)
+    for bit in range(BITS):
+        away, back = steps[2 * bit], steps[2 * bit + 1]
+        if (away["from"], away["to"], back["to"]) != (base, base ^ (1 << bit), base):
+            raise ValueError(f"steps of bit {bit} are not {base} to {base ^ (1 << bit)} and back")
+        if (base >> bit) & 1:
+            fall[bit], rise[bit] = away["excess_s"], back["excess_s"]
+        else:
+            rise[bit], fall[bit] = away["excess_s"], back["excess_s"]
+    return FineSteps(rise, fall)
+
+
+# EDGE FITS
+
+def switch_times(holds, start=0.0):
+    """Middle of the bit edges of each step after the first code's hold."""
+    return start + np.cumsum(holds)[:-1] + EDGE_S / 2
+
+
+def _line(edges, start, end):
+    window = edges[(edges >= start) & (edges <= end)]
+    if window.size < MIN_FIT_EDGES:
+        raise ValueError(f"{window.size} edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns, "
+                         f"{MIN_FIT_EDGES} needed")
+    index = np.searchsorted(edges, window[0]) + np.arange(window.size)
+    slope, intercept = np.polyfit(index, window, 1)
+    scatter = float(np.sqrt(np.mean((window - (intercept + slope * index)) ** 2)))
+    if scatter > FIT_SCATTER_S:
+        raise ValueError(f"edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns lie {scatter * 1e12:.3f} ps rms "
+                         "off a line, so the period still moves")
+    return intercept, slope
+
+
+def step_phases(edges, codes, holds, settles=None):
+    """Excess phase and static share of each code step of one run, from the DCO's rising edges.
+
+    holds[k] is how long codes[k] is held, from time zero on, and the edges of step k are fitted
+    from settles[k - 1] after it.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    if len(codes) != len(holds) or len(codes) < 2:
+        raise ValueError("one hold per code, and at least two codes")
+    settles = [SETTLE_S] * (len(codes) - 1) if settles is None else list(settles)
+    if len(settles) != len(codes) - 1 or any(not 0 < settle < hold for settle, hold in zip(settles, holds[1:])):
+        raise ValueError("one settling time per step, each within its hold")
+    ends = np.cumsum(holds)
+    switches = switch_times(holds)
+    steps = []
+    for index, switch in enumerate(switches):
+        first = ends[index - 1] + settles[index - 1] if index else FIRST_SETTLE_S
+        before = _line(edges, first, switch)
+        after = _line(edges, switch + settles[index], ends[index + 1])
+        crossing = (switch - before[0]) / before[1]
+        lag = after[0] + after[1] * crossing - switch
+        static = T_REF * (1 - after[1] / before[1])
+        steps.append({"from": codes[index], "to": codes[index + 1], "excess_s": -lag, "static_s": static,
+                      "period_before_s": before[1], "period_after_s": after[1]})
+    return steps
+
+
+# TRANSISTOR RUN
+
+def step_deck(text, holds, codes):
+    """A one-DCO band deck whose fine pins follow the codes instead of fixed drives."""
+    lines = text.splitlines()
+    drives = {f"rf{bit}_0": bit for bit in range(BITS)}
+    kept = [line for line in lines if line.split(" ", 1)[0] not in drives]
+    if len(lines) - len(kept) != BITS:
+        raise ValueError(f"the band deck holds {len(lines) - len(kept)} fine drives, not {BITS}")
+    switches = switch_times(holds)
+    for bit in range(BITS):
+        level = (codes[0] >> bit) & 1
+        points = [f"0 {'{vdd}' if level else '0'}"]
+        for switch, code in zip(switches, codes[1:]):
+            new = (code >> bit) & 1
+            if new != level:
+                start = switch - EDGE_S / 2
+                points += [f"{start:.4e} {'{vdd}' if level else '0'}", f"{start + EDGE_S:.4e} {'{vdd}' if new else '0'}"]
+                level = new
+        kept += [f"vf{bit}_0 fs{bit}_0 0 pwl({' '.join(points)})", f"rf{bit}_0 fs{bit}_0 f{bit}_0 {DRIVE_OHMS}"]
+    return "\n".join(kept) + "\n"
+
+
+def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None):
+    """Excess phase of each step of one DCO of the band through the codes, from a warm state."""
+    from adpll import dco_table, measure
+    from adpll.bench_env import BenchError
+    from adpll.deck import run, wrdata
+
+    codes = [int(code) for code in codes]
+    if any(not 0 <= code < 1 << BITS for code in codes):
+        raise BenchError(f"fine codes {codes} out of range")
+    holds = list(holds) if holds is not None else [FIRST_HOLD_S] + [HOLD_S] * (len(codes) - 1)
+    state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm")
+    fastest, _ = dco_table.band_limits(bench.corner, band)
+    step = 1 / (dco_table.STEPS_PER_PERIOD * fastest)
+    stop = float(np.sum(holds))
+    body = step_deck(dco_table.band_deck(bench, band, [(coarse, codes[0])], rest=False), holds, codes)
+    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(p0) v(n0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.dat v(p0) v(n0)",
+               "quit", ".endc", ".end"]
+    run(bench, f"fine steps of {band} at {bench.corner}\n{body}{state}" + "\n".join(control) + "\n", name)
+    data = wrdata(bench, f"{name}.dat")
+    try:
+        edges = measure.crossings(data["time"], data["v(p0)"] - data["v(n0)"], 0.0, "rise")
+        return step_phases(edges, codes, holds, settles)
+    except ValueError as error:
+        raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None
+
+
+def fit_bits(bench, band, coarse, base, log=print):
+    """FineSteps of one band from the toggle of each bit of the base code."""
+    codes, holds, settles = bit_codes(base)
+    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles)
+    result = from_bit_steps(base, steps)
+    log(f"dco_{band}: fine bit steps at coarse {coarse} around {base}, rise "
+        f"{np.round(result.rise * 1e12, 2).tolist()} ps, fall {np.round(result.fall * 1e12, 2).tolist()} ps of advance")
+    return result

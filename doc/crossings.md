@@ -15,6 +15,8 @@ The last two set the passives against the transistors. They keep the supply and 
 
 mk/crossings.toml is a signoff configuration that includes signoff/adpll.toml and adds the four crossings as corners, and the dco_ends bench. It lives outside signoff/ so that CI does not run it. `make crossings` runs every bench at every crossing with `signoff sim`, one run at a time, and leaves the log and run folder of each in build/crossings/. It fails when any run misses a row or stops. CROSSING_BENCHES and CROSSING_CORNERS narrow it, for example `make crossings CROSSING_BENCHES=refbuf CROSSING_CORNERS=slow_cold`.
 
+mk/crossings.toml sets patience = 2, so a bench there may run for 60 minutes instead of 30, because the tdc bench at slow_cold stopped at the 30-minute limit in its fine sweep.
+
 The dco bench takes about 18 minutes, so the DCO is run at the crossings by dco_ends (benches/dco_ends.py). It uses the dco bench's deck at coarse 0 and 31 with fine 0 and 255, reaching coarse 31 in steps of four codes, and prints the range ends and the overlap. Like the dco bench, it feeds the DCO from the bias cell at the crossing.
 
 ## Results
@@ -48,13 +50,96 @@ Schematics with their estimated wire loads, one `signoff sim mk/crossings.toml B
 | refbuf | fast_hot_low | edge_ps 30.14, hysteresis 212 mV | yes | refbuf |
 | refbuf | slow_fast_passives | edge_ps 41.05, hysteresis 285 mV | yes | refbuf |
 | refbuf | fast_slow_passives | edge_ps 23.95, hysteresis 289 mV | yes | refbuf |
-| TDC with refdtc | every crossing | not run | | tdc |
+| TDC with refdtc | every crossing | see the TDC table | | tdc |
+
+The prescaler_fmax crossing tops of 4.0, 5.3, 4.7 and 4.7 GHz were taken from a first dco_ends run on the first-cut DCO cells with an ideal 20 uA, which reached 5.12 GHz at fast_hot_low. The present high band reaches 5.482 GHz there, and the bench's top for that crossing must be 5.65 GHz to keep the 3% margin. The bench now takes 5.65 GHz there (a top of benches/prescaler_fmax.py that judges no row of CI), and it was run once at that top, on the same cells and header as the crossing. It counted 4 and 5 input cycles in each of the 12 periods at 5.65 GHz, and the 1.2 GHz runs gave the same 12 errors as before. At slow_fast_passives the high band reaches 4.782 GHz, above the bench's former 4.7 GHz, so that top is now 4.93 GHz. Run once in the same way, the prescaler counted right at 4.93 GHz, and the 1.2 GHz runs again gave 12 errors. The tops at slow_cold and fast_slow_passives still lie above the DCO's reach (3.742 and 4.376 GHz).
+
+### TDC
+
+The tdc bench at each crossing. The judged rows are tdc_step (15 to 40 ps), tdc_monotonic, dtc_step (15%), dtc_monotonic and dtc_span (at least 1.75 LSB). The other figures are printed for the model and are not judged.
+
+| Figure | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| step_ps | 46.86 (coarse sweep, no) | 32.47 | 49.2 (no) | 26.22 |
+| code_at_zero | 16 (coarse sweep) | 16 | 15 | 15 |
+| dnl_max_lsb | 0.646 (coarse sweep) | 0.519 | 0.615 | 0.426 |
+| dnl_lock_max_lsb | not run | 0.503 | 0.352 | 0.336 |
+| dnl_lock_resolution_lsb | not run | 0.117 | 0.078 | 0.116 |
+| monotonic_errors | 0 (coarse sweep only) | 0 | 0 | 0 |
+| tdc_current_ma | 0.180 (coarse sweep) | 0.190 | 0.177 | 0.210 |
+| ring32_mhz | not run | 400.9 | 263.0 | 499.8 |
+| ring16_mhz | not run | 638.3 | 417.3 | 795.7 |
+| dtc_step_ps | not run | 4.014 | 5.947 | 3.218 |
+| dtc_step_lsb | not run | 0.1236 | 0.1209 | 0.1227 |
+| dtc_step_error_pct | not run | 7.96 | 7.18 | 6.69 |
+| dtc_monotonic_errors | not run | 0 | 0 | 0 |
+| dtc_span_steps | not run | 1.978 | 1.934 | 1.963 |
+| Rows met | step missed, others not measured | all | all but step | all |
+| Wall time (min) | 30, stopped | 10 | 12.5 | 12 |
+
+At slow_cold the bench stopped at the 30-minute limit of signoff sim, in its fine sweep, after a coarse sweep of 26 minutes. signoff sim recorded no figure, and every row of the bench is unmeasured there. The slow_cold column holds what the bench's own sweep reader (read_sweep in benches/tdc.py, with tdc_measure's step, code_at_zero, dnl and monotonic_errors) gives from that coarse sweep's output: 46.86 ps is over the specification's 40 ps, as at slow (49.8 ps), and the coarse sweep had no code reversal. The bench was not run again with the longer limit. The wall times are on a shared machine running about 15 simulations at once.
+
+## Prescaler with fast resistors at 125 C
+
+At fast_hot_low and slow_fast_passives the prescaler miscounts at 1.2 GHz with the bench's 250 mV input. We traced it with a smaller deck, and the cause is that the master latch cannot hold while the slave tracks. In the slave's phase the clock pairs see only 85 to 100 mV of gate difference, because the 125 mV offset between the master and slave gates takes half of the 225 mV that a 250 mV input puts on the gates. At 125 C the HBT regeneration pair of the master no longer holds against its data pair with that split, so the master follows the slave and the flip-flop loop rings for as long as the slave's phase lasts.
+
+The deck is one flip-flop of the prescaler (xm2 and xs2, two div_latch cells) wired as a divide-by-two, with div_bias and the bias cell, the prescaler's wire loads, and 60 fF on each clock gate net for the gates of the four other latches. The converter is left out. It starts with the power-up from rest of prescaler_quiet, runs the clock and settings of prescaler_fmax (250 mV, quarter-period edges, 1.2 GHz), and counts the input cycles between rising crossings of q2 - q2b. It fails where the prescaler fails and counts right where the prescaler counts right:
+
+| Corner | Cycles per output period (6 periods) |
+|---|---|
+| tt, slow, fast | 2 in every period |
+| slow_fast_passives | 0, 1, 1, 0, 1, 1 |
+| fast_hot_low | 0, 1, 0, 1, 0, 1 |
+
+In the failing deck at fast_hot_low, m2 - m2b falls from +0.34 V to 0 within about 60 ps of the clock crossing into the slave's phase, and q2 - q2b then swings between +0.24 and -0.31 V about every 100 ps until the master's phase returns. The ckp - ckn difference peaks at +0.085 to +0.102 V at tt, slow, fast and the two crossings, so the drive in the slave's phase is about the same everywhere, and the corner decides whether it is enough.
+
+We varied one thing at a time in the divide-by-two at fast_hot_low, 1.2 GHz and 250 mV:
+
+| Change | Result |
+|---|---|
+| Unit current from an ideal source, 14, 20, 23, 26 or 29 uA (latch swing 0.22 V at 20 uA) | fails at every value |
+| Gate offset (R4) at 0.3, 0.5, 0.7 and 1.3 times its length | fails at every value |
+| Mean of ckp moved from 0.71 V to 0.59, 0.65 or 0.77 V (R3 and R5) | fails |
+| Gate feed resistors R1 and R2 at 2 and 4 times their length | fails |
+| Clock devices of both pairs 20 um instead of 10 um | fails |
+| Input edges of 6% of the period instead of 25% | fails |
+| 1.8 GHz input | fails (1 in every period) |
+| 2.4 GHz input | 2 in every period |
+| Input swing 280, 300 or 350 mV | 2 in every period |
+| Hold-side clock device (M2 of div_latch) 15 or 20 um, track side 10 um | 2 in every period |
+| vdd 1.2 V and vcc 1.5 V | fails |
+| HBT section wcs | fails |
+| Resistor section wcs | 1 in five of six periods |
+| Whole deck at 27 C, otherwise fast_hot_low | 2 in every period |
+| 27 C, ideal 29 uA, HBTs alone heated to 125 C (dtemp = 98) | 1 in every period |
+| 27 C, ideal 29 uA, resistors alone heated to 125 C (trise = 98) | 2 in every period |
+
+The level shifter is not in the deck, so the failure does not need it. The latch swing, the tail current, the overlap of the clock pairs through slow edges and the gate bias each leave the failure in place. The HBTs at 125 C and the clock drive in the slave's phase decide it. The resistor corner takes away the last of the margin at slow, and at fast_hot_low the divide-by-two fails even with wcs resistors. At slow (wcs), which counts right, the divide-by-two fails when the gate feed resistors or the latch loads alone are shortened to the bcs sheet resistance. A copy of slow with bcs resistors fails in every period, and one with bcs capacitors miscounts the first two of six periods. A run with the MOS devices alone heated stopped on an ngspice error and gave no result. At tt the divide-by-two fails at 200 mV of input, so the nominal margin is also less than 50 mV.
+
+No change in div_bias mends it. The offset must stay at about 120 mV or more to keep the prescaler quiet (Feedback divider, section Prescaler), the gates already receive 96% of the input swing, and neither the common mode, the feed resistors nor the tail reference moves the result. div_bias is unchanged.
+
+Two changes outside div_bias mend it:
+
+- A hold-side clock device of 15 um (M2 of div_latch and div_latch_or, track side kept at 10 um). We ran the benches once on a copy of the cell netlists with that change, as below. prescaler_quiet at tt and slow, the divider bench at any corner but fast_hot_low, the planted fault and the crossings slow_cold and fast_slow_passives were not run with it.
+
+| Bench | Corner | Result with the 15 um hold device |
+|---|---|---|
+| prescaler_fmax | fast_hot_low | fmax_errors 0 at 5.65 and 1.2 GHz, 3.72 mA |
+| prescaler_fmax | slow_fast_passives | fmax_errors 0 at 4.7 and 1.2 GHz, 3.22 mA |
+| prescaler_fmax | tt | fmax_errors 0 at 5.2 and 1.2 GHz, 2.36 mA |
+| prescaler_fmax | slow | fmax_errors 0 at 3.4 and 1.2 GHz, 2.70 mA |
+| prescaler_fmax | fast | fmax_errors 0 at 6.0 and 1.2 GHz, 2.18 mA |
+| prescaler_quiet | fast | quiet_toggles 0, clock_offset_mv 139.0 |
+| prescaler_quiet | fast_hot_low | quiet_toggles 0, clock_offset_mv 123.7 |
+| divider | fast_hot_low | ratio_errors 0, restart_errors 0, div_high_ns 3.525 |
+
+- A larger input. The dcomux swing follows the PTAT unit current and is 424 to 454 mV at these two crossings, while the benches drive the prescaler with 250 mV at every corner, the least the dcomux gives anywhere. The divide-by-two counts right from 280 mV. The whole prescaler, unchanged, counted 4 and 5 in every period at 1.2 GHz with 454 mV at fast_hot_low and 424 mV at slow_fast_passives (the prescaler_fmax deck with only the input swing changed).
 
 ## Findings
 
-- The prescaler miscounts at its low input frequencies at fast_hot_low and slow_fast_passives, the two crossings with fast resistors at 1.14 V. The bias unit is then 29 uA, so every latch tail carries about 45% more than at tt. At 1.2 GHz the prescaler gave one or two input cycles a period instead of four or five, and in the divider bench the ratios at 2.0 and 2.1 GHz (slow_fast_passives) and six of the 13 ratios (fast_hot_low) came out wrong, with the first edge after restart wrong in 8 and 12 cases. Both crossings count right at their top frequency. The bench inputs have edges of a quarter period, so at low frequencies the clock pairs of master and slave conduct together for longer. A race of the data through a flip-flop in that window is the likely cause, but it has not been traced in the waveforms. The low band reaches down to 1.73 and 1.79 GHz there, so this case is inside the operating range. It is not mended. A tail reference that does not follow the resistor corner, or a limiting stage ahead of the clock gates, are the candidates.
+- The prescaler miscounts at its low input frequencies at fast_hot_low and slow_fast_passives, the two crossings with fast resistors at 125 C. At 1.2 GHz it gave one or two input cycles a period instead of four or five, and in the divider bench the ratios at 2.0 and 2.1 GHz (slow_fast_passives) and six of the 13 ratios (fast_hot_low) came out wrong, with the first edge after restart wrong in 8 and 12 cases. The low band reaches down to 1.73 and 1.79 GHz there, so the case is inside the operating range for the 250 mV input of the benches. The master latch loses its state in the slave's clock phase (section Prescaler with fast resistors at 125 C). It is not mended in this change.
 - At slow_fast_passives the divider bench could not start either way, because the supply ramp gave no result and the operating point with the bias held failed. The bench now falls back to the start from rest (Feedback divider, section Benches), which ran there.
 - The dco_ends deck first sized its coarse-31 run from the coarse-0 period, and a run of 14 periods of the faster code held only 6 settled cycles of the slower one. It now steps through the coarse codes four at a time.
 - The bias unit spans 14.1 to 29.1 uA over the crossings, against 17.4 to 23.7 uA over the corners. The output buffer's swing is lowest at slow_cold (264 mV against 250), and every figure that follows the tail current moves with it.
-- The TDC was not run at the crossings, because its bench takes 11 to 18 minutes a run and the runs went to the slow-corner step. The refbuf figures are from the fingered refbuf, driving the refdtc of the second attempt in TDC and reference buffer, section Step at the slow corner, whose units are 1.8 times larger than the design's.
-- The DCO rows are from the DCO cells with the vbn filter, fed from the bias cell. prescaler_fmax took its crossing tops (4.0, 5.3, 4.7 and 4.7 GHz) from a first dco_ends run on the first-cut DCO cells with an ideal 20 uA, which reached 5.12 GHz at fast_hot_low. The present high band reaches 5.48 GHz there, above the 5.3 GHz that was run.
+- The TDC step is over the specification's 40 ps at the two crossings with ss transistors (46.86 ps at slow_cold from the coarse sweep, 49.2 ps at slow_fast_passives), as at slow, where tdc_step is already pending. Every other TDC and refdtc row is met where it was measured. The TDC figures are from the present schematics. The refbuf figures in the table above are from the fingered refbuf, driving the refdtc of the second attempt in TDC and reference buffer, section Step at the slow corner, whose units are 1.8 times larger than the design's.
+- The DCO rows are from the DCO cells with the vbn filter, fed from the bias cell.

@@ -28,6 +28,10 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Later dummy drive.** Driving the short's dummy later had no effect on the release step (0.057% against 0.058%).
 - **Operating point with the bias cell in the dco bench.** The operating point failed at slow for eight odd coarse codes and at tt with the ring's initial imbalance. A 0.45 V nodeset and a kick pulse start every point.
 - **Second vbn filter: release and noise met, drift not.** About 3 MOhm rhigh and 2 pF MIM (a corner near 25 kHz), with a 0.6 um short and a half-size dummy released by a timer that charges 30 fF from one DAC unit (150 to 162 ns after enable). The noise estimate at tt improved from -75.0 to -82.9 dBc/Hz at 1 MHz, and the ring's start kicks vbn by about 2.5 mV, which the filter holds for microseconds. The drift after release is the bank plates' (above).
+- **Gate charge of equal DAC switches.** Every bit had the same 4 um switch pair, so each bit that changed kicked the two diodes by the same gate charge whatever its weight, and a falling bit broke before it made (its main switch follows the bit, its latch switch the bit's inverter). The dco_step bench at tt (coarse 16) measured about 6 ps of lag for each falling low bit against the 4.2 ps that one LSB gives over a reference cycle, and -812 % of the step at the 127 to 128 carry, where seven bits fall. The switches are now one 0.15 um finger per unit (m = 2^b), so the charge of the bits that fall cancels that of the bit that rises, and each bit's inverter is sized with its switch gates. The steps at 124/125 came to -4 % and 0 %.
+- **Carries still lag (open).** With weighted switches the 127 to 128 carry still lags whichever way the code moves (-217 % and +356 % at tt in the high band, -216 % and +350 % in the low band) and 63/64 gives -34 % and +57 %, because every unit breaks before it makes on its falling bit and the two diode nodes sit apart. Listed as fine_step_lb and fine_step_hb.
+- **Cascode and NOR driver: steps met more, operating point lost.** A second try used switch widths following the bit weight (0.15 um up to 4 um), a PMOS cascode on each unit (gate from 16 units into a 4/0.26 um diode, about 0.32 V) to hold the unit drain still, and a cross-coupled NOR driver per bit. At tt it gave +2 % and +3 % at 124/125, +28 % and -63 % at 127/128 and +47 % and -61 % at 63/64 (high band, coarse 19), with every dco bench row met at tt and fast, but at slow the operating point failed at four low-band points, and a stiffer cascode bias still failed at one. It was not put in. Sharper edges, larger NOR gates, drivers scaled with the bit, 100 fF on each diode and skewed inverters did not bring 127/128 within 20 % either.
+- **NAND make-before-break with the cascode.** The NAND driver in the same try left a lag at the carry (-72 % and -1 % at 127/128), where the NOR driver leaves about +2 ps of advance either way.
 
 ## DCO multiplexer and output buffer
 
@@ -71,6 +75,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Faulted ring invisible at the output at fast.** The faulted core ran at about 3.3 GHz and the CMOS output never toggled. The bench also counts the core's differential output beyond 50 mV.
 - **Miscounts at the fast-resistor crossings (open).** At the crossings with fast resistors and 1.14 V the bias unit is 29 uA, and prescaler_fmax misses one or two input cycles a period at 1.2 GHz while the divider gives 6 wrong ratios at fast_hot_low (doc/crossings.md). Not traced yet.
 - **Short range-end run.** The dco_ends crossing deck sized its coarse-31 run from the coarse-0 period, which was too short. It steps four codes at a time.
+- **Prescaler at fast resistors and 125 C (open).** At fast_hot_low and slow_fast_passives the clock drive left in the slave's phase (85 to 100 mV) is too small for the hot HBT hold pair of the master, which loses its state, so the prescaler miscounts at 1.2 GHz with a 250 mV input. No div_bias change mends it, and a 15 um hold-side clock device is a candidate not yet run at every corner.
+- **Stale crossing tops.** The prescaler_fmax tops of the crossings came from the first-cut DCO and lay below the present high band's reach at fast_hot_low (5.48 GHz) and slow_fast_passives (4.78 GHz). They are now 5.65 and 4.93 GHz.
 
 ## Closed loop
 
@@ -115,6 +121,11 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Thermal noise counted as flicker.** The kit's resistor labels both of its noise parts alike, and the bias path's thermal noise below its 3 MHz pole was counted as flicker. The parts are now told apart by their spectral shape.
 - **Two copies under mismatch.** Two DCO copies in one deck drew different mismatch and ran 2% apart, so a kicked crossing fell far from the other copy's. Each deck now holds one copy, with a kick-free reference run on the same breakpoints.
 - **Kicks bunched in phase.** Kicks placed by a fixed period bunched in phase under the start-up drift, and the ring's share moved by 3 dB from seed to seed. They are now placed from the crossings of a kick-free run, 12 per node.
-- **Divider fit under mismatch (open).** In mismatch samples 4 and 5 the divider fit's supply ramp stops on a NaN in the HBT model's temperature limiting (the prescaler bias HBT, the mux HBT), so the model bench gives no figure there.
+- **Divider fit under mismatch.** In mismatch samples 4 and 5 the divider fit's supply ramp stalled on a NaN in the HBT model (the prescaler bias HBT during the ramp in sample 4, the mux HBT after it in sample 5), with 1 ns steps and with a finer first step. A third try with a longest step of 50 ps goes through in about 51 s CPU. No floating node or device out of range was found.
+- **DCO noise operating point under mismatch.** In samples 1 and 2 gmin stepping held vbn, whose only path to ibias is the filter's 3 MOhm, near ground until its last steps, so the whole ring turned on at once and Newton met a NaN in the HBT model. One operating point with vbn tied to ibias by 1 Ohm (less than 1 mV away) now gives nodesets for every deck of the estimate.
+- **Source shares printed as zero.** The jitter share of a source is the root-sum-square difference from the run with no noise, and the TDC, refbuf and divider add about 1% to a 2 ps floor that scatters by more than that from run to run, so a negative difference was printed as 0. An unresolved share is now logged and not printed.
 - **Lost divider edges at fast.** The divider fit at fast gave a delay of -442 ps from the counted DCO edge, and the model, which makes each divider edge once the DCO reaches its count, put some edges after the CKR edge, so the TDC saw no edge in 1 to 3% of cycles. The tone runs read +55 dB and 0 degrees, and later 11 of 13 ratios stayed in TRIM. The model now takes the delay within one prescaler cycle (808 ps at fast).
 - **Tone fits swamped by the loop's noise.** The loop's own wander (about 20 ps rms) swamped a tone of a fifth of a step over 8,192 cycles, so single points scattered by 5 dB and margins read 55 to 102 degrees at tt. Each tone run now subtracts a quiet twin run from reset with the same seed and no tone, which must draw the same random numbers.
+- **Tone grids too narrow for a faulty loop.** The bandwidth grid ended at 2.2 MHz and the margin grid at 1.2 MHz, so with the fine DAC's MSB at half weight (which doubles the trimmed Kp) the model bench stopped on "the loop gain never crosses unity" instead of printing a bandwidth of about 2.1 MHz. The grids now reach 4.5 and 3.0 MHz.
+- **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
+- **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
