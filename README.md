@@ -18,7 +18,7 @@ Calibration searches the five coarse bits of each DCO in turn with the two-phase
 
 ## Results
 
-Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit 8bb216e on a clean clone with an empty HOME, which ended SIGNOFF OPEN with every failing item in `signoff/pending`. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
+Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit e4cf5ed on a clean clone with an empty HOME. That run ended SIGNOFF FAIL on three rows that were not listed: jitter_mismatch, and band_overlap_mismatch and band_coverage_mismatch, whose dco bench stopped on its operating point in mismatch sample 4. The next commit lists them in `signoff/pending`. Every other failing item was listed. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -26,22 +26,24 @@ Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | range_high (highest high-band frequency) | >= 3.2 GHz | 4.606 | 3.609 | 5.921 | dco, schematic |
 | band_overlap | >= 100 MHz | 309 | 227 | 403 | dco, schematic |
 | band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
-| band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 282 least | | | dco, schematic |
-| lock_time (worst of 13 ratios) | <= 20 us | 14.35 | 13.42 | 15.11 | model |
-| bandwidth (farthest from 1 MHz) | 0.75 to 1.25 MHz | 1.062 | 0.945 | 1.029 | model |
-| phase_margin | >= 50 deg | 63.1 | 61.4 | 64.5 | model |
-| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 8.89 | 8.08 | 10.30 | model, estimate |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 8.76 in sample 3, no figure in the other four | | | model, estimate |
+| band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 281 least of four, no figure in sample 4 | | | dco, schematic |
+| lock_time (worst of 13 ratios) | <= 20 us | 14.74 | 13.60 | 15.37 | model |
+| bandwidth (farthest from 1 MHz) | 0.75 to 1.25 MHz | 0.896 | 0.704 (missed) | 1.283 (missed) | model, with the fine DAC's measured steps |
+| phase_margin | >= 50 deg | 61.1 | 57.0 | 62.9 | model |
+| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 8.85 | 7.79 | 8.89 | model, estimate |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.64, 8.95, 12.85 (missed), no figure, 8.60 | | | model, estimate |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
-| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.25 | 13.62 | 12.69 | loop run b, schematic |
-| reference_spur (noiseless run b) | <= -35 dBc | -38.8 | -53.8 | -38.7 | loop run b, schematic |
-| model_agreement | <= 20% | 21.7 | 3.7 | 21.0 | loop run b against the model |
+| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.25 | 13.62 | 12.70 | loop run b, schematic |
+| reference_spur (noiseless run b) | <= -35 dBc | -53.8 | -55.5 | -55.2 | loop run b, schematic |
+| model_agreement | <= 20% | 7.0 | 7.1 | 6.1 | loop run b against the model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
-The model bench fits every block at its corner and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 181 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin come from tone runs from which a quiet twin run with the same noise and no tone is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps a tone of a fifth of a step. The jitter is almost all the DCO's estimated phase noise (8.69, 7.40 and 9.94 ps), from -84.7, -86.3 and -83.6 dBc/Hz at 1 MHz with 1/f^3 corners of 0.43 to 0.54 MHz now that vbn is filtered (doc/noise.md). With the dither stopped the bandwidth reads 1.56, 2.35 and 0.96 MHz (bw_nodither_mhz), the bang-bang behaviour of the second review. Under mismatch the noise estimate stops in samples 1 and 2 on a transient operating point of the filtered DCO, and the divider fit's supply ramp stops in samples 4 and 5, so jitter_mismatch stays listed. The model runs about 4,600 reference cycles a second with the RTL in cocotb, and the model bench takes about 16 minutes a corner.
+The model bench fits every block at its corner, the rise and fall of each fine DAC bit among them (one run of the lone DCO that toggles each bit from mid-scale, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 273), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin come from tone runs from which a quiet twin run with the same noise and no tone is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps a tone of a fifth of a step.
 
-The loop bench uses the model bench's block fits, runs the RTL's calibration in the model at N = 32 at its corner and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b starts with a phase step of about 8 TDC steps, and at every corner the phase error shrinks over its ten reference cycles (from -289 to -167 ps at tt, -425 to -306 ps at slow, -214 to -78 ps at fast) while the DCO period follows the code with 1.03 to 1.05 times the fitted KDCO and every divider period counts 32 DCO cycles, so locked = 1 at tt, slow and fast. The model started from run b's own state follows it within 3.7% at slow but differs by 21.7% and 21.0% of run b's correction at tt and fast, just over the row. A full settling run on the whole transistor deck is estimated at about 450 minutes and is not run (`make loop-full`).
+The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps it reads 0.896 MHz at tt, 0.704 MHz at slow (N = 20) and 1.283 MHz at fast (N = 32), so the row misses at slow and fast and is listed with design review finding 19. The jitter is almost all the DCO's estimated phase noise (8.46, 7.46 and 8.35 ps), from -84.8, -86.3 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.43 to 0.54 MHz (doc/noise.md). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz). Under mismatch the DCO noise estimate and the divider fit now run in every sample, after nodesets for the estimate and a finer ramp for the divider fit. The step response still upsets two samples: in sample 3 the low bits lag whichever way they move and jitter reaches 12.85 ps, and in sample 4 the N = 32 tone response never crosses -3 dB, so the bench gives no figure there. The model runs about 3,600 to 3,900 reference cycles a second with the RTL in cocotb, and the model bench takes 25 to 29 minutes a corner.
+
+The loop bench uses the model bench's block fits, runs the RTL's calibration in the model at N = 32 at its corner and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b starts with a phase step of about 8 TDC steps, and at every corner the phase error shrinks over its ten reference cycles (from -268 to -175 ps at tt, -422 to -306 ps at slow, -186 to -81 ps at fast) while the DCO period follows the code with 1.03 to 1.08 times the fitted KDCO and every divider period counts 32 DCO cycles, so locked = 1 at tt, slow and fast. The model started from run b's own state, with the same fine DAC steps, follows it within 7.0%, 7.1% and 6.1% of run b's correction at tt, slow and fast. Without the steps it differed by 21.7% and 21.0% at tt and fast. A full settling run on the whole transistor deck is estimated at about 480 minutes and is not run (`make loop-full`).
 
 Block figures of the project's own rows:
 
@@ -64,9 +66,10 @@ Block figures of the project's own rows:
 | bias settling (ns) | 278 | 325 | 241 | bias |
 | output swing at 3.2 GHz into 100 fF (mV) | 356 | 454 | 289 | outbuf |
 | least fine range (% of f) | 8.6 | 8.2 | 9.2 | dco |
-| vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.058, 0.88 | 153, 0.245, 2.50 | 161, 0.030, 0.39 | dco_start |
+| vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.053, 0.89 | 153, 0.275, 2.55 | 161, 0.041, 0.40 | dco_start |
+| worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20) | 350, 356 | 274, 290 | 416, 423 | dco_step |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine-DAC curvature and its switching, the model's agreement with run b at tt and fast, and the noise estimate and divider fit under mismatch.
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature and its carries, and with those carries the model's bandwidth at slow and fast and its jitter in one mismatch sample.
 
 ## Sign-off
 
@@ -80,14 +83,14 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 |---|---|
 | `make cold-start` | calibrates and locks the model with the RTL at N = 32 at tt in a few seconds, from the block fits in `adpll/cold_start_tt.toml`, and prints each AFC count and decision, the chosen band and codes, the trimmed gains and the lock time (`make cold-start-params` fits the blocks again and rewrites that file, about 12 minutes) |
 | `make test` | installs the Python packages, netlists the leaf cells and runs the unit tests (`python3 -m pytest -q tests`), the logic's cocotb cases among them |
-| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 16 minutes on one core) |
+| `make model-tt` | fits every block at the typical corner and runs the model with the RTL: calibration and lock at all 13 ratios, bandwidth, phase margin and jitter, with each ratio's chosen band, codes and gains in `build/model_tt/model.log` (about 25 minutes on one core) |
 | `make loop` | runs the closed loop on transistors at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), which prints `locked` |
 | `make logic` | runs the self-checking logic bench around the model and the reset test in Icarus |
 | `make regs` | regenerates the register block, the C header and the register table from `rtl/regs/adpll_regs.rdl` |
 | `make crossings` | runs each block's shortest bench at the specification's crossings of process, supply, temperature and passives (`mk/crossings.toml`), outside CI, with the logs in `build/crossings/` |
 | `make loop-full` | the full transistor settling run, outside CI (estimated at about 450 minutes) |
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit 8bb216e on this 8-core machine took 3,438 s (57.3 minutes), over that aim, and the miss is listed in `signoff/pending`. The loop bench (32 to 38 CPU minutes a corner, one chain each), the model bench (about 16 minutes a corner and for each of five mismatch samples) and the dco bench (12 to 17 minutes a run) set that time.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit e4cf5ed on this 8-core machine took 4,890 s (81.5 minutes), over that aim and under the 90-minute bound, and the miss is listed in `signoff/pending`. The loop bench (39 to 49 CPU minutes a corner, one chain each), the model bench (25 to 29 minutes a corner and for each of five mismatch samples) and the dco bench (12 to 17 minutes a run) set that time.
 
 ## Layout of the repository
 
