@@ -32,6 +32,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Carries still lag (open).** With weighted switches the 127 to 128 carry still lags whichever way the code moves (-217 % and +356 % at tt in the high band, -216 % and +350 % in the low band) and 63/64 gives -34 % and +57 %, because every unit breaks before it makes on its falling bit and the two diode nodes sit apart. Listed as fine_step_lb and fine_step_hb.
 - **Cascode and NOR driver: steps met more, operating point lost.** A second try used switch widths following the bit weight (0.15 um up to 4 um), a PMOS cascode on each unit (gate from 16 units into a 4/0.26 um diode, about 0.32 V) to hold the unit drain still, and a cross-coupled NOR driver per bit. At tt it gave +2 % and +3 % at 124/125, +28 % and -63 % at 127/128 and +47 % and -61 % at 63/64 (high band, coarse 19), with every dco bench row met at tt and fast, but at slow the operating point failed at four low-band points, and a stiffer cascode bias still failed at one. It was not put in. Sharper edges, larger NOR gates, drivers scaled with the bit, 100 fF on each diode and skewed inverters did not bring 127/128 within 20 % either.
 - **NAND make-before-break with the cascode.** The NAND driver in the same try left a lag at the carry (-72 % and -1 % at 127/128), where the NOR driver leaves about +2 ps of advance either way.
+- **dco bench operating point in mismatch sample 4 (open).** With the weighted DAC switches, the high-band deck of the dco bench in mismatch sample 4 failed its transient operating point (timestep too small at the bias cell's HBT xq1[7]), so band_overlap_mismatch and band_coverage_mismatch have no figure there (CI run of e4cf5ed). Not traced yet.
 
 ## DCO multiplexer and output buffer
 
