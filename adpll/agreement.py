@@ -10,12 +10,12 @@ import numpy as np
 import cocotb
 
 from adpll.deck import RATIO
+from adpll.fine_step import BITS, FineSteps
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "loop_filter_cosim"
 SOURCES = (ROOT / "rtl" / "loop_filter_cosim.sv", ROOT / "rtl" / "loop_filter.sv")
 STAGES = 32
-BITS = 8
 HALF_NS = 5
 MATCH_S = 1e-12                 # agreement of figures that run b writes twice
 PERIOD_SPREAD = 0.02            # start period from the divider against the mean DCO period
@@ -171,6 +171,7 @@ class StepWorld:
         self.references = np.array(references)
         self.rises = self.references + state["ckr_delay"]
         self.edges = list(state["divider_edges"])
+        self.steps = FineSteps(state["fine_rise"], state["fine_fall"])
         self.codes = []
 
     def frequency(self, code):
@@ -179,14 +180,6 @@ class StepWorld:
         if frequency <= 0:
             raise ValueError(f"code {code} stops the DCO")
         return frequency
-
-    def excess(self, old, new):
-        """Advance of a code change in s, summed over the bits that toggle."""
-        total = 0.0
-        for bit in range(BITS):
-            if (old >> bit) & 1 != (new >> bit) & 1:
-                total += self.state["fine_rise"][bit] if (new >> bit) & 1 else self.state["fine_fall"][bit]
-        return total
 
     def code_at(self, segment):
         if segment < 0:
@@ -214,7 +207,7 @@ class StepWorld:
                 segment += 1
                 old, new = self.code_at(segment - 1), self.code_at(segment)
                 if new != old:
-                    remaining -= self.frequency(new) * self.excess(old, new)
+                    remaining -= self.frequency(new) * self.steps.excess(old, new)
                     if remaining <= 0:
                         time += remaining / self.frequency(new)
                         break

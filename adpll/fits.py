@@ -188,5 +188,6 @@ def loop_fit(blocks, lock):
     return {"band": band, "sel": int(band == "hb"), "coarse": coarse,
             "table": {code: curve[code] for code in FINE_CODES}, "curve": curve, "lock_code": fine,
             "kdco": kdco, "cstep": 1 - ratio ** (1 / (neighbour - coarse)), "step": step,
-            "tdc": blocks.tdc, "divider": blocks.divider, "fine_steps": blocks.params.fine_steps.get(band), "kp": kp, "ki": ki, "kp_rtl": kp_rtl, "ki_rtl": ki_rtl,
+            "tdc": blocks.tdc, "divider": blocks.divider, "fine_steps": blocks.params.fine_steps.get(band),
+            "kp": kp, "ki": ki, "kp_rtl": kp_rtl, "ki_rtl": ki_rtl,
             "gain": 2 * kp / 64 * kdco * T_REF / (F_OUT * step)}
