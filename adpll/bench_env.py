@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,13 @@ class Bench:
 
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def cpu_seconds():
+    """CPU time of this process and of the runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header_param(text, name):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from adpll import dco_table, deck, fine_step, fits, measure
-from adpll.bench_env import BenchError
+from adpll.bench_env import BenchError, cpu_seconds
 from adpll.model import T_REF, Params, tdc_line
 
 DIVIDER_RATIO = 32
@@ -89,16 +89,32 @@ def tdc_shape(tdc):
         raise BenchError(f"tdc fit: {error!r}") from None
 
 
-def fit_blocks(bench, log):
-    """Every block fit at the bench's corner, and the model's parameters made from them."""
+def timed(log, label, work):
+    before = cpu_seconds()
+    value = work()
+    log(f"{label}: {cpu_seconds() - before:.1f} s CPU")
+    return value
+
+
+def fit_blocks(bench, log, fine_bands=("lb", "hb")):
+    """Every block fit at the bench's corner, and the model's parameters made from them.
+
+    A band left out of fine_bands is fitted at fine 128 only and gets no fine steps, for a model
+    run that never moves its fine code.
+    """
     tables, steps = {}, {}
     for band in ("lb", "hb"):
-        tables[band], _ = dco_table.fit_band(bench, band, log)
-        steps[band] = fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log)
-    tdc = fits.fit_tdc(bench)
+        moving = band in fine_bands
+        tables[band] = timed(log, f"fit dco_{band} table",
+                             lambda: dco_table.fit_band(bench, band, log, fine_curve=moving)[0])
+        if moving:
+            steps[band] = timed(log, f"fit dco_{band} fine steps",
+                                lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log))
+    tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
-    divider = fits.fit_divider(bench, DIVIDER_RATIO / T_REF)
-    rings = fit_rings(bench)
+    divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
+    rings = timed(log, "fit tdc rings", lambda: fit_rings(bench))
+    refdtc = timed(log, "fit refdtc", lambda: refdtc_steps(bench, t_res, log))
     bins, offset = tdc_shape(tdc)
     log(f"tdc: step {t_res * 1e12:.2f} ps, bins {np.round(bins * 1e12, 1).tolist()} ps, CKR "
         f"{tdc['ckr_delay'] * 1e9:.3f} ns after the reference, rings {rings['long'] / 1e6:.1f} and "
@@ -106,12 +122,12 @@ def fit_blocks(bench, log):
     log(f"divider: {divider['delay'] * 1e12:.1f} ps from the counted DCO edge ({divider['steady_delay'] * 1e12:.1f} ps "
         f"within one prescaler cycle, which the model takes), high for {divider['high']} DCO cycles")
     params = Params(dco=tables, tdc_bins=bins, tdc_offset_s=offset, ring32_hz=rings["long"],
-                    ring16_hz=rings["short"], refdtc_s=refdtc_steps(bench, t_res, log),
+                    ring16_hz=rings["short"], refdtc_s=refdtc,
                     divider_delay_s=divider["steady_delay"], ckr_delay_s=tdc["ckr_delay"],
                     div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps)
     return Blocks(params, tdc, divider)
 
 
-def fit_params(bench, log):
+def fit_params(bench, log, fine_bands=("lb", "hb")):
     """The model's parameters from the block fits at the bench's corner."""
-    return fit_blocks(bench, log).params
+    return fit_blocks(bench, log, fine_bands).params

@@ -74,19 +74,24 @@ def start_up(time, outp, outn, short, enable_time, threshold, cycles, delay, spa
     return release - enable_time, change, slope
 
 
+def range_points():
+    """Both fine ends at every coarse code, which the range figures need."""
+    return sorted((coarse, fine) for coarse in COARSE_CODES for fine in FINE_ENDS)
+
+
 def required_points():
     """Every (coarse, fine) point that a band's table must hold."""
-    points = {(coarse, fine) for coarse in COARSE_CODES for fine in FINE_ENDS}
+    points = set(range_points())
     points |= {(coarse, fine) for coarse in FINE_COARSE for fine in FINE_SAMPLES}
     return sorted(points)
 
 
-def _check(tables):
+def _check(tables, points):
     for band in BANDS:
         if band not in tables:
             raise ValueError(f"no table for band {band}")
         table = tables[band]
-        missing = [point for point in required_points() if point not in table]
+        missing = [point for point in points if point not in table]
         if missing:
             raise ValueError(f"band {band} lacks {len(missing)} points, first {missing[0]}")
         for point, value in table.items():
@@ -129,15 +134,23 @@ def fine_gain_ratio(table):
     return max(ratios, key=lambda ratio: abs(ratio - 1.0))
 
 
-def summarize(tables):
-    """Figures of the dco bench from the frequency tables of both bands, in GHz, MHz and %."""
-    _check(tables)
+def range_figures(tables):
+    """Ends and overlaps of both bands from tables that hold at least range_points(), in GHz and MHz."""
+    _check(tables, range_points())
     low, high = tables["lb"], tables["hb"]
     return {
         "f_low_ghz": min(low.values()) / 1e9,
         "f_high_ghz": max(high.values()) / 1e9,
         "overlap_mhz": (max(low.values()) - min(high.values())) / 1e6,
         "step_overlap_mhz": min(step_overlap_hz(low), step_overlap_hz(high)) / 1e6,
+    }
+
+
+def summarize(tables):
+    """Figures of the dco bench from the frequency tables of both bands, in GHz, MHz and %."""
+    _check(tables, required_points())
+    low, high = tables["lb"], tables["hb"]
+    return range_figures(tables) | {
         "lb_min_ghz": min(low.values()) / 1e9,
         "lb_max_ghz": max(low.values()) / 1e9,
         "hb_min_ghz": min(high.values()) / 1e9,

@@ -19,10 +19,14 @@ CURVE_COARSE = (0, 31)
 CURVE_FINE = (0, 64, 127, MID_FINE, 192, 255)
 
 
-def sample_points():
-    """Every (coarse, fine) point that a band's fit needs."""
+def sample_points(fine_curve=True):
+    """Every (coarse, fine) point that a band's fit needs.
+
+    Without the fine curve only fine 128 and the fine-0 ends of the bank are left, and the ends
+    still set how long the other runs last.
+    """
     points = {(coarse, MID_FINE) for coarse in COARSE_SAMPLES}
-    points |= {(coarse, fine) for coarse in CURVE_COARSE for fine in CURVE_FINE}
+    points |= {(coarse, fine) for coarse in CURVE_COARSE for fine in (CURVE_FINE if fine_curve else (0,))}
     return sorted(points)
 
 
@@ -97,16 +101,7 @@ class DcoTable:
     @classmethod
     def from_points(cls, points):
         """Fit the whole table from the points of sample_points(), {(coarse, fine): Hz}."""
-        missing = [point for point in sample_points() if point not in points]
-        if missing:
-            raise ValueError(f"the DCO fit lacks {len(missing)} points, first {missing[0]}")
-        for point, value in points.items():
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise ValueError(f"the DCO point {point} holds {value!r}, not a frequency")
-
-        # COARSE BANK AT FINE 128
-        codes = np.arange(CODES)
-        middle, curvature = bank_periods({coarse: 1 / points[(coarse, MID_FINE)] for coarse in COARSE_SAMPLES})
+        middle, curvature = bank_fit(points, sample_points())
 
         # FINE CURVE AS A RATIO TO FINE 128
         fine_codes = np.arange(FINE_CODES)
@@ -129,6 +124,37 @@ class DcoTable:
         centre = 1 / periods
         fine = (np.arange(FINE_CODES) - 127.5) / 255 * fine_range
         return cls(np.outer(centre, 1 + fine))
+
+
+def bank_fit(points, needed):
+    """Periods at fine 128 of every coarse code, and the bank's curvature, from checked points."""
+    missing = [point for point in needed if point not in points]
+    if missing:
+        raise ValueError(f"the DCO fit lacks {len(missing)} points, first {missing[0]}")
+    for point, value in points.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the DCO point {point} holds {value!r}, not a frequency")
+    return bank_periods({coarse: 1 / points[(coarse, MID_FINE)] for coarse in COARSE_SAMPLES})
+
+
+class BankTable:
+    """A band fitted at fine 128 only, for a loop that never moves its fine code off 128."""
+
+    def __init__(self, frequencies, curvature=0.0):
+        self.column = [float(value) for value in frequencies]
+        self.curvature = curvature
+        self.low, self.high = min(self.column), max(self.column)
+
+    def frequency(self, coarse, fine):
+        if fine != MID_FINE:
+            raise ValueError(f"this band was fitted at fine {MID_FINE} only, and fine {fine} was asked for")
+        return self.column[coarse]
+
+    @classmethod
+    def from_points(cls, points):
+        """The column at fine 128 from the points of sample_points(fine_curve=False), as DcoTable makes it."""
+        middle, curvature = bank_fit(points, sample_points(fine_curve=False))
+        return cls(1 / middle, curvature)
 
 
 # TRANSISTOR FIT
@@ -287,11 +313,11 @@ def run_limits(slow_ends, coarse):
     return 1 / (period * (1 + RUN_MARGIN)), (1 + RUN_MARGIN) * (1 + FINE_SPAN) / period
 
 
-def fit_band(bench, band, log=print):
+def fit_band(bench, band, log=print, fine_curve=True):
     """The band's whole table from sample_points(), one DCO a run, each run from a warm state.
 
     The fine-0 ends of the bank run first for the band's slowest expected frequency, and they set
-    how long the other runs last.
+    how long the other runs last. Without the fine curve the band gets a BankTable.
     """
     states = {code: warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}") for code in WARM_CODES}
     fastest, slowest = band_limits(bench.corner, band)
@@ -301,12 +327,12 @@ def fit_band(bench, band, log=print):
         measured[point] = fit_point(bench, band, point, f"dco_{band}_{coarse}_0", states[nearest_warm(point)],
                                     slowest, fastest)
         slow_ends[coarse] = measured[point]
-    for point in sample_points():
+    for point in sample_points(fine_curve):
         if point not in measured:
             measured[point] = fit_point(bench, band, point, f"dco_{band}_{point[0]}_{point[1]}",
                                         states[nearest_warm(point)], *run_limits(slow_ends, point[0]))
-    table = DcoTable.from_points(measured)
+    table = (DcoTable if fine_curve else BankTable).from_points(measured)
     log(f"dco_{band}: {len(measured)} points simulated, bank curvature {table.curvature * 100:+.2f} % of the period "
         f"at code 31, "
-        f"{table.low / 1e9:.3f} to {table.high / 1e9:.3f} GHz")
+        f"{table.low / 1e9:.3f} to {table.high / 1e9:.3f} GHz{'' if fine_curve else ' at fine 128 only'}")
     return table, measured

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -25,6 +24,7 @@ SKIPPED_EDGES = 2
 CYCLES = 10
 SETTLED_CHANGE = 5e-4  # of the period, first to last of CYCLES periods
 CODE_DRIVE_OHMS = 200
+CODE_NAMES = [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
 MID_CODE = (15, 128)
 
 # START-UP RUN
@@ -44,6 +44,16 @@ def run_order():
     order += [(coarse, fine) for coarse in dco_measure.FINE_COARSE
               for fine in dco_measure.FINE_SAMPLES if fine not in dco_measure.FINE_ENDS]
     return order
+
+
+def code_levels(coarse, fine):
+    levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
+    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    return levels
+
+
+def dut(band):
+    return f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}"
 
 
 def supplies_and_load(bench, band):
@@ -71,24 +81,28 @@ def supplies_and_load(bench, band):
     return lines
 
 
-def deck(band, bench):
-    settings = BANDS[band]
-    vdd = bench.vdd
-    lines = [f"dco bench, {band}"] + supplies_and_load(bench, band) + ["* CODES"]
-    codes = ["en"] + [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
-    for name in codes:
+def circuit(band, bench, title):
+    """Deck lines up to .control, with every code pin driven by a dc source that the control lines set."""
+    lines = [title] + supplies_and_load(bench, band) + ["* CODES"]
+    for name in ["en"] + CODE_NAMES:
         lines.append(f"v{name} {name}_drive 0 dc 0")
         lines.append(f"r{name} {name}_drive {name} {CODE_DRIVE_OHMS}")
     lines += [
         "",
         "* DEVICE UNDER TEST",
-        f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}",
+        dut(band),
         "",
         # A noiseless ring rests at its balanced point, so a short current pulse starts it. An .ic
         # imbalance instead stops the operating point with the bias cell in the deck.
         "ikick 0 xdco.ring1p pulse(0 50u 20p 10p 10p 30p 1)",
         # Without a first guess on the tail gates, the operating point fails at slow for some coarse codes.
         ".nodeset v(ibias)=0.45 v(xdco.vbn)=0.45",
+    ]
+    return lines
+
+
+def control_start(bench):
+    return [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -97,19 +111,24 @@ def deck(band, bench):
         # The off bank switches leave their bottom plates floating, and under some mismatch samples the
         # operating point then fails to converge. 1 Tohm from every node to ground cures it at 1 pA/V.
         "option rshunt=1e12",
-        f"alter ven dc={vdd}",
+        f"alter ven dc={bench.vdd}",
+    ]
+
+
+def deck(band, bench, points):
+    """One run for each point, each sized from the period of the run before, after a first run at coarse 0."""
+    settings = BANDS[band]
+    lines = circuit(band, bench, f"dco bench, {band}") + control_start(bench) + [
         f"set step = {settings['shortest'] / STEPS_PER_PERIOD:.4e}",
         f"set stop = {START + RUN_PERIODS * settings['longest']:.4e}",
     ]
     # A first run at coarse 0 only measures the period, so the stored first point gets the same step
     # rule as the rest.
     state = {}
-    for coarse, fine in [(0, 0)] + run_order():
-        bits = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
-        bits.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
-        for name, level in bits.items():
+    for coarse, fine in [(0, 0)] + list(points):
+        for name, level in code_levels(coarse, fine).items():
             if state.get(name) != level:
-                lines.append(f"alter v{name} dc={vdd * level}")
+                lines.append(f"alter v{name} dc={bench.vdd * level}")
                 state[name] = level
         if fine != 0:
             # fine codes above 0 run faster than the period stored at this coarse code
@@ -149,18 +168,16 @@ def measure_point(path):
 
 
 def start_deck(band, bench):
-    coarse, fine = START_CODES[band]
     vdd = bench.vdd
-    bits = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
-    bits.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
     lines = [f"dco start-up, {band}"] + supplies_and_load(bench, band) + ["* CODES AND ENABLE"]
-    lines += [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}" for name, level in bits.items()]
+    lines += [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}"
+              for name, level in code_levels(*START_CODES[band]).items()]
     lines += [
         f"ven en_drive 0 pwl(0 0 {ENABLE_TIME:.3e} 0 {ENABLE_TIME + 0.1e-9:.3e} {vdd})",
         f"ren en_drive en {CODE_DRIVE_OHMS}",
         "",
         "* DEVICE UNDER TEST",
-        f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}",
+        dut(band),
         # A noiseless ring rests at its balanced point, so a short current pulse starts it.
         f"ikick 0 xdco.ring1p pulse(0 50u {ENABLE_TIME + 1e-9:.3e} 10p 10p 40p 1)",
         "",
@@ -207,7 +224,7 @@ def table_figures(bench):
     tables, swings, currents = {}, {}, {}
     for band in dco_measure.BANDS:
         try:
-            ngspice.run(deck(band, bench), bench.workdir, f"dco_{band}")
+            ngspice.run(deck(band, bench, run_order()), bench.workdir, f"dco_{band}")
         except RuntimeError as error:
             raise BenchError(f"dco bench: {error}") from None
         tables[band] = {}
@@ -222,9 +239,7 @@ def table_figures(bench):
             swings[band].append(swing)
             if (coarse, fine) == MID_CODE:
                 currents[band] = current
-        table_path = bench.workdir / f"dco_{band}_table.csv"
-        table_path.write_text("coarse,fine,f_ghz\n" + "".join(
-            f"{coarse},{fine},{tables[band][(coarse, fine)] / 1e9:.5f}\n" for coarse, fine in points))
+        write_table(bench.workdir / f"dco_{band}_table.csv", tables[band])
 
     try:
         figures = dco_measure.summarize(tables)
@@ -237,26 +252,30 @@ def table_figures(bench):
     return figures
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def write_table(path, table):
+    path.write_text("coarse,fine,f_ghz\n" + "".join(
+        f"{coarse},{fine},{table[(coarse, fine)] / 1e9:.5f}\n" for coarse, fine in sorted(table)))
+
+
+def run_bench(name, figures_of):
+    """Print the figures that figures_of(bench) gives and the run's CPU time, and return the exit status."""
+    try:
+        bench = bench_env.from_environment(name)
+        figures = figures_of(bench)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    figures["cpu_s"] = bench_env.cpu_seconds()
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description="DCO range, coarse and fine figures, or the start-up")
     parser.add_argument("--start", action="store_true", help="run each band from its enable instead")
     args = parser.parse_args()
-    try:
-        bench = bench_env.from_environment("dco")
-        figures = start_figures(bench) if args.start else table_figures(bench)
-    except BenchError as error:
-        print(error, file=sys.stderr)
-        return 1
-    figures["cpu_s"] = cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_bench("dco", start_figures if args.start else table_figures)
 
 
 if __name__ == "__main__":

@@ -15,12 +15,11 @@ def main():
         bench = bench_env.from_environment("dco_ends")
     except bench_env.BenchError as error:
         sys.exit(str(error))
-    dco.run_order = lambda: ENDS
 
     tables = {}
     for band in dco_measure.BANDS:
         try:
-            dco.ngspice.run(dco.deck(band, bench), bench.workdir, f"dco_{band}")
+            dco.ngspice.run(dco.deck(band, bench, ENDS), bench.workdir, f"dco_{band}")
         except RuntimeError as error:
             sys.exit(f"dco_ends bench: {error}")
         tables[band] = {}

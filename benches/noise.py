@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -21,12 +20,6 @@ CODES = {
     "fast": {"hb": (31, 128), "lb": (28, 128)},
 }
 GUESS = {"hb": 1 / 3.2e9, "lb": 1 / 2.0e9}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner_codes(corner, band, override):
@@ -97,7 +90,7 @@ def main():
 
 def report(bench, figures):
     print(f"estimates from simulated sensitivities and device noise, corner {bench.corner}")
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = bench_env.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

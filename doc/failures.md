@@ -32,7 +32,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Carries still lag (open).** With weighted switches the 127 to 128 carry still lags whichever way the code moves (-217 % and +356 % at tt in the high band, -216 % and +350 % in the low band) and 63/64 gives -34 % and +57 %, because every unit breaks before it makes on its falling bit and the two diode nodes sit apart. Listed as fine_step_lb and fine_step_hb.
 - **Cascode and NOR driver: steps met more, operating point lost.** A second try used switch widths following the bit weight (0.15 um up to 4 um), a PMOS cascode on each unit (gate from 16 units into a 4/0.26 um diode, about 0.32 V) to hold the unit drain still, and a cross-coupled NOR driver per bit. At tt it gave +2 % and +3 % at 124/125, +28 % and -63 % at 127/128 and +47 % and -61 % at 63/64 (high band, coarse 19), with every dco bench row met at tt and fast, but at slow the operating point failed at four low-band points, and a stiffer cascode bias still failed at one. It was not put in. Sharper edges, larger NOR gates, drivers scaled with the bit, 100 fF on each diode and skewed inverters did not bring 127/128 within 20 % either.
 - **NAND make-before-break with the cascode.** The NAND driver in the same try left a lag at the carry (-72 % and -1 % at 127/128), where the NOR driver leaves about +2 ps of advance either way.
-- **dco bench operating point in mismatch sample 4 (open).** With the weighted DAC switches, the high-band deck of the dco bench in mismatch sample 4 failed its transient operating point (timestep too small at the bias cell's HBT xq1[7]), so band_overlap_mismatch and band_coverage_mismatch have no figure there (CI run of e4cf5ed). Not traced yet.
+- **dco bench operating point in mismatch sample 4.** With the weighted DAC switches, the high-band deck of the dco bench in mismatch sample 4 failed its transient operating point (timestep too small at the bias cell's HBT xq1[7]), so band_overlap_mismatch and band_coverage_mismatch had no figure there (CI run of e4cf5ed). Newton's first try from the deck's starting guesses overflows the bias cell's self-heated HBTs ("temperature limiting function received NaN") in every sample, and only in sample 4's high band did the gmin and source stepping that follow fail too. The sampled rows now read the dco_range bench, whose deck sets `option noopiter` so that the operating point goes straight to gmin stepping, and every sample converges there. The dco bench keeps its own deck, because noopiter lost two of its 77 high-band operating points at slow, and it runs no samples now.
+- **Settling within one transient.** A first dco_range sweep that stepped eleven coarse codes a run left the codes after a carry into bit 4 up to 0.065 % slow while the bank plates it let float recovered. Runs now start at the carries into bits 3 and 4, eight codes each, and every point agrees with the dco bench's table at tt within 0.06 %.
 
 ## DCO multiplexer and output buffer
 
@@ -130,3 +131,4 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Tone grids too narrow for a faulty loop.** The bandwidth grid ended at 2.2 MHz and the margin grid at 1.2 MHz, so with the fine DAC's MSB at half weight (which doubles the trimmed Kp) the model bench stopped on "the loop gain never crosses unity" instead of printing a bandwidth of about 2.1 MHz. The grids now reach 4.5 and 3.0 MHz.
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
+- **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
