@@ -76,12 +76,15 @@ def lock_case(ratio, noise=None):
             "lock_noise": noise}
 
 
-def jitter_case(noise):
-    runs = {"all": noise, "none": Noise(),
-            "dco": Noise(dco_white_dbc=noise.dco_white_dbc, dco_flicker_corner_hz=noise.dco_flicker_corner_hz,
-                         carrier_hz=noise.carrier_hz),
-            "tdc": Noise(tdc_rms_s=noise.tdc_rms_s), "refbuf": Noise(reference_rms_s=noise.reference_rms_s),
-            "divider": Noise(divider_rms_s=noise.divider_rms_s)}
+def jitter_case(noise, by_source=True):
+    """The 1 ms case at 3.2 GHz with every source, and with each source alone where by_source is set."""
+    runs = {"all": noise}
+    if by_source:
+        runs.update({"none": Noise(),
+                     "dco": Noise(dco_white_dbc=noise.dco_white_dbc, dco_flicker_corner_hz=noise.dco_flicker_corner_hz,
+                                  carrier_hz=noise.carrier_hz),
+                     "tdc": Noise(tdc_rms_s=noise.tdc_rms_s), "refbuf": Noise(reference_rms_s=noise.reference_rms_s),
+                     "divider": Noise(divider_rms_s=noise.divider_rms_s)})
     return {"name": "jitter", "ratio": JITTER_RATIO, "lock_cycles": LOCK_CYCLES, "seed": SEED, "lock_noise": noise,
             "jitter": {"runs": runs, "cycles": JITTER_CYCLES, "part_cycles": PART_CYCLES, "settle": JITTER_SETTLE}}
 
@@ -129,15 +132,26 @@ def source_shares(parts, log):
     return figures
 
 
-def jitter_figures(params, noise, workdir, log):
+def jitter_figures(params, noise, workdir, log, by_source=True):
     """Jitter figures of the locked loop at 3.2 GHz with the estimated noise, and the model's cycles a second."""
-    result = checked(cosim.simulate({"params": params, "cases": [jitter_case(noise)]}, workdir))[0]
+    result = checked(cosim.simulate({"params": params, "cases": [jitter_case(noise, by_source)]}, workdir))[0]
     if not result["locked"]:
         raise BenchError("the jitter case did not lock")
-    figures = source_shares(result["jitter"], log)
+    if by_source:
+        figures = source_shares(result["jitter"], log)
+    else:
+        figures = {"jitter_ps": total_jitter(result["jitter"]) * 1e12}
     log(f"jitter at {JITTER_RATIO / T_REF / 1e9:.1f} GHz (estimate from simulated sensitivities and device noise): "
-        f"{JITTER_CYCLES} cycles with every source, {PART_CYCLES} for each source alone")
+        f"{JITTER_CYCLES} cycles with every source" + (f", {PART_CYCLES} for each source alone" if by_source else ""))
     return figures, result["cycles_per_s"]
+
+
+def total_jitter(parts):
+    """Integrated jitter of the run with every source, in s."""
+    value = float(parts.get("all", math.nan))
+    if not math.isfinite(value) or value < 0:
+        raise BenchError(f"the jitter case gave {parts}")
+    return value
 
 
 def report(figures):

@@ -41,7 +41,9 @@ def measure(bench, started):
     noise = noise_estimates(bench, lock["band"], lock["coarse"], int(round(lock["fine_mean"])), log)
 
     # JITTER AT 3.2 GHZ (model with the RTL, estimated device noise)
-    figures, _ = blocks.timed(log, "jitter case", lambda: jitter_figures(params, noise, work / "jitter", log))
+    # The row needs the total alone, so the runs of each source by itself stay on the model bench.
+    figures, _ = blocks.timed(log, "jitter case",
+                              lambda: jitter_figures(params, noise, work / "jitter", log, by_source=False))
     figures["cpu_s"] = bench_env.cpu_seconds()
     report(figures)
     log(f"jitter bench: {(time.time() - started) / 60:.1f} min")

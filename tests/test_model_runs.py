@@ -38,6 +38,21 @@ def test_missing_or_garbled_parts_fail(parts):
         model_runs.source_shares(parts, quiet)
 
 
+def test_total_alone():
+    assert model_runs.total_jitter({"all": 8.85e-12}) == 8.85e-12
+
+
+@pytest.mark.parametrize("parts", [{}, {"all": math.nan}, {"all": -1e-12}, {"none": 2e-12}])
+def test_missing_or_garbled_total_fails(parts):
+    with pytest.raises(BenchError):
+        model_runs.total_jitter(parts)
+
+
+def test_total_case_runs_every_source_once():
+    noise = Noise.from_estimates(DCO, BLOCKS)
+    assert model_runs.jitter_case(noise, by_source=False)["jitter"]["runs"] == {"all": noise}
+
+
 # CASES
 def test_each_source_runs_alone():
     noise = Noise.from_estimates(DCO, BLOCKS)

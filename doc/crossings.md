@@ -77,7 +77,7 @@ The tdc bench at each crossing. The judged rows are tdc_step (15 to 40 ps), tdc_
 | Rows met | step missed, others not measured | all | all but step | all |
 | Wall time (min) | 30, stopped | 10 | 12.5 | 12 |
 
-At slow_cold the bench stopped at the 30-minute limit of signoff sim, in its fine sweep, after a coarse sweep of 26 minutes. signoff sim recorded no figure, and every row of the bench is unmeasured there. The slow_cold column holds what the bench's own sweep reader (read_sweep in benches/tdc.py, with tdc_measure's step, code_at_zero, dnl and monotonic_errors) gives from that coarse sweep's output: 46.86 ps is over the specification's 40 ps, as at slow (49.8 ps), and the coarse sweep had no code reversal. The bench was not run again with the longer limit. The wall times are on a shared machine running about 15 simulations at once.
+At slow_cold the bench stopped at the 30-minute limit of signoff sim, in its fine sweep, after a coarse sweep of 26 minutes. signoff sim recorded no figure, and every row of the bench is unmeasured there. The slow_cold column holds what the bench's own sweep reader (read_sweep in benches/tdc.py, with tdc_measure's step, code_at_zero, dnl and monotonic_errors) gives from that coarse sweep's output: 46.86 ps is over the specification's 40 ps, as at slow (49.8 ps), and the coarse sweep had no code reversal. The wall times are on a shared machine running about 15 simulations at once. Run again with the 60-minute limit of mk/crossings.toml (`signoff sim mk/crossings.toml tdc --corner slow_cold`, on a machine running about nine simulations at once), the bench took 39 minutes for the coarse sweep and 14 for the fine sweep, and was stopped in its last ring run, so signoff again recorded no figure. The fine sweep's bins around the lock code (codes 11 to 26, written by the bench before it stopped) average 47.0 ps at a resolution of 15.9 ps, the same miss of the 40 ps limit as the coarse sweep, and the refdtc fit there gave 5.49 to 5.67 ps a step, monotonic over all 16 codes, a span of 1.79 of those bins.
 
 ## Prescaler with fast resistors at 125 C
 
