@@ -18,7 +18,7 @@ Calibration searches the five coarse bits of each DCO in turn with the two-phase
 
 ## Results
 
-Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit e4cf5ed on a clean clone with an empty HOME. That run ended SIGNOFF FAIL on three rows that were not listed: jitter_mismatch, and band_overlap_mismatch and band_coverage_mismatch, whose dco bench stopped on its operating point in mismatch sample 4. The next commit lists them in `signoff/pending`. Every other failing item was listed. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
+The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit e4cf5ed on a clean clone with an empty HOME, except the two mismatch rows, which now read benches of their own and name their runs. The `.ci/run` of commit afa7601 on a clean clone was stopped after 61 minutes of signoff, when signoff had stopped the loop bench at every corner and the model bench at fast at their 60-minute limits (section CI time). Before that it gave exactly the e4cf5ed figures of the model bench at tt and slow and of jitter_mismatch in samples 1 and 2. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -26,12 +26,13 @@ Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | range_high (highest high-band frequency) | >= 3.2 GHz | 4.606 | 3.609 | 5.921 | dco, schematic |
 | band_overlap | >= 100 MHz | 309 | 227 | 403 | dco, schematic |
 | band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
-| band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 281 least of four, no figure in sample 4 | | | dco, schematic |
+| band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 280.0, 300.3, 308.8, 299.2, 300.6 | | | dco_range, schematic, branch run of afa7601 |
+| band_coverage_mismatch (5 samples at tt) | >= 0 MHz | 173.7, 193.8, 192.8, 187.2, 186.5 | | | dco_range, schematic, branch run of afa7601 |
 | lock_time (worst of 13 ratios) | <= 20 us | 14.74 | 13.60 | 15.37 | model |
 | bandwidth (farthest from 1 MHz) | 0.75 to 1.25 MHz | 0.896 | 0.704 (missed) | 1.283 (missed) | model, with the fine DAC's measured steps |
 | phase_margin | >= 50 deg | 61.1 | 57.0 | 62.9 | model |
 | jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 8.85 | 7.79 | 8.89 | model, estimate |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.64, 8.95, 12.85 (missed), no figure, 8.60 | | | model, estimate |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.64, 8.95, 12.85 (missed), 15.51 (missed), 8.60 | | | jitter bench (model), estimate, branch run of afa7601 |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
 | power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.25 | 13.62 | 12.70 | loop run b, schematic |
 | reference_spur (noiseless run b) | <= -35 dBc | -53.8 | -55.5 | -55.2 | loop run b, schematic |
@@ -41,7 +42,7 @@ Every figure below was made by `signoff run signoff/adpll.toml` in the `.ci/run`
 
 The model bench fits every block at its corner, the rise and fall of each fine DAC bit among them (one run of the lone DCO that toggles each bit from mid-scale, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 273), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin come from tone runs from which a quiet twin run with the same noise and no tone is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps a tone of a fifth of a step.
 
-The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps it reads 0.896 MHz at tt, 0.704 MHz at slow (N = 20) and 1.283 MHz at fast (N = 32), so the row misses at slow and fast and is listed with design review finding 19. The jitter is almost all the DCO's estimated phase noise (8.46, 7.46 and 8.35 ps), from -84.8, -86.3 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.43 to 0.54 MHz (doc/noise.md). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz). Under mismatch the DCO noise estimate and the divider fit now run in every sample, after nodesets for the estimate and a finer ramp for the divider fit. The step response still upsets two samples: in sample 3 the low bits lag whichever way they move and jitter reaches 12.85 ps, and in sample 4 the N = 32 tone response never crosses -3 dB, so the bench gives no figure there. The model runs about 3,600 to 3,900 reference cycles a second with the RTL in cocotb, and the model bench takes 25 to 29 minutes a corner.
+The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps it reads 0.896 MHz at tt, 0.704 MHz at slow (N = 20) and 1.283 MHz at fast (N = 32), so the row misses at slow and fast and is listed with design review finding 19. The jitter is almost all the DCO's estimated phase noise (8.46, 7.46 and 8.35 ps), from -84.8, -86.3 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.43 to 0.54 MHz (doc/noise.md). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz). Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gives the model bench's 8.85 ps at tt. The DAC's step response upsets two samples. Sample 3 locks at fine 111.1 beside the 111/112 carry and reaches 12.85 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and reads 14.84 ps with no device noise at all and 15.51 ps with it. The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs about 3,600 to 3,900 reference cycles a second with the RTL in cocotb, and the model bench takes 25 to 29 minutes a corner.
 
 The loop bench uses the model bench's block fits, runs the RTL's calibration in the model at N = 32 at its corner and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b starts with a phase step of about 8 TDC steps, and at every corner the phase error shrinks over its ten reference cycles (from -268 to -175 ps at tt, -422 to -306 ps at slow, -186 to -81 ps at fast) while the DCO period follows the code with 1.03 to 1.08 times the fitted KDCO and every divider period counts 32 DCO cycles, so locked = 1 at tt, slow and fast. The model started from run b's own state, with the same fine DAC steps, follows it within 7.0%, 7.1% and 6.1% of run b's correction at tt, slow and fast. Without the steps it differed by 21.7% and 21.0% at tt and fast. A full settling run on the whole transistor deck is estimated at about 480 minutes and is not run (`make loop-full`).
 
@@ -69,7 +70,19 @@ Block figures of the project's own rows:
 | vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.053, 0.89 | 153, 0.275, 2.55 | 161, 0.041, 0.40 | dco_start |
 | worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20) | 350, 356 | 274, 290 | 416, 423 | dco_step |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature and its carries, and with those carries the model's bandwidth at slow and fast and its jitter in one mismatch sample.
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature and its carries, and with those carries the model's bandwidth at slow and fast and its jitter in two mismatch samples.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and it must turn a passing row into a failing one.
+
+| Fault | Slip | Row | Without, with the fault |
+|---|---|---|---|
+| prescaler_gate_offset_zero | the clock-pair gate feed of div_bias wired to vbn instead of vbp, so the 130 mV offset between master and slave is lost | prescaler_quiet | 0 toggles, and 1,033, 1,184 and 669 at tt, slow and fast (runs of a patched copy, doc/divider.md) |
+| logic_tie_high_band | a tie between the two DCOs' minimum errors goes to the high band | logic_bench | 0 failures, and 2 (run of a patched copy) |
+| vbn_short_on_enable | the gate of the vbn filter's start-up short MSH labelled en instead of short, so the 3 Mohm filter resistor stays bypassed | jitter (model) | 8.85 ps, and 20.38 ps at tt (`signoff sim` of the model bench on a patched copy of 208c2b6, DCO estimate -77.5 against -84.8 dBc/Hz at 1 MHz) |
+
+Two earlier circuit candidates stay in `tests/faults/` without an entry, because neither turns a passing row into a failing one with margin: fine_dac_msb_half moves the bandwidth, which already misses at slow and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row (`signoff/pending`, fault_candidates).
 
 ## Sign-off
 
@@ -90,7 +103,26 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 | `make crossings` | runs each block's shortest bench at the specification's crossings of process, supply, temperature and passives (`mk/crossings.toml`), outside CI, with the logs in `build/crossings/` |
 | `make loop-full` | the full transistor settling run, outside CI (estimated at about 450 minutes) |
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last line of the CI log gives the wall time of the whole run, which the specification aims at 30 minutes. The run of commit e4cf5ed on this 8-core machine took 4,890 s (81.5 minutes), over that aim and under the 90-minute bound, and the miss is listed in `signoff/pending`. The loop bench (39 to 49 CPU minutes a corner, one chain each), the model bench (25 to 29 minutes a corner and for each of five mismatch samples) and the dco bench (12 to 17 minutes a run) set that time.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last lines of the CI log give the wall time and the CPU time of the whole run.
+
+## CI time
+
+The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine. The `.ci/run` of commit afa7601 ran on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,850 to 1,960 cycles a second against 3,600 to 3,900). There the loop bench passed its 60-minute limit at every corner and the model bench at fast, and the run was stopped after 61 minutes of signoff. The whole run needs about 1,100 to 1,200 CPU minutes on that machine, about 140 to 150 minutes on 8 cores, so the levers of the plan's CPU table are needed before CI fits there. The benches' limits now follow the durations measured below.
+
+CPU minutes a run on that machine, with eight runs side by side (CI run of afa7601 and branch runs of the same commit):
+
+| Bench | Runs in CI | CPU a run | Of which |
+|---|---|---|---|
+| loop | 3 corners | over 60 (stopped in run b) | fits 29 to 38, settling run 1, power-up and warm-up 4 to 10, aim run 6 to 9, run b over 19 |
+| model | 3 corners | 50.2 at tt, 55.5 at slow, fast stopped at 60 | fits 29 to 38, DCO noise estimate 5.5 to 11, lock, tone and jitter cases the rest |
+| jitter | 5 samples | 37 | fits 24, noise estimates 8.5, jitter case 5 (3.7 of it the runs of each source alone, now left out) |
+| dco | 3 corners | 20 at tt, over 30 at slow and fast (stopped) | 152 points a band, one run each |
+| dco_range | 5 samples | 4.3 to 7.1 | 128 points in 16 runs a band |
+| divider | 3 corners | over 30 at slow (stopped) | |
+| tdc | 3 corners | 25.6 at slow | |
+| dco_start | 3 corners | 18.8 at slow | |
+
+By kind of run, a DCO table point takes 14 to 42 s with the bias cell in the deck, and each band's table takes 17 points and two warm-ups of 30 to 47 s. The fine bit steps take 150 to 500 s a band, the DCO noise estimate 5.5 to 11 minutes and the CMOS edge noise 1 to 3.4 minutes. The other block benches were not timed on that machine.
 
 ## Layout of the repository
 

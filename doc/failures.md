@@ -132,3 +132,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
+
+## Verification runs
+
+- **Bench limits on a slower machine.** On the 8-core machine of the CI run of afa7601, which runs the benches about twice as slowly as the one the plan's CPU table was measured on, the loop bench passed its 60-minute limit at every corner while run b ran, the model bench at fast, and, in branch runs beside eight other runs, the dco bench at slow and fast and the divider bench at slow passed their 30. Every row of those benches then read as not measured. The limits now follow the measured durations (loop 100, model 90, jitter 90, dco, divider and tdc 60 minutes), and the whole run stays over CI's 120 minutes there until the plan's CPU levers are in.
