@@ -80,9 +80,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|---|
 | prescaler_gate_offset_zero | the clock-pair gate feed of div_bias wired to vbn instead of vbp, so the 130 mV offset between master and slave is lost | prescaler_quiet | 0 toggles, and 1,033, 1,184 and 669 at tt, slow and fast (runs of a patched copy, doc/divider.md) |
 | logic_tie_high_band | a tie between the two DCOs' minimum errors goes to the high band | logic_bench | 0 failures, and 2 (run of a patched copy) |
-| vbn_short_on_enable | the gate of the vbn filter's start-up short MSH labelled en instead of short, so the 3 Mohm filter resistor stays bypassed | jitter (model) | 8.85 ps, and 20.38 ps at tt (`signoff sim` of the model bench on a patched copy of 208c2b6, DCO estimate -77.5 against -84.8 dBc/Hz at 1 MHz) |
 
-Two earlier circuit candidates stay in `tests/faults/` without an entry, because neither turns a passing row into a failing one with margin: fine_dac_msb_half moves the bandwidth, which already misses at slow and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row (`signoff/pending`, fault_candidates).
+The circuit fault on a row of the model is written but has no entry yet. tests/faults/vbn_short_on_enable.patch labels the gate of the vbn filter's start-up short MSH en instead of short, so the 3 Mohm filter resistor stays bypassed. On a patched copy of 208c2b6 the model bench's jitter at tt went from 8.85 to 20.38 ps (`signoff sim`, DCO estimate -77.5 against -84.8 dBc/Hz at 1 MHz), a catch. An entry would rerun the model bench at every corner, about 165 CPU minutes on the machine of the CI run of afa7601, which CI cannot hold until the model bench is shortened (`signoff/pending`, fault_circuit_model). Two earlier candidates stay in `tests/faults/` without an entry too: fine_dac_msb_half moves the bandwidth, which already misses at slow and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row.
 
 ## Sign-off
 
@@ -107,7 +106,7 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 ## CI time
 
-The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine. The `.ci/run` of commit afa7601 ran on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,850 to 1,960 cycles a second against 3,600 to 3,900). There the loop bench passed its 60-minute limit at every corner and the model bench at fast, and the run was stopped after 61 minutes of signoff. The whole run needs about 1,100 to 1,200 CPU minutes on that machine, about 140 to 150 minutes on 8 cores, so the levers of the plan's CPU table are needed before CI fits there. The benches' limits now follow the durations measured below.
+The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine. The `.ci/run` of commit afa7601 ran on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,850 to 1,960 cycles a second against 3,600 to 3,900). There the loop bench passed its 60-minute limit at every corner and the model bench at fast, and the run was stopped after 61 minutes of signoff. The whole run needs about 1,000 to 1,200 CPU minutes on that machine, about 125 to 150 minutes on 8 cores, so the levers of the plan's CPU table are needed before CI fits there. The benches' limits now follow the durations measured below.
 
 CPU minutes a run on that machine, with eight runs side by side (CI run of afa7601 and branch runs of the same commit):
 
