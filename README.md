@@ -114,7 +114,7 @@ CPU minutes a run on that machine, with eight runs side by side (CI run of afa76
 |---|---|---|---|
 | loop | 3 corners | over 60 (stopped in run b) | fits 29 to 38, settling run 1, power-up and warm-up 4 to 10, aim run 6 to 9, run b over 19 |
 | model | 3 corners | 50.2 at tt, 55.5 at slow, fast stopped at 60 | fits 29 to 38, DCO noise estimate 5.5 to 11, lock, tone and jitter cases the rest |
-| jitter | 5 samples | 37 | fits 24, noise estimates 8.5, jitter case 5 (3.7 of it the runs of each source alone, now left out) |
+| jitter | 5 samples | 37, and 32 since the runs of each source alone were left out (branch run of 45cffe1) | fits 24, noise estimates 8.5, jitter case 5, now 1.2 |
 | dco | 3 corners | 20 at tt, over 30 at slow and fast (stopped) | 152 points a band, one run each |
 | dco_range | 5 samples | 4.3 to 7.1 | 128 points in 16 runs a band |
 | divider | 3 corners | over 30 at slow (stopped) | |
