@@ -105,11 +105,14 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb")):
     tables, steps = {}, {}
     for band in ("lb", "hb"):
         moving = band in fine_bands
+        states = {}
         tables[band] = timed(log, f"fit dco_{band} table",
-                             lambda: dco_table.fit_band(bench, band, log, fine_curve=moving)[0])
+                             lambda: dco_table.fit_band(bench, band, log, fine_curve=moving, states=states)[0])
         if moving:
+            # The table's warm-up at the step code is the very deck that the fine steps would warm up.
+            state = states.get((STEP_COARSE, STEP_BASE))
             steps[band] = timed(log, f"fit dco_{band} fine steps",
-                                lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log))
+                                lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state))
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))

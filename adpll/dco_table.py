@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from adpll import dco_sweep
+
 COARSE_BITS = 5
 CODES = 1 << COARSE_BITS
 FINE_CODES = 256
@@ -161,6 +163,7 @@ class BankTable:
 
 STEPS_PER_PERIOD = 50
 DRIVE_OHMS = 200
+PINS = [f"c{bit}" for bit in range(COARSE_BITS - 1, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
 # One DCO a run. Under mismatch every instance draws its own devices, so points on separate DCOs of
 # one deck mix several DCOs' mismatch into one table: the 127 to 128 carry took the difference of two
 # DCOs, tens of MHz. Runs of one DCO have the same netlist but for the code pins, so with the header's
@@ -171,16 +174,36 @@ DRIVE_OHMS = 200
 FASTEST = {"slow": {"lb": 2.6e9, "hb": 4.2e9}, "tt": {"lb": 3.3e9, "hb": 5.4e9}, "fast": {"lb": 4.2e9, "hb": 6.8e9}}
 SLOWEST = {"slow": {"lb": 0.95e9, "hb": 1.6e9}, "tt": {"lb": 1.2e9, "hb": 2.1e9}, "fast": {"lb": 1.5e9, "hb": 2.6e9}}
 
-# SETTLING
-# After the kick the period of a lone DCO still grows by 0.6 % from 3 to 25 ns (hb, coarse 19, fine
-# 127, tt) and then holds within 0.03 %. Warm-ups of each band run through that, and every point
-# starts from the last state of the warm-up nearest its fine code, so only the move to its own code
-# is left to settle. Fine 0 has its own warm-up because a fine-0 point started from fine 128 still
-# drifted by 0.4 % over 10 ns.
-WARM_CODES = ((16, 0), (16, MID_FINE))
+# SWEEPS
+# Each run starts from the warm state nearest the fine code of its first point and steps through the
+# rest. The warm-ups run through the period's growth of 0.6 % from 3 to 25 ns after the kick (hb,
+# coarse 19, fine 127, tt). Fine 0 and 255 starve one side of the DAC, whose node then settles over
+# tens of ns (0.4 % over 10 ns from fine 128 to 0, 0.05 % still left 9 ns after a step to 255), so
+# both ends get warm states of their own.
+WARM_CODES = ((16, 0), (16, MID_FINE), (16, FINE_CODES - 1))
 WARM_UP_S = 24e-9
-CODE_SETTLE_S = (1.5e-9, 9e-9)    # tried in turn while the period still moves
-WINDOW_CYCLES = 10
+# A coarse bit that turns off leaves its bank plates floating below their resting level, and the
+# codes after it read slow (0.05 % for bit 0, 0.16 % for bit 1, at tt), so after the first step of
+# a run the coarse bits only turn on. That first step turns off bit 4 of the warm code for every
+# point below coarse 16 alike. A run takes the least time step of its points, and the trapezoidal
+# rule reads the period about 0.1 % long at 58 steps a period (tt), so points share a run only where
+# their own steps differ by less than about 3 %.
+RUNS = (
+    ((0, 0), (31, 0)),
+    ((0, MID_FINE), (0, 127), (0, 64), (0, 192), (1, MID_FINE)),
+    ((31, MID_FINE), (31, 127), (31, 64), (31, 192)),
+    ((2, MID_FINE),),
+    ((4, MID_FINE),),
+    ((8, MID_FINE),),
+    ((16, MID_FINE),),
+    ((0, 255),),
+    ((31, 255),),
+)
+SKIPPED_EDGES = 2               # the third cycle after a coarse step is within 0.01 %
+FINE_SETTLE_S = 1e-9            # after a fine step, before the skipped edges
+RETRY_SETTLE_S = 6e-9           # after every step of a run whose period still moved
+WINDOW_CYCLES = 3
+HOLD_MARGIN = 1.05
 SETTLED = 5e-4                  # largest change of the period from one window to the next
 RUN_MARGIN = 0.08
 FINE_SPAN = 0.15                # largest fine range expected, as a share of the frequency at fine 0
@@ -217,8 +240,11 @@ def settled_period(edges, start, cycles=WINDOW_CYCLES, limit=SETTLED):
     return float(last)
 
 
-def band_deck(bench, band, points, rest):
-    """DCOs of one band at the given codes, each fed from a bias cell output and loaded by a dcomux."""
+def band_deck(bench, band, points, rest, steps=None):
+    """DCOs of one band at the given codes, each fed from a bias cell output and loaded by a dcomux.
+
+    steps, from dco_sweep.pin_steps, makes the code pins of the first DCO follow its level points.
+    """
     from adpll.deck import block_levels
 
     if rest:
@@ -231,7 +257,11 @@ def band_deck(bench, band, points, rest):
         for name, bits, width in (("c", coarse, 5), ("f", fine, 8)):
             for bit in range(width - 1, -1, -1):
                 pin = f"{name}{bit}_{index}"
-                lines.append(f"r{pin} {'vdd' if (bits >> bit) & 1 else '0'} {pin} {DRIVE_OHMS}")
+                if steps and index == 0:
+                    levels = " ".join(f"{time:.5e} {bench.vdd * level:g}" for time, level in steps[f"{name}{bit}"])
+                    lines += [f"v{pin} s{pin} 0 pwl({levels})", f"r{pin} s{pin} {pin} {DRIVE_OHMS}"]
+                else:
+                    lines.append(f"r{pin} {'vdd' if (bits >> bit) & 1 else '0'} {pin} {DRIVE_OHMS}")
                 pins.append(pin)
         group, unit = divmod(index, 4)
         if unit == 0:
@@ -267,39 +297,81 @@ def nearest_warm(point):
     return min(WARM_CODES, key=lambda code: (abs(code[1] - point[1]), abs(code[1] - MID_FINE)))
 
 
-def fit_point(bench, band, point, name, state, slowest, fastest):
-    """Settled frequency of one band's DCO at one (coarse, fine) point, started from a warm state.
+def band_runs(fine_curve=True):
+    """The runs of RUNS cut down to the points of sample_points(fine_curve)."""
+    needed = set(sample_points(fine_curve))
+    runs = [tuple(point for point in run if point in needed) for run in RUNS]
+    return [run for run in runs if run]
 
-    A run lasts two windows of cycles at the slowest frequency given after the code has settled,
-    and its time step is set by the fastest. A point whose period still moves runs again with the
-    next, longer settling time.
+
+def settle_times(warm, codes, retry=False):
+    """Time left to settle after each step of a run, before its skipped edges."""
+    if retry:
+        return [RETRY_SETTLE_S] * len(codes)
+    return [FINE_SETTLE_S if new[1] != old[1] else 0.0 for old, new in zip([warm] + list(codes), codes)]
+
+
+def sweep_holds(periods, settles):
+    """Hold of each code: its settling time, SKIPPED_EDGES and two windows at the longest expected period."""
+    cycles = dco_sweep.hold_times(periods, [SKIPPED_EDGES] * len(periods), 2 * WINDOW_CYCLES, HOLD_MARGIN)
+    return [settle + time for settle, time in zip(settles, cycles)]
+
+
+def sweep_frequencies(edges, codes, hold_times, settles, fastest):
+    """Frequency at each code of a run, from the last two windows of its hold.
+
+    The edges of a hold count from its settling time on, less SKIPPED_EDGES. A code whose period
+    still moves between the windows raises Unsettled, and one above fastest, which set the time
+    step, raises ValueError.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and rising")
+
+    def read(index, start, end):
+        inside = edges[(edges > start + settles[index]) & (edges <= end)][SKIPPED_EDGES:]
+        frequency = 1 / settled_period(inside, -math.inf, WINDOW_CYCLES)
+        if frequency > fastest:
+            raise ValueError(f"{frequency / 1e9:.3f} GHz is above the {fastest / 1e9} GHz that sets the time step")
+        return frequency
+
+    return dco_sweep.read_holds(codes, hold_times, read)
+
+
+def fit_run(bench, band, codes, name, state, warm, limits):
+    """Settled frequency of one band's DCO at each code of a run, started from the warm state.
+
+    limits gives the slowest and fastest expected frequency at each code. The least period sets the
+    time step and each code's own longest period its hold. A run whose period still moves at some
+    code runs again with RETRY_SETTLE_S after every step.
     """
     from adpll import measure
     from adpll.bench_env import BenchError
     from adpll.deck import run, wrdata
 
+    fastest = max(limit[1] for limit in limits)
     step = 1 / (STEPS_PER_PERIOD * fastest)
-    text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, [point], rest=False)}{state}"
-    for attempt, settle in enumerate(CODE_SETTLE_S):
-        stop = settle + (2 * WINDOW_CYCLES + 1) / slowest
-        label = name if attempt == 0 else f"{name}_again"
+    periods = [1 / limit[0] for limit in limits]
+    for retry in (False, True):
+        label = f"{name}_again" if retry else name
+        settles = settle_times(warm, codes, retry)
+        hold_times = sweep_holds(periods, settles)
+        steps = dco_sweep.pin_steps(codes, hold_times, PINS, dco_sweep.code_levels)
+        text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, [codes[0]], False, steps)}{state}"
         control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                   "save v(p0) v(n0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {label}.dat v(p0) v(n0)",
-                   "quit", ".endc", ".end"]
+                   "save v(p0) v(n0)", f"tran {step:.4e} {sum(hold_times):.4e} 0 {step:.4e}",
+                   f"wrdata {label}.dat v(p0) v(n0)", "quit", ".endc", ".end"]
         run(bench, text + "\n".join(control) + "\n", label)
         data = wrdata(bench, f"{label}.dat")
         try:
             edges = measure.crossings(data["time"], data["v(p0)"] - data["v(n0)"], 0.0, "rise")
-            frequency = 1 / settled_period(edges, settle)
-            if frequency > fastest:
-                raise ValueError(f"{frequency / 1e9:.3f} GHz is above the {fastest / 1e9} GHz that sets the time step")
-            return frequency
+            return sweep_frequencies(edges, codes, hold_times, settles, fastest)
         except Unsettled as error:
-            if attempt == len(CODE_SETTLE_S) - 1:
-                raise BenchError(f"dco_{band} at coarse {point[0]} fine {point[1]}: {error}") from None
-            print(f"{label}: {error}, again with {CODE_SETTLE_S[attempt + 1] * 1e9:.1f} ns to settle", flush=True)
+            if retry:
+                raise BenchError(f"dco_{band}: {error}") from None
+            print(f"{label}: {error}, again with {RETRY_SETTLE_S * 1e9:.1f} ns to settle after every step", flush=True)
         except ValueError as error:
-            raise BenchError(f"dco_{band} at coarse {point[0]} fine {point[1]}: {error}") from None
+            raise BenchError(f"dco_{band}: {error}") from None
 
 
 def run_limits(slow_ends, coarse):
@@ -313,26 +385,29 @@ def run_limits(slow_ends, coarse):
     return 1 / (period * (1 + RUN_MARGIN)), (1 + RUN_MARGIN) * (1 + FINE_SPAN) / period
 
 
-def fit_band(bench, band, log=print, fine_curve=True):
+def fit_band(bench, band, log=print, fine_curve=True, states=None):
     """The band's whole table from sample_points(), one DCO a run, each run from a warm state.
 
-    The fine-0 ends of the bank run first for the band's slowest expected frequency, and they set
-    how long the other runs last. Without the fine curve the band gets a BankTable.
+    The run of the fine-0 ends of the bank comes first, timed for the band's expected extremes, and
+    the ends set the time step and holds of the other runs. Without the fine curve the band gets a
+    BankTable. The warm states, {code: .ic lines}, are added to states when one is given.
     """
-    states = {code: warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}") for code in WARM_CODES}
+    runs = band_runs(fine_curve)
+    states = {} if states is None else states
+    for code in sorted({nearest_warm(run[0]) for run in runs}):
+        states[code] = warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}")
     fastest, slowest = band_limits(bench.corner, band)
-    measured, slow_ends = {}, {}
-    for coarse in CURVE_COARSE:
-        point = (coarse, 0)
-        measured[point] = fit_point(bench, band, point, f"dco_{band}_{coarse}_0", states[nearest_warm(point)],
-                                    slowest, fastest)
-        slow_ends[coarse] = measured[point]
-    for point in sample_points(fine_curve):
-        if point not in measured:
-            measured[point] = fit_point(bench, band, point, f"dco_{band}_{point[0]}_{point[1]}",
-                                        states[nearest_warm(point)], *run_limits(slow_ends, point[0]))
+    ends, *others = runs
+    warm = nearest_warm(ends[0])
+    measured = fit_run(bench, band, ends, f"dco_{band}_ends", states[warm], warm, [(slowest, fastest)] * len(ends))
+    slow_ends = {coarse: measured[(coarse, 0)] for coarse in CURVE_COARSE}
+    for codes in others:
+        warm = nearest_warm(codes[0])
+        name = f"dco_{band}_{codes[0][0]}_{codes[0][1]}" + ("_sweep" if len(codes) > 1 else "")
+        measured |= fit_run(bench, band, codes, name, states[warm], warm,
+                            [run_limits(slow_ends, coarse) for coarse, _ in codes])
     table = (DcoTable if fine_curve else BankTable).from_points(measured)
-    log(f"dco_{band}: {len(measured)} points simulated, bank curvature {table.curvature * 100:+.2f} % of the period "
-        f"at code 31, "
+    log(f"dco_{band}: {len(measured)} points in {len(runs)} runs, bank curvature {table.curvature * 100:+.2f} % of "
+        f"the period at code 31, "
         f"{table.low / 1e9:.3f} to {table.high / 1e9:.3f} GHz{'' if fine_curve else ' at fine 128 only'}")
     return table, measured

@@ -148,8 +148,11 @@ def step_deck(text, holds, codes):
     return "\n".join(kept) + "\n"
 
 
-def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None):
-    """Excess phase of each step of one DCO of the band through the codes, from a warm state."""
+def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, state=None):
+    """Excess phase of each step of one DCO of the band through the codes, from a warm state.
+
+    state, .ic lines of a warm-up at (coarse, codes[0]), spares the run its own warm-up.
+    """
     from adpll import dco_table, measure
     from adpll.bench_env import BenchError
     from adpll.deck import run, wrdata
@@ -158,7 +161,8 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None):
     if any(not 0 <= code < 1 << BITS for code in codes):
         raise BenchError(f"fine codes {codes} out of range")
     holds = list(holds) if holds is not None else [FIRST_HOLD_S] + [HOLD_S] * (len(codes) - 1)
-    state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm")
+    if state is None:
+        state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm")
     fastest, _ = dco_table.band_limits(bench.corner, band)
     step = 1 / (dco_table.STEPS_PER_PERIOD * fastest)
     stop = float(np.sum(holds))
@@ -175,10 +179,10 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None):
         raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None
 
 
-def fit_bits(bench, band, coarse, base, log=print):
+def fit_bits(bench, band, coarse, base, log=print, state=None):
     """FineSteps of one band from the toggle of each bit of the base code."""
     codes, holds, settles = bit_codes(base)
-    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles)
+    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles, state)
     result = from_bit_steps(base, steps)
     log(f"dco_{band}: fine bit steps at coarse {coarse} around {base}, rise "
         f"{np.round(result.rise * 1e12, 2).tolist()} ps, fall {np.round(result.fall * 1e12, 2).tolist()} ps of advance")

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import bench_env, dco_measure, ngspice  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
+from adpll.dco_sweep import code_levels  # noqa: E402
 
 # BAND SETTINGS
 # First guesses of the coarse-0 period: the shortest at the fast corner sets the first time step, the
@@ -44,12 +45,6 @@ def run_order():
     order += [(coarse, fine) for coarse in dco_measure.FINE_COARSE
               for fine in dco_measure.FINE_SAMPLES if fine not in dco_measure.FINE_ENDS]
     return order
-
-
-def code_levels(coarse, fine):
-    levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
-    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
-    return levels
 
 
 def dut(band):

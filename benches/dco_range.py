@@ -2,10 +2,8 @@
 import math
 import sys
 
-import numpy as np
-
 import dco
-from adpll import dco_measure, ngspice
+from adpll import dco_measure, dco_sweep, ngspice
 from adpll.bench_env import BenchError
 
 # SWEEP
@@ -21,7 +19,6 @@ CARRY_BITS = 3  # a step that toggles this many bits moves the next cycle as wel
 CYCLES = 2
 SETTLED = 1e-3  # between the two cycles, which the fixed step leaves up to 0.06 % apart at fine 255
 HOLD_MARGIN = 1.05
-CODE_EDGE = 10e-12
 LEAST_STEPS = 0.75 * dco.STEPS_PER_PERIOD
 
 # SCOUT RUN
@@ -36,31 +33,19 @@ SCOUT_EDGES = 2
 
 def skipped_edges(codes, first_edges):
     """Rising edges left out at the start of a run and after each code step."""
-    edges = [first_edges]
-    for old, new in zip(codes, codes[1:]):
-        toggled = bin(old[0] ^ new[0]).count("1") + bin(old[1] ^ new[1]).count("1")
-        edges.append(SETTLE_EDGES + (toggled >= CARRY_BITS))
-    return edges
+    return [first_edges] + [SETTLE_EDGES + (dco_sweep.toggled_bits(old, new) >= CARRY_BITS)
+                            for old, new in zip(codes, codes[1:])]
 
 
 def holds(codes, periods, first_edges):
     """Time at each code: its skipped edges, CYCLES and the part of a cycle in which the code steps."""
-    times = [(edges + CYCLES + 1) * period * HOLD_MARGIN
-             for edges, period in zip(skipped_edges(codes, first_edges), periods)]
-    times[0] += dco.START
-    return times
+    return dco_sweep.hold_times(periods, skipped_edges(codes, first_edges), CYCLES, HOLD_MARGIN, dco.START)
 
 
 def code_drives(codes, hold_times, vdd):
     """Lines that make every code drive step through the codes, each after its hold."""
-    switches = np.cumsum(hold_times)[:-1]
     lines = []
-    for name in dco.CODE_NAMES:
-        levels = [dco.code_levels(*code)[name] for code in codes]
-        points = [(0.0, levels[0])]
-        for switch, old, new in zip(switches, levels, levels[1:]):
-            if new != old:
-                points += [(switch, old), (switch + CODE_EDGE, new)]
+    for name, points in dco_sweep.pin_steps(codes, hold_times, dco.CODE_NAMES, dco_sweep.code_levels).items():
         values = " ".join(f"{time:.5e} {vdd * level:g}" for time, level in points)
         lines.append(f"alter @v{name}[pwl] = [ {values} ]")
     return lines
@@ -90,18 +75,16 @@ def frequencies(path, codes, hold_times, first_edges, least_steps, settled):
     if data.shape[1] != 4:
         raise ValueError(f"{path.name} holds {data.shape[1]} columns, 4 expected")
     time = data[:, 0]
-    ends = np.cumsum(hold_times)
-    table = {}
-    for index, (code, edges) in enumerate(zip(codes, skipped_edges(codes, first_edges))):
-        start = ends[index] - hold_times[index]
-        inside = (time >= start) & (time <= ends[index])
-        try:
-            table[code], _, _ = dco_measure.oscillation(time[inside], data[inside, 1], data[inside, 2],
-                                                        data[inside, 3], start if index else dco.START, edges,
-                                                        CYCLES, least_steps, settled)
-        except ValueError as error:
-            raise ValueError(f"coarse {code[0]} fine {code[1]}: {error}") from None
-    return table
+    skipped = skipped_edges(codes, first_edges)
+
+    def read(index, start, end):
+        inside = (time >= start) & (time <= end)
+        frequency, _, _ = dco_measure.oscillation(time[inside], data[inside, 1], data[inside, 2], data[inside, 3],
+                                                  start if index else dco.START, skipped[index], CYCLES,
+                                                  least_steps, settled)
+        return frequency
+
+    return dco_sweep.read_holds(codes, hold_times, read)
 
 
 def run_band(bench, band, name, runs, first_edges, least_steps, settled):

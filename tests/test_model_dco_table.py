@@ -87,9 +87,9 @@ def test_period_still_moving_fails_either_way(sign):
 
 def test_too_few_cycles_after_start_fail():
     edges = edges_of(np.full(25, 300e-12))
-    assert dco_table.settled_period(edges, 0.0) == pytest.approx(300e-12)
+    assert dco_table.settled_period(edges, 0.0, 10) == pytest.approx(300e-12)
     with pytest.raises(ValueError, match="cycles after") as raised:
-        dco_table.settled_period(edges, 6 * 300e-12)
+        dco_table.settled_period(edges, 6 * 300e-12, 10)
     assert not isinstance(raised.value, dco_table.Unsettled)
 
 
@@ -109,7 +109,107 @@ def test_run_limits_follow_the_bank_ends():
     assert dco_table.run_limits(ends, 15.5) == pytest.approx((middle / margin, middle * margin * span))
 
 
-def test_points_start_from_the_warm_state_nearest_their_fine_code():
+def test_runs_start_from_the_warm_state_nearest_their_fine_code():
     assert dco_table.nearest_warm((31, 0)) == (16, 0)
     assert dco_table.nearest_warm((0, 64)) == (16, 128)
-    assert dco_table.nearest_warm((5, 255)) == (16, 128)
+    assert dco_table.nearest_warm((5, 255)) == (16, 255)
+
+
+# SWEEPS
+
+@pytest.mark.parametrize("fine_curve", [True, False])
+def test_runs_hold_every_point_once(fine_curve):
+    runs = dco_table.band_runs(fine_curve)
+    codes = [code for run in runs for code in run]
+    assert sorted(codes) == dco_table.sample_points(fine_curve)
+    assert runs[0] == ((0, 0), (31, 0))
+
+
+def test_coarse_bits_only_turn_on_inside_a_run():
+    for run in dco_table.band_runs():
+        for old, new in zip(run, run[1:]):
+            assert old[0] & ~new[0] == 0, (old, new)
+
+
+def test_points_of_a_run_share_their_time_step():
+    ends = {0: 4e9, 31: 2.2e9}
+    for run in dco_table.band_runs()[1:]:
+        fastest = [dco_table.run_limits(ends, coarse)[1] for coarse, _ in run]
+        assert max(fastest) / min(fastest) < 1.03
+
+
+def test_fine_steps_get_time_to_settle():
+    codes = [(0, 128), (0, 127), (1, 127)]
+    assert dco_table.settle_times((16, 128), codes) == [0.0, dco_table.FINE_SETTLE_S, 0.0]
+    assert dco_table.settle_times((16, 0), codes, retry=True) == [dco_table.RETRY_SETTLE_S] * 3
+
+
+def sweep_edges(periods, hold_times, kick=0.03, drift=0.0):
+    """Rising edges of a ring that runs kick fast for two cycles after each step, then at its period."""
+    edges, time = [], 0.0
+    for period, hold, start in zip(periods, hold_times, np.cumsum([0.0] + list(hold_times[:-1]))):
+        cycle = 0
+        while time < start + hold:
+            step = period * (1 - kick if cycle < 2 else 1) * (1 + drift * cycle)
+            time += step
+            edges.append(time)
+            cycle += 1
+    return np.array(edges)
+
+
+def test_sweep_reads_each_code_from_its_own_hold():
+    codes = [(0, 128), (0, 127), (1, 127)]
+    periods = [240e-12, 245e-12, 250e-12]
+    settles = dco_table.settle_times((16, 128), codes)
+    hold_times = dco_table.sweep_holds([1.1 * period for period in periods], settles)
+    result = dco_table.sweep_frequencies(sweep_edges(periods, hold_times), codes, hold_times, settles, 5e9)
+    for code, period in zip(codes, periods):
+        assert result[code] == pytest.approx(1 / period, rel=1e-9)
+
+
+def test_sweep_with_a_moving_period_fails_as_unsettled():
+    codes = [(0, 128)]
+    hold_times = dco_table.sweep_holds([300e-12], [0.0])
+    edges = sweep_edges([250e-12], hold_times, drift=3e-4)
+    with pytest.raises(dco_table.Unsettled, match="coarse 0 fine 128"):
+        dco_table.sweep_frequencies(edges, codes, hold_times, [0.0], 5e9)
+
+
+def test_sweep_above_the_step_setting_frequency_fails():
+    codes = [(0, 128)]
+    hold_times = dco_table.sweep_holds([300e-12], [0.0])
+    edges = sweep_edges([250e-12], hold_times)
+    with pytest.raises(ValueError, match="above") as raised:
+        dco_table.sweep_frequencies(edges, codes, hold_times, [0.0], 3.9e9)
+    assert not isinstance(raised.value, dco_table.Unsettled)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "backwards"])
+def test_sweep_of_garbled_edges_fails(garble):
+    codes = [(0, 128), (31, 128)]
+    hold_times = dco_table.sweep_holds([300e-12, 500e-12], [0.0, 0.0])
+    edges = sweep_edges([250e-12, 450e-12], hold_times)
+    if garble == "short":
+        edges = edges[edges < hold_times[0] + 6 * 450e-12]
+    elif garble == "nan":
+        edges[4] = np.nan
+    else:
+        edges[3], edges[4] = edges[4], edges[3]
+    with pytest.raises(ValueError):
+        dco_table.sweep_frequencies(edges, codes, hold_times, [0.0, 0.0], 5e9)
+
+
+def test_sweep_deck_drives_the_code_pins_in_turn(tmp_path):
+    from adpll import bench_env, dco_sweep
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=1.5\n")
+    netlist.write_text("* cells\n")
+    bench = bench_env.from_environment("dco_table", header, netlist, tmp_path / "run", environ={})
+    codes = [(0, 128), (31, 128)]
+    steps = dco_sweep.pin_steps(codes, [1e-9, 1e-9], dco_table.PINS, dco_sweep.code_levels)
+    lines = dco_table.band_deck(bench, "hb", codes[:1], False, steps).splitlines()
+    assert "vc1_0 sc1_0 0 pwl(0.00000e+00 0 1.00000e-09 0 1.01000e-09 1.2)" in lines
+    assert "vf7_0 sf7_0 0 pwl(0.00000e+00 1.2)" in lines
+    assert sum(line.startswith("xdco") for line in lines) == 1
+    assert not any(line.startswith("rc1_0 0 ") for line in lines)
