@@ -95,7 +95,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Phase step aimed off by the retimed restart.** The retimed restart moves the first divider edge by up to a prescaler period, so the planned 8-step phase step came out +160 ps instead of -278 ps. A short aim run on the same deck now finds that edge, and run b's reference edge is placed from it.
 - **refdtc missing from the loop cells.** The loop bench's cell list lacked refdtc.
 - **Deck DCO faster than the table.** The whole deck's DCO ran 0.35% (tt) and 1.4% (fast) faster than the lone, settled DCO of the table at the same code, so the model's presets were 9 to 28 fine LSB off the deck's lock code and run b's phase walked away. Run b now takes its fine code from the aim run's measured period. A version that projected the aim run's drift forward picked fine 142 instead of about 127 at tt and was dropped.
-- **DCO table taken too early.** The table was taken 1.2 ns after the kick while the period grew by 0.6% up to 25 ns. Each point now starts from a warmed-up state and counts once its period changes by less than 0.05% over ten cycles.
+- **DCO table taken too early.** The table was taken 1.2 ns after the kick while the period grew by 0.6% up to 25 ns. Each point now starts from a warmed-up state and counts once its period changes by less than 0.05% between two windows. Since the table's points share transients, a window is three cycles.
 - **Fine-code glitch after reset.** The fine bus holds its reset code 128 for about 1.7 ns, and the DAC takes over 10 ns to recover, so the aim run's period is taken at its end.
 - **Slow power-up stall.** The whole deck's ramp at slow stopped on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. The ramp is now 60 ns, followed by a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall, and run b ran and locked at slow in the CI run of 8bb216e.
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
@@ -132,6 +132,10 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
+
+- **Coarse bit turned off inside a table run.** A first table sweep that stepped several coarse codes in one transient let a bit turn off between points, and its bank plates floated below their resting level, so the following codes read 0.05 % (bit 0) to 0.16 % (bit 1) slow at tt. Within a run the coarse bits now only turn on after the first step.
+- **Time step shared across codes.** Points read at another code's time step read up to 0.05 % fast (coarse 31 at the time step of coarse 8). Points share a run only where their own time steps differ by less than 3 %.
+- **Fine 255 read on a slow tail.** The per-point table read fine 255 between 6 and 16 ns after the step, while the DAC's starved side still moved. A warm state at (16, 255) settles it, and the table's fine-255 points moved by +0.03 to +0.07 %.
 
 ## Verification runs
 
