@@ -121,7 +121,7 @@ CPU minutes a run on that machine, with eight runs side by side (CI run of afa76
 | tdc | 3 corners | 25.6 at slow | |
 | dco_start | 3 corners | 18.8 at slow | |
 
-By kind of run, a DCO table point takes 14 to 42 s with the bias cell in the deck, and each band's table takes 17 points and two warm-ups of 30 to 47 s. The fine bit steps take 150 to 500 s a band, the DCO noise estimate 5.5 to 11 minutes and the CMOS edge noise 1 to 3.4 minutes. The other block benches were not timed on that machine.
+By kind of run, a DCO table point took 14 to 42 s with the bias cell in the deck, and each band's table 17 points and two warm-ups of 30 to 47 s, 389 to 525 s in all. The table's points now share transients, nine runs a band from three warm states, and a band's table takes 269 to 349 s at the three corners and 145 to 250 s under mismatch, within 0.1 % of the per-point fit at every point (branch runs of 1a5e6c1). That is about 65 CPU minutes less over the model, loop and jitter benches. The fine bit steps take 150 to 500 s a band, the DCO noise estimate 5.5 to 11 minutes and the CMOS edge noise 1 to 3.4 minutes. The other block benches were not timed on that machine.
 
 ## Layout of the repository
 
