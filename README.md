@@ -106,7 +106,7 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 ## CI time
 
-The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine. The `.ci/run` of commit afa7601 ran on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,850 to 1,960 cycles a second against 3,600 to 3,900). There the loop bench passed its 60-minute limit at every corner and the model bench at fast, and the run was stopped after 61 minutes of signoff. The whole run needs about 1,000 to 1,200 CPU minutes on that machine, about 125 to 150 minutes on 8 cores, so the levers of the plan's CPU table are needed before CI fits there. The benches' limits now follow the durations measured below.
+The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine. The `.ci/run` of commit afa7601 ran on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,850 to 1,960 cycles a second against 3,600 to 3,900). There the loop bench passed its 60-minute limit at every corner and the model bench at fast, and the run was stopped after 61 minutes of signoff. The whole run needed about 1,000 to 1,200 CPU minutes on that machine, about 125 to 150 minutes on 8 cores. The shared-transient table fits and the jitter bench's single case take about 85 CPU minutes off that, which still leaves it near or over CI's 120, so the remaining levers of the plan's CPU table are needed before CI fits there. The benches' limits now follow the durations measured below.
 
 CPU minutes a run on that machine, with eight runs side by side (CI run of afa7601 and branch runs of the same commit):
 
