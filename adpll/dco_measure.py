@@ -74,6 +74,16 @@ def start_up(time, outp, outn, short, enable_time, threshold, cycles, delay, spa
     return release - enable_time, change, slope
 
 
+def check_points(table, needed, label):
+    """Raise ValueError unless table holds every needed point and each value is a frequency."""
+    missing = [point for point in needed if point not in table]
+    if missing:
+        raise ValueError(f"{label} lacks {len(missing)} points, first {missing[0]}")
+    for point, value in table.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{label} at {point} holds {value!r}, not a frequency")
+
+
 def range_points():
     """Both fine ends at every coarse code, which the range figures need."""
     return sorted((coarse, fine) for coarse in COARSE_CODES for fine in FINE_ENDS)
@@ -90,13 +100,7 @@ def _check(tables, points):
     for band in BANDS:
         if band not in tables:
             raise ValueError(f"no table for band {band}")
-        table = tables[band]
-        missing = [point for point in points if point not in table]
-        if missing:
-            raise ValueError(f"band {band} lacks {len(missing)} points, first {missing[0]}")
-        for point, value in table.items():
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-                raise ValueError(f"band {band} at {point} holds {value!r}, not a frequency")
+        check_points(tables[band], points, f"band {band}")
 
 
 def coarse_step_pct(table):

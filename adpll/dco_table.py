@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from adpll import dco_sweep
+from adpll.dco_measure import check_points
 
 COARSE_BITS = 5
 CODES = 1 << COARSE_BITS
@@ -130,12 +131,7 @@ class DcoTable:
 
 def bank_fit(points, needed):
     """Periods at fine 128 of every coarse code, and the bank's curvature, from checked points."""
-    missing = [point for point in needed if point not in points]
-    if missing:
-        raise ValueError(f"the DCO fit lacks {len(missing)} points, first {missing[0]}")
-    for point, value in points.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"the DCO point {point} holds {value!r}, not a frequency")
+    check_points(points, needed, "the DCO fit")
     return bank_periods({coarse: 1 / points[(coarse, MID_FINE)] for coarse in COARSE_SAMPLES})
 
 
