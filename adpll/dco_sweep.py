@@ -3,6 +3,7 @@
 import numpy as np
 
 CODE_EDGE_S = 10e-12
+PINS = [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]  # of code_levels
 
 
 def code_levels(coarse, fine):

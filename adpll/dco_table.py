@@ -159,7 +159,7 @@ class BankTable:
 
 STEPS_PER_PERIOD = 50
 DRIVE_OHMS = 200
-PINS = [f"c{bit}" for bit in range(COARSE_BITS - 1, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
+PINS = dco_sweep.PINS
 # One DCO a run. Under mismatch every instance draws its own devices, so points on separate DCOs of
 # one deck mix several DCOs' mismatch into one table: the 127 to 128 carry took the difference of two
 # DCOs, tens of MHz. Runs of one DCO have the same netlist but for the code pins, so with the header's

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import bench_env, dco_measure, ngspice  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
-from adpll.dco_sweep import code_levels  # noqa: E402
+from adpll.dco_sweep import PINS, code_levels  # noqa: E402
 
 # BAND SETTINGS
 # First guesses of the coarse-0 period: the shortest at the fast corner sets the first time step, the
@@ -25,7 +25,7 @@ SKIPPED_EDGES = 2
 CYCLES = 10
 SETTLED_CHANGE = 5e-4  # of the period, first to last of CYCLES periods
 CODE_DRIVE_OHMS = 200
-CODE_NAMES = [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
+CODE_NAMES = PINS
 MID_CODE = (15, 128)
 
 # START-UP RUN
