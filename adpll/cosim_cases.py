@@ -26,15 +26,14 @@ def world_for(jobs, case):
     return kind(jobs["params"], seed=case.get("seed", 1), **case.get("world_args", {}))
 
 
-def tone(frequency, amplitude, start, t_ref):
+def tone_sum(tones, amplitude, start, t_ref):
+    """Cycle index to the sum of (frequency, phase) tones of one amplitude, from cycle start."""
+    frequencies = np.array([frequency for frequency, _ in tones])
+    phases = np.array([phase for _, phase in tones])
+
     def value(cycle):
-        return amplitude * math.sin(2 * math.pi * frequency * (cycle - start) * t_ref)
+        return amplitude * float(np.sum(np.sin(2 * math.pi * frequencies * (cycle - start) * t_ref + phases)))
     return value
-
-
-def periodic(frequencies, cycles, t_ref):
-    """Each frequency moved to a whole number of periods in the record."""
-    return sorted({round(frequency * cycles * t_ref) / (cycles * t_ref) for frequency in frequencies})
 
 
 async def start_and_lock(driver, case, result):
@@ -99,72 +98,106 @@ def checked_records(records, t_ref, label):
 
 
 async def tone_runs(driver, settings, plan):
-    """Records of each (reference, injection) pair of plan, each after its own settling time, and
-    the state of the model's random generator at the end of each record."""
+    """Records of each record of plan, each after its own settling time, and the state of the
+    model's random generator at the end of each record."""
     world = driver.world
     t_ref = world.params.t_ref
     amplitude = settings.get("amplitude_steps", 0.2) * world.params.t_res
     runs, draws = [], []
-    for on_reference, injected in plan:
-        world.reference = tone(on_reference, amplitude, world.cycle, t_ref) if on_reference else None
-        world.injection = tone(injected, amplitude, world.cycle, t_ref) if injected else None
+    for record in plan:
+        for kind in ("reference", "injection"):
+            tones = [(frequency, phase) for tone_kind, frequency, phase in record if tone_kind == kind]
+            setattr(world, kind, tone_sum(tones, amplitude, world.cycle, t_ref) if tones else None)
         await driver.run(settings.get("settle", 1000))
         world.record()
         await driver.run(settings.get("cycles", 4096))
         world.record(False)
-        label = ", ".join(f"{name} {frequency / 1e6:.3f} MHz" for name, frequency in
-                          (("reference", on_reference), ("injection", injected)) if frequency) or "no tone"
+        label = ", ".join(f"{kind} {frequency / 1e6:.3f} MHz" for kind, frequency, _ in record) or "no tone"
         runs.append(checked_records(world.arrays(), t_ref, label))
         draws.append(world.rng.bit_generator.state["state"])
     world.reference = world.injection = None
     return runs, draws
 
 
+def record_tones(kind, frequencies, cycles, t_ref):
+    """(kind, frequency, phase) of tones near frequencies, on whole periods of the record and clear
+    of each other's harmonics and low-order products, with phases that keep their sum's peak low."""
+    bins = loop_analysis.clear_bins(tuple(frequency * cycles * t_ref for frequency in frequencies), cycles)
+    phases, _ = loop_analysis.crest_phases(bins, cycles)
+    return [(kind, value / (cycles * t_ref), float(phase)) for value, phase in zip(bins, phases)]
+
+
 def response_plan(settings, t_ref):
-    """Pairs of a reference tone and a detector tone that share one record."""
+    """Records of tones: the reference tones share one record and the injected tones another.
+
+    The two sets together are too dense to keep every tone off the others' third-order products
+    in one record. With shared set false each tone has a record of its own.
+    """
     cycles = settings.get("cycles", 4096)
-    references = periodic(settings.get("reference", []), cycles, t_ref)
-    injections = periodic(settings.get("injection", []), cycles, t_ref)
     plan = []
-    for index in range(max(len(references), len(injections))):
-        on_reference = references[index] if index < len(references) else None
-        injected = injections[index] if index < len(injections) else None
-        if on_reference and on_reference == injected:
-            raise ValueError(f"{injected:.4g} Hz is used on the reference and at the detector at once")
-        plan.append((on_reference, injected))
+    for kind in ("reference", "injection"):
+        frequencies = settings.get(kind, [])
+        if not frequencies:
+            continue
+        if settings.get("shared", True):
+            plan.append(record_tones(kind, frequencies, cycles, t_ref))
+        else:
+            plan.extend([tone] for frequency in frequencies
+                        for tone in record_tones(kind, [frequency], cycles, t_ref))
     return plan
+
+
+def stimulus_peak(record, cycles, t_ref):
+    """Peak of the sum of a record's tones at unit amplitude, over one period of the record."""
+    if not record:
+        return 0.0
+    cycle = np.arange(cycles)
+    total = sum(np.sin(2 * math.pi * frequency * cycle * t_ref + phase) for _, frequency, phase in record)
+    return float(np.max(np.abs(total)))
 
 
 def response(t_ref, plan, runs, quiet_runs, result):
     """Reference-to-output response and loop gain from the tone runs.
 
-    Each record carries one tone on the reference and one injected at the detector, at different
-    frequencies. Both are whole numbers of periods in the record, so the two fits do not see each other.
-    The quiet runs repeat the case without tones and are subtracted, so the tones are fitted
-    against the loop's quantisation only and not against its own noise.
+    Every tone of a record is a whole number of periods, and all of a record's tones are fitted
+    together. The quiet runs repeat the case without tones and are subtracted, so the tones are
+    fitted against the loop's quantisation only and not against its own noise.
     """
     closed, loop = {}, {}
-    for (on_reference, injected), records, quiet in zip(plan, runs, quiet_runs or [None] * len(runs)):
+    for record, records, quiet in zip(plan, runs, quiet_runs or [None] * len(runs)):
         if quiet is not None:
             records = dict(records, out=records["out"] - quiet["out"], div=records["div"] - quiet["div"])
+        on_reference = [frequency for kind, frequency, _ in record if kind == "reference"]
+        injected = [frequency for kind, frequency, _ in record if kind == "injection"]
         if on_reference:
-            closed[on_reference] = loop_analysis.transfer(records["ref"], records["out"], on_reference, t_ref)
+            closed.update(loop_analysis.transfers(records["ref"], records["out"], on_reference, t_ref))
         if injected:
             detector = records["ref"] + records["inj"] - records["div"]
-            loop[injected] = loop_analysis.loop_gain(records["div"], detector, injected, t_ref)
+            loop.update(loop_analysis.transfers(detector, records["div"], injected, t_ref))
     if closed:
+        closed = dict(sorted(closed.items()))
         result["bandwidth"] = closed
         try:
             result["bw_mhz"] = loop_analysis.minus_3db(list(closed), list(closed.values())) / 1e6
         except ValueError as error:
             result["bw_error"] = str(error)
     if loop:
+        loop = dict(sorted(loop.items()))
         result["margin"] = loop
         try:
             unity, degrees = loop_analysis.phase_margin(list(loop), list(loop.values()))
             result.update(unity_mhz=unity / 1e6, pm_deg=degrees)
         except ValueError as error:
             result["pm_error"] = str(error)
+
+
+def error_peaks(runs):
+    """Largest detector error from its mean in each record, s."""
+    peaks = []
+    for records in runs:
+        error = records["ref"] + records["inj"] - records["div"]
+        peaks.append(float(np.max(np.abs(error - np.mean(error)))))
+    return peaks
 
 
 async def jitter(driver, settings, result):
@@ -204,7 +237,7 @@ async def quiet_twin(dut, jobs, case, registers, plan, locked, draws):
     if not twin["locked"] or twin["lock_cycle"] != locked["lock_cycle"]:
         raise RuntimeError(f"the quiet run locked on cycle {twin.get('lock_cycle')}, the case on "
                            f"{locked['lock_cycle']}, so the two do not carry the same noise")
-    runs, twin_draws = await tone_runs(driver, case["response"], [(None, None)] * len(plan))
+    runs, twin_draws = await tone_runs(driver, case["response"], [[] for _ in plan])
     if twin_draws != draws:
         raise RuntimeError("the quiet run drew other random numbers than the case, so its noise differs")
     return runs, driver.cycle
@@ -225,6 +258,15 @@ async def run_case(dut, jobs, case, registers):
             if settings.get("quiet_twin", True):
                 quiet_runs, cycles = await quiet_twin(dut, jobs, case, registers, plan, result, draws)
             response(t_ref, plan, runs, quiet_runs, result)
+            cycles_per_record = settings.get("cycles", 4096)
+            result["tones"] = plan
+            result["stimulus_peak_steps"] = [settings.get("amplitude_steps", 0.2) *
+                                             stimulus_peak(record, cycles_per_record, t_ref) for record in plan]
+            result["error_peak_s"] = error_peaks(runs)
+            if quiet_runs:
+                result["quiet_error_peak_s"] = error_peaks(quiet_runs)
+            result["t_res"] = driver.world.params.t_res
+            result["record_cycles"] = cycles_per_record
         if case.get("jitter"):
             await jitter(driver, case["jitter"], result)
     result["cycles"] = cycles + driver.cycle

@@ -1,10 +1,16 @@
 """Bandwidth, phase margin and integrated jitter from the model's phase records."""
 
+import functools
+import itertools
 import math
 
 import numpy as np
 
 LEAST_PERIODS = 2
+PRODUCT_ORDER = 3
+BIN_SPREAD = 0.08
+BIN_TRIES = 200
+PHASE_TRIES = 64
 
 
 def _record(values, name):
@@ -41,6 +47,38 @@ def transfer(inputs, outputs, frequency, t_step):
     if abs(stimulus) == 0:
         raise ValueError(f"the input holds no tone at {frequency:.4g} Hz")
     return tone(outputs, frequency, t_step) / stimulus
+
+
+def tones(values, frequencies, t_step):
+    """Complex amplitudes of the record at several frequencies, fitted together with an offset and a drift.
+
+    Tones on whole periods of the record are orthogonal to each other but not to the drift, so
+    they are fitted in one least-squares solve rather than one at a time.
+    """
+    values = _record(values, "the record")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(frequencies <= 0) or t_step <= 0:
+        raise ValueError("the frequencies and the time step must be positive")
+    if len(set(frequencies)) != frequencies.size:
+        raise ValueError("a frequency is given twice")
+    if values.size * t_step * frequencies.min() < LEAST_PERIODS:
+        raise ValueError(f"the record holds fewer than {LEAST_PERIODS} periods of {frequencies.min():.4g} Hz")
+    if frequencies.max() * t_step >= 0.5:
+        raise ValueError(f"{frequencies.max():.4g} Hz lies above the Nyquist frequency of the record")
+    time = np.arange(values.size) * t_step
+    angle = 2 * np.pi * np.outer(time, frequencies)
+    design = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(time), time / time[-1]])
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    count = frequencies.size
+    return solution[:count] - 1j * solution[count:2 * count]
+
+
+def transfers(inputs, outputs, frequencies, t_step):
+    """Response of outputs to inputs at each of several frequencies that share the record."""
+    stimuli = tones(inputs, frequencies, t_step)
+    if np.any(np.abs(stimuli) == 0):
+        raise ValueError("the input holds no tone at one of the frequencies")
+    return dict(zip((float(value) for value in frequencies), tones(outputs, frequencies, t_step) / stimuli))
 
 
 def loop_gain(divider, detector_input, frequency, t_step):
@@ -103,6 +141,73 @@ def phase_margin(frequencies, gains):
     phase = phases[lower] + fraction * (phases[upper] - phases[lower])
     margin = (180 + phase) % 360
     return float(10 ** unity), float(margin)
+
+
+# TONES THAT SHARE A RECORD
+
+def products(bins, order=PRODUCT_ORDER):
+    """Harmonics and two-tone intermodulation products of the bins up to order, as bins."""
+    found = set()
+    for value in bins:
+        found.update(multiple * value for multiple in range(2, order + 1))
+    for first, second in itertools.combinations(bins, 2):
+        for one in range(1, order):
+            for other in range(1, order - one + 1):
+                found.update((one * first + other * second, abs(one * first - other * second)))
+    return found
+
+
+def clear(bins, order=PRODUCT_ORDER):
+    """True where no bin lies on a harmonic or a low-order product of the others."""
+    return len(set(bins)) == len(bins) and not set(bins) & products(bins, order)
+
+
+@functools.lru_cache(maxsize=32)
+def clear_bins(targets, cycles, order=PRODUCT_ORDER, spread=BIN_SPREAD, tries=BIN_TRIES):
+    """Bins of a record of cycles near each target (in bins), none on another's harmonic or product.
+
+    Tones are placed one at a time on the free bin nearest their target, in an order drawn from a
+    fixed seed, and the placement with the least largest relative move is kept.
+    """
+    centres = [float(target) for target in targets]
+    if not centres or min(centres) * (1 - spread) < LEAST_PERIODS or max(centres) * (1 + spread) >= cycles / 2:
+        raise ValueError("a tone lies outside the record's usable bins")
+    rng = np.random.default_rng(0)
+    best = None
+    for _ in range(tries):
+        placed = {}
+        for index in rng.permutation(len(centres)):
+            centre = centres[index]
+            candidates = sorted(range(math.floor(centre * (1 - spread)), math.ceil(centre * (1 + spread)) + 1),
+                                key=lambda value: (abs(value - centre), value))
+            for value in candidates:
+                if clear([*placed.values(), value], order):
+                    placed[index] = value
+                    break
+            else:
+                break
+        if len(placed) < len(centres):
+            continue
+        moved = max(abs(placed[index] / centres[index] - 1) for index in placed)
+        if best is None or moved < best[0]:
+            best = (moved, tuple(placed[index] for index in range(len(centres))))
+    if best is None:
+        raise ValueError(f"no placement of {len(centres)} tones within {spread:.0%} of their targets is clear "
+                         f"of products up to order {order}")
+    return best[1]
+
+
+def crest_phases(bins, cycles, tries=PHASE_TRIES):
+    """Phases that keep the peak of the sum of equal tones low, and that peak for unit tones."""
+    bins = np.asarray(bins, dtype=float)
+    angle = 2 * np.pi * np.outer(np.arange(cycles), bins) / cycles
+    rank = np.arange(bins.size)
+    candidates = [-np.pi * rank * (rank + 1) / bins.size]
+    rng = np.random.default_rng(0)
+    candidates += [rng.uniform(0, 2 * np.pi, bins.size) for _ in range(tries - 1)]
+    peaks = [float(np.max(np.abs(np.sin(angle + phases).sum(axis=1)))) for phases in candidates]
+    best = int(np.argmin(peaks))
+    return candidates[best], peaks[best]
 
 
 def phase_psd(values, t_step, segment):

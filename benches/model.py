@@ -26,6 +26,8 @@ BW_TARGET_MHZ = 1.0
 BW_GRID = (0.5, 0.7, 0.85, 0.95, 1.05, 1.15, 1.3, 1.6, 2.2, 3.0, 4.5)
 BW_GRID_NODITHER = (0.8, 1.2, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0, 5.0, 6.5)
 PM_GRID = (0.3, 0.4, 0.5, 0.6, 0.68, 0.78, 0.9, 1.2, 1.6, 2.2, 3.0)
+TONE_STEPS = 0.2
+HALF_STEP_RATIO = 32
 TONE_CYCLES = 8192
 NODITHER_CYCLES = 4096
 TONE_SETTLE = 600
@@ -39,13 +41,37 @@ def lock_cases(noise):
 
 def loop_cases(ratios, noise):
     tones = {"reference": [value * 1e6 for value in BW_GRID], "injection": [value * 1e6 for value in PM_GRID],
-             "cycles": TONE_CYCLES, "settle": TONE_SETTLE}
-    cases = [dict(lock_case(ratio, noise), name=name, response=tones) for name, ratio in ratios.items()]
+             "cycles": TONE_CYCLES, "settle": TONE_SETTLE, "amplitude_steps": TONE_STEPS}
+    cases = [dict(lock_case(ratio, noise), response=tones) for ratio in ratios]
+    cases.append(dict(lock_case(HALF_STEP_RATIO, noise), name=f"n{HALF_STEP_RATIO}_half",
+                      response=dict(tones, amplitude_steps=0.5)))
     cases.append({"name": "nodither", "ratio": JITTER_RATIO, "lock_cycles": LOCK_CYCLES, "seed": SEED,
                   "lock_noise": noise, "dither": False,
                   "response": {"reference": [value * 1e6 for value in BW_GRID_NODITHER], "cycles": NODITHER_CYCLES,
-                               "settle": TONE_SETTLE}})
+                               "settle": TONE_SETTLE, "amplitude_steps": TONE_STEPS}})
     return cases
+
+
+def decibels(responses):
+    return " ".join(f"{20 * math.log10(abs(value)):+.2f}" for value in responses.values())
+
+
+def tone_lines(result):
+    """Each record's tones and the peak of their sum, in steps."""
+    lines = []
+    for record, peak in zip(result["tones"], result["stimulus_peak_steps"]):
+        frequencies = ", ".join(f"{frequency / 1e6:.3f}" for _, frequency, _ in record)
+        lines.append(f"{record[0][0]} tones ({len(record)} in one record of {result['record_cycles']} cycles): "
+                     f"{frequencies} MHz, sum peaking at {peak:.2f} steps")
+    return lines
+
+
+def error_peaks(result):
+    """Peak detector error of each record with its tones and in the quiet twin, in steps."""
+    steps = result["t_res"]
+    quiet = result.get("quiet_error_peak_s", [math.nan] * len(result["error_peak_s"]))
+    return ", ".join(f"{error / steps:.2f} ({still / steps:.2f} quiet)"
+                     for error, still in zip(result["error_peak_s"], quiet))
 
 
 def measure(bench, started):
@@ -82,42 +108,56 @@ def measure(bench, started):
             noise_error = f"noise estimate failed: {error}"
             log(f"{noise_error}; the loop runs below are noiseless")
 
-    # BANDWIDTH AND PHASE MARGIN (model with the RTL, dither and noise on)
-    locked = [result for result in probe if result["locked"]]
-    if len(locked) < 2:
-        raise BenchError("too few ratios locked to measure the loop")
-    lowest = min(locked, key=lambda result: result["fine_mean"])
-    highest = max(locked, key=lambda result: result["fine_mean"])
-    ratios = {"n20": 20, "n32": 32}
-    for name, result in (("low_code", lowest), ("high_code", highest)):
-        if result["ratio"] not in ratios.values():
-            ratios[name] = result["ratio"]
-    log(f"extreme lock codes: fine {lowest['fine_mean']:.1f} at N = {lowest['ratio']}, "
-        f"{highest['fine_mean']:.1f} at N = {highest['ratio']}")
-    results = checked(cosim.simulate({"params": params, "cases": loop_cases(ratios, noise)}, work / "loop"))
+    # BANDWIDTH AND PHASE MARGIN AT EVERY RATIO (model with the RTL, dither and noise on)
+    locked = sorted(result["ratio"] for result in probe if result["locked"])
+    if not locked:
+        raise BenchError("no ratio locked, so the loop cannot be measured")
+    tones_started = time.time()
+    results = checked(cosim.simulate({"params": params, "cases": loop_cases(locked, noise)}, work / "loop"))
+    log(f"tone runs: {(time.time() - tones_started) / 60:.1f} min, "
+        f"{sum(result['cycles'] for result in results)} cycles in {len(results)} cases")
     bandwidths, margins, speeds = {}, {}, [result["cycles_per_s"] for result in probe]
+    missing = [f"N = {ratio} did not lock" for ratio in RATIOS if ratio not in locked]
+    shown = set()
     for result in results:
         speeds.append(result["cycles_per_s"])
+        label = f"{result['name']} (N = {result['ratio']})"
         if not result["locked"]:
-            raise BenchError(f"case {result['name']} did not lock")
-        if "bw_mhz" not in result and result["name"] == "nodither":
-            log(f"nodither (N = {result['ratio']}): {result.get('bw_error')}, so bw_nodither_mhz is not printed")
+            missing.append(f"{label} did not lock")
             continue
+        for line in tone_lines(result):
+            if line not in shown:
+                log(line)
+                shown.add(line)
         if "bw_mhz" not in result:
-            raise BenchError(f"case {result['name']}: {result.get('bw_error')}")
-        points = ", ".join(f"{frequency / 1e6:.2f} MHz {20 * math.log10(abs(value)):+.2f} dB"
-                           for frequency, value in result["bandwidth"].items())
-        log(f"{result['name']} (N = {result['ratio']}): -3 dB at {result['bw_mhz']:.3f} MHz; {points}")
+            if result["name"] == "nodither":
+                log(f"{label}: {result.get('bw_error')}, so bw_nodither_mhz is not printed")
+            else:
+                missing.append(f"{label}: {result.get('bw_error')}")
+            continue
+        points = decibels(result["bandwidth"])
         if result["name"] == "nodither":
+            log(f"{label}: -3 dB at {result['bw_mhz']:.3f} MHz; error peak {error_peaks(result)} steps; "
+                f"closed loop {points} dB")
             figures["bw_nodither_mhz"] = result["bw_mhz"]
             continue
-        bandwidths[result["name"]] = result["bw_mhz"]
+        bandwidths[label] = result["bw_mhz"]
         if "pm_deg" not in result:
-            raise BenchError(f"case {result['name']}: {result.get('pm_error')}")
-        margins[result["name"]] = result["pm_deg"]
-        log(f"{result['name']}: unity gain at {result['unity_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg")
-    _, figures["bw_mhz"] = loop_analysis.farthest(bandwidths, BW_TARGET_MHZ)
-    _, figures["pm_deg"] = loop_analysis.least(margins)
+            missing.append(f"{label}: {result.get('pm_error')}")
+            log(f"{label}: -3 dB at {result['bw_mhz']:.3f} MHz, no margin; closed loop {points} dB")
+            continue
+        margins[label] = result["pm_deg"]
+        log(f"{label}: -3 dB at {result['bw_mhz']:.3f} MHz, unity gain at {result['unity_mhz']:.3f} MHz, "
+            f"margin {result['pm_deg']:.1f} deg; error peak {error_peaks(result)} steps; "
+            f"closed loop {points} dB; loop gain {decibels(result['margin'])} dB")
+    if bandwidths:
+        worst, figures["bw_mhz"] = loop_analysis.farthest(bandwidths, BW_TARGET_MHZ)
+        log(f"bandwidth farthest from {BW_TARGET_MHZ} MHz at {worst}")
+    if margins:
+        worst, figures["pm_deg"] = loop_analysis.least(margins)
+        log(f"phase margin least at {worst}")
+    for text in missing:
+        log(f"bandwidth or margin not measured: {text}")
 
     # JITTER AT 3.2 GHZ (model with the RTL, estimated device noise)
     if noise is not None:
@@ -130,6 +170,8 @@ def measure(bench, started):
         f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f} CPU min in subprocesses")
     if noise_error:
         raise BenchError(noise_error)
+    if missing:
+        raise BenchError(f"bandwidth and margin not measured at every ratio: {'; '.join(missing)}")
 
 
 if __name__ == "__main__":

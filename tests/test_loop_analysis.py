@@ -35,10 +35,14 @@ def simulate(frequency, mode, gain=GAIN, amplitude=0.2, noise=0.0, seed=1):
 
     noise is the rms of a random walk added to the output phase each cycle, a stand-in for DCO noise.
     """
-    cycles = SETTLE + RECORD
-    tone = amplitude * np.sin(2 * np.pi * frequency * T_REF * np.arange(cycles))
-    reference = tone if mode == "reference" else np.zeros(cycles)
-    injected = tone if mode == "injection" else np.zeros(cycles)
+    tone = amplitude * np.sin(2 * np.pi * frequency * T_REF * np.arange(SETTLE + RECORD))
+    if mode == "reference":
+        return run_loop(tone, 0 * tone, gain, noise, seed)
+    return run_loop(0 * tone, tone, gain, noise, seed)
+
+
+def run_loop(reference, injected, gain=GAIN, noise=0.0, seed=1):
+    cycles = reference.size
     walk = np.random.default_rng(seed).normal(0.0, noise, cycles)
     output = np.zeros(cycles + 1)
     detector = np.zeros(cycles)
@@ -117,15 +121,17 @@ def records(frequency, mode, amplitude, seed):
 
 def noisy_response(twin, sign=1):
     injections = list(PM_GRID) + [None] * (len(BW_GRID) - len(PM_GRID))
-    plan = list(zip(BW_GRID, injections))
+    plan = [[("reference", reference, 0.0)] + ([("injection", injected, 0.0)] if injected else [])
+            for reference, injected in zip(BW_GRID, injections)]
     runs, quiet_runs = [], []
-    for index, (reference, injected) in enumerate(plan):
+    for index, record in enumerate(plan):
         seed = 10 + index
+        (_, reference, _), *rest = record
         quiet = records(reference, "reference", 0.0, seed)
         run = records(reference, "reference", 0.2, seed)
-        if injected:
+        if rest:
             # The loop is linear, so the two tones of one record add.
-            detector = records(injected, "injection", 0.2, seed)
+            detector = records(rest[0][1], "injection", 0.2, seed)
             run = {"ref": run["ref"], "inj": detector["inj"], "out": run["out"] + detector["out"] - quiet["out"],
                    "div": run["div"] + detector["div"] - quiet["div"]}
         runs.append(run)
@@ -160,6 +166,105 @@ def test_noise_swamps_the_tones_without_the_twin():
 
 def test_quiet_twin_added_rather_than_subtracted_is_seen():
     assert min(worst_errors(noisy_response(twin=True, sign=-1))) > 0.2
+
+
+# SEVERAL TONES IN ONE RECORD
+BENCH_BW_GRID = np.array([0.5, 0.7, 0.85, 0.95, 1.05, 1.15, 1.3, 1.6, 2.2, 3.0, 4.5]) * 1e6
+BENCH_PM_GRID = np.array([0.3, 0.4, 0.5, 0.6, 0.68, 0.78, 0.9, 1.2, 1.6, 2.2, 3.0]) * 1e6
+
+
+def shared_response(gain=GAIN, amplitude=0.2, noise=0.0, twin=True):
+    """Response of the linear loop from the bench's records, each tone set summed in one record."""
+    settings = {"reference": list(BENCH_BW_GRID), "injection": list(BENCH_PM_GRID), "cycles": RECORD}
+    plan = cosim_cases.response_plan(settings, T_REF)
+    runs, quiet_runs = [], []
+    for index, record in enumerate(plan):
+        cycle = np.arange(SETTLE + RECORD) - SETTLE
+        stimulus = {"reference": np.zeros(cycle.size), "injection": np.zeros(cycle.size)}
+        for kind, frequency, phase in record:
+            stimulus[kind] += amplitude * np.sin(2 * np.pi * frequency * cycle * T_REF + phase)
+        reference, injected, output, _ = run_loop(stimulus["reference"], stimulus["injection"], gain, noise, index)
+        runs.append({"ref": reference, "inj": injected, "out": output, "div": output})
+        *_, still, _ = run_loop(0 * cycle, 0 * cycle, gain, noise, index)
+        quiet_runs.append({"out": still, "div": still})
+    result = {}
+    cosim_cases.response(T_REF, plan, runs, quiet_runs if twin else None, result)
+    return plan, result
+
+
+def test_tone_sets_have_one_record_each():
+    plan, _ = shared_response()
+    assert [{kind for kind, *_ in record} for record in plan] == [{"reference"}, {"injection"}]
+    assert [len(record) for record in plan] == [len(BENCH_BW_GRID), len(BENCH_PM_GRID)]
+
+
+def test_tones_are_coherent_and_clear_of_products():
+    plan, _ = shared_response()
+    for record, grid in zip(plan, (BENCH_BW_GRID, BENCH_PM_GRID)):
+        bins = [frequency * RECORD * T_REF for _, frequency, _ in record]
+        assert np.allclose(bins, np.round(bins), atol=1e-9)
+        bins = [int(round(value)) for value in bins]
+        assert loop_analysis.clear(bins)
+        assert not set(bins) & loop_analysis.products(bins)
+        frequencies = np.array([frequency for _, frequency, _ in record])
+        assert np.all(np.abs(frequencies / grid - 1) < loop_analysis.BIN_SPREAD)
+
+
+def test_products_cover_harmonics_and_third_order():
+    found = loop_analysis.products([10, 23])
+    assert {20, 30, 46, 69, 33, 13, 43, 56, 3, 36} <= found
+    assert not loop_analysis.clear([10, 20])
+    assert not loop_analysis.clear([10, 23, 36])
+    assert loop_analysis.clear([10, 23, 37])
+
+
+def test_clear_bins_refuses_a_crowded_grid():
+    with pytest.raises(ValueError):
+        loop_analysis.clear_bins(tuple(range(20, 60)), 4096)
+
+
+def test_shared_record_matches_single_tones():
+    """The known loop gives the same -3 dB point and margin from shared records as from one tone a record."""
+    _, result = shared_response()
+    assert result["bw_mhz"] * 1e6 == pytest.approx(measured_bandwidth(), rel=0.02)
+    assert result["pm_deg"] == pytest.approx(measured_margin()[1], rel=0.02)
+    bandwidth, margin = exact()
+    assert result["bw_mhz"] * 1e6 == pytest.approx(bandwidth, rel=0.02)
+    assert result["pm_deg"] == pytest.approx(margin, rel=0.02)
+
+
+def test_shared_record_with_noise_and_its_twin():
+    bandwidth, margin = exact()
+    _, result = shared_response(noise=NOISE)
+    assert result["bw_mhz"] * 1e6 == pytest.approx(bandwidth, rel=0.02)
+    assert result["pm_deg"] == pytest.approx(margin, rel=0.02)
+
+
+def test_shared_record_fits_tones_together():
+    """Each tone alone against the drift term leaks the others in; the joint fit does not."""
+    plan, result = shared_response()
+    for frequency, value in result["bandwidth"].items():
+        assert value == pytest.approx(exact_closed(frequency), rel=1e-3)
+    for frequency, value in result["margin"].items():
+        assert value == pytest.approx(open_loop(frequency), rel=1e-3)
+
+
+@pytest.mark.parametrize("factor", [2, 3])
+def test_shared_record_sees_a_loop_at_two_or_three_times_its_gain(factor):
+    bandwidth, _ = exact()
+    _, result = shared_response(gain=factor * GAIN)
+    assert result["bw_mhz"] * 1e6 > 1.3 * bandwidth
+    assert "pm_deg" in result
+
+
+def test_crest_phases_lower_the_peak():
+    bins = (41, 57, 69, 78, 86, 95, 106, 130, 180, 246, 369)
+    phases, peak = loop_analysis.crest_phases(bins, RECORD)
+    cycle = np.arange(RECORD)
+    total = sum(np.sin(2 * np.pi * value * cycle / RECORD + phase) for value, phase in zip(bins, phases))
+    assert np.max(np.abs(total)) == pytest.approx(peak)
+    aligned = sum(np.sin(2 * np.pi * value * cycle / RECORD + np.pi / 2) for value in bins)
+    assert peak < 0.7 * np.max(np.abs(aligned))
 
 
 # RECORD CHECKS
