@@ -40,6 +40,8 @@ def lock_cases(noise):
 
 
 def loop_cases(ratios, noise):
+    # Without the dither the TDC is a bang-bang detector whose gain falls with the signal, so the
+    # dither-off tones keep a record each: ten tones in one record would dither it themselves.
     tones = {"reference": [value * 1e6 for value in BW_GRID], "injection": [value * 1e6 for value in PM_GRID],
              "cycles": TONE_CYCLES, "settle": TONE_SETTLE, "amplitude_steps": TONE_STEPS}
     cases = [dict(lock_case(ratio, noise), response=tones) for ratio in ratios]
@@ -48,7 +50,7 @@ def loop_cases(ratios, noise):
     cases.append({"name": "nodither", "ratio": JITTER_RATIO, "lock_cycles": LOCK_CYCLES, "seed": SEED,
                   "lock_noise": noise, "dither": False,
                   "response": {"reference": [value * 1e6 for value in BW_GRID_NODITHER], "cycles": NODITHER_CYCLES,
-                               "settle": TONE_SETTLE, "amplitude_steps": TONE_STEPS}})
+                               "settle": TONE_SETTLE, "amplitude_steps": TONE_STEPS, "shared": False}})
     return cases
 
 

@@ -198,6 +198,13 @@ def test_tone_sets_have_one_record_each():
     assert [len(record) for record in plan] == [len(BENCH_BW_GRID), len(BENCH_PM_GRID)]
 
 
+def test_unshared_tones_have_a_record_each():
+    settings = {"reference": list(BENCH_BW_GRID[:4]), "cycles": RECORD, "shared": False}
+    plan = cosim_cases.response_plan(settings, T_REF)
+    assert [len(record) for record in plan] == [1] * 4
+    assert [record[0][0] for record in plan] == ["reference"] * 4
+
+
 def test_tones_are_coherent_and_clear_of_products():
     plan, _ = shared_response()
     for record, grid in zip(plan, (BENCH_BW_GRID, BENCH_PM_GRID)):
