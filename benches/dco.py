@@ -7,25 +7,28 @@ from pathlib import Path
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import bench_env, dco_measure, ngspice  # noqa: E402
+from adpll import bench_env, dco_bench, dco_measure, ngspice  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
-from adpll.dco_sweep import PINS, code_levels  # noqa: E402
+from adpll.dco_sweep import code_levels  # noqa: E402
 
-# BAND SETTINGS
-# First guesses of the coarse-0 period: the shortest at the fast corner sets the first time step, the
-# longest at the slow corner the first run length. Later runs take both from the period just measured.
-BANDS = {
-    "lb": {"shortest": 250e-12, "longest": 550e-12},
-    "hb": {"shortest": 170e-12, "longest": 350e-12},
-}
-START = 0.3e-9
-RUN_PERIODS = 20
-STEPS_PER_PERIOD = 40
+# SWEEPS
+# The bank's codes at fine 0 and 255 come from runs that step the coarse code after a hold
+# (adpll/dco_bench.py). A scout run sizes the fine-0 runs, and their periods the fine-255 ones, each
+# with the time step that one run a point takes at its codes. A period is taken only once it has
+# settled, from the first CYCLES periods whose first and last differ by less than SETTLED_CHANGE.
+STEPS_PER_PERIOD = dco_bench.STEPS_PER_PERIOD
 SKIPPED_EDGES = 2
 CYCLES = 10
 SETTLED_CHANGE = 5e-4  # of the period, first to last of CYCLES periods
-CODE_DRIVE_OHMS = 200
-CODE_NAMES = PINS
+SWEEP = dco_bench.Sweep(first_edges=SKIPPED_EDGES, settle_edges=1, carry_bits=3, cycles=CYCLES,
+                        settled=SETTLED_CHANGE, least_steps=0.8 * STEPS_PER_PERIOD, spare=2, first_spare=6)
+
+# FINE CURVES
+# Every point of the fine curves at FINE_COARSE is a run of its own. Stepped inside one transient
+# from fine 255 down, the period still moved by 0.2 % ten cycles after a fine step, and the later
+# codes read a warmer ring than the first, which moved fine_gain_ratio by 6 % and the 127 to 128
+# step by 12 % (tt).
+FINE_POINTS = [(coarse, fine) for coarse in dco_measure.FINE_COARSE for fine in dco_measure.FINE_SAMPLES]
 MID_CODE = (15, 128)
 
 # START-UP RUN
@@ -38,141 +41,17 @@ DRIFT_DELAY = 20e-9  # the release's own step is in the ten-cycle change
 DRIFT_SPAN = 100e-9
 
 
-def run_order():
-    """Points in an order where each run is a little slower than the one before or at a known code."""
-    order = [(coarse, 0) for coarse in dco_measure.COARSE_CODES]
-    order += [(coarse, 255) for coarse in dco_measure.COARSE_CODES]
-    order += [(coarse, fine) for coarse in dco_measure.FINE_COARSE
-              for fine in dco_measure.FINE_SAMPLES if fine not in dco_measure.FINE_ENDS]
-    return order
-
-
-def dut(band):
-    return f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}"
-
-
-def supplies_and_load(bench, band):
-    lines = [
-        bench.includes().rstrip(),
-        (ROOT / "spice" / f"dco_{band}.sp").read_text(),
-        "* SUPPLIES AND BIAS",
-        "vccdco vccdco 0 {vcc}",
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd ibias vcc vcc vcc vcc vcc vcc vcc vcc 0 bias",
-        "",
-        "* DCOMUX INPUT PAIR AS LOAD",
-        "xroutep outp 0 cparasitic C=10f",
-        "xrouten outn 0 cparasitic C=10f",
-        "xqloadp muxn outp muxtail 0 npn13G2 Nx=1",
-        "xqloadn muxp outn muxtail 0 npn13G2 Nx=1",
-        "xrloadp vcc muxp 0 rppd w=2u l=4u b=0 m=1",
-        "xrloadn vcc muxn 0 rppd w=2u l=4u b=0 m=1",
-        "imuxref vcc muxbias 20u",
-        "xmmuxref muxbias muxbias 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
-        "xmmuxtail muxtail muxbias 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=50",
-        "",
-    ]
-    return lines
-
-
-def circuit(band, bench, title):
-    """Deck lines up to .control, with every code pin driven by a dc source that the control lines set."""
-    lines = [title] + supplies_and_load(bench, band) + ["* CODES"]
-    for name in ["en"] + CODE_NAMES:
-        lines.append(f"v{name} {name}_drive 0 dc 0")
-        lines.append(f"r{name} {name}_drive {name} {CODE_DRIVE_OHMS}")
-    lines += [
-        "",
-        "* DEVICE UNDER TEST",
-        dut(band),
-        "",
-        # A noiseless ring rests at its balanced point, so a short current pulse starts it. An .ic
-        # imbalance instead stops the operating point with the bias cell in the deck.
-        "ikick 0 xdco.ring1p pulse(0 50u 20p 10p 10p 30p 1)",
-        # Without a first guess on the tail gates, the operating point fails at slow for some coarse codes.
-        ".nodeset v(ibias)=0.45 v(xdco.vbn)=0.45",
-    ]
-    return lines
-
-
-def control_start(bench):
-    return [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap",
-        # The off bank switches leave their bottom plates floating, and under some mismatch samples the
-        # operating point then fails to converge. 1 Tohm from every node to ground cures it at 1 pA/V.
-        "option rshunt=1e12",
-        f"alter ven dc={bench.vdd}",
-    ]
-
-
-def deck(band, bench, points):
-    """One run for each point, each sized from the period of the run before, after a first run at coarse 0."""
-    settings = BANDS[band]
-    lines = circuit(band, bench, f"dco bench, {band}") + control_start(bench) + [
-        f"set step = {settings['shortest'] / STEPS_PER_PERIOD:.4e}",
-        f"set stop = {START + RUN_PERIODS * settings['longest']:.4e}",
-    ]
-    # A first run at coarse 0 only measures the period, so the stored first point gets the same step
-    # rule as the rest.
-    state = {}
-    for coarse, fine in [(0, 0)] + list(points):
-        for name, level in code_levels(coarse, fine).items():
-            if state.get(name) != level:
-                lines.append(f"alter v{name} dc={bench.vdd * level}")
-                state[name] = level
-        if fine != 0:
-            # fine codes above 0 run faster than the period stored at this coarse code
-            lines.append(f"let next = $period{coarse}")
-            lines.append(f"let step = next/{STEPS_PER_PERIOD}")
-            lines.append(f"let stop = {START} + {RUN_PERIODS}*next")
-            lines.append("set step = $&step")
-            lines.append("set stop = $&stop")
-        lines += [
-            "tran $step $stop 0 $step",
-            f"wrdata {result_name(band, coarse, fine)} v(outp) v(outn) i(vccdco)",
-            "meas tran edge1 when v(outp)=v(outn) rise=4",
-            "meas tran edge2 when v(outp)=v(outn) rise=9",
-            "let period = (edge2-edge1)/5",
-            f"let step = period/{STEPS_PER_PERIOD}",
-            f"let stop = {START} + {RUN_PERIODS}*period",
-            "set step = $&step",
-            "set stop = $&stop",
-        ]
-        if fine == 0:
-            lines.append(f"set period{coarse} = $&period")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def result_name(band, coarse, fine):
-    return f"dco_{band}_c{coarse:02d}_f{fine:03d}.txt"
-
-
-def measure_point(path):
-    data = ngspice.read_wrdata(path)
-    if data.shape[1] != 4:
-        raise ValueError(f"{path.name} holds {data.shape[1]} columns, 4 expected")
-    return dco_measure.oscillation(data[:, 0], data[:, 1], data[:, 2], data[:, 3], START,
-                                   SKIPPED_EDGES, CYCLES, 0.8 * STEPS_PER_PERIOD, SETTLED_CHANGE)
-
-
 def start_deck(band, bench):
     vdd = bench.vdd
-    lines = [f"dco start-up, {band}"] + supplies_and_load(bench, band) + ["* CODES AND ENABLE"]
-    lines += [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}"
+    lines = [f"dco start-up, {band}"] + dco_bench.supplies_and_load(bench, band) + ["* CODES AND ENABLE"]
+    lines += [f"r{name} {'vdd' if level else '0'} {name} {dco_bench.CODE_DRIVE_OHMS}"
               for name, level in code_levels(*START_CODES[band]).items()]
     lines += [
         f"ven en_drive 0 pwl(0 0 {ENABLE_TIME:.3e} 0 {ENABLE_TIME + 0.1e-9:.3e} {vdd})",
-        f"ren en_drive en {CODE_DRIVE_OHMS}",
+        f"ren en_drive en {dco_bench.CODE_DRIVE_OHMS}",
         "",
         "* DEVICE UNDER TEST",
-        dut(band),
+        dco_bench.dut(band),
         # A noiseless ring rests at its balanced point, so a short current pulse starts it.
         f"ikick 0 xdco.ring1p pulse(0 50u {ENABLE_TIME + 1e-9:.3e} 10p 10p 40p 1)",
         "",
@@ -214,27 +93,34 @@ def start_figures(bench):
     return figures
 
 
+def title(band):
+    return f"dco bench, {band}"
+
+
+def band_readings(bench, band):
+    """{code: (frequency, swing, current)} at every required point of one band."""
+    scout = dco_bench.scout(bench, band, title(band))
+    readings = dco_bench.run_sweeps(bench, band, f"dco_{band}_f000", title(band),
+                                    dco_bench.bank_runs(band, 0, dco_bench.straight(scout), SWEEP,
+                                                        skip=dco_measure.FINE_COARSE), SWEEP)
+
+    def period(coarse):
+        return 1 / readings[(coarse, 0)][0]
+
+    runs = dco_bench.bank_runs(band, 255, period, SWEEP, skip=dco_measure.FINE_COARSE)
+    readings |= dco_bench.run_sweeps(bench, band, f"dco_{band}_f255", title(band), runs, SWEEP)
+    sizes = {(coarse, 0): period(coarse - 1) if coarse else scout[0] for coarse in dco_measure.FINE_COARSE}
+    return readings | dco_bench.run_points(bench, band, f"dco_{band}_fine", title(band), FINE_POINTS, SWEEP, sizes)
+
+
 def table_figures(bench):
-    points = dco_measure.required_points()
     tables, swings, currents = {}, {}, {}
     for band in dco_measure.BANDS:
-        try:
-            ngspice.run(deck(band, bench, run_order()), bench.workdir, f"dco_{band}")
-        except RuntimeError as error:
-            raise BenchError(f"dco bench: {error}") from None
-        tables[band] = {}
-        swings[band] = []
-        for coarse, fine in points:
-            path = bench.workdir / result_name(band, coarse, fine)
-            try:
-                frequency, swing, current = measure_point(path)
-            except (OSError, ValueError) as error:
-                raise BenchError(f"dco bench: {band} coarse {coarse} fine {fine}: {error}") from None
-            tables[band][(coarse, fine)] = frequency
-            swings[band].append(swing)
-            if (coarse, fine) == MID_CODE:
-                currents[band] = current
-        write_table(bench.workdir / f"dco_{band}_table.csv", tables[band])
+        readings = band_readings(bench, band)
+        tables[band] = {code: reading[0] for code, reading in readings.items()}
+        swings[band] = [reading[1] for reading in readings.values()]
+        currents[band] = readings[MID_CODE][2]
+        dco_bench.write_table(bench.workdir / f"dco_{band}_table.csv", tables[band])
 
     try:
         figures = dco_measure.summarize(tables)
@@ -245,11 +131,6 @@ def table_figures(bench):
     figures["swing_min_mv"] = min(min(swings["lb"]), min(swings["hb"])) * 1e3
     figures["swing_max_mv"] = max(max(swings["lb"]), max(swings["hb"])) * 1e3
     return figures
-
-
-def write_table(path, table):
-    path.write_text("coarse,fine,f_ghz\n" + "".join(
-        f"{coarse},{fine},{table[(coarse, fine)] / 1e9:.5f}\n" for coarse, fine in sorted(table)))
 
 
 def run_bench(name, figures_of):

@@ -2,10 +2,10 @@
 import sys
 
 import dco
-from adpll import bench_env, dco_measure
+from adpll import bench_env, dco_bench, dco_measure, ngspice
 
-# Coarse 0 and 31 at fine 0 and 255 hold both ends of each band and the overlap. Each run is sized
-# from the period before it, so coarse 31 is reached in steps of four codes.
+# Coarse 0 and 31 at fine 0 and 255 hold both ends of each band and the overlap. Each point is a run
+# of its own, sized from the period of the run before, so coarse 31 is reached in steps of four codes.
 ENDS = [(coarse, 0) for coarse in range(4, 32, 4)] + [(31, 0), (31, 255), (0, 255)]
 POINTS = [(0, 0)] + ENDS
 
@@ -19,13 +19,13 @@ def main():
     tables = {}
     for band in dco_measure.BANDS:
         try:
-            dco.ngspice.run(dco.deck(band, bench, ENDS), bench.workdir, f"dco_{band}")
+            ngspice.run(dco_bench.point_deck(band, bench, f"dco bench, {band}", ENDS), bench.workdir, f"dco_{band}")
         except RuntimeError as error:
             sys.exit(f"dco_ends bench: {error}")
         tables[band] = {}
         for coarse, fine in POINTS:
             try:
-                frequency, swing, _ = dco.measure_point(bench.workdir / dco.result_name(band, coarse, fine))
+                frequency, swing, _ = dco.SWEEP.read_point(bench.workdir / dco_bench.result_name(band, coarse, fine))
             except (OSError, ValueError) as error:
                 sys.exit(f"dco_ends bench: {band} coarse {coarse} fine {fine}: {error}")
             tables[band][(coarse, fine)] = frequency

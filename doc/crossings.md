@@ -17,7 +17,7 @@ mk/crossings.toml is a signoff configuration that includes signoff/adpll.toml an
 
 mk/crossings.toml sets patience = 2, so a bench there may run for 60 minutes instead of 30, because the tdc bench at slow_cold stopped at the 30-minute limit in its fine sweep.
 
-The dco bench takes about 18 minutes, so the DCO is run at the crossings by dco_ends (benches/dco_ends.py). It uses the dco bench's deck at coarse 0 and 31 with fine 0 and 255, reaching coarse 31 in steps of four codes, and prints the range ends and the overlap. Like the dco bench, it feeds the DCO from the bias cell at the crossing.
+The DCO is run at the crossings by the shorter dco_ends bench (benches/dco_ends.py). It runs the dco bench's deck one point a run, each from its own operating point, at coarse 0 and 31 with fine 0 and 255, reaching coarse 31 in steps of four codes, and prints the range ends and the overlap. Like the dco bench, it feeds the DCO from the bias cell at the crossing.
 
 ## Results
 

@@ -34,6 +34,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **NAND make-before-break with the cascode.** The NAND driver in the same try left a lag at the carry (-72 % and -1 % at 127/128), where the NOR driver leaves about +2 ps of advance either way.
 - **dco bench operating point in mismatch sample 4.** With the weighted DAC switches, the high-band deck of the dco bench in mismatch sample 4 failed its transient operating point (timestep too small at the bias cell's HBT xq1[7]), so band_overlap_mismatch and band_coverage_mismatch had no figure there (CI run of e4cf5ed). Newton's first try from the deck's starting guesses overflows the bias cell's self-heated HBTs ("temperature limiting function received NaN") in every sample, and only in sample 4's high band did the gmin and source stepping that follow fail too. The sampled rows now read the dco_range bench, whose deck sets `option noopiter` so that the operating point goes straight to gmin stepping, and every sample converges there. The dco bench keeps its own deck, because noopiter lost two of its 77 high-band operating points at slow, and it runs no samples now.
 - **Settling within one transient.** A first dco_range sweep that stepped eleven coarse codes a run left the codes after a carry into bit 4 up to 0.065 % slow while the bank plates it let float recovered. Runs now start at the carries into bits 3 and 4, eight codes each, and every point agrees with the dco bench's table at tt within 0.06 %.
+- **Fine curves stepped inside one transient.** A first dco bench sweep took each fine curve (coarse 0, 15 and 31) in one run from fine 255 down through 192, 128, 127 and 64. After each fine step the period moved for several nanoseconds (0.2 % ten cycles after the step from 255 to 192, high band, coarse 0, branch run of that sweep at tt), so that code never settled within its hold, and the later codes of a run read a warmer ring than the first. Read from the last cycles of each hold, fine_gain_ratio came to 1.173 against 1.244 from one run a point and the 127 to 128 step to 0.72 against 0.82 MHz. The fine curves stay one run a point, and only the bank's codes at fine 0 and 255 are stepped.
 
 ## DCO multiplexer and output buffer
 
