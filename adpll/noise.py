@@ -25,12 +25,17 @@ KICK_SETTLE = 1.0  # periods after a kick before its phase is read
 KICK_SEED = 1
 SETTLE_PERIODS = 6  # before the first kick
 STEPS_PER_PERIOD = 40
-PERIOD_RUN = 14  # periods of the first run, which only finds the period
-PERIOD_READ = 5  # periods read at the end of those runs
+PERIOD_RUN = 14  # periods of the first run, which finds the period and places the kicks
+PERIOD_READ = 5  # periods read at the end of that run
+GUESS_TOLERANCE = 0.05  # a period further from its guess is run again at its own time step
 STATIC_CURRENT = 20e-6  # into a tail node, for the slow sensitivity
-PERIOD_STEPS = 30
+PERIOD_STEPS = 30  # of the static runs
+STATIC_RUN = 20  # periods of each static run
+STATIC_READ = 12  # periods read at the end of each static run
 BIAS_POINTS = 8
-NOISE_SWEEP = (2, 1e4, 1e9)  # points a decade, start, stop
+# points a decade, start, stop: the figures read 10 kHz, 100 kHz, 1 MHz and 1 GHz, and every decade
+# point of a finer sweep gives the same figures
+NOISE_SWEEP = (1, 1e4, 1e9)
 WHITE_HZ = 1e9
 SLOW_NODES = ("tail", "ltail")
 WEIGHT_SCALE = 1e13  # rad/C, keeps the weighted sum near the size of a current
@@ -388,12 +393,11 @@ def _run(bench, text, name):
         raise BenchError(f"{name}: {error}") from None
 
 
-def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN,
-               nodesets=""):
-    """Period of the band at a code over the last periods of one run of a single copy.
+def dco_crossings(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN,
+                  nodesets="", steps=PERIOD_STEPS):
+    """Rising output crossings of one run of a single copy, periods times guess long at steps a guess.
 
-    inject names a kicked node of the middle stage that takes current in DC. The run lasts periods
-    times guess.
+    inject names a kicked node of the middle stage that takes current in DC.
     """
     stages = ring_stages(band)
     name = f"noise_{band}_period" + (f"_{inject}_{'up' if current > 0 else 'down'}" if inject else "")
@@ -403,13 +407,62 @@ def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CUR
         lines.append(f"istatic 0 {_kicked_node('r', stages, inject)} dc {current:.4e}")
     output = _crossing_nodes("r", stages)[-1]
     saves = [f"v({node})" for node in output]
-    control = _tran_control(name, guess, periods * guess, saves, PERIOD_STEPS)
+    control = _tran_control(name, guess, periods * guess, saves, steps)
     data = _run(bench, "\n".join(lines + control) + "\n", name)
-    rises = _rising(data["time"], data, output)
-    if rises.size < PERIOD_READ + 4:
-        raise BenchError(f"dco_{band} at {coarse}, {fine}: only {rises.size} rising crossings")
-    late = rises[-PERIOD_READ - 1:]
-    return float((late[-1] - late[0]) / PERIOD_READ)
+    return _rising(data["time"], data, output)
+
+
+def late_period(rises, read=PERIOD_READ):
+    """Mean period over the last read periods of a run's rising crossings."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < read + 4:
+        raise ValueError(f"only {rises.size} rising crossings")
+    late = rises[-read - 1:]
+    return float((late[-1] - late[0]) / read)
+
+
+def dco_period(bench, band, coarse, fine, guess, inject=None, current=STATIC_CURRENT, periods=PERIOD_RUN,
+               nodesets="", read=PERIOD_READ, steps=PERIOD_STEPS):
+    """Period of the band at a code over the last read periods of one run of a single copy."""
+    rises = dco_crossings(bench, band, coarse, fine, guess, inject, current, periods, nodesets, steps)
+    try:
+        return late_period(rises, read)
+    except ValueError as error:
+        raise BenchError(f"dco_{band} at {coarse}, {fine}: {error}") from None
+
+
+def placing_run(bench, band, coarse, fine, guess, nodesets=""):
+    """Period and rising crossings of the first run, at the kick runs' time step.
+
+    The kicks are placed by these crossings, carried on at the late period to the end of the kick
+    runs, so the run steps as the kick runs do. Trap's period grows with the step (0.1% from 40 to
+    30 steps a period at tt, a tenth of a cycle over the kick runs), so a run whose period lies
+    more than GUESS_TOLERANCE from its guess (the low band's guess of 500 ps at 3.2 GHz) is made
+    again at the period it found. Within it the last kicks land within about 2% of a cycle of
+    their places (1.6% at tt).
+    """
+    for _ in range(2):
+        rises = dco_crossings(bench, band, coarse, fine, guess, periods=PERIOD_RUN, nodesets=nodesets,
+                              steps=STEPS_PER_PERIOD)
+        try:
+            period = late_period(rises)
+        except ValueError as error:
+            raise BenchError(f"dco_{band} at {coarse}, {fine}: {error}") from None
+        if abs(period / guess - 1) <= GUESS_TOLERANCE:
+            break
+        guess = period
+    return period, rises
+
+
+def carried_crossings(rises, period, count):
+    """count rising crossings: those of a run, then on at period after its last."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0:
+        raise ValueError("no crossing to carry on")
+    _positive(period, "period")
+    if rises.size >= count:
+        return rises[:count]
+    return np.concatenate([rises, rises[-1] + period * np.arange(1, count - rises.size + 1)])
 
 
 def kick_run_periods(period):
@@ -417,19 +470,18 @@ def kick_run_periods(period):
     return kick_schedule(period)[-1][0] / period + KICK_GAP + 1
 
 
-def static_sensitivity(bench, band, coarse, fine, period, stop, nodesets=""):
+def static_sensitivity(bench, band, coarse, fine, period, nodesets="", periods=STATIC_RUN, read=STATIC_READ):
     """Angular frequency change per ampere of DC into each tail node (rad/s/A), for slow noise.
 
-    The DCO still drifts by about 1% over its first 15 ns, so the period must be read at the same
-    instant in every run. Each node takes +STATIC_CURRENT and -STATIC_CURRENT in two runs that stop
-    at stop, the end of the kick runs, whose last cycle gives the frozen bias points. A base run of
-    another length once gave the main tail's term the wrong sign.
+    Each node takes +STATIC_CURRENT and -STATIC_CURRENT in two runs of periods periods, and the
+    period is read over the last read of them, at the same instant in all four runs. With vbn
+    filtered the ring drifts by about 0.02% over the kick runs and the central difference moves
+    by under 0.5% from a read at the kick runs' end (110 periods) to one over periods 8 to 20.
     """
-    periods = stop / period
     sensitivity = {}
     for node in SLOW_NODES:
-        up, down = (dco_period(bench, band, coarse, fine, period, node, sign * STATIC_CURRENT, periods, nodesets)
-                    for sign in (1, -1))
+        up, down = (dco_period(bench, band, coarse, fine, period, node, sign * STATIC_CURRENT, periods, nodesets,
+                               read) for sign in (1, -1))
         sensitivity[node] = 2 * math.pi * (1 / up - 1 / down) / (2 * STATIC_CURRENT)
     return sensitivity
 
@@ -475,10 +527,13 @@ def _pulse(schedule, node, period, scale=1.0):
     return " ".join(points)
 
 
-def dco_isf(bench, band, coarse, fine, period, nodesets=""):
+def dco_isf(bench, band, coarse, fine, period, nodesets="", rises=()):
     """Phase sensitivity (rad/C) of the middle stage's nodes at their kick phases, and the frozen bias.
 
-    A run without kicks places the kicks by its rising output crossings. Two transients of the same
+    The kicks are placed by the rising output crossings of the first run (rises, from t = 0 at the
+    kick runs' time step), carried on at the period: with vbn filtered the ring drifts by about
+    0.02% over the kick runs, so the last kicks land within about 2% of a cycle of their places,
+    and each kick's phase is read from the reference run anyway. Two transients of the same
     single copy then differ only in the kicks: the reference run carries the kick sources at zero
     charge, so both runs break their time steps at the same instants. Each kick's phase shift is
     read from the crossings of all three stages against the reference run, so the drift of the tail
@@ -487,15 +542,9 @@ def dco_isf(bench, band, coarse, fine, period, nodesets=""):
     and frozen decks.
     """
     stages = ring_stages(band)
-    output = _crossing_nodes("r", stages)[-1]
-    name = f"noise_{band}_isf_pilot"
-    lines = [f"dco phases for the kicks, {band}"] + _common(bench, band, coarse, fine, ["r"], nodesets)
-    lines.append(_start("r", stages))
-    pilot_stop = (kick_run_periods(period) + 3) * period
-    pilot = _run(bench, "\n".join(lines + _tran_control(name, period, pilot_stop, [f"v({node})" for node in output]))
-                 + "\n", name)
     try:
-        schedule = kick_schedule(period, crossings=_rising(pilot["time"], pilot, output))
+        count = int(math.ceil(kick_run_periods(period))) + 3
+        schedule = kick_schedule(period, crossings=carried_crossings(rises, period, count))
     except ValueError as error:
         raise BenchError(f"dco_{band} kicks: {error}") from None
     stop = schedule[-1][0] + (KICK_GAP + 1) * period
@@ -621,8 +670,11 @@ def _frozen_options(bench, lines, name):
     """Options of the frozen deck, from one operating point at the first bias point.
 
     Where gmin stepping fails there (at fast, every point then fails it before source stepping
-    passes), the deck goes to source stepping at once, which is three times faster. Where it passes
-    (tt), source stepping alone can take minutes a point, so gmin stepping stays.
+    passes), the deck goes to source stepping at once, which is three times faster. Where plain
+    Newton fails and gmin stepping passes (slow, whose every point then does the same), the deck
+    goes to gmin stepping at once (noopiter): the hundred iterations of plain Newton cost about
+    0.8 s a point. Where plain Newton passes (tt), source stepping alone can take minutes a point,
+    so the default path stays.
     """
     control = [f".options {DECK_OPTIONS}", ".control", "set num_threads=1", "op"]
     control += [f"print v({node})" for node in BIAS_NODES] + ["quit", ".endc", ".end"]
@@ -633,7 +685,12 @@ def _frozen_options(bench, lines, name):
         if not match:
             raise BenchError(f"{name}: the probe prints no v({node})")
         held[node] = float(match.group(1))
-    options = f"{DECK_OPTIONS} gminsteps=0" if re.search(r"gmin stepping failed", log, re.IGNORECASE) else DECK_OPTIONS
+    if re.search(r"gmin stepping failed", log, re.IGNORECASE):
+        options = f"{DECK_OPTIONS} gminsteps=0"
+    elif re.search(r"starting dynamic gmin stepping", log, re.IGNORECASE):
+        options = f"{DECK_OPTIONS} noopiter"
+    else:
+        options = DECK_OPTIONS
     return options, held
 
 
@@ -645,6 +702,22 @@ def check_bias(held, running, name, tolerance=BIAS_TOLERANCE):
         if abs(held[node] - value) > tolerance:
             raise BenchError(f"{name}: {node} is {held[node]:.4f} V at the frozen point against {value:.4f} V "
                              "in the running DCO")
+
+
+def run_frozen(bench, lines, control, options, name):
+    """Run the frozen deck with options, and once more with the default path where noopiter fails it.
+
+    Going to gmin stepping at once lost operating points that plain Newton and then gmin stepping
+    found (two of 77 in the dco bench at slow), so such a deck is not lost.
+    """
+    try:
+        return ngspice.run("\n".join(lines + [f".options {options}"] + control) + "\n", bench.workdir, name)
+    except RuntimeError as error:
+        if "noopiter" not in options.split():
+            raise
+        print(f"{name}: {error}; again without noopiter", flush=True)
+        plain = " ".join(option for option in options.split() if option != "noopiter")
+        return ngspice.run("\n".join(lines + [f".options {plain}"] + control) + "\n", bench.workdir, name)
 
 
 def frozen_noise(bench, band, coarse, fine, isf, weights, static, nodesets=""):
@@ -692,7 +765,7 @@ def frozen_noise(bench, band, coarse, fine, isf, weights, static, nodesets=""):
     try:
         options, held = _frozen_options(bench, lines, name)
         check_bias(held, isf["bias"], name)
-        ngspice.run("\n".join(lines + [f".options {options}"] + control) + "\n", bench.workdir, name)
+        run_frozen(bench, lines, control, options, name)
     except RuntimeError as error:
         raise BenchError(f"{name}: {error}") from None
     spectra = {}
@@ -875,9 +948,9 @@ def dco_noise(bench, band, coarse, fine, period_guess=None):
         raise BenchError(f"no band {band!r}")
     guess = period_guess or (1 / 3.2e9 if band == "hb" else 1 / 2.0e9)
     nodesets = starting_point(bench, band, coarse, fine)
-    period = dco_period(bench, band, coarse, fine, guess, nodesets=nodesets)
-    isf = dco_isf(bench, band, coarse, fine, period, nodesets)
-    static = static_sensitivity(bench, band, coarse, fine, period, isf["stop"], nodesets)
+    period, rises = placing_run(bench, band, coarse, fine, guess, nodesets)
+    isf = dco_isf(bench, band, coarse, fine, period, nodesets, rises)
+    static = static_sensitivity(bench, band, coarse, fine, period, nodesets)
     gammas = isf_at(isf, isf["phases"])
     weights = [{node: float(gammas[node][point]) for node in KICK_NODES} for point in range(len(isf["phases"]))]
     spectra = frozen_noise(bench, band, coarse, fine, isf, weights, static, nodesets)
@@ -1023,27 +1096,67 @@ def _chain_run(bench, name, lines, stop, saves):
     return _run(bench, text, name)
 
 
-def _frozen_edge(bench, name, lines, source_value, node_in, value_in, node_out, value_out):
-    """Switching current, input transconductance and output current noise of one frozen edge."""
+HOLD_OPEN = 1e12  # ohm, a hold of another edge of the same deck
+HOLD_SHUT = 1e-3  # ohm, the held edge's holds: 1 mA moves the held node by 1 uV
+
+
+def frozen_edges_deck(name, head, lines, edges):
+    """One deck that freezes every edge of a chain in turn: head (includes and supply), the chain's lines.
+
+    edges holds (name, source value, input node, input value, output node, output value). Each edge
+    has its own hold sources on its input and output, each behind a noiseless resistor that is
+    HOLD_OPEN except while its edge is read, so the chain's netlist is read once for all its edges.
+    At each edge .noise gives the current noise into the held output, and two operating points give
+    the held output's current and its change with the held input (1 mV).
+    """
     fixed = [line for line in lines if not line.startswith("vsource")]
-    fixed.append(f"vsource a_source 0 dc {source_value:.6f}")
-    fixed += [f"vhold_in {node_in} 0 dc {value_in:.6f}", f"vhold_out {node_out} 0 dc {value_out:.6f}",
-              "hsense sense 0 vhold_out 1", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1g"]
+    fixed.append(f"vsource a_source 0 dc {edges[0][1]:.6f}")
+    for index, (_, _, node_in, value_in, node_out, value_out) in enumerate(edges):
+        fixed += [f"vhold_in{index} hold_in{index} 0 dc {value_in:.6f}",
+                  f"rhold_in{index} hold_in{index} {node_in} {HOLD_OPEN:.0e} noisy=0",
+                  f"vhold_out{index} hold_out{index} 0 dc {value_out:.6f}",
+                  f"rhold_out{index} hold_out{index} {node_out} {HOLD_OPEN:.0e} noisy=0",
+                  f"hsense{index} sense{index} 0 vhold_out{index} 1"]
+    fixed += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1g"]
     points, start, stop = JITTER_SWEEP
-    control = [".control", "set num_threads=1", "set filetype=ascii",
-               f"noise v(sense) vnoise_in dec {points} {start:.3e} {stop:.3e}", "setplot noise1",
-               f"write {name}.raw onoise_spectrum", "op", "print i(vhold_out)",
-               f"alter vhold_in dc={value_in + 1e-3:.6f}", "op", "print i(vhold_out)", "quit", ".endc", ".end"]
-    text = "\n".join([f"{name} frozen edge", bench.includes().rstrip(), "vdd vdd 0 {vdd}"] + fixed + control) + "\n"
+    control = [".control", "set num_threads=1", "set filetype=ascii"]
+    for index, (edge, source_value, _, value_in, _, _) in enumerate(edges):
+        control += [f"alter vsource dc={source_value:.6f}", f"alter rhold_in{index} = {HOLD_SHUT:.0e}",
+                    f"alter rhold_out{index} = {HOLD_SHUT:.0e}",
+                    f"noise v(sense{index}) vnoise_in dec {points} {start:.3e} {stop:.3e}",
+                    f"setplot noise{2 * index + 1}", f"write {edge}.raw onoise_spectrum",
+                    "op", f"print i(vhold_out{index})", f"alter vhold_in{index} dc={value_in + 1e-3:.6f}",
+                    "op", f"print i(vhold_out{index})", f"alter vhold_in{index} dc={value_in:.6f}",
+                    f"alter rhold_in{index} = {HOLD_OPEN:.0e}", f"alter rhold_out{index} = {HOLD_OPEN:.0e}"]
+    control += ["quit", ".endc", ".end"]
+    return "\n".join([f"{name} frozen edges", *head] + fixed + control) + "\n"
+
+
+def held_currents(log, count):
+    """The two held output currents of each edge, from the deck's log."""
+    currents = []
+    for index in range(count):
+        values = [float(value) for value in
+                  re.findall(rf"^i\(vhold_out{index}\) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)]
+        if len(values) != 2:
+            raise ValueError(f"the log holds {len(values)} held currents of edge {index}, 2 expected")
+        currents.append((values[0], values[1]))
+    return currents
+
+
+def _frozen_edges(bench, name, lines, edges):
+    """Switching current, input transconductance and output current noise of each frozen edge."""
+    text = frozen_edges_deck(name, [bench.includes().rstrip(), "vdd vdd 0 {vdd}"], lines, edges)
     try:
         log = ngspice.run(text, bench.workdir, name).read_text()
-        spectrum = read_ascii_raw(Path(bench.workdir) / f"{name}.raw")
+        currents = held_currents(log, len(edges))
+        results = []
+        for (edge, *_), (first, second) in zip(edges, currents):
+            spectrum = read_ascii_raw(Path(bench.workdir) / f"{edge}.raw")
+            results.append((first, (second - first) / 1e-3, spectrum["frequency"], spectrum["onoise_spectrum"]**2))
     except (RuntimeError, ValueError) as error:
         raise BenchError(f"{name}: {error}") from None
-    currents = [float(value) for value in re.findall(r"^i\(vhold_out\) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)]
-    if len(currents) != 2:
-        raise BenchError(f"{name}: the log holds {len(currents)} held currents, 2 expected")
-    return currents[0], (currents[1] - currents[0]) / 1e-3, spectrum["frequency"], spectrum["onoise_spectrum"]**2
+    return results
 
 
 def edge_jitter(current, gain, frequency, density, slope_out, vdd, slope_in=None):
@@ -1073,7 +1186,8 @@ def replica_stages():
 def block_jitter(bench):
     """Estimated rms jitter per edge (s) of the TDC stage and replica path, refbuf and divider output.
 
-    Figures are estimates from simulated sensitivities and device noise.
+    Figures are estimates from simulated sensitivities and device noise. Each chain takes one
+    transient and one deck that freezes all its edges.
     """
     vdd = bench.vdd
     results = {}
@@ -1082,6 +1196,7 @@ def block_jitter(bench):
         saves = [f"v({node})" for node in nodes]
         data = _chain_run(bench, f"jitter_{chain}", lines, stop, saves)
         time = data["time"]
+        edges, reads = [], []
         for label, node_in, node_out, which in stages:
             output, source = data[f"v({node_out})"], data["v(a)"]
             try:
@@ -1093,21 +1208,23 @@ def block_jitter(bench):
                     instants = _edge_instants(time, output, vdd, which)
             except (ValueError, IndexError) as error:
                 raise BenchError(f"jitter {chain} {label}: {error}") from None
-            variances = []
             for at, direction in instants:
                 slope_out = float(np.interp(at, time[1:], np.diff(output) / np.diff(time)))
                 slope_in = float(np.interp(at, time[1:], np.diff(data[f"v({node_in})"]) / np.diff(time)))
                 frozen = {node: float(np.interp(at, time, data[f"v({node})"])) for node in (node_in, node_out, "a")}
                 name = f"jitter_{chain}_{label}_{direction}"
-                current, gain, frequency, density = _frozen_edge(
-                    bench, name, lines, frozen["a"], node_in, frozen[node_in], node_out, frozen[node_out])
-                try:
-                    sigma = edge_jitter(current, gain, frequency, density, slope_out, vdd,
-                                        slope_in if label == "input" and chain == "refbuf" else None)
-                except ValueError as error:
-                    raise BenchError(f"{name}: {error}") from None
-                variances.append(sigma**2)
-            results[(chain, label)] = math.sqrt(float(np.mean(variances)))
+                edges.append((name, frozen["a"], node_in, frozen[node_in], node_out, frozen[node_out]))
+                reads.append((label, name, slope_out, slope_in if label == "input" and chain == "refbuf" else None))
+        variances = {}
+        for (label, name, slope_out, slope_in), (current, gain, frequency, density) in zip(
+                reads, _frozen_edges(bench, f"jitter_{chain}_frozen", lines, edges)):
+            try:
+                sigma = edge_jitter(current, gain, frequency, density, slope_out, vdd, slope_in)
+            except ValueError as error:
+                raise BenchError(f"{name}: {error}") from None
+            variances.setdefault(label, []).append(sigma**2)
+        for label, values in variances.items():
+            results[(chain, label)] = math.sqrt(float(np.mean(values)))
     stage = results[("tdc_line", "stage")]
     refbuf, refdtc, divider = (sum(value**2 for (chain, _), value in results.items() if chain == name)
                                for name in ("refbuf", "refdtc", "divider"))

@@ -327,23 +327,165 @@ def test_check_bias():
         noise.check_bias({"xr.lbias": 0.55}, running, "deck")
 
 
+PROBE_LOG = "v(ib0) = 4.621e-01\nv(xr.lbias) = 5.5e-01\nv(xr.mbias) = 6.0e-01\n"
+
+
+@pytest.mark.parametrize("notes, options", [
+    ("", noise.DECK_OPTIONS),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", f"{noise.DECK_OPTIONS} noopiter"),
+    ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n",
+     f"{noise.DECK_OPTIONS} gminsteps=0"),
+])
+def test_frozen_options_follow_the_probe(tmp_path, monkeypatch, notes, options):
+    decks = []
+
+    def run(text, workdir, name):
+        decks.append((name, text))
+        log = Path(workdir) / f"{name}.log"
+        log.write_text(notes + PROBE_LOG)
+        return log
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    found, held = noise._frozen_options(_bench(tmp_path), ["deck", "vdd vdd 0 1.2"], "noise_hb_frozen")
+    assert found == options
+    assert held == {"ib0": 0.4621, "xr.lbias": 0.55, "xr.mbias": 0.6}
+    assert decks[0][0] == "noise_hb_frozen_probe" and "\nop\n" in decks[0][1]
+    monkeypatch.setattr(noise.ngspice, "run", lambda text, workdir, name: (
+        Path(workdir) / "short.log", (Path(workdir) / "short.log").write_text(notes))[0])
+    with pytest.raises(noise.BenchError):
+        noise._frozen_options(_bench(tmp_path), ["deck"], "noise_hb_frozen")
+
+
+def test_run_frozen_goes_back_to_plain_newton(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, workdir, name):
+        decks.append(text)
+        if "noopiter" in text:
+            raise RuntimeError("ngspice error: gmin stepping failed")
+        return Path(workdir) / f"{name}.log"
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    control = [".control", "quit", ".endc", ".end"]
+    noise.run_frozen(_bench(tmp_path), ["deck"], control, f"{noise.DECK_OPTIONS} noopiter", "frozen")
+    assert [deck.split("\n")[1] for deck in decks] == [f".options {noise.DECK_OPTIONS} noopiter",
+                                                       f".options {noise.DECK_OPTIONS}"]
+    decks.clear()
+    noise.run_frozen(_bench(tmp_path), ["deck"], control, noise.DECK_OPTIONS, "frozen")
+    assert len(decks) == 1
+
+    def fails(text, workdir, name):
+        raise RuntimeError("ngspice error")
+
+    monkeypatch.setattr(noise.ngspice, "run", fails)
+    for options in (noise.DECK_OPTIONS, f"{noise.DECK_OPTIONS} gminsteps=0", f"{noise.DECK_OPTIONS} noopiter"):
+        with pytest.raises(RuntimeError):
+            noise.run_frozen(_bench(tmp_path), ["deck"], control, options, "frozen")
+
+
 def test_static_sensitivity_reads_every_run_at_one_instant(monkeypatch):
     # A DCO that drifts 0.1% a period after its start and moves 300 MHz/mA with some curvature: the
-    # central difference gives the slope, and every run lasts as long as the kick runs.
+    # central difference gives the slope, and every run lasts as long and is read over as many periods.
     lengths = []
 
-    def period(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14, nodesets=""):
-        lengths.append(periods)
+    def period(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14, nodesets="", read=5):
+        lengths.append((periods, read))
         slope = {"tail": -300e9, "ltail": 1800e9}.get(inject, 0.0)
         frequency = 3.2e9 * (1 - 1e-3 * periods) + slope * current + 2e15 * current**2
         return 1 / frequency
 
     monkeypatch.setattr(noise, "dco_period", period)
-    sensitivity = noise.static_sensitivity(None, "hb", 20, 128, 1 / 3.2e9, 80 / 3.2e9)
+    sensitivity = noise.static_sensitivity(None, "hb", 20, 128, 1 / 3.2e9)
     assert sensitivity["tail"] / (2 * math.pi) == pytest.approx(-300e9, rel=1e-6)
     assert sensitivity["ltail"] / (2 * math.pi) == pytest.approx(1800e9, rel=1e-6)
-    assert len(lengths) == 4 and len(set(lengths)) == 1
-    assert lengths[0] == pytest.approx(80)
+    assert lengths == [(noise.STATIC_RUN, noise.STATIC_READ)] * 4
+    assert noise.STATIC_READ + 4 <= noise.STATIC_RUN
+    noise.static_sensitivity(None, "hb", 20, 128, 1 / 3.2e9, periods=80, read=20)
+    assert lengths[4:] == [(80, 20)] * 4
+
+
+def test_late_period_reads_the_last_periods():
+    # 300 ps, then 310 ps for the last five periods
+    rises = np.cumsum([20e-12] + [300e-12] * 6 + [310e-12] * 5)
+    assert noise.late_period(rises) == pytest.approx(310e-12, rel=1e-12)
+    assert noise.late_period(rises, read=6) == pytest.approx((300e-12 + 5 * 310e-12) / 6, rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.late_period(rises[:8])
+
+
+def test_carried_crossings_go_on_at_the_period():
+    rises = np.array([0.02e-9, 0.2e-9, 0.5e-9, 0.8e-9])
+    carried = noise.carried_crossings(rises, 0.3e-9, 7)
+    assert carried == pytest.approx([0.02e-9, 0.2e-9, 0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9, 1.7e-9], rel=1e-12)
+    assert noise.carried_crossings(rises, 0.3e-9, 3) == pytest.approx(rises[:3])
+    with pytest.raises(ValueError):
+        noise.carried_crossings([], 0.3e-9, 3)
+    with pytest.raises(ValueError):
+        noise.carried_crossings(rises, 0.0, 7)
+
+
+def _ring_crossings(period_at_step):
+    """dco_crossings of a ring whose period grows with the time step, (guess / steps), as trap's does."""
+    calls = []
+
+    def crossings(bench, band, coarse, fine, guess, inject=None, current=0.0, periods=14, nodesets="", steps=30):
+        calls.append((guess, periods, steps))
+        period = period_at_step(guess / steps)
+        return 20e-12 + period * np.arange(int(periods * guess / period))
+    return crossings, calls
+
+
+def test_placing_run_steps_as_the_kick_runs(monkeypatch):
+    # 0.1% longer for each ps of step: the run at the guessed period's step is close enough
+    crossings, calls = _ring_crossings(lambda step: 312e-12 * (1 + 1e-3 * step / 1e-12))
+    monkeypatch.setattr(noise, "dco_crossings", crossings)
+    period, rises = noise.placing_run(_bench(Path(".")), "hb", 19, 142, 1 / 3.2e9)
+    assert calls == [(1 / 3.2e9, noise.PERIOD_RUN, noise.STEPS_PER_PERIOD)]
+    assert period == pytest.approx(312e-12 * (1 + 1e-3 * 312.5 / noise.STEPS_PER_PERIOD), rel=1e-9)
+    assert rises[0] == pytest.approx(20e-12) and np.diff(rises) == pytest.approx(period, rel=1e-9)
+
+
+def test_placing_run_runs_again_at_the_period_found(monkeypatch):
+    # The low band's guess (500 ps) at a 312 ps ring: the second run steps at the period found.
+    crossings, calls = _ring_crossings(lambda step: 312e-12 * (1 + 1e-3 * step / 1e-12))
+    monkeypatch.setattr(noise, "dco_crossings", crossings)
+    period, _ = noise.placing_run(_bench(Path(".")), "lb", 5, 137, 1 / 2.0e9)
+    first = 312e-12 * (1 + 1e-3 * 500 / noise.STEPS_PER_PERIOD)
+    assert [call[0] for call in calls] == pytest.approx([1 / 2.0e9, first], rel=1e-9)
+    assert period == pytest.approx(312e-12 * (1 + 1e-3 * first / 1e-12 / noise.STEPS_PER_PERIOD), rel=1e-9)
+    assert {call[1:] for call in calls} == {(noise.PERIOD_RUN, noise.STEPS_PER_PERIOD)}
+
+
+def test_placing_run_refuses_a_ring_that_stops(monkeypatch):
+    monkeypatch.setattr(noise, "dco_crossings", lambda *arguments, **settings: np.array([20e-12, 300e-12]))
+    with pytest.raises(noise.BenchError):
+        noise.placing_run(_bench(Path(".")), "hb", 19, 142, 1 / 3.2e9)
+
+
+def test_kicks_are_placed_by_the_first_run(monkeypatch, tmp_path):
+    # The kick decks take their kicks at the schedule of the first run's crossings carried on.
+    decks = []
+
+    def run(bench, text, name):
+        decks.append(text)
+        raise noise.BenchError("stop after the first deck")
+
+    monkeypatch.setattr(noise, "_run", run)
+    period = 308e-12
+    rises = 20e-12 + 307e-12 * np.arange(14)
+    with pytest.raises(noise.BenchError, match="first deck"):
+        noise.dco_isf(_bench(tmp_path), "hb", 19, 142, period, "", rises)
+    count = int(math.ceil(noise.kick_run_periods(period))) + 3
+    schedule = noise.kick_schedule(period, crossings=noise.carried_crossings(rises, period, count))
+    assert len(decks) == 1 and "pilot" not in decks[0]
+    for node in noise.KICK_NODES:
+        line = next(line for line in decks[0].splitlines() if line.startswith(f"ikick_{node} "))
+        times = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float)[0::2]
+        starts = times[1::3]  # each kick: start, peak, end after the point at t = 0
+        expected = [entry[0] for entry in schedule if entry[1] == node]
+        assert starts == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(noise.BenchError):
+        noise.dco_isf(_bench(tmp_path), "hb", 19, 142, period, "", [])
 
 
 def test_device_totals_leave_out_the_parts():
@@ -396,6 +538,98 @@ def test_edge_jitter_of_a_known_edge():
         noise.edge_jitter(1e-3, 0.0, frequency, density, 30e9, 1.2, slope_in=1e9)
     with pytest.raises(ValueError):
         noise.window_integral(frequency[::-1], density, 20e-12)
+
+
+EDGES = [("jitter_x_stage_rise", 0.0, "n0", 0.61, "n1", 0.6), ("jitter_x_stage_fall", 1.2, "n0", 0.59, "n1", 0.6)]
+
+
+def test_frozen_edges_deck_holds_one_edge_at_a_time():
+    text = noise.frozen_edges_deck("jitter_x_frozen", [".include h", "vdd vdd 0 {vdd}"],
+                                   ["vsource a_source 0 pwl(0 0 1n 1.2)", "xdut n0 n1 vdd 0 tdc_inv"], EDGES)
+    lines = text.splitlines()
+    assert lines[:3] == ["jitter_x_frozen frozen edges", ".include h", "vdd vdd 0 {vdd}"]
+    assert "vsource a_source 0 dc 0.000000" in lines and not any("pwl" in line for line in lines)
+    assert "rhold_in1 hold_in1 n0 1e+12 noisy=0" in lines and "vhold_out1 hold_out1 0 dc 0.600000" in lines
+    assert "hsense0 sense0 0 vhold_out0 1" in lines
+    control = lines[lines.index(".control"):]
+    # each edge shuts its own holds, is read, and opens them again before the next
+    first = control.index("alter rhold_out0 = 1e-03")
+    assert control[first + 1] == "noise v(sense0) vnoise_in dec 3 1.000e+04 1.000e+11"
+    assert control[first + 3:first + 8] == ["write jitter_x_stage_rise.raw onoise_spectrum", "op",
+                                            "print i(vhold_out0)", "alter vhold_in0 dc=0.611000", "op"]
+    assert control.index("alter rhold_out0 = 1e+12") < control.index("alter vsource dc=1.200000")
+    assert control.index("alter vsource dc=1.200000") < control.index("alter rhold_out1 = 1e-03")
+    assert "setplot noise3" in control and "write jitter_x_stage_fall.raw onoise_spectrum" in control
+    # 1 mA through the shut hold moves the held node by 1 uV
+    assert noise.HOLD_SHUT * 1e-3 <= 1e-6 and noise.HOLD_OPEN * 1e-15 >= 1e-3
+
+
+def test_held_currents_from_the_log():
+    log = "i(vhold_out0) = 1.0e-04\ni(vhold_out0) = 1.5e-04\ni(vhold_out1) = -2.0e-04\ni(vhold_out1) = -2.2e-04\n"
+    assert noise.held_currents(log, 2) == [(1.0e-4, 1.5e-4), (-2.0e-4, -2.2e-4)]
+    with pytest.raises(ValueError):
+        noise.held_currents(log, 3)
+    with pytest.raises(ValueError):
+        noise.held_currents(log + "i(vhold_out1) = 1e-4\n", 2)
+
+
+def test_frozen_edges_read_each_edge(tmp_path, monkeypatch):
+    def run(text, workdir, name):
+        for index, (edge, *_) in enumerate(EDGES):
+            (Path(workdir) / f"{edge}.raw").write_text(
+                RAW.replace("3.0e-12", f"{(index + 1)}.0e-12").replace("onoise_r.xr.xstage2.xr1.nr1", "onoise_x"))
+        log = Path(workdir) / f"{name}.log"
+        log.write_text("i(vhold_out0) = 1.0e-04\ni(vhold_out0) = 1.5e-04\n"
+                       "i(vhold_out1) = -2.0e-04\ni(vhold_out1) = -2.2e-04\n")
+        return log
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    results = noise._frozen_edges(_bench(tmp_path), "jitter_x_frozen", ["xdut n0 n1 vdd 0 tdc_inv"], EDGES)
+    assert [result[:2] for result in results] == [pytest.approx((1e-4, 0.05)), pytest.approx((-2e-4, -0.02))]
+    assert results[0][2] == pytest.approx([1e3, 1e4])
+    assert results[0][3] == pytest.approx([1e-24, 1e-24]) and results[1][3] == pytest.approx([4e-24, 4e-24])
+    monkeypatch.setattr(noise.ngspice, "run", lambda text, workdir, name: (Path(workdir) / "empty.log", (
+        Path(workdir) / "empty.log").write_text(""))[0])
+    with pytest.raises(noise.BenchError):
+        noise._frozen_edges(_bench(tmp_path), "jitter_x_frozen", ["xdut n0 n1 vdd 0 tdc_inv"], EDGES)
+
+
+def test_block_jitter_reads_every_edge_of_a_chain_in_one_deck(monkeypatch):
+    # Each chain's edges come back in one call; white current noise of 1e-22 A^2/Hz over 1 mA and an
+    # output slope of 30 V/ns give 31.6 fs an edge, as in test_edge_jitter_of_a_known_edge.
+    vdd = 1.2
+    time = np.arange(0, 2.2e-9, 2e-12)
+
+    def chain_run(bench, name, lines, stop, saves):
+        # every node rises through vdd / 2 at 0.5 ns and falls at 1.5 ns, at 30 V/ns
+        rise = np.clip((time - 0.5e-9) * 30e9 + vdd / 2, 0, vdd)
+        fall = np.clip((1.5e-9 - time) * 30e9 + vdd / 2, 0, vdd)
+        return {"time": time, **{save: np.minimum(rise, fall) for save in saves}}
+
+    calls = []
+    frequency = np.logspace(4, 13, 4000)
+
+    def frozen_edges(bench, name, lines, edges):
+        calls.append((name, [edge[0] for edge in edges]))
+        return [(1e-3, 1e-3, frequency, np.full(frequency.size, 1e-22)) for _ in edges]
+
+    monkeypatch.setattr(noise, "_chain_run", chain_run)
+    monkeypatch.setattr(noise, "_frozen_edges", frozen_edges)
+    bench = bench_env.Bench("model", Path("h.spice"), Path("c.spice"), Path("."), "tt", vdd, 1.5, 27.0, 1)
+    result = noise.block_jitter(bench)
+    assert [name for name, _ in calls] == [f"jitter_{chain}_frozen" for chain in noise.jitter_chains(vdd)]
+    assert dict(calls)["jitter_tdc_line_frozen"] == ["jitter_tdc_line_stage_rise", "jitter_tdc_line_stage_fall"]
+    assert len(dict(calls)["jitter_refbuf_frozen"]) == 6 and len(dict(calls)["jitter_divider_frozen"]) == 4
+    edge = 31.6e-15
+    assert result["tdc_stage_s"] == pytest.approx(edge, rel=0.01)
+    assert result["divider_s"] == pytest.approx(math.sqrt(2) * edge, rel=0.01)
+    assert result["refdtc_s"] == pytest.approx(math.sqrt(3) * edge, rel=0.01)
+    # the refbuf input adds its threshold noise over the input slope: 1e-22 / (1e-3)^2 from 10 kHz
+    # to 30 V/ns / 1.2 V = 25 GHz, over (30 V/ns)^2
+    threshold = math.sqrt(1e-22 / 1e-6 * (25e9 - 10e3)) / 30e9
+    assert result["refbuf_s"] == pytest.approx(math.sqrt(6 * edge**2 + threshold**2), rel=0.01)
+    replica = edge**2 * (1 + 3 + noise.replica_stages() + 3)
+    assert result["tdc_replica_s"] == pytest.approx(math.sqrt(replica), rel=0.01)
 
 
 # STARTING POINT

@@ -6,11 +6,10 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 We follow Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998, sections on the impulse sensitivity function and on cyclostationary noise). The DCO is fed from the bias cell and loaded by the dcomux input pair, as in the loop. Every deck holds one copy of the DCO with the same instances in the same order, so a mismatch sample draws the same devices in each of them. A band at a code takes these runs:
 
-- A short run (14 periods of the guessed period, the last 5 read) finds the period.
-- A run without kicks, as long as the kick runs, gives the rising output crossings by which the kicks are placed, so that the ring's drift after its start cannot bunch them in phase. Phase zero is a rising crossing.
+- A short run (14 periods of the guessed period at the kick runs' 40 steps a period, the last 5 read) finds the period and places the kicks: its rising output crossings, carried on at that period to the end of the kick runs, give each kick its time. Trap's period grows with the time step (by 0.1% from 40 to 30 steps a period at tt, a tenth of a cycle over the kick runs), so a run whose period lies more than 5% from its guess, such as the low band's guess of 500 ps at 3.2 GHz, is made again at the period it found. With vbn filtered the ring drifts by about 0.02% over the kick runs, and the last kicks land within 1.6% of a cycle of their places (tt). Phase zero is a rising crossing.
 - Two transients of the same copy differ only in the kicks. The kicked run takes 48 charge kicks, 12 on each node of the middle stage (outp, outn, main tail, latch tail), each in its own shuffled twelfth of the cycle and at least 1.6 periods apart. The reference run carries the same kick sources at zero charge, so both runs break their time steps at the same instants. Each kick's phase shift is read from the differential crossings of all three stages against the reference run, with the first period after the kick left out, at 40 time steps a period. The ISF of each node is a Fourier series of third order fitted to its 12 samples.
-- Four runs that stop where the kick runs stop inject +20 uA and -20 uA of DC into the middle stage's main tail, and into its latch tail. The central differences are the static sensitivities (Hz/A), which carry every slow source.
-- Eight bias points are frozen from the last cycle of the reference run, at the time steps nearest to its eighths. At each, the six ring outputs and both tails of every stage are held by DC sources, and every other node (bias cell, DAC, bank plates) finds its own operating point. One operating point at the first bias point decides the solver path (source stepping at once where gmin stepping fails, as at fast) and must put vbn, lbias and mbias within 30 mV of the reference run at that instant. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities.
+- Four runs of 20 periods inject +20 uA and -20 uA of DC into the middle stage's main tail, and into its latch tail, and each reads its period over its last 12 periods, at the same instant in all four. The central differences are the static sensitivities (Hz/A), which carry every slow source. Read over periods 8 to 20 instead of at the end of runs as long as the kick runs (110 periods), they moved by -0.10% and -0.06% at tt and -0.20% and +0.07% at slow (main and latch tail).
+- Eight bias points are frozen from the last cycle of the reference run, at the time steps nearest to its eighths. At each, the six ring outputs and both tails of every stage are held by DC sources, and every other node (bias cell, DAC, bank plates) finds its own operating point. One operating point at the first bias point decides the solver path (source stepping at once where gmin stepping fails, as at fast, and gmin stepping at once where plain Newton fails, as at slow, with the default path again if that loses a point) and must put vbn, lbias and mbias within 30 mV of the reference run at that instant. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities. It sweeps one point a decade from 10 kHz to 1 GHz, because the figures read 10 kHz, 100 kHz, 1 MHz and 1 GHz only, and a finer sweep gives the same figures.
 
 A weighted sum keeps the correlation of a device that feeds two held nodes, such as a pair transistor between its collector and the tail. Each device's .noise output is split into flicker and thermal parts. A part whose density falls by more than a factor of sqrt(10) over the first decade of the sweep is flicker. The shape decides rather than the name, because the kit's resistor model calls its flicker and thermal parts both `body`. For each device:
 
@@ -35,7 +34,7 @@ A CMOS edge is frozen at the instant its output crosses vdd/2 in a transient of 
 
     sigma_t^2 = (1 / I^2) int S_i(f) (sin(pi f t_e) / (pi f))^2 df,  t_e = (vdd / 2) / slope
 
-from 10 kHz to 100 GHz. This is the output noise voltage over the slope at the switching point. The refbuf input stage sees the slow reference (a 100 MHz sine of 0.5 V through 50 ohm), so its threshold noise over the input slope is added, S_i / g^2 over slope_in^2 up to slope_in / vdd, where g is the held output's current change per volt at the held input.
+from 10 kHz to 100 GHz. Each chain takes one transient and one deck that freezes all its edges in turn: every edge has its own hold sources, each behind a noiseless resistor of 1 Tohm that is shut to 1 mOhm while its edge is read, so the chain's netlist is read once (the replica's 32 flops take about 3 s to read). The figures are those of one deck an edge to within 0.0003%. This is the output noise voltage over the slope at the switching point. The refbuf input stage sees the slow reference (a 100 MHz sine of 0.5 V through 50 ohm), so its threshold noise over the input slope is added, S_i / g^2 over slope_in^2 up to slope_in / vdd, where g is the held output's current change per volt at the held input.
 
 | Figure | Stages simulated |
 |---|---|
@@ -63,7 +62,7 @@ White FM makes each period independent with rms deviation sigma_T. Flicker FM gi
 | `block_jitter(bench)` | `tdc_stage_s`, `tdc_replica_s`, `refbuf_s`, `refdtc_s`, `divider_s` (rms per edge) and each stage's figure |
 | `fm_coefficients(l_1mhz_dbc, corner_hz, f0)` | `h0`, `h_minus1`, `white_period_jitter_s`, `flicker_period_psd_s2` |
 
-A band takes 140 s of CPU at tt and 165 s at slow and fast. benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero. `--bands hb`, `--bands none` and `--no-blocks` narrow a run.
+A band took 140 s of CPU at tt and 165 s at slow and fast on the first-cut DCO. With the filtered vbn the high band at the model bench's code took 317 s at tt and 634 s at slow, and the CMOS edges 63 and 55 s, run alone; see Findings for the runs that took it. benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero. `--bands hb`, `--bands none` and `--no-blocks` narrow a run.
 
 ## Results
 
