@@ -132,6 +132,12 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
+- **Kicks taken in the order that waits least.** Taking, after each kick, whichever waiting kick's phase comes first kept the 48 phases of the in-turn schedule and shortened the kick runs from 111 to 87 periods (about 19% of their CPU). Kicks then follow one another at the least gap of 1.6 periods, so the window read after the one-period settle holds about 0.6 periods, and at tt the samples at the same phases moved by up to 45% (main tail), white FM by -0.48 dB and the 1/f^3 corner by +11% (slow: -0.03 dB and +0.7%). The nodes are still kicked in turn.
+- **Kick runs at 30 steps a period.** A quarter less CPU in the kick runs, but at tt white FM moved by +0.85 dB and the corner by -17% (the ring's share by +1.0 dB). The kick runs keep 40 steps a period.
+- **Four bias points.** Every other point of the eight, read from the same .noise files, moved white FM by +0.23 and -0.24 dB at tt and +0.44 and -0.49 dB at slow, and the corner by -3 to +12%. Eight points stay.
+- **Kicks placed at the guess's time step.** With the first run stepped at the guessed 312.5 ps while the ring runs at 300 ps (slow), its period came out about 0.01% long, and the kicks landed up to about 2% of a cycle from where a run at the ring's own step puts them. White FM moved by +0.32 dB and the corner by -6.9% from the estimate whose kicks were placed by a kick-free run as long as the kick runs, where a first run made again at 300 ps moved them by +0.16 dB and -3.7%. A first run more than 3% from its guess is now made again at its own period.
+- **Nodesets for the frozen deck at slow.** Every operating point of the frozen deck at slow went to gmin stepping, each about 3 s, even with the exact solution of the first bias point as nodesets, because Newton's first try overflows the self-heated HBTs there. Where the probe shows plain Newton failing, the deck now sets noopiter (about 0.8 s a point less), and runs again without it if that loses a point.
+- **Fill-in of one static run at slow (open).** The main tail's +20 uA static run at slow factors with 42,612 fill-ins against about 1,200 in the other runs (Sparse 1.3's pivot order), so as a 110-period run it took 268 s of CPU, 191 s of it in factoring, and as a 20-period run it still takes 47 to 59 s, against 8 to 12 s for its three twins.
 
 - **Coarse bit turned off inside a table run.** A first table sweep that stepped several coarse codes in one transient let a bit turn off between points, and its bank plates floated below their resting level, so the following codes read 0.05 % (bit 0) to 0.16 % (bit 1) slow at tt. Within a run the coarse bits now only turn on after the first step.
 - **Time step shared across codes.** Points read at another code's time step read up to 0.05 % fast (coarse 31 at the time step of coarse 8). Points share a run only where their own time steps differ by less than 3 %.

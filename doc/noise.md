@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 We follow Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998, sections on the impulse sensitivity function and on cyclostationary noise). The DCO is fed from the bias cell and loaded by the dcomux input pair, as in the loop. Every deck holds one copy of the DCO with the same instances in the same order, so a mismatch sample draws the same devices in each of them. A band at a code takes these runs:
 
-- A short run (14 periods of the guessed period at the kick runs' 40 steps a period, the last 5 read) finds the period and places the kicks: its rising output crossings, carried on at that period to the end of the kick runs, give each kick its time. Trap's period grows with the time step (by 0.1% from 40 to 30 steps a period at tt, a tenth of a cycle over the kick runs), so a run whose period lies more than 5% from its guess, such as the low band's guess of 500 ps at 3.2 GHz, is made again at the period it found. With vbn filtered the ring drifts by about 0.02% over the kick runs, and the last kicks land within 1.6% of a cycle of their places (tt). Phase zero is a rising crossing.
+- A short run (14 periods of the guessed period at the kick runs' 40 steps a period, the last 5 read) finds the period and places the kicks: its rising output crossings, carried on at that period to the end of the kick runs, give each kick its time. Trap's period grows with the time step (by 0.1% from 40 to 30 steps a period at tt, a tenth of a cycle over the kick runs), so a run whose period lies more than 3% from its guess (the high band's guess of 312.5 ps at slow, whose ring runs at 300 ps, and the low band's of 500 ps at 3.2 GHz) is made again at the period it found. With vbn filtered the ring drifts by about 0.02% over the kick runs, and the last kicks land within 1.6% of a cycle of their places (tt). Phase zero is a rising crossing.
 - Two transients of the same copy differ only in the kicks. The kicked run takes 48 charge kicks, 12 on each node of the middle stage (outp, outn, main tail, latch tail), each in its own shuffled twelfth of the cycle and at least 1.6 periods apart. The reference run carries the same kick sources at zero charge, so both runs break their time steps at the same instants. Each kick's phase shift is read from the differential crossings of all three stages against the reference run, with the first period after the kick left out, at 40 time steps a period. The ISF of each node is a Fourier series of third order fitted to its 12 samples.
 - Four runs of 20 periods inject +20 uA and -20 uA of DC into the middle stage's main tail, and into its latch tail, and each reads its period over its last 12 periods, at the same instant in all four. The central differences are the static sensitivities (Hz/A), which carry every slow source. Read over periods 8 to 20 instead of at the end of runs as long as the kick runs (110 periods), they moved by -0.10% and -0.06% at tt and -0.20% and +0.07% at slow (main and latch tail).
 - Eight bias points are frozen from the last cycle of the reference run, at the time steps nearest to its eighths. At each, the six ring outputs and both tails of every stage are held by DC sources, and every other node (bias cell, DAC, bank plates) finds its own operating point. One operating point at the first bias point decides the solver path (source stepping at once where gmin stepping fails, as at fast, and gmin stepping at once where plain Newton fails, as at slow, with the default path again if that loses a point) and must put vbn, lbias and mbias within 30 mV of the reference run at that instant. .noise (default solver, KLU breaks it) then reads two outputs, each a sum of the middle stage's held-node currents through current-controlled sources: weighted by their ISF at that point, and the two tail currents weighted by their static sensitivities. It sweeps one point a decade from 10 kHz to 1 GHz, because the figures read 10 kHz, 100 kHz, 1 MHz and 1 GHz only, and a finer sweep gives the same figures.
@@ -62,7 +62,7 @@ White FM makes each period independent with rms deviation sigma_T. Flicker FM gi
 | `block_jitter(bench)` | `tdc_stage_s`, `tdc_replica_s`, `refbuf_s`, `refdtc_s`, `divider_s` (rms per edge) and each stage's figure |
 | `fm_coefficients(l_1mhz_dbc, corner_hz, f0)` | `h0`, `h_minus1`, `white_period_jitter_s`, `flicker_period_psd_s2` |
 
-A band took 140 s of CPU at tt and 165 s at slow and fast on the first-cut DCO. With the filtered vbn the high band at the model bench's code took 317 s at tt and 634 s at slow, and the CMOS edges 63 and 55 s, run alone; see Findings for the runs that took it. benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero. `--bands hb`, `--bands none` and `--no-blocks` narrow a run.
+A band took 140 s of CPU at tt and 165 s at slow and fast on the first-cut DCO. With the filtered vbn the high band at the model bench's code takes about 150 s at tt and 280 to 300 s at slow, and the CMOS edges 40 s (Findings). benches/noise.py prints its own CPU time (`cpu_s`), and a run that fails exits non-zero. `--bands hb`, `--bands none` and `--no-blocks` narrow a run.
 
 ## Results
 
@@ -116,5 +116,19 @@ Ninety periods pin the measured figure to about 8%.
 - A vbn filter with its corner near 100 kHz removes most of the bias share. Drawn into a copy of the high-band stage at tt as 1.2 MOhm of rhigh (0.5 by 441 um) and 1.35 pF of MIM (30 by 30 um) in each stage, which adds like one shared 400 kOhm and 4 pF, it gave -82.4 dBc/Hz at 1 MHz (white FM -83.3, flicker FM -89.9, corner 222 kHz). The main pair then leads (-87.4), followed by the filter resistor's own thermal noise (-90.4), the main tail (-91.7), the loads (-92.9), the DAC's flicker (-93.0) and the bias cell (-94.4). A larger resistor with the same corner cuts the resistor's share, because its noise above the corner falls as 1/R. Note that the filtered copy ran 2.8% slower at the same code (3.073 against 3.163 GHz), because the tails no longer see the ripple on vbn.
 - The budget's -98 dBc/Hz at 1 MHz and 3.2 GHz (ADPLL architecture, Noise and spur budget) is out of reach for this ring. Its stage devices alone give -84.7 dBc/Hz, a figure of merit of about -148 dB at 5 mW, while -98 would need about -161 dB. The bound for an ideal inverter ring is about -165 dB (Abidi, Phase noise and jitter in CMOS ring oscillators, IEEE Journal of Solid-State Circuits, 2006), and white FM falls only as 1/P at fixed swing and frequency, so the missing 13 dB would cost about 20 times the current. Larger or degenerated tails would change little once vbn is filtered, since the tails give -91 to -92 dBc/Hz. The budget's DCO line should therefore be about -83 dBc/Hz, whose white FM integrated above a 1 MHz loop bandwidth is about 5 ps at 3.2 GHz before the loop's peaking.
 - Kicks placed by the period of the short run bunched in phase, because the ring drifts by about 1% over its first 15 ns. With nine kicks a node placed that way, three kick seeds at tt put the ring's share at -78.0 to -80.9 dBc/Hz and L(1 MHz) at -73.8 to -74.9, and with twelve one node's samples still left a third of the cycle empty. Placed by the crossings of a run without kicks, twelve kicks a node with the same seeds give -86.2 to -87.0 and -75.91 to -75.96.
+- The estimate's CPU was cut by about half with the same method. Runs of dco_noise and block_jitter alone at the model bench's N = 32 codes (high band, coarse 19 fine 142 at tt and coarse 2 fine 110 at slow), at 451d32d and on this branch, give these CPU seconds a run:
+
+| Runs | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| starting point | 1.3 | 1.2 | 2.7 | 2.1 |
+| period (after: also places the kicks, twice at slow) | 4.5 | 5.6 | 8.7 | 23.0 |
+| kick-free placing run | 44.3 | none | 49.5 | none |
+| reference and kicked runs | 88.0 | 92.5 | 98.6 | 114.8 |
+| four static runs | 150.9 | 28.9 | 390.8 | 95.0 |
+| frozen probe and .noise | 10.8 | 9.5 | 66.8 | 48.1 |
+| DCO estimate in all | 317 | 152 | 634 | 300 |
+| CMOS edges in all | 63 | 40 | 55 | 41 |
+
+The slow runs after the change ran beside six other jobs, and their kick runs took about 20% more CPU than alone. The static runs now last 20 periods instead of 110, the kicks are placed from the first run instead of a kick-free run as long as the kick runs, .noise sweeps one point a decade, and at slow the frozen deck goes to gmin stepping at once. White FM moved by +0.13 dB at tt and +0.16 dB at slow, L(1 MHz) by +0.09 and +0.11 dB, the 1/f^3 corner by -3.1% and -3.7%, and the CMOS edge figures by under 0.001%. The moves come from the kick placement, which shifted the kick phases by up to 1% of a cycle: the ISF samples moved by a few percent, more where the ISF is steep, and the ring's share of white FM by +0.19 and +0.22 dB. The kick runs are now 60% of the DCO estimate at tt. Shorter or coarser kick runs, and fewer bias points, moved the figures by more than that (design failures).
 - The refbuf figure is dominated by its Schmitt input on the slow 100 MHz sine. A square reference with fast edges would cut it.
 - Both DCOs now filter vbn (about 3 MOhm of rhigh and 2 pF of MIM, a corner near 25 kHz). In the CI run of 8bb216e the model bench's estimate of the DCO at its 3.2 GHz lock point is -84.7, -86.3 and -83.6 dBc/Hz at 1 MHz (white FM, tt, slow, fast) with 1/f^3 corners of 428, 537 and 465 kHz, and the model's jitter is 8.89, 8.08 and 10.30 ps, of which the DCO gives 8.69, 7.40 and 9.94 ps. The figures above the filter (Results) were taken on the first-cut DCO.
