@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -29,6 +29,7 @@ class Blocks:
     params: Params
     tdc: dict                               # fits.fit_tdc at this corner
     divider: dict                           # fits.fit_divider at 3.2 GHz
+    bands: dict = field(default_factory=dict)  # band to the warm states and runs of its table fit so far
 
 
 def fit_rings(bench):
@@ -96,23 +97,31 @@ def timed(log, label, work):
     return value
 
 
-def fit_blocks(bench, log, fine_bands=("lb", "hb")):
+def fit_steps(bench, band, log, states):
+    # The table's warm-up at the step code is the very deck that the fine steps would warm up.
+    state = states.get((STEP_COARSE, STEP_BASE))
+    return timed(log, f"fit dco_{band} fine steps",
+                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state))
+
+
+def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False):
     """Every block fit at the bench's corner, and the model's parameters made from them.
 
     A band left out of fine_bands is fitted at fine 128 only and gets no fine steps, for a model
-    run that never moves its fine code.
+    run that never moves its fine code. With whole_runs its points at fine 128 come from the runs
+    of the whole table's fit (dco_table.bank_runs), so they are those of the whole fit bit for bit
+    and finish_band can add the fine curve and steps later.
     """
-    tables, steps = {}, {}
+    tables, steps, bands = {}, {}, {}
     for band in ("lb", "hb"):
         moving = band in fine_bands
-        states = {}
-        tables[band] = timed(log, f"fit dco_{band} table",
-                             lambda: dco_table.fit_band(bench, band, log, fine_curve=moving, states=states)[0])
+        states, done = {}, {}
+        runs = dco_table.bank_runs() if whole_runs and not moving else None
+        tables[band] = timed(log, f"fit dco_{band} table", lambda: dco_table.fit_band(
+            bench, band, log, fine_curve=moving, states=states, runs=runs, done=done)[0])
+        bands[band] = {"states": states, "done": done}
         if moving:
-            # The table's warm-up at the step code is the very deck that the fine steps would warm up.
-            state = states.get((STEP_COARSE, STEP_BASE))
-            steps[band] = timed(log, f"fit dco_{band} fine steps",
-                                lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state))
+            steps[band] = fit_steps(bench, band, log, states)
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -128,7 +137,27 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb")):
                     ring16_hz=rings["short"], refdtc_s=refdtc,
                     divider_delay_s=divider["steady_delay"], ckr_delay_s=tdc["ckr_delay"],
                     div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps)
-    return Blocks(params, tdc, divider)
+    return Blocks(params, tdc, divider, bands)
+
+
+def finish_band(bench, blocks, band, log):
+    """The blocks with the band's whole table and its fine steps, from the runs its fit has not made yet.
+
+    The band's table so far must come from fit_blocks with whole_runs, so the whole table is the one
+    that fit_blocks would fit in full: the same runs, from the same warm states.
+    """
+    table = blocks.params.dco[band]
+    if isinstance(table, dco_table.DcoTable) and band in blocks.params.fine_steps:
+        return blocks
+    work = blocks.bands.get(band)
+    if work is None or not set(dco_table.bank_runs()) <= set(work["done"]):
+        raise BenchError(f"the dco_{band} table was not fitted from whole runs, so it cannot be finished")
+    table = timed(log, f"fit dco_{band} table, the rest", lambda: dco_table.fit_band(
+        bench, band, log, states=work["states"], done=work["done"])[0])
+    steps = fit_steps(bench, band, log, work["states"])
+    params = replace(blocks.params, dco=dict(blocks.params.dco, **{band: table}),
+                     fine_steps=dict(blocks.params.fine_steps, **{band: steps}))
+    return replace(blocks, params=params)
 
 
 def fit_params(bench, log, fine_bands=("lb", "hb")):

@@ -300,6 +300,17 @@ def band_runs(fine_curve=True):
     return [run for run in runs if run]
 
 
+def bank_runs():
+    """The runs of RUNS that hold a point of sample_points(fine_curve=False), each whole.
+
+    A run's points depend on the run they share, so the points at fine 128 of these runs are those
+    of the whole table's fit bit for bit, and the table can be finished later with the other runs
+    alone. The cut runs of band_runs(False) measure some of them in other transients.
+    """
+    needed = set(sample_points(fine_curve=False))
+    return [run for run in RUNS if needed & set(run)]
+
+
 def settle_times(warm, codes, retry=False):
     """Time left to settle after each step of a run, before its skipped edges."""
     if retry:
@@ -381,29 +392,42 @@ def run_limits(slow_ends, coarse):
     return 1 / (period * (1 + RUN_MARGIN)), (1 + RUN_MARGIN) * (1 + FINE_SPAN) / period
 
 
-def fit_band(bench, band, log=print, fine_curve=True, states=None):
-    """The band's whole table from sample_points(), one DCO a run, each run from a warm state.
+def fit_band(bench, band, log=print, fine_curve=True, states=None, runs=None, done=None):
+    """The band's table from sample_points(fine_curve), one DCO a run, each run from a warm state.
 
-    The run of the fine-0 ends of the bank comes first, timed for the band's expected extremes, and
-    the ends set the time step and holds of the other runs. Without the fine curve the band gets a
-    BankTable. The warm states, {code: .ic lines}, are added to states when one is given.
+    runs, band_runs(fine_curve) unless given, start with the run of the fine-0 ends of the bank,
+    timed for the band's expected extremes, and the ends set the time step and holds of the other
+    runs. Without the fine curve the band gets a BankTable. states, {code: .ic lines}, and done,
+    {run: {(coarse, fine): Hz}}, carry the warm states and the runs made at this band of this bench
+    from one call to the next when they are given: a warm state or run found there is not made
+    again, and those made here are added.
     """
-    runs = band_runs(fine_curve)
+    runs = band_runs(fine_curve) if runs is None else [tuple(run) for run in runs]
     states = {} if states is None else states
-    for code in sorted({nearest_warm(run[0]) for run in runs}):
+    done = {} if done is None else done
+    made = [run for run in runs if run not in done]
+    for code in sorted({nearest_warm(run[0]) for run in made} - set(states)):
         states[code] = warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}")
     fastest, slowest = band_limits(bench.corner, band)
     ends, *others = runs
-    warm = nearest_warm(ends[0])
-    measured = fit_run(bench, band, ends, f"dco_{band}_ends", states[warm], warm, [(slowest, fastest)] * len(ends))
-    slow_ends = {coarse: measured[(coarse, 0)] for coarse in CURVE_COARSE}
+    if ends not in done:
+        warm = nearest_warm(ends[0])
+        done[ends] = fit_run(bench, band, ends, f"dco_{band}_ends", states[warm], warm,
+                             [(slowest, fastest)] * len(ends))
+    slow_ends = {coarse: done[ends][(coarse, 0)] for coarse in CURVE_COARSE}
     for codes in others:
+        if codes in done:
+            continue
         warm = nearest_warm(codes[0])
         name = f"dco_{band}_{codes[0][0]}_{codes[0][1]}" + ("_sweep" if len(codes) > 1 else "")
-        measured |= fit_run(bench, band, codes, name, states[warm], warm,
-                            [run_limits(slow_ends, coarse) for coarse, _ in codes])
+        done[codes] = fit_run(bench, band, codes, name, states[warm], warm,
+                              [run_limits(slow_ends, coarse) for coarse, _ in codes])
+    measured = {}
+    for codes in runs:
+        measured |= done[codes]
     table = (DcoTable if fine_curve else BankTable).from_points(measured)
-    log(f"dco_{band}: {len(measured)} points in {len(runs)} runs, bank curvature {table.curvature * 100:+.2f} % of "
-        f"the period at code 31, "
+    earlier = f", {len(runs) - len(made)} of them made before" if len(made) < len(runs) else ""
+    log(f"dco_{band}: {len(measured)} points in {len(runs)} runs{earlier}, bank curvature "
+        f"{table.curvature * 100:+.2f} % of the period at code 31, "
         f"{table.low / 1e9:.3f} to {table.high / 1e9:.3f} GHz{'' if fine_curve else ' at fine 128 only'}")
     return table, measured

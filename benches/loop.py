@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import agreement, bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
+from adpll import afc_choice, agreement, bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.deck import F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
 
@@ -379,10 +379,31 @@ def logic_macros(fit, preset):
             "LOAD_CYCLES": LOAD_CYCLES}
 
 
+def calibration_case(bench):
+    return {"name": "calibration", "ratio": RATIO, "lock_cycles": CALIBRATION_CYCLES, "seed": bench.seed,
+            "lock_noise": None}
+
+
+def fit_chosen(bench, log):
+    """Block fits with the fine curve and fine steps of the band that the RTL's calibration chooses only.
+
+    Both bands are fitted at fine 128 from the runs of their whole tables, the RTL's calibration in
+    the model chooses the band and coarse code at N = 32 from those, and the chosen band's table is
+    then finished with its other runs and fine steps, so it is the table of a whole fit.
+    """
+    measured = blocks.fit_blocks(bench, log, fine_bands=(), whole_runs=True)
+    try:
+        choice = afc_choice.choose(measured.params, calibration_case(bench), Path(bench.workdir) / "cosim_choice")
+    except RuntimeError as error:
+        raise BenchError(f"band choice in the model: {error}") from None
+    print(f"band choice in the model: {choice['band']} coarse {choice['coarse']}, count errors lb "
+          f"{choice['cal_lb']['error']} hb {choice['cal_hb']['error']}", flush=True)
+    return blocks.finish_band(bench, measured, choice["band"], log), choice
+
+
 def calibrate(bench, params):
     """The RTL's calibration and lock in the model at N = 32, noiseless, from the corner's block fits."""
-    case = {"name": "calibration", "ratio": RATIO, "lock_cycles": CALIBRATION_CYCLES, "seed": bench.seed,
-            "lock_noise": None}
+    case = calibration_case(bench)
     try:
         result = cosim.simulate({"params": params, "cases": [case]}, Path(bench.workdir) / "cosim")[0]
     except (RuntimeError, IndexError) as error:
@@ -439,8 +460,11 @@ def main():
         missing = [block for block in BLOCKS if not block_ready(block)]
         if missing:
             raise BenchError(f"no transistor netlist for {', '.join(missing)}")
-        measured = blocks.fit_blocks(bench, log)
+        measured, choice = fit_chosen(bench, log)
         lock = calibrate(bench, measured.params)
+        if (lock["band"], lock["coarse"]) != (choice["band"], choice["coarse"]):
+            raise BenchError(f"calibration chose {lock['band']} coarse {lock['coarse']} on the finished table, "
+                             f"{choice['band']} coarse {choice['coarse']} before")
         fit = fits.loop_fit(measured, lock)
         print(f"{fit['band']} coarse {fit['coarse']}, lock code {fit['lock_code']:.1f} in the model, KDCO "
               f"{fit['kdco'] / 1e6:.3f} MHz/LSB, TDC step {fit['step'] * 1e12:.2f} ps, KP {fit['kp']} KI {fit['ki']} "

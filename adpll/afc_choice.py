@@ -1,0 +1,84 @@
+"""The band and coarse code that the RTL's calibration chooses in the model, before its trim.
+
+The AFC counts each band at fine 128 only, so its choice needs no fine curve and no fine steps of
+either band. A case here starts as a lock case of adpll.cosim_cases does, from reset with the same
+world, and stops once the sequencer has left CAL_HB, before TRIM moves the fine code. The band and
+coarse code are read from the logic's registers. A bench can then fit the fine curve and steps of
+the chosen band alone and run the whole calibration on them.
+"""
+
+import os
+import pickle
+import traceback
+from pathlib import Path
+
+import cocotb
+
+from adpll import cosim
+from adpll.cosim_cases import start_and_lock, world_for
+
+SELECT = cosim.STATES.index("SELECT")
+TRIM = cosim.STATES.index("TRIM")
+CAL_FAIL = cosim.STATES.index("CAL_FAIL")
+POLL_READS = 2000
+
+
+async def choice_case(dut, jobs, case, registers):
+    """Band and coarse code of one case, from the status and calibration registers after CAL_HB."""
+    result = {"name": case["name"], "ratio": case["ratio"]}
+    world = world_for(jobs, case)
+    if case.get("lock_noise") is not None:
+        world.set_noise(case["lock_noise"])
+    driver = cosim.Driver(dut, world, registers)
+    # No cycle of the lock run: the start leaves the sequencer in calibration.
+    await start_and_lock(driver, dict(case, lock_cycles=0), result)
+    for _ in range(POLL_READS):
+        state = await driver.state()
+        if state >= SELECT:
+            break
+    else:
+        raise RuntimeError(f"the sequencer was still in {cosim.STATES[state]} after {POLL_READS} reads")
+    chosen = driver.outputs
+    status = await driver.read("status")
+    result.update(state=cosim.STATES[state], cycles=driver.cycle, cal_lb=await driver.read("cal_lb"),
+                  cal_hb=await driver.read("cal_hb"), cause=status["cause"])
+    if state == CAL_FAIL:
+        return result
+    if state >= TRIM:
+        raise RuntimeError(f"the sequencer was in {cosim.STATES[state]} when read, past the choice")
+    band = "hb" if status["band"] else "lb"
+    coarse = result[f"cal_{band}"]["code"]
+    if (chosen["sel"], chosen["coarse"]) != (status["band"], coarse):
+        raise RuntimeError(f"the codes put out (sel {chosen['sel']}, coarse {chosen['coarse']}) are not those "
+                           f"of the registers (band {status['band']}, coarse {coarse})")
+    result.update(band=band, coarse=coarse)
+    return result
+
+
+@cocotb.test()
+async def afc_choices(dut):
+    jobs = pickle.loads(Path(os.environ["MODEL_JOBS"]).read_bytes())
+    registers = cosim.RegisterMap()
+    results = []
+    for case in jobs["cases"]:
+        try:
+            results.append(await choice_case(dut, jobs, case, registers))
+        except Exception as error:  # one case's failure is reported with its name and the rest still run
+            results.append({"name": case["name"], "ratio": case["ratio"], "error": f"{type(error).__name__}: {error}",
+                            "trace": traceback.format_exc()})
+    Path(os.environ["MODEL_RESULTS"]).write_bytes(pickle.dumps(results))
+
+
+def choose(params, case, workdir):
+    """The RTL's choice for a lock case of adpll.cosim_cases on these parameters.
+
+    Gives the case's result with band and coarse; raises RuntimeError when the case failed or the
+    calibration ended in CAL_FAIL.
+    """
+    result = cosim.simulate({"params": params, "cases": [case]}, workdir, test_module="adpll.afc_choice")[0]
+    if "error" in result:
+        raise RuntimeError(f"{result['error']}\n{result.get('trace', '')}")
+    if "band" not in result:
+        raise RuntimeError(f"calibration ended in {result['state']} (cause {result['cause']}), low band "
+                           f"{result['cal_lb']}, high band {result['cal_hb']}")
+    return result
