@@ -1,12 +1,3 @@
-"""The band and coarse code that the RTL's calibration chooses in the model, before its trim.
-
-The AFC counts each band at fine 128 only, so its choice needs no fine curve and no fine steps of
-either band. A case here starts as a lock case of adpll.cosim_cases does, from reset with the same
-world, and stops once the sequencer has left CAL_HB, before TRIM moves the fine code. The band and
-coarse code are read from the logic's registers. A bench can then fit the fine curve and steps of
-the chosen band alone and run the whole calibration on them.
-"""
-
 import os
 import pickle
 import traceback
@@ -24,7 +15,11 @@ POLL_READS = 2000
 
 
 async def choice_case(dut, jobs, case, registers):
-    """Band and coarse code of one case, from the status and calibration registers after CAL_HB."""
+    """Band and coarse code of one lock case, read from the registers once the sequencer has left CAL_HB.
+
+    The case starts as in adpll.cosim_cases and stops before TRIM, the first state to move the fine
+    code, so neither band needs more than its column at fine 128.
+    """
     result = {"name": case["name"], "ratio": case["ratio"]}
     world = world_for(jobs, case)
     if case.get("lock_noise") is not None:
@@ -70,10 +65,9 @@ async def afc_choices(dut):
 
 
 def choose(params, case, workdir):
-    """The RTL's choice for a lock case of adpll.cosim_cases on these parameters.
+    """The band and coarse code that the RTL's calibration chooses for a lock case of adpll.cosim_cases.
 
-    Gives the case's result with band and coarse; raises RuntimeError when the case failed or the
-    calibration ended in CAL_FAIL.
+    Raises RuntimeError when the case fails or the calibration ends in CAL_FAIL.
     """
     result = cosim.simulate({"params": params, "cases": [case]}, workdir, test_module="adpll.afc_choice")[0]
     if "error" in result:

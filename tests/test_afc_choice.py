@@ -1,5 +1,3 @@
-"""The RTL's band and coarse choice in the model, stopped before the trim."""
-
 import shutil
 
 import pytest

@@ -1,5 +1,3 @@
-"""A band fitted at fine 128 from whole runs, and finished later into the table of a whole fit."""
-
 from types import SimpleNamespace
 
 import numpy as np
