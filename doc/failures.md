@@ -136,6 +136,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Coarse bit turned off inside a table run.** A first table sweep that stepped several coarse codes in one transient let a bit turn off between points, and its bank plates floated below their resting level, so the following codes read 0.05 % (bit 0) to 0.16 % (bit 1) slow at tt. Within a run the coarse bits now only turn on after the first step.
 - **Time step shared across codes.** Points read at another code's time step read up to 0.05 % fast (coarse 31 at the time step of coarse 8). Points share a run only where their own time steps differ by less than 3 %.
 - **Fine 255 read on a slow tail.** The per-point table read fine 255 between 6 and 16 ns after the step, while the DAC's starved side still moved. A warm state at (16, 255) settles it, and the table's fine-255 points moved by +0.03 to +0.07 %.
+- **Cut bank runs for the loop bench's band choice.** Fitting both banks from the cut runs of a fine-128-only fit, as the jitter bench does for its low band, was dropped before it was run. Those runs read coarse 1 at fine 128 right after coarse 0 at fine 128 instead of after fine 192, so the unchosen band's column would differ from the whole fit's, and because the model carries the DCO phase from one band's counts into the next, the later counts, the lock code and the gains could move. The banks are fitted from the whole runs that hold their fine-128 points instead, which reproduce those points bit for bit (loop bench fits and calibration at tt, branch run of e6ad797 against the whole fit).
 
 ## Verification runs
 
