@@ -1,3 +1,5 @@
+"""The band and coarse code that the RTL's calibration chooses in the model, before its trim."""
+
 import os
 import pickle
 import traceback

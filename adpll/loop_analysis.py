@@ -81,6 +81,23 @@ def transfers(inputs, outputs, frequencies, t_step):
     return dict(zip((float(value) for value in frequencies), tones(outputs, frequencies, t_step) / stimuli))
 
 
+def bandwidth_bound(frequencies, responses):
+    """The grid's end beyond which a response that never crosses -3 dB must cross, and its sense.
+
+    A response above -3 dB at every tone has its -3 dB point above the highest tone ("at least"),
+    and one whose peak is already below -3 dB has it below the lowest tone ("at most").
+    """
+    frequencies, responses = _sorted(frequencies, responses)
+    level = 20 * np.log10(np.abs(responses))
+    target = 20 * math.log10(1 / math.sqrt(2))
+    peak = int(np.argmax(level))
+    if level[peak] < target:
+        return float(frequencies[0]), "at most"
+    if np.all(level[peak:] >= target):
+        return float(frequencies[-1]), "at least"
+    raise ValueError("the response crosses -3 dB, so it has no bound")
+
+
 def loop_gain(divider, detector_input, frequency, t_step):
     """Loop gain T = t_div / (t_ref + u - t_div) from the divider edges and the detector's input."""
     return transfer(detector_input, divider, frequency, t_step)

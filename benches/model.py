@@ -120,6 +120,7 @@ def measure(bench, started):
         f"{sum(result['cycles'] for result in results)} cycles in {len(results)} cases")
     bandwidths, margins, speeds = {}, {}, [result["cycles_per_s"] for result in probe]
     missing = [f"N = {ratio} did not lock" for ratio in RATIOS if ratio not in locked]
+    unmeasured = []
     shown = set()
     for result in results:
         speeds.append(result["cycles_per_s"])
@@ -134,8 +135,23 @@ def measure(bench, started):
         if "bw_mhz" not in result:
             if result["name"] == "nodither":
                 log(f"{label}: {result.get('bw_error')}, so bw_nodither_mhz is not printed")
-            else:
+                continue
+            # A response that never crosses -3 dB gives the grid's end as a bound, which lies
+            # outside the row's range, as an unlocked ratio gives the lock limit.
+            try:
+                bound, sense = loop_analysis.bandwidth_bound(list(result["bandwidth"]),
+                                                             list(result["bandwidth"].values()))
+            except (KeyError, ValueError):
                 missing.append(f"{label}: {result.get('bw_error')}")
+                continue
+            bandwidths[label] = bound / 1e6
+            log(f"{label}: {result.get('bw_error')}, so its bandwidth is {sense} {bound / 1e6:.3f} MHz, printed "
+                f"as that bound; closed loop {decibels(result['bandwidth'])} dB; loop gain "
+                f"{decibels(result.get('margin', {}))} dB")
+            if "pm_deg" in result:
+                margins[label] = result["pm_deg"]
+            else:
+                unmeasured.append(f"{label}: {result.get('pm_error')}")
             continue
         points = decibels(result["bandwidth"])
         if result["name"] == "nodither":
@@ -145,7 +161,7 @@ def measure(bench, started):
             continue
         bandwidths[label] = result["bw_mhz"]
         if "pm_deg" not in result:
-            missing.append(f"{label}: {result.get('pm_error')}")
+            unmeasured.append(f"{label}: {result.get('pm_error')}")
             log(f"{label}: -3 dB at {result['bw_mhz']:.3f} MHz, no margin; closed loop {points} dB")
             continue
         margins[label] = result["pm_deg"]
@@ -155,9 +171,16 @@ def measure(bench, started):
     if bandwidths:
         worst, figures["bw_mhz"] = loop_analysis.farthest(bandwidths, BW_TARGET_MHZ)
         log(f"bandwidth farthest from {BW_TARGET_MHZ} MHz at {worst}")
-    if margins:
+    # The least margin of the ratios that give one would judge fewer cases than the row asks, so
+    # pm_deg is left out when a ratio gives none, and the row fails as not measured.
+    for text in unmeasured:
+        log(f"margin not measured: {text}")
+    if margins and not unmeasured:
         worst, figures["pm_deg"] = loop_analysis.least(margins)
         log(f"phase margin least at {worst}")
+    elif margins:
+        worst, least = loop_analysis.least(margins)
+        log(f"pm_deg is not printed; the least margin of the other cases is {least:.1f} deg at {worst}")
     for text in missing:
         log(f"bandwidth or margin not measured: {text}")
 

@@ -383,3 +383,13 @@ def test_worst_of_refuses_missing_values():
         loop_analysis.most({"n20": 1.0, "n21": None})
     with pytest.raises(ValueError):
         loop_analysis.farthest({"n20": math.nan}, 1.0)
+
+
+def test_bandwidth_bound_of_a_response_that_never_crosses():
+    frequencies = [0.5e6, 1e6, 2e6, 4e6]
+    assert loop_analysis.bandwidth_bound(frequencies, [1.0, 1.1, 1.2, 0.9]) == (4e6, "at least")
+    assert loop_analysis.bandwidth_bound(frequencies, [0.5, 0.4, 0.3, 0.2]) == (0.5e6, "at most")
+    with pytest.raises(ValueError):
+        loop_analysis.bandwidth_bound(frequencies, [1.0, 0.9, 0.5, 0.3])
+    with pytest.raises(ValueError):
+        loop_analysis.minus_3db(frequencies, [1.0, 1.1, 1.2, 0.9])

@@ -131,6 +131,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Tone fits swamped by the loop's noise.** The loop's own wander (about 20 ps rms) swamped a tone of a fifth of a step over 8,192 cycles, so single points scattered by 5 dB and margins read 55 to 102 degrees at tt. Each tone run now subtracts a quiet twin run from reset with the same seed and no tone, which must draw the same random numbers.
 - **Tone grids too narrow for a faulty loop.** The bandwidth grid ended at 2.2 MHz and the margin grid at 1.2 MHz, so with the fine DAC's MSB at half weight (which doubles the trimmed Kp) the model bench stopped on "the loop gain never crosses unity" instead of printing a bandwidth of about 2.1 MHz. The grids now reach 4.5 and 3.0 MHz.
 - **Both tone sets in one record.** A randomised greedy search found no placement of the 11 reference tones and the 11 injected tones together on whole-period bins of one record, within 20% of their targets for 8,192 cycles or 10% for 16,384, with no tone on a harmonic or a second- or third-order two-tone product of another. Each set alone is placed within 1% (reference) and 2.3% (injection), so each set has a record of its own after one lock, and one quiet twin repeats both.
+- **A ratio on the carry stopped the model bench.** With bandwidth measured at all 13 ratios, N = 31 at fast locked at fine 128.0 on the 127/128 carry, where its closed loop stayed within 3 dB of unity up to 4.5 MHz and its loop gain above unity up to 3 MHz. The bench raised an error after printing, and signoff judged every model row at fast as not measured (branch run of 8771409). A response that never falls 3 dB is now printed as the grid's end, a bound outside the row's range, and a ratio with no unity crossing leaves pm_deg unprinted, so only the bandwidth and phase margin rows fail there. Both stay listed until the segmented fine DAC is in.
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
