@@ -1,14 +1,9 @@
 """The band and coarse code that the RTL's calibration chooses in the model, before its trim."""
 
-import os
-import pickle
-import traceback
-from pathlib import Path
-
 import cocotb
 
 from adpll import cosim
-from adpll.cosim_cases import start_and_lock, world_for
+from adpll.cosim_cases import run_jobs, start_and_lock, world_for
 
 SELECT = cosim.STATES.index("SELECT")
 TRIM = cosim.STATES.index("TRIM")
@@ -54,16 +49,7 @@ async def choice_case(dut, jobs, case, registers):
 
 @cocotb.test()
 async def afc_choices(dut):
-    jobs = pickle.loads(Path(os.environ["MODEL_JOBS"]).read_bytes())
-    registers = cosim.RegisterMap()
-    results = []
-    for case in jobs["cases"]:
-        try:
-            results.append(await choice_case(dut, jobs, case, registers))
-        except Exception as error:  # one case's failure is reported with its name and the rest still run
-            results.append({"name": case["name"], "ratio": case["ratio"], "error": f"{type(error).__name__}: {error}",
-                            "trace": traceback.format_exc()})
-    Path(os.environ["MODEL_RESULTS"]).write_bytes(pickle.dumps(results))
+    await run_jobs(dut, choice_case)
 
 
 def choose(params, case, workdir):

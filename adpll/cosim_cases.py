@@ -275,15 +275,20 @@ async def run_case(dut, jobs, case, registers):
     return result
 
 
-@cocotb.test()
-async def model_cases(dut):
+async def run_jobs(dut, run):
+    """Each case of the job file through run(dut, jobs, case, registers), and the results written."""
     jobs = pickle.loads(Path(os.environ["MODEL_JOBS"]).read_bytes())
     registers = cosim.RegisterMap()
     results = []
     for case in jobs["cases"]:
         try:
-            results.append(await run_case(dut, jobs, case, registers))
+            results.append(await run(dut, jobs, case, registers))
         except Exception as error:  # one case's failure is reported with its name and the rest still run
             results.append({"name": case["name"], "ratio": case["ratio"], "error": f"{type(error).__name__}: {error}",
                             "trace": traceback.format_exc()})
     Path(os.environ["MODEL_RESULTS"]).write_bytes(pickle.dumps(results))
+
+
+@cocotb.test()
+async def model_cases(dut):
+    await run_jobs(dut, run_case)
