@@ -18,7 +18,7 @@ Calibration searches the five coarse bits of each DCO in turn with the two-phase
 
 ## Results
 
-The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit e4cf5ed on a clean clone with an empty HOME, except the two mismatch rows, which now read benches of their own and name their runs. The `.ci/run` of commit afa7601 on a clean clone was stopped after 61 minutes of signoff, when signoff had stopped the loop bench at every corner and the model bench at fast at their 60-minute limits (section CI time). Before that it gave exactly the e4cf5ed figures of the model bench at tt and slow and of jitter_mismatch in samples 1 and 2. The DCO table fits then moved to shared transients (section CI time), which moves the table's points by up to 0.07 %. With them the model bench at tt gave lock_time 15.71 us (worst at N = 29), bandwidth 0.919 MHz, phase margin 63.5 deg and jitter 8.93 ps, where N = 27 now calibrates to the high band (branch run of 1a5e6c1, 37.4 CPU minutes). The other corners were not run with them. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
+The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit e4cf5ed on a clean clone with an empty HOME, except the rows whose last column names another run: the two mismatch rows, which read benches of their own, and the model's rows, which now measure every ratio. The `.ci/run` of commit afa7601 on a clean clone was stopped after 61 minutes of signoff, when signoff had stopped the loop bench at every corner and the model bench at fast at their 60-minute limits (section CI time). Before that it gave exactly the e4cf5ed figures of the model bench at tt and slow and of jitter_mismatch in samples 1 and 2. The DCO table fits then moved to shared transients (section CI time), which moves the table's points by up to 0.07 %. With them the model bench at tt gave lock_time 15.71 us (worst at N = 29), bandwidth 0.919 MHz, phase margin 63.5 deg and jitter 8.93 ps, where N = 27 now calibrates to the high band (branch run of 1a5e6c1, 37.4 CPU minutes). The other corners were not run with them. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
