@@ -15,9 +15,11 @@ STEP_COARSE = 16
 STEP_BASE = 128
 
 # RING FIT
-# One TDC runs its ring with 32 stages and then with 16, and each length is timed over whole periods
-# after it has settled. The slowest 32-stage ring by corner, with margin, sets when the length changes.
-RING_ENABLE = 0.5e-9
+# One TDC runs its ring with 32 stages and then with 16, and each length is timed over whole periods.
+# The first 32-stage period already matches the later ones within 0.01 %, so it is timed from the
+# enable on, and the 16-stage ring after a settling time past the switch. The slowest 32-stage ring
+# by corner, with margin, sets when the length changes.
+RING_ENABLE = 0.1e-9
 RING_SETTLE = 1.2e-9
 RING_PERIODS = 1
 RING_SLOWEST = {"slow": 220e6, "tt": 300e6, "fast": 380e6}
@@ -35,7 +37,7 @@ class Blocks:
 def fit_rings(bench):
     """Frequencies of the TDC ring with 32 and 16 stages."""
     slowest = RING_SLOWEST.get(bench.corner, min(RING_SLOWEST.values()))
-    switch = RING_ENABLE + RING_SETTLE + (RING_PERIODS + 1) / slowest
+    switch = RING_ENABLE + (RING_PERIODS + 1) / slowest
     stop = switch + RING_SETTLE + (RING_PERIODS + 1) / (1.5 * slowest)
     ports = deck.subckt_ports((deck.ROOT / "spice" / "tdc.sp").read_text(), "tdc")
     nodes = {"ref": "low", "div": "low", "ring_en": "en", "ring_half": "half", "ckr": "ckr", "ring_out": "ring",
@@ -47,17 +49,21 @@ def fit_rings(bench):
              deck.instance("xtdc", "tdc", ports, nodes),
              "xwring ring 0 cparasitic c=10f", "xwckr ckr 0 cparasitic c=50f"]
     lines += [f"xwt{stage} t{stage} 0 cparasitic c=5f" for stage in range(32)]
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(ring)", f"tran {RING_STEP:.4e} {stop:.4e} 0 {RING_STEP:.4e}", "wrdata rings.dat v(ring)",
-               "quit", ".endc", ".end"]
-    deck.run(bench, "\n".join(lines + control) + "\n", "rings")
+
+    def text(options):
+        control = [f".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
+                   "set wr_vecnames", "save v(ring)", f"tran {RING_STEP:.4e} {stop:.4e} 0 {RING_STEP:.4e}",
+                   "wrdata rings.dat v(ring)", "quit", ".endc", ".end"]
+        return "\n".join(lines + control) + "\n"
+
+    deck.run_by_sources(bench, text, "rings")
     data = deck.wrdata(bench, "rings.dat")
     try:
         rises = measure.crossings(data["time"], data["v(ring)"], bench.vdd / 2, "rise")
     except ValueError as error:
         raise BenchError(f"tdc ring: {error}") from None
     frequencies = {}
-    for name, start, end in (("long", RING_ENABLE + RING_SETTLE, switch), ("short", switch + RING_SETTLE, stop)):
+    for name, start, end in (("long", RING_ENABLE, switch), ("short", switch + RING_SETTLE, stop)):
         edges = rises[(rises >= start) & (rises <= end)]
         if edges.size < RING_PERIODS + 1:
             raise BenchError(f"tdc ring ({name}): {edges.size} rising edges between {start * 1e9:.2f} and "

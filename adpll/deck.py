@@ -30,6 +30,7 @@ HOLD_FINE_STEP_S = 50e-12
 HOLD_FINE_BEFORE_S = 5e-9
 HOLD_FINE_AFTER_S = 15e-9
 HOLD_TRIES = 6
+OP_BY_SOURCES = "gminsteps=0"
 # At slow the prescaler's output toggled during the supply hold with both mux outputs at one level,
 # and a run with long steps stalls on such edges. This resistor holds the mux outputs about 25 mV
 # apart through the hold, so the prescaler's input is never left balanced. With it in the ramp as
@@ -426,6 +427,20 @@ def run(bench, text, name):
     return log, cpu
 
 
+def run_by_sources(bench, make, name):
+    """A run whose operating point goes to source stepping at once, and on the default path if that fails.
+
+    make takes the extra .options words and returns the deck. The TDC's operating point fails dynamic
+    and true gmin stepping at every corner (about 25 s of the tdc_fit and rings runs at tt) before
+    source stepping passes, and gives the same point when it starts there.
+    """
+    try:
+        return run(bench, make(OP_BY_SOURCES), name)
+    except BenchError:
+        print(f"{name}: no operating point by source stepping alone, again on the default path", flush=True)
+        return run(bench, make(""), name)
+
+
 def wrdata(bench, name):
     try:
         return ngspice.read_columns(Path(bench.workdir) / name)
@@ -447,14 +462,14 @@ def _figure(text, label):
     return float(match.group(1))
 
 
-def power_up(bench, body, name, override=None, stop=POWER_UP_S):
+def power_up(bench, body, name, override=None, stop=POWER_UP_S, steps=POWER_UP_STEPS):
     """Node voltages after a supply ramp with the logic at rest, as .ic lines.
 
     The operating point of the whole deck fails by gmin and source stepping (the bias core,
     the DCO stages and the TDC each give trouble), so a slow ramp of the supplies finds it,
     bias start-up included, and the loop run starts from it.
     """
-    for attempt, (step, longest) in enumerate(POWER_UP_STEPS):
+    for attempt, (step, longest) in enumerate(steps):
         control = [".options method=gear", ".control", "set num_threads=1", "set filetype=ascii",
                    f"tran {step:.1e} {stop:.4e} {stop - 2e-9:.4e} {longest:.1e}", f"write {name}.raw", "rusage all",
                    "quit", ".endc", ".end"]
@@ -468,9 +483,9 @@ def power_up(bench, body, name, override=None, stop=POWER_UP_S):
             # met a NaN (the prescaler bias at 14 ns, the mux at 54 ns), and 50 ps steps went through.
             log = Path(bench.workdir) / f"{name}.log"
             stalled = log.is_file() and "Timestep too small" in log.read_text()
-            if not stalled or attempt == len(POWER_UP_STEPS) - 1:
+            if not stalled or attempt == len(steps) - 1:
                 raise
-            step, longest = POWER_UP_STEPS[attempt + 1]
+            step, longest = steps[attempt + 1]
             print(f"{name}: time step too small, again with steps of {step:.1e} s first and {longest:.1e} s "
                   "at most", flush=True)
     return initial_conditions(Path(bench.workdir) / f"{name}.raw", name, override)

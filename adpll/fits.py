@@ -4,21 +4,24 @@ import math
 
 import numpy as np
 
-from adpll import loop_measure, measure
+from adpll import measure
 from adpll.bench_env import BenchError
-from adpll.deck import (CODE_DRIVE_OHMS, F_OUT, POWER_RAMP_S, RATIO, ROOT, STEPS_PER_PERIOD, T_REF, THERM,
-                        block_levels, instance, power_up, run, subckt_ports, wrdata)
+from adpll.deck import (CODE_DRIVE_OHMS, F_OUT, POWER_RAMP_S, POWER_UP_STEPS, RATIO, ROOT, STEPS_PER_PERIOD, T_REF,
+                        THERM, block_levels, instance, power_up, run, run_by_sources, subckt_ports, wrdata)
 
 # FIT SETTINGS
 FINE_CODES = (0, 64, 128, 192, 255)     # points of run a's behavioural fine curve
 KDCO_SPAN = 16
 GAIN_UNIT = 16                          # RTL gain LSB per loop_filter_cosim macro LSB
-DIV_CYCLES = 2
+TDC_LAUNCH = 0.2e-9
+TDC_RUN = 2.5e-9                        # after the launch, for the slowest line and flop at slow
+DIV_PERIODS = 60                        # input periods after restart, past the first divider edge's fall
+DIV_POWER_UP_STEPS = POWER_UP_STEPS[1:]
 
 
 def fit_tdc(bench):
     """Stage delay of the TDC line from one divider edge, and the reference buffer's delay."""
-    launch = 1e-9
+    launch = TDC_LAUNCH
     lines = [f"tdc fit at {bench.corner}", bench.includes(), block_levels(),
              "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vlow low 0 0",
              f"vref refsource 0 pwl(0 0 {launch:.4e} 0 {launch + 100e-12:.4e} {{vdd}})", "rref refsource ref 50",
@@ -30,11 +33,15 @@ def fit_tdc(bench):
     lines += [f"xw{name} {name} 0 cparasitic c=30f" for name in THERM]
     taps = [f"v(xtdc.n{stage})" for stage in range(32)]
     saves = ["v(refsource)", "v(refi)", "v(div)", "v(ckr)"] + taps + [f"v({name})" for name in THERM]
-    stop = launch + 2.5e-9
-    control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {' '.join(saves)}", f"tran 2e-12 {stop:.4e} 0 2e-12",
-               f"wrdata tdc_fit.dat {' '.join(saves)}", "quit", ".endc", ".end"]
-    run(bench, "\n".join(lines) + "\n" + "\n".join(control) + "\n", "tdc_fit")
+    stop = launch + TDC_RUN
+
+    def deck(options):
+        control = [f".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
+                   "set wr_vecnames", f"save {' '.join(saves)}", f"tran 2e-12 {stop:.4e} 0 2e-12",
+                   f"wrdata tdc_fit.dat {' '.join(saves)}", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
+
+    run_by_sources(bench, deck, "tdc_fit")
     data = wrdata(bench, "tdc_fit.dat")
     time = data["time"]
     half = bench.vdd / 2
@@ -57,13 +64,21 @@ def fit_tdc(bench):
     step_s = float(np.polyfit(np.arange(32), arrivals, 1)[0])
     if not 5e-12 < step_s < 100e-12:
         raise BenchError(f"tdc step of {step_s * 1e12:.1f} ps")
-    code = sum(int(data[f"v({name})"][-1] > half) for name in THERM)
+    code = thermometer_code({name: data[f"v({name})"][-1] for name in THERM}, bench.vdd)
     lead = buffered - launched
     # The behavioural TDC reads 16 + floor((lead + skew) / step); the skew puts the measured
     # code in the middle of its bin.
     skew = (code - 15.5) * step_s - lead
     return {"step": step_s, "refbuf_delay": float(buffered - reference), "ckr_delay": float(clocked - reference),
             "code": code, "lead": float(lead), "skew": float(skew), "arrivals": [float(value) for value in arrivals]}
+
+
+def thermometer_code(levels, vdd):
+    """Ones among the TDC outputs at the end of the run, each of which must have resolved."""
+    open_outputs = [name for name, level in levels.items() if 0.1 * vdd < level < 0.9 * vdd]
+    if open_outputs:
+        raise BenchError(f"tdc fit: {', '.join(open_outputs)} not resolved at the end of the run")
+    return sum(int(level > vdd / 2) for level in levels.values())
 
 
 def tdc_instance():
@@ -78,7 +93,7 @@ def fit_divider(bench, frequency):
     """Delay from the mux input edge that completes the count to the divider edge, and the pulse width."""
     period = 1 / frequency
     release = 10 * period + 0.3 * period
-    stop = release + (DIV_CYCLES * RATIO + 4) * period
+    stop = release + DIV_PERIODS * period
 
     def deck(rest):
         if rest:
@@ -104,7 +119,8 @@ def fit_divider(bench, frequency):
             "xwd div 0 cparasitic c=15f", "xwp pout 0 cparasitic c=15f",
             "xtdcload div 0 cparasitic c=10f"]) + "\n"
 
-    state = power_up(bench, deck(rest=True), "divider_power_up")
+    # The ramp with 1 ns first steps stalled at slow, so the divider's starts with the finer ones.
+    state = power_up(bench, deck(rest=True), "divider_power_up", steps=DIV_POWER_UP_STEPS)
     lines = [f"divider fit at {bench.corner}", deck(rest=False), state]
     step = period / STEPS_PER_PERIOD
     control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -121,7 +137,7 @@ def fit_divider(bench, frequency):
         raise BenchError(f"divider: {error}") from None
     rises = rises[rises > release]
     counted = inputs[inputs > release]
-    if rises.size < 2 or counted.size < RATIO:
+    if rises.size < 1 or counted.size < RATIO:
         raise BenchError(f"divider gave {rises.size} edges after restart")
     delay = rises[0] - counted[RATIO - 1]
     first = rises[0] - (release + 20e-12)
@@ -129,7 +145,6 @@ def fit_divider(bench, frequency):
     falls = falls[falls > rises[0]]
     if falls.size == 0:
         raise BenchError("divider output never fell")
-    counts = loop_measure.cycle_counts(inputs, rises)
     # The model's first edge comes RATIO input edges after restart, the circuit's after its own
     # count. Whole input periods of the difference go into the model's starting count and the
     # rest into its delay. Both wait for the next input edge, half a period on average.
@@ -143,8 +158,7 @@ def fit_divider(bench, frequency):
     return {"delay": delay, "steady_delay": delay % (4 * period), "first": first, "first_mean": first_mean,
             "model_delay": max(1e-12, lead + skipped * period),
             "count0": 1 + skipped,
-            "high": int(np.clip(round((falls[0] - rises[0]) * frequency), 1, RATIO - 1)), "edge": edge,
-            "counts": counts}
+            "high": int(np.clip(round((falls[0] - rises[0]) * frequency), 1, RATIO - 1)), "edge": edge}
 
 
 def _edge_time(time, value, vdd, near):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from adpll import bench_env, deck
+from adpll import bench_env, deck, fits
 from adpll.bench_env import BenchError
 
 RAW = """Title: divider power up
@@ -62,3 +62,10 @@ def test_ramp_that_stalls_with_short_steps_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         deck.power_up(_bench(tmp_path), "* body", "divider_power_up")
     assert len(decks) == 3
+
+
+def test_divider_ramp_starts_with_the_finer_first_step(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(deck, "run", _stalling(tmp_path, 1, decks))
+    deck.power_up(_bench(tmp_path), "* body", "divider_power_up", steps=fits.DIV_POWER_UP_STEPS)
+    assert [_steps(text) for text in decks] == [(0.2e-9, 1e-9), (0.2e-9, 50e-12)]

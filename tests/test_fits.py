@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from adpll import fits
+from adpll import deck, fits
 from adpll.bench_env import BenchError
 from adpll.blocks import Blocks, tdc_shape
 from adpll.dco_table import DcoTable
@@ -107,3 +107,48 @@ def test_garbled_tdc_fit_fails(change):
         tdc["arrivals"] = arrivals[:31]
     with pytest.raises(BenchError):
         tdc_shape(tdc)
+
+
+# TDC OUTPUTS AND OPERATING POINT
+
+def test_thermometer_code_counts_the_high_outputs():
+    levels = {name: (1.2 if index % 3 else 0.0) for index, name in enumerate(fits.THERM)}
+    assert fits.thermometer_code(levels, 1.2) == sum(1 for index in range(32) if index % 3)
+
+
+def test_unresolved_tdc_output_fails():
+    levels = {name: 0.0 for name in fits.THERM}
+    levels["t7"] = 0.5
+    with pytest.raises(BenchError, match="t7"):
+        fits.thermometer_code(levels, 1.2)
+
+
+def _runs(failures, decks):
+    def run(bench, text, name):
+        decks.append(text)
+        if len(decks) <= failures:
+            raise BenchError("ngspice error")
+        return name, 1.0
+    return run
+
+
+def test_operating_point_goes_to_source_stepping(monkeypatch):
+    decks = []
+    monkeypatch.setattr(deck, "run", _runs(0, decks))
+    deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "tdc_fit")
+    assert decks == [".options method=trap gminsteps=0\n"]
+
+
+def test_operating_point_falls_back_to_the_default_path(monkeypatch):
+    decks = []
+    monkeypatch.setattr(deck, "run", _runs(1, decks))
+    deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "rings")
+    assert decks == [".options method=trap gminsteps=0\n", ".options method=trap \n"]
+
+
+def test_operating_point_that_fails_both_ways_fails(monkeypatch):
+    decks = []
+    monkeypatch.setattr(deck, "run", _runs(2, decks))
+    with pytest.raises(BenchError):
+        deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "rings")
+    assert len(decks) == 2
