@@ -147,7 +147,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Fine 255 read on a slow tail.** The per-point table read fine 255 between 6 and 16 ns after the step, while the DAC's starved side still moved. A warm state at (16, 255) settles it, and the table's fine-255 points moved by +0.03 to +0.07 %.
 - **Cut bank runs for the loop bench's band choice.** Fitting both banks from the cut runs of a fine-128-only fit, as the jitter bench does for its low band, was dropped before it was run. Those runs read coarse 1 at fine 128 right after coarse 0 at fine 128 instead of after fine 192, so the unchosen band's column would differ from the whole fit's, and because the model carries the DCO phase from one band's counts into the next, the later counts, the lock code and the gains could move. The banks are fitted from the whole runs that hold their fine-128 points instead, which reproduce those points bit for bit (loop bench fits and calibration at tt, branch run of e6ad797 against the whole fit).
 - **Ring timing inside the tdc_fit run.** Running the ring after the tap capture in the tdc_fit deck was dropped before it was built. The tap arrivals need a 2 ps maximum step (see the next entry), the ring holds its frequencies only at 10 ps, and one transient has one maximum step, so the ring's 12 to 18 ns at 2 ps would cost more than its own run, whose operating point now takes about 6 s.
-- **Longer time steps in the TDC, ring, divider and refdtc fits.** At tt the tdc_fit deck with a 10 ps maximum step moved the step by +0.45 %, CKR by +2.6 ps and a bin by 0.59 ps, and with 4 ps by +0.06 %, 0.3 ps and 0.085 ps for about 5 s less CPU. The ring at 20 ps read its periods 1.25 % long. The divider fit at 25 steps a DCO period moved the delay by +1.26 ps and still took about 80 % of the CPU, because the solver cuts its steps at the edges anyway. The refdtc fit with a 1.2 ns reference period instead of 2 ns held its delays within 0.007 ps at tt and fast, but at slow the delays of codes 9 to 15 came out up to 0.53 ps short, because the cell had not settled from the previous edge. At tt 1 ns moved a delay by 0.069 ps and 0.6 ns by 5.4 ps. Each fit keeps its step and the refdtc fit its 2 ns period (runs of the fits alone at 48237d5).
+- **Longer time steps in the TDC, ring, divider and refdtc fits.** At tt the tdc_fit deck with a 10 ps maximum step moved the step by +0.45 %, CKR by +2.6 ps and a bin by 0.59 ps, and with 4 ps by +0.06 %, 0.3 ps and 0.085 ps for about 5 s less CPU. The ring at 20 ps read its periods 1.25 % long. The divider fit at 25 steps a DCO period moved the delay by +1.26 ps and still took about 80 % of the CPU, because the solver cuts its steps at the edges anyway. The refdtc fit with a 1.2 ns reference period instead of 2 ns held its delays within 0.007 ps at tt and fast, but at slow the delays of codes 9 to 15 came out up to 0.53 ps short, most likely because the cell had not settled from the previous edge. At tt 1 ns moved a delay by 0.069 ps and 0.6 ns by 5.4 ps. Each fit keeps its step and the refdtc fit its 2 ns period (runs of the fits alone at 48237d5).
 - **TDC fit stop sized from the corner.** The thermometer outputs resolved 1.55 ns after the launch at tt and 2.31 ns at slow, so a stop sized from the corner would save about 250 of 1,350 time points at tt with little room for a flop nearer metastability in a mismatch sample. The run keeps 2.5 ns after the launch at every corner, and an output left between 10 % and 90 % of vdd at the end now fails the fit instead of being read as a code.
 
 ## Verification runs
