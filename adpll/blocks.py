@@ -97,11 +97,18 @@ def timed(log, label, work):
     return value
 
 
-def fit_steps(bench, band, log, states):
+def fit_steps(bench, band, log, states, bias):
     # The table's warm-up at the step code is the very deck that the fine steps would warm up.
     state = states.get((STEP_COARSE, STEP_BASE))
     return timed(log, f"fit dco_{band} fine steps",
-                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state))
+                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state, bias))
+
+
+def fit_bias(bench, band, log):
+    """Norton equivalent of the bias outputs that the band's table and step decks take."""
+    bias = timed(log, f"fit dco_{band} bias equivalent", lambda: dco_table.bias_equivalent(bench, band))
+    log(f"dco_{band}: bias equivalent, {bias}")
+    return bias
 
 
 def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False):
@@ -116,12 +123,13 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False):
     for band in ("lb", "hb"):
         moving = band in fine_bands
         states, done = {}, {}
+        bias = fit_bias(bench, band, log)
         runs = dco_table.bank_runs() if whole_runs and not moving else None
         tables[band] = timed(log, f"fit dco_{band} table", lambda: dco_table.fit_band(
-            bench, band, log, fine_curve=moving, states=states, runs=runs, done=done)[0])
-        bands[band] = {"states": states, "done": done}
+            bench, band, log, fine_curve=moving, states=states, runs=runs, done=done, bias=bias)[0])
+        bands[band] = {"states": states, "done": done, "bias": bias}
         if moving:
-            steps[band] = fit_steps(bench, band, log, states)
+            steps[band] = fit_steps(bench, band, log, states, bias)
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -153,8 +161,8 @@ def finish_band(bench, blocks, band, log):
     if work is None or not set(dco_table.bank_runs()) <= set(work["done"]):
         raise BenchError(f"the dco_{band} table was not fitted from whole runs, so it cannot be finished")
     table = timed(log, f"fit dco_{band} table, the rest", lambda: dco_table.fit_band(
-        bench, band, log, states=work["states"], done=work["done"])[0])
-    steps = fit_steps(bench, band, log, work["states"])
+        bench, band, log, states=work["states"], done=work["done"], bias=work["bias"])[0])
+    steps = fit_steps(bench, band, log, work["states"], work["bias"])
     params = replace(blocks.params, dco=dict(blocks.params.dco, **{band: table}),
                      fine_steps=dict(blocks.params.fine_steps, **{band: steps}))
     return replace(blocks, params=params)

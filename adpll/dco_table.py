@@ -1,6 +1,8 @@
 """Frequency of one DCO at every coarse and fine code, from a few simulated points."""
 
 import math
+import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -236,10 +238,114 @@ def settled_period(edges, start, cycles=WINDOW_CYCLES, limit=SETTLED):
     return float(last)
 
 
-def band_deck(bench, band, points, rest, steps=None):
-    """DCOs of one band at the given codes, each fed from a bias cell output and loaded by a dcomux.
+# BIAS EQUIVALENT
+# The bias cell takes about half of each time step of a one-DCO deck and only sets two DC currents,
+# so the warm-ups and runs of the fits feed the DCO and its mux from each output's Norton equivalent:
+# the current at the pin voltage of a powered-up deck, the output conductance (to vcc, as the
+# mirror's drain is) and the output capacitance. The power-ups keep the cell (warm_state). The
+# current source scales with vcc, so the deck also stays sane on a supply ramp.
+BIAS_CODE = (16, MID_FINE)
+BIAS_LOADS = {"dco": 0, "mux": 4}       # bias outputs of the first DCO and its mux
+PROBE_LOW_HZ = 1e3
+PROBE_HIGH_HZ = 1e8
+
+
+@dataclass(frozen=True)
+class BiasOutput:
+    current: float          # A into the pin at voltage
+    voltage: float
+    conductance: float
+    capacitance: float
+
+
+@dataclass(frozen=True)
+class BiasEquivalent:
+    vcc: float
+    outputs: dict           # load name to BiasOutput
+
+    def lines(self, node, load, tag):
+        """Current source, conductance and capacitance of one output, as deck lines."""
+        output = self.outputs[load]
+        scale = (output.current - output.conductance * (self.vcc - output.voltage)) / self.vcc
+        return [f"gbias{tag} vcc {node} vcc 0 {scale:.6e}",
+                f"rbias{tag} vcc {node} {1 / output.conductance:.6e}",
+                f"cbias{tag} {node} 0 {output.capacitance:.6e}"]
+
+    def figures(self):
+        return {load: vars(output) for load, output in self.outputs.items()}
+
+    def __str__(self):
+        return ", ".join(f"{load} {output.current * 1e6:.3f} uA at {output.voltage:.3f} V, "
+                         f"{output.conductance * 1e9:.1f} nS, {output.capacitance * 1e15:.2f} fF"
+                         for load, output in self.outputs.items())
+
+
+def bias_equivalent(bench, band):
+    """Norton equivalent of the bias outputs that feed one DCO of the band and its mux.
+
+    The pin voltages come from a power-up of the one-DCO deck with the bias cell, and the cell
+    alone, its outputs held at those voltages, gives each current by an operating point and each
+    conductance and capacitance by a small-signal run.
+    """
+    from adpll.bench_env import BenchError
+    from adpll.deck import power_up, run
+
+    state = power_up(bench, band_deck(bench, band, [BIAS_CODE], rest=True), f"dco_{band}_bias_power_up")
+    voltages = {}
+    for load, unit in BIAS_LOADS.items():
+        match = re.search(rf"^\.ic v\(ib0_{unit}\)=(\S+)$", state, re.MULTILINE)
+        if not match:
+            raise BenchError(f"dco_{band} bias power-up: no voltage at bias output {unit}")
+        voltages[load] = float(match.group(1))
+
+    outputs = " ".join(f"ib{unit}" for unit in range(8))
+    lines = [f"bias outputs of dco_{band} at {bench.corner}", bench.includes(), "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+             f"xbias vdd {outputs} vcc 0 bias"]
+    for unit in range(8):
+        load = next((name for name, used in BIAS_LOADS.items() if used == unit), None)
+        if load is None:
+            lines.append(f"rspare{unit} ib{unit} vcc 1")
+        else:
+            lines.append(f"vload{unit} ib{unit} 0 dc {voltages[load]:.6f} ac 0")
+    control = [".control", "set num_threads=1", "op"]
+    for unit in BIAS_LOADS.values():
+        control += [f"let current = i(vload{unit})", f"echo bias_current {unit} $&current"]
+    for unit in BIAS_LOADS.values():
+        control += [f"alter @vload{other}[acmag]={int(other == unit)}" for other in BIAS_LOADS.values()]
+        control += [f"ac lin 1 {PROBE_LOW_HZ:g} {PROBE_LOW_HZ:g}", f"let conductance = -real(i(vload{unit}))",
+                    f"echo bias_conductance {unit} $&conductance",
+                    f"ac lin 1 {PROBE_HIGH_HZ:g} {PROBE_HIGH_HZ:g}", f"let susceptance = -imag(i(vload{unit}))",
+                    f"echo bias_capacitance {unit} $&susceptance"]
+    control += ["quit", ".endc", ".end"]
+    name = f"dco_{band}_bias_equivalent"
+    log, _ = run(bench, "\n".join(lines + control) + "\n", name)
+    text = log.read_text()
+
+    def figure(kind, unit):
+        found = re.findall(rf"^bias_{kind} {unit} (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{name}: {len(found)} figures of the {kind} of output {unit}, 1 expected")
+        try:
+            return float(found[0])
+        except ValueError:
+            raise BenchError(f"{name}: the {kind} of output {unit} reads {found[0]!r}") from None
+
+    result = {}
+    for load, unit in BIAS_LOADS.items():
+        output = BiasOutput(figure("current", unit), voltages[load], figure("conductance", unit),
+                            figure("capacitance", unit) / (2 * math.pi * PROBE_HIGH_HZ))
+        if not (output.current > 0 and output.conductance > 0 and output.capacitance > 0):
+            raise BenchError(f"{name}: output {unit} gives {output}, which is no current source")
+        result[load] = output
+    return BiasEquivalent(bench.vcc, result)
+
+
+def band_deck(bench, band, points, rest, steps=None, bias=None):
+    """DCOs of one band at the given codes, each loaded by a dcomux and fed by the bias cell.
 
     steps, from dco_sweep.pin_steps, makes the code pins of the first DCO follow its level points.
+    bias, a BiasEquivalent, feeds each DCO and mux from its own Norton equivalent instead of a
+    bias cell output.
     """
     from adpll.deck import block_levels
 
@@ -260,7 +366,10 @@ def band_deck(bench, band, points, rest, steps=None):
                     lines.append(f"r{pin} {'vdd' if (bits >> bit) & 1 else '0'} {pin} {DRIVE_OHMS}")
                 pins.append(pin)
         group, unit = divmod(index, 4)
-        if unit == 0:
+        if bias is not None:
+            lines += bias.lines(f"ib{group}_{unit}", "dco", f"{index}d")
+            lines += bias.lines(f"ib{group}_{unit + 4}", "mux", f"{index}m")
+        elif unit == 0:
             outputs = " ".join(f"ib{group}_{slot}" for slot in range(8))
             lines.append(f"xbias{group} vdd {outputs} vcc 0 bias")
         mux = f"p{index} n{index} vcc vcc" if band == "lb" else f"vcc vcc p{index} n{index}"
@@ -272,20 +381,41 @@ def band_deck(bench, band, points, rest, steps=None):
             f"xwmp{index} mp{index} 0 cparasitic c=15f",
             f"xwmn{index} mn{index} 0 cparasitic c=15f",
         ]
-    for index in range(len(points), 4 * math.ceil(len(points) / 4)):
-        group, unit = divmod(index, 4)
-        lines.append(f"rspare{index}d ib{group}_{unit} vcc 1")
-        lines.append(f"rspare{index}m ib{group}_{unit + 4} vcc 1")
+    if bias is None:
+        for index in range(len(points), 4 * math.ceil(len(points) / 4)):
+            group, unit = divmod(index, 4)
+            lines.append(f"rspare{index}d ib{group}_{unit} vcc 1")
+            lines.append(f"rspare{index}m ib{group}_{unit + 4} vcc 1")
     return "\n".join([bench.includes(), block_levels()] + lines) + "\n"
 
 
-def warm_state(bench, band, code, name):
-    """Node voltages of one DCO of the band at a code after its start-up, as .ic lines."""
+def warm_state(bench, band, code, name, bias=None):
+    """Node voltages of one DCO of the band at a code after its start-up, as .ic lines.
+
+    The power-up always runs on the bias cell and only the warm-up takes bias. The DAC's vbn
+    filter charges over microseconds from the cell's slow start, and it was 7 mV apart at the end
+    of a power-up on the equivalent (lb, tt), which moved the ends of the bank by 2 %.
+    """
     from adpll.deck import power_up, ring_kick, warm_up
 
     state = power_up(bench, band_deck(bench, band, [code], rest=True), f"{name}_power_up")
+    if bias is not None:
+        state = without_bias_cell(state)
     state += ring_kick("xdco0", 0)
-    return warm_up(bench, band_deck(bench, band, [code], rest=False), state, f"{name}_warm_up", WARM_UP_S)
+    return warm_up(bench, band_deck(bench, band, [code], rest=False, bias=bias), state, f"{name}_warm_up", WARM_UP_S)
+
+
+def without_bias_cell(state):
+    """.ic lines of a one-DCO deck less the nodes that its bias equivalent does not hold."""
+    kept = {f"ib0_{unit}" for unit in BIAS_LOADS.values()}
+    lines = []
+    for line in state.splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\)=", line)
+        node = match.group(1) if match else ""
+        if node.startswith("xbias") or (re.fullmatch(r"ib\d+_\d+", node) and node not in kept):
+            continue
+        lines.append(line)
+    return "".join(line + "\n" for line in lines)
 
 
 def nearest_warm(point):
@@ -345,7 +475,7 @@ def sweep_frequencies(edges, codes, hold_times, settles, fastest):
     return dco_sweep.read_holds(codes, hold_times, read)
 
 
-def fit_run(bench, band, codes, name, state, warm, limits):
+def fit_run(bench, band, codes, name, state, warm, limits, bias=None):
     """Settled frequency of one band's DCO at each code of a run, started from the warm state.
 
     limits gives the slowest and fastest expected frequency at each code. The least period sets the
@@ -364,7 +494,7 @@ def fit_run(bench, band, codes, name, state, warm, limits):
         settles = settle_times(warm, codes, retry)
         hold_times = sweep_holds(periods, settles)
         steps = dco_sweep.pin_steps(codes, hold_times, PINS, dco_sweep.code_levels)
-        text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, [codes[0]], False, steps)}{state}"
+        text = f"dco table of {band} at {bench.corner}\n{band_deck(bench, band, [codes[0]], False, steps, bias)}{state}"
         control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                    "save v(p0) v(n0)", f"tran {step:.4e} {sum(hold_times):.4e} 0 {step:.4e}",
                    f"wrdata {label}.dat v(p0) v(n0)", "quit", ".endc", ".end"]
@@ -392,7 +522,7 @@ def run_limits(slow_ends, coarse):
     return 1 / (period * (1 + RUN_MARGIN)), (1 + RUN_MARGIN) * (1 + FINE_SPAN) / period
 
 
-def fit_band(bench, band, log=print, fine_curve=True, states=None, runs=None, done=None):
+def fit_band(bench, band, log=print, fine_curve=True, states=None, runs=None, done=None, bias=None):
     """The band's table from sample_points(fine_curve), one DCO a run, each run from a warm state.
 
     runs, band_runs(fine_curve) unless given, start with the run of the fine-0 ends of the bank,
@@ -407,13 +537,13 @@ def fit_band(bench, band, log=print, fine_curve=True, states=None, runs=None, do
     done = {} if done is None else done
     made = [run for run in runs if run not in done]
     for code in sorted({nearest_warm(run[0]) for run in made} - set(states)):
-        states[code] = warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}")
+        states[code] = warm_state(bench, band, code, f"dco_{band}_warm_{code[1]}", bias)
     fastest, slowest = band_limits(bench.corner, band)
     ends, *others = runs
     if ends not in done:
         warm = nearest_warm(ends[0])
         done[ends] = fit_run(bench, band, ends, f"dco_{band}_ends", states[warm], warm,
-                             [(slowest, fastest)] * len(ends))
+                             [(slowest, fastest)] * len(ends), bias)
     slow_ends = {coarse: done[ends][(coarse, 0)] for coarse in CURVE_COARSE}
     for codes in others:
         if codes in done:
@@ -421,7 +551,7 @@ def fit_band(bench, band, log=print, fine_curve=True, states=None, runs=None, do
         warm = nearest_warm(codes[0])
         name = f"dco_{band}_{codes[0][0]}_{codes[0][1]}" + ("_sweep" if len(codes) > 1 else "")
         done[codes] = fit_run(bench, band, codes, name, states[warm], warm,
-                              [run_limits(slow_ends, coarse) for coarse, _ in codes])
+                              [run_limits(slow_ends, coarse) for coarse, _ in codes], bias)
     measured = {}
     for codes in runs:
         measured |= done[codes]

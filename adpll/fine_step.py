@@ -148,7 +148,7 @@ def step_deck(text, holds, codes):
     return "\n".join(kept) + "\n"
 
 
-def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, state=None):
+def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, state=None, bias=None):
     """Excess phase of each step of one DCO of the band through the codes, from a warm state.
 
     state, .ic lines of a warm-up at (coarse, codes[0]), spares the run its own warm-up.
@@ -162,11 +162,11 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, st
         raise BenchError(f"fine codes {codes} out of range")
     holds = list(holds) if holds is not None else [FIRST_HOLD_S] + [HOLD_S] * (len(codes) - 1)
     if state is None:
-        state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm")
+        state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm", bias)
     fastest, _ = dco_table.band_limits(bench.corner, band)
     step = 1 / (dco_table.STEPS_PER_PERIOD * fastest)
     stop = float(np.sum(holds))
-    body = step_deck(dco_table.band_deck(bench, band, [(coarse, codes[0])], rest=False), holds, codes)
+    body = step_deck(dco_table.band_deck(bench, band, [(coarse, codes[0])], rest=False, bias=bias), holds, codes)
     control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(p0) v(n0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.dat v(p0) v(n0)",
                "quit", ".endc", ".end"]
@@ -179,10 +179,10 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, st
         raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None
 
 
-def fit_bits(bench, band, coarse, base, log=print, state=None):
+def fit_bits(bench, band, coarse, base, log=print, state=None, bias=None):
     """FineSteps of one band from the toggle of each bit of the base code."""
     codes, holds, settles = bit_codes(base)
-    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles, state)
+    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles, state, bias)
     result = from_bit_steps(base, steps)
     log(f"dco_{band}: fine bit steps at coarse {coarse} around {base}, rise "
         f"{np.round(result.rise * 1e12, 2).tolist()} ps, fall {np.round(result.fall * 1e12, 2).tolist()} ps of advance")

@@ -24,11 +24,11 @@ class FakeRuns:
         self.shared = shared
         self.made, self.warmed = [], []
 
-    def warm_state(self, bench, band, code, name):
+    def warm_state(self, bench, band, code, name, bias=None):
         self.warmed.append(code)
         return f"warm {band} {code}"
 
-    def fit_run(self, bench, band, codes, name, state, warm, limits):
+    def fit_run(self, bench, band, codes, name, state, warm, limits, bias=None):
         assert state == f"warm {band} {warm}"
         self.made.append(tuple(codes))
         values = {}
@@ -106,15 +106,15 @@ def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
     steps = fine_step.FineSteps(np.full(8, -1e-12), np.full(8, 1e-12))
     asked = []
 
-    def fit_bits(bench, band, coarse, base, log, state):
-        asked.append((band, coarse, base, state))
+    def fit_bits(bench, band, coarse, base, log, state, bias):
+        asked.append((band, coarse, base, state, bias))
         return steps
 
     monkeypatch.setattr(fine_step, "fit_bits", fit_bits)
     whole, _ = dco_table.fit_band(BENCH, "hb", log=quiet)
     tables, bands = {}, {}
     for band in ("lb", "hb"):
-        bands[band] = {"states": {}, "done": {}}
+        bands[band] = {"states": {}, "done": {}, "bias": None}
         tables[band] = dco_table.fit_band(BENCH, band, log=quiet, fine_curve=False,
                                           runs=dco_table.bank_runs(), **bands[band])[0]
     fitted = blocks.Blocks(params(dco=tables), {"step": 35e-12}, {"delay": 1e-9}, bands)
@@ -123,13 +123,13 @@ def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
     assert np.array_equal(finished.params.dco["hb"].table, whole.table)
     assert finished.params.dco["lb"] is tables["lb"]
     assert finished.params.fine_steps == {"hb": steps}
-    assert asked == [("hb", 16, 128, bands["hb"]["states"][(16, 128)])]
+    assert asked == [("hb", 16, 128, bands["hb"]["states"][(16, 128)], None)]
     assert fitted.params.fine_steps == {} and isinstance(fitted.params.dco["hb"], BankTable)
     assert blocks.finish_band(BENCH, finished, "hb", log=quiet) is finished
 
 
 def test_finish_band_refuses_a_band_from_cut_runs(runs):
-    bands = {band: {"states": {}, "done": {}} for band in ("lb", "hb")}
+    bands = {band: {"states": {}, "done": {}, "bias": None} for band in ("lb", "hb")}
     tables = {band: dco_table.fit_band(BENCH, band, log=quiet, fine_curve=False, **bands[band])[0]
               for band in ("lb", "hb")}
     fitted = blocks.Blocks(params(dco=tables), {}, {}, bands)

@@ -213,3 +213,51 @@ def test_sweep_deck_drives_the_code_pins_in_turn(tmp_path):
     assert "vf7_0 sf7_0 0 pwl(0.00000e+00 1.2)" in lines
     assert sum(line.startswith("xdco") for line in lines) == 1
     assert not any(line.startswith("rc1_0 0 ") for line in lines)
+
+
+def equivalent():
+    return dco_table.BiasEquivalent(1.5, {
+        "dco": dco_table.BiasOutput(current=20e-6, voltage=0.46, conductance=0.4e-6, capacitance=13.5e-15),
+        "mux": dco_table.BiasOutput(current=21e-6, voltage=0.57, conductance=0.5e-6, capacitance=14e-15),
+    })
+
+
+def test_equivalent_deck_feeds_the_dco_and_mux_from_sources(tmp_path):
+    from adpll import bench_env
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=1.5\n")
+    netlist.write_text("* cells\n")
+    bench = bench_env.from_environment("dco_table", header, netlist, tmp_path / "run", environ={})
+    cell = dco_table.band_deck(bench, "lb", [(16, 128)], False).splitlines()
+    lines = dco_table.band_deck(bench, "lb", [(16, 128)], False, bias=equivalent()).splitlines()
+    def bias_cells(deck):
+        return [line for line in deck if line.startswith("x") and line.split()[-1] == "bias"]
+
+    assert len(bias_cells(cell)) == 1
+    assert bias_cells(lines) == []
+    assert not any(line.startswith("rspare") for line in lines)
+
+    # 20 uA at 0.46 V less 0.4 uS over the 1.04 V to vcc, as a share of vcc
+    assert "gbias0d vcc ib0_0 vcc 0 1.305600e-05" in lines
+    assert "rbias0d vcc ib0_0 2.500000e+06" in lines
+    assert "cbias0d ib0_0 0 1.350000e-14" in lines
+    assert "gbias0m vcc ib0_4 vcc 0 1.369000e-05" in lines
+    assert "rbias0m vcc ib0_4 2.000000e+06" in lines
+    assert "cbias0m ib0_4 0 1.400000e-14" in lines
+    assert any(line.startswith("xdco0 ") and " ib0_0 " in line for line in lines)
+    assert any(line.startswith("xmux0 ") and " ib0_4 " in line for line in lines)
+    assert [line for line in lines if not line.startswith(("gbias", "rbias", "cbias"))] == \
+        [line for line in cell if line not in bias_cells(cell) and not line.startswith("rspare")]
+
+
+def test_equivalent_current_at_the_pin_voltage():
+    bias = equivalent()
+    for load, output in bias.outputs.items():
+        scale = float(bias.lines("n", load, "0")[0].split()[-1])
+        assert scale * bias.vcc + output.conductance * (bias.vcc - output.voltage) == pytest.approx(output.current)
+
+
+def test_equivalent_state_drops_the_bias_cell():
+    state = ".ic v(xbias0.nb)=0.7\n.ic v(ib0_0)=0.46\n.ic v(ib0_1)=1.5\n.ic v(ib0_4)=0.57\n.ic v(xdco0.vbn)=0.45\n"
+    assert dco_table.without_bias_cell(state) == ".ic v(ib0_0)=0.46\n.ic v(ib0_4)=0.57\n.ic v(xdco0.vbn)=0.45\n"

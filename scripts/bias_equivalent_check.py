@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""DCO table points and fine bit steps of both bands at one corner, with the bias cell or its equivalent."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from adpll import bench_env, blocks, dco_table, deck, fine_step  # noqa: E402
+
+CORNERS = {
+    "tt": ("tt", "typ", "typ", "typ", "tt", 27, 1.2, 1.5),
+    "slow": ("ss", "wcs", "wcs", "wcs", "ss", 125, 1.14, 1.425),
+    "fast": ("ff", "bcs", "bcs", "bcs", "ff", -40, 1.26, 1.575),
+}
+
+POINT_LIMIT = 1e-3
+STEP_LIMIT_PS = 0.1
+STEP_LIMIT_SHARE = 0.05
+
+
+def header_text(corner):
+    mos, res, cap, hbt, dio, temp, vdd, vcc = CORNERS[corner]
+    models = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"* {corner}", f".lib {models}/cornerMOSlv.lib mos_{mos}", f".lib {models}/cornerMOShv.lib mos_{mos}",
+             f".lib {models}/cornerRES.lib res_{res}", f".lib {models}/cornerCAP.lib cap_{cap}",
+             f".lib {models}/cornerHBT.lib hbt_{hbt}", f".lib {models}/cornerDIO.lib dio_{dio}",
+             f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {temp}",
+             f".param vdd={vdd}", f".param vcc={vcc}"]
+    return "\n".join(lines) + "\n"
+
+
+def compare(folder, corner):
+    """Each table point and bit step on the equivalent against the bias cell, and the CPU of each."""
+    cell, equivalent = (json.loads((folder / f"{corner}_{source}" / "figures.json").read_text())
+                        for source in ("cell", "equivalent"))
+    misses = 0
+    for band in ("lb", "hb"):
+        old, new = cell["bands"][band], equivalent["bands"][band]
+        print(f"{corner} {band}: table {old['table_cpu_s']:.1f} s CPU on the cell, {new['table_cpu_s']:.1f} s on the "
+              f"equivalent, steps {old['steps_cpu_s']:.1f} and {new['steps_cpu_s']:.1f} s")
+        for point in sorted(old["points"], key=lambda text: tuple(int(part) for part in text.split(","))):
+            error = new["points"][point] / old["points"][point] - 1
+            missed = abs(error) > POINT_LIMIT
+            misses += missed
+            print(f"  point {point:>7}: {old['points'][point] / 1e9:.5f} GHz, {error * 100:+.4f} %"
+                  f"{'  MISS' if missed else ''}")
+        for kind in ("rise_ps", "fall_ps"):
+            for bit, (before, after) in enumerate(zip(old[kind], new[kind])):
+                limit = max(STEP_LIMIT_PS, STEP_LIMIT_SHARE * abs(before))
+                missed = abs(after - before) > limit
+                misses += missed
+                print(f"  {kind[:4]} bit {bit}: {before:+.3f} ps, {after - before:+.3f} ps"
+                      f"{'  MISS' if missed else ''}")
+    print(f"{corner}: {misses} misses")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("source", choices=("cell", "equivalent", "compare"))
+    parser.add_argument("--out", default="build/bias_check")
+    args = parser.parse_args()
+    if args.source == "compare":
+        sys.exit(1 if compare(ROOT / args.out, args.corner) else 0)
+
+    workdir = (ROOT / args.out / f"{args.corner}_{args.source}").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    _, netlist = deck.standalone(workdir / "cells")
+    header = workdir / "header.spice"
+    header.write_text(header_text(args.corner))
+    environ = {"SIGNOFF_CORNER": args.corner}
+    bench = bench_env.from_environment("bias_check", header, netlist, workdir, environ)
+
+    figures = {"corner": args.corner, "source": args.source, "bands": {}}
+    for band in ("lb", "hb"):
+        bias = None
+        if args.source == "equivalent":
+            bias = blocks.timed(print, f"bias equivalent {band}", lambda: dco_table.bias_equivalent(bench, band))
+            print(f"{band}: {bias}", flush=True)
+        states = {}
+        before = bench_env.cpu_seconds()
+        _, points = dco_table.fit_band(bench, band, states=states, bias=bias)
+        table_cpu = bench_env.cpu_seconds() - before
+        before = bench_env.cpu_seconds()
+        steps = fine_step.fit_bits(bench, band, blocks.STEP_COARSE, blocks.STEP_BASE,
+                                   state=states[(blocks.STEP_COARSE, blocks.STEP_BASE)], bias=bias)
+        steps_cpu = bench_env.cpu_seconds() - before
+        figures["bands"][band] = {
+            "points": {f"{coarse},{fine}": value for (coarse, fine), value in points.items()},
+            "rise_ps": (steps.rise * 1e12).tolist(), "fall_ps": (steps.fall * 1e12).tolist(),
+            "table_cpu_s": table_cpu, "steps_cpu_s": steps_cpu,
+            "bias": None if bias is None else bias.figures(),
+        }
+        print(f"{band}: table {table_cpu:.1f} s CPU, steps {steps_cpu:.1f} s CPU", flush=True)
+    (workdir / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
