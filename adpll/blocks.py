@@ -111,8 +111,11 @@ def fit_bias(bench, band, log):
     return bias
 
 
-def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False):
+def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent=True):
     """Every block fit at the bench's corner, and the model's parameters made from them.
+
+    With equivalent the DCO fits take the bias cell's Norton equivalent (dco_table.bias_equivalent),
+    and without it the bias cell itself.
 
     A band left out of fine_bands is fitted at fine 128 only and gets no fine steps, for a model
     run that never moves its fine code. With whole_runs its points at fine 128 come from the runs
@@ -123,7 +126,7 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False):
     for band in ("lb", "hb"):
         moving = band in fine_bands
         states, done = {}, {}
-        bias = fit_bias(bench, band, log)
+        bias = fit_bias(bench, band, log) if equivalent else None
         runs = dco_table.bank_runs() if whole_runs and not moving else None
         tables[band] = timed(log, f"fit dco_{band} table", lambda: dco_table.fit_band(
             bench, band, log, fine_curve=moving, states=states, runs=runs, done=done, bias=bias)[0])
@@ -168,6 +171,6 @@ def finish_band(bench, blocks, band, log):
     return replace(blocks, params=params)
 
 
-def fit_params(bench, log, fine_bands=("lb", "hb")):
+def fit_params(bench, log, fine_bands=("lb", "hb"), equivalent=True):
     """The model's parameters from the block fits at the bench's corner."""
-    return fit_blocks(bench, log, fine_bands).params
+    return fit_blocks(bench, log, fine_bands, equivalent=equivalent).params

@@ -31,7 +31,9 @@ def measure(bench, started):
     work = Path(bench.workdir) / "cosim"
 
     # BLOCK FITS FOR CALIBRATION AT N = 32 (transistors)
-    params = blocks.fit_params(bench, log, fine_bands=(FINE_BAND,))
+    # The DCO fits keep the bias cell here. Mismatch is drawn in netlist order, so a deck without the
+    # cell draws other DCO devices than the power-up that its warm state comes from.
+    params = blocks.fit_params(bench, log, fine_bands=(FINE_BAND,), equivalent=False)
     log(f"block fits: {(time.time() - started) / 60:.1f} min")
 
     # CALIBRATION AND LOCK AT N = 32 (model with the RTL, noiseless)

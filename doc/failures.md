@@ -146,7 +146,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Time step shared across codes.** Points read at another code's time step read up to 0.05 % fast (coarse 31 at the time step of coarse 8). Points share a run only where their own time steps differ by less than 3 %.
 - **Fine 255 read on a slow tail.** The per-point table read fine 255 between 6 and 16 ns after the step, while the DAC's starved side still moved. A warm state at (16, 255) settles it, and the table's fine-255 points moved by +0.03 to +0.07 %.
 - **Cut bank runs for the loop bench's band choice.** Fitting both banks from the cut runs of a fine-128-only fit, as the jitter bench does for its low band, was dropped before it was run. Those runs read coarse 1 at fine 128 right after coarse 0 at fine 128 instead of after fine 192, so the unchosen band's column would differ from the whole fit's, and because the model carries the DCO phase from one band's counts into the next, the later counts, the lock code and the gains could move. The banks are fitted from the whole runs that hold their fine-128 points instead, which reproduce those points bit for bit (loop bench fits and calibration at tt, branch run of e6ad797 against the whole fit).
-- **Bias equivalent in the power-up.** The table and step fits feed the DCO and its mux from the bias cell's Norton equivalent. With the equivalent in the power-up as well, the DAC's vbn ended the 500 ns power-up 7 mV above the bias cell deck's (0.4586 against 0.4516 V, lb at tt), because the equivalent's current rises with vcc while the cell starts later and vbn charges through its 3 MOhm filter for microseconds. The low band's bank ends then read 2.0 % and 1.9 % fast. The power-up now keeps the bias cell and only the warm-ups and runs take the equivalent, and every table point then agreed within 0.01 % (the fits with the cell and with the equivalent at tt, scripts/bias_equivalent_check.py on the branch).
+- **Bias equivalent in the power-up.** The table and step fits feed the DCO and its mux from the bias cell's Norton equivalent. With the equivalent in the power-up as well, the DAC's vbn ended the 500 ns power-up 7 mV above the bias cell deck's (0.4586 against 0.4516 V, lb at tt), because the equivalent's current rises with vcc while the cell starts later and vbn charges through its 3 MOhm filter for microseconds. The low band's bank ends then read 2.0 % and 1.9 % fast. The power-up now keeps the bias cell and only the warm-ups and runs take the equivalent, and every table point then agreed within 0.01 % (the fits with the cell and with the equivalent at tt, branch run of 65a4376).
+- **Bias equivalent under mismatch (open).** The kit draws each device's mismatch in netlist order, so a deck without the bias cell ahead of its DCO draws other DCO devices than the power-up deck whose warm state it starts from (a second device ahead of a lone NMOS moved its drain current from 19.54 to 19.25 uA under mos_tt_mismatch, and one after it left the current alone). The jitter bench, whose only row is sampled, keeps the bias cell in its DCO fits. Placing the bias cell after the DCOs in every band deck, and probing it in a deck that holds the same instances ahead of it, should give the same draws, and a sampled check at tt is needed before the jitter bench takes the equivalent.
 
 ## Verification runs
 
