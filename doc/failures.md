@@ -149,6 +149,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Ring timing inside the tdc_fit run.** Running the ring after the tap capture in the tdc_fit deck was dropped before it was built. The tap arrivals need a 2 ps maximum step (see the next entry), the ring holds its frequencies only at 10 ps, and one transient has one maximum step, so the ring's 12 to 18 ns at 2 ps would cost more than its own run, whose operating point now takes about 6 s.
 - **Longer time steps in the TDC, ring, divider and refdtc fits.** At tt the tdc_fit deck with a 10 ps maximum step moved the step by +0.45 %, CKR by +2.6 ps and a bin by 0.59 ps, and with 4 ps by +0.06 %, 0.3 ps and 0.085 ps for about 5 s less CPU. The ring at 20 ps read its periods 1.25 % long. The divider fit at 25 steps a DCO period moved the delay by +1.26 ps and still took about 80 % of the CPU, because the solver cuts its steps at the edges anyway. The refdtc fit with a 1.2 ns reference period instead of 2 ns held its delays within 0.007 ps at tt and fast, but at slow the delays of codes 9 to 15 came out up to 0.53 ps short, most likely because the cell had not settled from the previous edge. At tt 1 ns moved a delay by 0.069 ps and 0.6 ns by 5.4 ps. Each fit keeps its step and the refdtc fit its 2 ns period (runs of the fits alone at 48237d5).
 - **TDC fit stop sized from the corner.** The thermometer outputs resolved 1.55 ns after the launch at tt and 2.31 ns at slow, so a stop sized from the corner would save about 250 of 1,350 time points at tt with little room for a flop nearer metastability in a mismatch sample. The run keeps 2.5 ns after the launch at every corner, and an output left between 10 % and 90 % of vdd at the end now fails the fit instead of being read as a code.
+- **Bias equivalent in the power-up.** The table and step fits feed the DCO and its mux from the bias cell's Norton equivalent. With the equivalent in the power-up as well, the DAC's vbn ended the 500 ns power-up 7 mV above the bias cell deck's (0.4586 against 0.4516 V, lb at tt), because the equivalent's current rises with vcc while the cell starts later and vbn charges through its 3 MOhm filter for microseconds. The low band's bank ends then read 2.0 % and 1.9 % fast. The power-up now keeps the bias cell and only the warm-ups and runs take the equivalent, and every table point then agreed within 0.01 % (the fits with the cell and with the equivalent at tt, branch run of 65a4376).
+- **Bias equivalent under mismatch (open).** The kit draws each device's mismatch in netlist order, so a deck without the bias cell ahead of its DCO draws other DCO devices than the power-up deck whose warm state it starts from (a second device ahead of a lone NMOS moved its drain current from 19.54 to 19.25 uA under mos_tt_mismatch, and one after it left the current alone). The jitter bench, whose only row is sampled, keeps the bias cell in its DCO fits. Placing the bias cell after the DCOs in every band deck, and probing it in a deck that holds the same instances ahead of it, should give the same draws, and a sampled check at tt is needed before the jitter bench takes the equivalent.
 
 ## Verification runs
 
