@@ -2,6 +2,7 @@
 
 import os
 import pickle
+from functools import partial
 from pathlib import Path
 
 from adpll.model import Codes
@@ -104,12 +105,51 @@ class RegisterMap:
         return value
 
 
-def unpack(value):
-    fields = {}
+def _fields():
+    shift, fields = 0, []
     for name, width in OUTPUTS:
-        fields[name] = value & ((1 << width) - 1)
-        value >>= width
-    return fields
+        fields.append((name, shift, (1 << width) - 1))
+        shift += width
+    return tuple(fields)
+
+
+FIELDS = _fields()
+CODE_FIELDS = tuple(next((shift, mask) for field, shift, mask in FIELDS if field == name) for name in Codes.names())
+
+
+def unpack(value):
+    return {name: (value >> shift) & mask for name, shift, mask in FIELDS}
+
+
+def resolved(text, cycle):
+    """The integer of a vector read as a string; an unknown or floating bit raises RuntimeError."""
+    if text.strip("01"):
+        raise RuntimeError(f"cycle {cycle}: an output of the logic is unknown ({text})")
+    return int(text, 2)
+
+
+def cycle_writes(dut):
+    """Writes of therm, ckr, fc_a and fc_b, each taking an integer.
+
+    When cocotb trusts the simulator's inertial writes (simulate() sets COCOTB_TRUST_INERTIAL_WRITES),
+    the writes are made on the simulator handles, as cocotb itself would make them, because its checks
+    on every write cost more than the write. Otherwise they go through cocotb, queued to the
+    read-write phase like every other write of the test.
+    """
+    import cocotb.handle
+
+    handles = (dut.therm, dut.ckr, dut.fc_a, dut.fc_b)
+    if not cocotb.handle._trust_inertial:
+        return tuple(partial(setattr, handle, "value") for handle in handles)
+    deposit = cocotb.handle._GPISetAction.DEPOSIT.value
+    therm, ckr, fc_a, fc_b = (handle._handle for handle in handles)
+    levels = ("0", "1")
+
+    def clock(level):
+        ckr.set_signal_val_binstr(deposit, levels[level])
+
+    return (partial(therm.set_signal_val_int, deposit), clock, partial(fc_a.set_signal_val_int, deposit),
+            partial(fc_b.set_signal_val_int, deposit))
 
 
 def rtl_sources():
@@ -196,11 +236,16 @@ class Driver(ApbMaster):
         super().__init__(dut)
         self.world = world
         self.registers = registers or RegisterMap()
-        self.timer = Timer
         self.read_only = ReadOnly
-        self.outputs = None
+        self.half = Timer(HALF_NS, "ns")
+        self.bus_setup = Timer(HALF_NS - 1, "ns")
+        self.bus_lead = Timer(1, "ns")
+        self.writes = cycle_writes(dut)
+        self.read_outputs = dut.outs._handle.get_signal_val_binstr
         self.raw = None
+        self.unpacked = None
         self.codes = None
+        self.code_cache = {}
         self.cycle = 0
         dut.ckr.value = 0
         dut.rst_n.value = 0
@@ -213,31 +258,40 @@ class Driver(ApbMaster):
         counts are written with the falling edge, half a cycle before the logic can read them.
         before_rise runs 1 ns ahead of the next rising edge, where APB inputs change.
         """
-        dut, world = self.dut, self.world
-        dut.therm.value = world.to_rising()
-        dut.ckr.value = 1
-        await self.read_only()
-        value = dut.outs.value
-        if not value.is_resolvable:
-            raise RuntimeError(f"cycle {self.cycle}: an output of the logic is unknown ({value})")
-        raw = value.to_unsigned()
+        world = self.world
+        therm, ckr, fc_a, fc_b = self.writes
+        therm(world.to_rising())
+        ckr(1)
+
+        # Nothing changes between the rising edge and the falling one, so the codes are read just
+        # before CKR falls, which saves a read-only callback every cycle.
+        await self.half
+        raw = resolved(self.read_outputs(), self.cycle)
         if raw != self.raw:
             self.raw = raw
-            self.outputs = unpack(raw)
-            self.codes = Codes(**{name: self.outputs[name] for name in Codes.names()})
+            self.unpacked = None
+            self.codes = self.code_cache.get(raw)
+            if self.codes is None:
+                self.codes = self.code_cache[raw] = Codes(*[(raw >> shift) & mask for shift, mask in CODE_FIELDS])
         world.apply(self.codes)
         world.to_falling()
-        await self.timer(HALF_NS, "ns")
-        dut.fc_a.value = world.fc_a
-        dut.fc_b.value = world.fc_b
-        dut.ckr.value = 0
+        fc_a(world.fc_a)
+        fc_b(world.fc_b)
+        ckr(0)
         if before_rise:
-            await self.timer(HALF_NS - 1, "ns")
+            await self.bus_setup
             await before_rise()
-            await self.timer(1, "ns")
+            await self.bus_lead
         else:
-            await self.timer(HALF_NS, "ns")
+            await self.half
         self.cycle += 1
+
+    @property
+    def outputs(self):
+        """The logic's outputs by name, as put out on the last rising edge."""
+        if self.unpacked is None and self.raw is not None:
+            self.unpacked = unpack(self.raw)
+        return self.unpacked
 
     async def run(self, cycles, until=None):
         """Run so many cycles, or until until(driver) holds; gives the cycles run."""
@@ -268,10 +322,7 @@ class Driver(ApbMaster):
         return outputs["pready"], outputs["pslverr"]
 
     def outputs_now(self):
-        value = self.dut.outs.value
-        if not value.is_resolvable:
-            raise RuntimeError(f"cycle {self.cycle}: an output of the logic is unknown ({value})")
-        return unpack(value.to_unsigned())
+        return unpack(resolved(self.read_outputs(), self.cycle))
 
     async def write(self, register, **fields):
         """Write fields of a register by name; fields left out are written as 0."""
@@ -312,7 +363,9 @@ def simulate(jobs, workdir, test_module="adpll.cosim_cases", seed=1, paths=()):
     log = workdir / "cocotb.log"
     runner.build(sources=[*rtl_sources(), wrapper], hdl_toplevel=TOP, build_dir=build, always=True,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=workdir / "iverilog.log")
+    # Writes reach Icarus when made, without a read-write callback for each time step.
     environment = {"MODEL_JOBS": str(job_file), "MODEL_RESULTS": str(result_file),
+                   "COCOTB_TRUST_INERTIAL_WRITES": "1",
                    "PYTHONPATH": os.pathsep.join([str(ROOT), *map(str, paths), os.environ.get("PYTHONPATH", "")])}
     xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
                       extra_env=environment, seed=seed, results_xml=str(workdir / "results.xml"), log_file=log)

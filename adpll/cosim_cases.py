@@ -1,5 +1,6 @@
 """cocotb test of the model bench: lock, bandwidth, phase margin and jitter cases on the RTL."""
 
+import functools
 import importlib
 import math
 import os
@@ -16,6 +17,7 @@ from adpll import cosim, loop_analysis
 from adpll.model import World
 
 POLL_READS = 400
+TONE_BLOCK = 1024
 
 
 def world_for(jobs, case):
@@ -26,13 +28,23 @@ def world_for(jobs, case):
     return kind(jobs["params"], seed=case.get("seed", 1), **case.get("world_args", {}))
 
 
-def tone_sum(tones, amplitude, start, t_ref):
-    """Cycle index to the sum of (frequency, phase) tones of one amplitude, from cycle start."""
+def tone_sum(tones, amplitude, start, t_ref, block=TONE_BLOCK):
+    """Cycle index to the sum of (frequency, phase) tones of one amplitude, from cycle start.
+
+    The sums are made for a block of cycles at a time, with the same operations in the same order
+    as for one cycle alone, so that each is the same to the bit.
+    """
     frequencies = np.array([frequency for frequency, _ in tones])
     phases = np.array([phase for _, phase in tones])
+    made = {"first": None, "sums": None}
 
     def value(cycle):
-        return amplitude * float(np.sum(np.sin(2 * math.pi * frequencies * (cycle - start) * t_ref + phases)))
+        first = made["first"]
+        if first is None or not first <= cycle < first + block:
+            first = made["first"] = cycle
+            offsets = np.arange(cycle, cycle + block) - start
+            made["sums"] = np.sin(2 * math.pi * frequencies * offsets[:, None] * t_ref + phases).sum(axis=1)
+        return amplitude * float(made["sums"][cycle - first])
     return value
 
 
@@ -122,9 +134,15 @@ async def tone_runs(driver, settings, plan):
 def record_tones(kind, frequencies, cycles, t_ref):
     """(kind, frequency, phase) of tones near frequencies, on whole periods of the record and clear
     of each other's harmonics and low-order products, with phases that keep their sum's peak low."""
+    return list(_record_tones(kind, tuple(frequencies), cycles, t_ref))
+
+
+@functools.lru_cache(maxsize=32)
+def _record_tones(kind, frequencies, cycles, t_ref):
+    # Kept because every ratio's case of a bench plans the same records.
     bins = loop_analysis.clear_bins(tuple(frequency * cycles * t_ref for frequency in frequencies), cycles)
     phases, _ = loop_analysis.crest_phases(bins, cycles)
-    return [(kind, value / (cycles * t_ref), float(phase)) for value, phase in zip(bins, phases)]
+    return tuple((kind, value / (cycles * t_ref), float(phase)) for value, phase in zip(bins, phases))
 
 
 def response_plan(settings, t_ref):

@@ -1,6 +1,7 @@
 """Edge-by-edge model of the analog side of the ADPLL, stepped once a reference cycle."""
 
 import math
+from bisect import bisect_right
 from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
@@ -180,6 +181,7 @@ class World:
         self.codes = Codes()
         self.bias_since = None
         self.taps = params.taps
+        self.tap_list = self.taps.tolist()
 
         # DIVIDER
         self.mode = "load"                  # load (restart high), release (retiming), closed
@@ -323,6 +325,24 @@ class World:
             high |= (taps >= rise) & (taps < rise + self.params.div_high_s)
         return high
 
+    def _word(self, sample):
+        """The word of _therm(sample) as an integer, tap 0 in bit 0.
+
+        The taps are reached in order, so the high taps of each divider pulse are a run whose ends
+        are found by bisection. Each end compares the same differences as _therm, negated so that
+        they rise with the tap, which keeps the word exactly that of _therm.
+        """
+        word = 0
+        if self.div_rises:
+            sample = float(sample)
+            lags = [tap - sample for tap in self.tap_list]
+            for rise in self.div_rises:
+                first = bisect_right(lags, -(rise + self.params.div_high_s))
+                last = bisect_right(lags, -rise)
+                if last > first:
+                    word |= (1 << last) - (1 << first)
+        return word
+
     # CYCLE
 
     def to_rising(self):
@@ -337,15 +357,14 @@ class World:
         sample = reference + delay + injected + self._jitter(params.noise.tdc_rms_s)
         rising = reference + params.ckr_delay_s + params.refdtc_s[self.codes.dither]
         self._advance(rising)
-        high = self._therm(sample)
-        word = int(np.packbits(high[::-1]).view(">u4")[0]) if high.any() else 0
+        word = self._word(sample)
         if self.recording:
             carrier = self.ratio / params.t_ref if self.ratio else self.frequency
             self.records["ref"].append(modulation)
             self.records["inj"].append(injected)
             self.records["div"].append(self.div_rises[-1] - nominal if self.div_rises else math.nan)
             self.records["out"].append(self.time - self.phase / carrier if carrier else math.nan)
-            self.records["ones"].append(int(high.sum()))
+            self.records["ones"].append(word.bit_count())
             self.records["dither"].append(self.codes.dither)
         self.cycle += 1
         return word

@@ -309,3 +309,17 @@ def test_model_speed():
     run(world, logic, 2000)
     rate = 2000 / (time.process_time() - start)
     assert rate > 1000
+
+
+def test_word_is_the_thermometer_array():
+    bins = np.where(np.arange(32) % 3, 33e-12, 39e-12)
+    world = World(params(tdc_bins=bins))
+    rng = np.random.default_rng(7)
+    taps = 1e-6 - world.taps
+    for _ in range(2000):
+        rises = list(1e-6 - rng.uniform(-1.5e-9, 6.5e-9, rng.integers(0, 4)))
+        if rises and rng.random() < 0.3:
+            rises[0] = float(taps[rng.integers(32)])
+        world.div_rises = rises
+        high = world._therm(1e-6)
+        assert world._word(1e-6) == sum(1 << index for index in np.flatnonzero(high))

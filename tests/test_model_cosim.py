@@ -1,10 +1,13 @@
+import json
 import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from adpll import cosim
+import cosim_trace
+from adpll import cosim, cosim_cases
 from adpll.model import Noise, World
 from model_support import params
 
@@ -131,3 +134,30 @@ def test_register_map_refuses_unknown_names(register, field):
 def test_register_map_refuses_a_value_too_wide():
     with pytest.raises(RuntimeError):
         cosim.RegisterMap().word("ratio", n=64)
+
+
+# SPEED WITHOUT CHANGE
+BENCH_TONES_MHZ = (0.5, 0.7, 0.85, 0.95, 1.05, 1.15, 1.3, 1.6, 2.2, 3.0, 4.5)
+
+
+@pytest.mark.parametrize("count", [1, 3, 11])
+def test_tone_blocks_match_each_cycle_alone(count):
+    t_ref, start = 10e-9, 2417
+    tones = cosim_cases.record_tones("reference", [value * 1e6 for value in BENCH_TONES_MHZ[:count]], 8192, t_ref)
+    frequencies = np.array([frequency for _, frequency, _ in tones])
+    phases = np.array([phase for _, _, phase in tones])
+    value = cosim_cases.tone_sum([(frequency, phase) for _, frequency, phase in tones], 7e-12, start, t_ref)
+    for cycle in [*range(start, start + 2500), start + 9000, start + 3]:
+        alone = 7e-12 * float(np.sum(np.sin(2 * math.pi * frequencies * (cycle - start) * t_ref + phases)))
+        assert value(cycle) == alone, cycle
+
+
+def test_model_on_the_rtl_matches_its_reference_run(tmp_path):
+    # The reference is the run of the model before it was made faster; tests/cosim_trace.py --write
+    # makes it again where a change of the model is meant to change the results.
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    results, _ = cosim_trace.run(tmp_path)
+    reference = json.loads(cosim_trace.REFERENCE.read_text())["results"]
+    assert [result["name"] for result in results] == [result["name"] for result in reference]
+    for result, expected in zip(results, reference):
+        assert result == expected, result["name"]
