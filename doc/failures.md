@@ -142,6 +142,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Nodesets for the frozen deck at slow.** Every operating point of the frozen deck at slow went to gmin stepping, each about 3 s, even with the exact solution of the first bias point as nodesets, because Newton's first try overflows the self-heated HBTs there. Where the probe shows plain Newton failing, the deck now sets noopiter (about 0.8 s a point less), and runs again without it if that loses a point.
 - **Fill-in of one static run at slow (open).** The main tail's +20 uA static run at slow factors with 42,612 fill-ins against about 1,200 in the other runs (Sparse 1.3's pivot order), so as a 110-period run it took 268 s of CPU, 191 s of it in factoring, and as a 20-period run it still takes 47 to 59 s, against 8 to 12 s for its three twins.
 
+- **Verilator for the model on the RTL (not taken).** Icarus alone takes about 89 us a reference cycle on the logic (100,000 cycles of a plain Verilog testbench in 8.9 s CPU), against 0.7 us for Verilator 5.046 (0.07 s), so after the driver and model were sped up Icarus was about half of each cycle. Built through cocotb 2.1's Verilator runner, the fixed cases of the model's reference run came out the same to the bit, and the noisy N = 32 case ran at 8,580 cycles/s against 6,020 with Icarus (branch runs of 8263743 on a loaded machine). We kept Icarus. A Verilator build takes about 25 s of CPU and every model run builds afresh, which eats most of the gain over the unit tests' short runs unless builds are shared. Verilator is two-state, so the driver's check for unknown outputs of the logic could never fire, and the RTL's width warnings must be waived to build. CI's tool check lists iverilog and not verilator.
 - **Coarse bit turned off inside a table run.** A first table sweep that stepped several coarse codes in one transient let a bit turn off between points, and its bank plates floated below their resting level, so the following codes read 0.05 % (bit 0) to 0.16 % (bit 1) slow at tt. Within a run the coarse bits now only turn on after the first step.
 - **Time step shared across codes.** Points read at another code's time step read up to 0.05 % fast (coarse 31 at the time step of coarse 8). Points share a run only where their own time steps differ by less than 3 %.
 - **Fine 255 read on a slow tail.** The per-point table read fine 255 between 6 and 16 ns after the step, while the DAC's starved side still moved. A warm state at (16, 255) settles it, and the table's fine-255 points moved by +0.03 to +0.07 %.
