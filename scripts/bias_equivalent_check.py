@@ -11,26 +11,19 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import bench_env, blocks, dco_table, deck, fine_step  # noqa: E402
 
-CORNERS = {
-    "tt": ("tt", "typ", "typ", "typ", "tt", 27, 1.2, 1.5),
-    "slow": ("ss", "wcs", "wcs", "wcs", "ss", 125, 1.14, 1.425),
-    "fast": ("ff", "bcs", "bcs", "bcs", "ff", -40, 1.26, 1.575),
-}
-
 POINT_LIMIT = 1e-3
 STEP_LIMIT_PS = 0.1
 STEP_LIMIT_SHARE = 0.05
 
 
-def header_text(corner):
-    mos, res, cap, hbt, dio, temp, vdd, vcc = CORNERS[corner]
-    models = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [f"* {corner}", f".lib {models}/cornerMOSlv.lib mos_{mos}", f".lib {models}/cornerMOShv.lib mos_{mos}",
-             f".lib {models}/cornerRES.lib res_{res}", f".lib {models}/cornerCAP.lib cap_{cap}",
-             f".lib {models}/cornerHBT.lib hbt_{hbt}", f".lib {models}/cornerDIO.lib dio_{dio}",
-             f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {temp}",
-             f".param vdd={vdd}", f".param vcc={vcc}"]
-    return "\n".join(lines) + "\n"
+def header_text(deck):
+    """The corner's lines of a deck that signoff sim wrote, up to its cells."""
+    lines = []
+    for line in Path(deck).read_text().splitlines():
+        if line.startswith(".include") and line.split()[-1] == "cells.spice":
+            return "\n".join(lines) + "\n"
+        lines.append(line)
+    raise SystemExit(f"{deck} holds no .include of cells.spice, so no corner header was read")
 
 
 def compare(folder, corner):
@@ -61,9 +54,11 @@ def compare(folder, corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("corner", choices=("tt", "slow", "fast"))
     parser.add_argument("source", choices=("cell", "equivalent", "compare"))
     parser.add_argument("--out", default="build/bias_check")
+    # for example the run.sp of signoff sim signoff/adpll.toml bias --corner CORNER
+    parser.add_argument("--header", help="a deck that signoff sim wrote at the corner")
     args = parser.parse_args()
     if args.source == "compare":
         sys.exit(1 if compare(ROOT / args.out, args.corner) else 0)
@@ -72,7 +67,9 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     _, netlist = deck.standalone(workdir / "cells")
     header = workdir / "header.spice"
-    header.write_text(header_text(args.corner))
+    if not args.header:
+        parser.error("--header is needed to run the fits")
+    header.write_text(header_text(args.header))
     environ = {"SIGNOFF_CORNER": args.corner}
     bench = bench_env.from_environment("bias_check", header, netlist, workdir, environ)
 
