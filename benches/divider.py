@@ -89,7 +89,7 @@ def ratio_run(bench, state, ratio):
     name = f"divider_{ratio}"
     text = deck(f"divider bench, ratio {ratio}", bench, BLOCKS,
                 body(ratio, cml_clock(frequency), restart_source(release_at(RELEASE))),
-                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt")
+                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True)
     columns = simulate(text, bench.workdir, name)
     return columns, Edges(columns, bench.vdd)
 
@@ -130,7 +130,7 @@ def sweep_run(bench, state, pout_phase):
     name = "divider_restart_sweep"
     text = deck("divider bench, restart released across one prescaler period", bench, BLOCKS,
                 body(SWEEP_RATIO, cml_clock(frequency), restart_source(points)),
-                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt")
+                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True)
     edges = Edges(simulate(text, bench.workdir, name), bench.vdd)
     errors = 0
     for release in releases:

@@ -54,7 +54,7 @@ The tails are fed from the bias cell at the corner, one 20 uA unit with the othe
 
 Both hold the inputs at the CML common mode and restart high. A static differential level would shift the AC-coupled clock gates, and the prescaler then divides by 2 and 3 for the first 8 ns of the clock.
 
-Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, through 50 ohm. Fine steps are 1/20 of the input period and never above 15 ps in the divider bench, and 1/50 in the prescaler benches.
+Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, through 50 ohm. Fine steps are 1/20 of the input period and never above 15 ps in the divider bench, and 1/50 in the prescaler benches. The divider bench's runs keep only the vectors that it reads, which took its CPU at tt from 17.0 to 14.9 minutes with every written point the same to the byte (branch runs on cfebc75 with and without the change, beside other runs on a shared machine).
 
 | Bench | What runs | Figures |
 |---|---|---|
