@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import bench_env, measure, ngspice, refdtc_fit, tdc_measure  # noqa: E402
+from adpll import bench_env, deck, measure, ngspice, refdtc_fit, tdc_measure  # noqa: E402
 
 # SWEEP SETTINGS
 # The reference runs at 5 ns rather than 10 ns, because the second half of a 10 ns cycle only
@@ -21,6 +21,8 @@ OFFSETS = np.arange(400e-12, -400e-12 - 1e-15, -16e-12)
 # div is launched this much after ref at the sources, so that the refbuf delay is roughly taken out
 REFBUF_DELAY = 200e-12
 SWEEP_STEP = "20p"
+COARSE_MAX_STEP = "20p"
+FINE_MAX_STEP = "20p"
 REFERENCE_PERIOD = 10e-9
 QUIET = 1e-9
 
@@ -80,7 +82,7 @@ def common(title, bench, ring_en, ring_half):
     ] + [f"xt{k}_load t{k} 0 cparasitic C={TAP_LOAD}" for k in range(32)]
 
 
-def sweep_deck(bench, offsets, name):
+def sweep_deck(bench, offsets, name, max_step, options=""):
     vdd = bench.vdd
     ref_edges, div_edges = [], []
     for index, offset in enumerate(offsets):
@@ -99,13 +101,13 @@ def sweep_deck(bench, offsets, name):
         f"vdiv div_source 0 pwl({pwl(div_edges, vdd)})",
         f"rdiv div_source div {SOURCE_OHMS}",
         "",
+        f".options method=trap {options}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
         "save v(ref) v(div) v(ckr) " + " ".join(f"v(t{k})" for k in range(32)) + " i(vtdc)",
-        f"tran {SWEEP_STEP} {stop:.5e}",
+        f"tran {SWEEP_STEP} {stop:.5e} 0 {max_step}",
         f"wrdata {name}.txt v(ref) v(div) v(ckr) " + " ".join(f"v(t{k})" for k in range(32)) + " i(vtdc)",
         "quit",
         ".endc",
@@ -115,7 +117,7 @@ def sweep_deck(bench, offsets, name):
     return "\n".join(lines)
 
 
-def ring_deck(bench, half, name):
+def ring_deck(bench, half, name, options=""):
     vdd = bench.vdd
     enable = f"pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + EDGE:.4e} {vdd})"
     lines = common(f"tdc bench, ring of {16 if half else 32}", bench, enable, f"dc {vdd * half}")
@@ -125,11 +127,11 @@ def ring_deck(bench, half, name):
         "vref ref 0 dc 0",
         "vdiv div 0 dc 0",
         "",
+        f".options method=trap {options}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
         "save v(ring_out)",
         f"tran {RING_STEP} {RING_STOP:.4e}",
         f"wrdata {name}.txt v(ring_out)",
@@ -176,8 +178,8 @@ def read_sweep(path, vdd, count):
     return offset, code, current
 
 
-def sweep(bench, offsets, name):
-    ngspice.run(sweep_deck(bench, offsets, name), bench.workdir, name)
+def sweep(bench, offsets, name, max_step):
+    deck.run_by_sources(bench, lambda options: sweep_deck(bench, offsets, name, max_step, options), name)
     return read_sweep(bench.workdir / f"{name}.txt", bench.vdd, len(offsets))
 
 
@@ -191,10 +193,10 @@ def main():
 
     # COARSE SWEEP
     try:
-        offset, code, current = sweep(bench, OFFSETS, "tdc_sweep")
+        offset, code, current = sweep(bench, OFFSETS, "tdc_sweep", COARSE_MAX_STEP)
         lsb = tdc_measure.step(offset, code)
         zero = tdc_measure.code_at_zero(offset, code)
-    except (OSError, RuntimeError, ValueError) as error:
+    except (OSError, RuntimeError, ValueError, bench_env.BenchError) as error:
         sys.exit(f"tdc bench: sweep: {error}")
 
     # LOCK WINDOW
@@ -202,8 +204,8 @@ def main():
     try:
         wanted = tdc_measure.fine_offsets(offset, code, LOCK_LEVELS, FINE_FRACTION * lsb)
         skew = float(np.mean(OFFSETS - offset))
-        fine_offset, fine_code, _ = sweep(bench, wanted + skew, "tdc_fine")
-    except (OSError, RuntimeError, ValueError) as error:
+        fine_offset, fine_code, _ = sweep(bench, wanted + skew, "tdc_fine", FINE_MAX_STEP)
+    except (OSError, RuntimeError, ValueError, bench_env.BenchError) as error:
         sys.exit(f"tdc bench: lock window: {error}")
     every_offset = np.concatenate([offset, fine_offset])
     every_code = np.concatenate([code, fine_code])
@@ -241,10 +243,10 @@ def main():
     rings = {}
     for half, name in ((0, "ring32"), (1, "ring16")):
         try:
-            ngspice.run(ring_deck(bench, half, name), workdir, name)
+            deck.run_by_sources(bench, lambda options: ring_deck(bench, half, name, options), name)
             data = ngspice.read_wrdata(workdir / f"{name}.txt")
             rings[name] = measure.frequency(data[:, 0], data[:, 1], bench.vdd / 2, settle=RING_SETTLE)
-        except (OSError, RuntimeError, ValueError) as error:
+        except (OSError, RuntimeError, ValueError, bench_env.BenchError) as error:
             sys.exit(f"tdc bench: {name}: {error}")
 
     print(f"step_ps = {lsb * 1e12:.4g}")

@@ -158,3 +158,5 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Bench limits on a slower machine.** On the 8-core machine of the CI run of afa7601, which runs the benches about twice as slowly as the one the plan's CPU table was measured on, the loop bench passed its 60-minute limit at every corner while run b ran, the model bench at fast, and, in branch runs beside eight other runs, the dco bench at slow and fast and the divider bench at slow passed their 30. Every row of those benches then read as not measured. The limits now follow the measured durations (loop 100, model 90, jitter 90, dco, divider and tdc 60 minutes), and the whole run stays over CI's 120 minutes there until the plan's CPU levers are in.
 - **Coarser time step in the loop runs.** With 40 steps a DCO period instead of 50, the aim run at tt took 254 s against 291 s of CPU, but trapezoidal integration's period error moved its DCO period at fine 142 from 310.449 to 310.581 ps (+0.043 %). The lock code moved from 126.32 to 127.32, so run b would start at fine 127 instead of 126 and every code of run b would change. The error grows as the square of the step, so 45 steps would still move the code by about 0.4 LSB, more than the 0.18 LSB that tt's code has before it rounds up. The aim run and run b keep 50 steps a period (branch runs of 48237d5 at tt, the aim run from the bench's own fits saved once).
 - **Looser Newton tolerances in the loop runs.** The whole deck takes about 3.8 Newton iterations a time point, and about 82 % of the CPU goes to loading the devices. reltol = 2e-3 took the aim run at tt from 10,684 to 10,508 iterations (291 to 286 s) with the same period and code, and on the first 2 ns of that run vntol = 1e-5 gave 1,370 and abstol = 1e-10 gave 1,322 iterations against 1,374. No tolerance cuts enough to be worth its loss of accuracy, so the decks keep ngspice's defaults (branch runs of 48237d5 at tt).
+- **Longer maximum step in the tdc bench's coarse sweep.** The coarse sweep's maximum step is its 20 ps print step, and 81 to 86 % of its time points sit at that limit in the 7450da5 runs. With a 40 ps maximum step the coarse deck at fast (the 7450da5 deck with the operating point by source stepping, run alone) kept 9,592 time points against 14,675 but rejected 1,433 and needed about 5.1 Newton iterations a point, so it took 515 s of CPU against 555 s at 20 ps. 27 of its 51 codes changed, the measured offsets moved by up to 6.0 ps, the step went from 25.95 to 27.31 ps (+5.3 %), the code at zero offset from 16 to 14 and the DNL from 0.85 to 1.00 LSB. Both sweeps keep 20 ps.
+- **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.

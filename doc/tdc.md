@@ -75,7 +75,7 @@ The tdc bench runs four decks at each corner, one after another:
 - refdtc alone behind refbuf, driving the replica mux and two replica stages, with d stepping from 0 to 15 (this deck is `adpll/refdtc_fit.py`, which the model bench also calls);
 - the 32-stage and the 16-stage ring.
 
-The sweeps run the reference at 5 ns rather than 10 ns, because the simulator's time step is held at 20 ps and the idle half of a 10 ns cycle cost as much as the active half. The supply current is still given for 100 MHz: the charge of one sweep cycle plus the idle current of a quiet tail over the rest of a 10 ns cycle. Offsets are measured at the block pins. Each code's width comes from the midpoints of the brackets around its two edges, and its uncertainty is the sum of the two half gaps. The log lists every width, and `tdc_bins.csv` in the run folder holds them (code, width, uncertainty, DNL) for the model.
+The sweeps run the reference at 5 ns rather than 10 ns, because the simulator's time step is held at 20 ps and the idle half of a 10 ns cycle cost as much as the active half. The supply current is still given for 100 MHz: the charge of one sweep cycle plus the idle current of a quiet tail over the rest of a 10 ns cycle. The sweep and ring decks start their operating point with source stepping, which finds it faster than gmin stepping does there, and run again on ngspice's default path only if that fails. Offsets are measured at the block pins. Each code's width comes from the midpoints of the brackets around its two edges, and its uncertainty is the sum of the two half gaps. The log lists every width, and `tdc_bins.csv` in the run folder holds them (code, width, uncertainty, DNL) for the model.
 
 ## Results
 
