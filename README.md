@@ -18,7 +18,7 @@ Calibration searches the five coarse bits of each DCO in turn with the two-phase
 
 ## Results
 
-The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit 7450da5 on a clean clone with an empty HOME, on an 8-core machine that runs the benches about twice as slowly as the one of the earlier CI runs (section CI time), except where the last column names another run. The block benches that this commit did not change gave the figures of the CI run of e4cf5ed, and the dco bench, whose bank codes are now stepped inside one transient, gave them within 0.25 MHz. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
+The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run` of commit 84acfa0 on a clean clone with an empty HOME, on an 8-core machine that runs the benches about twice as slowly as the one of the earlier CI runs (section CI time), except where the last column names another run. The block benches that this commit did not change gave the figures of the CI run of e4cf5ed, and the dco bench, whose bank codes are now stepped inside one transient, gave them within 0.25 MHz. Transistor figures are from the schematics with estimated wire loads (no extracted layout yet). Model figures are from the edge-by-edge model with the RTL in Icarus, its parameters fitted to the transistor blocks at the same corner in the same run; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference. Each CI run repeats every bench and leaves its table in `build/signoff/adpll/spec/table.md`.
 
 | Row | Limit | tt | slow | fast | Bench, source |
 |---|---|---|---|---|---|
@@ -28,21 +28,21 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
 | band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 280.0, 300.3, 308.8, 299.2, 300.6 | | | dco_range, schematic, branch run of afa7601 |
 | band_coverage_mismatch (5 samples at tt) | >= 0 MHz | 173.7, 193.8, 192.8, 187.2, 186.5 | | | dco_range, schematic, branch run of afa7601 |
-| lock_time (worst of 13 ratios) | <= 20 us | 15.71 | 13.48 | 17.24 | model, CI run of 7450da5 |
-| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.472 (missed, N = 30) | 0.765 (N = 20) | at least 4.5 (missed, N = 31) | model, with the fine DAC's measured steps, CI run of 7450da5 |
-| phase_margin (least, every ratio) | >= 50 deg | 61.4 | 60.4 | none at N = 31 (missed), 60.5 at the others | model, CI run of 7450da5 |
-| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.01 | 7.94 | 8.76 | model, estimate, CI run of 7450da5 |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.83, 9.01, 12.05 (missed), 15.49 (missed), 8.46 | | | jitter bench (model), estimate, CI run of 7450da5 |
+| lock_time (worst of 13 ratios) | <= 20 us | 15.19 | 14.01 | 15.50 | model, CI run of 84acfa0 |
+| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.512 (missed, N = 30) | 0.780 (N = 20) | at least 4.5 (missed, N = 31) | model, with the fine DAC's measured steps, CI run of 84acfa0 |
+| phase_margin (least, every ratio) | >= 50 deg | 61.2 | 60.7 | none at N = 31 (missed), 61.4 at the others | model, CI run of 84acfa0 |
+| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.14 | 8.18 | 8.54 | model, estimate, CI run of 84acfa0 |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.83, 9.02, 12.05 (missed), 15.49 (missed), 8.46 | | | jitter bench (model), estimate, CI run of 84acfa0 |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
 | power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.25 | 13.62 | 12.70 | loop run b, schematic |
-| reference_spur (noiseless run b) | <= -35 dBc | -53.8 | -55.5 | -55.2 | loop run b, schematic |
-| model_agreement | <= 20% | 7.3 | 6.5 | 6.2 | loop run b against the model |
+| reference_spur (noiseless run b) | <= -35 dBc | -53.8 | -55.4 | -55.1 | loop run b, schematic |
+| model_agreement | <= 20% | 7.2 | 6.7 | 6.3 | loop run b against the model |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
-The model bench fits every block at its corner, the rise and fall of each fine DAC bit among them (one run of the lone DCO that toggles each bit from mid-scale, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin are measured at all 13 ratios after trim, with the dither on. After lock, one record of 8,192 cycles carries eleven reference tones of a fifth of a step each, and a second record eleven tones injected at the detector. Each tone sits on a whole number of periods of its record, clear of the others' harmonics and third-order products, and a quiet twin run with the same noise and no tones is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps the tones. On a linear loop of known gain the shared records give the -3 dB point and the margin of one tone a record within 2% (tests/test_loop_analysis.py). At N = 32 the tones are also run at half a step each, and gave 0.981 MHz and 62.8 deg at tt against 1.008 MHz and 63.3 deg (CI run of 7450da5). A response that never falls 3 dB within the grid is printed as the grid's end, a bound outside the row's range, and a ratio whose loop gain never crosses unity gives no margin, so pm_deg is then not printed and the row fails.
+The model bench fits every block at its corner, the rise and fall of each fine DAC bit among them (one run of the lone DCO that toggles each bit from mid-scale, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin are measured at all 13 ratios after trim, with the dither on. After lock, one record of 8,192 cycles carries eleven reference tones of a fifth of a step each, and a second record eleven tones injected at the detector. Each tone sits on a whole number of periods of its record, clear of the others' harmonics and third-order products, and a quiet twin run with the same noise and no tones is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps the tones. On a linear loop of known gain the shared records give the -3 dB point and the margin of one tone a record within 2% (tests/test_loop_analysis.py). At N = 32 the tones are also run at half a step each, and gave 0.972 MHz and 63.6 deg at tt against 1.033 MHz and 61.2 deg (CI run of 84acfa0). A response that never falls 3 dB within the grid is printed as the grid's end, a bound outside the row's range, and a ratio whose loop gain never crosses unity gives no margin, so pm_deg is then not printed and the row fails.
 
-The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps and every ratio measured, most ratios read 0.89 to 1.18 MHz, but at tt N = 27 and N = 30 read 1.369 and 1.472 MHz (both locked near fine 136), and at fast N = 25, 28 and 32 read 0.742, 0.794 and 1.332 MHz. At fast N = 31 locks at fine 128.0 on the 127/128 carry, and its closed loop stays within 3 dB of unity up to 4.5 MHz while its loop gain stays above unity up to 3 MHz. So the bandwidth row misses at tt and fast and the phase margin at fast, both listed with design review findings 19 and 21 (CI run of 7450da5). At slow every ratio lies within 0.765 to 1.101 MHz, but the same code gave 0.728 MHz at N = 20 in a branch run of 8771409 whose noise estimate differed by 0.15 dB, so single ratios scatter by about 5% with the loop's noise. The jitter is almost all the DCO's estimated phase noise (8.58, 7.66 and 8.52 ps), from -84.6, -86.1 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.42 to 0.52 MHz (doc/noise.md, CI run of 7450da5). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz, CI run of e4cf5ed), and 1.23, 2.30 and 1.46 MHz at tt, slow and fast in the CI run of 7450da5. Those tones keep one record each, because ten tones in one record would dither the detector themselves. Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gave 9.01 ps at tt (branch run of 54f7b5b), as the model bench. The DAC's step response upsets two samples. Sample 3 locks at fine 111.2 beside the 111/112 carry and reaches 12.05 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and read 14.84 ps with no device noise at all (branch run of afa7601) and 15.49 ps with it (CI run of 7450da5). The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs about 3,600 to 3,900 reference cycles a second with the RTL in cocotb on the machine of the CI run of e4cf5ed, and 1,580 to 1,950 on a machine about twice as slow, where the model bench took 39.9, 41.3 and 48.4 CPU minutes at tt, slow and fast beside other runs (CI run of 7450da5).
+The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps and every ratio measured, most ratios read 0.79 to 1.18 MHz, but at tt N = 27 and N = 30 read 1.295 and 1.512 MHz (both locked near fine 136), and at fast N = 28 and 32 read 0.742 and 1.407 MHz. At fast N = 31 locks at fine 127.9 on the 127/128 carry, and its closed loop stays within 3 dB of unity up to 4.5 MHz while its loop gain stays above unity up to 3 MHz. So the bandwidth row misses at tt and fast and the phase margin at fast, both listed with design review findings 19 and 21 (CI run of 84acfa0). At slow every ratio lies within 0.780 to 1.177 MHz, but single ratios scatter by about 5% with the loop's noise (0.728 MHz at N = 20 in a branch run of 8771409, and at tt N = 30 read 1.472 MHz in the CI run of 7450da5, whose DCO fits took the bias cell itself). The jitter is almost all the DCO's estimated phase noise (8.75, 7.85 and 8.46 ps), from -84.6, -86.1 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.42 to 0.52 MHz (doc/noise.md, CI run of 84acfa0). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz, CI run of e4cf5ed), and 1.41, 2.44 and 1.48 MHz at tt, slow and fast in the CI run of 84acfa0. Those tones keep one record each, because ten tones in one record would dither the detector themselves. Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gave 9.01 ps at tt (branch run of 54f7b5b), as the model bench did with the same fits. The DAC's step response upsets two samples. Sample 3 locks at fine 111.2 beside the 111/112 carry and reaches 12.05 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and read 14.84 ps with no device noise at all (branch run of afa7601) and 15.49 ps with it (CI runs of 7450da5 and 84acfa0). The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs 4,800 to 7,500 reference cycles a second with the RTL in cocotb on a machine about twice as slow as the one of the CI run of e4cf5ed, where the model bench took 17.3, 19.0 and 21.6 CPU minutes at tt, slow and fast beside other runs (CI run of 84acfa0).
 
 The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL's calibration in the model choose the band and coarse code at N = 32 (adpll/afc_choice.py), and then fits only the chosen band's fine curve and bit steps, so its calibration runs on the same table as a whole fit and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b starts with a phase step of about 8 TDC steps, and at every corner the phase error shrinks over its ten reference cycles (from -268 to -175 ps at tt, -421 to -305 ps at slow, -186 to -81 ps at fast) while the DCO period follows the code with 1.03 to 1.08 times the fitted KDCO and every divider period counts 32 DCO cycles, so locked = 1 at tt, slow and fast. The model started from run b's own state, with the same fine DAC steps, follows it within 7.3%, 6.5% and 6.2% of run b's correction at tt, slow and fast. Without the steps it differed by 21.7% and 21.0% at tt and fast. A full settling run on the whole transistor deck is estimated at about 480 minutes and is not run (`make loop-full`).
 
@@ -106,22 +106,24 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 ## CI time
 
-The specification aims CI at 30 minutes, and CI must finish within 120. The `.ci/run` of commit e4cf5ed took 4,890 s (81.5 minutes) and about 600 CPU minutes on an 8-core machine, and the one of 451d32d passed at its landing in 6,400 s. The runs below were made on an 8-core machine that runs the benches about twice as slowly (12.7 % steal time, the model with the RTL at 1,580 to 1,960 cycles a second against 3,600 to 3,900). There the `.ci/run` of commit afa7601 was stopped after 61 minutes of signoff, when the loop bench had passed its 60-minute limit at every corner and the model bench at fast, and it needed about 1,000 to 1,200 CPU minutes in all. The `.ci/run` of commit 7450da5 took 6,955 s (115.9 minutes), of which signoff's spec runs took 6,505 s and its faults 245 s, and ended SIGNOFF OPEN. Its CPU time line printed 0.0 minutes, because `times` ran in a pipeline and so in a subshell without children, and .ci/run now writes it to a file first. The benches' own figures and wall times add up to about 800 CPU minutes, against the aim of 200.
+The specification aims CI at 30 minutes and 200 CPU minutes, and CI must finish within 120. The `.ci/run` of commit 84acfa0 took 4,861 s (81.0 minutes) of wall time and 599.2 CPU minutes (bash's `times` after the run, the children's user and system time), of which signoff's spec runs took 4,537 s and its faults 183 s, and ended SIGNOFF OPEN. It ran on an 8-core machine that runs the benches about twice as slowly as the one of the `.ci/run` of e4cf5ed (4,890 s there, about 600 CPU minutes before the levers below). On this machine the `.ci/run` of 7450da5 took 6,955 s, and that of afa7601 was stopped after 61 minutes of signoff with the loop bench past its limits. On a 2-core machine 599 CPU minutes would take about five hours, so CI is still far from its aim.
 
-CPU minutes a run, with eight runs side by side on that machine (before: the CI run of afa7601 and branch runs of the same commit; after: the CI run of 7450da5):
+CPU minutes a run, with eight runs side by side on that machine (before: the CI run of 7450da5; after: the CI run of 84acfa0):
 
-| Bench | Runs in CI (after: tt, slow, fast) | Before | After | Of which, after |
+| Bench | Runs in CI | Before (tt, slow, fast) | After (tt, slow, fast) | Of which, after |
 |---|---|---|---|---|
-| loop | 3 corners | over 60 (stopped in run b) | 61.2, 70.7, 72.2 | fits of the chosen band's fine curve and steps only, calibration, aim run 5 to 8, run b 32 to 40 |
-| model | 3 corners | 50.2, 55.5, fast over 60 | 39.9, 41.3, 48.4 | fits 25.6 to 33.6 minutes of wall time, DCO noise estimate about half of before, the tone part 8.0 to 9.4 minutes for all 13 ratios and the half-step and dither-off cases, the jitter cases |
-| jitter | 5 samples | 37 | 24.2 to 26.8 | fits about 20 minutes of wall time, noise estimates, the jitter case 1.2 |
-| dco | 3 corners | 20 at tt, over 30 at slow and fast (stopped) | 18.0, 21.9, 21.1 | 58 bank codes a band in eight runs, the 18 fine-curve points one run each |
-| dco_range | 5 samples | 4.3 to 7.1 | 4.5 to 5.0 | 128 points in 16 runs a band |
-| dco_start | 3 corners | 18.8 at slow | 15.7, 16.5, 19.9 | |
-| divider | 3 corners | over 30 at slow (stopped) | about 22 to 27 (wall) | |
-| tdc | 3 corners | 25.6 at slow | 18.9, 18.1, 22.1 (wall) | |
+| loop | 3 corners | 61.2, 70.7, 72.2 | 44.6, 54.5, 54.0 | run b 27.1, 29.5, 33.8; the chosen band's fits on the bias cell's equivalent |
+| model | 3 corners | 39.9, 41.3, 48.4 | 17.3, 19.0, 21.6 | block fits 11.8 to 15.2 minutes of wall time, the tone part 1.9 to 2.7 |
+| jitter | 5 samples | 24.2 to 26.8 | 18.1 to 20.0 | block fits 13.0 minutes of wall time, noise estimates about 2.5, the jitter case 0.4 |
+| dco | 3 corners | 18.0, 21.9, 21.1 | 14.8, 19.2, 18.3 | 58 bank codes a band in eight runs, the 18 fine-curve points one run each |
+| dco_range | 5 samples | 4.5 to 5.0 | 3.4 to 4.6 | 128 points in 16 runs a band |
+| dco_start | 3 corners | 15.7, 16.5, 19.9 | 12.9, 13.7, 15.9 | |
+| divider | 3 corners | about 22 to 27 (wall) | about 13 to 16 (wall) | 13 ratios and six restart offsets, one run each |
+| tdc | 3 corners | 18.9, 18.1, 22.1 (wall) | about 15, 13, 17 (wall) | the coarse sweep 7.9 to 8.5 CPU minutes, the fine sweep 3.0 to 6.6 |
 
-The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL choose the band and finishes only that band, which took its DCO fits at tt from 1,002 to 797 CPU s with the same calibration bit for bit (branch run of e6ad797). By kind of run, a DCO table point took 14 to 42 s with the bias cell in the deck when each point was its own run. The table's points now share transients, nine runs a band from three warm states, within 0.1 % of the per-point fit at every point (branch runs of 1a5e6c1). The fine bit steps take 150 to 500 s a band. The noise estimates now place the kicks from the period run, hold the static runs for 20 periods and sweep .noise at a point a decade, and the DCO estimate takes 152 s at tt and 300 s at slow against 317 and 634, the CMOS edges 40 s against 55 to 63, with white FM 0.13 to 0.16 dB higher (runs of the estimate alone at 451d32d and 54f7b5b, doc/noise.md). The tone part now costs about 40,000 cycles a ratio against 229,000, and measures all 13 ratios instead of four.
+The model on the RTL now reads the logic's outputs at the falling edge's wake-up instead of in a read-only callback, writes its inputs straight to the simulator's handles and sums the tones 1,024 cycles at a time. Its results are the same to the bit as before (tests/test_model_cosim.py against a reference run of the earlier code), and the model bench ran it at 7,473, 7,088 and 4,826 reference cycles a second at tt, slow and fast in the CI run of 84acfa0, against 1,706, 1,544 and 1,582 in the CI run of 7450da5. The model and loop benches feed their DCO table and fine-step fits from the bias cell's Norton equivalent, measured at the corner after a power-up on the cell itself. That takes those fits from 820 to 501 CPU s at tt, from 836 to 507 at slow and from 1,144 to 700 at fast, with every table point within 0.024 % and every bit step within 0.24 ps of the fit on the cell (scripts/bias_equivalent_check.py at 3500cd5). The jitter bench keeps the cell, because the kit draws mismatch in netlist order, so a deck without the cell draws other DCO devices than the power-up that it starts from. The TDC and ring fits start their operating point with source stepping, the TDC launches at 0.2 ns and the ring is timed from its enable, which saves about 55 CPU s a bench run with every figure within 0.02 ps (runs of the fits alone at 591d85c). With these the model bench took 18.5, 20.1 and 23.2 CPU minutes at tt, slow and fast (branch runs of 699362a). The divider bench now saves only the vectors it writes (17.0 against 14.9 CPU minutes at tt, branch runs of 54a0aac), and the tdc bench's sweeps and ring runs start with source stepping (about 10 % less, branch runs of a12cf6d), both with every figure unchanged.
+
+The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL choose the band and finishes only that band, which took its DCO fits at tt from 1,002 to 797 CPU s with the same calibration bit for bit (branch run of e6ad797). The table's points share transients, nine runs a band from three warm states, within 0.1 % of the per-point fit at every point (branch runs of 1a5e6c1). The noise estimates place the kicks from the period run, hold the static runs for 20 periods and sweep .noise at a point a decade (doc/noise.md). The tone part costs about 40,000 cycles a ratio, and measures all 13 ratios. Run b stays the largest single run: 40 steps a DCO period moved its start code at tt and looser Newton tolerances saved 2 % at most, because about 82 % of a step's CPU loads the devices (doc/failures.md).
 
 ## Layout of the repository
 
