@@ -6,6 +6,7 @@ from adpll.bench_env import BenchError
 from adpll.blocks import Blocks, tdc_shape
 from adpll.dco_table import DcoTable
 from adpll.model import Params
+from deck_support import failing_runs
 
 KDCO = 1.25e6
 STEP = 35e-12
@@ -123,32 +124,23 @@ def test_unresolved_tdc_output_fails():
         fits.thermometer_code(levels, 1.2)
 
 
-def _runs(failures, decks):
-    def run(bench, text, name):
-        decks.append(text)
-        if len(decks) <= failures:
-            raise BenchError("ngspice error")
-        return name, 1.0
-    return run
-
-
 def test_operating_point_goes_to_source_stepping(monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", _runs(0, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(0, decks))
     deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "tdc_fit")
     assert decks == [".options method=trap gminsteps=0\n"]
 
 
 def test_operating_point_falls_back_to_the_default_path(monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", _runs(1, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(1, decks))
     deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "rings")
     assert decks == [".options method=trap gminsteps=0\n", ".options method=trap \n"]
 
 
 def test_operating_point_that_fails_both_ways_fails(monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", _runs(2, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(2, decks))
     with pytest.raises(BenchError):
         deck.run_by_sources(None, lambda options: f".options method=trap {options}\n", "rings")
     assert len(decks) == 2

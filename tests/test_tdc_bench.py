@@ -10,19 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import tdc  # noqa: E402
 from adpll import deck  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
+from deck_support import failing_runs  # noqa: E402
 
 
 def bench(tmp_path):
     return SimpleNamespace(vdd=1.2, workdir=tmp_path, includes=lambda: "* corner\n")
-
-
-def runs(failures, decks):
-    def run(bench, text, name):
-        decks.append(text)
-        if len(decks) <= failures:
-            raise BenchError("ngspice error")
-        return name, 1.0
-    return run
 
 
 def control_lines(text):
@@ -50,7 +42,7 @@ def test_ring_deck_sets_the_options(tmp_path):
 
 def test_sweep_goes_to_source_stepping(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", runs(0, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(0, decks))
     monkeypatch.setattr(tdc, "read_sweep", lambda path, vdd, count: (path.name, count))
     assert tdc.sweep(bench(tmp_path), np.zeros(3), "tdc_fine", "20p") == ("tdc_fine.txt", 3)
     assert len(decks) == 1
@@ -59,7 +51,7 @@ def test_sweep_goes_to_source_stepping(tmp_path, monkeypatch):
 
 def test_sweep_falls_back_to_the_default_path(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", runs(1, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(1, decks))
     monkeypatch.setattr(tdc, "read_sweep", lambda path, vdd, count: count)
     tdc.sweep(bench(tmp_path), np.zeros(3), "tdc_sweep", "20p")
     assert len(decks) == 2
@@ -68,7 +60,7 @@ def test_sweep_falls_back_to_the_default_path(tmp_path, monkeypatch):
 
 def test_sweep_that_fails_both_ways_fails(tmp_path, monkeypatch):
     decks = []
-    monkeypatch.setattr(deck, "run", runs(2, decks))
+    monkeypatch.setattr(deck, "run", failing_runs(2, decks))
     monkeypatch.setattr(tdc, "read_sweep", lambda path, vdd, count: count)
     with pytest.raises(BenchError):
         tdc.sweep(bench(tmp_path), np.zeros(3), "tdc_sweep", "20p")
