@@ -80,8 +80,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|---|
 | prescaler_gate_offset_zero | the clock-pair gate feed of div_bias wired to vbn instead of vbp, so the 130 mV offset between master and slave is lost | prescaler_quiet | 0 toggles, and 1,033, 1,184 and 669 at tt, slow and fast (runs of a patched copy, doc/divider.md) |
 | logic_tie_high_band | a tie between the two DCOs' minimum errors goes to the high band | logic_bench | 0 failures, and 2 (run of a patched copy) |
+| vbn_short_on_enable (at release only) | the gate of the vbn filter's start-up short MSH labelled en instead of short, so the 3 Mohm filter resistor stays bypassed and the bias noise reaches the tails | jitter | 9.14 and 8.18 ps at tt and slow (CI run of 84acfa0), and 22.14 and 14.11 ps (signoff run --only faults on a clone of 84acfa0 with the entry) |
 
-The circuit fault on a row of the model is written but has no entry yet. tests/faults/vbn_short_on_enable.patch labels the gate of the vbn filter's start-up short MSH en instead of short, so the 3 Mohm filter resistor stays bypassed. On a patched copy of 208c2b6 the model bench's jitter at tt went from 8.85 to 20.38 ps (`signoff sim`, DCO estimate -77.5 against -84.8 dBc/Hz at 1 MHz), a catch. An entry would rerun the model bench at every corner, about 165 CPU minutes on the machine of the CI run of afa7601, which CI cannot hold until the model bench is shortened (`signoff/pending`, fault_circuit_model). Two earlier candidates stay in `tests/faults/` without an entry too: fine_dac_msb_half moves the bandwidth, which already misses at slow and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row.
+The model-row fault reruns the model bench at every corner, about 21 CPU minutes each, after the spec runs, and a run of the faults alone reran it two corners at a time, so in CI it would add about 40 minutes. It is marked `release = true` and runs in `signoff run --release` only, until the model bench nears the plan's 10 CPU minutes (`signoff/pending`, fault_circuit_model). Two earlier candidates stay in `tests/faults/` without an entry: fine_dac_msb_half moves the bandwidth, which already misses at tt and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row.
 
 ## Sign-off
 
