@@ -80,9 +80,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|---|
 | prescaler_gate_offset_zero | the clock-pair gate feed of div_bias wired to vbn instead of vbp, so the 130 mV offset between master and slave is lost | prescaler_quiet | 0 toggles, and 1,033, 1,184 and 669 at tt, slow and fast (runs of a patched copy, doc/divider.md) |
 | logic_tie_high_band | a tie between the two DCOs' minimum errors goes to the high band | logic_bench | 0 failures, and 2 (run of a patched copy) |
-| vbn_short_on_enable (at release only) | the gate of the vbn filter's start-up short MSH labelled en instead of short, so the 3 Mohm filter resistor stays bypassed and the bias noise reaches the tails | jitter | 9.14 and 8.18 ps at tt and slow (CI run of 84acfa0), and 22.14 and 14.11 ps (signoff run --only faults on a clone of 84acfa0 with the entry) |
 
-The model-row fault reruns the model bench at every corner, about 21 CPU minutes each, after the spec runs, and a run of the faults alone reran it two corners at a time, so in CI it would add about 40 minutes. It is marked `release = true` and runs in `signoff run --release` only, until the model bench nears the plan's 10 CPU minutes (`signoff/pending`, fault_circuit_model). Two earlier candidates stay in `tests/faults/` without an entry: fine_dac_msb_half moves the bandwidth, which already misses at tt and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row.
+The circuit fault on a row of the model is written but has no entry. tests/faults/vbn_short_on_enable.patch labels the gate of the vbn filter's start-up short MSH en instead of short, so the 3 Mohm filter resistor stays bypassed and the bias noise reaches the tails. In a run of the faults alone with an entry (`signoff run --only faults` on a clone of 84acfa0) the jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow, against 12, but at fast the model bench stopped, because the high band's fine-step fit found the period still moving (edges 0.055 ps rms off a line, against 0.05), and signoff counts a run that stops as an error, not a catch. The entry would also rerun the model bench at every corner, about 21 CPU minutes each, which that run did two corners at a time, so it would add about 40 minutes to CI (`signoff/pending`, fault_circuit_model). Two earlier candidates stay in `tests/faults/` without an entry too: fine_dac_msb_half moves the bandwidth, which already misses at tt and fast, and vbn_filter_cap_slip gave 12.59 ps at fast, 0.59 ps over the row.
 
 ## Sign-off
 
