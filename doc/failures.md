@@ -161,4 +161,4 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Looser Newton tolerances in the loop runs.** The whole deck takes about 3.8 Newton iterations a time point, and about 82 % of the CPU goes to loading the devices. reltol = 2e-3 took the aim run at tt from 10,684 to 10,508 iterations (291 to 286 s) with the same period and code, and on the first 2 ns of that run vntol = 1e-5 gave 1,370 and abstol = 1e-10 gave 1,322 iterations against 1,374. No tolerance cuts enough to be worth its loss of accuracy, so the decks keep ngspice's defaults (branch runs of 48237d5 at tt).
 - **Longer maximum step in the tdc bench's coarse sweep.** The coarse sweep's maximum step is its 20 ps print step, and 81 to 86 % of its time points sit at that limit in the 7450da5 runs. With a 40 ps maximum step the coarse deck at fast (the 7450da5 deck with the operating point by source stepping, run alone) kept 9,592 time points against 14,675 but rejected 1,433 and needed about 5.1 Newton iterations a point, so it took 515 s of CPU against 555 s at 20 ps. 27 of its 51 codes changed, the measured offsets moved by up to 6.0 ps, the step went from 25.95 to 27.31 ps (+5.3 %), the code at zero offset from 16 to 14 and the DNL from 0.85 to 1.00 LSB. Both sweeps keep 20 ps.
 - **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.
-- **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because without the filter the ring's period still moved after each bit toggle (edges 0.055 ps rms off their line, against 0.05 ps), and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
+- **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
