@@ -340,7 +340,7 @@ class Driver(ApbMaster):
 
 # RUNNER
 
-def simulate(jobs, workdir, test_module="adpll.cosim_cases", seed=1, paths=()):
+def simulate(jobs, workdir, test_module="adpll.cosim_cases", seed=1, paths=(), environment=None):
     """Run the cases of jobs with the RTL in Icarus; gives the results that the cases wrote.
 
     jobs is pickled into the run folder and read back by the cocotb test module, which writes its
@@ -364,11 +364,12 @@ def simulate(jobs, workdir, test_module="adpll.cosim_cases", seed=1, paths=()):
     runner.build(sources=[*rtl_sources(), wrapper], hdl_toplevel=TOP, build_dir=build, always=True,
                  build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=workdir / "iverilog.log")
     # Writes reach Icarus when made, without a read-write callback for each time step.
-    environment = {"MODEL_JOBS": str(job_file), "MODEL_RESULTS": str(result_file),
-                   "COCOTB_TRUST_INERTIAL_WRITES": "1",
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), *map(str, paths), os.environ.get("PYTHONPATH", "")])}
+    variables = {"MODEL_JOBS": str(job_file), "MODEL_RESULTS": str(result_file),
+                 "COCOTB_TRUST_INERTIAL_WRITES": "1",
+                 "PYTHONPATH": os.pathsep.join([str(ROOT), *map(str, paths), os.environ.get("PYTHONPATH", "")]),
+                 **(environment or {})}
     xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
-                      extra_env=environment, seed=seed, results_xml=str(workdir / "results.xml"), log_file=log)
+                      extra_env=variables, seed=seed, results_xml=str(workdir / "results.xml"), log_file=log)
     tests, failed = get_results(xml)
     if tests == 0 or failed:
         raise RuntimeError(f"cocotb: {failed} of {tests} tests failed, see {log}")

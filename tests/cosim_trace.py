@@ -21,6 +21,9 @@ REFERENCE = HERE / "cases" / "cosim_trace.json"
 NOISE = Noise(dco_white_dbc=-77.6, dco_flicker_corner_hz=450e3, carrier_hz=3.2e9, tdc_rms_s=175e-15,
               reference_rms_s=327e-15, divider_rms_s=75e-15)
 UNTIMED = ("cpu_s", "cycles_per_s")
+# numpy's dispatched SIMD loops may round differently from host to host, and a noisy loop carries one
+# last bit into every later edge, so the trace runs numpy's baseline build on every host.
+BASELINE_NUMPY = {"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR"}
 
 
 # TRACED WORLDS
@@ -142,7 +145,7 @@ def run(workdir):
     from adpll.cold_start import read_parameters
 
     results = cosim.simulate({"params": read_parameters(), "cases": cases()}, workdir, test_module="cosim_trace",
-                             paths=[HERE])
+                             paths=[HERE], environment=BASELINE_NUMPY)
     for result in results:
         if "error" in result:
             raise RuntimeError(f"case {result['name']}: {result['error']}\n{result.get('trace', '')}")

@@ -162,3 +162,4 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Longer maximum step in the tdc bench's coarse sweep.** The coarse sweep's maximum step is its 20 ps print step, and 81 to 86 % of its time points sit at that limit in the 7450da5 runs. With a 40 ps maximum step the coarse deck at fast (the 7450da5 deck with the operating point by source stepping, run alone) kept 9,592 time points against 14,675 but rejected 1,433 and needed about 5.1 Newton iterations a point, so it took 515 s of CPU against 555 s at 20 ps. 27 of its 51 codes changed, the measured offsets moved by up to 6.0 ps, the step went from 25.95 to 27.31 ps (+5.3 %), the code at zero offset from 16 to 14 and the DNL from 0.85 to 1.00 LSB. Both sweeps keep 20 ps.
 - **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.
 - **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
+- **Bit-exact model trace on another host.** The reference of the model's trace on the RTL (tests/cases/cosim_trace.json) was written on an earlier build machine, and on this session's machine (AMD EPYC, numpy 2.4.6, AVX2 without AVX-512) four of its five cases differed from it, in the tone runs' responses and the jitter case's digest. The code of 48237d5 and the present model gave the same results to the bit on this machine, so the reference, not the model, depended on the host: numpy dispatches its ufuncs to SIMD loops by the processor, and a noisy loop carries one last bit into every later edge. The trace now runs with numpy held to its baseline build (NPY_DISABLE_CPU_FEATURES), which gave the same results as the AVX2 loops here, numpy is pinned in requirements.txt, and the reference was written again by the code of 48237d5 under that setting.
