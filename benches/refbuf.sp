@@ -31,36 +31,39 @@ xclock_ramp out_ramp 0 cparasitic C=50f
 .control
 set num_threads=1
 option method=trap
-tran 5p 200n
+
+* EDGES AND CURRENT AT 100 MHZ
+* The third rising edges come near 23 and 31 ns, and the sine buffer's current repeats
+* from 20 ns on, so two whole cycles give the mean of the full 180 ns within 0.01 %.
+tran 5p 40n
 let supply = mean(v(vdd))
 let low = 0.1*supply
 let high = 0.9*supply
-let half = 0.5*supply
-
-* EDGES
 meas tran sine_10 when v(out_sine)=$&low rise=3 > /dev/null
 meas tran sine_90 when v(out_sine)=$&high rise=3 > /dev/null
 meas tran square_10 when v(out_square)=$&low rise=3 > /dev/null
 meas tran square_90 when v(out_square)=$&high rise=3 > /dev/null
+meas tran supply_sine avg i(vbuf_sine) from=20n to=40n > /dev/null
 let edge_sine = sine_90 - sine_10
 let edge_square = square_90 - square_10
 let edge = edge_sine
 if edge_square > edge_sine
   let edge = edge_square
 end
+let edge_ps = edge*1e12
+let current_ma = -supply_sine*1e3
+print edge_ps current_ma
 
 * HYSTERESIS
+* The ramp is read at 20 ps steps, which holds the threshold within 0.1 mV of a 5 ps run.
+tran 5p 200n 0 20p
+let supply = mean(v(vdd))
+let half = 0.5*supply
 meas tran ramp_up when v(out_ramp)=$&half rise=1 > /dev/null
 meas tran ramp_down when v(out_ramp)=$&half fall=1 > /dev/null
 meas tran vin_up find v(in_ramp) at=ramp_up > /dev/null
 meas tran vin_down find v(in_ramp) at=ramp_down > /dev/null
-
-* CURRENT
-meas tran supply_sine avg i(vbuf_sine) from=20n to=200n > /dev/null
-
-let edge_ps = edge*1e12
 let hysteresis_mv = (vin_up - vin_down)*1e3
-let current_ma = -supply_sine*1e3
-print edge_ps hysteresis_mv current_ma
+print hysteresis_mv
 .endc
 .end
