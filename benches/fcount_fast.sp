@@ -2,7 +2,7 @@ fcount bench, ring input at 2.2 GHz in a 40 ns gate
 .include $ROOT/spice/fcount.sp
 
 .param period=454.5454545p
-.param gate_on=15.42n
+.param gate_on=5.42n
 .options method=trap
 
 * SUPPLIES
@@ -20,7 +20,7 @@ rsel sel_src sel 50
 vgate gate_src 0 pulse(0 {vdd} {gate_on} 80p 80p {40n - 80p} 1u)
 rgate gate_src gate 50
 * clear is high from the start, so the operating point finds every counter bit through its reset path.
-vclear clear_src 0 pwl(0 {vdd} 10.48n {vdd} 10.56n 0)
+vclear clear_src 0 pwl(0 {vdd} 0.48n {vdd} 0.56n 0)
 rclear clear_src clear 50
 
 * DUT
@@ -58,7 +58,8 @@ xload_b11 b11 nb11 vlogic 0 fcount_inv
 .control
 set num_threads=1
 save vdd i(vdd) a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7 a8 b8 a9 b9 a10 b10 a11 b11
-tran 5p 70n 0 9p
+* 34 steps a ring cycle hold the counts, and the currents within 0.05 % of 50 steps.
+tran 5p 60n 0 13.5p
 
 * READ AFTER THE GATE
 let last = length(time) - 1
@@ -76,8 +77,8 @@ let fast_sum_count = count_a + count_b
 let fast_sum_error = abs(fast_sum_count - 176)
 
 * SUPPLY CURRENT
-meas tran counting_mean avg i(vdd) from=20n to=55n > /dev/null
-meas tran idle_mean avg i(vdd) from=60n to=70n > /dev/null
+meas tran counting_mean avg i(vdd) from=10n to=45n > /dev/null
+meas tran idle_mean avg i(vdd) from=50n to=60n > /dev/null
 let fast_current_ua = -1e6 * counting_mean
 let fast_idle_current_ua = -1e6 * idle_mean
 
