@@ -58,8 +58,8 @@ xload_b11 b11 nb11 vlogic 0 fcount_inv
 .control
 set num_threads=1
 save vdd i(vdd) a0 b0 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7 a8 b8 a9 b9 a10 b10 a11 b11
-* 34 steps a ring cycle hold the counts, and the currents within 0.05 % of 50 steps.
-tran 5p 60n 0 13.5p
+* 41 steps a ring cycle hold the counts, and the currents within 0.1 % of 50 steps.
+tran 5p 60n 0 11p
 
 * READ AFTER THE GATE
 let last = length(time) - 1

@@ -55,8 +55,8 @@ let current_ma = -supply_sine*1e3
 print edge_ps current_ma
 
 * HYSTERESIS
-* The ramp is read at 20 ps steps, which holds the threshold within 0.1 mV of a 5 ps run.
-tran 5p 200n 0 20p
+* The ramp is read at 15 ps steps, which holds the threshold within 0.1 mV of a 5 ps run.
+tran 5p 200n 0 15p
 let supply = mean(v(vdd))
 let half = 0.5*supply
 meas tran ramp_up when v(out_ramp)=$&half rise=1 > /dev/null
