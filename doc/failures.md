@@ -165,7 +165,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Longer maximum step in the fcount bench.** With a 60 ps maximum step instead of 30 ps the run took 14,811 time points against 19,348 and 66,343 Newton iterations against 75,428, 12 % fewer, because each point needed more iterations. The counts stayed 200 and 201, but the counting current moved from 196.16 to 195.75 uA (-0.21 %) and the idle current from 126.46 to 126.30 uA (-0.13 %), beyond the 0.1 % the supply currents are held to, and its 214 s of CPU lay within the scatter of two runs of the 30 ps deck on the shared machine (203 and 224 s). The row fixes the gate at 32 reference cycles and the run ends where the idle current is read, so the bench keeps its 30 ps step (the 58f811e deck run alone at tt with each step).
 - **Ring input without breakpoints in the fcount bench.** Each corner of a pulse source is a breakpoint, after which the solver restarts at a tenth of the gap, so the deselected 1 GHz ring input costs about three extra points a corner. Written as a behavioural source of the same trapezoid, which sets no breakpoints, the ring took the run from 19,348 to 14,504 time points and from 75,428 to 61,159 Newton iterations (160 s of CPU against 203 and 224 s) with the counts unchanged, but moved the counting current from 196.16 to 196.41 uA (+0.13 %) and the idle current from 126.46 to 126.66 uA (+0.16 %), beyond the 0.1 % the supply currents are held to. The ring stays a pulse source (the 58f811e deck run alone at tt with the source changed).
 - **Earlier gate in the fcount bench (not run).** The prescaler input's period (640/401 ns) and the ring's 1 ns share no whole period shorter than 640 ns, and six prescaler periods (9.58 ns) sooner would save 2.7 % of the run while moving the ring's phase to the gate, so the fcount bench keeps its timing.
-- **Longer steps in the fcount_fast bench.** An 18 ps maximum step instead of 9 ps took the run from 11,155 to 7,483 time points with the counts unchanged, but moved the counting current by +0.10 % and the idle current by +0.17 % at tt. A run at 4.5 ps placed the 9 ps deck within 0.034 % and 0.055 % of it, and the 18 ps deck at 0.14 % and 0.23 % (the 58f811e deck run alone at tt with each step). With 13.5 ps and the earlier gate the currents moved by +0.045 % and +0.045 % at tt and +0.028 % and +0.061 % at slow, but by +0.115 % and +0.168 % at fast, where the edges are quickest (branch runs of f072050). The bench takes 11 ps, 41 steps a ring cycle.
+- **Longer steps in the fcount_fast bench.** An 18 ps maximum step instead of 9 ps took the run from 11,155 to 7,483 time points with the counts unchanged, but moved the counting current by +0.10 % and the idle current by +0.17 % at tt. A run at 4.5 ps placed the 9 ps deck within 0.034 % and 0.055 % of it, and the 18 ps deck at 0.14 % and 0.23 % (the 58f811e deck run alone at tt with each step). With 13.5 ps and the earlier gate the currents moved by +0.045 % and +0.044 % at tt and +0.028 % and +0.060 % at slow, but by +0.114 % and +0.168 % at fast, where the edges are quickest (branch runs of f072050). The bench takes 11 ps, 41 steps a ring cycle, which holds them within 0.06 % at every corner (branch runs of 0814cca).
 - **Shorter gate in the fcount_fast bench (not run).** The row names the ring's rate and not the gate, but a 20 ns gate would hold the count to one in 88 instead of one in 176 against the same limit of one count, and every count the bench prints would halve. The gate stays at 40 ns, and the cut is taken from the wait before the clear and the gate instead.
 - **Quiet inputs and a 100 ps step in the refbuf hysteresis run.** With the sine and square inputs held low, the ramp run at a 100 ps maximum step read the hysteresis as 294.65 mV against 294.81 mV at tt, because the ramp buffer's output crossing is then interpolated between coarse points. At 20 ps the quiet run read 294.88 mV with only 1 % fewer time points than with every input running (10,258 against 10,375), and at 5 ps it read 294.82 mV but took 83 s of CPU, about as much as the whole bench before, so every input keeps running (runs at tt of variants of the 58f811e deck).
 - **A 20 ps step in the refbuf hysteresis run.** With every input running, the ramp run at 20 ps moved the hysteresis by +0.041 mV at tt and +0.046 mV at slow, but by +0.106 mV at fast (branch runs of f869114), beyond the 0.1 mV it is held to. At 10 ps fast moved by +0.023 mV (branch run of the f869114 deck at that step), and at 15 ps by +0.039, +0.024 and +0.053 mV at tt, slow and fast (the ramp run alone on the f869114 decks at that step), so the ramp run takes 15 ps.
