@@ -163,7 +163,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.
 - **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
 - **Longer maximum step in the fcount bench.** With a 60 ps maximum step instead of 30 ps the run took 14,811 time points against 19,348 and 66,343 Newton iterations against 75,428, 12 % fewer, because each point needed more iterations. The counts stayed 200 and 201, but the counting current moved from 196.16 to 195.75 uA (-0.21 %) and the idle current from 126.46 to 126.30 uA (-0.13 %), beyond the 0.1 % the supply currents are held to, and its 214 s of CPU lay within the scatter of two runs of the 30 ps deck on the shared machine (203 and 224 s). The row fixes the gate at 32 reference cycles and the run ends where the idle current is read, so the bench keeps its 30 ps step (the 58f811e deck run alone at tt with each step).
-- **Ring input without breakpoints in the fcount bench.** Each corner of a pulse source is a breakpoint, after which the solver restarts at a tenth of the gap, so the deselected 1 GHz ring input costs about three extra points a corner. Written as a behavioural source of the same trapezoid, which sets no breakpoints, the ring took the run from 19,348 to 14,504 time points and from 75,428 to 61,159 Newton iterations (160 s of CPU against 203 and 224 s) with the counts unchanged, but moved the counting current from 196.16 to 196.41 uA (+0.13 %) and the idle current from 126.46 to 126.66 uA (+0.16 %), beyond the 0.1 % the supply currents are held to. The ring stays a pulse source (the 58f811e deck run alone at tt with the source changed).
+- **Ring input without breakpoints in the fcount bench.** Each corner of a pulse source is a breakpoint, after which the solver restarts at a tenth of the gap, so the deselected 1 GHz ring input adds short steps at each of its edges. Written as a behavioural source of the same trapezoid, which sets no breakpoints, the ring took the run from 19,348 to 14,504 time points and from 75,428 to 61,159 Newton iterations (160 s of CPU against 203 and 224 s) with the counts unchanged, but moved the counting current from 196.16 to 196.41 uA (+0.13 %) and the idle current from 126.46 to 126.66 uA (+0.16 %), beyond the 0.1 % the supply currents are held to. The ring stays a pulse source (the 58f811e deck run alone at tt with the source changed).
 - **Earlier gate in the fcount bench (not run).** The prescaler input's period (640/401 ns) and the ring's 1 ns share no whole period shorter than 640 ns, and six prescaler periods (9.58 ns) sooner would save 2.7 % of the run while moving the ring's phase to the gate, so the fcount bench keeps its timing.
 - **Longer steps in the fcount_fast bench.** An 18 ps maximum step instead of 9 ps took the run from 11,155 to 7,483 time points with the counts unchanged, but moved the counting current by +0.10 % and the idle current by +0.17 % at tt. A run at 4.5 ps placed the 9 ps deck within 0.034 % and 0.055 % of it, and the 18 ps deck at 0.14 % and 0.23 % (the 58f811e deck run alone at tt with each step). With 13.5 ps and the earlier gate the currents moved by +0.045 % and +0.044 % at tt and +0.028 % and +0.060 % at slow, but by +0.114 % and +0.168 % at fast, where the edges are quickest (branch runs of f072050). The bench takes 11 ps, 41 steps a ring cycle, which holds them within 0.06 % at every corner (branch runs of 0814cca).
 - **Shorter gate in the fcount_fast bench (not run).** The row names the ring's rate and not the gate, but a 20 ns gate would hold the count to one in 88 instead of one in 176 against the same limit of one count, and every count the bench prints would halve. The gate stays at 40 ns, and the cut is taken from the wait before the clear and the gate instead.
