@@ -12,10 +12,15 @@ sys.path.insert(0, str(ROOT))
 from adpll import bench_env, deck, measure, ngspice, refdtc_fit, tdc_measure  # noqa: E402
 
 # SWEEP SETTINGS
-# The reference runs at 5 ns rather than 10 ns, because the second half of a 10 ns cycle only
-# repeats the idle state. div stays high for 2.2 ns, longer than the line at slow.
-PERIOD = 5e-9
+# ref stays high for 2.5 ns and div for 2.2 ns, longer than the line at slow, as at a 5 ns cycle.
+# The 4.4 ns cycle only shortens the rest after the falling div edge has left the line, and still
+# leaves every tap 2.2 ns at rest before the next rising edge. Shorter cycles moved the codes of
+# points that the flops resolve late.
+PERIOD = 4.4e-9
+REF_HIGH = 2.5e-9
 DIV_HIGH = 2.2e-9
+FIRST_EDGE = 5e-9
+LAST_SETTLE = 7.5e-9
 EDGE = 50e-12
 OFFSETS = np.arange(400e-12, -400e-12 - 1e-15, -16e-12)
 # div is launched this much after ref at the sources, so that the refbuf delay is roughly taken out
@@ -33,9 +38,12 @@ LOCK_LEVELS = range(13, 19)
 FINE_FRACTION = 0.1
 
 # RING SETTINGS
+# Both rings hold their period from the first cycle after enable. The stops leave three rising
+# edges of ring_out after the settle at slow, where the 32-stage ring runs near 3.9 ns a cycle.
 RING_ENABLE = 1e-9
-RING_STOP = 16e-9
-RING_SETTLE = 5e-9
+RING_SETTLE = 2e-9
+RING32_STOP = 14e-9
+RING16_STOP = 10e-9
 RING_STEP = "10p"
 
 CONTROL_OHMS = 200
@@ -86,11 +94,11 @@ def sweep_deck(bench, offsets, name, max_step, options=""):
     vdd = bench.vdd
     ref_edges, div_edges = [], []
     for index, offset in enumerate(offsets):
-        start = (index + 1) * PERIOD
-        ref_edges.append((start, start + PERIOD / 2))
+        start = FIRST_EDGE + index * PERIOD
+        ref_edges.append((start, start + REF_HIGH))
         launch = start + offset + REFBUF_DELAY
         div_edges.append((launch, launch + DIV_HIGH))
-    stop = (len(offsets) + 1) * PERIOD + PERIOD / 2 + QUIET
+    stop = FIRST_EDGE + (len(offsets) - 1) * PERIOD + LAST_SETTLE + QUIET
     lines = common(f"tdc bench, {name}", bench, "dc 0", "dc 0")
     lines += [
         "",
@@ -133,7 +141,7 @@ def ring_deck(bench, half, name, options=""):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ring_out)",
-        f"tran {RING_STEP} {RING_STOP:.4e}",
+        f"tran {RING_STEP} {RING16_STOP if half else RING32_STOP:.4e}",
         f"wrdata {name}.txt v(ring_out)",
         "quit",
         ".endc",
