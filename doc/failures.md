@@ -161,4 +161,6 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Looser Newton tolerances in the loop runs.** The whole deck takes about 3.8 Newton iterations a time point, and about 82 % of the CPU goes to loading the devices. reltol = 2e-3 took the aim run at tt from 10,684 to 10,508 iterations (291 to 286 s) with the same period and code, and on the first 2 ns of that run vntol = 1e-5 gave 1,370 and abstol = 1e-10 gave 1,322 iterations against 1,374. No tolerance cuts enough to be worth its loss of accuracy, so the decks keep ngspice's defaults (branch runs of 48237d5 at tt).
 - **Longer maximum step in the tdc bench's coarse sweep.** The coarse sweep's maximum step is its 20 ps print step, and 81 to 86 % of its time points sit at that limit in the 7450da5 runs. With a 40 ps maximum step the coarse deck at fast (the 7450da5 deck with the operating point by source stepping, run alone) kept 9,592 time points against 14,675 but rejected 1,433 and needed about 5.1 Newton iterations a point, so it took 515 s of CPU against 555 s at 20 ps. 27 of its 51 codes changed, the measured offsets moved by up to 6.0 ps, the step went from 25.95 to 27.31 ps (+5.3 %), the code at zero offset from 16 to 14 and the DNL from 0.85 to 1.00 LSB. Both sweeps keep 20 ps.
 - **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.
+- **Shorter pulses in the tdc sweeps.** A coarse sweep at slow whose ref high phase and div pulse both ended 1.6 ns after the ref edge at the source, in a 3.0 ns cycle, kept 9,083 of 14,396 time points, but the earliest point (-525 ps at the pins) read 26 instead of 27 and the step moved from 49.78 to 50.13 ps. With both ending at 1.5 ns in a 2.5 ns cycle, five codes came out one lower (at -28, -91, -429, -493 and -525 ps) and the step read 50.61 ps. In the 5 ns sweep the flops behind those codes changed their outputs 0.8 to 1.2 ns after CKR rose, so they resolve late, and an earlier falling div edge reaches their taps before they have decided (at tt such a point resolved 2.2 ns after CKR, about when the falling edge arrived). The div pulse stays at 2.2 ns and ref high at 2.5 ns (sweep decks of the 58f811e bench with the edges moved, run outside signoff at slow).
+- **Short rest between tdc sweep points.** With the pulses kept, cycles of 3.8 and 3.5 ns cut the rest of a tap between the falling edge of one div pulse and the rising edge of the next from 2.8 ns to 1.6 and 1.3 ns. At slow the coarse sweep then took 45,878 and 42,845 Newton iterations against 55,167 at 5 ns, but one and three codes came out one lower (-525 ps, then also -91 and -493 ps), the step read 50.13 and 50.43 ps against 49.78 ps, and at 3.5 ns the DNL read 0.587 against 0.359 LSB. At tt 3.8 ns lowered one code (+283 ps, 8 to 7) and the step read 35.18 against 35.33 ps. The cut points were idle, yet each had taken about 3.3 Newton iterations against 3.8 on average, so the CPU falls much less than the sweep's length. The CPU seconds of these runs varied by up to 20 % with the machine's load, so the iterations are given. A 4.4 ns cycle (2.2 ns of rest) changed no code in the coarse and fine sweeps at slow or in the fine sweep at tt, and is the one taken.
 - **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.

@@ -73,9 +73,9 @@ The tdc bench runs four decks at each corner, one after another:
 - a coarse sweep of div from 400 ps late to 400 ps early in 16 ps steps at the sources, with d = 0, for the step, the code at zero offset, the DNL and monotonicity;
 - a fine sweep that adds points inside the coarse brackets of the edges of codes 14 to 18, so that no gap is wider than a tenth of the step just measured;
 - refdtc alone behind refbuf, driving the replica mux and two replica stages, with d stepping from 0 to 15 (this deck is `adpll/refdtc_fit.py`, which the model bench also calls);
-- the 32-stage and the 16-stage ring.
+- the 32-stage ring (14 ns) and the 16-stage ring (10 ns), each measured from 2 ns, 1 ns after enable.
 
-The sweeps run the reference at 5 ns rather than 10 ns, because the simulator's time step is held at 20 ps and the idle half of a 10 ns cycle cost as much as the active half. The supply current is still given for 100 MHz: the charge of one sweep cycle plus the idle current of a quiet tail over the rest of a 10 ns cycle. The sweep and ring decks start their operating point with source stepping, which finds it faster than gmin stepping does there, and run again on ngspice's default path only if that fails. Offsets are measured at the block pins. Each code's width comes from the midpoints of the brackets around its two edges, and its uncertainty is the sum of the two half gaps. The log lists every width, and `tdc_bins.csv` in the run folder holds them (code, width, uncertainty, DNL) for the model.
+The sweeps give each point a 4.4 ns cycle rather than 10 ns, with ref high for 2.5 ns and div for 2.2 ns. The simulator's time step is held at 20 ps, so an idle stretch costs nearly as much as an active one. The cycle ends once the falling div edge has left the line at slow, and every tap then rests about 2.2 ns before the next rising edge. Shorter rests, or shorter pulses, changed the codes of points that the flops resolve late (Design failures, section Verification runs). The supply current is still given for 100 MHz: the charge of one sweep cycle plus the idle current of a quiet tail over the rest of a 10 ns cycle. The sweep and ring decks start their operating point with source stepping, which finds it faster than gmin stepping does there, and run again on ngspice's default path only if that fails. Offsets are measured at the block pins. Each code's width comes from the midpoints of the brackets around its two edges, and its uncertainty is the sum of the two half gaps. The log lists every width, and `tdc_bins.csv` in the run folder holds them (code, width, uncertainty, DNL) for the model.
 
 ## Results
 
