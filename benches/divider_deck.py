@@ -63,6 +63,22 @@ def cml_clock(frequency, start=0.0):
     ])
 
 
+def cml_clock_smooth(frequency, start=0.0):
+    """The same trapezoid as cml_clock from B sources, which set no breakpoints.
+
+    A PULSE source sets a breakpoint at each of its four corners a period, and the solver restarts
+    from a tenth of its step after each one, which costs about a quarter of a fine run's points.
+    """
+    phase = f"((time-{start:.5e})*{frequency:.6e})"
+    shape = f"min(1,max(0,min(4*({phase}-floor({phase})),3-4*({phase}-floor({phase})))))"
+    return "\n".join([
+        f"bclkp clkp 0 v={{vcc-{SWING}}}+{SWING}*{shape}",
+        f"bclkn clkn 0 v={{vcc}}-{SWING}*{shape}",
+        f"rclkp clkp inp {SOURCE_OHMS}",
+        f"rclkn clkn inn {SOURCE_OHMS}",
+    ])
+
+
 def cml_static():
     """Both inputs at the common mode, so the coupled clock gates already sit at the running clock's mean."""
     return "\n".join([
@@ -185,14 +201,14 @@ def last_point(path):
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
 
-def deck(title, bench, blocks, body, state, step, stop, vectors, data, save_only=False):
+def deck(title, bench, blocks, body, state, step, stop, vectors, data, save_only=False, max_step=MAX_STEP):
     lines = _top(title, bench, blocks, body, ramp=False)
     if save_only:
         # Only the written vectors are kept, which takes about a tenth off a divider run and leaves
         # its points unchanged. They must then be plain node voltages and branch currents.
         lines.append(f".save {' '.join(vectors)}")
     lines += [state, ".options method=trap",
-              f".tran {min(step, MAX_STEP):.4e} {stop:.4e}",
+              f".tran {min(step, max_step):.4e} {stop:.4e}",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
