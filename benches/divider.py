@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from divider_deck import (LOGIC_EDGE, LOGIC_OHMS, MAX_STEP, cml_clock, cml_clock_smooth, cml_static, deck, environment,
-                          input_rises, logic_level, power_up, simulate)
+from divider_deck import (LOGIC_EDGE, LOGIC_OHMS, cml_clock, cml_clock_smooth, cml_static, deck, environment, input_rises,
+                          logic_level, power_up, simulate)
 from adpll import divider_measure, measure
 from adpll.bench_env import BenchError
 
@@ -14,8 +14,7 @@ REFERENCE = 100e6
 RELEASE = 4.5e-9      # after the second prescaler edge at 2.0 GHz, so the counters have loaded
 STEPS_PER_CYCLE = 20
 # The printed currents are plain means over the time points, which the PULSE clock's breakpoints
-# weight. The ratio that they are read at keeps that clock and the 15 ps step cap, and the other
-# runs take the smooth clock at 20 steps a cycle.
+# weight, so the ratio that they are read at keeps that clock.
 CURRENT_RATIO = 32
 # The first div edge comes up to two prescaler periods and the launch delay (1 ns at slow)
 # after its count.
@@ -85,11 +84,9 @@ class Edges:
         self.restart = measure.crossings(self.time, columns["v(restart)"], level, "fall")
 
 
-def clock_and_cap(ratio):
+def clock(ratio):
     frequency = ratio * REFERENCE
-    if ratio == CURRENT_RATIO:
-        return cml_clock(frequency), MAX_STEP
-    return cml_clock_smooth(frequency), 1.0 / (frequency * STEPS_PER_CYCLE)
+    return cml_clock(frequency) if ratio == CURRENT_RATIO else cml_clock_smooth(frequency)
 
 
 def ratio_run(bench, state, ratio):
@@ -98,10 +95,9 @@ def ratio_run(bench, state, ratio):
     period = 1.0 / frequency
     stop = RELEASE + (2 * ratio + SLACK_CYCLES) * period + SLACK
     name = f"divider_{ratio}"
-    clock, max_step = clock_and_cap(ratio)
     text = deck(f"divider bench, ratio {ratio}", bench, BLOCKS,
-                body(ratio, clock, restart_source(release_at(RELEASE))),
-                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True, max_step=max_step)
+                body(ratio, clock(ratio), restart_source(release_at(RELEASE))),
+                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True)
     columns = simulate(text, bench.workdir, name)
     return columns, Edges(columns, bench.vdd)
 
@@ -140,10 +136,9 @@ def sweep_run(bench, state, pout_phase):
         releases.append(release)
     stop = releases[-1] + (SWEEP_RATIO + SLACK_CYCLES) * period + SLACK
     name = "divider_restart_sweep"
-    clock, max_step = clock_and_cap(SWEEP_RATIO)
     text = deck("divider bench, restart released across one prescaler period", bench, BLOCKS,
-                body(SWEEP_RATIO, clock, restart_source(points)),
-                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True, max_step=max_step)
+                body(SWEEP_RATIO, clock(SWEEP_RATIO), restart_source(points)),
+                state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True)
     edges = Edges(simulate(text, bench.workdir, name), bench.vdd)
     errors = 0
     for release in releases:
