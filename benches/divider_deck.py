@@ -201,7 +201,7 @@ def last_point(path):
             if name.startswith("v(") and name.endswith(")") and "#" not in name}
 
 
-def deck(title, bench, blocks, body, state, step, stop, vectors, data, save_only=False):
+def deck(title, bench, blocks, body, state, step, stop, vectors, data, save_only=False, run=("run",)):
     lines = _top(title, bench, blocks, body, ramp=False)
     if save_only:
         # Only the written vectors are kept, which takes about a tenth off a divider run and leaves
@@ -209,7 +209,7 @@ def deck(title, bench, blocks, body, state, step, stop, vectors, data, save_only
         lines.append(f".save {' '.join(vectors)}")
     lines += [state, ".options method=trap",
               f".tran {min(step, MAX_STEP):.4e} {stop:.4e}",
-              ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+              ".control", "set num_threads=1", *run, "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
