@@ -65,3 +65,15 @@ def test_smooth_clock_follows_the_pulse_trapezoid():
             time = (cycle + phase) * period
             assert math.isclose(_evaluate(positive, time), _pulse_level(time, period, 1.25, 1.5), abs_tol=1e-6)
             assert math.isclose(_evaluate(negative, time), _pulse_level(time, period, 1.5, 1.25), abs_tol=1e-6)
+
+
+def test_default_control_runs_once():
+    lines = deck_lines()
+    start = lines.index(".control")
+    assert lines[start:start + 5] == [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames"]
+
+
+def test_control_lines_replace_the_run():
+    lines = deck_lines(run=("stop when v(div) > 0.6", "run", "resume"))
+    start = lines.index(".control")
+    assert lines[start + 2:start + 5] == ["stop when v(div) > 0.6", "run", "resume"]
