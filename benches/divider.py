@@ -31,10 +31,10 @@ SEGMENT = 22e-9       # eleven prescaler periods at 2.0 GHz
 HOLD = 6.5e-9         # restart high before each release, three prescaler periods
 
 # HALTS
-# A run pauses on its div edges and stops this long after the last one that a figure reads, and
-# never later than its full window. A ratio run reads the second div pulse only where its fall,
-# one ratio period after the first fall, comes within that window. The ratio that the currents are
-# read at runs its whole window.
+# A run pauses on its div edges and stops one input period and this margin after the last one that
+# a figure reads, so that an input edge follows it, and never later than its full window. A ratio
+# run reads the second div pulse only where its fall, one ratio period after the first fall, comes
+# within that window. The ratio that the currents are read at runs its whole window.
 HALT_MARGIN = 0.2e-9
 
 BLOCKS = ["prescaler", "counters", "divider"]
@@ -104,8 +104,10 @@ def _resume_until(condition):
     return ["delete all", f"stop when {condition}", "resume"]
 
 
-def ratio_halt(level, ratio_period, stop):
+def ratio_halt(level, ratio, period, stop):
     """Control lines that stop a ratio run after its second div rise, or after the fall that follows it."""
+    ratio_period = ratio * period
+    margin = period + HALT_MARGIN
     return [
         f"stop when v(div) > {level:.4g}",
         "run",
@@ -114,9 +116,9 @@ def ratio_halt(level, ratio_period, stop):
         *_resume_until(f"v(div) < {level:.4g}"),
         _paused(stop),
         f"let fall2 = time[length(time)-1] + {ratio_period:.6e}",
-        f"let halt = rise1 + {ratio_period + HALT_MARGIN:.6e}",
-        f"if fall2 < {stop + HALT_MARGIN:.6e}",
-        f"let halt = fall2 + {HALT_MARGIN:.6e}",
+        f"let halt = rise1 + {ratio_period + margin:.6e}",
+        f"if fall2 < {stop + margin:.6e}",
+        f"let halt = fall2 + {margin:.6e}",
         "end",
         *_resume_until("time > $&halt"),
         "end",
@@ -124,7 +126,7 @@ def ratio_halt(level, ratio_period, stop):
     ]
 
 
-def sweep_halt(level, last_release, stop):
+def sweep_halt(level, period, last_release, stop):
     """Control lines that stop the restart sweep after the first div rise that follows its last release."""
     return [
         f"stop when time > {last_release + 2 * LOGIC_EDGE:.6e}",
@@ -132,7 +134,7 @@ def sweep_halt(level, last_release, stop):
         _paused(stop),
         *_resume_until(f"v(div) > {level:.4g}"),
         _paused(stop),
-        f"let halt = time[length(time)-1] + {HALT_MARGIN:.6e}",
+        f"let halt = time[length(time)-1] + {period + HALT_MARGIN:.6e}",
         *_resume_until("time > $&halt"),
         "end",
         "end",
@@ -145,7 +147,7 @@ def ratio_run(bench, state, ratio):
     period = 1.0 / frequency
     stop = RELEASE + (2 * ratio + SLACK_CYCLES) * period + SLACK
     name = f"divider_{ratio}"
-    run = ["run"] if ratio == CURRENT_RATIO else ratio_halt(0.5 * bench.vdd, ratio * period, stop)
+    run = ["run"] if ratio == CURRENT_RATIO else ratio_halt(0.5 * bench.vdd, ratio, period, stop)
     text = deck(f"divider bench, ratio {ratio}", bench, BLOCKS,
                 body(ratio, clock(ratio), restart_source(release_at(RELEASE))),
                 state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True, run=run)
@@ -190,7 +192,7 @@ def sweep_run(bench, state, pout_phase):
     text = deck("divider bench, restart released across one prescaler period", bench, BLOCKS,
                 body(SWEEP_RATIO, clock(SWEEP_RATIO), restart_source(points)),
                 state, period / STEPS_PER_CYCLE, stop, VECTORS, f"{name}.txt", save_only=True,
-                run=sweep_halt(0.5 * bench.vdd, releases[-1], stop))
+                run=sweep_halt(0.5 * bench.vdd, period, releases[-1], stop))
     edges = Edges(simulate(text, bench.workdir, name), bench.vdd)
     errors = 0
     for release in releases:

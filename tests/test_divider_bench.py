@@ -35,17 +35,19 @@ def _last_time(tmp_path, source, stop, control, name):
 PULSES = "vdiv div 0 pulse(0 1.2 10n 10p 10p 4n 10n)"
 
 
-@pytest.mark.parametrize("stop, halt", [(26e-9, 24.22e-9), (24.1e-9, 24.1e-9), (23.5e-9, 20.2e-9), (19.5e-9, 19.5e-9)])
+# Ratio 20 at 0.5 ns: the halt comes one input period and 0.2 ns after the last edge read.
+@pytest.mark.parametrize("stop, halt", [(26e-9, 24.72e-9), (24.1e-9, 24.1e-9), (23.5e-9, 23.5e-9), (22.5e-9, 20.71e-9),
+                                        (19.5e-9, 19.5e-9)])
 def test_ratio_run_stops_after_the_last_edge_that_it_reads(tmp_path, stop, halt):
-    control = divider.ratio_halt(0.6, 10e-9, stop)
+    control = divider.ratio_halt(0.6, 20, 0.5e-9, stop)
     assert math.isclose(_last_time(tmp_path, PULSES, stop, control, "ratio"), halt, abs_tol=30e-12)
 
 
 def test_ratio_run_without_div_edges_runs_its_window(tmp_path):
-    control = divider.ratio_halt(0.6, 10e-9, 30e-9)
+    control = divider.ratio_halt(0.6, 20, 0.5e-9, 30e-9)
     assert _last_time(tmp_path, "vdiv div 0 0", 30e-9, control, "still") == pytest.approx(30e-9)
 
 
 def test_sweep_stops_after_the_first_rise_past_its_last_release(tmp_path):
-    control = divider.sweep_halt(0.6, 25e-9, 60e-9)
-    assert math.isclose(_last_time(tmp_path, PULSES, 60e-9, control, "sweep"), 30.2e-9, abs_tol=30e-12)
+    control = divider.sweep_halt(0.6, 0.5e-9, 25e-9, 60e-9)
+    assert math.isclose(_last_time(tmp_path, PULSES, 60e-9, control, "sweep"), 30.71e-9, abs_tol=30e-12)
