@@ -56,9 +56,13 @@ Both hold the inputs at the CML common mode and restart high. A static different
 
 Inputs are 250 mV single-ended CML trapezoids, a quarter period per edge, through 50 ohm. Fine steps are 1/20 of the input period and never above 15 ps in the divider bench, and 1/50 in the prescaler benches. The divider bench's runs keep only the vectors that it reads, which took its CPU at tt from 17.0 to 14.9 minutes with every written point the same to the byte (branch runs on cfebc75 with and without the change, beside other runs on a shared machine).
 
+Every divider run except N = 32 takes its trapezoid from B sources, which set no breakpoints. A PULSE source sets one at each of its four corners a period, and after each one the solver starts again from a tenth of its step. The N = 32 run keeps the PULSE source, because its plain means over the time points give the printed currents. The ratio runs and the restart sweep also pause on their div edges and stop 0.2 ns after the last edge that a figure reads, and never later than their full window. A ratio run reads its second div pulse only where that pulse ends within the window, as before (N = 20 to 24 at tt). At tt this took the bench from 50,991 to 34,579 time points (branch runs of 58f811e and 8e96ce0) and from 415 to 319 CPU s, with the earlier code run beside it (branch runs of 58f811e and e8e3d2c), and every count and first edge stayed the same. The dropped points were mostly the short steps after each corner, which converge in few iterations, so the CPU fell less than the points. Each launch delay, high time and low time stayed within 1.6 ps at tt, 1.1 ps at slow and 2.4 ps at fast, under a tenth of a TDC step at every corner (runs of e8e3d2c at slow and fast).
+
+We keep one run a ratio. In one transient through the ratios, each release would meet the prescaler at the phase that the previous ratio left instead of the phase that its own start gives, and the window would still have to cover the latest first edge. The shared start would then save little more than the 1.8 CPU s that ngspice takes to read the deck and find its first point (a 0.1 ns run of the N = 20 deck at tt).
+
 | Bench | What runs | Figures |
 |---|---|---|
-| divider | ratios 20 to 32 at N x 100 MHz, restart falls at 4.5 ns, the first div edge and one full period each; then one run at N = 20 that releases restart six times, at -1 ns and at -160, -110, -70, -40 and -10 ps from a prescaler edge | ratio_errors, restart_errors, div_high_ns, div_low_ns, div_delay_ps, div_delay_spread_ps, presc_current_ma, divider_vdd_current_ma |
+| divider | ratios 20 to 32 at N x 100 MHz, restart falls at 4.5 ns, the first div edge and one full period each; then one run at N = 20 that releases restart six times, at -1 ns and at -160, -110, -70, -40 and -10 ps from a prescaler edge; each run but N = 32 stops 0.2 ns after the last edge read | ratio_errors, restart_errors, div_high_ns, div_low_ns, div_delay_ps, div_delay_spread_ps, presc_current_ma, divider_vdd_current_ma |
 | prescaler_quiet | inp = inn at the common mode, mc 0 and 1, 50 ns counted after 2 ns | quiet_toggles, core_toggles, out_swing_v, clock_offset_mv |
 | prescaler_fmax | /4 and /5 at the corner's top frequency (5.2, 3.4, 6.0 GHz, and the DCO's top with about 3% margin at each crossing of make crossings) and at 1.2 GHz | fmax_errors, presc_current_ma, presc_vdd_current_ma, out_swing_v |
 
@@ -84,7 +88,7 @@ Schematic with estimated wire loads and the bias cell, from `signoff sim signoff
 | divider.restart_errors | 0 | 0 | 0 |
 | divider.div_high_ns (least, N = 23) | 3.528 | 3.548 | 3.514 |
 | divider.div_low_ns (least, N = 32) | 3.698 | 3.68 | 3.712 |
-| divider.div_delay_ps | 588.2 | 770.2 | 466.0 |
+| divider.div_delay_ps | 588.9 | 770.8 | 466.9 |
 | divider.presc_current_ma (vcc, N = 32) | 2.349 | 2.661 | 2.150 |
 | prescaler_fmax.fmax_errors | 0 | 0 | 0 |
 | prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.344 | 2.657 | 2.165 |
@@ -93,7 +97,7 @@ Schematic with estimated wire loads and the bias cell, from `signoff sim signoff
 | prescaler_quiet.clock_offset_mv | 130.5 | 122.2 | 139.0 |
 | fcount.sum_error (401 expected) | 0 | 0 | 0 |
 | fcount_fast.fast_sum_error (176 expected) | 0 | 0 | 0 |
-| CPU time of the divider bench (min) | 7.7 | 13.0 | 9.0 |
+| CPU time of the divider bench (min) | 5.3 | 8.3 | 6.2 |
 
 The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy and its netlists rebuilt, prescaler_quiet gave the figures below. At fast the faulted latch ring runs at about 3.3 GHz and its swing stays inside the core (about 220 mV differential), so the converter output never toggles and only the core count catches it.
 
@@ -102,5 +106,7 @@ The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 u
 | prescaler_quiet.quiet_toggles | 1033 | 1184 | 669 |
 | prescaler_quiet.core_toggles | 517 | 395 | 669 |
 | prescaler_quiet.clock_offset_mv | 0 | 0 | 0 |
+
+The divider bench's CPU times are from branch runs of e8e3d2c, each beside a run of 58f811e, which took 6.9, 10.5 and 8.5 minutes.
 
 The 2.2 GHz counter bench now gates 40 ns (88 periods a phase) instead of 320 ns, at the same rate. It took 3.0 CPU minutes at tt against 15.0 before.

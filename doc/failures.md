@@ -80,7 +80,9 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Short range-end run.** The dco_ends crossing deck sized its coarse-31 run from the coarse-0 period, which was too short. It steps four codes at a time.
 - **Prescaler at fast resistors and 125 C (open).** At fast_hot_low and slow_fast_passives the clock drive left in the slave's phase (85 to 100 mV) is too small for the hot HBT hold pair of the master, which loses its state, so the prescaler miscounts at 1.2 GHz with a 250 mV input. No div_bias change mends it, and a 15 um hold-side clock device is a candidate not yet run at every corner.
 - **Stale crossing tops.** The prescaler_fmax tops of the crossings came from the first-cut DCO and lay below the present high band's reach at fast_hot_low (5.48 GHz) and slow_fast_passives (4.78 GHz). They are now 5.65 and 4.93 GHz.
-- **Clock without breakpoints.** The PULSE clock sets a breakpoint at each of its four corners a period, and the solver cuts its step after every one, so 1,290 of the 2,825 time points of the N = 20 run at tt are shorter than the 15 ps cap. A B-source trapezoid of the same shape, which sets none, ran that deck in 2,147 points and 41.4 s with every vector kept, where the PULSE deck took 44.9 s with only the written vectors kept (ngspice's elapsed time, one core each). The delay moved by +0.94 ps and div high by 0.3 ps, but the prescaler current read 2.342 mA against 2.357 mA (-0.6 %). The bench takes a plain mean over the time points, which the points crowded after each corner weight. The time-weighted means of the two runs agree within 0.005 % (2.3421 and 2.3420 mA). The clock keeps its breakpoints. A time-weighted mean would allow the B-source clock, but it moves the printed currents by about 0.6 % (runs of the N = 20 deck alone, from the tt run of cfebc75).
+- **Clock without breakpoints.** The PULSE clock sets a breakpoint at each of its four corners a period, and the solver cuts its step after every one, so 1,290 of the 2,825 time points of the N = 20 run at tt are shorter than the 15 ps cap. A B-source trapezoid of the same shape, which sets none, ran that deck in 2,147 points and 41.4 s with every vector kept, where the PULSE deck took 44.9 s with only the written vectors kept (ngspice's elapsed time, one core each). The delay moved by +0.94 ps and div high by 0.3 ps, but the prescaler current read 2.342 mA against 2.357 mA (-0.6 %). The bench takes a plain mean over the time points, which the points crowded after each corner weight. The time-weighted means of the two runs agree within 0.005 % (2.3421 and 2.3420 mA). A time-weighted mean would allow the B-source clock everywhere, but it moves the printed currents by about 0.6 % (runs of the N = 20 deck alone, from the tt run of cfebc75). The N = 32 run, whose means are printed, keeps the PULSE clock, and the other ratio runs and the restart sweep now take the B-source clock.
+- **Divider runs at 20 steps a cycle without the cap (not taken).** With the B-source clock, letting the ratio runs and the restart sweep step at 1/20 of the input period (25 ps at N = 20) instead of at most 15 ps took the ratio runs from 36,112 to 18,968 time points and the sweep from 11,820 to 5,412 at tt. Every count held, but the launch delays moved by +1.7 to +3.9 ps while N = 32 kept its 15 ps steps, so div_delay_ps read 590.7 against 588.2 ps and div_delay_spread_ps 10.74 against 7.11 ps (branch run of a232d42, tt). The runs keep the 15 ps cap, with which no delay moved by more than 1.6 ps at tt and 2.4 ps at fast.
+- **Divider halt with no input edge after it.** The first halt stopped a ratio run 0.2 ns after its second div rise. At slow the launch delay is about 770 ps, so at N = 26 no input edge came between that rise and the halt, and the period count stopped the bench (branch run of 3b95a43, slow). A halted run now goes on for one input period and 0.2 ns after its last div edge.
 
 ## Closed loop
 
