@@ -38,7 +38,8 @@ MID_CODE = (15, 128)
 # period at the corner's settled period there (runs of 58f811e). Near a whole number of steps a
 # period the crossings are sampled at nearly the same phase every cycle. At 63 and 80 steps the
 # periods after the release scattered by 12 to 18 fs rms from the step alone (tt and slow), at 51 by
-# 3 to 5 fs (tt). A corner of another name gets the shortest period of each band.
+# 3 to 5 fs (tt). A fixed 5 ps gives the high band only 49.1 steps a period at fast. A
+# corner of another name gets the shortest period of each band.
 START_CODES = {"lb": (16, 128), "hb": (20, 128)}
 START_PERIOD = {
     "tt": {"lb": 509.0e-12, "hb": 317.3e-12},

@@ -162,3 +162,5 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Longer maximum step in the tdc bench's coarse sweep.** The coarse sweep's maximum step is its 20 ps print step, and 81 to 86 % of its time points sit at that limit in the 7450da5 runs. With a 40 ps maximum step the coarse deck at fast (the 7450da5 deck with the operating point by source stepping, run alone) kept 9,592 time points against 14,675 but rejected 1,433 and needed about 5.1 Newton iterations a point, so it took 515 s of CPU against 555 s at 20 ps. 27 of its 51 codes changed, the measured offsets moved by up to 6.0 ps, the step went from 25.95 to 27.31 ps (+5.3 %), the code at zero offset from 16 to 14 and the DNL from 0.85 to 1.00 LSB. Both sweeps keep 20 ps.
 - **Shorter sweep cycle in the tdc bench (not run).** In the 7450da5 runs the supply current of a sweep cycle stays active until about 4.1 ns of the 5 ns cycle at slow (3.5 ns at fast), while the falling div edge runs down the line, so a shorter cycle would start the next div edge on a line that has not finished its reset. The cycle stays at 5 ns. The coarse points inside the lock window stay too, because every coarse point lies inside the code range at every corner and feeds the step fit and the DNL.
 - **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
+- **Start-up run in two parts.** The dco_start deck ran to 120 ns at 20 steps a period and went on from that run's last point (.ic) at 51 steps a period to 380 ns. At tt its analysis time was 13 % (low band, 110 against 126 s) and 18 % (high band, 174 against 212 s) below one run at 51 steps throughout, but the high band's ten-cycle change read 0.0372 % against 0.0414 % in that run and 0.0438 % before, and the low band's release moved by 18 ps. The last periods before the release still settle from the coarse part, and they are read. The start-up stays one transient (runs of the tt decks of 58f811e alone, with the step changed).
+- **Fewer time steps in the dco_step runs.** The step runs take fine_step's step, 50 steps a period at the band's fastest frequency of the corner, which is 84 (low band) and 81 (high band) steps a period at coarse 16 at tt. At 51 steps a period of coarse 16 (10.03 and 5.88 ps) they took 31 and 53 s of CPU against 50 and 71 s, but the low band's worst excess moved from 349.5 % to 328.8 % (128 to 127: -18.39 against -18.83 ps of excess over -5.59 against -5.39 ps of static share). At 65 steps it still read 338.6 % in the low band and 352.7 % against 356.3 % in the high band. The static share moves steadily with the step, so the figure follows the step rather than scattering about it. The bench keeps its step, and takes 151, 148 and 248 s of CPU at tt, slow and fast (runs of the tt decks of 58f811e alone, and branch runs of 58f811e).
