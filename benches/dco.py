@@ -32,17 +32,35 @@ FINE_POINTS = [(coarse, fine) for coarse in dco_measure.FINE_COARSE for fine in 
 MID_CODE = (15, 128)
 
 # START-UP RUN
-# Codes near 3.2 GHz (high band) and 2.0 GHz (low band) at tt, about 60 steps a period there
+# Codes near 3.2 GHz (high band) and 2.0 GHz (low band) at tt. At tt and slow the time step gives
+# 51 steps a period at the corner's settled period there (runs of 58f811e). Near a whole number of
+# steps a period the crossings are sampled at nearly the same phase every cycle. At 63 and 80 steps
+# the periods after the release scattered by 12 to 18 fs rms from the step alone, at 51 by 3 to 5 fs
+# (tt). Fast keeps 8 and 5 ps, which leaves its high band 49.1 steps a period, because at 51 steps
+# the high band's ten-cycle change read 0.0280 % against 0.0409 %. A corner of another name gets
+# the least step of each band.
 START_CODES = {"lb": (16, 128), "hb": (20, 128)}
-START_STEP = {"lb": 8e-12, "hb": 5e-12}
+START_STEPS = 51
+START_STEP = {
+    "tt": {"lb": 509.0e-12 / START_STEPS, "hb": 317.3e-12 / START_STEPS},
+    "slow": {"lb": 643.8e-12 / START_STEPS, "hb": 407.4e-12 / START_STEPS},
+    "fast": {"lb": 8e-12, "hb": 5e-12},
+}
 ENABLE_TIME = 1e-9
 START_STOP = 380e-9
 DRIFT_DELAY = 20e-9  # the release's own step is in the ten-cycle change
 DRIFT_SPAN = 100e-9
 
 
+def start_step(corner, band):
+    if corner in START_STEP:
+        return START_STEP[corner][band]
+    return min(steps[band] for steps in START_STEP.values())
+
+
 def start_deck(band, bench):
     vdd = bench.vdd
+    step = start_step(bench.corner, band)
     lines = [f"dco start-up, {band}"] + dco_bench.supplies_and_load(bench, band) + ["* CODES AND ENABLE"]
     lines += [f"r{name} {'vdd' if level else '0'} {name} {dco_bench.CODE_DRIVE_OHMS}"
               for name, level in code_levels(*START_CODES[band]).items()]
@@ -60,7 +78,8 @@ def start_deck(band, bench):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {START_STEP[band]:.3e} {START_STOP:.3e} 0 {START_STEP[band]:.3e}",
+        "save v(outp) v(outn) v(xdco.xdac.short)",
+        f"tran {step:.4e} {START_STOP:.3e} 0 {step:.4e}",
         f"wrdata dco_{band}_start.txt v(outp) v(outn) v(xdco.xdac.short)",
         "quit",
         ".endc",
