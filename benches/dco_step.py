@@ -52,6 +52,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {bench_env.cpu_seconds():.1f}")
     return 0
 
 

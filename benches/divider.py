@@ -5,7 +5,7 @@ import numpy as np
 
 from divider_deck import (LOGIC_EDGE, LOGIC_OHMS, cml_clock, cml_clock_smooth, cml_static, deck, environment, input_rises,
                           logic_level, power_up, simulate)
-from adpll import divider_measure, measure
+from adpll import bench_env, divider_measure, measure
 from adpll.bench_env import BenchError
 
 # RUN SETTINGS
@@ -262,6 +262,7 @@ def main():
     print(f"div_delay_spread_ps = {(np.max(delays) - np.min(delays)) * 1e12:.2f}")
     print(f"presc_current_ma = {currents[32][0] * 1e3:.3f}")
     print(f"divider_vdd_current_ma = {currents[32][1] * 1e3:.3f}")
+    print(f"cpu_s = {bench_env.cpu_seconds():.1f}")
     return 0
 
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from divider_deck import cml_clock, cml_static, deck, environment, input_rises, logic_level, power_up, simulate
-from adpll import divider_measure, measure
+from adpll import bench_env, divider_measure, measure
 from adpll.bench_env import BenchError
 
 # RUN SETTINGS
@@ -85,6 +85,7 @@ def main():
     print(f"presc_current_ma = {current * 1e3:.3f}")
     print(f"presc_vdd_current_ma = {vdd_current * 1e3:.3f}")
     print(f"out_swing_v = {swing:.4g}")
+    print(f"cpu_s = {bench_env.cpu_seconds():.1f}")
     return 0
 
 

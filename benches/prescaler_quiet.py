@@ -5,6 +5,7 @@ import numpy as np
 
 from divider_deck import SOURCE_OHMS, SWING, deck, environment, logic_level, power_up, simulate
 from adpll import divider_measure
+from adpll import bench_env
 from adpll.bench_env import BenchError
 
 # RUN SETTINGS
@@ -75,6 +76,7 @@ def main():
     print(f"core_toggles = {core_toggles}")
     print(f"out_swing_v = {max(swings):.4g}")
     print(f"clock_offset_mv = {min(offsets) * 1e3:.1f}")
+    print(f"cpu_s = {bench_env.cpu_seconds():.1f}")
     return 0
 
 

@@ -271,6 +271,7 @@ def main():
     print(f"dtc_step_error_pct = {dither['step_error_pct']:.3g}")
     print(f"dtc_monotonic_errors = {dither['monotonic_errors']}")
     print(f"dtc_span_steps = {dither['span_steps']:.4g}")
+    print(f"cpu_s = {bench_env.cpu_seconds():.1f}")
     print(f"bench time: {(time.monotonic() - started) / 60:.3g} minutes")
 
 
