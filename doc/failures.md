@@ -164,4 +164,4 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **vbn short on enable as the model-row fault.** With its gate on en, the vbn filter's start-up short never opens, and the patched model bench's jitter rose from 9.14 to 22.14 ps at tt and from 8.18 to 14.11 ps at slow (run of the faults alone on a clone of 84acfa0 with an entry failing the row jitter). At fast the bench stopped in the high band's fine-step fit, because the ring's period was still moving in the run's first hold, from 0.5 to 4.5 ns (edges 0.055 ps rms off their line, against 0.05 ps), most likely as vbn, with no filter, followed the start of the run, and a run that stops is an error to signoff, not a catch. The entry was taken out again. A model-row fault needs a slip that the bench still measures at every corner.
 - **Start-up run in two parts.** The dco_start deck ran to 120 ns at 20 steps a period and went on from that run's last point (.ic) at 51 steps a period to 380 ns. At tt its analysis time was 13 % (low band, 110 against 126 s) and 18 % (high band, 174 against 212 s) below one run at 51 steps throughout, but the high band's ten-cycle change read 0.0372 % against 0.0414 % in that run and 0.0438 % before, and the low band's release moved by 18 ps. The last periods before the release still settle from the coarse part, and they are read. The start-up stays one transient (runs of the tt decks of 58f811e alone, with the step changed).
 - **Fewer time steps in the dco_step runs.** The step runs take fine_step's step, 50 steps a period at the band's fastest frequency of the corner, which is 84 (low band) and 81 (high band) steps a period at coarse 16 at tt. At 51 steps a period of coarse 16 (10.03 and 5.88 ps) they took 31 and 53 s of CPU against 50 and 71 s, but the low band's worst excess moved from 349.5 % to 328.8 % (128 to 127: -18.39 against -18.83 ps of excess over -5.59 against -5.39 ps of static share). At 65 steps it still read 338.6 % in the low band and 352.7 % against 356.3 % in the high band. The static share moves steadily with the step, so the figure follows the step rather than scattering about it. The bench keeps its step, and takes 151, 148 and 248 s of CPU at tt, slow and fast (runs of the tt decks of 58f811e alone, and branch runs of 58f811e).
-- **51 steps a period in the start-up at fast.** The dco_start runs at fast took 7.84 ps (low band) and 4.82 ps (high band) instead of 8 and 5 ps, so that the high band's 245.6 ps period would hold the plan's 50 steps (49.1 at 5 ps). The bench took 579 against 536 CPU s, and the high band's ten-cycle change read 0.0280 % against 0.0409 %, while the same deck at 5.01 ps read 0.0407 %. The largest change there lies in the cycles just after the release, and the finer step resolves that step of the period differently. Fast keeps 8 and 5 ps (branch runs of e8ad254 and 58f811e, and the fast high-band deck of e8ad254 alone at 5.01 ps).
+- **51 steps a period in the start-up at fast.** The dco_start runs at fast took 7.84 ps (low band) and 4.82 ps (high band) instead of 8 and 5 ps, so that the high band's 245.6 ps period would hold the plan's 50 steps (49.1 at 5 ps). The bench took 579 against 536 CPU s, and the high band's ten-cycle change read 0.0280 % against 0.0409 %, while the same deck at 5.01 ps read 0.0407 %. The largest change there lies in the cycles just after the release, and the finer step resolves that step of the period differently. Fast keeps 8 and 5 ps (branch runs of e8ad254 and 58f811e, and the fast high-band deck of e8ad254 alone at 5.01 ps). With 8 and 5 ps and only the written vectors kept, the low band's output was the same to the byte, but the high band's change read 0.0330 % (branch run of 9fa41c7), so at fast that figure moves by about 0.01 % with any change of the run, and the cause was not found.
