@@ -106,6 +106,8 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 ## CI time
 
+The `.ci/run` of commit 0799353 on a clean clone took 2,415 s (40.3 minutes) of wall time and 292.1 CPU minutes, and ended SIGNOFF OPEN with make test 562 passed. It ran on an 8-core machine about twice as fast as the one of the run of 84acfa0 below. Its block benches printed their CPU seconds (tt, slow, fast): tdc 446, 418, 485; divider 324, 411, 354; dco_start 295, 274, 442; dco_step 146, 124, 219; prescaler_quiet 45, 49, 38; prescaler_fmax 77, 85, 86. With the deck benches that is about 90 CPU minutes, against the plan's 40 (signoff/pending, block_bench_time). The cuts are in doc/failures.md and doc/divider.md and doc/tdc.md.
+
 The specification aims CI at 30 minutes and 200 CPU minutes, and CI must finish within 120. The `.ci/run` of commit 84acfa0 took 4,861 s (81.0 minutes) of wall time and 599.2 CPU minutes (bash's `times` after the run, the children's user and system time), of which signoff's spec runs took 4,537 s and its faults 183 s, and ended SIGNOFF OPEN. It ran on an 8-core machine that runs the benches about twice as slowly as the one of the `.ci/run` of e4cf5ed (4,890 s there, about 600 CPU minutes before the levers below). On this machine the `.ci/run` of 7450da5 took 6,955 s, and that of afa7601 was stopped after 61 minutes of signoff with the loop bench past its limits. On a 2-core machine 599 CPU minutes would take about five hours, so CI is still far from its aim.
 
 CPU minutes a run, with eight runs side by side on that machine (before: the CI run of 7450da5; after: the CI run of 84acfa0):
