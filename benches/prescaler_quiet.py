@@ -4,8 +4,7 @@ import sys
 import numpy as np
 
 from divider_deck import SOURCE_OHMS, SWING, deck, environment, logic_level, power_up, simulate
-from adpll import divider_measure
-from adpll import bench_env
+from adpll import bench_env, divider_measure
 from adpll.bench_env import BenchError
 
 # RUN SETTINGS
