@@ -5,6 +5,7 @@ import pickle
 from functools import partial
 from pathlib import Path
 
+from adpll import fine_bus
 from adpll.model import Codes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,9 +19,10 @@ STATES = ("OFF", "BIAS_UP", "CAL_LB", "CAL_HB", "SELECT", "TDC_CAL", "TRIM", "AC
           "CAL_FAIL")
 
 # Output fields of the wrapper's one vector, least significant first, with their widths.
-OUTPUTS = (("bias_en", 1), ("en_lb", 1), ("en_hb", 1), ("sel", 1), ("coarse", 5), ("fine", 8), ("pm1", 3),
-           ("s", 2), ("restart", 1), ("ring_en", 1), ("ring_half", 1), ("fc_sel", 1), ("fc_gate", 1),
-           ("fc_clear", 1), ("dither", 4), ("lock", 1), ("pready", 1), ("pslverr", 1))
+OUTPUTS = (("bias_en", 1), ("en_lb", 1), ("en_hb", 1), ("sel", 1), ("coarse", 5),
+           ("fine_therm", fine_bus.CELLS), ("fine_bin", fine_bus.BINARY_BITS), ("pm1", 3), ("s", 2),
+           ("restart", 1), ("ring_en", 1), ("ring_half", 1), ("fc_sel", 1), ("fc_gate", 1), ("fc_clear", 1),
+           ("dither", 4), ("lock", 1), ("pready", 1), ("pslverr", 1))
 
 
 def wrapper_text():
@@ -114,11 +116,28 @@ def _fields():
 
 
 FIELDS = _fields()
-CODE_FIELDS = tuple(next((shift, mask) for field, shift, mask in FIELDS if field == name) for name in Codes.names())
+
+
+def fine_code(therm, binary):
+    """The fine code of the DAC's bus, ft0 in bit 0 of therm; a broken thermometer raises ValueError."""
+    lines = {f"ft{cell}": (therm >> cell) & 1 for cell in range(fine_bus.CELLS)}
+    lines.update({f"f{bit}": (binary >> bit) & 1 for bit in range(fine_bus.BINARY_BITS)})
+    return fine_bus.code_of(lines)
 
 
 def unpack(value):
-    return {name: (value >> shift) & mask for name, shift, mask in FIELDS}
+    """The output fields of one vector, with the fine code read from its bus."""
+    fields = {name: (value >> shift) & mask for name, shift, mask in FIELDS}
+    fields["fine"] = fine_code(fields["fine_therm"], fields["fine_bin"])
+    return fields
+
+
+def codes_of(value, cycle):
+    try:
+        fields = unpack(value)
+    except ValueError as error:
+        raise RuntimeError(f"cycle {cycle}: {error}") from None
+    return Codes(**{name: fields[name] for name in Codes.names()})
 
 
 def resolved(text, cycle):
@@ -272,7 +291,7 @@ class Driver(ApbMaster):
             self.unpacked = None
             self.codes = self.code_cache.get(raw)
             if self.codes is None:
-                self.codes = self.code_cache[raw] = Codes(*[(raw >> shift) & mask for shift, mask in CODE_FIELDS])
+                self.codes = self.code_cache[raw] = codes_of(raw, self.cycle)
         world.apply(self.codes)
         world.to_falling()
         fc_a(world.fc_a)

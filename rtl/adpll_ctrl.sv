@@ -12,7 +12,8 @@ module adpll_ctrl (
   output logic        en_hb,
   output logic        sel,
   output logic [4:0]  coarse,
-  output logic [7:0]  fine,
+  output logic [14:0] fine_therm,    // ft14..ft0, ft0 the first cell on
+  output logic [3:0]  fine_bin,
   output logic [2:0]  pm1,
   output logic [1:0]  s,
   output logic        restart,
@@ -32,6 +33,13 @@ module adpll_ctrl (
   output logic        pready,
   output logic        pslverr
 );
+
+  // SEQUENCER STATES
+  localparam logic [3:0] OFF     = 4'd0;
+  localparam logic [3:0] BIAS_UP = 4'd1;
+  localparam logic [3:0] CAL_LB  = 4'd2;
+  localparam logic [3:0] CAL_HB  = 4'd3;
+  localparam logic [3:0] TRIM    = 4'd6;
 
   // RESET RELEASE
   logic [1:0] reset_sync;
@@ -58,8 +66,8 @@ module adpll_ctrl (
   logic        ratio_request, ratio_request_write;
   logic [31:0] ratio_write_data;
 
-  logic [3:0]  state;
-  logic        band, closing, closed, lost_event;
+  logic [3:0]  state, state_next;
+  logic        band, closing, closing_next, closed, closed_next, lost_event;
   logic [2:0]  cause;
   logic [5:0]  n;
   logic [9:0]  target;
@@ -160,6 +168,37 @@ module adpll_ctrl (
     end
   end
 
+  // MANUAL CODES IN USE
+  // The register's manual codes are taken over only while no calibration has
+  // begun and on the edge on which calibration starts over. Any other change
+  // makes the sequencer start over, so the codes never move under a closed
+  // loop or an asserted lock.
+  logic       begin_cal, manual_changed, take_manual;
+  logic       held_manual, held_manual_next, held_band;
+  logic [4:0] held_coarse;
+  logic [7:0] held_fine, held_fine_next;
+
+  assign take_manual      = begin_cal || state == OFF || state == BIAS_UP;
+  assign manual_changed   = manual != held_manual ||
+                            (manual && (manual_band != held_band || manual_coarse != held_coarse ||
+                                        manual_fine != held_fine));
+  assign held_manual_next = take_manual ? manual : held_manual;
+  assign held_fine_next   = take_manual ? manual_fine : held_fine;
+
+  always_ff @(posedge ckr or negedge reset_n) begin
+    if (!reset_n) begin
+      held_manual <= 1'b0;
+      held_band   <= 1'b0;
+      held_coarse <= 5'd16;
+      held_fine   <= 8'd128;
+    end else if (take_manual) begin
+      held_manual <= manual;
+      held_band   <= manual_band;
+      held_coarse <= manual_coarse;
+      held_fine   <= manual_fine;
+    end
+  end
+
   // SEQUENCER
   logic afc_clear, afc_run, afc_start, afc_band, afc_done, afc_fail_error, afc_fail_dead;
   logic trim_run, trim_start_ring, trim_start_fine, trim_done, trim_fail_kdco, trim_fail_ring;
@@ -174,6 +213,7 @@ module adpll_ctrl (
     .manual_band     (manual_band),
     .ratio           (ratio),
     .ratio_written   (ratio_written),
+    .manual_changed  (manual_changed),
     .bias_cycles     (bias_cycles),
     .settle_cycles   (settle_cycles),
     .restart_cycles  (restart_cycles),
@@ -195,6 +235,8 @@ module adpll_ctrl (
     .locked          (locked),
     .lost            (lost),
     .state           (state),
+    .state_next      (state_next),
+    .begin_cal       (begin_cal),
     .n               (n),
     .band            (band),
     .bias_en         (bias_en),
@@ -203,7 +245,9 @@ module adpll_ctrl (
     .sel             (sel),
     .restart         (restart),
     .closing         (closing),
+    .closing_next    (closing_next),
     .closed          (closed),
+    .closed_next     (closed_next),
     .lock            (lock),
     .lost_event      (lost_event),
     .cause           (cause)
@@ -224,7 +268,7 @@ module adpll_ctrl (
   logic [12:0] count;
   logic        afc_gate, afc_clear_count, afc_counting;
   logic        trim_gate, trim_clear_count, trim_counting, trim_ring;
-  logic [7:0]  trim_fine;
+  logic [7:0]  trim_fine, trim_fine_next, lock_code_next;
 
   assign count = {1'b0, fc_a} + {1'b0, fc_b};
 
@@ -260,33 +304,35 @@ module adpll_ctrl (
   );
 
   trim gain (
-    .clk         (ckr),
-    .rst_n       (reset_n),
-    .run         (trim_run),
-    .start_ring  (trim_start_ring),
-    .start_fine  (trim_start_fine),
-    .n           (n),
-    .count       (count),
-    .cal_count   (choice_count),
-    .manual      (manual),
-    .manual_fine (manual_fine),
-    .kdco_expect (kdco_expect),
-    .ring_en     (trim_ring),
-    .ring_half   (ring_half),
-    .fc_gate     (trim_gate),
-    .fc_clear    (trim_clear_count),
-    .counting    (trim_counting),
-    .fine_code   (trim_fine),
-    .done        (trim_done),
-    .ring_long   (ring_long),
-    .ring_short  (ring_short),
-    .count_low   (count_low),
-    .count_high  (count_high),
-    .predicted   (predicted),
-    .lock_code   (lock_code),
-    .kp          (trim_kp),
-    .fail_kdco   (trim_fail_kdco),
-    .fail_ring   (trim_fail_ring)
+    .clk            (ckr),
+    .rst_n          (reset_n),
+    .run            (trim_run),
+    .start_ring     (trim_start_ring),
+    .start_fine     (trim_start_fine),
+    .n              (n),
+    .count          (count),
+    .cal_count      (choice_count),
+    .manual         (held_manual),
+    .manual_fine    (held_fine),
+    .kdco_expect    (kdco_expect),
+    .ring_en        (trim_ring),
+    .ring_half      (ring_half),
+    .fc_gate        (trim_gate),
+    .fc_clear       (trim_clear_count),
+    .counting       (trim_counting),
+    .fine_code      (trim_fine),
+    .fine_code_next (trim_fine_next),
+    .done           (trim_done),
+    .ring_long      (ring_long),
+    .ring_short     (ring_short),
+    .count_low      (count_low),
+    .count_high     (count_high),
+    .predicted      (predicted),
+    .lock_code      (lock_code),
+    .lock_code_next (lock_code_next),
+    .kp             (trim_kp),
+    .fail_kdco      (trim_fail_kdco),
+    .fail_ring      (trim_fail_ring)
   );
 
   // The run flags change on the same edge as the DCO enables and codes, so an
@@ -298,16 +344,13 @@ module adpll_ctrl (
   assign ring_en  = trim_run && trim_ring;
 
   // LOOP
-  localparam logic [3:0] CAL_LB = 4'd2;
-  localparam logic [3:0] CAL_HB = 4'd3;
-  localparam logic [3:0] TRIM   = 4'd6;
-
-  logic [7:0]        loop_fine, preset;
+  logic [7:0]        loop_fine, loop_fine_next, preset, preset_next;
   logic signed [9:0] err_fine;
 
   assign kp     = gain_override ? override_kp : trim_kp;
   assign ki     = gain_override ? override_ki : trim_kp;   // Ki = Kp/64
-  assign preset = manual ? manual_fine : lock_code;
+  assign preset      = held_manual ? held_fine : lock_code;
+  assign preset_next = held_manual_next ? held_fine_next : lock_code_next;
 
   loop_filter filter (
     .clk         (ckr),
@@ -319,6 +362,7 @@ module adpll_ctrl (
     .preset_fine (preset),
     .dither_stop (dither_stop || !closed),
     .fine        (loop_fine),
+    .fine_next   (loop_fine_next),
     .dither      (dither),
     .err         (),
     .err_fine    (err_fine),
@@ -337,20 +381,43 @@ module adpll_ctrl (
   );
 
   // DCO CODES
+  // The fine code is chosen from the values that its sources take on the
+  // coming edge and split into the DAC's lines ahead of one bank of flops, so
+  // every line moves on the same edge and the loop keeps its two cycles.
+  logic [7:0]  fine_next;
+  logic [14:0] fine_therm_next;
+  logic [3:0]  fine_bin_next;
+
   always_comb begin
     if (state == CAL_LB || state == CAL_HB)
       coarse = afc_code;
     else
-      coarse = manual ? manual_coarse : choice_code;
+      coarse = held_manual ? held_coarse : choice_code;
 
-    if (closed)
-      fine = loop_fine;
-    else if (closing)
-      fine = preset;
-    else if (state == TRIM)
-      fine = trim_fine;
+    if (closed_next)
+      fine_next = loop_fine_next;
+    else if (closing_next)
+      fine_next = preset_next;
+    else if (state_next == TRIM)
+      fine_next = trim_fine_next;
     else
-      fine = 8'd128;
+      fine_next = 8'd128;
+  end
+
+  fine_decode split (
+    .code   (fine_next),
+    .therm  (fine_therm_next),
+    .binary (fine_bin_next)
+  );
+
+  always_ff @(posedge ckr or negedge reset_n) begin
+    if (!reset_n) begin
+      fine_therm <= 15'h00FF;   // fine 128
+      fine_bin   <= 4'd0;
+    end else begin
+      fine_therm <= fine_therm_next;
+      fine_bin   <= fine_bin_next;
+    end
   end
 
 endmodule

@@ -11,6 +11,7 @@ module loop_filter (
   input  logic [7:0]        preset_fine,
   input  logic              dither_stop,  // holds dither at 0
   output logic [7:0]        fine,
+  output logic [7:0]        fine_next,    // fine of the coming rising edge
   output logic [3:0]        dither,       // refdtc code
   output logic signed [6:0] err,          // mid-rise error e
   output logic signed [9:0] err_fine,     // e - d/4 in quarters of e
@@ -112,7 +113,7 @@ module loop_filter (
   logic signed [10:0]      ki_signed, kp_signed;
   logic signed [WIDTH-1:0] ki_term, kp_term;
   logic signed [WIDTH-1:0] integral_wide, integral_sum, value_wide, value_sum;
-  logic [CODE-1:0]         integral, integral_next, value, value_next;
+  logic [CODE-1:0]         integral, integral_next, value, value_next, value_load;
 
   assign ki_signed     = {1'b0, ki};
   assign kp_signed     = {1'b0, kp};
@@ -126,6 +127,18 @@ module loop_filter (
   assign value_wide    = {{(WIDTH-CODE){1'b0}}, integral_next};
   assign value_sum     = value_wide - kp_term;
   assign value_next    = clip(value_sum);
+  assign value_load    = load ? {preset_fine, {FRAC{1'b0}}} : value_next;
+
+  // SIGMA-DELTA
+  // The residue of the last code is known half a cycle before the falling
+  // edge, so the add runs with the PI update, and the half cycle up to the
+  // rising edge holds only the code's register and the DAC decode behind it.
+  logic [FRAC-1:0] residue;
+  logic [FRAC:0]   residue_sum;
+  logic [8:0]      code_sum;
+
+  assign residue_sum = {1'b0, residue} + {1'b0, value_load[FRAC-1:0]};
+  assign code_sum    = {1'b0, value_load[CODE-1:FRAC]} + {8'd0, residue_sum[FRAC]};
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -152,23 +165,22 @@ module loop_filter (
     end
   end
 
-  // SIGMA-DELTA ON RISING EDGE
-  // value is launched on the falling edge, so this is a half-cycle path.
-  logic [FRAC-1:0] residue;
-  logic [FRAC:0]   residue_sum;
-  logic [8:0]      code_sum;
-
-  assign residue_sum = {1'b0, residue} + {1'b0, value[FRAC-1:0]};
-  assign code_sum    = {1'b0, value[CODE-1:FRAC]} + {8'd0, residue_sum[FRAC]};
-
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      residue <= '0;
-      fine    <= MID[CODE-1:FRAC];
+      residue   <= '0;
+      fine_next <= MID[CODE-1:FRAC];
     end else begin
-      residue <= residue_sum[FRAC-1:0];
-      fine    <= code_sum[8] ? 8'd255 : code_sum[7:0];
+      residue   <= residue_sum[FRAC-1:0];
+      fine_next <= code_sum[8] ? 8'd255 : code_sum[7:0];
     end
+  end
+
+  // CODE ON RISING EDGE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      fine <= MID[CODE-1:FRAC];
+    else
+      fine <= fine_next;
   end
 
 endmodule

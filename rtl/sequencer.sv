@@ -10,6 +10,7 @@ module sequencer (
   input  logic       manual_band,
   input  logic [5:0] ratio,          // shadow of the ratio register
   input  logic       ratio_written,  // a valid ratio was written
+  input  logic       manual_changed, // manual codes differ from those in use
   input  logic [7:0] bias_cycles,
   input  logic [7:0] settle_cycles,
   input  logic [3:0] restart_cycles,
@@ -35,6 +36,8 @@ module sequencer (
   input  logic       lost,
 
   output logic [3:0] state,
+  output logic [3:0] state_next,
+  output logic       begin_cal,      // calibration starts over on this edge
   output logic [5:0] n,              // ratio latched at calibration start
   output logic       band,           // band chosen
   output logic       bias_en,
@@ -43,7 +46,9 @@ module sequencer (
   output logic       sel,
   output logic       restart,
   output logic       closing,        // real S loaded, loop filter preset
+  output logic       closing_next,
   output logic       closed,
+  output logic       closed_next,
   output logic       lock,
   output logic       lost_event,
   output logic [2:0] cause
@@ -74,7 +79,7 @@ module sequencer (
   logic        started, started_next;   // search under way
   logic [2:0]  cause_next;
   logic        band_next;
-  logic        start_search, start_ring, start_fine, calibrate, begin_cal;
+  logic        start_search, start_ring, start_fine, calibrate;
   logic [4:0]  restart_length;
   logic        restart_over;
 
@@ -188,8 +193,9 @@ module sequencer (
     endcase
 
     // Calibration starts over from the low band, or from SELECT with the
-    // manual codes, and the ratio is latched here.
-    if (calibrate || (ratio_written && state != OFF && state != BIAS_UP)) begin
+    // manual codes, and the ratio is latched here. New manual codes take the
+    // same path, so lock falls on the edge on which the codes move.
+    if (calibrate || ((ratio_written || manual_changed) && state != OFF && state != BIAS_UP)) begin
       begin_cal    = 1'b1;
       timer_next   = '0;
       cause_next   = '0;
@@ -212,7 +218,9 @@ module sequencer (
   // STATE AND REGISTERED CONTROLS
   // Every control leaves a flop, so a state change never glitches restart,
   // an enable or the band select.
-  logic closed_next, closing_next, chosen_on;
+  logic chosen_on;
+
+  assign state_next = next;
 
   always_comb begin
     chosen_on    = next >= SELECT && next <= LOST;

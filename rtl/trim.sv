@@ -23,6 +23,7 @@ module trim #(
   output logic        fc_clear,
   output logic        counting,      // fcount on the prescaler
   output logic [7:0]  fine_code,
+  output logic [7:0]  fine_code_next,
   output logic        done,
 
   output logic [12:0] ring_long,
@@ -31,6 +32,7 @@ module trim #(
   output logic [12:0] count_high,
   output logic [7:0]  predicted,     // centre of the fine counts
   output logic [7:0]  lock_code,
+  output logic [7:0]  lock_code_next,
   output logic [9:0]  kp,            // 2^-10 fine LSB per unit of error
   output logic        fail_kdco,
   output logic        fail_ring
@@ -64,7 +66,7 @@ module trim #(
   logic signed [13:0] count_error;     // target - count at fine 128
   logic signed [22:0] shift_q4;
   logic signed [22:0] guess, wanted;
-  logic [7:0]         centre, low_code, high_code;
+  logic [7:0]         centre, centre_next, low_code, high_code;
 
   assign count_error = $signed({4'd0, n, 4'd0}) - $signed({1'b0, cal_count});
   assign shift_q4    = 23'(count_error) * 23'(CODES_PER_COUNT_Q4);
@@ -74,11 +76,14 @@ module trim #(
   assign high_code   = centre + 8'd64;
   assign predicted   = centre;
 
+  assign centre_next = !(run && start_fine) ? centre :
+                       wanted < 64 ? 8'd64 : wanted > 191 ? 8'd191 : 8'(wanted);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       centre <= CENTRE;
-    else if (run && start_fine)
-      centre <= wanted < 64 ? 8'd64 : wanted > 191 ? 8'd191 : 8'(wanted);
+    else
+      centre <= centre_next;
   end
 
   typedef enum logic [2:0] {
@@ -89,7 +94,7 @@ module trim #(
 
   phase_t     phase;
   logic [3:0] cycle;               // of the division
-  logic       second;              // second count of a pair
+  logic       second, second_next; // second count of a pair
   logic       ring_mode;
   logic       idle, settling, gating, read_last, waiting;
 
@@ -113,27 +118,21 @@ module trim #(
     if (!rst_n) begin
       phase      <= COUNTS;
       cycle      <= '0;
-      second     <= 1'b0;
       ring_mode  <= 1'b0;
       ring_long  <= '0;
       ring_short <= '0;
       count_low  <= '0;
       count_high <= '0;
     end else if (!run) begin
-      phase  <= COUNTS;
-      cycle  <= '0;
-      second <= 1'b0;
+      phase <= COUNTS;
+      cycle <= '0;
     end else begin
       case (phase)
         COUNTS: begin
           cycle <= '0;
-          if (waiting) begin
-            second <= 1'b0;
-            if (start_ring || start_fine)
-              ring_mode <= start_ring;
-          end
+          if (waiting && (start_ring || start_fine))
+            ring_mode <= start_ring;
           if (read_last) begin
-            second <= !second;
             if (ring_mode) begin
               if (second)
                 ring_short <= count;
@@ -165,12 +164,32 @@ module trim #(
     end
   end
 
+  always_comb begin
+    second_next = second;
+    if (!run)
+      second_next = 1'b0;
+    else if (phase == COUNTS && read_last)
+      second_next = !second;
+    else if (phase == COUNTS && waiting)
+      second_next = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      second <= 1'b0;
+    else
+      second <= second_next;
+  end
+
   assign ring_en   = ring_mode && (settling || gating);
   assign ring_half = ring_mode && second;
   assign fc_gate   = gating;
   assign fc_clear  = settling;
   assign counting  = !ring_mode && (settling || gating);
   assign fine_code = second ? high_code : low_code;
+
+  // The code of the coming edge, for the DAC's output flops in the top.
+  assign fine_code_next = second_next ? centre_next + 8'd64 : centre_next - 8'd64;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -180,8 +199,8 @@ module trim #(
   end
 
   // RING QUOTIENT DURING THE FINE COUNTS
-  // kp = 6144 G r N SPAN (short - long) / (short long (high - low)) follows
-  // from G = 2 (kp/64) KDCO Tref / (f t_res) with f Tref = N, the ring count
+  // kp = 98304 G r N SPAN (short - long) / (short long (high - low)) follows
+  // from G = 2 (kp/1024) KDCO Tref / (f t_res) with f Tref = N, the ring count
   // 64 Tref / period and t_res = r (T32 - T16) / 32. The part without the
   // fine counts, ratio = SCALE N (short - long) 2^8 / (short long), is formed
   // by shift-and-add and a long division while the fine counts run, which
@@ -339,7 +358,6 @@ module trim #(
       quotient       <= '0;
       code_quotient  <= '0;
       kp             <= '0;
-      lock_code      <= CENTRE;
       fail_kdco      <= 1'b0;
       fail_ring      <= 1'b0;
     end else begin
@@ -356,15 +374,23 @@ module trim #(
         end
 
         FINISH: begin
-          if (!ring_mode) begin
-            kp        <= rounded_gain(quotient, gain_overflow);
-            lock_code <= interpolated(code_quotient, code_overflow, offset < 0);
-          end
+          if (!ring_mode)
+            kp <= rounded_gain(quotient, gain_overflow);
         end
 
         default: ;
       endcase
     end
+  end
+
+  assign lock_code_next = phase == FINISH && !ring_mode ?
+                          interpolated(code_quotient, code_overflow, offset < 0, low_code) : lock_code;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      lock_code <= CENTRE;
+    else
+      lock_code <= lock_code_next;
   end
 
   function automatic logic [9:0] rounded_gain(input logic [DIVIDE_BITS-1:0] twice,
@@ -380,11 +406,12 @@ module trim #(
   endfunction
 
   function automatic logic [7:0] interpolated(input logic [DIVIDE_BITS-1:0] twice,
-                                              input logic overflow, input logic below);
+                                              input logic overflow, input logic below,
+                                              input logic [7:0] low);
     logic [DIVIDE_BITS:0] half;
     int                   code;
     half = ({1'b0, twice} + 1) >> 1;
-    code = below ? int'(low_code) - int'(half) : int'(low_code) + int'(half);
+    code = below ? int'(low) - int'(half) : int'(low) + int'(half);
     if (overflow)
       code = below ? 0 : 255;
     if (code < 0)

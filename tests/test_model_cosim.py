@@ -110,9 +110,18 @@ def test_quiet_twin_with_other_draws_fails(tmp_path):
 
 def test_output_fields_unpack():
     assert cosim.unpack(0)["fine"] == 0
-    fields = cosim.unpack(0b1011 << 28 | 0b10100101 << 9 | 0b01101 << 4 | 0b0100)
-    assert (fields["dither"], fields["fine"], fields["coarse"], fields["sel"]) == (0b1011, 0b10100101, 0b01101, 0)
+    cells = (1 << 10) - 1
+    fields = cosim.unpack(0b1011 << 39 | 0b0101 << 24 | cells << 9 | 0b01101 << 4 | 0b0100)
+    assert (fields["dither"], fields["fine"], fields["coarse"], fields["sel"]) == (0b1011, 165, 0b01101, 0)
     assert fields["bias_en"] == 0 and fields["en_hb"] == 1
+    assert cosim.unpack(((1 << 15) - 1) << 9 | 0b1111 << 24)["fine"] == 255
+
+
+def test_broken_fine_thermometer_is_refused():
+    with pytest.raises(ValueError):
+        cosim.unpack(0b101 << 9)
+    with pytest.raises(RuntimeError, match="cycle 7"):
+        cosim.codes_of(0b1 << 10, 7)
 
 
 def test_register_map_from_the_systemrdl_file():

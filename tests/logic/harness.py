@@ -33,8 +33,8 @@ GAIN_OVERRIDE_ON = 1 << 4
 STATES = ["OFF", "BIAS_UP", "CAL_LB", "CAL_HB", "SELECT", "TDC_CAL", "TRIM",
           "ACQUIRE", "LOCKED", "LOST", "CAL_FAIL"]
 
-OUTPUTS = ["bias_en", "en_lb", "en_hb", "sel", "coarse", "fine", "pm1", "s", "restart",
-           "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "dither", "lock",
+OUTPUTS = ["bias_en", "en_lb", "en_hb", "sel", "coarse", "fine_therm", "fine_bin", "pm1", "s",
+           "restart", "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "dither", "lock",
            "prdata", "pready", "pslverr"]
 
 

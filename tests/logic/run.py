@@ -9,7 +9,7 @@ RTL = ROOT / "rtl"
 CASES = Path(__file__).resolve().parent
 
 DESIGN = ["adpll_regs.sv", "count_sequence.sv", "afc.sv", "trim.sv", "lock_detect.sv", "loop_filter.sv",
-          "sequencer.sv", "adpll_ctrl.sv"]
+          "fine_decode.sv", "sequencer.sv", "adpll_ctrl.sv"]
 
 # toplevel, case module, sources
 SUITES = {

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
+from adpll.cosim import fine_code
 from harness import SETTLE_NS
 
 T_REF = 10e-9
@@ -83,8 +84,8 @@ class Driver:
 
     def codes(self):
         dut = self.dut
-        names = ["bias_en", "en_lb", "en_hb", "sel", "coarse", "fine", "pm1", "s", "restart",
-                 "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "dither"]
+        names = ["bias_en", "en_lb", "en_hb", "sel", "coarse", "fine_therm", "fine_bin", "pm1", "s",
+                 "restart", "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "dither", "lock"]
         codes = {}
         for name in names:
             value = getattr(dut, name).value
@@ -93,6 +94,11 @@ class Driver:
             else:
                 self.record.faults.append(f"{name} unknown at cycle {self.record.cycles}")
                 codes[name] = 0
+        try:
+            codes["fine"] = fine_code(codes["fine_therm"], codes["fine_bin"])
+        except ValueError as error:
+            self.record.faults.append(f"cycle {self.record.cycles}: {error}")
+            codes["fine"] = 0
         return codes
 
     def dco(self, codes):

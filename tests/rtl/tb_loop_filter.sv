@@ -10,7 +10,7 @@ module tb_loop_filter;
   logic [9:0]        kp, ki;
   logic              load;
   logic [7:0]        preset_fine;
-  logic [7:0]        fine;
+  logic [7:0]        fine, fine_next;
   logic [3:0]        dither;
   logic signed [6:0] err;
   logic signed [9:0] err_fine;
@@ -32,6 +32,7 @@ module tb_loop_filter;
     .preset_fine (preset_fine),
     .dither_stop (1'b1),
     .fine        (fine),
+    .fine_next   (fine_next),
     .dither      (dither),
     .err         (err),
     .err_fine    (err_fine),
@@ -59,7 +60,24 @@ module tb_loop_filter;
   endtask
 
   logic outputs_known;
-  assign outputs_known = !$isunknown({fine, dither, err, err_fine, ones, sat});
+  assign outputs_known = !$isunknown({fine, fine_next, dither, err, err_fine, ones, sat});
+
+  // Every rising edge puts out the code that fine_next held just before it.
+  logic [7:0] fine_ahead;
+  logic       ahead_valid = 1'b0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ahead_valid <= 1'b0;
+    end else begin
+      fine_ahead  <= fine_next;
+      ahead_valid <= 1'b1;
+    end
+  end
+
+  always @(negedge clk)
+    if (ahead_valid)
+      check(fine == fine_ahead, $sformatf("fine %0d after fine_next %0d", fine, fine_ahead));
 
   task automatic load_preset(input logic [7:0] code, input int count);
     preset_fine = code;
@@ -162,6 +180,8 @@ module tb_loop_filter;
     check(fine == 8'd127 || fine == 8'd128, "fine moved one cycle after the step");
     #(PERIOD - 1000 - 1);
     check(fine == 8'd127 || fine == 8'd128, "fine moved before the second rising edge");
+    check(fine_next == 8'd119 || fine_next == 8'd120,
+          $sformatf("fine_next %0d not ready before the second rising edge", fine_next));
     #2;
     check(fine == 8'd119 || fine == 8'd120, $sformatf("fine %0d just after the second rising edge", fine));
   endtask
