@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import run  # noqa: E402
 
-CASE_COUNTS = {"top": 15, "loop_filter": 3, "trim": 12, "lock_detect": 4}
+CASE_COUNTS = {"top": 17, "loop_filter": 3, "trim": 12, "lock_detect": 4}
 FAULT = ROOT / "tests" / "faults" / "logic_tie_high_band.patch"
 
 

@@ -423,3 +423,67 @@ async def manual_codes_and_gain_override(dut):
     assert [source[5] for source, _, _ in gates] == [64, 192], gates
     assert record.closing_n == [31]
     check_no_faults(record)
+
+
+async def relock(dut, limit=3000):
+    """Cycles until lock falls, and then until LOCKED again."""
+    await wait_state(dut, ["SELECT", "CAL_LB", "LOST"], 50)
+    return await wait_state(dut, ["LOCKED", "CAL_FAIL"], limit)
+
+
+def manual_word(coarse, fine=128, band=0):
+    return band | (coarse << 8) | (fine << 16)
+
+
+@cocotb.test()
+async def manual_coarse_written_in_lock(dut):
+    """Manual codes lock the low band at coarse 4, N = 25, and then coarse 5 is written.
+
+    Coarse 5 runs 37.5 MHz (1.5%) slow at fine 128 and on target at fine 203, which is written
+    with it as the preset. The new codes must reach the DCO on the edge on which lock falls and
+    the loop starts over from SELECT, and the loop must lock again at coarse 5.
+    """
+    apb, record, _ = await bring_up(dut, world_a(), 25, ENABLE | AUTO_RELOCK | MANUAL_MODE,
+                                    before=[(MANUAL, manual_word(4))])
+    await wait_state(dut, ["LOCKED", "CAL_FAIL"], 3000)
+    assert state_name(dut) == "LOCKED" and int(dut.coarse.value) == 4
+    await after_edge(dut, 20)
+
+    await apb.write(MANUAL, manual_word(5, 203))
+    await relock(dut)
+    assert state_name(dut) == "LOCKED", state_name(dut)
+    assert int(dut.coarse.value) == 5 and int(dut.sel.value) == 0
+    assert record.closing_n == [25, 25], record.closing_n
+    check_no_faults(record)
+    assert record.lock_offset < 0.005, record.lock_offset
+
+
+@cocotb.test()
+async def manual_bit_set_in_lock(dut):
+    """Calibration locks the low band at coarse 4, N = 25, and then manual coarse 5 is turned on,
+    with the preset of fine 203 on which coarse 5 is on target.
+
+    Manual codes written while the manual bit is clear change nothing. Setting the bit must
+    move the coarse code only with the restart from SELECT, and clearing it again
+    recalibrates from CAL_LB back to coarse 4.
+    """
+    apb, record, _ = await bring_up(dut, world_a(), 25)
+    await wait_state(dut, ["LOCKED", "CAL_FAIL"], 3000)
+    assert state_name(dut) == "LOCKED" and int(dut.coarse.value) == 4
+    await apb.write(MANUAL, manual_word(5, 203))
+    for _ in range(40):
+        await after_edge(dut)
+        assert state_name(dut) == "LOCKED" and int(dut.coarse.value) == 4
+
+    await apb.write(CONTROL, ENABLE | AUTO_RELOCK | MANUAL_MODE)
+    await relock(dut)
+    assert state_name(dut) == "LOCKED", state_name(dut)
+    assert int(dut.coarse.value) == 5, int(dut.coarse.value)
+
+    await apb.write(CONTROL, ENABLE | AUTO_RELOCK)
+    await relock(dut)
+    assert state_name(dut) == "LOCKED", state_name(dut)
+    assert int(dut.coarse.value) == 4, int(dut.coarse.value)
+    assert record.closing_n == [25, 25, 25], record.closing_n
+    check_no_faults(record)
+    assert record.lock_offset < 0.005, record.lock_offset

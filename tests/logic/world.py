@@ -55,6 +55,7 @@ class Record:
     states: list = field(default_factory=list)
     closing_n: list = field(default_factory=list)
     errors: list = field(default_factory=list)     # e of each closed cycle
+    lock_offset: float = 0.0                       # largest |f / (N fref) - 1| with lock high
 
 
 class Driver:
@@ -80,6 +81,7 @@ class Driver:
         self.frequency = 0.0
         self.last_dither = 0
         self.offset_cycles = 8.0  # restart retimed by two prescaler periods
+        self.closing_codes = None
         self.running = True
 
     def codes(self):
@@ -158,6 +160,7 @@ class Driver:
             self.closed = True
             self.modulus = 4 * (codes["pm1"] + 1) + codes["s"]
             self.record.closing_n.append(self.modulus)
+            self.closing_codes = self.loop_codes(codes)
             self.phase = -self.offset_cycles
             self.cycle = 0
         elif codes["restart"]:
@@ -171,6 +174,21 @@ class Driver:
             self.phase += self.frequency * T_REF
         self.last_dither = codes["dither"]
         return code
+
+    @staticmethod
+    def loop_codes(codes):
+        return {name: codes[name] for name in ("bias_en", "en_lb", "en_hb", "sel", "coarse", "pm1", "s")}
+
+    def check_lock(self, codes):
+        """Lock asserted only on the codes that the loop closed on, with the DCO on its target."""
+        if not codes["lock"]:
+            return
+        if not self.closed or self.loop_codes(codes) != self.closing_codes:
+            self.record.faults.append(f"lock high at cycle {self.record.cycles} with codes "
+                                      f"{self.loop_codes(codes)}, closed on {self.closing_codes}")
+            return
+        offset = abs(self.dco(codes) * T_REF / self.modulus - 1)
+        self.record.lock_offset = max(self.record.lock_offset, offset)
 
     def tdc_code(self):
         """Taps passed by the last divider edge when the delayed reference samples.
@@ -205,6 +223,7 @@ class Driver:
                 self.record.faults.append("both DCOs powered")
 
             code = self.loop(codes, previous)
+            self.check_lock(codes)
             dut.therm.value = (1 << code) - 1
 
             self.fcount(codes)

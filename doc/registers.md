@@ -59,7 +59,7 @@ Don't override. Generated from: adpll_regs
 
 #### manual field
 
-<p>Skip the band and coarse search and use the band, coarse and fine codes of MANUAL.</p>
+<p>Skip the band and coarse search and use the band, coarse and fine codes of MANUAL. A change of this bit in any state but OFF and BIAS_UP restarts calibration, at SELECT when set and at CAL_LB when cleared.</p>
 
 #### gain_override field
 
@@ -249,6 +249,8 @@ Don't override. Generated from: adpll_regs
 - Absolute Address: 0x24
 - Base Offset: 0x24
 - Size: 0x4
+
+<p>Codes used while CONTROL.manual is set. They reach the DCO only when calibration starts, so while the bit is set a change written in any state but OFF and BIAS_UP restarts calibration at SELECT, and lock falls on the edge on which the new codes reach the DCO.</p>
 
 | Bits|Identifier|Access|Reset|Name|
 |-----|----------|------|-----|----|
