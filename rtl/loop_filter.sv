@@ -130,9 +130,9 @@ module loop_filter (
   assign value_load    = load ? {preset_fine, {FRAC{1'b0}}} : value_next;
 
   // SIGMA-DELTA
-  // The residue of the last code is known half a cycle before the falling
-  // edge, so the add runs with the PI update, and the half cycle up to the
-  // rising edge holds only the code's register and the DAC decode behind it.
+  // The add runs with the PI update into the falling edge, so the half cycle
+  // up to the rising edge holds only fine_next and the DAC decode behind it.
+  // The register value is read by the benches only.
   logic [FRAC-1:0] residue;
   logic [FRAC:0]   residue_sum;
   logic [8:0]      code_sum;

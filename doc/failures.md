@@ -112,6 +112,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Reset case hid a flop left out of reset.** Run after the other cases in one simulation, the reset case missed a flop left out of reset (shown by a planted bug). It now runs first, and the world counts unknown codes instead of crashing.
 - **Prediction from a cleared count.** With manual codes, the lock-code prediction would have used the cleared search count and put the KDCO counts at 127 and 255. With manual codes the counts are now centred on the manual fine code.
 - **Kp quantisation of 2.9%.** Kp in 2^-6 steps rounded by up to 2.9% at the smallest gain. Kp now has 10 bits in 2^-10 steps (0.6% at the smallest Kp of 82.7 units), and Ki uses the same integer in 2^-16 steps.
+- **Manual codes changed under a closed loop.** With manual codes on, a coarse code written in LOCKED, or the manual bit set in LOCKED, reached the DCO at once, because the coarse code and the preset were taken straight from the register. Lock stayed high until the loss detection saw the error: 8 cycles with the DCO 1.5% slow in the logic bench case manual_coarse_written_in_lock on the RTL of ce3a3ed. The manual codes in use are now held from the edge on which calibration starts, and any other change of them, or of the manual bit, outside OFF and BIAS_UP starts calibration over on the edge on which the held codes move, so lock falls on that edge. The cases manual_coarse_written_in_lock and manual_bit_set_in_lock fail on ce3a3ed and pass now (branch run of b79df31).
+- **Sigma-delta add in the half cycle.** The review's synthesis at the kit's slow library put 5.46 ns of logic in the half cycle from the PI output registered on the falling edge through the sigma-delta's add to the fine code, against 4.78 ns, before any thermometer decode. The add now runs on the falling edge with the PI update, because the residue of the last code is already known, and the half cycle holds only the code's register, the choice of source and the decode. The model's trace on the RTL stayed bit-exact (tests/cosim_trace.py). This was not timed again, because no flow was run.
 
 ## Model and noise estimates
 
