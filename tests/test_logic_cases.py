@@ -57,6 +57,19 @@ def test_whole_logic_synthesises():
     assert "no latch" in result.stdout
 
 
+def test_fine_bus_leaves_flops():
+    # Each line of the DAC's bus is a flop's output with nothing else on it.
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    checks = []
+    for port, width in (("fine_therm", 15), ("fine_bin", 4)):
+        checks += [f"select -assert-count {width} w:{port} %ci1 t:$_DFF_P* %i",
+                   f"select -assert-none w:{port} %ci1 w:{port} %d t:$_DFF_P* %d"]
+    script = f"read_slang {sources} --top adpll_ctrl; synth -top adpll_ctrl; " + "; ".join(checks)
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
 def test_design_has_no_initial_or_delay():
     for path in sorted((ROOT / "rtl").glob("*.sv")):
         code = re.sub(r"//.*", "", path.read_text())
