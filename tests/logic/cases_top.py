@@ -441,7 +441,8 @@ async def manual_coarse_written_in_lock(dut):
 
     Coarse 5 runs 37.5 MHz (1.5%) slow at fine 128 and on target at fine 203, which is written
     with it as the preset. The new codes must reach the DCO on the edge on which lock falls and
-    the loop starts over from SELECT, and the loop must lock again at coarse 5.
+    the loop starts over from SELECT, and the loop must lock again at coarse 5. The same codes
+    written again change nothing.
     """
     apb, record, _ = await bring_up(dut, world_a(), 25, ENABLE | AUTO_RELOCK | MANUAL_MODE,
                                     before=[(MANUAL, manual_word(4))])
@@ -453,6 +454,12 @@ async def manual_coarse_written_in_lock(dut):
     await relock(dut)
     assert state_name(dut) == "LOCKED", state_name(dut)
     assert int(dut.coarse.value) == 5 and int(dut.sel.value) == 0
+
+    # the same codes written again change nothing
+    await apb.write(MANUAL, manual_word(5, 203))
+    for _ in range(40):
+        await after_edge(dut)
+        assert state_name(dut) == "LOCKED"
     assert record.closing_n == [25, 25], record.closing_n
     check_no_faults(record)
     assert record.lock_offset < 0.005, record.lock_offset
