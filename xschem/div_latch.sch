@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Single npn13G2 devices run well below peak fT current, so the loads set the speed.} -400 -400 0 0 0.3 0.3 {}
-T {Clock pair at 10 um and minimum length steers the tail with the coupled 0.2 V clock.} -400 -430 0 0 0.3 0.3 {}
+T {Clock pair at minimum length steers the tail with the coupled 0.2 V clock, the hold side wider than the track side.} -400 -430 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=ckt}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 340 -30 0 0 {name=l9 lab=et}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=ckt}
 C {lab_pin.sym} 340 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X comment="hold side of the clock pair"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.13u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X comment="hold side at 15 um, so the master holds against the slave's phase with fast resistors at 125 C"}
 C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=eh}
 C {lab_pin.sym} 460 0 0 0 {name=l14 lab=ckh}
 C {lab_pin.sym} 500 30 0 0 {name=l15 lab=tail}
