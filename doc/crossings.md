@@ -21,7 +21,7 @@ The DCO is run at the crossings by the shorter dco_ends bench (benches/dco_ends.
 
 ## Results
 
-Schematics with their estimated wire loads, one `signoff sim mk/crossings.toml BENCH --corner CROSSING` each. Limits are the rows of signoff/adpll.toml.
+Schematics with their estimated wire loads, one `signoff sim mk/crossings.toml BENCH --corner CROSSING` each. Limits are the rows of signoff/adpll.toml. The prescaler and divider rows are from the branch run of 9610eec, with the 15 um hold-side clock device (section Prescaler with fast resistors at 125 C).
 
 | Block | Crossing | Figure | Met | Run |
 |---|---|---|---|---|
@@ -38,12 +38,12 @@ Schematics with their estimated wire loads, one `signoff sim mk/crossings.toml B
 | DCO | slow_fast_passives | 1.727 to 4.782 GHz, overlap 218 MHz | yes | dco_ends |
 | DCO | fast_slow_passives | 1.229 to 4.376 GHz, overlap 373 MHz | yes | dco_ends |
 | prescaler | slow_cold | quiet_toggles 0, fmax_errors 0 at 4.0 and 1.2 GHz | yes | prescaler_quiet, prescaler_fmax |
-| prescaler | fast_hot_low | quiet_toggles 0, fmax_errors 12 (right at 5.3 GHz, one input cycle a period at 1.2 GHz) | no | prescaler_quiet, prescaler_fmax |
-| prescaler | slow_fast_passives | quiet_toggles 0, fmax_errors 12 (right at 4.7 GHz, two input cycles a period at 1.2 GHz) | no | prescaler_quiet, prescaler_fmax |
+| prescaler | fast_hot_low | quiet_toggles 0, fmax_errors 0 at 5.65 and 1.2 GHz | yes | prescaler_quiet, prescaler_fmax |
+| prescaler | slow_fast_passives | quiet_toggles 0, fmax_errors 0 at 4.93 and 1.2 GHz | yes | prescaler_quiet, prescaler_fmax |
 | prescaler | fast_slow_passives | quiet_toggles 0, fmax_errors 0 at 4.7 and 1.2 GHz | yes | prescaler_quiet, prescaler_fmax |
 | divider | slow_cold | ratio_errors 0, restart_errors 0, div_high_ns 3.545 | yes | divider |
-| divider | fast_hot_low | ratio_errors 6, restart_errors 12, div_high_ns 1.79 | no | divider |
-| divider | slow_fast_passives | ratio_errors 2, restart_errors 8, div_high_ns 2.942 | no | divider |
+| divider | fast_hot_low | ratio_errors 0, restart_errors 0, div_high_ns 3.524 | yes | divider |
+| divider | slow_fast_passives | ratio_errors 0, restart_errors 0, div_high_ns 3.547 | yes | divider |
 | divider | fast_slow_passives | ratio_errors 0, restart_errors 0, div_high_ns 3.514 | yes | divider |
 | fcount | every crossing | sum_error 0 (401 counted) and fast_sum_error 0 (176 counted) | yes | fcount, fcount_fast |
 | refbuf | slow_cold | edge_ps 38.07, hysteresis 422 mV | yes | refbuf |
@@ -52,7 +52,7 @@ Schematics with their estimated wire loads, one `signoff sim mk/crossings.toml B
 | refbuf | fast_slow_passives | edge_ps 23.95, hysteresis 289 mV | yes | refbuf |
 | TDC with refdtc | every crossing | see the TDC table | | tdc |
 
-The prescaler_fmax crossing tops of 4.0, 5.3, 4.7 and 4.7 GHz were taken from a first dco_ends run on the first-cut DCO cells with an ideal 20 uA, which reached 5.12 GHz at fast_hot_low. The present high band reaches 5.482 GHz there, and the bench's top for that crossing must be 5.65 GHz to keep the 3% margin. The bench now takes 5.65 GHz there (a top of benches/prescaler_fmax.py that judges no row of CI), and it was run once at that top, on the same cells and header as the crossing. It counted 4 and 5 input cycles in each of the 12 periods at 5.65 GHz, and the 1.2 GHz runs gave the same 12 errors as before. At slow_fast_passives the high band reaches 4.782 GHz, above the bench's former 4.7 GHz, so that top is now 4.93 GHz. Run once in the same way, the prescaler counted right at 4.93 GHz, and the 1.2 GHz runs again gave 12 errors. The tops at slow_cold and fast_slow_passives still lie above the DCO's reach (3.742 and 4.376 GHz).
+The prescaler_fmax crossing tops of 4.0, 5.3, 4.7 and 4.7 GHz were taken from a first dco_ends run on the first-cut DCO cells with an ideal 20 uA, which reached 5.12 GHz at fast_hot_low. The present high band reaches 5.482 GHz there, and the bench's top for that crossing must be 5.65 GHz to keep the 3% margin. The bench now takes 5.65 GHz there (a top of benches/prescaler_fmax.py that judges no row of CI), and it was run once at that top, on the same cells and header as the crossing. It counted 4 and 5 input cycles in each of the 12 periods at 5.65 GHz, and the 1.2 GHz runs gave the same 12 errors as before (10 um hold side). At slow_fast_passives the high band reaches 4.782 GHz, above the bench's former 4.7 GHz, so that top is now 4.93 GHz. Run once in the same way, the prescaler counted right at 4.93 GHz, and the 1.2 GHz runs again gave 12 errors (10 um hold side). The tops at slow_cold and fast_slow_passives still lie above the DCO's reach (3.742 and 4.376 GHz).
 
 ### TDC
 
@@ -81,7 +81,7 @@ At slow_cold the bench stopped at the 30-minute limit of signoff sim, in its fin
 
 ## Prescaler with fast resistors at 125 C
 
-At fast_hot_low and slow_fast_passives the prescaler miscounts at 1.2 GHz with the bench's 250 mV input. We traced it with a smaller deck, and the cause is that the master latch cannot hold while the slave tracks. In the slave's phase the clock pairs see only 85 to 100 mV of gate difference, because the 125 mV offset between the master and slave gates takes half of the 225 mV that a 250 mV input puts on the gates. At 125 C the HBT regeneration pair of the master no longer holds against its data pair with that split, so the master follows the slave and the flip-flop loop rings for as long as the slave's phase lasts.
+With a 10 um hold-side clock device, as wide as the track side, the prescaler miscounted at 1.2 GHz with the bench's 250 mV input at fast_hot_low and slow_fast_passives. We traced it with a smaller deck, and the cause is that the master latch cannot hold while the slave tracks. In the slave's phase the clock pairs see only 85 to 100 mV of gate difference, because the 125 mV offset between the master and slave gates takes half of the 225 mV that a 250 mV input puts on the gates. At 125 C the HBT regeneration pair of the master no longer holds against its data pair with that split, so the master follows the slave and the flip-flop loop rings for as long as the slave's phase lasts.
 
 The deck is one flip-flop of the prescaler (xm2 and xs2, two div_latch cells) wired as a divide-by-two, with div_bias and the bias cell, the prescaler's wire loads, and 60 fF on each clock gate net for the gates of the four other latches. The converter is left out. It starts with the power-up from rest of prescaler_quiet, runs the clock and settings of prescaler_fmax (250 mV, quarter-period edges, 1.2 GHz), and counts the input cycles between rising crossings of q2 - q2b. It fails where the prescaler fails and counts right where the prescaler counts right:
 
@@ -118,26 +118,29 @@ The level shifter is not in the deck, so the failure does not need it. The latch
 
 No change in div_bias mends it. The offset must stay at about 120 mV or more to keep the prescaler quiet (Feedback divider, section Prescaler), the gates already receive 96% of the input swing, and neither the common mode, the feed resistors nor the tail reference moves the result. div_bias is unchanged.
 
-Two changes outside div_bias mend it:
+The mend is in the latch. The hold-side clock device (M2 of div_latch and div_latch_or) is now 15 um wide, and the track side stays at 10 um. With the same gate difference in the slave's phase, the wider hold side takes more of the master's tail for its regeneration pair, so the master keeps its state while the slave tracks. In the divide-by-two above, hold sides of 15 and 20 um both counted 2 in every period at fast_hot_low. With every clock device at 20 um it still failed, so it is the split between the two sides that counts.
 
-- A hold-side clock device of 15 um (M2 of div_latch and div_latch_or, track side kept at 10 um). We ran the benches once on a copy of the cell netlists with that change, as below. prescaler_quiet at tt and slow, the divider bench at any corner but fast_hot_low, the planted fault and the crossings slow_cold and fast_slow_passives were not run with it.
+With the 15 um hold side every prescaler and divider row is met at the three corners and the four crossings (branch run of 9610eec, one `signoff sim` a bench and corner). The Results table above holds the four crossings. The prescaler benches at the corners and the two crossings that failed before gave:
 
-| Bench | Corner | Result with the 15 um hold device |
+| Bench | Corner | Result |
 |---|---|---|
-| prescaler_fmax | fast_hot_low | fmax_errors 0 at 5.65 and 1.2 GHz, 3.72 mA |
-| prescaler_fmax | slow_fast_passives | fmax_errors 0 at 4.7 and 1.2 GHz, 3.22 mA |
-| prescaler_fmax | tt | fmax_errors 0 at 5.2 and 1.2 GHz, 2.36 mA |
-| prescaler_fmax | slow | fmax_errors 0 at 3.4 and 1.2 GHz, 2.70 mA |
-| prescaler_fmax | fast | fmax_errors 0 at 6.0 and 1.2 GHz, 2.18 mA |
-| prescaler_quiet | fast | quiet_toggles 0, clock_offset_mv 139.0 |
-| prescaler_quiet | fast_hot_low | quiet_toggles 0, clock_offset_mv 123.7 |
-| divider | fast_hot_low | ratio_errors 0, restart_errors 0, div_high_ns 3.525 |
+| prescaler_fmax | tt | fmax_errors 0 at 5.2 and 1.2 GHz, 2.361 mA |
+| prescaler_fmax | slow | fmax_errors 0 at 3.4 and 1.2 GHz, 2.699 mA |
+| prescaler_fmax | fast | fmax_errors 0 at 6.0 and 1.2 GHz, 2.178 mA |
+| prescaler_fmax | fast_hot_low | fmax_errors 0 at 5.65 and 1.2 GHz, 3.719 mA |
+| prescaler_fmax | slow_fast_passives | fmax_errors 0 at 4.93 and 1.2 GHz, 3.248 mA |
+| prescaler_quiet | tt, slow, fast | quiet_toggles 0, clock_offset_mv 130.5, 122.3, 139.0 |
+| prescaler_quiet | fast_hot_low, slow_fast_passives | quiet_toggles 0, clock_offset_mv 123.7 |
+| divider | fast_hot_low | ratio_errors 0, restart_errors 0, div_high_ns 3.524, div_delay_ps 508.1 |
+| divider | slow_fast_passives | ratio_errors 0, restart_errors 0, div_high_ns 3.547, div_delay_ps 749.0 |
 
-- A larger input. The dcomux swing follows the PTAT unit current and is 424 to 454 mV at these two crossings, while the benches drive the prescaler with 250 mV at every corner, the least the dcomux gives anywhere. The divide-by-two counts right from 280 mV. The whole prescaler, unchanged, counted 4 and 5 in every period at 1.2 GHz with 454 mV at fast_hot_low and 424 mV at slow_fast_passives (the prescaler_fmax deck with only the input swing changed).
+The divider at tt, slow and fast and the planted prescaler fault are in Feedback divider, section Results. The divider's delay rose by 11 to 13 ps at the corners, which the model and loop benches take up through their own divider fit.
+
+A larger input would also have mended it. The dcomux swing follows the PTAT unit current and is 424 to 454 mV at these two crossings, while the benches drive the prescaler with 250 mV at every corner, the least the dcomux gives anywhere. The divide-by-two counts right from 280 mV, and the whole prescaler with the 10 um hold side counted 4 and 5 in every period at 1.2 GHz with 454 mV at fast_hot_low and 424 mV at slow_fast_passives (the prescaler_fmax deck with only the input swing changed). The benches keep 250 mV, so the latch carries the margin.
 
 ## Findings
 
-- The prescaler miscounts at its low input frequencies at fast_hot_low and slow_fast_passives, the two crossings with fast resistors at 125 C. At 1.2 GHz it gave one or two input cycles a period instead of four or five, and in the divider bench the ratios at 2.0 and 2.1 GHz (slow_fast_passives) and six of the 13 ratios (fast_hot_low) came out wrong, with the first edge after restart wrong in 8 and 12 cases. The low band reaches down to 1.73 and 1.79 GHz there, so the case is inside the operating range for the 250 mV input of the benches. The master latch loses its state in the slave's clock phase (section Prescaler with fast resistors at 125 C). It is not mended in this change.
+- The prescaler miscounted at its low input frequencies at fast_hot_low and slow_fast_passives, the two crossings with fast resistors at 125 C. At 1.2 GHz it gave one or two input cycles a period instead of four or five, and in the divider bench the ratios at 2.0 and 2.1 GHz (slow_fast_passives) and six of the 13 ratios (fast_hot_low) came out wrong, with the first edge after restart wrong in 8 and 12 cases. The low band reaches down to 1.73 and 1.79 GHz there, so the case is inside the operating range for the 250 mV input of the benches. The master latch lost its state in the slave's clock phase. A 15 um hold-side clock device in div_latch and div_latch_or mends it, and every prescaler and divider row is now met at the four crossings (section Prescaler with fast resistors at 125 C, branch run of 9610eec).
 - At slow_fast_passives the divider bench could not start either way, because the supply ramp gave no result and the operating point with the bias held failed. The bench now falls back to the start from rest (Feedback divider, section Benches), which ran there.
 - The dco_ends deck first sized its coarse-31 run from the coarse-0 period, and a run of 14 periods of the faster code held only 6 settled cycles of the slower one. It now steps through the coarse codes four at a time.
 - The bias unit spans 14.1 to 29.1 uA over the crossings, against 17.4 to 23.7 uA over the corners. The output buffer's swing is lowest at slow_cold (264 mV against 250), and every figure that follows the tail current moves with it.

@@ -4,7 +4,7 @@ The divider is a 4/5 dual-modulus CML prescaler followed by CMOS TSPC program an
 
 ## Prescaler
 
-The prescaler holds three master-slave flip-flops, six CML latches in all. Each latch is an npn13G2 data pair and an npn13G2 regeneration pair on an NMOS clock pair (10 um, minimum length), over an NMOS tail of 18 units of the 20 uA reference. The loads are 1 kohm rppd resistors. No HBT sits on another HBT's emitter, so the stack fits vcc = 1.425 V with Vbe = 0.9 V.
+The prescaler holds three master-slave flip-flops, six CML latches in all. Each latch is an npn13G2 data pair and an npn13G2 regeneration pair on an NMOS clock pair of minimum length, 10 um on the track side and 15 um on the hold side, over an NMOS tail of 18 units of the 20 uA reference. The wider hold side keeps a master's state in the slave's phase, where the gate offset leaves only 85 to 100 mV of clock drive. With both sides at 10 um the hot HBT hold pair lost that state at 125 C with fast resistors (doc/crossings.md). The loads are 1 kohm rppd resistors. No HBT sits on another HBT's emitter, so the stack fits vcc = 1.425 V with Vbe = 0.9 V.
 
 - FF1 takes D = NOR(q2, q3), FF2 takes D = q1, FF3 takes D = q2 AND mc.
 - The two gates are single-ended emitter-coupled ORs in the master latches, switched against vref. vref is vcc less half the latch swing, taken from a replica leg (3 kohm, HBT, clock device and a 3-unit tail).
@@ -80,33 +80,34 @@ The six synchroniser and retiming flops (three a phase) still come out of the op
 
 ## Results
 
-Schematic with estimated wire loads and the bias cell, from `signoff sim signoff/adpll.toml BENCH --corner CORNER`, one bench and corner at a time on one core. The two fcount rows are the frequency counter benches.
+Schematic with estimated wire loads and the bias cell, from `signoff sim signoff/adpll.toml BENCH --corner CORNER`, one bench and corner at a time on one core. The divider and prescaler rows are from branch runs of 9610eec, the first with the 15 um hold side. The two fcount rows are the frequency counter benches, which hold no prescaler, from earlier runs.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | divider.ratio_errors | 0 | 0 | 0 |
 | divider.restart_errors | 0 | 0 | 0 |
-| divider.div_high_ns (least, N = 23) | 3.528 | 3.548 | 3.514 |
-| divider.div_low_ns (least, N = 32) | 3.698 | 3.68 | 3.712 |
-| divider.div_delay_ps | 588.9 | 770.8 | 466.9 |
-| divider.presc_current_ma (vcc, N = 32) | 2.349 | 2.661 | 2.150 |
+| divider.div_high_ns (least, N = 23) | 3.527 | 3.548 | 3.514 |
+| divider.div_low_ns (least, N = 32) | 3.699 | 3.68 | 3.713 |
+| divider.div_delay_ps | 600.4 | 783.5 | 477.7 |
+| divider.div_delay_spread_ps | 12.45 | 11.43 | 13.07 |
+| divider.presc_current_ma (vcc, N = 32) | 2.368 | 2.703 | 2.165 |
 | prescaler_fmax.fmax_errors | 0 | 0 | 0 |
-| prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.344 | 2.657 | 2.165 |
-| prescaler_fmax.presc_vdd_current_ma | 0.256 | 0.156 | 0.329 |
+| prescaler_fmax.presc_current_ma (vcc, top frequency, /4) | 2.361 | 2.699 | 2.178 |
+| prescaler_fmax.presc_vdd_current_ma | 0.263 | 0.156 | 0.330 |
 | prescaler_quiet.quiet_toggles | 0 | 0 | 0 |
-| prescaler_quiet.clock_offset_mv | 130.5 | 122.2 | 139.0 |
+| prescaler_quiet.clock_offset_mv | 130.5 | 122.3 | 139.0 |
 | fcount.sum_error (401 expected) | 0 | 0 | 0 |
 | fcount_fast.fast_sum_error (176 expected) | 0 | 0 | 0 |
-| CPU time of the divider bench (min) | 5.3 | 8.3 | 6.2 |
+| CPU time of the divider bench (min) | 5.0 | 6.2 | 6.2 |
 
-The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy and its netlists rebuilt, prescaler_quiet gave the figures below. At fast the faulted latch ring runs at about 3.3 GHz and its swing stays inside the core (about 220 mV differential), so the converter output never toggles and only the core count catches it.
+The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy and its netlists rebuilt, prescaler_quiet gave the figures below (`signoff run signoff/adpll.toml --only faults`, branch run of 9610eec). With the 10 um hold side the faulted latch ring at fast ran at about 3.3 GHz and its swing stayed inside the core (about 220 mV differential), so the converter output never toggled and only the core count caught it (669 toggles). With the 15 um hold side the output toggles at every corner.
 
 | Planted fault | tt | slow | fast |
 |---|---|---|---|
-| prescaler_quiet.quiet_toggles | 1033 | 1184 | 669 |
-| prescaler_quiet.core_toggles | 517 | 395 | 669 |
+| prescaler_quiet.quiet_toggles | 947 | 737 | 1222 |
+| prescaler_quiet.core_toggles | 315 | 245 | 408 |
 | prescaler_quiet.clock_offset_mv | 0 | 0 | 0 |
 
-The divider bench's CPU times are from branch runs of e8e3d2c, each beside a run of 58f811e, which took 6.9, 10.5 and 8.5 minutes.
+The divider bench's CPU times are from the branch runs of 9610eec, beside other runs on a shared machine.
 
 The 2.2 GHz counter bench now gates 40 ns (88 periods a phase) instead of 320 ns, at the same rate. It took 3.0 CPU minutes at tt against 15.0 before.
