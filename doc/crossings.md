@@ -134,7 +134,7 @@ With the 15 um hold side every prescaler and divider row is met at the three cor
 | divider | fast_hot_low | ratio_errors 0, restart_errors 0, div_high_ns 3.524, div_delay_ps 508.1 |
 | divider | slow_fast_passives | ratio_errors 0, restart_errors 0, div_high_ns 3.547, div_delay_ps 749.0 |
 
-The divider at tt, slow and fast and the planted prescaler fault are in Feedback divider, section Results. The divider's delay rose by 11 to 13 ps at the corners, which the model and loop benches take up through their own divider fit.
+The divider at tt, slow and fast and the planted prescaler fault are in Feedback divider, section Results. The divider's delay rose by 11 to 13 ps at the corners, which the model and loop benches take up through their own divider fit at 3.2 GHz. At slow_cold it rose from 829.3 to 835.5 ps and its spread over the ratios from 22.46 to 27.54 ps (the divider bench on ce3a3ed and 9610eec).
 
 A larger input would also have mended it. The dcomux swing follows the PTAT unit current and is 424 to 454 mV at these two crossings, while the benches drive the prescaler with 250 mV at every corner, the least the dcomux gives anywhere. The divide-by-two counts right from 280 mV, and the whole prescaler with the 10 um hold side counted 4 and 5 in every period at 1.2 GHz with 454 mV at fast_hot_low and 424 mV at slow_fast_passives (the prescaler_fmax deck with only the input swing changed). The benches keep 250 mV, so the latch carries the margin.
 

@@ -100,6 +100,8 @@ Schematic with estimated wire loads and the bias cell, from `signoff sim signoff
 | fcount_fast.fast_sum_error (176 expected) | 0 | 0 | 0 |
 | CPU time of the divider bench (min) | 5.0 | 6.2 | 6.2 |
 
+The 15 um hold side raised the divider delay by 11.5, 12.7 and 10.8 ps at tt, slow and fast, and its spread over the 13 ratios from 8.05, 6.63 and 9.55 ps to 12.45, 11.43 and 13.07 ps (the divider bench on ce3a3ed and 9610eec, branch runs on the same machine). The delay falls as the input frequency rises, and more steeply than before, from 484.3 ps at 2.0 GHz to 471.2 ps at 3.2 GHz at fast against 471.4 and 461.8 ps. This fits a track side that now needs a larger clock difference to take the tail, which a slower input edge reaches later. div high and low moved by 1 ps at most, and the prescaler current rose by 0.7 to 1.6 %. The model and loop benches fit the divider at their corner at 3.2 GHz and use that delay at every ratio, so they take up the new delay, but at N = 20 the circuit's delay now lies 12.8 ps above that fit at fast, against 9.3 ps before.
+
 The prescaler current follows the bias unit, which is 23.7 uA at slow and 17.4 uA at fast. In the restart sweep the sampling edge moves to the next prescaler edge between -107 and -68 ps at slow, between -68 and -38 ps at tt and between -68 and -39 ps at fast, and the first div edge had the designed count at every offset. With the planted fault applied to a copy and its netlists rebuilt, prescaler_quiet gave the figures below (`signoff run signoff/adpll.toml --only faults`, branch run of 9610eec). With the 10 um hold side the faulted latch ring at fast ran at about 3.3 GHz and its swing stayed inside the core (about 220 mV differential), so the converter output never toggled and only the core count caught it (669 toggles). With the 15 um hold side the output toggles at every corner.
 
 | Planted fault | tt | slow | fast |

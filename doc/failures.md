@@ -78,7 +78,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Faulted ring invisible at the output at fast.** The faulted core ran at about 3.3 GHz and the CMOS output never toggled. The bench also counts the core's differential output beyond 50 mV.
 - **Miscounts at the fast-resistor crossings.** At the crossings with fast resistors and 1.14 V the bias unit is 29 uA, and prescaler_fmax missed one or two input cycles a period at 1.2 GHz while the divider gave 6 wrong ratios at fast_hot_low (doc/crossings.md). Traced and mended in the next entry.
 - **Short range-end run.** The dco_ends crossing deck sized its coarse-31 run from the coarse-0 period, which was too short. It steps four codes at a time.
-- **Prescaler at fast resistors and 125 C (mended).** At fast_hot_low and slow_fast_passives the clock drive left in the slave's phase (85 to 100 mV) was too small for the hot HBT hold pair of the master, which lost its state, so the prescaler miscounted at 1.2 GHz with a 250 mV input (divider: 6 and 2 wrong ratios, 12 and 8 wrong first edges, div high 1.79 and 2.942 ns). No div_bias change mended it. The hold-side clock device of div_latch and div_latch_or is now 15 um, with the track side at 10 um. The divider then gave 0 wrong ratios and first edges with div high 3.524 and 3.547 ns at the two crossings, prescaler_fmax and prescaler_quiet met their rows at the three corners and four crossings, and the planted gate-offset fault still gave 947, 737 and 1,222 toggles at tt, slow and fast. The divider's delay rose by 11 to 13 ps (600.4, 783.5 and 477.7 ps) and its spread over the ratios by about 4 ps at tt (branch runs of 9610eec, doc/crossings.md and doc/divider.md).
+- **Prescaler at fast resistors and 125 C (mended).** At fast_hot_low and slow_fast_passives the clock drive left in the slave's phase (85 to 100 mV) was too small for the hot HBT hold pair of the master, which lost its state, so the prescaler miscounted at 1.2 GHz with a 250 mV input (divider: 6 and 2 wrong ratios, 12 and 8 wrong first edges, div high 1.79 and 2.942 ns). No div_bias change mended it. The hold-side clock device of div_latch and div_latch_or is now 15 um, with the track side at 10 um. The divider then gave 0 wrong ratios and first edges with div high 3.524 and 3.547 ns at the two crossings, prescaler_fmax and prescaler_quiet met their rows at the three corners and four crossings, and the planted gate-offset fault still gave 947, 737 and 1,222 toggles at tt, slow and fast. The divider's delay rose by 11 to 13 ps (600.4, 783.5 and 477.7 ps at tt, slow and fast) and its spread over the ratios by 3.5 to 5 ps (branch runs of 9610eec against ce3a3ed, doc/crossings.md and doc/divider.md).
 - **Stale crossing tops.** The prescaler_fmax tops of the crossings came from the first-cut DCO and lay below the present high band's reach at fast_hot_low (5.48 GHz) and slow_fast_passives (4.78 GHz). They are now 5.65 and 4.93 GHz.
 - **Clock without breakpoints.** The PULSE clock sets a breakpoint at each of its four corners a period, and the solver cuts its step after every one, so 1,290 of the 2,825 time points of the N = 20 run at tt are shorter than the 15 ps cap. A B-source trapezoid of the same shape, which sets none, ran that deck in 2,147 points and 41.4 s with every vector kept, where the PULSE deck took 44.9 s with only the written vectors kept (ngspice's elapsed time, one core each). The delay moved by +0.94 ps and div high by 0.3 ps, but the prescaler current read 2.342 mA against 2.357 mA (-0.6 %). The bench takes a plain mean over the time points, which the points crowded after each corner weight. The time-weighted means of the two runs agree within 0.005 % (2.3421 and 2.3420 mA). A time-weighted mean would allow the B-source clock everywhere, but it moves the printed currents by about 0.6 % (runs of the N = 20 deck alone, from the tt run of cfebc75). The N = 32 run, whose means are printed, keeps the PULSE clock, and the other ratio runs and the restart sweep now take the B-source clock.
 - **Divider runs at 20 steps a cycle without the cap (not taken).** With the B-source clock, letting the ratio runs and the restart sweep step at 1/20 of the input period (25 ps at N = 20) instead of at most 15 ps took the ratio runs from 36,112 to 18,968 time points and the sweep from 11,820 to 5,412 at tt. Every count held, but the launch delays moved by +1.7 to +3.9 ps while N = 32 kept its 15 ps steps, so div_delay_ps read 590.7 against 588.2 ps and div_delay_spread_ps 10.74 against 7.11 ps (branch run of a232d42, tt). The runs keep the 15 ps cap, with which no delay moved by more than 1.6 ps at tt and 2.4 ps at fast.
