@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from adpll import fine_bus
+
 BITS = 8
 T_REF = 10e-9
 
@@ -126,32 +128,108 @@ def step_phases(edges, codes, holds, settles=None):
 
 
 # TRANSISTOR RUN
+# Both DCOs sit on one code bus with their mux, as in the top deck, and the other band is disabled.
+# Every fine line leaves its source through 200 ohm into 30 fF of route, as the logic drives it.
+LINE_LOAD = "30f"
+MOVE_HOLD_S = 8e-9              # a move between judged pairs switches several cells at once
+MOVE_SETTLE_S = 4e-9
+BIAS_OUTPUTS = ("ib_lb", "ib_hb", "ib_mux")
 
-def step_deck(text, holds, codes):
-    """A one-DCO band deck whose fine pins follow the codes instead of fixed drives."""
-    lines = text.splitlines()
-    drives = {f"rf{bit}_0": bit for bit in range(BITS)}
-    kept = [line for line in lines if line.split(" ", 1)[0] not in drives]
-    if len(lines) - len(kept) != BITS:
-        raise ValueError(f"the band deck holds {len(lines) - len(kept)} fine drives, not {BITS}")
+
+def line_drives(holds, codes, vdd="{vdd}"):
+    """Source and drive resistor of every fine line, following the codes with 40 ps edges."""
     switches = switch_times(holds)
-    for bit in range(BITS):
-        level = (codes[0] >> bit) & 1
-        points = [f"0 {'{vdd}' if level else '0'}"]
+    lines = []
+    for line in fine_bus.LINES:
+        level = fine_bus.levels(codes[0])[line]
+        points = [f"0 {vdd if level else '0'}"]
         for switch, code in zip(switches, codes[1:]):
-            new = (code >> bit) & 1
+            new = fine_bus.levels(code)[line]
             if new != level:
                 start = switch - EDGE_S / 2
-                points += [f"{start:.4e} {'{vdd}' if level else '0'}", f"{start + EDGE_S:.4e} {'{vdd}' if new else '0'}"]
+                points += [f"{start:.4e} {vdd if level else '0'}", f"{start + EDGE_S:.4e} {vdd if new else '0'}"]
                 level = new
-        kept += [f"vf{bit}_0 fs{bit}_0 0 pwl({' '.join(points)})", f"rf{bit}_0 fs{bit}_0 f{bit}_0 {DRIVE_OHMS}"]
-    return "\n".join(kept) + "\n"
+        lines += [f"v{line} s{line} 0 pwl({' '.join(points)})", f"r{line} s{line} {line} {DRIVE_OHMS}"]
+    return lines
+
+
+def bus_deck(bench, band, coarse, holds, codes, rest=False, bias=None):
+    """Both DCOs and their mux on one code bus, the band's DCO enabled and the fine lines following the codes.
+
+    bias, a BiasEquivalent, feeds the DCOs and the mux from Norton equivalents instead of the bias cell.
+    """
+    from adpll.deck import block_levels
+
+    if rest:
+        lines = ["vcc vcc 0 pwl(0 0 20n {vcc})", "vdd vdd 0 pwl(0 0 20n {vdd})"]
+    else:
+        lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
+    for other in ("lb", "hb"):
+        lines.append(f"ren_{other} {'vdd' if other == band else '0'} en_{other} {DRIVE_OHMS}")
+    lines.append(f"rsel {'vdd' if band == 'hb' else '0'} sel {DRIVE_OHMS}")
+
+    # BIAS
+    if bias is None:
+        lines.append("xbias vdd ib_lb ib_hb ib_mux ib3 ib4 ib5 ib6 ib7 vcc 0 bias")
+        lines += [f"rspare{unit} ib{unit} vcc 1" for unit in range(3, 8)]
+    else:
+        for node in BIAS_OUTPUTS:
+            lines += bias.lines(node, "mux" if node == "ib_mux" else "dco", node)
+
+    # CODE BUS
+    for bit in range(4, -1, -1):
+        lines.append(f"rc{bit} {'vdd' if (coarse >> bit) & 1 else '0'} c{bit} {DRIVE_OHMS}")
+    lines += line_drives(holds, codes)
+    lines += [f"xw_{line} {line} 0 cparasitic c={LINE_LOAD}" for line in [f"c{bit}" for bit in range(5)] + fine_bus.LINES]
+
+    # OSCILLATORS
+    pins = " ".join([f"c{bit}" for bit in range(4, -1, -1)] + fine_bus.LINES)
+    for other in ("lb", "hb"):
+        lines += [f"xdco_{other} en_{other} {pins} ib_{other} {other}p {other}n vcc vdd 0 dco_{other}",
+                  f"xw_{other}p {other}p 0 cparasitic c=10f", f"xw_{other}n {other}n 0 cparasitic c=10f"]
+    lines += ["xmux lbp lbn hbp hbn sel ib_mux muxp muxn vcc vdd 0 dcomux",
+              "xw_muxp muxp 0 cparasitic c=15f", "xw_muxn muxn 0 cparasitic c=15f"]
+    return "\n".join([bench.includes(), block_levels()] + lines) + "\n"
+
+
+def step_deck(text, holds, codes):
+    """A bus deck whose fine lines follow the codes instead of the ones it was made with."""
+    lines = text.splitlines()
+    drives = {f"{kind}{line}" for line in fine_bus.LINES for kind in ("v", "r")}
+    kept = [line for line in lines if line.split(" ", 1)[0] not in drives]
+    if len(lines) - len(kept) != len(drives):
+        raise ValueError(f"the bus deck holds {len(lines) - len(kept)} fine drives, not {len(drives)}")
+    return "\n".join(kept + line_drives(holds, codes)) + "\n"
+
+
+def warm_state(bench, band, coarse, fine, name, bias=None):
+    """Node voltages of the bus deck at a code after the band's DCO has started, as .ic lines."""
+    from adpll import dco_table
+    from adpll.deck import power_up, ring_kick, warm_up
+
+    state = power_up(bench, bus_deck(bench, band, coarse, [FIRST_HOLD_S], [fine], rest=True), f"{name}_power_up")
+    if bias is not None:
+        state = without_bias_cell(state)
+    state += ring_kick(f"xdco_{band}", band)
+    body = bus_deck(bench, band, coarse, [FIRST_HOLD_S], [fine], bias=bias)
+    return warm_up(bench, body, state, f"{name}_warm_up", dco_table.WARM_UP_S)
+
+
+def without_bias_cell(state):
+    """.ic lines of the bus deck less the bias cell's own nodes."""
+    kept = []
+    for line in state.splitlines():
+        node = line[len(".ic v("):].split(")", 1)[0] if line.startswith(".ic v(") else ""
+        if node.startswith("xbias") or node in {f"ib{unit}" for unit in range(3, 8)}:
+            continue
+        kept.append(line)
+    return "".join(line + "\n" for line in kept)
 
 
 def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, state=None, bias=None):
-    """Excess phase of each step of one DCO of the band through the codes, from a warm state.
+    """Excess phase of each step of the band's DCO through the codes, from a warm state.
 
-    state, .ic lines of a warm-up at (coarse, codes[0]), spares the run its own warm-up.
+    state, .ic lines of warm_state at (coarse, codes[0]) of the same band, spares the run its own warm-up.
     """
     from adpll import dco_table, measure
     from adpll.bench_env import BenchError
@@ -162,18 +240,19 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, st
         raise BenchError(f"fine codes {codes} out of range")
     holds = list(holds) if holds is not None else [FIRST_HOLD_S] + [HOLD_S] * (len(codes) - 1)
     if state is None:
-        state = dco_table.warm_state(bench, band, (coarse, codes[0]), f"{name}_warm", bias)
+        state = warm_state(bench, band, coarse, codes[0], f"{name}_warm", bias)
     fastest, _ = dco_table.band_limits(bench.corner, band)
     step = 1 / (dco_table.STEPS_PER_PERIOD * fastest)
     stop = float(np.sum(holds))
-    body = step_deck(dco_table.band_deck(bench, band, [(coarse, codes[0])], rest=False, bias=bias), holds, codes)
+    body = bus_deck(bench, band, coarse, holds, codes, bias=bias)
+    plus, minus = f"{band}p", f"{band}n"
     control = [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(p0) v(n0)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.dat v(p0) v(n0)",
-               "quit", ".endc", ".end"]
+               f"save v({plus}) v({minus})", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+               f"wrdata {name}.dat v({plus}) v({minus})", "quit", ".endc", ".end"]
     run(bench, f"fine steps of {band} at {bench.corner}\n{body}{state}" + "\n".join(control) + "\n", name)
     data = wrdata(bench, f"{name}.dat")
     try:
-        edges = measure.crossings(data["time"], data["v(p0)"] - data["v(n0)"], 0.0, "rise")
+        edges = measure.crossings(data["time"], data[f"v({plus})"] - data[f"v({minus})"], 0.0, "rise")
         return step_phases(edges, codes, holds, settles)
     except ValueError as error:
         raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None

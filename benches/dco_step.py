@@ -7,21 +7,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from adpll import bench_env, fine_step  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 
-# One-LSB steps up and down at a code the sigma-delta dithers around and at the two carries that
-# toggle the most bits. The steps between the pairs only move the DCO there.
+# One-LSB steps up and down at a code the sigma-delta dithers around, at the segment boundaries
+# nearest the three codes that each cell kind is fitted at, and at 63/64, near run b's start code
+# at slow. The steps between the pairs only move the DCO there.
 COARSE = 16
-CODES = [124, 125, 124, 127, 128, 127, 63, 64, 63]
-JUDGED = {(124, 125), (125, 124), (127, 128), (128, 127), (63, 64), (64, 63)}
-TOP_BITS = 0b11000000
+CODES = [124, 125, 124, 127, 128, 127, 143, 144, 143, 111, 112, 111, 63, 64, 63]
+JUDGED = {(124, 125), (125, 124), (127, 128), (128, 127), (143, 144), (144, 143), (111, 112), (112, 111),
+          (63, 64), (64, 63)}
 
 
 def holds_and_settles(codes):
-    """Long holds for a step that toggles one of the two top bits, as in the bit fit."""
+    """Ordinary holds for the judged steps, longer ones for the moves between them."""
     holds, settles = [fine_step.FIRST_HOLD_S], []
     for old, new in zip(codes, codes[1:]):
-        long = (old ^ new) & TOP_BITS
-        holds.append(fine_step.LONG_HOLD_S if long else fine_step.HOLD_S)
-        settles.append(fine_step.LONG_SETTLE_S if long else fine_step.SETTLE_S)
+        judged = (old, new) in JUDGED
+        holds.append(fine_step.HOLD_S if judged else fine_step.MOVE_HOLD_S)
+        settles.append(fine_step.SETTLE_S if judged else fine_step.MOVE_SETTLE_S)
     return holds, settles
 
 

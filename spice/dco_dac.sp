@@ -4,25 +4,26 @@
 xbias en ibias vbn lbias mbias pbias pcas short vdd vss dco_dac_bias
 
 * THERMOMETER CELLS
-xt0 ft0 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt1 ft1 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt2 ft2 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt3 ft3 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt4 ft4 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt5 ft5 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt6 ft6 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt7 ft7 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt8 ft8 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt9 ft9 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt10 ft10 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt11 ft11 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt12 ft12 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt13 ft13 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
-xt14 ft14 pbias pcas lbias mbias vdd vss dco_dac_cell m=16
+xt0 ft0 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt1 ft1 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt2 ft2 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt3 ft3 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt4 ft4 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt5 ft5 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt6 ft6 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt7 ft7 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt8 ft8 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt9 ft9 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt10 ft10 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt11 ft11 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt12 ft12 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt13 ft13 pbias pcas lbias mbias vdd vss dco_dac_cell
+xt14 ft14 pbias pcas lbias mbias vdd vss dco_dac_cell
 
 * BINARY CELLS
-xb0 f0 pbias pcas lbias mbias vdd vss dco_dac_cell m=1
-xb1 f1 pbias pcas lbias mbias vdd vss dco_dac_cell m=2
-xb2 f2 pbias pcas lbias mbias vdd vss dco_dac_cell m=4
-xb3 f3 pbias pcas lbias mbias vdd vss dco_dac_cell m=8
+* Five switch pairs in all, as in one thermometer cell.
+xb0 f0 pbias pcas lbias mbias vdd vss dco_dac_unit
+xb1 f1 pbias pcas lbias mbias vdd vss dco_dac_pair
+xb2 f2 pbias pcas lbias mbias vdd vss dco_dac_quad
+xb3 f3 pbias pcas lbias mbias vdd vss dco_dac_quad m=2
 .ends dco_dac

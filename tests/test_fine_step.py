@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from adpll.fine_step import FineSteps, bit_codes, from_bit_steps, step_deck, step_phases, switch_times
+from adpll import fine_bus
+from adpll.bench_env import Bench
+from adpll.fine_step import (FIRST_HOLD_S, HOLD_S, MOVE_HOLD_S, MOVE_SETTLE_S, SETTLE_S, FineSteps, bit_codes,
+                              bus_deck, from_bit_steps, line_drives, step_deck, step_phases, switch_times)
 
 
 def synthetic_edges(periods, holds, lags, glitch_s=1.5e-9):
@@ -103,15 +106,57 @@ def test_fine_steps_refuse_bad_figures():
         FineSteps(rise=np.full(8, np.nan), fall=np.zeros(8))
 
 
-def test_step_deck_drives_the_fine_pins():
-    text = "\n".join(["* band"] + [f"rf{bit}_0 {'vdd' if (124 >> bit) & 1 else '0'} f{bit}_0 200" for bit in range(7, -1, -1)]
-                     + ["rc0_0 0 c0_0 200"])
+def test_line_drives_follow_the_bus():
+    lines = line_drives(HOLDS, [111, 112, 111], vdd="1.2")
+    drives = {line.split()[0]: line for line in lines}
+    assert len(lines) == 2 * len(fine_bus.LINES)
+    assert drives["rft6"] == "rft6 sft6 ft6 200"
+    # 111 to 112 turns ft6 on and every binary line off, all on one edge
+    assert drives["vft6"] == "vft6 sft6 0 pwl(0 0 3.0000e-09 0 3.0400e-09 1.2 8.0000e-09 1.2 8.0400e-09 0)"
+    for bit in range(4):
+        assert drives[f"vf{bit}"] == f"vf{bit} sf{bit} 0 pwl(0 1.2 3.0000e-09 1.2 3.0400e-09 0 8.0000e-09 0 8.0400e-09 1.2)"
+    assert drives["vft5"] == "vft5 sft5 0 pwl(0 1.2)"
+    assert drives["vft7"] == "vft7 sft7 0 pwl(0 0)"
+
+
+def test_step_deck_replaces_the_fine_drives():
+    text = "\n".join(["* bus"] + line_drives([FIRST_HOLD_S], [128]) + ["rc0 0 c0 200"])
     deck = step_deck(text, HOLDS, CODES)
-    assert "rc0_0 0 c0_0 200" in deck
-    assert deck.count("pwl(") == 8
-    bit0 = next(line for line in deck.splitlines() if line.startswith("vf0_0 "))
-    assert bit0 == "vf0_0 fs0_0 0 pwl(0 0 3.0000e-09 0 3.0400e-09 {vdd} 8.0000e-09 {vdd} 8.0400e-09 0)"
-    bit7 = next(line for line in deck.splitlines() if line.startswith("vf7_0 "))
-    assert bit7 == "vf7_0 fs7_0 0 pwl(0 0)"
+    assert "rc0 0 c0 200" in deck
+    assert deck.count("pwl(") == len(fine_bus.LINES)
+    bit0 = next(line for line in deck.splitlines() if line.startswith("vf0 "))
+    assert bit0 == "vf0 sf0 0 pwl(0 0 3.0000e-09 0 3.0400e-09 {vdd} 8.0000e-09 {vdd} 8.0400e-09 0)"
     with pytest.raises(ValueError):
         step_deck("* nothing\n", HOLDS, CODES)
+
+
+def test_bus_deck_holds_both_oscillators_on_one_bus(tmp_path):
+    bench = Bench("dco_step", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.2, 1.5, 27.0, 1)
+    deck = bus_deck(bench, "hb", 16, HOLDS, CODES)
+    lines = deck.splitlines()
+    pins = "c4 c3 c2 c1 c0 " + " ".join(fine_bus.LINES)
+    assert f"xdco_lb en_lb {pins} ib_lb lbp lbn vcc vdd 0 dco_lb" in lines
+    assert f"xdco_hb en_hb {pins} ib_hb hbp hbn vcc vdd 0 dco_hb" in lines
+    assert "ren_hb vdd en_hb 200" in lines and "ren_lb 0 en_lb 200" in lines and "rsel vdd sel 200" in lines
+    assert "rc4 vdd c4 200" in lines and "rc0 0 c0 200" in lines
+    assert all(f"xw_{line} {line} 0 cparasitic c=30f" in lines for line in fine_bus.LINES)
+    assert "xmux lbp lbn hbp hbn sel ib_mux muxp muxn vcc vdd 0 dcomux" in lines
+
+
+def test_dco_step_judges_one_lsb_steps_at_the_boundaries():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "dco_step.py"
+    spec = importlib.util.spec_from_file_location("dco_step_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    steps = list(zip(bench.CODES, bench.CODES[1:]))
+    assert bench.JUDGED <= set(steps)
+    assert all(abs(new - old) == 1 for old, new in bench.JUDGED)
+    boundaries = {pair for pair in bench.JUDGED if len(fine_bus.changed(*pair)) == fine_bus.BINARY_BITS + 1}
+    assert boundaries == {(63, 64), (64, 63), (111, 112), (112, 111), (127, 128), (128, 127), (143, 144), (144, 143)}
+    holds, settles = bench.holds_and_settles(bench.CODES)
+    assert len(holds) == len(bench.CODES) and len(settles) == len(steps)
+    for pair, hold, settle in zip(steps, holds[1:], settles):
+        assert (hold, settle) == ((HOLD_S, SETTLE_S) if pair in bench.JUDGED else (MOVE_HOLD_S, MOVE_SETTLE_S))

@@ -51,7 +51,7 @@ C {lab_pin.sym} 980 30 0 0 {name=l325 lab=xr}
 C {lab_pin.sym} 940 0 0 0 {name=l326 lab=pbias}
 C {lab_pin.sym} 980 -30 0 0 {name=l327 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l328 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MCR l=0.5u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X comment="one cell's cascodes, diode-connected"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MCR l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X comment="one cell's cascodes, diode-connected"}
 C {lab_pin.sym} 1140 30 0 0 {name=l329 lab=pcas}
 C {lab_pin.sym} 1100 0 0 0 {name=l330 lab=pcas}
 C {lab_pin.sym} 1140 -30 0 0 {name=l331 lab=xr}
