@@ -109,6 +109,7 @@ def dut(band):
 def supplies_and_load(bench, band):
     lines = [
         bench.includes().rstrip(),
+        (ROOT / "spice" / "dco_dac.sp").read_text(),
         (ROOT / "spice" / f"dco_{band}.sp").read_text(),
         "* SUPPLIES AND BIAS",
         "vccdco vccdco 0 {vcc}",

@@ -56,7 +56,7 @@ DEVICE_CLASSES = (
     (r"\.xstage\d+\.xm[tm]\.", "main tail"),
     (r"\.xstage\d+\.xml", "latch tail"),
     (r"\.xstage\d+\.", "bank"),
-    (r"\.xdac\.xmd\.", "vbn diode"),
+    (r"\.xdac\.(xbias\.)?xmd\.", "vbn diode"),
     (r"\.xdac\.", "DAC"),
     (r"\.xbias\.", "bias cell"),
 )
@@ -277,7 +277,8 @@ def _start(copy, stages):
 
 
 def _common(bench, band, coarse, fine, copies, nodesets=""):
-    lines = [bench.includes().rstrip(), (ROOT / "spice" / f"dco_{band}.sp").read_text(),
+    lines = [bench.includes().rstrip(), (ROOT / "spice" / "dco_dac.sp").read_text(),
+             (ROOT / "spice" / f"dco_{band}.sp").read_text(),
              "* SUPPLIES, BIAS AND CODES", "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
              "xbias vdd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vcc 0 bias"]
     lines += _code_lines(coarse, fine)

@@ -92,6 +92,7 @@ def test_device_classes():
     assert noise.device_class("n.xr.xstage2.xmlf.nsg13_lv_nmos") == "latch tail"
     assert noise.device_class("n.xr.xstage2.xmp3.nsg13_lv_nmos") == "bank"
     assert noise.device_class("n.xr.xdac.xmd.nsg13_lv_nmos") == "vbn diode"
+    assert noise.device_class("n.xr.xdac.xbias.xmd.nsg13_lv_nmos") == "vbn diode"
     assert noise.device_class("n.xr.xdac.xmu7.nsg13_lv_pmos") == "DAC"
     assert noise.device_class("q.xbias.xq1[3].qnpn13g2") == "bias cell"
     assert noise.device_class("n.xmuxr.xq1.qnpn13g2") == "other"
