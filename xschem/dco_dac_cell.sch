@@ -11,25 +11,25 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=lbias}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=mbias}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
-T {One thermometer cell of 16 units, steered through five switch pairs, as many as the four binary cells have together, so that at a segment boundary the gate charge of the cell that turns on cancels that of the cells that turn off. Wire loads from a sketch of the cell, 26 x 14 um: unit sources in one row, cascodes, switches and the driver below. u 1 fF, a and b 0.75 fF, x 0.8 fF. The route of in is carried by the bus load at the top.} -400 -560 0 0 0.3 0.3 {}
+T {One thermometer cell of 16 units, steered through five switch pairs, as many as the four binary cells have together, so that at a segment boundary the gate charge of the cell that turns on cancels that of the cells that turn off. Wire loads from a sketch of the cell, 26 x 14 um: unit sources in one row, the cascodes, switches and driver in one block below its end. x runs the row, 1.2 fF, and u stays in the block, 0.5 fF, because its charge moves with lbias - mbias at every switching. a and b 0.75 fF. The route of in is carried by the bus load at the top.} -400 -560 0 0 0.3 0.3 {}
 T {UNIT SOURCES} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU l=4u w=2u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X comment="16 fingers of the reference's 0.5 x 4 um unit"}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.5u w=0.6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X comment="cascode, 0.15 um of width a unit as in the replica"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.26u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X comment="cascode, least width for four units as in the replica, so u carries little drain"}
 C {lab_pin.sym} 180 30 0 0 {name=l5 lab=u}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 180 -30 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 180 0 0 0 {name=l8 lab=vdd}
 T {SWITCHES} 320 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MS l=0.13u w=0.15u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X comment="least size, the channel charge sets the boundary error"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MS l=0.13u w=0.18u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X comment="a fifth wider than the binary cells' least-size pairs, which evens the gate charge of the two sides of a boundary"}
 C {lab_pin.sym} 340 -30 0 0 {name=l9 lab=u}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 340 30 0 0 {name=l11 lab=lbias}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN l=0.13u w=0.15u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X comment="twin of MS"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN l=0.13u w=0.18u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X comment="twin of MS"}
 C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=u}
 C {lab_pin.sym} 460 0 0 0 {name=l14 lab=b}
 C {lab_pin.sym} 500 30 0 0 {name=l15 lab=mbias}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1100 0 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1140 -30 0 0 {name=l31 lab=b}
 C {lab_pin.sym} 1140 0 0 0 {name=l32 lab=vdd}
 T {WIRE LOADS} 0 120 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=CWX model=cparasitic C=0.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=CWX model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l33 lab=x}
 C {lab_pin.sym} 0 270 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 240 0 0 {name=CWU model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 240 0 0 {name=CWU model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 160 210 0 0 {name=l35 lab=u}
 C {lab_pin.sym} 160 270 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 240 0 0 {name=CWA model=cparasitic C=0.75f spiceprefix=X}

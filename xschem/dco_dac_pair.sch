@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="cascode, 0.15 um of width a unit as in the replica"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="cascode, the replica's least width made twice as long for two units"}
 C {lab_pin.sym} 180 30 0 0 {name=l5 lab=u}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 180 -30 0 0 {name=l7 lab=x}

@@ -11,14 +11,14 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=lbias}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=mbias}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
-T {Four units of the fine DAC on one switch pair with its driver, used once for f2 and twice (m=2) for f3. Wire loads from a sketch of a 6 x 14 um slice of the binary row. x 0.2 fF, u 0.3 fF, a and b 0.15 fF. The route of in is carried by the bus load at the top.} -400 -560 0 0 0.3 0.3 {}
+T {Four units of the fine DAC on one switch pair with its driver, used once for f2 and twice (m=2) for f3. Wire loads from a sketch of a 6 x 14 um slice of the binary row. x 0.2 fF, u 0.2 fF, a and b 0.15 fF. The route of in is carried by the bus load at the top.} -400 -560 0 0 0.3 0.3 {}
 T {UNIT SOURCE} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU l=4u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X comment="four fingers of the reference's 0.5 x 4 um unit"}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="cascode, 0.15 um of width a unit as in the replica"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MC l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X comment="cascode, least width for four units as in the replica, so u carries little drain"}
 C {lab_pin.sym} 180 30 0 0 {name=l5 lab=u}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 180 -30 0 0 {name=l7 lab=x}
@@ -60,7 +60,7 @@ T {WIRE LOADS} 0 120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=CWX model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l33 lab=x}
 C {lab_pin.sym} 0 270 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 240 0 0 {name=CWU model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 240 0 0 {name=CWU model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 160 210 0 0 {name=l35 lab=u}
 C {lab_pin.sym} 160 270 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 240 0 0 {name=CWA model=cparasitic C=0.15f spiceprefix=X}
