@@ -34,7 +34,7 @@ LOGIC_SOURCES := $(filter-out rtl/loop_filter_cosim.sv,$(wildcard rtl/*.sv))
 rtl:
 	@mkdir -p build
 	iverilog -g2012 -Wall -o build/adpll_ctrl.vvp -s adpll_ctrl $(LOGIC_SOURCES)
-	iverilog -g2012 -Wall -o build/loop_filter_cosim.vvp rtl/loop_filter_cosim.sv rtl/loop_filter.sv
+	iverilog -g2012 -Wall -o build/loop_filter_cosim.vvp rtl/loop_filter_cosim.sv rtl/loop_filter.sv rtl/fine_decode.sv
 
 # TESTS
 test: setup netlists

@@ -9,12 +9,13 @@ import numpy as np
 
 import cocotb
 
-from adpll.deck import RATIO
+from adpll import fine_bus
+from adpll.deck import LOGIC_SOURCES, RATIO
 from adpll.fine_step import BITS, FineSteps
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "loop_filter_cosim"
-SOURCES = (ROOT / "rtl" / "loop_filter_cosim.sv", ROOT / "rtl" / "loop_filter.sv")
+SOURCES = tuple(ROOT / "rtl" / name for name in LOGIC_SOURCES)
 STAGES = 32
 HALF_NS = 5
 MATCH_S = 1e-12                 # agreement of figures that run b writes twice
@@ -232,6 +233,12 @@ async def _clock(dut, therm, ckr, rst_n):
     await Timer(HALF_NS, "ns")
 
 
+def bus_code(vector):
+    """Fine code from the wrapper's output vector, whose low bits hold the bus with ft14 on top."""
+    width = len(fine_bus.LINES)
+    return fine_bus.code_of({name: (vector >> (width - 1 - index)) & 1 for index, name in enumerate(fine_bus.LINES)})
+
+
 @cocotb.test()
 async def step_replay(dut):
     from cocotb.triggers import ReadOnly, Timer
@@ -254,7 +261,7 @@ async def step_replay(dut):
         value = dut.dout.value
         if not value.is_resolvable:
             raise RuntimeError(f"cycle {index}: the filter's output is unknown ({value})")
-        world.codes.append(value.to_unsigned() & 0xFF)
+        world.codes.append(bus_code(value.to_unsigned()))
         await Timer(HALF_NS - 1, "ns")
         await _clock(dut, word, 0, 1)
 

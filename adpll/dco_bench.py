@@ -103,7 +103,7 @@ SCOUT = Sweep(first_edges=2, settle_edges=1, carry_bits=3, cycles=2, settled=0.0
 # DECK
 
 def dut(band):
-    return f"xdco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vccdco vdd 0 dco_{band}"
+    return f"xdco en {' '.join(CODE_NAMES)} ibias outp outn vccdco vdd 0 dco_{band}"
 
 
 def supplies_and_load(bench, band):

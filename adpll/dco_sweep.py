@@ -2,20 +2,22 @@
 
 import numpy as np
 
+from adpll import fine_bus
+
 CODE_EDGE_S = 10e-12
-PINS = [f"c{bit}" for bit in range(4, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]  # of code_levels
+PINS = [f"c{bit}" for bit in range(4, -1, -1)] + fine_bus.LINES  # of code_levels
 
 
 def code_levels(coarse, fine):
-    """Level of every code pin, c4 to c0 and f7 to f0, at one (coarse, fine) code."""
+    """Level of every code pin, c4 to c0 and the fine bus, at one (coarse, fine) code."""
     levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
-    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    levels.update(fine_bus.levels(fine))
     return levels
 
 
 def toggled_bits(old, new):
-    """Coarse and fine bits that change from one (coarse, fine) code to the next."""
-    return bin(old[0] ^ new[0]).count("1") + bin(old[1] ^ new[1]).count("1")
+    """Code pins, coarse bits and fine bus lines, that change from one (coarse, fine) code to the next."""
+    return bin(old[0] ^ new[0]).count("1") + len(fine_bus.changed(old[1], new[1]))
 
 
 def hold_times(periods, skipped, cycles, margin, start=0.0):

@@ -356,15 +356,15 @@ def band_deck(bench, band, points, rest, steps=None, bias=None):
     lines += [f"ren vdd en {DRIVE_OHMS}", f"rsel {'vdd' if band == 'hb' else '0'} sel {DRIVE_OHMS}"]
     for index, (coarse, fine) in enumerate(points):
         pins = []
-        for name, bits, width in (("c", coarse, 5), ("f", fine, 8)):
-            for bit in range(width - 1, -1, -1):
-                pin = f"{name}{bit}_{index}"
-                if steps and index == 0:
-                    levels = " ".join(f"{time:.5e} {bench.vdd * level:g}" for time, level in steps[f"{name}{bit}"])
-                    lines += [f"v{pin} s{pin} 0 pwl({levels})", f"r{pin} s{pin} {pin} {DRIVE_OHMS}"]
-                else:
-                    lines.append(f"r{pin} {'vdd' if (bits >> bit) & 1 else '0'} {pin} {DRIVE_OHMS}")
-                pins.append(pin)
+        levels = dco_sweep.code_levels(coarse, fine)
+        for name in PINS:
+            pin = f"{name}_{index}"
+            if steps and index == 0:
+                waveform = " ".join(f"{time:.5e} {bench.vdd * level:g}" for time, level in steps[name])
+                lines += [f"v{pin} s{pin} 0 pwl({waveform})", f"r{pin} s{pin} {pin} {DRIVE_OHMS}"]
+            else:
+                lines.append(f"r{pin} {'vdd' if levels[name] else '0'} {pin} {DRIVE_OHMS}")
+            pins.append(pin)
         group, unit = divmod(index, 4)
         if bias is not None:
             lines += bias.lines(f"ib{group}_{unit}", "dco", f"{index}d")

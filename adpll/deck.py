@@ -7,7 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from adpll import ngspice
+from adpll import fine_bus, ngspice
 from adpll.bench_env import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,7 +42,7 @@ CODE_DRIVE_OHMS = 200
 
 # PORT NAMES
 THERM = [f"t{bit}" for bit in range(31, -1, -1)]
-FINE = [f"f{bit}" for bit in range(7, -1, -1)]
+FINE = list(fine_bus.LINES)  # thermometer ft14 to ft0, then binary f3 to f0
 COARSE = [f"c{bit}" for bit in range(4, -1, -1)]
 COUNTS = [f"a{bit}" for bit in range(11, -1, -1)] + [f"b{bit}" for bit in range(11, -1, -1)]
 DITHER = [f"d{bit}" for bit in range(3, -1, -1)]
@@ -52,11 +52,12 @@ TOP_PORTS = set(["ref", "outp", "outn", "ckr", "sel", "en_lb", "en_hb", "pm1_2",
                  "restart", "bias_en", "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "vcc", "vdd", "vss"]
                 + THERM + FINE + COARSE + COUNTS + DITHER)
 
-# The ivlng shim moves at most 32 bits through one port, so the 34-bit din of the wrapper
-# is split into two ports here.
+# The ivlng shim moves at most 32 bits through one port, so the 34-bit din and the 33-bit dout
+# of the wrapper are each split into two ports here.
+LOGIC_SOURCES = ("loop_filter_cosim.sv", "loop_filter.sv", "fine_decode.sv")
 ADAPTER = """`timescale 1ps/1ps
-module loop_cosim_icarus(input [1:0] control, input [31:0] therm, output [21:0] dout);
-  loop_filter_cosim filter(.din({control, therm}), .dout(dout));
+module loop_cosim_icarus(input [1:0] control, input [31:0] therm, output [13:0] codes, output [18:0] fine);
+  loop_filter_cosim filter(.din({control, therm}), .dout({codes, fine}));
 endmodule
 """
 
@@ -267,7 +268,7 @@ def compile_logic(workdir, name, macros):
     output = Path(workdir) / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(output)]
     command += [f"-D{key}={value}" for key, value in macros.items()]
-    command += [str(adapter), str(ROOT / "rtl" / "loop_filter_cosim.sv"), str(ROOT / "rtl" / "loop_filter.sv")]
+    command += [str(adapter)] + [str(ROOT / "rtl" / name) for name in LOGIC_SOURCES]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
@@ -315,7 +316,7 @@ def static_codes(macros, power_up):
     values.update({f"s{bit}": (macros["PRESET_S"] >> bit) & 1 for bit in range(2)})
     if power_up:
         values["restart"] = 1
-        values.update({f"f{bit}": (macros["PRESET_FINE"] >> bit) & 1 for bit in range(8)})
+        values.update(fine_bus.levels(macros["PRESET_FINE"]))
     return "".join(f"rcode_{name} {name} {'vdd' if level else '0'} {CODE_DRIVE_OHMS}\n"
                    for name, level in values.items())
 

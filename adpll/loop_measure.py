@@ -112,6 +112,14 @@ def ones(signals, names, times):
     return count
 
 
+def bus_codes(signals, thermometer, binary, times):
+    """Codes of a thermometer bus over binary bits, each named MSB first, at each time."""
+    cells = ones(signals, thermometer, times)
+    if np.any(word(signals, thermometer, times) != (1 << cells) - 1):
+        raise ValueError(f"{thermometer[0]} to {thermometer[-1]} hold no thermometer code at a sampling time")
+    return (cells << len(binary)) + word(signals, binary, times)
+
+
 def settling(times, errors, limit=3, window=64):
     """Lock judgement on the per-cycle errors.
 

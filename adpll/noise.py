@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from adpll import measure, ngspice
+from adpll import dco_sweep, measure, ngspice
 from adpll.bench_env import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -251,14 +251,13 @@ def ring_stages(band):
 def _code_lines(coarse, fine):
     if not (0 <= coarse < 32 and 0 <= fine < 256):
         raise BenchError(f"code {coarse}, {fine} out of range")
-    bits = {f"c{bit}": (coarse >> bit) & 1 for bit in range(5)}
-    bits.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
-    bits["en"] = 1
-    return [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}" for name, level in bits.items()]
+    levels = dco_sweep.code_levels(coarse, fine)
+    levels["en"] = 1
+    return [f"r{name} {'vdd' if level else '0'} {name} {CODE_DRIVE_OHMS}" for name, level in levels.items()]
 
 
 def _dco_lines(band, copy, ibias_dco, ibias_mux):
-    pins = "en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0"
+    pins = " ".join(["en"] + dco_sweep.PINS)
     inputs = f"{copy}p {copy}n vcc vcc 0" if band == "lb" else f"vcc vcc {copy}p {copy}n vdd"
     return [
         f"x{copy} {pins} {ibias_dco} {copy}p {copy}n vcc vdd 0 dco_{band}",

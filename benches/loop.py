@@ -12,6 +12,7 @@ ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
 from adpll import afc_choice, agreement, bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
+from adpll import fine_bus  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.deck import F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
 
@@ -128,10 +129,15 @@ def loop_judgement(signals, latency_start):
         raise BenchError("no CKR cycle after restart")
     try:
         errors = 2 * loop_measure.ones(signals, ["l_" + name for name in THERM], falls) - 31
-        codes = loop_measure.word(signals, ["l_" + name for name in FINE], falls)
+        codes = fine_codes(signals, falls)
     except (KeyError, ValueError) as error:
         raise BenchError(f"logic record: {error}") from None
     return falls, errors, codes
+
+
+def fine_codes(signals, times):
+    return loop_measure.bus_codes(signals, ["l_" + name for name in fine_bus.THERMOMETER],
+                                  ["l_" + name for name in fine_bus.BINARY], times)
 
 
 def restart_fall(signals):
@@ -248,11 +254,11 @@ def step_run(bench, fit, macros, name="xtor"):
               "codes": codes, "preset": preset, "first_period": rises[1] - rises[0]}
     try:
         middles = (boundaries[:-1] + boundaries[1:]) / 2
-        cycle_codes = loop_measure.word(signals, ["l_" + item for item in FINE], middles)
+        cycle_codes = fine_codes(signals, middles)
         periods = loop_measure.cycle_periods(dco_edges, boundaries, settle=XTOR_SETTLE_S)
         phases = loop_measure.phase_errors(div_edges, references, lock_target(fit))
         result.update(cycle_codes=cycle_codes, periods=periods, phases=phases)
-        judged_codes = loop_measure.word(signals, ["l_" + item for item in FINE], (judged[:-1] + judged[1:]) / 2)
+        judged_codes = fine_codes(signals, (judged[:-1] + judged[1:]) / 2)
         judged_periods = loop_measure.cycle_periods(dco_edges, judged, settle=XTOR_SETTLE_S)
         result["gain_ratio"], result["drift"] = loop_measure.period_gain(
             judged_periods, judged_codes, fit["kdco"], F_OUT, (judged[:-1] + judged[1:]) / 2)
@@ -335,7 +341,7 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
         raise BenchError(f"run b: {count} divider edges pair with a reference edge")
     edges = div_edges[:count]
     try:
-        codes = loop_measure.word(signals, ["l_" + item for item in FINE], edges - T_REF / 2)
+        codes = fine_codes(signals, edges - T_REF / 2)
         periods = loop_measure.cycle_periods(dco_edges, np.concatenate([[closed], edges]))
     except (KeyError, ValueError) as error:
         raise BenchError(f"run b record: {error}") from None

@@ -1,4 +1,6 @@
 // Splits the fine code into the DAC's thermometer cells and binary bits.
+`timescale 1ps/1ps
+
 module fine_decode (
   input  logic [7:0]  code,
   output logic [14:0] therm,   // therm[k] high while code[7:4] > k

@@ -37,7 +37,7 @@
 // stay packed.
 module loop_filter_cosim (
   input  [33:0] din,
-  output [21:0] dout
+  output [32:0] dout
 );
 
   localparam logic [7:0]  PRESET_FINE   = `PRESET_FINE;
@@ -109,14 +109,25 @@ module loop_filter_cosim (
     .sat         (sat)
   );
 
+  // FINE BUS
+  logic [14:0] fine_therm;
+  logic [3:0]  fine_binary;
+
+  fine_decode decode (
+    .code   (fine),
+    .therm  (fine_therm),
+    .binary (fine_binary)
+  );
+
   // OUTPUT VECTOR
-  assign dout[7:0]   = fine;
-  assign dout[12:8]  = PRESET_COARSE;
-  assign dout[13]    = PRESET_SEL;
-  assign dout[14]    = !PRESET_SEL;
-  assign dout[15]    = PRESET_SEL;
-  assign dout[18:16] = PRESET_PM1;
-  assign dout[20:19] = PRESET_S;
-  assign dout[21]    = restart;
+  assign dout[3:0]   = fine_binary;
+  assign dout[18:4]  = fine_therm;
+  assign dout[23:19] = PRESET_COARSE;
+  assign dout[24]    = PRESET_SEL;
+  assign dout[25]    = !PRESET_SEL;
+  assign dout[26]    = PRESET_SEL;
+  assign dout[29:27] = PRESET_PM1;
+  assign dout[31:30] = PRESET_S;
+  assign dout[32]    = restart;
 
 endmodule

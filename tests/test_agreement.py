@@ -31,6 +31,15 @@ def model_record(state_start, tmp_path):
 
 # KNOWN ANSWERS WITHOUT THE RTL
 
+def test_fine_code_from_the_wrapper_vector():
+    restart_and_coarse = (1 << 32) | (20 << 19)
+    assert agreement.bus_code(restart_and_coarse | (0b11111 << 4) | 0b1011) == 91
+    assert agreement.bus_code(restart_and_coarse | (0x7FFF << 4) | 0b1111) == 255
+    assert agreement.bus_code(restart_and_coarse) == 0
+    with pytest.raises(ValueError):
+        agreement.bus_code(0b10 << 4)
+
+
 def test_difference_in_percent_of_the_correction():
     free = np.array([-300.0, -340.0, -380.0, -420.0]) * 1e-12
     correction = np.array([0.0, 10.0, 30.0, 60.0]) * 1e-12

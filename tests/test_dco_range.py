@@ -56,6 +56,11 @@ def test_carries_get_a_longer_hold():
     assert hold_times[0] > dco_bench.START + 9 * 500e-12
 
 
+def test_dco_instance_takes_the_fine_bus():
+    assert dco_bench.dut("lb").split()[1:26] == ["en"] + dco_bench.CODE_NAMES
+    assert dco_bench.CODE_NAMES[5:] == [f"ft{cell}" for cell in range(14, -1, -1)] + ["f3", "f2", "f1", "f0"]
+
+
 def test_drives_step_each_pin_after_its_hold():
     codes = [(3, 255), (4, 255)]
     lines = dco_bench.code_drives(codes, [1e-9, 1e-9], 1.2)

@@ -4,11 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adpll import bench_env, deck
+from adpll import bench_env, deck, fine_bus
 from adpll.bench_env import BenchError
 
 DITHERED = """.subckt adpll_top ref outp outn t31 t30
-+ ckr f7 restart
++ ckr ft14 restart
 + d3 d2 d1 d0 vcc vdd vss
 xbias bias_en ib vcc vss bias
 .ends
@@ -31,7 +31,7 @@ def pwl_points(text):
 # PORTS
 
 def test_ports_follow_continuation_lines():
-    assert deck.subckt_ports(DITHERED, "adpll_top") == ["ref", "outp", "outn", "t31", "t30", "ckr", "f7", "restart",
+    assert deck.subckt_ports(DITHERED, "adpll_top") == ["ref", "outp", "outn", "t31", "t30", "ckr", "ft14", "restart",
                                                          "d3", "d2", "d1", "d0", "vcc", "vdd", "vss"]
     assert deck.subckt_ports(".subckt cell a b params: w=1\n+ l=2\n", "cell") == ["a", "b"]
     assert deck.subckt_ports(".subckt cell a b w=1\n", "CELL") == ["a", "b"]
@@ -65,10 +65,27 @@ def test_dither_ports_are_tied_low():
 
 
 def test_unknown_port_fails():
+    with pytest.raises(BenchError, match="f7"):
+        deck.stimulus_text(DITHERED.replace(" ft14 ", " f7 "), "adpll_top", MACROS)
     with pytest.raises(BenchError, match="trim"):
         deck.stimulus_text(DITHERED.replace(" vcc vdd vss", " trim vcc vdd vss"), "adpll_top", MACROS)
     with pytest.raises(BenchError, match="trim"):
         deck.instance("xcell", "cell", ["a", "trim"], {"a": "n1"})
+
+
+def test_tops_carry_the_fine_bus():
+    bus = [f"ft{cell}" for cell in range(14, -1, -1)] + ["f3", "f2", "f1", "f0"]
+    assert deck.FINE == bus
+    for text, name in ((deck.top(), "adpll_top"), (deck.settle_top(), "behav_settle_top")):
+        ports = deck.subckt_ports(text, name)
+        assert ports[ports.index("ckr") + 1:ports.index("c4")] == bus
+        assert not {"f7", "f6", "f5", "f4"} & set(ports)
+        for line in bus:
+            assert f"xw_{line} {line} vss cparasitic c=30f" in text
+    joined = re.sub(r"\n\+", " ", deck.top())
+    for band in ("lb", "hb"):
+        words = next(line for line in joined.splitlines() if line.startswith(f"xdco_{band} ")).split()
+        assert words[7:26] == bus
 
 
 def test_settle_top_keeps_its_own_ports():
@@ -81,6 +98,68 @@ def test_behavioural_block_swap():
     text = deck.top(["divider"])
     assert re.search(r"^xdiv .*\bbehav_divider$", re.sub(r"\n\+", " ", text), re.MULTILINE)
     assert re.search(r"^xdco_hb .*\bdco_hb$", re.sub(r"\n\+", " ", text), re.MULTILINE)
+
+
+# LOGIC
+
+def test_logic_outputs_match_the_wrapper_ports():
+    widths = [int(width) + 1 for width in re.findall(r"output \[(\d+):0\]", deck.ADAPTER)]
+    assert widths == [len(deck.LOGIC_OUT) - len(deck.FINE), len(deck.FINE)]
+    assert deck.LOGIC_OUT[-len(deck.FINE):] == deck.FINE
+    text = deck.logic_text(Path("logic.vvp"))
+    for line in deck.FINE:
+        assert f"rdrive_{line} o_{line} {line} {deck.CODE_DRIVE_OHMS}" in text
+
+
+def test_static_codes_hold_the_preset_on_the_bus():
+    codes = deck.static_codes(MACROS, power_up=True)
+    high = {line.split()[1] for line in codes.splitlines() if line.split()[2] == "vdd"}
+    assert {line for line in high if line.startswith("f")} == {f"ft{cell}" for cell in range(7)} | {"f3", "f2"}
+    assert {line for line in deck.FINE if f"rcode_{line} {line} 0 " in codes} == set(deck.FINE) - high
+    assert not any(line.startswith("rcode_f") for line in deck.static_codes(MACROS, power_up=False).splitlines())
+
+
+def test_logic_puts_out_every_code_in_port_order(tmp_path):
+    from adpll import loop_measure, ngspice
+
+    macros = {"PRESET_FINE": 91, "PRESET_COARSE": 20, "PRESET_SEL": 1, "PRESET_PM1": 6, "PRESET_S": 2,
+              "KP": 18, "KI": 18, "LOAD_CYCLES": 2}
+    vvp = deck.compile_logic(tmp_path, "logic", macros)
+    lines = ["logic port order", ".param vdd=1.2", "vdd vdd 0 {vdd}", "vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd})",
+             "vckr ckr 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if index % 2 else '0'}" for index, name in enumerate(deck.THERM)]
+    lines += [deck.logic_text(vvp),
+              deck.control_text("order", 20e-9, 50e-12, ["v(ckr)"], ["l_" + name for name in deck.LOGIC_OUT])]
+    ngspice.run("\n".join(lines), tmp_path, "order")
+    signals = loop_measure.read_vcd(tmp_path / "order.vcd")
+    # Restart falls on the second CKR edge after reset, with the preset on the bus until the loop's first update.
+    assert loop_measure.level_at(signals["l_restart"], [14e-9])[0] == 1
+    levels = {name: int(loop_measure.level_at(signals["l_" + name], [17e-9])[0]) for name in deck.LOGIC_OUT}
+    expected = {"restart": 0, "s1": 1, "s0": 0, "pm1_2": 1, "pm1_1": 1, "pm1_0": 0, "en_hb": 1, "en_lb": 0,
+                "sel": 1, "c4": 1, "c3": 0, "c2": 1, "c1": 0, "c0": 0}
+    expected.update(fine_bus.levels(91))
+    assert levels == expected
+
+
+# BEHAVIOURAL MODELS
+
+@pytest.mark.parametrize("code", [15, 16, 91, 255])
+def test_behavioural_oscillators_read_the_bus(tmp_path, code):
+    from adpll import dco_sweep, ngspice
+
+    levels = dco_sweep.code_levels(16, code)
+    pins = " ".join(dco_sweep.PINS)
+    lines = ["behavioural fine bus", ".param vdd=1.2 vcc=1.5", deck.behavioural(["dco_hb", "oscdiv"]),
+             (deck.ROOT / "spice" / "behav" / "params.sp").read_text(),
+             "vdd vdd 0 {vdd}", "vcc vcc 0 {vcc}", "ven en 0 {vdd}", "vrestart restart 0 0", "rib ib 0 1k",
+             f"xdco en {pins} ib outp outn vcc vdd 0 behav_dco_hb", f"xosc en {pins} restart div vdd 0 behav_oscdiv"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items()]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "tran 10p 0.5n",
+              "wrdata fine.txt v(xdco.x1.fine) v(xosc.fine)", "quit", ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", tmp_path, "fine")
+    columns = ngspice.read_columns(tmp_path / "fine.txt")
+    assert columns["v(xdco.x1.fine)"][-1] == pytest.approx(code)
+    assert columns["v(xosc.fine)"][-1] == pytest.approx(code)
 
 
 # REFERENCE

@@ -10,7 +10,7 @@ BENCHES = ROOT / "tests" / "rtl"
 CASES = ROOT / "tests" / "cases"
 
 FILTER = [RTL / "loop_filter.sv"]
-COSIM = [RTL / "loop_filter_cosim.sv", RTL / "loop_filter.sv"]
+COSIM = [RTL / "loop_filter_cosim.sv", RTL / "loop_filter.sv", RTL / "fine_decode.sv"]
 
 OVERRIDES = {
     "PRESET_FINE": 100,

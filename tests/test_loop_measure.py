@@ -58,6 +58,26 @@ def test_word_is_msb_first(vcd):
     assert list(loop_measure.word(vcd, ["b0", "b1"], [1.5e-12])) == [1]
 
 
+def _bus(rows):
+    times = np.arange(len(rows), dtype=float) * 1e-9
+    names = ["t2", "t1", "t0", "b1", "b0"]
+    return {name: (times, np.array([int(row[index]) for row in rows])) for index, name in enumerate(names)}
+
+
+def test_bus_codes_count_cells_over_the_binary_bits():
+    signals = _bus(["00110", "01101", "11111", "00000"])
+    codes = loop_measure.bus_codes(signals, ["t2", "t1", "t0"], ["b1", "b0"], [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
+    assert list(codes) == [6, 9, 15, 0]
+
+
+def test_bus_codes_reject_a_broken_thermometer():
+    signals = _bus(["00100", "10100"])
+    with pytest.raises(ValueError, match="thermometer"):
+        loop_measure.bus_codes(signals, ["t2", "t1", "t0"], ["b1", "b0"], [0.5e-9, 1.5e-9])
+    with pytest.raises(KeyError):
+        loop_measure.bus_codes(signals, ["t3", "t2", "t1", "t0"], ["b1", "b0"], [0.5e-9])
+
+
 def test_unknown_bit_fails(vcd):
     with pytest.raises(ValueError):
         loop_measure.word(vcd, ["b1", "b0"], [2.5e-12])

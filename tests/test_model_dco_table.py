@@ -210,9 +210,28 @@ def test_sweep_deck_drives_the_code_pins_in_turn(tmp_path):
     steps = dco_sweep.pin_steps(codes, [1e-9, 1e-9], dco_table.PINS, dco_sweep.code_levels)
     lines = dco_table.band_deck(bench, "hb", codes[:1], False, steps).splitlines()
     assert "vc1_0 sc1_0 0 pwl(0.00000e+00 0 1.00000e-09 0 1.01000e-09 1.2)" in lines
-    assert "vf7_0 sf7_0 0 pwl(0.00000e+00 1.2)" in lines
+    assert "vft7_0 sft7_0 0 pwl(0.00000e+00 1.2)" in lines
+    assert "vft8_0 sft8_0 0 pwl(0.00000e+00 0)" in lines
+    assert "vf3_0 sf3_0 0 pwl(0.00000e+00 0)" in lines
+    assert not any(line.startswith(("vf7_0", "rf7_0", "vf4_0")) for line in lines)
+    instance = next(line for line in lines if line.startswith("xdco0 "))
+    assert instance.split()[1:26] == ["en"] + [f"{name}_0" for name in dco_table.PINS]
     assert sum(line.startswith("xdco") for line in lines) == 1
     assert not any(line.startswith("rc1_0 0 ") for line in lines)
+
+
+def test_fixed_drives_hold_the_fine_bus_of_each_point(tmp_path):
+    from adpll import bench_env
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=1.5\n")
+    netlist.write_text("* cells\n")
+    bench = bench_env.from_environment("dco_table", header, netlist, tmp_path / "run", environ={})
+    lines = dco_table.band_deck(bench, "lb", [(16, 128), (3, 37)], False).splitlines()
+    high = {line.split()[0] for line in lines if line.startswith("r") and line.split()[1] == "vdd"}
+    assert {name for name in high if name.endswith("_0")} == {"rc4_0"} | {f"rft{cell}_0" for cell in range(8)}
+    assert {name for name in high if name.endswith("_1")} == {"rc1_1", "rc0_1", "rft1_1", "rft0_1", "rf2_1", "rf0_1"}
+    assert "rft2_1 0 ft2_1 200" in lines and "rf3_1 0 f3_1 200" in lines
 
 
 def equivalent():

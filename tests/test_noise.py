@@ -691,6 +691,12 @@ def test_starting_point_ties_vbn_and_reads_the_operating_point(tmp_path, monkeyp
     assert nodesets == ".nodeset v(vcc)=1.5\n.nodeset v(xr.vbn)=0.4562\n"
     assert "rtie_r xr.vbn ib0 1" in decks[0] and "\nop\n" in decks[0] and "tran" not in decks[0]
     assert "xr en c4" in decks[0]
+    instance = next(line for line in decks[0].splitlines() if line.startswith("xr "))
+    bus = [f"ft{cell}" for cell in range(14, -1, -1)] + ["f3", "f2", "f1", "f0"]
+    assert instance.split()[1:26] == ["en", "c4", "c3", "c2", "c1", "c0"] + bus
+    # 133 is eight cells over 0101
+    high = {line.split()[0] for line in decks[0].splitlines() if line.startswith("r") and line.split()[1] == "vdd"}
+    assert {name for name in high if name.startswith("rf")} == {f"rft{cell}" for cell in range(8)} | {"rf2", "rf0"}
 
 
 def test_starting_point_that_fails_leaves_the_decks_alone(tmp_path, monkeypatch):

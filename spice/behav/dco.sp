@@ -1,8 +1,10 @@
-.subckt behav_dco en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 outp outn vcc vdd vss
+.subckt behav_dco en c4 c3 c2 c1 c0 ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1
++ ft0 f3 f2 f1 f0 outp outn vcc vdd vss
 + fa=3e9 fb=3e9 fc=3e9 fd=3e9 fe=3e9 cref=16 cstep=0.02
 
 * CODES
-bfine fine vss v = max(0, min(255, (128*v(f7) + 64*v(f6) + 32*v(f5) + 16*v(f4)
+bfine fine vss v = max(0, min(255, (16*(v(ft14) + v(ft13) + v(ft12) + v(ft11) + v(ft10)
++ + v(ft9) + v(ft8) + v(ft7) + v(ft6) + v(ft5) + v(ft4) + v(ft3) + v(ft2) + v(ft1) + v(ft0))
 + + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)) / v(vdd, vss)))
 bcoarse coarse vss v = max(0, min(31, (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / v(vdd, vss)))
 

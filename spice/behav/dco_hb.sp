@@ -1,5 +1,7 @@
-.subckt behav_dco_hb en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 ibias outp outn vcc vdd vss
-x1 en c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 outp outn vcc vdd vss behav_dco
+.subckt behav_dco_hb en c4 c3 c2 c1 c0 ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2
++ ft1 ft0 f3 f2 f1 f0 ibias outp outn vcc vdd vss
+x1 en c4 c3 c2 c1 c0 ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0 f3 f2 f1 f0
++ outp outn vcc vdd vss behav_dco
 + fa={hb_f0} fb={hb_f64} fc={hb_f128} fd={hb_f192} fe={hb_f255} cref={hb_cref} cstep={hb_cstep}
 rbias ibias vss 10k
 .ends behav_dco_hb

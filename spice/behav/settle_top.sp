@@ -1,14 +1,15 @@
 .subckt behav_settle_top ref outp outn t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18
-+ t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ckr f7 f6 f5 f4 f3 f2 f1
-+ f0 c4 c3 c2 c1 c0 sel en_lb en_hb pm1_2 pm1_1 pm1_0 s1 s0 restart bias_en ring_en
-+ ring_half fc_sel fc_gate fc_clear a11 a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8
-+ b7 b6 b5 b4 b3 b2 b1 b0 vcc vdd vss
++ t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ckr ft14 ft13 ft12 ft11
++ ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0 f3 f2 f1 f0 c4 c3 c2 c1 c0 sel en_lb en_hb
++ pm1_2 pm1_1 pm1_0 s1 s0 restart bias_en ring_en ring_half fc_sel fc_gate fc_clear a11 a10
++ a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcc vdd vss
 
 * The settling run keeps the reference buffer and logic of the real deck and puts fitted
 * behavioural models in place of the DCO, mux, divider and TDC.
 
 * OSCILLATOR AND DIVIDER
-xosc en_hb c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 restart div vdd vss behav_oscdiv
+xosc en_hb c4 c3 c2 c1 c0 ft14 ft13 ft12 ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0
++ f3 f2 f1 f0 restart div vdd vss behav_oscdiv
 
 * TDC
 xref ref refi vdd vss refbuf
@@ -25,10 +26,21 @@ xw_c3 c3 vss cparasitic c=30f
 xw_c2 c2 vss cparasitic c=30f
 xw_c1 c1 vss cparasitic c=30f
 xw_c0 c0 vss cparasitic c=30f
-xw_f7 f7 vss cparasitic c=30f
-xw_f6 f6 vss cparasitic c=30f
-xw_f5 f5 vss cparasitic c=30f
-xw_f4 f4 vss cparasitic c=30f
+xw_ft14 ft14 vss cparasitic c=30f
+xw_ft13 ft13 vss cparasitic c=30f
+xw_ft12 ft12 vss cparasitic c=30f
+xw_ft11 ft11 vss cparasitic c=30f
+xw_ft10 ft10 vss cparasitic c=30f
+xw_ft9 ft9 vss cparasitic c=30f
+xw_ft8 ft8 vss cparasitic c=30f
+xw_ft7 ft7 vss cparasitic c=30f
+xw_ft6 ft6 vss cparasitic c=30f
+xw_ft5 ft5 vss cparasitic c=30f
+xw_ft4 ft4 vss cparasitic c=30f
+xw_ft3 ft3 vss cparasitic c=30f
+xw_ft2 ft2 vss cparasitic c=30f
+xw_ft1 ft1 vss cparasitic c=30f
+xw_ft0 ft0 vss cparasitic c=30f
 xw_f3 f3 vss cparasitic c=30f
 xw_f2 f2 vss cparasitic c=30f
 xw_f1 f1 vss cparasitic c=30f

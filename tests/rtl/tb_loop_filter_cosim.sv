@@ -7,7 +7,7 @@ module tb_loop_filter_cosim;
   logic [31:0] therm;
   logic        ckr = 1'b0;
   logic        rst_n;
-  logic [21:0] dout;
+  logic [32:0] dout;
 
   // expected presets, overridden by plusargs when the wrapper gets macros
   int expect_fine = 128;
@@ -30,20 +30,34 @@ module tb_loop_filter_cosim;
   );
 
   // FIELDS
-  logic [7:0] fine;
-  logic [4:0] coarse;
-  logic       sel, en_lb, en_hb, restart;
-  logic [2:0] pm1;
-  logic [1:0] s;
+  logic [14:0] fine_therm;
+  logic [3:0]  fine_binary;
+  logic [7:0]  fine;
+  logic [4:0]  coarse;
+  logic        sel, en_lb, en_hb, restart;
+  logic [2:0]  pm1;
+  logic [1:0]  s;
 
-  assign fine    = dout[7:0];
-  assign coarse  = dout[12:8];
-  assign sel     = dout[13];
-  assign en_lb   = dout[14];
-  assign en_hb   = dout[15];
-  assign pm1     = dout[18:16];
-  assign s       = dout[20:19];
-  assign restart = dout[21];
+  assign fine_binary = dout[3:0];
+  assign fine_therm  = dout[18:4];
+  assign coarse      = dout[23:19];
+  assign sel         = dout[24];
+  assign en_lb       = dout[25];
+  assign en_hb       = dout[26];
+  assign pm1         = dout[29:27];
+  assign s           = dout[31:30];
+  assign restart     = dout[32];
+
+  // The bus carries 16 units a cell over the binary bits, with ft0 the first cell on.
+  function automatic logic [7:0] bus_code(input logic [14:0] cells, input logic [3:0] low);
+    logic [3:0] count;
+    count = 4'd0;
+    for (int index = 0; index < 15; index++)
+      count = count + {3'd0, cells[index]};
+    return {count, low};
+  endfunction
+
+  assign fine = bus_code(fine_therm, fine_binary);
 
   // HELPERS
   task automatic check(input logic condition, input string message);
@@ -61,6 +75,8 @@ module tb_loop_filter_cosim;
 
   task automatic check_static();
     check(!$isunknown(dout), $sformatf("dout unknown: %b", dout));
+    check((fine_therm & (fine_therm + 15'd1)) == 15'd0,
+          $sformatf("fine cells %b are no thermometer code", fine_therm));
     check(coarse == expect_coarse, $sformatf("coarse %0d", coarse));
     check(sel == expect_sel, $sformatf("sel %0d", sel));
     check(en_lb == !expect_sel && en_hb == expect_sel,

@@ -21,7 +21,8 @@ The IP multiplies a 100 MHz reference by N = 20 to 32 and drives 2.0 to 3.2 GHz 
 | outp, outn | out | CML | PLL output |
 | ckr | out | CMOS | retimed reference, clock of all logic |
 | t31 .. t0 | out | CMOS | TDC thermometer code, registered by the logic on the falling edge of ckr |
-| f7 .. f0 | in | CMOS | DCO fine code |
+| ft14 .. ft0 | in | CMOS | DCO fine code, upper four bits as a thermometer of 15 cells of 16 units, ft0 on first |
+| f3 .. f0 | in | CMOS | DCO fine code, lower four bits, binary |
 | c4 .. c0 | in | CMOS | DCO coarse code, frequency falls as it rises |
 | sel, en_lb, en_hb | in | CMOS | band select (1 = high band) and DCO enables |
 | pm1_2 .. pm1_0, s1, s0 | in | CMOS | divider program word, N = 4 (pm1 + 1) + s |
