@@ -88,6 +88,20 @@ def test_tops_carry_the_fine_bus():
         assert words[7:26] == bus
 
 
+def test_ports_named_like_a_parameter_sit_where_ngspice_keeps_them():
+    # ngspice 45 reads a port after the 99th that shares its name with a .param as that parameter.
+    names = {"vdd", "vcc", "temp"} | set(deck.default_params())
+    files = sorted((deck.ROOT / "spice").glob("*.sp")) + sorted((deck.ROOT / "spice" / "behav").glob("*.sp"))
+    checked = 0
+    for path in files:
+        text = path.read_text()
+        for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+            ports = deck.subckt_ports(text, name)
+            assert not names & set(ports[99:]), f"{path.name}: {name}"
+            checked += len(ports) > 99
+    assert checked == 2
+
+
 def test_settle_top_keeps_its_own_ports():
     text = deck.settle_top()
     mapped = instance_ports(deck.stimulus_text(text, "behav_settle_top", MACROS, outputs_loaded=False), "xtop")

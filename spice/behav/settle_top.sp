@@ -1,8 +1,11 @@
-.subckt behav_settle_top ref outp outn t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18
-+ t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ckr ft14 ft13 ft12 ft11
-+ ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0 f3 f2 f1 f0 c4 c3 c2 c1 c0 sel en_lb en_hb
+* The supplies lead the port list. ngspice 45 reads a port after the 99th that shares its name with
+* a .param as that parameter inside the subcircuit, which left vcc and vdd open once the fine bus
+* was in.
+.subckt behav_settle_top vcc vdd vss ref outp outn t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21
++ t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ckr ft14 ft13 ft12
++ ft11 ft10 ft9 ft8 ft7 ft6 ft5 ft4 ft3 ft2 ft1 ft0 f3 f2 f1 f0 c4 c3 c2 c1 c0 sel en_lb en_hb
 + pm1_2 pm1_1 pm1_0 s1 s0 restart bias_en ring_en ring_half fc_sel fc_gate fc_clear a11 a10
-+ a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcc vdd vss
++ a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 
 * The settling run keeps the reference buffer and logic of the real deck and puts fitted
 * behavioural models in place of the DCO, mux, divider and TDC.
