@@ -16,7 +16,7 @@ def code_levels(coarse, fine):
 
 
 def toggled_bits(old, new):
-    """Code pins, coarse bits and fine bus lines, that change from one (coarse, fine) code to the next."""
+    """Code pins that change from one (coarse, fine) code to the next, coarse bits and fine bus lines alike."""
     return bin(old[0] ^ new[0]).count("1") + len(fine_bus.changed(old[1], new[1]))
 
 
