@@ -104,10 +104,10 @@ def timed(log, label, work):
 
 
 def fit_steps(bench, band, log, states, bias):
-    # The table's warm-up at the step code is the very deck that the fine steps would warm up.
-    state = states.get((STEP_COARSE, STEP_BASE))
+    # The steps run on fine_step's own deck of both DCOs on one bus, whose nodes the table's warm
+    # states do not name, so they warm up on that deck.
     return timed(log, f"fit dco_{band} fine steps",
-                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state, bias))
+                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, None, bias))
 
 
 def fit_bias(bench, band, log):
