@@ -103,7 +103,7 @@ def timed(log, label, work):
     return value
 
 
-def fit_steps(bench, band, log, states, bias):
+def fit_steps(bench, band, log, bias):
     # The steps run on fine_step's own deck of both DCOs on one bus, whose nodes the table's warm
     # states do not name, so they warm up on that deck.
     return timed(log, f"fit dco_{band} fine steps",
@@ -138,7 +138,7 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
             bench, band, log, fine_curve=moving, states=states, runs=runs, done=done, bias=bias)[0])
         bands[band] = {"states": states, "done": done, "bias": bias}
         if moving:
-            steps[band] = fit_steps(bench, band, log, states, bias)
+            steps[band] = fit_steps(bench, band, log, bias)
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -171,7 +171,7 @@ def finish_band(bench, blocks, band, log):
         raise BenchError(f"the dco_{band} table was not fitted from whole runs, so it cannot be finished")
     table = timed(log, f"fit dco_{band} table, the rest", lambda: dco_table.fit_band(
         bench, band, log, states=work["states"], done=work["done"], bias=work["bias"])[0])
-    steps = fit_steps(bench, band, log, work["states"], work["bias"])
+    steps = fit_steps(bench, band, log, work["bias"])
     params = replace(blocks.params, dco=dict(blocks.params.dco, **{band: table}),
                      fine_steps=dict(blocks.params.fine_steps, **{band: steps}))
     return replace(blocks, params=params)

@@ -123,7 +123,7 @@ def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
     assert np.array_equal(finished.params.dco["hb"].table, whole.table)
     assert finished.params.dco["lb"] is tables["lb"]
     assert finished.params.fine_steps == {"hb": steps}
-    assert asked == [("hb", 16, 128, bands["hb"]["states"][(16, 128)], None)]
+    assert asked == [("hb", 16, 128, None, None)]
     assert fitted.params.fine_steps == {} and isinstance(fitted.params.dco["hb"], BankTable)
     assert blocks.finish_band(BENCH, finished, "hb", log=quiet) is finished
 
