@@ -104,7 +104,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Slow power-up stall.** The whole deck's ramp at slow stopped on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. The ramp is now 60 ns, followed by a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall, and run b ran and locked at slow in the CI run of 8bb216e.
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 - **Supplies lost past the 99th port.** With the fine bus in, adpll_top took 106 ports and behav_settle_top 102, and ngspice 45 read vcc and vdd, which then sat past the 99th port, as the .params of the same name inside the subcircuit. The settling top's parked outputs hung on a node named {vcc}, the operating point failed on a singular matrix at outp, and CKR never toggled in a short settling deck. Both tops now list vcc, vdd and vss first, and a unit test keeps every port named like a parameter within the first 99.
-- **Fine steps started from another deck's state.** The loop and model benches handed the DCO table's warm state at coarse 16, fine 128 to the fine-step fit, which now runs on its own deck of both DCOs and the mux on one bus. None of that state's nodes exist in the bus deck, and ngspice ignores an .ic on a missing node, so the fit would have started cold and without the ring's kick (found by reading, not run). The fit now warms up on its own deck, which took 82 s of CPU before its 416 s step run for the high band at tt (a run of fine_step.fit_bits alone on 0d4bd68 with the blocks change).
+- **Fine steps started from another deck's state.** The loop and model benches handed the DCO table's warm state at coarse 16, fine 128 to the fine-step fit, which now runs on its own deck of both DCOs and the mux on one bus. None of that state's nodes exist in the bus deck, and ngspice ignores an .ic on a missing node, so the fit would have started cold and without the ring's kick (found by reading, not run). The fit now warms up on its own deck, which took 82 s of CPU before its 416 s step run for the high band at tt (fine_step.fit_bits run alone at tt on 0d4bd68, outside signoff).
 
 ## Logic
 
