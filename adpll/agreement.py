@@ -10,7 +10,7 @@ import numpy as np
 import cocotb
 
 from adpll.deck import RATIO
-from adpll.fine_step import BITS, FineSteps
+from adpll.fine_step import steps_from_record
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "loop_filter_cosim"
@@ -60,6 +60,14 @@ def _field(mapping, key, label):
     return mapping[key]
 
 
+def fine_steps_of(record):
+    """The DAC's step model of a start: cells of the segmented DAC, or bits of the binary one."""
+    try:
+        return steps_from_record(record)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"start fine_steps: {error}") from None
+
+
 def read_start(start):
     """The state of run b before its first code change, checked and turned into the model's start.
 
@@ -79,10 +87,7 @@ def read_start(start):
     restart = _number(_field(start, "restart_fall_s", "start"), "start restart_fall_s")
     registers = _field(start, "registers", "start")
     steps = _field(start, "fine_steps", "start")
-    rise = _series(_field(steps, "rise_s", "start fine_steps"), "start fine_steps rise_s", BITS)
-    fall = _series(_field(steps, "fall_s", "start fine_steps"), "start fine_steps fall_s", BITS)
-    if rise.size != BITS or fall.size != BITS:
-        raise ValueError(f"start fine_steps must hold {BITS} rise and {BITS} fall figures")
+    fine_steps_of(steps)
 
     preset = _integer(_field(registers, "fine", "registers"), "registers fine", 0, 255)
     for name in LOAD_REGISTERS:
@@ -120,8 +125,7 @@ def read_start(start):
                              f"{mean_period * 1e12:.3f} ps, not N = {RATIO}")
     return {"references": references.tolist(), "divider_edges": edges.tolist(), "lock_target": target,
             "ckr_delay": ckr_delay, "period": period, "tdc_step": step, "kdco": kdco, "divider_delay": delay,
-            "preset": preset, "kp": kp, "ki": ki, "ratio": RATIO, "fine_rise": rise.tolist(),
-            "fine_fall": fall.tolist()}
+            "preset": preset, "kp": kp, "ki": ki, "ratio": RATIO, "fine_steps": steps}
 
 
 def read_record(record, state):
@@ -171,7 +175,7 @@ class StepWorld:
         self.references = np.array(references)
         self.rises = self.references + state["ckr_delay"]
         self.edges = list(state["divider_edges"])
-        self.steps = FineSteps(state["fine_rise"], state["fine_fall"])
+        self.steps = fine_steps_of(state["fine_steps"])
         self.codes = []
 
     def frequency(self, code):

@@ -9,10 +9,9 @@ from adpll.model import T_REF, Params, tdc_line
 DIVIDER_RATIO = 32
 
 # FINE DAC STEPS
-# Each bit is toggled from mid-scale at a mid coarse code, and the model sums the bits that a code
-# change toggles.
-STEP_COARSE = 16
-STEP_BASE = 128
+# Each band's cells are fitted at one coarse code, the one that calibration would pick for the middle
+# of the ratios that the band reaches at fine 128, or at the lock code's where the bench knows it.
+STEP_RATIOS = range(20, 33)
 
 # RING FIT
 # One TDC runs its ring with 32 stages and then with 16, and each length is timed over whole periods.
@@ -32,6 +31,7 @@ class Blocks:
     tdc: dict                               # fits.fit_tdc at this corner
     divider: dict                           # fits.fit_divider at 3.2 GHz
     bands: dict = field(default_factory=dict)  # band to the warm states and runs of its table fit so far
+    boundaries: dict = field(default_factory=dict)  # band to the judged steps of its cell fit
 
 
 def fit_rings(bench):
@@ -103,11 +103,21 @@ def timed(log, label, work):
     return value
 
 
-def fit_steps(bench, band, log, states, bias):
-    # The table's warm-up at the step code is the very deck that the fine steps would warm up.
-    state = states.get((STEP_COARSE, STEP_BASE))
-    return timed(log, f"fit dco_{band} fine steps",
-                 lambda: fine_step.fit_bits(bench, band, STEP_COARSE, STEP_BASE, log, state, bias))
+def step_coarse(table, ratios=STEP_RATIOS):
+    """Coarse code whose fine 128 lies nearest the middle of the ratios that the band reaches there."""
+    column = np.array([table.frequency(coarse, dco_table.MID_FINE) for coarse in range(dco_table.CODES)])
+    targets = sorted(ratio / T_REF for ratio in ratios)
+    reached = [target for target in targets if column.min() <= target <= column.max()]
+    if not reached:
+        reached = [min(targets, key=lambda target: max(column.min() - target, target - column.max()))]
+    return int(np.argmin(np.abs(column - np.median(reached))))
+
+
+def fit_steps(bench, band, log, states, bias, coarse):
+    """The band's cell fit at the coarse code, from a warm state of the table's where one fits the walk."""
+    state = states.get((coarse, fine_step.WALK[0]))
+    return timed(log, f"fit dco_{band} fine cells",
+                 lambda: fine_step.fit_cells(bench, band, coarse, log, state, bias))
 
 
 def fit_bias(bench, band, log):
@@ -128,7 +138,7 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
     of the whole table's fit (dco_table.bank_runs), so they are those of the whole fit bit for bit
     and finish_band can add the fine curve and steps later.
     """
-    tables, steps, bands = {}, {}, {}
+    tables, steps, bands, boundaries = {}, {}, {}, {}
     for band in ("lb", "hb"):
         moving = band in fine_bands
         states, done = {}, {}
@@ -138,7 +148,7 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
             bench, band, log, fine_curve=moving, states=states, runs=runs, done=done, bias=bias)[0])
         bands[band] = {"states": states, "done": done, "bias": bias}
         if moving:
-            steps[band] = fit_steps(bench, band, log, states, bias)
+            steps[band], boundaries[band] = fit_steps(bench, band, log, states, bias, step_coarse(tables[band]))
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -154,14 +164,15 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
                     ring16_hz=rings["short"], refdtc_s=refdtc,
                     divider_delay_s=divider["steady_delay"], ckr_delay_s=tdc["ckr_delay"],
                     div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps)
-    return Blocks(params, tdc, divider, bands)
+    return Blocks(params, tdc, divider, bands, boundaries)
 
 
-def finish_band(bench, blocks, band, log):
+def finish_band(bench, blocks, band, log, coarse=None):
     """The blocks with the band's whole table and its fine steps, from the runs its fit has not made yet.
 
     The band's table so far must come from fit_blocks with whole_runs, so the whole table is the one
-    that fit_blocks would fit in full: the same runs, from the same warm states.
+    that fit_blocks would fit in full: the same runs, from the same warm states. The cells are fitted
+    at the coarse code given, which is the lock code's, or else at step_coarse of the whole table.
     """
     table = blocks.params.dco[band]
     if isinstance(table, dco_table.DcoTable) and band in blocks.params.fine_steps:
@@ -171,10 +182,11 @@ def finish_band(bench, blocks, band, log):
         raise BenchError(f"the dco_{band} table was not fitted from whole runs, so it cannot be finished")
     table = timed(log, f"fit dco_{band} table, the rest", lambda: dco_table.fit_band(
         bench, band, log, states=work["states"], done=work["done"], bias=work["bias"])[0])
-    steps = fit_steps(bench, band, log, work["states"], work["bias"])
+    coarse = step_coarse(table) if coarse is None else coarse
+    steps, judged = fit_steps(bench, band, log, work["states"], work["bias"], coarse)
     params = replace(blocks.params, dco=dict(blocks.params.dco, **{band: table}),
                      fine_steps=dict(blocks.params.fine_steps, **{band: steps}))
-    return replace(blocks, params=params)
+    return replace(blocks, params=params, boundaries=dict(blocks.boundaries, **{band: judged}))
 
 
 def fit_params(bench, log, fine_bands=("lb", "hb"), equivalent=True):

@@ -19,7 +19,7 @@ import cocotb  # noqa: E402
 from adpll import cosim  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
 from adpll.dco_table import DcoTable, sample_points  # noqa: E402
-from adpll.fine_step import FineSteps  # noqa: E402
+from adpll.fine_step import steps_from_record  # noqa: E402
 from adpll.model import T_REF, Params, World  # noqa: E402
 
 PARAMETERS = ROOT / "adpll" / "cold_start_tt.toml"
@@ -57,8 +57,13 @@ def parameter_text(params, command):
         lines += [f"  [{coarse}, {fine}, {value!r}]," for coarse, fine, value in points]
         lines.append("]")
     for band in ("lb", "hb"):
-        steps = params.fine_steps[band]
-        lines += ["", f"[fine_steps.{band}]", f"rise_s = {_values(steps.rise)}", f"fall_s = {_values(steps.fall)}"]
+        record = params.fine_steps[band].record()
+        if "rise_s" in record:
+            lines += ["", f"[fine_steps.{band}]"] + [f"{name} = {_values(values)}" for name, values in record.items()]
+            continue
+        for kind, figures in record.items():
+            lines += ["", f"[fine_steps.{band}.{kind}]"]
+            lines += [f"{name} = {_values(values)}" for name, values in figures.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -75,8 +80,7 @@ def read_parameters(path=PARAMETERS):
         values["dco"] = {band: DcoTable.from_points({(int(coarse), int(fine)): float(value)
                                                      for coarse, fine, value in data["dco"][band]["points"]})
                          for band in ("lb", "hb")}
-        values["fine_steps"] = {band: FineSteps(data["fine_steps"][band]["rise_s"], data["fine_steps"][band]["fall_s"])
-                                for band in ("lb", "hb")}
+        values["fine_steps"] = {band: steps_from_record(data["fine_steps"][band]) for band in ("lb", "hb")}
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{path}: {error!r}") from None
     finite = [math.isfinite(values[name]) for name in SCALARS] + [np.all(np.isfinite(values[name])) for name in ARRAYS]

@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from adpll import fine_bus
+
 BITS = 8
 T_REF = 10e-9
 
@@ -23,9 +25,77 @@ MIN_FIT_EDGES = 5
 FIT_SCATTER_S = 0.05e-12        # largest rms distance of a fitted edge from its line
 
 
+KINDS = ("cell", "f3", "f2", "f1", "f0")    # a unary cell of the thermometer, then the binary cells
+FIT_CODES = (104, 128, 152)
+FIT_SPAN = 12                   # farthest a fitted step may lie from its fit code
+
+
+def kind_of(line):
+    return "cell" if line.startswith("ft") else line
+
+
 @dataclass
 class FineSteps:
-    """Excess phase of each fine bit's switching, s of output advance beyond an instant step."""
+    """Excess phase of each kind of DAC cell's switching, s of output advance beyond an instant step.
+
+    Each kind has its rise and fall at a few fine codes (a row each, codes rising), and a step
+    takes the figures of the cells that it moves at the code halfway between its two codes, linear
+    between fitted codes and held beyond the ends.
+    """
+
+    rise_codes: np.ndarray
+    rise: np.ndarray
+    fall_codes: np.ndarray
+    fall: np.ndarray
+
+    def __post_init__(self):
+        for name in ("rise_codes", "rise", "fall_codes", "fall"):
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        for codes, values, way in ((self.rise_codes, self.rise, "rise"), (self.fall_codes, self.fall, "fall")):
+            if codes.ndim != 2 or codes.shape[0] != len(KINDS) or codes.shape[1] < 1 or values.shape != codes.shape:
+                raise ValueError(f"fine steps need one {way} row of codes and one of figures for each of "
+                                 f"{len(KINDS)} kinds of cell, got {codes.shape} and {values.shape}")
+            if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(values))):
+                raise ValueError("fine step figures and their codes must be finite")
+            if np.any(codes < 0) or np.any(codes > (1 << BITS) - 1) or np.any(np.diff(codes, axis=1) <= 0):
+                raise ValueError(f"the {way} codes of each kind must rise within the fine range")
+        self._excess = {}
+
+    def figure(self, kind, rising, code):
+        """Excess of one cell of the kind switching at the code."""
+        row = KINDS.index(kind)
+        codes, values = (self.rise_codes, self.rise) if rising else (self.fall_codes, self.fall)
+        return float(np.interp(code, codes[row], values[row]))
+
+    def excess(self, old, new):
+        """Advance of a code change, as the sum over the cells that it moves."""
+        key = (int(old), int(new))
+        if key not in self._excess:
+            code = (key[0] + key[1]) / 2
+            self._excess[key] = sum(self.figure(kind_of(line), level, code)
+                                    for line, level in fine_bus.changed(*key).items())
+        return self._excess[key]
+
+    def record(self):
+        """The figures by kind, as plain lists for TOML and JSON."""
+        return {kind: {"rise_codes": self.rise_codes[row].tolist(), "rise_s": self.rise[row].tolist(),
+                       "fall_codes": self.fall_codes[row].tolist(), "fall_s": self.fall[row].tolist()}
+                for row, kind in enumerate(KINDS)}
+
+    @classmethod
+    def from_record(cls, record):
+        names = ("rise_codes", "rise_s", "fall_codes", "fall_s")
+        if not isinstance(record, dict) or set(record) != set(KINDS):
+            raise ValueError(f"fine steps need the kinds {', '.join(KINDS)}")
+        if any(not isinstance(record[kind], dict) or set(record[kind]) != set(names) for kind in KINDS):
+            raise ValueError(f"each kind of fine step needs {', '.join(names)}")
+        rows = {name: [record[kind][name] for kind in KINDS] for name in names}
+        return cls(rows["rise_codes"], rows["rise_s"], rows["fall_codes"], rows["fall_s"])
+
+
+@dataclass
+class BitSteps:
+    """Excess phase of each bit of the binary fine DAC, which the records made on that DAC hold."""
 
     rise: np.ndarray
     fall: np.ndarray
@@ -34,45 +104,111 @@ class FineSteps:
         self.rise = np.asarray(self.rise, dtype=float)
         self.fall = np.asarray(self.fall, dtype=float)
         if self.rise.shape != (BITS,) or self.fall.shape != (BITS,):
-            raise ValueError(f"fine steps need {BITS} rise and {BITS} fall figures")
+            raise ValueError(f"bit steps need {BITS} rise and {BITS} fall figures")
         if not (np.all(np.isfinite(self.rise)) and np.all(np.isfinite(self.fall))):
             raise ValueError("fine step figures must be finite")
 
     def excess(self, old, new):
-        """Advance of a code change, as the sum over the bits that toggle."""
-        total = 0.0
-        for bit in range(BITS):
-            was, now = (old >> bit) & 1, (new >> bit) & 1
-            if was != now:
-                total += self.rise[bit] if now else self.fall[bit]
-        return total
+        return float(sum((self.rise if (new >> bit) & 1 else self.fall)[bit]
+                         for bit in range(BITS) if ((old ^ new) >> bit) & 1))
+
+    def record(self):
+        return {"rise_s": self.rise.tolist(), "fall_s": self.fall.tolist()}
 
 
-def bit_codes(base):
-    """Codes that toggle each bit of the base in turn and come back to it, with their holds and settling."""
-    codes, holds, settles = [base], [FIRST_HOLD_S], []
-    for bit in range(BITS):
-        hold, settle = (LONG_HOLD_S, LONG_SETTLE_S) if bit >= BITS - 2 else (HOLD_S, SETTLE_S)
-        codes += [base ^ (1 << bit), base]
-        holds += [hold, hold]
-        settles += [settle, settle]
-    return codes, holds, settles
+def steps_from_record(record):
+    """FineSteps from its record, or BitSteps from a record of the binary DAC (rise_s and fall_s by bit)."""
+    if isinstance(record, dict) and "rise_s" in record:
+        if set(record) != {"rise_s", "fall_s"}:
+            raise ValueError("bit steps need rise_s and fall_s alone")
+        return BitSteps(record["rise_s"], record["fall_s"])
+    return FineSteps.from_record(record)
 
 
-def from_bit_steps(base, steps):
-    """FineSteps from the 16 steps of a bit_codes(base) run."""
-    if len(steps) != 2 * BITS:
-        raise ValueError(f"{len(steps)} steps, {2 * BITS} needed for the bits of code {base}")
-    rise, fall = np.zeros(BITS), np.zeros(BITS)
-    for bit in range(BITS):
-        away, back = steps[2 * bit], steps[2 * bit + 1]
-        if (away["from"], away["to"], back["to"]) != (base, base ^ (1 << bit), base):
-            raise ValueError(f"steps of bit {bit} are not {base} to {base ^ (1 << bit)} and back")
-        if (base >> bit) & 1:
-            fall[bit], rise[bit] = away["excess_s"], back["excess_s"]
-        else:
-            rise[bit], fall[bit] = away["excess_s"], back["excess_s"]
-    return FineSteps(rise, fall)
+# CELL FIT
+# One run a band walks the fine code so that each kind of cell rises and falls alone near each fit
+# code, and it takes the boundaries that dco_step judges on the way. A step that moves one line
+# feeds its kind's figure near the nearest fit code, and the judged boundaries stay out of the fit
+# so that the model's sums can be checked against them.
+BOUNDARIES = ((63, 64), (111, 112), (124, 125), (127, 128), (143, 144))
+JUDGED = {pair for low, high in BOUNDARIES for pair in ((low, high), (high, low))}
+WALK = (
+    63, 64, 63,
+    104, 105, 104, 106, 104, 108, 104, 96, 112, 111, 112, 96, 104,
+    128, 127, 125, 124, 125, 127, 128,
+    129, 128, 132, 128, 136, 128, 144, 128,
+    152, 153, 152, 154, 152, 156, 152, 144, 143, 144, 160, 144, 152,
+)
+
+
+def walk_holds(codes):
+    """Holds and settling times of a walk, long after a step that moves more than one unary cell."""
+    holds, settles = [FIRST_HOLD_S], []
+    for old, new in zip(codes, codes[1:]):
+        cells = sum(kind_of(line) == "cell" for line in fine_bus.changed(old, new))
+        holds.append(LONG_HOLD_S if cells > 1 else HOLD_S)
+        settles.append(LONG_SETTLE_S if cells > 1 else SETTLE_S)
+    return holds, settles
+
+
+def cell_steps(steps, fit_codes=FIT_CODES, judged=frozenset(JUDGED)):
+    """FineSteps from the measured steps of a walk.
+
+    Every step that moves exactly one line, and is not a judged boundary, joins the kind, way and
+    nearest fit code within FIT_SPAN, and each of these groups gives the mean of its codes and
+    figures. A group left empty fails the fit.
+    """
+    groups = {}
+    for step in steps:
+        old, new = int(step["from"]), int(step["to"])
+        moved = fine_bus.changed(old, new)
+        if (old, new) in judged or len(moved) != 1:
+            continue
+        (line, level), = moved.items()
+        middle = (old + new) / 2
+        index = int(np.argmin([abs(middle - code) for code in fit_codes]))
+        if abs(middle - fit_codes[index]) <= FIT_SPAN:
+            groups.setdefault((kind_of(line), level, index), []).append((middle, float(step["excess_s"])))
+    rows = {}
+    for kind in KINDS:
+        for level in (1, 0):
+            for index, code in enumerate(fit_codes):
+                found = groups.get((kind, level, index))
+                if not found:
+                    raise ValueError(f"no lone {kind} {'rise' if level else 'fall'} within {FIT_SPAN} codes of {code}")
+                rows.setdefault(level, []).append(np.mean(found, axis=0))
+    shape = (len(KINDS), len(fit_codes), 2)
+    rise, fall = np.reshape(rows[1], shape), np.reshape(rows[0], shape)
+    return FineSteps(rise[..., 0], rise[..., 1], fall[..., 0], fall[..., 1])
+
+
+def boundary_rows(model, steps, limit_pct=20.0):
+    """The model's excess at each judged boundary against the measured one, as shares of the step.
+
+    Returns a line for each boundary, the largest difference in percent of the step, and how many
+    boundaries lie beyond the limit.
+    """
+    lines, worst, misses = [], 0.0, 0
+    for step in steps:
+        old, new = int(step["from"]), int(step["to"])
+        if (old, new) not in JUDGED:
+            continue
+        static = float(step["static_s"])
+        if static == 0 or not np.isfinite(static):
+            raise ValueError(f"the step {old} to {new} has no static share to compare with")
+        predicted = model.excess(old, new)
+        measured = float(step["excess_s"])
+        difference = 100 * (predicted - measured) / abs(static)
+        worst = max(worst, abs(difference))
+        verdict = "within" if abs(difference) <= limit_pct else "beyond"
+        misses += verdict == "beyond"
+        lines.append(f"fine {old} to {new}: model {predicted * 1e12:+.2f} ps ({100 * predicted / static:+.0f} %), "
+                     f"measured {measured * 1e12:+.2f} ps ({100 * measured / static:+.0f} %) of excess against "
+                     f"{static * 1e12:+.2f} ps of static share, {difference:+.1f} % of the step apart, {verdict} "
+                     f"{limit_pct:.0f} %")
+    if not lines:
+        raise ValueError("no judged boundary among the steps")
+    return lines, worst, misses
 
 
 # EDGE FITS
@@ -179,11 +315,18 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, st
         raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None
 
 
-def fit_bits(bench, band, coarse, base, log=print, state=None, bias=None):
-    """FineSteps of one band from the toggle of each bit of the base code."""
-    codes, holds, settles = bit_codes(base)
-    steps = measure_steps(bench, band, coarse, codes, f"fine_steps_{band}", holds, settles, state, bias)
-    result = from_bit_steps(base, steps)
-    log(f"dco_{band}: fine bit steps at coarse {coarse} around {base}, rise "
-        f"{np.round(result.rise * 1e12, 2).tolist()} ps, fall {np.round(result.fall * 1e12, 2).tolist()} ps of advance")
-    return result
+def fit_cells(bench, band, coarse, log=print, state=None, bias=None):
+    """FineSteps of one band at a coarse code from one walk, and the walk's judged boundary steps."""
+    holds, settles = walk_holds(WALK)
+    steps = measure_steps(bench, band, coarse, WALK, f"fine_cells_{band}", holds, settles, state, bias)
+    try:
+        result = cell_steps(steps)
+    except ValueError as error:
+        from adpll.bench_env import BenchError
+        raise BenchError(f"dco_{band} cell fit at coarse {coarse}: {error}") from None
+    for row, kind in enumerate(KINDS):
+        log(f"dco_{band}: {kind} at coarse {coarse}, rise " + ", ".join(
+            f"{value * 1e12:+.3f} ps at {code:g}" for code, value in zip(result.rise_codes[row], result.rise[row]))
+            + ", fall " + ", ".join(f"{value * 1e12:+.3f} ps at {code:g}"
+                                    for code, value in zip(result.fall_codes[row], result.fall[row])))
+    return result, [step for step in steps if (step["from"], step["to"]) in JUDGED]

@@ -283,7 +283,7 @@ def fine_steps_record(fit):
     steps = fit.get("fine_steps")
     if steps is None:
         raise BenchError(f"no fine DAC step response for band {fit['band']}")
-    return {"rise_s": [float(value) for value in steps.rise], "fall_s": [float(value) for value in steps.fall]}
+    return steps.record()
 
 
 def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, references):
@@ -398,7 +398,7 @@ def fit_chosen(bench, log):
         raise BenchError(f"band choice in the model: {error}") from None
     print(f"band choice in the model: {choice['band']} coarse {choice['coarse']}, count errors lb "
           f"{choice['cal_lb']['error']} hb {choice['cal_hb']['error']}", flush=True)
-    return blocks.finish_band(bench, measured, choice["band"], log), choice
+    return blocks.finish_band(bench, measured, choice["band"], log, choice["coarse"]), choice
 
 
 def calibrate(bench, params):

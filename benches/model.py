@@ -11,9 +11,9 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parents[1])
 sys.path.insert(0, str(ROOT))
 
-from adpll import cosim, loop_analysis  # noqa: E402
+from adpll import cosim, fine_step, loop_analysis  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
-from adpll.blocks import fit_params  # noqa: E402
+from adpll.blocks import fit_blocks  # noqa: E402
 from adpll.model import T_REF  # noqa: E402
 from adpll.model_runs import (JITTER_RATIO, LOCK_CYCLES, SEED, checked, jitter_figures, lock_case,  # noqa: E402
                               lock_summary, log, noise_estimates, report, run_bench)
@@ -80,8 +80,20 @@ def measure(bench, started):
     figures = {}
 
     # BLOCK FITS AT THIS CORNER (transistors)
-    params = fit_params(bench, log)
+    blocks = fit_blocks(bench, log)
+    params = blocks.params
     log(f"block fits: {(time.time() - started) / 60:.1f} min")
+
+    # MODEL STEPS AT THE JUDGED BOUNDARIES (against the steps of the cell fits' own runs)
+    for band, judged in blocks.boundaries.items():
+        try:
+            lines, worst, misses = fine_step.boundary_rows(params.fine_steps[band], judged)
+        except ValueError as error:
+            raise BenchError(f"dco_{band} boundaries: {error}") from None
+        for line in lines:
+            log(f"dco_{band} {line}")
+        figures[f"fine_model_{band}_pct"] = worst
+        figures[f"fine_model_{band}_misses"] = misses
 
     # LOCK AT EVERY RATIO (model with the RTL, noiseless)
     work = Path(bench.workdir) / "cosim"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO table points and fine bit steps of both bands at one corner, with the bias cell or its equivalent."""
+"""DCO table points and fine cell steps of both bands at one corner, with the bias cell or its equivalent."""
 
 import argparse
 import json
@@ -27,7 +27,7 @@ def header_text(deck):
 
 
 def compare(folder, corner):
-    """Each table point and bit step on the equivalent against the bias cell, and the CPU of each."""
+    """Each table point and cell step on the equivalent against the bias cell, and the CPU of each."""
     cell, equivalent = (json.loads((folder / f"{corner}_{source}" / "figures.json").read_text())
                         for source in ("cell", "equivalent"))
     misses = 0
@@ -41,13 +41,17 @@ def compare(folder, corner):
             misses += missed
             print(f"  point {point:>7}: {old['points'][point] / 1e9:.5f} GHz, {error * 100:+.4f} %"
                   f"{'  MISS' if missed else ''}")
-        for kind in ("rise_ps", "fall_ps"):
-            for bit, (before, after) in enumerate(zip(old[kind], new[kind])):
-                limit = max(STEP_LIMIT_PS, STEP_LIMIT_SHARE * abs(before))
-                missed = abs(after - before) > limit
-                misses += missed
-                print(f"  {kind[:4]} bit {bit}: {before:+.3f} ps, {after - before:+.3f} ps"
-                      f"{'  MISS' if missed else ''}")
+        for kind in fine_step.KINDS:
+            for way in ("rise", "fall"):
+                figures = zip(old["fine_steps"][kind][f"{way}_codes"], old["fine_steps"][kind][f"{way}_s"],
+                              new["fine_steps"][kind][f"{way}_s"])
+                for code, before, after in figures:
+                    before, after = before * 1e12, after * 1e12
+                    limit = max(STEP_LIMIT_PS, STEP_LIMIT_SHARE * abs(before))
+                    missed = abs(after - before) > limit
+                    misses += missed
+                    print(f"  {kind} {way} at {code:g}: {before:+.3f} ps, {after - before:+.3f} ps"
+                          f"{'  MISS' if missed else ''}")
     print(f"{corner}: {misses} misses")
     return misses
 
@@ -81,15 +85,15 @@ def main():
             print(f"{band}: {bias}", flush=True)
         states = {}
         before = bench_env.cpu_seconds()
-        _, points = dco_table.fit_band(bench, band, states=states, bias=bias)
+        table, points = dco_table.fit_band(bench, band, states=states, bias=bias)
         table_cpu = bench_env.cpu_seconds() - before
         before = bench_env.cpu_seconds()
-        steps = fine_step.fit_bits(bench, band, blocks.STEP_COARSE, blocks.STEP_BASE,
-                                   state=states[(blocks.STEP_COARSE, blocks.STEP_BASE)], bias=bias)
+        coarse = blocks.step_coarse(table)
+        steps, _ = fine_step.fit_cells(bench, band, coarse, state=states.get((coarse, fine_step.WALK[0])), bias=bias)
         steps_cpu = bench_env.cpu_seconds() - before
         figures["bands"][band] = {
             "points": {f"{coarse},{fine}": value for (coarse, fine), value in points.items()},
-            "rise_ps": (steps.rise * 1e12).tolist(), "fall_ps": (steps.fall * 1e12).tolist(),
+            "fine_steps": steps.record(),
             "table_cpu_s": table_cpu, "steps_cpu_s": steps_cpu,
             "bias": None if bias is None else bias.figures(),
         }

@@ -103,14 +103,16 @@ def test_cut_runs_give_another_column(runs):
 
 
 def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
-    steps = fine_step.FineSteps(np.full(8, -1e-12), np.full(8, 1e-12))
+    codes = np.tile([104.0, 128.0, 152.0], (5, 1))
+    steps = fine_step.FineSteps(codes, np.full((5, 3), -1e-12), codes, np.full((5, 3), 1e-12))
+    judged = [{"from": 127, "to": 128, "excess_s": 0.0, "static_s": 1e-12}]
     asked = []
 
-    def fit_bits(bench, band, coarse, base, log, state, bias):
-        asked.append((band, coarse, base, state, bias))
-        return steps
+    def fit_cells(bench, band, coarse, log, state, bias):
+        asked.append((band, coarse, state, bias))
+        return steps, judged
 
-    monkeypatch.setattr(fine_step, "fit_bits", fit_bits)
+    monkeypatch.setattr(fine_step, "fit_cells", fit_cells)
     whole, _ = dco_table.fit_band(BENCH, "hb", log=quiet)
     tables, bands = {}, {}
     for band in ("lb", "hb"):
@@ -122,8 +124,10 @@ def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
     finished = blocks.finish_band(BENCH, fitted, "hb", log=quiet)
     assert np.array_equal(finished.params.dco["hb"].table, whole.table)
     assert finished.params.dco["lb"] is tables["lb"]
-    assert finished.params.fine_steps == {"hb": steps}
-    assert asked == [("hb", 16, 128, bands["hb"]["states"][(16, 128)], None)]
+    assert finished.params.fine_steps == {"hb": steps} and finished.boundaries == {"hb": judged}
+    assert asked == [("hb", blocks.step_coarse(whole), None, None)]
+    locked = blocks.finish_band(BENCH, fitted, "hb", log=quiet, coarse=21)
+    assert asked[-1] == ("hb", 21, None, None) and locked.params.fine_steps == {"hb": steps}
     assert fitted.params.fine_steps == {} and isinstance(fitted.params.dco["hb"], BankTable)
     assert blocks.finish_band(BENCH, finished, "hb", log=quiet) is finished
 
@@ -135,3 +139,12 @@ def test_finish_band_refuses_a_band_from_cut_runs(runs):
     fitted = blocks.Blocks(params(dco=tables), {}, {}, bands)
     with pytest.raises(BenchError, match="whole runs"):
         blocks.finish_band(BENCH, fitted, "lb", log=quiet)
+
+
+def test_cells_are_fitted_at_the_middle_of_the_ratios_that_the_band_reaches():
+    for table, middle in ((dco_table.DcoTable.linear(1.5e9, 2.7e9), 2.35e9),
+                          (dco_table.DcoTable.linear(2.5e9, 4.2e9), 2.9e9)):
+        coarse = blocks.step_coarse(table)
+        misses = [abs(table.frequency(code, 128) - middle) for code in (coarse - 1, coarse, coarse + 1)]
+        assert misses[1] < min(misses[0], misses[2])
+    assert blocks.step_coarse(dco_table.DcoTable.linear(3.3e9, 5.0e9)) == 31

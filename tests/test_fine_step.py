@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from adpll.fine_step import FineSteps, bit_codes, from_bit_steps, step_deck, step_phases, switch_times
+from adpll.fine_step import (FIT_CODES, JUDGED, KINDS, LONG_HOLD_S, WALK, BitSteps, FineSteps, boundary_rows, cell_steps,
+                              step_deck, step_phases, steps_from_record, switch_times, walk_holds)
 
 
 def synthetic_edges(periods, holds, lags, glitch_s=1.5e-9):
@@ -73,34 +74,170 @@ def test_garbled_input_fails():
         step_phases(edges[:12], CODES, HOLDS)
 
 
-def test_bits_sum_over_the_toggled_bits():
-    steps = FineSteps(rise=np.arange(1, 9) * 1e-12, fall=-np.arange(1, 9) * 1e-13)
-    assert steps.excess(123, 124) == pytest.approx(3e-12 - 1e-13 - 2e-13)
-    assert steps.excess(124, 123) == pytest.approx(1e-12 + 2e-12 - 3e-13)
-    assert steps.excess(127, 128) == pytest.approx(8e-12 - sum(range(1, 8)) * 1e-13)
+# CELL FIGURES
+
+def constant(rise, fall, codes=FIT_CODES):
+    """FineSteps whose every kind of cell has the same figures at every code."""
+    row = np.tile(np.asarray(codes, dtype=float), (len(KINDS), 1))
+    return FineSteps(row, np.outer(rise, np.ones(len(codes))), row, np.outer(fall, np.ones(len(codes))))
+
+
+def sloped(codes=FIT_CODES):
+    """FineSteps with every figure straight in code and of its own size for each kind and way."""
+    row = np.tile(np.asarray(codes, dtype=float), (len(KINDS), 1))
+    scale = np.arange(1, len(KINDS) + 1)[:, None] * 1e-13
+    return FineSteps(row, scale * (row - 128) / 24, row, -scale * (1 + (row - 128) / 48))
+
+
+def test_excess_sums_the_cells_that_a_step_moves():
+    steps = constant(rise=[-5e-12, -4e-12, -3e-12, -2e-12, -1e-12], fall=[5e-13, 4e-13, 3e-13, 2e-13, 1e-13])
+    assert steps.excess(124, 125) == pytest.approx(-1e-12)
+    assert steps.excess(125, 124) == pytest.approx(1e-13)
+    assert steps.excess(127, 128) == pytest.approx(-5e-12 + 4e-13 + 3e-13 + 2e-13 + 1e-13)
+    assert steps.excess(128, 127) == pytest.approx(5e-13 - 4e-12 - 3e-12 - 2e-12 - 1e-12)
+    assert steps.excess(63, 64) == pytest.approx(-5e-12 + 1e-12)
+    assert steps.excess(64, 96) == pytest.approx(-10e-12)
     assert steps.excess(77, 77) == 0
 
 
-def test_bit_steps_round_trip():
-    base = 127
-    codes, holds, settles = bit_codes(base)
-    assert len(codes) == len(holds) == 17 and len(settles) == 16 and codes[0] == codes[-1] == base
-    assert holds[-1] > holds[1] and settles[-1] > settles[0]
-    truth = FineSteps(rise=np.arange(8) * 1e-12, fall=-np.arange(8) * 2e-12)
-    steps = [{"from": old, "to": new, "excess_s": truth.excess(old, new)} for old, new in zip(codes, codes[1:])]
-    result = from_bit_steps(base, steps)
-    assert np.allclose(result.rise, truth.rise) and np.allclose(result.fall, truth.fall)
-    with pytest.raises(ValueError):
-        from_bit_steps(base, steps[:-1])
-    with pytest.raises(ValueError):
-        from_bit_steps(base, steps[2:] + steps[:2])
+def test_figures_are_straight_between_fit_codes_and_held_beyond():
+    steps = sloped()
+    assert steps.figure("cell", True, 116) == pytest.approx(1e-13 * -0.5)
+    assert steps.figure("f0", False, 140) == pytest.approx(-5e-13 * 0.75)
+    assert steps.figure("f2", True, 20) == steps.figure("f2", True, 104)
+    assert steps.figure("f2", False, 250) == steps.figure("f2", False, 152)
 
 
-def test_fine_steps_refuse_bad_figures():
+def test_a_step_takes_its_figures_halfway_between_its_codes():
+    steps = sloped()
+    code = 111.5
+    expected = steps.figure("cell", True, code) + sum(steps.figure(line, False, code) for line in ("f3", "f2", "f1", "f0"))
+    assert steps.excess(111, 112) == pytest.approx(expected)
+    assert steps.excess(112, 111) == pytest.approx(steps.figure("cell", False, code)
+                                                   + sum(steps.figure(line, True, code) for line in ("f3", "f2", "f1", "f0")))
+    assert abs(steps.excess(143, 144) - steps.excess(127, 128)) > 1e-13
+
+
+def test_figures_survive_their_record():
+    steps = sloped()
+    again = FineSteps.from_record(steps.record())
+    for name in ("rise_codes", "rise", "fall_codes", "fall"):
+        assert np.array_equal(getattr(again, name), getattr(steps, name))
+    record = steps.record()
+    del record["f2"]
     with pytest.raises(ValueError):
-        FineSteps(rise=np.zeros(7), fall=np.zeros(8))
+        FineSteps.from_record(record)
+    record = steps.record()
+    del record["cell"]["fall_codes"]
     with pytest.raises(ValueError):
-        FineSteps(rise=np.full(8, np.nan), fall=np.zeros(8))
+        FineSteps.from_record(record)
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.update(rise=values["rise"][:4]),
+    lambda values: values.update(fall=values["fall"][:, :2]),
+    lambda values: values.update(rise_codes=values["rise_codes"][:, ::-1]),
+    lambda values: values.update(fall_codes=values["fall_codes"] + 120),
+    lambda values: values["rise"].__setitem__((2, 1), np.nan),
+    lambda values: values.update(rise=values["rise"].ravel(), rise_codes=values["rise_codes"].ravel()),
+    lambda values: values.update(fall=np.zeros((5, 0)), fall_codes=np.zeros((5, 0))),
+])
+def test_fine_steps_refuse_bad_shapes(change):
+    steps = sloped()
+    values = {name: getattr(steps, name).copy() for name in ("rise_codes", "rise", "fall_codes", "fall")}
+    change(values)
+    with pytest.raises(ValueError):
+        FineSteps(**values)
+
+
+def test_records_of_the_binary_dac_sum_their_bits():
+    steps = steps_from_record({"rise_s": list(np.arange(1, 9) * 1e-12), "fall_s": list(-np.arange(1, 9) * 1e-13)})
+    assert isinstance(steps, BitSteps)
+    assert steps.excess(123, 124) == pytest.approx(3e-12 - 1e-13 - 2e-13)
+    assert steps.excess(127, 128) == pytest.approx(8e-12 - sum(range(1, 8)) * 1e-13)
+    assert isinstance(steps_from_record(sloped().record()), FineSteps)
+    for record in ({"rise_s": [0.0] * 7, "fall_s": [0.0] * 8}, {"rise_s": [0.0] * 8, "fall_s": [np.nan] * 8},
+                   {"rise_s": [0.0] * 8, "fall_s": [0.0] * 8, "codes": [128]}, {"cell": {}}):
+        with pytest.raises(ValueError):
+            steps_from_record(record)
+
+
+# CELL FIT
+
+def walked(truth, codes=WALK):
+    return [{"from": old, "to": new, "excess_s": truth.excess(old, new), "static_s": 0.4e-12 * (new - old)}
+            for old, new in zip(codes, codes[1:])]
+
+
+def test_walk_moves_each_kind_alone_near_each_fit_code():
+    pairs = list(zip(WALK, WALK[1:]))
+    assert all(old != new for old, new in pairs)
+    assert sorted(pair for pair in pairs if pair in JUDGED) == sorted(JUDGED)
+    fitted = cell_steps(walked(sloped()))
+    for codes in (fitted.rise_codes, fitted.fall_codes):
+        assert np.all(np.abs(codes - np.array(FIT_CODES)) <= 8)
+
+
+def test_cell_fit_gives_back_the_figures_of_the_walk():
+    truth = sloped()
+    fitted = cell_steps(walked(truth))
+    for row, kind in enumerate(KINDS):
+        for code, value in zip(fitted.rise_codes[row], fitted.rise[row]):
+            assert value == pytest.approx(truth.figure(kind, True, code), abs=1e-18)
+        for code, value in zip(fitted.fall_codes[row], fitted.fall[row]):
+            assert value == pytest.approx(truth.figure(kind, False, code), abs=1e-18)
+
+
+def test_cell_fit_leaves_the_judged_boundaries_out():
+    steps = walked(constant(rise=[-1e-12] * 5, fall=[1e-12] * 5))
+    for step in steps:
+        if (step["from"], step["to"]) in JUDGED:
+            step["excess_s"] = 1.0
+    fitted = cell_steps(steps)
+    assert np.allclose(fitted.rise, -1e-12) and np.allclose(fitted.fall, 1e-12)
+
+
+def test_cell_fit_without_a_kind_near_a_code_fails():
+    steps = walked(sloped())
+    missing = [step for step in steps if (step["from"], step["to"]) != (104, 108)]
+    with pytest.raises(ValueError, match="f2 rise within 12 codes of 104"):
+        cell_steps(missing)
+    with pytest.raises(ValueError):
+        cell_steps(steps[:20])
+
+
+def test_walk_holds_longer_after_a_move_of_several_cells():
+    holds, settles = walk_holds(WALK)
+    assert len(holds) == len(WALK) and len(settles) == len(WALK) - 1
+    long = [index for index, hold in enumerate(holds) if hold == LONG_HOLD_S]
+    assert [(WALK[index - 1], WALK[index]) for index in long] == [(63, 104), (104, 128)]
+    assert all(0 < settle < hold for settle, hold in zip(settles, holds[1:]))
+
+
+# MODEL AGAINST THE BOUNDARIES
+
+def test_boundary_rows_compare_as_shares_of_the_step():
+    model = constant(rise=[0.0] * 5, fall=[0.0] * 5)
+    steps = [{"from": 127, "to": 128, "excess_s": -0.95e-12, "static_s": 5e-12},
+             {"from": 128, "to": 127, "excess_s": 0.5e-12, "static_s": -5e-12},
+             {"from": 124, "to": 127, "excess_s": 9e-12, "static_s": 15e-12}]
+    lines, worst, misses = boundary_rows(model, steps)
+    assert len(lines) == 2
+    assert worst == pytest.approx(19.0) and misses == 0
+    assert "fine 127 to 128: model +0.00 ps (+0 %), measured -0.95 ps (-19 %)" in lines[0]
+    assert lines[0].endswith("+19.0 % of the step apart, within 20 %")
+    assert lines[1].endswith("-10.0 % of the step apart, within 20 %")
+    steps[0]["excess_s"] = -1.2e-12
+    lines, worst, misses = boundary_rows(model, steps)
+    assert worst == pytest.approx(24.0) and misses == 1 and lines[0].endswith("beyond 20 %")
+
+
+def test_boundary_rows_without_a_step_to_compare_fail():
+    model = constant(rise=[0.0] * 5, fall=[0.0] * 5)
+    with pytest.raises(ValueError):
+        boundary_rows(model, [{"from": 63, "to": 64, "excess_s": 0.0, "static_s": 0.0}])
+    with pytest.raises(ValueError):
+        boundary_rows(model, [{"from": 60, "to": 61, "excess_s": 0.0, "static_s": 1e-12}])
 
 
 def test_step_deck_drives_the_fine_pins():

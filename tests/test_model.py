@@ -6,7 +6,7 @@ import pytest
 
 from adpll import loop_analysis
 from adpll.model import T_REF, BiasSettling, Codes, DeadDco, FlickerFm, Noise, World, tdc_line, tdc_offset
-from adpll.fine_step import FineSteps
+from adpll.fine_step import KINDS, FineSteps
 from model_support import T_RES, PiStandIn, closest, flat, params, run
 
 LOCKED = dict(bias_en=1, en_hb=1, sel=1, fc_sel=1, fc_clear=1)
@@ -187,10 +187,16 @@ def test_stage_delays_are_the_bins():
 
 
 # FINE STEP
+def cells(rise, fall):
+    """FineSteps with one figure a kind of cell, the same at every fit code."""
+    codes = np.tile([104.0, 128.0, 152.0], (len(KINDS), 1))
+    return FineSteps(codes, np.outer(rise, np.ones(3)), codes, np.outer(fall, np.ones(3)))
+
+
 def test_fine_step_excess_phase():
-    rise = np.array([-1, -2, -3, -4, -5, -6, -7, -8]) * 1e-12
-    fall = np.array([0.5, 0.25, 0, 0, 0, 0, 0, 3]) * 1e-12
-    settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)}, fine_steps={"hb": FineSteps(rise, fall)})
+    rise = np.array([-8, -4, -3, -2, -1]) * 1e-12
+    fall = np.array([3, 0, 0, 0.25, 0.5]) * 1e-12
+    settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)}, fine_steps={"hb": cells(rise, fall)})
     world = World(settings)
     step(world, LOCKED)
     assert world.codes.sel and world.codes.fine == 128
@@ -199,12 +205,12 @@ def test_fine_step_excess_phase():
     assert world.phase - before == pytest.approx(-1e-12 * 3.2e9)
     before = world.phase
     world.apply(Codes(**dict(LOCKED, fine=127)))
-    assert world.phase - before == pytest.approx((rise[1:7].sum() + fall[7]) * 3.2e9)
+    assert world.phase - before == pytest.approx((fall[0] + rise[1:4].sum()) * 3.2e9)      # 129 to 127: f0 stays
 
 
 def test_fine_step_other_band_steps_at_once():
     settings = params(dco={"lb": flat(2e9), "hb": flat(3.2e9)},
-                      fine_steps={"lb": FineSteps(np.full(8, -5e-12), np.full(8, -5e-12))})
+                      fine_steps={"lb": cells(np.full(5, -5e-12), np.full(5, -5e-12))})
     world = World(settings)
     step(world, LOCKED)
     before = world.phase

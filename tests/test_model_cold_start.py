@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from adpll import cold_start
-from adpll.fine_step import FineSteps
+from adpll.fine_step import KINDS, FineSteps
 from model_support import params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # PARAMETER FILE
 
 def fitted():
-    steps = {band: FineSteps(np.linspace(1, -20, 8) * scale * 1e-12, np.linspace(-6, 25, 8) * scale * 1e-12)
+    codes = np.tile([103.5, 128.25, 151.0], (len(KINDS), 1))
+    steps = {band: FineSteps(codes, np.linspace(1, -20, 15).reshape(5, 3) * scale * 1e-12, codes + 0.5,
+                             np.linspace(-6, 25, 15).reshape(5, 3) * scale * 1e-12)
              for band, scale in (("lb", 1.5), ("hb", 1.0))}
     return params(fine_steps=steps)
 
@@ -35,8 +37,8 @@ def test_parameters_survive_the_file(tmp_path):
     for name in cold_start.SCALARS:
         assert getattr(read, name) == getattr(original, name)
     for band in ("lb", "hb"):
-        assert np.array_equal(read.fine_steps[band].rise, original.fine_steps[band].rise)
-        assert np.array_equal(read.fine_steps[band].fall, original.fine_steps[band].fall)
+        for name in ("rise_codes", "rise", "fall_codes", "fall"):
+            assert np.array_equal(getattr(read.fine_steps[band], name), getattr(original.fine_steps[band], name))
 
 
 @pytest.mark.parametrize("change", [
@@ -46,8 +48,9 @@ def test_parameters_survive_the_file(tmp_path):
     lambda text: text.replace("tdc_bins = [", "tdc_bins = [nan, "),
     lambda text: re.sub(r"refdtc_s = \[[^,]*,", "refdtc_s = [nan,", text),
     lambda text: text[:len(text) // 2],
-    lambda text: text.replace("[fine_steps.hb]", "[fine_steps.xb]"),
-    lambda text: re.sub(r"(\[fine_steps.lb\]\nrise_s = \[)[^,]*,", r"\1", text),
+    lambda text: text.replace("[fine_steps.hb.", "[fine_steps.xb."),
+    lambda text: re.sub(r"(\[fine_steps.lb.f2\]\nrise_codes = \[)[^,]*,", r"\1", text),
+    lambda text: text.replace("[fine_steps.lb.cell]", "[fine_steps.lb.unary]"),
 ])
 def test_garbled_parameter_file_fails(change, tmp_path):
     path = tmp_path / "parameters.toml"
