@@ -113,11 +113,9 @@ def step_coarse(table, ratios=STEP_RATIOS):
     return int(np.argmin(np.abs(column - np.median(reached))))
 
 
-def fit_steps(bench, band, log, states, bias, coarse):
-    """The band's cell fit at the coarse code, from a warm state of the table's where one fits the walk."""
-    state = states.get((coarse, fine_step.WALK[0]))
-    return timed(log, f"fit dco_{band} fine cells",
-                 lambda: fine_step.fit_cells(bench, band, coarse, log, state, bias))
+def fit_steps(bench, band, log, bias, coarse):
+    """The band's cell fit at the coarse code, warmed up in its own deck."""
+    return timed(log, f"fit dco_{band} fine cells", lambda: fine_step.fit_cells(bench, band, coarse, log, bias=bias))
 
 
 def fit_bias(bench, band, log):
@@ -148,7 +146,7 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
             bench, band, log, fine_curve=moving, states=states, runs=runs, done=done, bias=bias)[0])
         bands[band] = {"states": states, "done": done, "bias": bias}
         if moving:
-            steps[band], boundaries[band] = fit_steps(bench, band, log, states, bias, step_coarse(tables[band]))
+            steps[band], boundaries[band] = fit_steps(bench, band, log, bias, step_coarse(tables[band]))
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -183,7 +181,7 @@ def finish_band(bench, blocks, band, log, coarse=None):
     table = timed(log, f"fit dco_{band} table, the rest", lambda: dco_table.fit_band(
         bench, band, log, states=work["states"], done=work["done"], bias=work["bias"])[0])
     coarse = step_coarse(table) if coarse is None else coarse
-    steps, judged = fit_steps(bench, band, log, work["states"], work["bias"], coarse)
+    steps, judged = fit_steps(bench, band, log, work["bias"], coarse)
     params = replace(blocks.params, dco=dict(blocks.params.dco, **{band: table}),
                      fine_steps=dict(blocks.params.fine_steps, **{band: steps}))
     return replace(blocks, params=params, boundaries=dict(blocks.boundaries, **{band: judged}))

@@ -83,13 +83,12 @@ def main():
         if args.source == "equivalent":
             bias = blocks.timed(print, f"bias equivalent {band}", lambda: dco_table.bias_equivalent(bench, band))
             print(f"{band}: {bias}", flush=True)
-        states = {}
         before = bench_env.cpu_seconds()
-        table, points = dco_table.fit_band(bench, band, states=states, bias=bias)
+        table, points = dco_table.fit_band(bench, band, bias=bias)
         table_cpu = bench_env.cpu_seconds() - before
         before = bench_env.cpu_seconds()
         coarse = blocks.step_coarse(table)
-        steps, _ = fine_step.fit_cells(bench, band, coarse, state=states.get((coarse, fine_step.WALK[0])), bias=bias)
+        steps, _ = fine_step.fit_cells(bench, band, coarse, bias=bias)
         steps_cpu = bench_env.cpu_seconds() - before
         figures["bands"][band] = {
             "points": {f"{coarse},{fine}": value for (coarse, fine), value in points.items()},

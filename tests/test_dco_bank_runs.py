@@ -108,7 +108,7 @@ def test_finish_band_adds_the_table_and_steps_of_one_band(runs, monkeypatch):
     judged = [{"from": 127, "to": 128, "excess_s": 0.0, "static_s": 1e-12}]
     asked = []
 
-    def fit_cells(bench, band, coarse, log, state, bias):
+    def fit_cells(bench, band, coarse, log, state=None, bias=None):
         asked.append((band, coarse, state, bias))
         return steps, judged
 
