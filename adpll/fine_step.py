@@ -141,13 +141,24 @@ WALK = (
 )
 
 
-def walk_holds(codes):
-    """Holds and settling times of a walk, long after a step that moves more than one unary cell."""
+def walk_holds(codes, hold=HOLD_S, settle=SETTLE_S):
+    """Holds and settling times of a walk.
+
+    The judged steps keep dco_step's hold, a step that moves more than one unary cell gets a long
+    one, and the other steps take hold and settle.
+    """
     holds, settles = [FIRST_HOLD_S], []
     for old, new in zip(codes, codes[1:]):
         cells = sum(kind_of(line) == "cell" for line in fine_bus.changed(old, new))
-        holds.append(LONG_HOLD_S if cells > 1 else HOLD_S)
-        settles.append(LONG_SETTLE_S if cells > 1 else SETTLE_S)
+        if (old, new) in JUDGED:
+            holds.append(HOLD_S)
+            settles.append(SETTLE_S)
+        elif cells > 1:
+            holds.append(LONG_HOLD_S)
+            settles.append(LONG_SETTLE_S)
+        else:
+            holds.append(hold)
+            settles.append(settle)
     return holds, settles
 
 
@@ -315,9 +326,10 @@ def measure_steps(bench, band, coarse, codes, name, holds=None, settles=None, st
         raise BenchError(f"dco_{band} fine steps at coarse {coarse}: {error}") from None
 
 
-def fit_cells(bench, band, coarse, log=print, state=None, bias=None):
+def fit_cells(bench, band, coarse, log=print, state=None, bias=None, holds=None, settles=None):
     """FineSteps of one band at a coarse code from one walk, and the walk's judged boundary steps."""
-    holds, settles = walk_holds(WALK)
+    if holds is None:
+        holds, settles = walk_holds(WALK)
     steps = measure_steps(bench, band, coarse, WALK, f"fine_cells_{band}", holds, settles, state, bias)
     try:
         result = cell_steps(steps)

@@ -19,6 +19,8 @@ def main():
     parser.add_argument("--coarse", type=int, help="coarse code of the fit; the default comes from the "
                         "committed tt table through blocks.step_coarse")
     parser.add_argument("--cell", action="store_true", help="feed the DCO from the bias cell, not its equivalent")
+    parser.add_argument("--hold", type=float, default=fine_step.HOLD_S, help="hold of a lone cell's step, s")
+    parser.add_argument("--settle", type=float, default=fine_step.SETTLE_S, help="settling time within it, s")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "cell_fit"))
     args = parser.parse_args()
 
@@ -32,14 +34,15 @@ def main():
             coarse = blocks.step_coarse(tables[band]) if args.coarse is None else args.coarse
             bias = None if args.cell else dco_table.bias_equivalent(bench, band)
             before = bench_env.cpu_seconds()
-            steps, judged = fine_step.fit_cells(bench, band, coarse, bias=bias)
+            holds, settles = fine_step.walk_holds(fine_step.WALK, args.hold, args.settle)
+            steps, judged = fine_step.fit_cells(bench, band, coarse, bias=bias, holds=holds, settles=settles)
             cpu = bench_env.cpu_seconds() - before
             lines, worst, misses = fine_step.boundary_rows(steps, judged)
             for line in lines:
                 print(f"dco_{band} {line}")
             print(f"dco_{band}: coarse {coarse}, worst {worst:.1f} % of the step apart, {misses} beyond 20 %, "
                   f"{cpu:.1f} s CPU for the walk", flush=True)
-            results[band] = {"coarse": coarse, "fine_steps": steps.record(), "boundaries": judged, "cpu_s": cpu}
+            results[band] = {"coarse": coarse, "hold_s": args.hold, "settle_s": args.settle, "fine_steps": steps.record(), "boundaries": judged, "cpu_s": cpu}
     except (BenchError, ValueError) as error:
         print(f"cell fit: {error}", file=sys.stderr)
         return 1

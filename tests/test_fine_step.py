@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from adpll.fine_step import (FIT_CODES, JUDGED, KINDS, LONG_HOLD_S, WALK, BitSteps, FineSteps, boundary_rows, cell_steps,
+from adpll.fine_step import (FIT_CODES, HOLD_S, JUDGED, KINDS, LONG_HOLD_S, WALK, BitSteps, FineSteps, boundary_rows, cell_steps,
                               step_deck, step_phases, steps_from_record, switch_times, walk_holds)
 
 
@@ -212,6 +212,9 @@ def test_walk_holds_longer_after_a_move_of_several_cells():
     long = [index for index, hold in enumerate(holds) if hold == LONG_HOLD_S]
     assert [(WALK[index - 1], WALK[index]) for index in long] == [(63, 104), (104, 128)]
     assert all(0 < settle < hold for settle, hold in zip(settles, holds[1:]))
+    short, _ = walk_holds(WALK, hold=4e-9, settle=1.5e-9)
+    for old, new, hold in zip(WALK, WALK[1:], short[1:]):
+        assert hold == (HOLD_S if (old, new) in JUDGED else LONG_HOLD_S if (old, new) in ((63, 104), (104, 128)) else 4e-9)
 
 
 # MODEL AGAINST THE BOUNDARIES
