@@ -28,6 +28,8 @@ FIT_SCATTER_S = 0.05e-12        # largest rms distance of a fitted edge from its
 KINDS = ("cell", "f3", "f2", "f1", "f0")    # a unary cell of the thermometer, then the binary cells
 FIT_CODES = (104, 128, 152)
 FIT_SPAN = 12                   # farthest a fitted step may lie from its fit code
+CELL_HOLD_S = 4.5e-9            # a lone cell settles sooner than a boundary step
+CELL_SETTLE_S = 1.5e-9
 
 
 def kind_of(line):
@@ -141,7 +143,7 @@ WALK = (
 )
 
 
-def walk_holds(codes, hold=HOLD_S, settle=SETTLE_S):
+def walk_holds(codes, hold=CELL_HOLD_S, settle=CELL_SETTLE_S):
     """Holds and settling times of a walk.
 
     The judged steps keep dco_step's hold, a step that moves more than one unary cell gets a long

@@ -19,8 +19,8 @@ def main():
     parser.add_argument("--coarse", type=int, help="coarse code of the fit; the default comes from the "
                         "committed tt table through blocks.step_coarse")
     parser.add_argument("--cell", action="store_true", help="feed the DCO from the bias cell, not its equivalent")
-    parser.add_argument("--hold", type=float, default=fine_step.HOLD_S, help="hold of a lone cell's step, s")
-    parser.add_argument("--settle", type=float, default=fine_step.SETTLE_S, help="settling time within it, s")
+    parser.add_argument("--hold", type=float, default=fine_step.CELL_HOLD_S, help="hold of a lone cell's step, s")
+    parser.add_argument("--settle", type=float, default=fine_step.CELL_SETTLE_S, help="settling time within it, s")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "cell_fit"))
     args = parser.parse_args()
 
