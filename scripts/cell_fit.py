@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cell fit of the fine DAC and the model's boundary rows for one or both bands at tt, outside signoff."""
+"""Cell fit of the fine DAC and the model's boundary rows for one or both bands at one corner, outside signoff."""
 
 import argparse
 import json
@@ -21,16 +21,24 @@ def main():
     parser.add_argument("--cell", action="store_true", help="feed the DCO from the bias cell, not its equivalent")
     parser.add_argument("--hold", type=float, default=fine_step.CELL_HOLD_S, help="hold of a lone cell's step, s")
     parser.add_argument("--settle", type=float, default=fine_step.CELL_SETTLE_S, help="settling time within it, s")
+    parser.add_argument("--corner", default="tt")
+    # for example the header.spice of signoff sim signoff/adpll.toml bias --corner CORNER
+    parser.add_argument("--header", help="the corner's header that signoff sim wrote, needed for a corner other than tt")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "cell_fit"))
     args = parser.parse_args()
+    if args.corner != "tt" and not args.header:
+        parser.error("--header is needed at a corner other than tt")
 
     workdir = Path(args.workdir).resolve()
+    environ = {"SIGNOFF_CORNER": args.corner}
     try:
         header, netlist = deck.standalone(workdir / "cells")
+        if args.header:
+            header = Path(args.header).resolve()
         tables = cold_start.read_parameters().dco
         results = {}
         for band in args.bands:
-            bench = bench_env.from_environment("cell_fit", header, netlist, workdir / band)
+            bench = bench_env.from_environment("cell_fit", header, netlist, workdir / band, environ)
             coarse = blocks.step_coarse(tables[band]) if args.coarse is None else args.coarse
             bias = None if args.cell else dco_table.bias_equivalent(bench, band)
             before = bench_env.cpu_seconds()
