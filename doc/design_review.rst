@@ -162,7 +162,7 @@ The first cut was reviewed against the specification and the updated plan by a r
      - A one-LSB fine step first lost about 10 ps of phase before adding its 3.9 ps, because the DAC's switching transient outweighed the step.
      - high
      - Each bit steers its unit with complementary gates from one driver, make before break, all bits on one edge. The bench measures the phase of one-LSB steps up and down at the usual codes and at the carries, and the model carries the measured response.
-     - dco_step bench rows fine_step_lb and fine_step_hb (one-LSB steps up and down at 124/125, 127/128 and 63/64, excess phase in % of the step's own phase over a reference cycle). The switches are now one finger per unit, which brings 124/125 within 4 % at tt, but the carries still lag both ways, so both rows stand in ``signoff/pending`` after three recorded attempts (see the design failures). The model and the run b comparison carry each bit's measured rise and fall, fitted at the corner by the model and loop benches (adpll/fine_step.py).
+     - dco_step bench rows fine_step_lb and fine_step_hb (one-LSB steps up and down at 124/125, 127/128 and 63/64, excess phase in % of the step's own phase over a reference cycle). The switches are now one finger per unit, which brings 124/125 within 4 % at tt, but the carries still lag both ways, so both rows stand in ``signoff/pending`` after three recorded attempts (see the design failures). The model and the run b comparison carry the measured rise and fall of each kind of DAC cell, fitted at the corner by the model and loop benches (adpll/fine_step.py).
    * - 20
      - A dither spanning seven eighths of a step linearises the TDC only where every bin is narrower than the span, and the first cut's bins differ by up to 0.86 LSB.
      - medium
