@@ -74,8 +74,8 @@ class FineSteps:
         key = (int(old), int(new))
         if key not in self._excess:
             code = (key[0] + key[1]) / 2
-            self._excess[key] = sum(self.figure(kind_of(line), level, code)
-                                    for line, level in fine_bus.changed(*key).items())
+            self._excess[key] = float(sum(self.figure(kind_of(line), level, code)
+                                          for line, level in fine_bus.changed(*key).items()))
         return self._excess[key]
 
     def record(self):
