@@ -1,3 +1,5 @@
+"""Run b on transistors against the model's World driving the loop deck's RTL from run b's own state."""
+
 import json
 import math
 import os
@@ -9,14 +11,17 @@ import numpy as np
 
 import cocotb
 
+from adpll.dco_table import DcoTable
 from adpll.deck import RATIO
-from adpll.fine_step import BITS, FineSteps
+from adpll.model import Codes, Params, World
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "loop_filter_cosim"
 SOURCES = (ROOT / "rtl" / "loop_filter_cosim.sv", ROOT / "rtl" / "loop_filter.sv")
-STAGES = 32
 HALF_NS = 5
+FINE_CODES = 256
+COARSE_CODES = 32
+LFSR_BITS = 15
 MATCH_S = 1e-12                 # agreement of figures that run b writes twice
 PERIOD_SPREAD = 0.02            # start period from the divider against the mean DCO period
 MIN_CORRECTION_STEPS = 1.0      # smallest correction of run b that can be judged, in TDC steps
@@ -60,12 +65,85 @@ def _field(mapping, key, label):
     return mapping[key]
 
 
+# DITHER LFSR
+
+def lfsr_at_load(codes):
+    """The loop filter's LFSR state at the load, from the dither codes put out after it.
+
+    The filter steps x^15 + x^14 + 1 four times a cycle and puts out the low four bits, so four
+    codes fix the state. Codes that no state or more than one state gives raise ValueError.
+    """
+    codes = [_integer(code, f"dither code {index}", 0, 15) for index, code in enumerate(codes)]
+    if len(codes) < 4:
+        raise ValueError(f"{len(codes)} dither codes, at least 4 are needed to fix the LFSR state")
+    mask = (1 << LFSR_BITS) - 1
+    start = np.arange(1, 1 << LFSR_BITS, dtype=np.int64)
+    state = start.copy()
+    kept = np.ones(start.size, dtype=bool)
+    for code in codes:
+        for _ in range(4):
+            state = ((state << 1) | (((state >> 14) ^ (state >> 13)) & 1)) & mask
+        kept &= (state & 0xF) == code
+    found = start[kept]
+    if found.size != 1:
+        raise ValueError(f"{found.size} LFSR states give the dither codes {codes}")
+    return int(found[0])
+
+
+# STEP RESPONSE OF THE FINE DAC
+
+class ExcessTable:
+    """Advance of each code change near run b's preset, as the fit's excess() gave it."""
+
+    def __init__(self, low, table):
+        self.low = low
+        self.table = np.asarray(table, dtype=float)
+
+    def excess(self, old, new):
+        first, second = old - self.low, new - self.low
+        size = self.table.shape[0]
+        if not (0 <= first < size and 0 <= second < size):
+            raise ValueError(f"the code change {old} to {new} lies outside the fine steps that run b recorded "
+                             f"({self.low} to {self.low + size - 1})")
+        return float(self.table[first, second])
+
+
+# RUN B'S START
+
+def read_world(world, preset):
+    """The World's fits from run b's start, checked."""
+    label = "start world"
+    bins = _series(_field(world, "tdc_bins_s", label), f"{label} tdc_bins_s", 32)
+    refdtc = _series(_field(world, "refdtc_s", label), f"{label} refdtc_s", 16)
+    curve = _series(_field(world, "fine_curve_hz", label), f"{label} fine_curve_hz", FINE_CODES)
+    if bins.size != 32 or refdtc.size != 16 or curve.size != FINE_CODES:
+        raise ValueError(f"{label} needs 32 TDC bins, 16 refdtc delays and {FINE_CODES} fine frequencies")
+    if np.any(curve <= 0):
+        raise ValueError(f"{label} fine_curve_hz holds a frequency that is not positive")
+    excess = _field(world, "fine_excess", label)
+    low = _integer(_field(excess, "low", f"{label} fine_excess"), f"{label} fine_excess low", 0, FINE_CODES - 1)
+    rows = _field(excess, "excess_s", f"{label} fine_excess")
+    if not isinstance(rows, list) or not rows:
+        raise ValueError(f"{label} fine_excess excess_s is not a table")
+    table = np.array([_series(row, f"{label} fine_excess row {index}", len(rows)) for index, row in enumerate(rows)])
+    if table.shape != (len(rows), len(rows)) or low + len(rows) > FINE_CODES or not low <= preset < low + len(rows):
+        raise ValueError(f"{label} fine_excess must be a square table of codes around the preset {preset}")
+    numbers = {key: _number(_field(world, key, label), f"{label} {key}")
+               for key in ("tdc_offset_s", "ckr_delay_s", "divider_delay_s", "div_high_s", "ring32_hz", "ring16_hz")}
+    if numbers["divider_delay_s"] < 0 or numbers["div_high_s"] <= 0 or numbers["ckr_delay_s"] <= 0:
+        raise ValueError(f"{label} has a divider delay, divider high time or CKR delay that cannot be used")
+    return {"tdc_bins": bins.tolist(), "refdtc": refdtc.tolist(), "curve": curve.tolist(),
+            "excess_low": low, "excess": table.tolist(),
+            "restart_edges": _integer(_field(world, "restart_edges", label), f"{label} restart_edges", 0, 8),
+            **numbers}
+
+
 def read_start(start):
     """The state of run b before its first code change, checked and turned into the model's start.
 
     The DCO period is taken over the last two divider edges before the change, because the mean
     from restart holds the ring's own start-up. The registers must be those of the filter's load,
-    since the model replays the RTL from that load through the same samples.
+    since the model replays the RTL from that load.
     """
     references = _series(_field(start, "reference_edges_s", "start"), "start reference_edges_s", 3, rising=True)
     edges = _series(_field(start, "divider_edges_s", "start"), "start divider_edges_s", 1, rising=True)
@@ -74,29 +152,31 @@ def read_start(start):
     change = _number(_field(start, "first_code_change_s", "start"), "start first_code_change_s")
     mean_period = _number(_field(start, "dco_period_s", "start"), "start dco_period_s")
     step = _number(_field(start, "tdc_step_s", "start"), "start tdc_step_s")
-    kdco = _number(_field(start, "kdco_hz", "start"), "start kdco_hz")
-    delay = _number(_field(start, "divider_delay_s", "start"), "start divider_delay_s")
     restart = _number(_field(start, "restart_fall_s", "start"), "start restart_fall_s")
-    registers = _field(start, "registers", "start")
-    steps = _field(start, "fine_steps", "start")
-    rise = _series(_field(steps, "rise_s", "start fine_steps"), "start fine_steps rise_s", BITS)
-    fall = _series(_field(steps, "fall_s", "start fine_steps"), "start fine_steps fall_s", BITS)
-    if rise.size != BITS or fall.size != BITS:
-        raise ValueError(f"start fine_steps must hold {BITS} rise and {BITS} fall figures")
+    band = _field(start, "band", "start")
+    if band not in ("lb", "hb"):
+        raise ValueError(f"start band {band!r} is not lb or hb")
+    coarse = _integer(_field(start, "coarse", "start"), "start coarse", 0, COARSE_CODES - 1)
+    pm1 = _integer(_field(start, "pm1", "start"), "start pm1", 0, 7)
+    s = _integer(_field(start, "s", "start"), "start s", 0, 3)
+    if 4 * (pm1 + 1) + s != RATIO:
+        raise ValueError(f"start pm1 {pm1} and s {s} do not divide by {RATIO}")
 
-    preset = _integer(_field(registers, "fine", "registers"), "registers fine", 0, 255)
+    registers = _field(start, "registers", "start")
+    preset = _integer(_field(registers, "fine", "registers"), "registers fine", 0, FINE_CODES - 1)
     for name in LOAD_REGISTERS:
         if _field(registers, name, "registers") != preset:
             raise ValueError(f"registers {name} is not the preset {preset}, so the start is not the filter's load")
-    for name, wanted in (("fraction", 0), ("residue", 0), ("dither", 0), ("dither_stop", 1)):
-        if _field(registers, name, "registers") != wanted:
-            raise ValueError(f"registers {name} must be {wanted} at the filter's load")
-    kp = _integer(_field(registers, "kp", "registers"), "registers kp", 0, 63)
-    ki = _integer(_field(registers, "ki", "registers"), "registers ki", 0, 63)
+    for name in ("fraction", "residue", "dither"):
+        if _field(registers, name, "registers") != 0:
+            raise ValueError(f"registers {name} must be 0 at the filter's load")
+    kp = _integer(_field(registers, "kp", "registers"), "registers kp", 0, 1023)
+    ki = _integer(_field(registers, "ki", "registers"), "registers ki", 0, 1023)
+    lfsr = _integer(_field(registers, "lfsr", "registers"), "registers lfsr", 1, (1 << LFSR_BITS) - 1)
+    world = read_world(_field(start, "world", "start"), preset)
 
-    if step <= 0 or mean_period <= 0 or delay < 0 or kdco == 0:
-        raise ValueError(f"start has a TDC step {step}, DCO period {mean_period}, divider delay {delay} "
-                         f"or KDCO {kdco} that cannot be used")
+    if step <= 0 or mean_period <= 0:
+        raise ValueError(f"start has a TDC step {step} or DCO period {mean_period} that cannot be used")
     if not references[0] < restart < references[1]:
         raise ValueError("restart does not fall between the release edge and the next reference edge")
     if phases.size != edges.size or edges.size > references.size - 1:
@@ -118,19 +198,23 @@ def read_start(start):
         if abs(period / mean_period - 1) > PERIOD_SPREAD:
             raise ValueError(f"divider edges give a DCO period of {period * 1e12:.3f} ps against the mean "
                              f"{mean_period * 1e12:.3f} ps, not N = {RATIO}")
+    first_edge_lead = edges[0] - world["divider_delay_s"] - (references[0] + world["ckr_delay_s"] + world["refdtc"][0])
+    if first_edge_lead <= 0:
+        raise ValueError("the first divider edge comes before the release edge's CKR")
     return {"references": references.tolist(), "divider_edges": edges.tolist(), "lock_target": target,
-            "ckr_delay": ckr_delay, "period": period, "tdc_step": step, "kdco": kdco, "divider_delay": delay,
-            "preset": preset, "kp": kp, "ki": ki, "ratio": RATIO, "fine_rise": rise.tolist(),
-            "fine_fall": fall.tolist()}
+            "period": period, "tdc_step": step, "preset": preset, "kp": kp, "ki": ki, "lfsr": lfsr,
+            "ratio": RATIO, "band": band, "coarse": coarse, "pm1": pm1, "s": s, "world": world}
 
 
 def read_record(record, state):
-    """Divider phases and codes of run b, checked against its start."""
+    """Divider phases, fine codes and dither codes of run b, checked against its start."""
     phases = _series(_field(record, "divider_phase_s", "record"), "record divider_phase_s", 2)
-    codes = _field(record, "cycle_codes", "record")
-    if not isinstance(codes, (list, tuple)) or len(codes) != phases.size:
-        raise ValueError("record cycle_codes must hold one code per divider phase")
-    codes = [_integer(code, f"record cycle_codes[{index}]", 0, 255) for index, code in enumerate(codes)]
+    codes, dither = (_field(record, key, "record") for key in ("cycle_codes", "dither_codes"))
+    for key, values in (("cycle_codes", codes), ("dither_codes", dither)):
+        if not isinstance(values, (list, tuple)) or len(values) != phases.size:
+            raise ValueError(f"record {key} must hold one code per divider phase")
+    codes = [_integer(code, f"record cycle_codes[{index}]", 0, FINE_CODES - 1) for index, code in enumerate(codes)]
+    dither = [_integer(code, f"record dither_codes[{index}]", 0, 15) for index, code in enumerate(dither)]
     periods = _series(_field(record, "dco_periods_s", "record"), "record dco_periods_s", phases.size)
     if periods.size != phases.size or np.any(periods <= 0):
         raise ValueError("record dco_periods_s must hold one positive period per divider phase")
@@ -148,84 +232,58 @@ def read_record(record, state):
         raise ValueError("record and start disagree on the divider phase before the first code change")
     if any(code != state["preset"] for code in codes[:measured.size]):
         raise ValueError("record cycle codes change before the start's first code change")
-    return {"phases": phases, "codes": np.array(codes), "references": references}
+    return {"phases": phases, "codes": np.array(codes), "dither": np.array(dither), "references": references}
 
 
-# MODEL AROUND THE RTL
+# THE MODEL'S WORLD FROM RUN B'S START
 
-class StepWorld:
-    """DCO, divider and TDC of run b around the loop deck's filter, from run b's own start.
+def world_params(state):
+    """The model's parameters for run b's band and coarse code.
 
-    Divider edges up to the first code change are run b's. Later edges come N DCO cycles after
-    the counted edge of the one before, with the DCO at the start period moved by KDCO for every
-    code away from the preset. Codes act from the rising CKR edge on which they are put out, and
-    each change adds the fine DAC's measured excess phase of the bits that it toggles.
+    The fine curve is scaled so that the DCO runs at run b's measured period at the preset, since
+    the whole deck's DCO runs faster than the lone DCO of the fits, and its gain scales with it.
     """
-
-    def __init__(self, state, cycles):
-        self.state = state
-        self.cycles = cycles
-        references = list(state["references"][:cycles + 1])
-        while len(references) < cycles + 3:
-            references.append(2 * references[-1] - references[-2])
-        self.references = np.array(references)
-        self.rises = self.references + state["ckr_delay"]
-        self.edges = list(state["divider_edges"])
-        self.steps = FineSteps(state["fine_rise"], state["fine_fall"])
-        self.codes = []
-
-    def frequency(self, code):
-        state = self.state
-        frequency = 1 / state["period"] + state["kdco"] * (code - state["preset"])
-        if frequency <= 0:
-            raise ValueError(f"code {code} stops the DCO")
-        return frequency
-
-    def code_at(self, segment):
-        if segment < 0:
-            return self.state["preset"]
-        if segment >= len(self.codes):
-            raise ValueError(f"divider edge {len(self.edges) + 1} needs the code of CKR cycle {segment}, "
-                             "which is not out yet")
-        return self.codes[segment]
-
-    def divider_edge(self, index):
-        """Time of the divider edge of reference index (1 is the first after release)."""
-        while len(self.edges) < index:
-            delay = self.state["divider_delay"]
-            time = self.edges[-1] - delay
-            remaining = float(self.state["ratio"])
-            segment = int(np.searchsorted(self.rises, time, side="right")) - 1
-            while True:
-                frequency = self.frequency(self.code_at(segment))
-                end = self.rises[segment + 1]
-                if time + remaining / frequency <= end:
-                    time += remaining / frequency
-                    break
-                remaining -= frequency * (end - time)
-                time = end
-                segment += 1
-                old, new = self.code_at(segment - 1), self.code_at(segment)
-                if new != old:
-                    remaining -= self.frequency(new) * self.steps.excess(old, new)
-                    if remaining <= 0:
-                        time += remaining / self.frequency(new)
-                        break
-            self.edges.append(time + delay)
-        return self.edges[index - 1]
-
-    def phase(self, index):
-        return self.divider_edge(index) - self.references[index] - self.state["lock_target"]
-
-    def word(self, index):
-        """TDC word of reference index, with the fitted step and lock target (15 and 16 meet at 0)."""
-        if index == 0:
-            return 0
-        ones = 16 + math.floor(-self.phase(index) / self.state["tdc_step"])
-        return (1 << min(STAGES, max(0, ones))) - 1
+    world = state["world"]
+    curve = np.array(world["curve"])
+    curve *= 1 / (state["period"] * curve[state["preset"]])
+    table = DcoTable(np.tile(curve, (COARSE_CODES, 1)))
+    steps = ExcessTable(world["excess_low"], world["excess"])
+    return Params(dco={"lb": table, "hb": table}, tdc_bins=np.array(world["tdc_bins"]),
+                  tdc_offset_s=world["tdc_offset_s"], ring32_hz=world["ring32_hz"], ring16_hz=world["ring16_hz"],
+                  refdtc_s=np.array(world["refdtc"]), divider_delay_s=world["divider_delay_s"],
+                  ckr_delay_s=world["ckr_delay_s"], div_high_s=world["div_high_s"],
+                  restart_edges=world["restart_edges"], fine_steps={state["band"]: steps})
 
 
-async def _clock(dut, therm, ckr, rst_n):
+def codes_at(state, fine, dither):
+    high = int(state["band"] == "hb")
+    return Codes(bias_en=1, en_lb=1 - high, en_hb=high, sel=high, coarse=state["coarse"], fine=fine,
+                 pm1=state["pm1"], s=state["s"], restart=0, dither=dither)
+
+
+def start_world(state):
+    """The World at the rising CKR edge of run b's release, with its divider edge where run b's first was.
+
+    Its reference edges are run b's, given to the World as the reference phase modulation of each
+    cycle, so the phase step is the same one.
+    """
+    params = world_params(state)
+    references = state["references"]
+
+    def modulation(cycle):
+        if cycle >= len(references):
+            raise ValueError(f"reference edge {cycle} lies past the end of run b")
+        return references[cycle] - cycle * params.t_ref
+
+    world = World(params, reference=modulation)
+    release = references[0] + params.ckr_delay_s + params.refdtc_s[0]
+    counted = state["divider_edges"][0] - params.divider_delay_s
+    world.start_closed(release, 1, codes_at(state, state["preset"], 0), (counted - release) / state["period"])
+    world.record()
+    return world
+
+
+async def _level(dut, therm, ckr, rst_n):
     from cocotb.triggers import Timer
 
     dut.din.value = (rst_n << 33) | (ckr << 32) | therm
@@ -233,38 +291,54 @@ async def _clock(dut, therm, ckr, rst_n):
 
 
 @cocotb.test()
-async def step_replay(dut):
-    from cocotb.triggers import ReadOnly, Timer
+async def world_replay(dut):
+    """The World and the wrapper's RTL from reset through the filter's load and run b's cycles."""
+    from cocotb.triggers import Timer
 
     job = json.loads(Path(os.environ["AGREEMENT_JOB"]).read_text())
-    world = StepWorld(job["state"], job["cycles"])
+    state, cycles = job["state"], job["cycles"]
+    result = {}
+    try:
+        world = start_world(state)
 
-    # RESET AND LOAD
-    await _clock(dut, 0, 0, 0)
-    await _clock(dut, 0, 1, 0)
-    await _clock(dut, 0, 1, 1)
-    await _clock(dut, 0, 0, 1)
+        # RESET AND LOAD
+        # The reference starts high, so CKR falls once with restart high and the filter loads.
+        await _level(dut, 0, 1, 0)
+        await _level(dut, 0, 1, 1)
+        await _level(dut, 0, 0, 1)
+        lfsr = dut.core.lfsr.value.to_unsigned()
+        if lfsr != state["lfsr"]:
+            raise ValueError(f"the RTL's LFSR holds 0x{lfsr:04x} at the load, run b's 0x{state['lfsr']:04x}")
 
-    # REFERENCE CYCLES
-    for index in range(job["cycles"] + 1):
-        word = world.word(index)
-        dut.din.value = (1 << 33) | (1 << 32) | word
-        await ReadOnly()
-        await Timer(1, "ns")
-        value = dut.dout.value
-        if not value.is_resolvable:
-            raise RuntimeError(f"cycle {index}: the filter's output is unknown ({value})")
-        world.codes.append(value.to_unsigned() & 0xFF)
-        await Timer(HALF_NS - 1, "ns")
-        await _clock(dut, word, 0, 1)
-
-    phases = [world.phase(index) for index in range(1, job["cycles"] + 1)]
-    Path(os.environ["AGREEMENT_RESULT"]).write_text(json.dumps({"phases": phases,
-                                                                "codes": world.codes[:job["cycles"]]}))
+        # REFERENCE CYCLES
+        fine, dither = [], []
+        for cycle in range(cycles + 1):
+            word = world.to_rising() if cycle else 0
+            dut.din.value = (1 << 33) | (1 << 32) | word
+            await Timer(1, "ns")
+            value = dut.dout.value
+            if not value.is_resolvable:
+                raise ValueError(f"cycle {cycle}: the filter's output is unknown ({value})")
+            value = value.to_unsigned()
+            fine.append(value & 0xFF)
+            dither.append((value >> 22) & 0xF)
+            world.apply(codes_at(state, fine[-1], dither[-1]))
+            world.to_falling()
+            await Timer(HALF_NS - 1, "ns")
+            await _level(dut, word, 0, 1)
+        edges = world.records["edges"]
+        if len(edges) < cycles:
+            raise ValueError(f"the World gave {len(edges)} divider edges in {cycles} cycles")
+        result = {"phases": [edges[index] - state["references"][index + 1] - state["lock_target"]
+                             for index in range(cycles)],
+                  "codes": fine[:cycles], "dither": dither[:cycles]}
+    except ValueError as error:
+        result = {"error": str(error)}
+    Path(os.environ["AGREEMENT_RESULT"]).write_text(json.dumps(result))
 
 
 def run_model(state, cycles, workdir=None):
-    """Divider phases and codes of the model stepped with the loop deck's RTL in Icarus."""
+    """Divider phases, fine codes and dither codes of the World stepped with the loop deck's RTL in Icarus."""
     from cocotb_tools.runner import get_results, get_runner
 
     for tool in ("iverilog", "vvp"):
@@ -294,7 +368,9 @@ def run_model(state, cycles, workdir=None):
         if tests != 1 or failed or not result.is_file():
             raise RuntimeError(f"the model of run b did not run to the end, see {work / 'test.log'}")
         values = json.loads(result.read_text())
-    return np.array(values["phases"]), np.array(values["codes"])
+    if "error" in values:
+        raise ValueError(f"the model of run b: {values['error']}")
+    return np.array(values["phases"]), np.array(values["codes"]), np.array(values["dither"])
 
 
 # COMPARISON
@@ -332,11 +408,14 @@ def difference_pct(model, measured, free, minimum):
 
 
 def compare(start, record, workdir=None):
-    """The model from run b's start against run b, cycle by cycle."""
+    """The World from run b's start against run b, cycle by cycle."""
     state = read_start(start)
     run_b = read_record(record, state)
     cycles = run_b["phases"].size
-    model, codes = run_model(state, cycles, workdir)
+    model, codes, dither = run_model(state, cycles, workdir)
+    if not np.array_equal(dither, run_b["dither"]):
+        raise ValueError(f"the model's dither codes {dither.tolist()} are not run b's {run_b['dither'].tolist()}, "
+                         "so it does not start from run b's LFSR state")
     free = free_phases(state, cycles)
     result = difference_pct(model, run_b["phases"], free, MIN_CORRECTION_STEPS * state["tdc_step"])
     result.update(model_phase_s=model, model_codes=codes, run_b_phase_s=run_b["phases"],
@@ -348,8 +427,8 @@ def step_error_pct(start, record, workdir=None):
     """Largest divider phase difference between the model and run b, in % of run b's own correction.
 
     start is run b's state before its first code change (run_b_start.json) and record its
-    divider phase, code and DCO period in every reference cycle (run_b_record.json), with the
-    reference edges of the start, the release edge first. Missing or garbled input raises
-    ValueError.
+    divider phase, fine and dither codes and DCO period in every reference cycle
+    (run_b_record.json), with the reference edges of the start, the release edge first. Missing
+    or garbled input raises ValueError.
     """
     return compare(start, record, workdir)["step_error_pct"]

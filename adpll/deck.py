@@ -46,8 +46,8 @@ FINE = [f"f{bit}" for bit in range(7, -1, -1)]
 COARSE = [f"c{bit}" for bit in range(4, -1, -1)]
 COUNTS = [f"a{bit}" for bit in range(11, -1, -1)] + [f"b{bit}" for bit in range(11, -1, -1)]
 DITHER = [f"d{bit}" for bit in range(3, -1, -1)]
-LOGIC_OUT = ["restart", "s1", "s0", "pm1_2", "pm1_1", "pm1_0", "en_hb", "en_lb", "sel"] + COARSE + FINE
-DYNAMIC = ["restart"] + FINE
+LOGIC_OUT = DITHER + ["restart", "s1", "s0", "pm1_2", "pm1_1", "pm1_0", "en_hb", "en_lb", "sel"] + COARSE + FINE
+DYNAMIC = ["restart"] + DITHER + FINE
 TOP_PORTS = set(["ref", "outp", "outn", "ckr", "sel", "en_lb", "en_hb", "pm1_2", "pm1_1", "pm1_0", "s1", "s0",
                  "restart", "bias_en", "ring_en", "ring_half", "fc_sel", "fc_gate", "fc_clear", "vcc", "vdd", "vss"]
                 + THERM + FINE + COARSE + COUNTS + DITHER)
@@ -55,7 +55,7 @@ TOP_PORTS = set(["ref", "outp", "outn", "ckr", "sel", "en_lb", "en_hb", "pm1_2",
 # The ivlng shim moves at most 32 bits through one port, so the 34-bit din of the wrapper
 # is split into two ports here.
 ADAPTER = """`timescale 1ps/1ps
-module loop_cosim_icarus(input [1:0] control, input [31:0] therm, output [21:0] dout);
+module loop_cosim_icarus(input [1:0] control, input [31:0] therm, output [25:0] dout);
   loop_filter_cosim filter(.din({control, therm}), .dout(dout));
 endmodule
 """
@@ -254,7 +254,7 @@ def top_instance(text, top_name):
     unknown = [port for port in ports if port not in TOP_PORTS]
     if unknown:
         raise BenchError(f"{top_name} has ports {' '.join(unknown)} that the bench does not drive")
-    nodes = {port: port for port in ports if port not in DITHER}
+    nodes = {port: port for port in ports}
     nodes["vss"] = "0"
     return instance("xtop", top_name, ports, nodes)
 
@@ -287,7 +287,7 @@ def logic_text(vvp, restart_delay=0.0):
         f"afilter [{' '.join('l_' + name for name in inputs)}] [{outputs}] filter",
         f'.model filter d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
     ]
-    driven = ["l_restart"] + [f"l_{name}" for name in FINE]
+    driven = [f"l_{name}" for name in DYNAMIC]
     if restart_delay > 0:
         # Run a delays restart so that the first divider edge lands at a chosen phase.
         lines += ["arestart l_restart l_restart_late restartdelay",
@@ -304,9 +304,9 @@ def logic_text(vvp, restart_delay=0.0):
 def static_codes(macros, power_up):
     """Logic outputs that hold still during a run, driven like the logic drives them.
 
-    The wrapper's codes other than fine and restart are constants, and the bridges would give
-    them a step from zero just after time zero, which the DCO enable in particular does not
-    forgive (its bias node charges for tens of ns). At rest, fine and restart hold their
+    The wrapper's codes other than fine, dither and restart are constants, and the bridges would
+    give them a step from zero just after time zero, which the DCO enable in particular does not
+    forgive (its bias node charges for tens of ns). At rest, fine, dither and restart hold their
     values from the start of the run as well.
     """
     values = {"sel": macros["PRESET_SEL"], "en_hb": macros["PRESET_SEL"], "en_lb": 1 - macros["PRESET_SEL"]}
@@ -316,6 +316,7 @@ def static_codes(macros, power_up):
     if power_up:
         values["restart"] = 1
         values.update({f"f{bit}": (macros["PRESET_FINE"] >> bit) & 1 for bit in range(8)})
+        values.update({name: 0 for name in DITHER})
     return "".join(f"rcode_{name} {name} {'vdd' if level else '0'} {CODE_DRIVE_OHMS}\n"
                    for name, level in values.items())
 

@@ -12,7 +12,6 @@ from adpll.deck import (CODE_DRIVE_OHMS, F_OUT, POWER_RAMP_S, POWER_UP_STEPS, RA
 # FIT SETTINGS
 FINE_CODES = (0, 64, 128, 192, 255)     # points of run a's behavioural fine curve
 KDCO_SPAN = 16
-GAIN_UNIT = 16                          # RTL gain LSB per loop_filter_cosim macro LSB
 TDC_LAUNCH = 0.2e-9
 TDC_RUN = 2.5e-9                        # after the launch, for the slowest line and flop at slow
 DIV_PERIODS = 60                        # input periods after restart, past the first divider edge's fall
@@ -176,21 +175,20 @@ def _edge_time(time, value, vdd, near):
 def loop_fit(blocks, lock):
     """Figures of the loop decks from the block fits and the RTL's calibration in the model.
 
-    lock is a lock result of adpll.cosim_cases. The RTL's gains are in 2^-10 and 2^-16 fine LSB, the
-    deck's filter macros in 2^-6 and 2^-12, so both are divided by 16 and rounded.
+    lock is a lock result of adpll.cosim_cases. Its gains are the trim's, in the filter's 2^-10 and
+    2^-16 fine LSB, and the deck's filter takes them as they are.
     """
     try:
         band, coarse, fine = lock["band"], int(lock["coarse"]), float(lock["fine_mean"])
-        kp_rtl, ki_rtl = int(lock["kp"]), int(lock["ki"])
+        kp, ki = int(lock["kp"]), int(lock["ki"])
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"calibration result not understood: {error!r}") from None
     if band not in ("lb", "hb") or band not in blocks.params.dco:
         raise BenchError(f"calibration chose band {band!r}, which has no DCO table")
     if not 0 <= coarse <= 31 or not 0 <= fine <= 255 or not math.isfinite(fine):
         raise BenchError(f"calibration gave coarse {coarse} and fine {fine}")
-    kp, ki = round(kp_rtl / GAIN_UNIT), round(ki_rtl / GAIN_UNIT)
-    if not (1 <= kp <= 63 and 1 <= ki <= 63):
-        raise BenchError(f"the RTL's gains kp {kp_rtl} and ki {ki_rtl} fall outside the loop deck's filter")
+    if not (1 <= kp <= 1023 and 1 <= ki <= 1023):
+        raise BenchError(f"the trim's gains kp {kp} and ki {ki} fall outside the loop deck's filter")
     table = blocks.params.dco[band]
     curve = [table.frequency(coarse, code) for code in range(256)]
     if np.any(np.diff(curve) <= 0):
@@ -203,5 +201,6 @@ def loop_fit(blocks, lock):
             "table": {code: curve[code] for code in FINE_CODES}, "curve": curve, "lock_code": fine,
             "kdco": kdco, "cstep": 1 - ratio ** (1 / (neighbour - coarse)), "step": step,
             "tdc": blocks.tdc, "divider": blocks.divider, "fine_steps": blocks.params.fine_steps.get(band),
-            "kp": kp, "ki": ki, "kp_rtl": kp_rtl, "ki_rtl": ki_rtl,
-            "gain": 2 * kp / 64 * kdco * T_REF / (F_OUT * step)}
+            "params": blocks.params,
+            "kp": kp, "ki": ki,
+            "gain": 2 * kp / 1024 * kdco * T_REF / (F_OUT * step)}

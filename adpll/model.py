@@ -432,6 +432,26 @@ class World:
         if codes.lock and self.lock_cycle is None:
             self.lock_cycle = self.cycle - 1
 
+    def start_closed(self, time, cycle, codes, to_edge):
+        """Start with the loop closed, from a state measured elsewhere (a transistor run).
+
+        The codes are those put out on the rising CKR edge at time, cycle is the next reference
+        edge, and the next counted DCO edge lies to_edge DCO cycles ahead.
+        """
+        if to_edge <= 0:
+            raise ValueError(f"the next counted DCO edge lies {to_edge} cycles ahead")
+        self.time = time
+        self.cycle = cycle
+        self.codes = codes
+        self.ratio = 4 * (codes.pm1 + 1) + codes.s
+        self.pattern = np.cumsum([5] * codes.s + [4] * (codes.pm1 + 1 - codes.s)).astype(float)
+        self.mode = "closed"
+        self.div_target = self.phase + to_edge
+        self.anchor = self.div_target - self.ratio
+        self._update_frequency()
+        if self.frequency <= 0:
+            raise ValueError("the DCO does not run at the start codes")
+
     def set_noise(self, noise):
         self.params = replace(self.params, noise=noise)
         self.noise_index = self.NOISE_BLOCK

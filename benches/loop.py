@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from adpll import afc_choice, agreement, bench_env, blocks, cosim, deck, fits, loop_measure, measure  # noqa: E402
 from adpll.bench_env import BenchError  # noqa: E402
-from adpll.deck import F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
+from adpll.deck import DITHER, F_OUT, FINE, RATIO, REF_EDGE_S, REF_SLEW_S, T_REF, THERM  # noqa: E402
 
 # LOOP SETTINGS
 OFFSET_HZ = 3e6
@@ -27,9 +27,10 @@ CALIBRATION_CYCLES = 4000
 
 # RUN B
 XTOR_CYCLES = 10
+XTOR_LOCK_CYCLES = 3            # reference cycles at the fitted lock phase before the step
 XTOR_RELEASE_S = 0.9e-9         # start of the reference ramp that releases restart
 XTOR_AIM_S = 16e-9              # aim run length after that ramp
-XTOR_STEP_STEPS = 8             # divider edge this many TDC steps early of the fitted lock phase
+XTOR_STEP_STEPS = 8             # then the reference edge moves this many TDC steps early
 XTOR_SETTLE_S = T_REF / 4       # DCO edges left out after each code change
 # The fine bus holds the filter's reset code (128) for about 1.7 ns before the preset, and the DAC
 # takes over 10 ns to recover from that step, so the aim run's period is taken at its end.
@@ -37,6 +38,7 @@ AIM_WINDOW_S = 4e-9
 GAIN_TOLERANCE = 2.0
 PHASE_SHRINK = 0.1
 STEP_SHOWN_STEPS = 2
+FINE_WINDOW = 16                # codes either side of run b's preset whose steps the model carries
 
 BLOCKS = ("bias", "dco_lb", "dco_hb", "dcomux", "outbuf", "divider", "refbuf", "tdc", "fcount")
 
@@ -110,12 +112,19 @@ def deck_preset(fit, preset, aim):
     return chosen, first_edge, period
 
 
-def step_reference(first_edge, target):
-    """Reference ramps of run b: restart is released on the first, the first divider edge meets the second."""
+def step_reference(first_edge, target, step):
+    """Reference ramps of run b: restart is released on the first, and the first divider edge meets the second.
+
+    The divider runs at the lock target for XTOR_LOCK_CYCLES reference cycles, and then every
+    reference edge comes XTOR_STEP_STEPS TDC steps early, so the divider is that much late. A late
+    divider asks for a higher code, and a rising step is the one that the DAC's carries lag.
+    """
     following = first_edge - target - REF_SLEW_S / 2
     if not 0.5 * T_REF + 2 * REF_SLEW_S < following - XTOR_RELEASE_S <= 2 * T_REF:
         raise BenchError(f"run b: a first reference period of {(following - XTOR_RELEASE_S) * 1e9:.3f} ns")
-    return [XTOR_RELEASE_S] + [following + index * T_REF for index in range(XTOR_CYCLES)]
+    shift = XTOR_STEP_STEPS * step
+    return [XTOR_RELEASE_S] + [following + index * T_REF - (shift if index >= XTOR_LOCK_CYCLES else 0.0)
+                               for index in range(XTOR_CYCLES)]
 
 
 # LOGIC VIEW
@@ -166,7 +175,8 @@ def settle_run(bench, fit, macros):
                    "div_edge": f"{fit['divider']['edge']:.4e}", "tdc_step": f"{fit['step']:.4e}",
                    "tdc_ref_delay": f"{max(fit['tdc']['skew'], 0):.4e}",
                    "tdc_div_delay": f"{max(-fit['tdc']['skew'], 0):.4e}"})
-    vvp = deck.compile_logic(bench.workdir, "logic_settle", macros)
+    # Run a's behavioural TDC carries no refdtc, so its logic keeps the dither stopped.
+    vvp = deck.compile_logic(bench.workdir, "logic_settle", dict(macros, DITHER_STOP=1))
     ckr = fit["tdc"]["refbuf_delay"] + max(fit["tdc"]["skew"], 0) + 16 * fit["step"]
     delay, released = restart_delay(fit, ckr, lock_target(fit) + SETTLE_LAG_STEPS * fit["step"])
     stop = released + delay + (SETTLE_CYCLES + 1) * T_REF
@@ -197,7 +207,7 @@ def settle_run(bench, fit, macros):
 
 
 def step_run(bench, fit, macros, name="xtor"):
-    """Run b: the whole transistor deck for ten reference cycles, from the deck's lock code and a phase step."""
+    """Run b: the whole transistor deck for ten reference cycles, in lock at the deck's lock code, then a phase step."""
     model_preset = int(round(fit["lock_code"]))
     aim_macros = dict(macros, PRESET_FINE=model_preset)
     state = deck.transistor_state(bench, name, aim_macros)
@@ -206,15 +216,14 @@ def step_run(bench, fit, macros, name="xtor"):
     preset, first_edge, aim_period = deck_preset(fit, model_preset, aim)
     local = dict(macros, PRESET_FINE=preset)
     vvp = deck.compile_logic(bench.workdir, f"logic_{name}", local)
-    target = lock_target(fit) - XTOR_STEP_STEPS * fit["step"]
-    rises = step_reference(first_edge, target)
+    rises = step_reference(first_edge, lock_target(fit), fit["step"])
     references = np.array(rises) + REF_SLEW_S / 2
     stop = references[-1] + T_REF / 2 + fit["tdc"]["ckr_delay"] + 0.2e-9
     positive, negative = deck.dco_outputs(local)
     saves = [f"v({positive})", f"v({negative})", "v(xtop.div)", "i(vcc)", "i(vdd)", "v(ckr)"]
     text = deck.transistor_deck(
         bench, "loop transistor run b", name, local, vvp, stop, saves,
-        ["l_ckr", "l_restart"] + ["l_" + item for item in THERM + FINE],
+        ["l_ckr", "l_restart"] + ["l_" + item for item in THERM + FINE + DITHER],
         extra=f"wrdata {name}.dat {' '.join(saves[:5])}\n", reference=deck.reference_pwl(rises, stop), state=state)
     log, cpu = deck.run(bench, text, name)
     usage = deck.Usage(log)
@@ -257,7 +266,8 @@ def step_run(bench, fit, macros, name="xtor"):
         result["gain_ratio"], result["drift"] = loop_measure.period_gain(
             judged_periods, judged_codes, fit["kdco"], F_OUT, (judged[:-1] + judged[1:]) / 2)
         result["correction_ok"] = loop_measure.correction_ok(
-            result["gain_ratio"], phases, GAIN_TOLERANCE, PHASE_SHRINK, STEP_SHOWN_STEPS * fit["step"])
+            result["gain_ratio"], phases[XTOR_LOCK_CYCLES:], GAIN_TOLERANCE, PHASE_SHRINK,
+            STEP_SHOWN_STEPS * fit["step"])
     except (KeyError, ValueError) as error:
         print(f"{name}: no correction shown, {error}")
         result.setdefault("gain_ratio", None)
@@ -265,12 +275,15 @@ def step_run(bench, fit, macros, name="xtor"):
         result["correction_ok"] = False
     changed = np.nonzero(result.get("cycle_codes", np.array([])) != preset)[0]
     change = float(boundaries[changed[0]]) if changed.size else float(div_edges[-1])
-    result["start"] = start_state(bench, fit, local, closed, change, dco_edges, div_edges, references)
     result["record"] = run_record(bench, fit, signals, closed, dco_edges, div_edges, references)
+    result["start"] = start_state(bench, fit, local, closed, change, dco_edges, div_edges, references,
+                                  result["record"])
 
     window = (time > div_edges[-1] - 5 * T_REF) & (time <= div_edges[-1])
     result["power_w"] = -(bench.vcc * data["i(vcc)"][window].mean() + bench.vdd * data["i(vdd)"][window].mean())
-    spur_edges = dco_edges[(dco_edges > div_edges[0]) & (dco_edges <= div_edges[-1])]
+    if div_edges.size <= XTOR_LOCK_CYCLES:
+        raise BenchError(f"{name}: {div_edges.size} divider edges, fewer than the cycles in lock")
+    spur_edges = dco_edges[(dco_edges > div_edges[0]) & (dco_edges <= div_edges[XTOR_LOCK_CYCLES])]
     try:
         result["spur"] = loop_measure.spur_dbc(spur_edges, RATIO, F_OUT)
     except ValueError as error:
@@ -279,46 +292,65 @@ def step_run(bench, fit, macros, name="xtor"):
     return result
 
 
-def fine_steps_record(fit):
-    steps = fit.get("fine_steps")
+def world_record(fit, preset):
+    """What the model's World needs of the corner's fits: the TDC, refdtc, divider and the chosen DCO.
+
+    The fine DAC's step response goes in as the advance of every code change within FINE_WINDOW
+    codes of the preset, taken from the fit's own excess(), so the record does not depend on how
+    the fit describes the DAC.
+    """
+    params, steps = fit["params"], fit.get("fine_steps")
     if steps is None:
         raise BenchError(f"no fine DAC step response for band {fit['band']}")
-    return {"rise_s": [float(value) for value in steps.rise], "fall_s": [float(value) for value in steps.fall]}
+    low, high = max(0, preset - FINE_WINDOW), min(255, preset + FINE_WINDOW)
+    excess = [[float(steps.excess(old, new)) for new in range(low, high + 1)] for old in range(low, high + 1)]
+    return {"tdc_bins_s": [float(value) for value in params.tdc_bins], "tdc_offset_s": float(params.tdc_offset_s),
+            "refdtc_s": [float(value) for value in params.refdtc_s], "ckr_delay_s": float(params.ckr_delay_s),
+            "divider_delay_s": float(params.divider_delay_s), "div_high_s": float(params.div_high_s),
+            "ring32_hz": float(params.ring32_hz), "ring16_hz": float(params.ring16_hz),
+            "restart_edges": int(params.restart_edges), "fine_curve_hz": [float(value) for value in fit["curve"]],
+            "fine_excess": {"low": low, "excess_s": excess}}
 
 
-def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, references):
-    """What run b holds before its first code change, for a model started from the same state.
+def start_state(bench, fit, macros, closed, change, dco_edges, div_edges, references, record):
+    """What run b holds before its first code change, for the model's World started from the same state.
 
     The registers follow from the filter's load: integral and value hold the preset with a zero
-    fraction, the sigma-delta residue is zero, and the wrapper holds the dither at zero.
+    fraction, the sigma-delta residue and the dither are zero, and the LFSR holds the state whose
+    steps give the dither codes that run b put out.
     """
     preset = macros["PRESET_FINE"]
     before = dco_edges[(dco_edges > closed) & (dco_edges < change)]
     period = float((before[-1] - before[0]) / (before.size - 1)) if before.size > 2 else None
     first = div_edges[div_edges < change]
     phases = loop_measure.phase_errors(first, references, lock_target(fit)) if first.size else np.array([])
+    try:
+        lfsr = agreement.lfsr_at_load(record["dither_codes"][1:])
+    except ValueError as error:
+        raise BenchError(f"run b dither: {error}") from None
     state = {
         "corner": bench.corner,
         "band": fit["band"],
         "coarse": fit["coarse"],
+        "pm1": macros["PRESET_PM1"],
+        "s": macros["PRESET_S"],
         "restart_fall_s": closed,
         "first_code_change_s": change,
         "dco_period_s": period,
         "divider_edges_s": [float(value) for value in first],
         "divider_phase_s": [float(value) for value in phases],
-        "divider_delay_s": fit["divider"]["steady_delay"],
         "lock_target_s": lock_target(fit),
         "reference_edges_s": [float(value) for value in references],
         "tdc_step_s": fit["step"],
         "kdco_hz": fit["kdco"],
-        "fine_steps": fine_steps_record(fit),
+        "world": world_record(fit, preset),
         "registers": {"fine": preset, "integral_code": preset, "value_code": preset, "fraction": 0, "residue": 0,
-                      "kp": macros["KP"], "ki": macros["KI"], "dither": 0, "dither_stop": 1},
+                      "kp": macros["KP"], "ki": macros["KI"], "dither": 0, "lfsr": lfsr},
     }
     path = Path(bench.workdir) / "run_b_start.json"
     path.write_text(json.dumps(state, indent=1) + "\n")
     print(f"run b start: DCO period {period * 1e12 if period else float('nan'):.3f} ps, divider phase "
-          f"{listed(phases, 1e12, 1)} ps, fine and integral {preset}, "
+          f"{listed(phases, 1e12, 1)} ps, fine and integral {preset}, LFSR 0x{lfsr:04x}, "
           f"first code change {change * 1e9:.3f} ns ({path.name})")
     return state
 
@@ -327,8 +359,8 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
     """Run b cycle by cycle, for the comparison with the model.
 
     Cycle k ends on the k-th divider edge after restart and pairs with the reference edge after
-    the release edge. Its code is the fine code in the middle of the cycle and its period the mean
-    DCO period between the divider edges around it.
+    the release edge. Its codes are the fine and dither codes in the middle of the cycle, and its
+    period the mean DCO period between the divider edges around it.
     """
     count = min(div_edges.size, references.size - 1)
     if count < 2:
@@ -336,12 +368,14 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
     edges = div_edges[:count]
     try:
         codes = loop_measure.word(signals, ["l_" + item for item in FINE], edges - T_REF / 2)
+        dither = loop_measure.word(signals, ["l_" + item for item in DITHER], edges - T_REF / 2)
         periods = loop_measure.cycle_periods(dco_edges, np.concatenate([[closed], edges]))
     except (KeyError, ValueError) as error:
         raise BenchError(f"run b record: {error}") from None
     record = {
         "divider_phase_s": [float(value) for value in edges - references[1:count + 1] - lock_target(fit)],
         "cycle_codes": [int(value) for value in codes],
+        "dither_codes": [int(value) for value in dither],
         "dco_periods_s": [float(value) for value in periods],
         "reference_edges_s": [float(value) for value in references[:count + 1]],
     }
@@ -467,8 +501,8 @@ def main():
                              f"{choice['band']} coarse {choice['coarse']} before")
         fit = fits.loop_fit(measured, lock)
         print(f"{fit['band']} coarse {fit['coarse']}, lock code {fit['lock_code']:.1f} in the model, KDCO "
-              f"{fit['kdco'] / 1e6:.3f} MHz/LSB, TDC step {fit['step'] * 1e12:.2f} ps, KP {fit['kp']} KI {fit['ki']} "
-              f"(RTL {fit['kp_rtl']} and {fit['ki_rtl']}), G {fit['gain']:.4f}", flush=True)
+              f"{fit['kdco'] / 1e6:.3f} MHz/LSB, TDC step {fit['step'] * 1e12:.2f} ps, kp {fit['kp']} ki {fit['ki']} "
+              f"(2^-10 and 2^-16 fine LSB), G {fit['gain']:.4f}", flush=True)
         preset = int(round(fit["lock_code"] + OFFSET_HZ / fit["kdco"]))
         macros = logic_macros(fit, preset)
         mos, hbt = deck.device_count(deck.block_levels() + deck.top() + bench.netlist.read_text(), "adpll_top")
@@ -538,7 +572,7 @@ def main():
             "xtor_drift_ps_per_us": xtor["drift"] * 1e6 if xtor["drift"] is not None else None,  # run b, period drift
             "xtor_correction_ok": int(xtor["correction_ok"]),  # run b, transistor edges
             "power_mw": xtor["power_w"] * 1e3,  # run b, last five reference cycles
-            "spur_dbc": xtor["spur"],  # run b, noiseless, folded DCO edges after the first divider edge
+            "spur_dbc": xtor["spur"],  # run b, noiseless, folded DCO edges of the cycles in lock
             "step_error_pct": step_error,  # model from run b's start against run b
         })
         print(f"run a: errors {listed(settle['errors'])}")

@@ -21,23 +21,28 @@
 `define LOAD_CYCLES 4
 `endif
 
-// KP is in 2^-6 fine LSB and KI in 2^-12 fine LSB per unit of error, and
-// both are widened here to the filter's 2^-10 and 2^-16. G = 2 (KP/64) KDCO
-// Tref / (f t_res), because one TDC step moves the error by 2. KDCO
-// 0.6 MHz/LSB, f 3.2 GHz and t_res 25 ps give KP = 17.9 for G = 0.042,
-// rounded to 18 (G = 0.0422), and KI = KP makes Ki = Kp/64.
+// KP and KI are the trim's 10-bit gains in the filter's own units, 2^-10
+// and 2^-16 fine LSB per unit of error, so the deck runs them exactly.
+// G = 2 (KP/1024) KDCO Tref / (f t_res), because one TDC step moves the
+// error by 2. KDCO 0.6 MHz/LSB, f 3.2 GHz and t_res 25 ps give KP = 287 for
+// G = 0.042, and KI = KP makes Ki = Kp/64.
 `ifndef KP
-`define KP 18
+`define KP 287
 `endif
 `ifndef KI
-`define KI 18
+`define KI 287
+`endif
+
+// Run a's behavioural TDC has no refdtc, so its deck holds the dither at 0.
+`ifndef DITHER_STOP
+`define DITHER_STOP 0
 `endif
 
 // d_cosim with Icarus maps one input and one output vector, so the ports
 // stay packed.
 module loop_filter_cosim (
   input  [33:0] din,
-  output [21:0] dout
+  output [25:0] dout
 );
 
   localparam logic [7:0]  PRESET_FINE   = `PRESET_FINE;
@@ -48,15 +53,12 @@ module loop_filter_cosim (
   localparam int          KP            = `KP;
   localparam int          KI            = `KI;
   localparam int          LOAD_CYCLES   = `LOAD_CYCLES;
+  localparam logic        DITHER_STOP   = `DITHER_STOP;
 
-  // GAIN UNITS
-  // The filter's 10-bit gains hold KP and KI up to 63. A larger value would
-  // wrap, so it stops the elaboration instead.
-  localparam logic [9:0] KP_FILTER = 10'(KP * 16);
-  localparam logic [9:0] KI_FILTER = 10'(KI * 16);
-
-  if (KP < 0 || KP > 63 || KI < 0 || KI > 63) begin : gain_range
-    $error("KP or KI outside 0 to 63");
+  // A gain outside the filter's 10 bits would wrap, so it stops the
+  // elaboration instead.
+  if (KP < 0 || KP > 1023 || KI < 0 || KI > 1023) begin : gain_range
+    $error("KP or KI outside 0 to 1023");
   end
 
   logic [31:0] therm;
@@ -91,16 +93,16 @@ module loop_filter_cosim (
   logic [5:0]        ones;
   logic              sat;
 
-  // The deck has no refdtc yet, so the dither stays stopped.
+  // The dither runs once the loop closes, as adpll_ctrl runs it in lock.
   loop_filter core (
     .clk         (ckr),
     .rst_n       (rst_n),
     .therm       (therm),
-    .kp          (KP_FILTER),
-    .ki          (KI_FILTER),
+    .kp          (10'(KP)),
+    .ki          (10'(KI)),
     .load        (restart),
     .preset_fine (PRESET_FINE),
-    .dither_stop (1'b1),
+    .dither_stop (restart || DITHER_STOP),
     .fine        (fine),
     .dither      (dither),
     .err         (err),
@@ -118,5 +120,6 @@ module loop_filter_cosim (
   assign dout[18:16] = PRESET_PM1;
   assign dout[20:19] = PRESET_S;
   assign dout[21]    = restart;
+  assign dout[25:22] = dither;
 
 endmodule

@@ -7,26 +7,75 @@ import numpy as np
 import pytest
 
 from adpll import agreement
+from adpll.model import tdc_offset
 
-CASE = json.loads((Path(__file__).parent / "cases" / "run_b_tt.json").read_text())
-STEPS_CASE = json.loads((Path(__file__).parent / "cases" / "run_b_tt_steps.json").read_text())
+CASES = Path(__file__).parent / "cases"
 LIMIT_PCT = 20.0
+CYCLES = 10
+
+# SYNTHETIC RUN B
+PRESET = 126
+PERIOD = 312.5e-12
+STEP = 35e-12
+KDCO = 1.3e6
+TARGET = 0.3e-9
+FIRST_REFERENCE = 12.2e-9
 
 
-def start():
-    return copy.deepcopy(CASE["start"])
+def synthetic_start(lead_s=2e-12, lfsr=1, lock_cycles=3, step_steps=8):
+    """A start like run b's: three cycles in lock, then reference edges step_steps TDC steps early."""
+    references = [0.95e-9] + [FIRST_REFERENCE + index * 10e-9 - (step_steps * STEP if index >= lock_cycles else 0.0)
+                              for index in range(CYCLES)]
+    edges = [FIRST_REFERENCE + TARGET + lead_s + index * 32 * PERIOD for index in range(3)]
+    world = {"tdc_bins_s": [STEP] * 32, "tdc_offset_s": tdc_offset(STEP, 0.25e-9, TARGET - 0.25e-9),
+             "refdtc_s": (np.arange(16) * STEP / 8).tolist(), "ckr_delay_s": 1.1e-9, "divider_delay_s": 0.94e-9,
+             "div_high_s": 6.25e-9, "ring32_hz": 300e6, "ring16_hz": 560e6, "restart_edges": 2,
+             "fine_curve_hz": (1 / PERIOD + KDCO * (np.arange(256) - PRESET)).tolist(),
+             "fine_excess": {"low": PRESET - 16, "excess_s": [[0.0] * 33 for _ in range(33)]}}
+    return {"corner": "tt", "band": "hb", "coarse": 19, "pm1": 7, "s": 0, "restart_fall_s": 2.0e-9,
+            "first_code_change_s": references[3] + 1.1e-9, "dco_period_s": PERIOD, "divider_edges_s": edges,
+            "divider_phase_s": [edge - reference - TARGET for edge, reference in zip(edges, references[1:])],
+            "lock_target_s": TARGET, "reference_edges_s": references, "tdc_step_s": STEP, "kdco_hz": KDCO,
+            "world": world,
+            "registers": {"fine": PRESET, "integral_code": PRESET, "value_code": PRESET, "fraction": 0,
+                          "residue": 0, "kp": 179, "ki": 179, "dither": 0, "lfsr": lfsr}}
 
 
-def record():
-    return copy.deepcopy(CASE["record"])
-
-
-def model_record(state_start, tmp_path):
-    """A run b record made by the model itself from the given start."""
-    state = agreement.read_start(state_start)
-    phases, codes = agreement.run_model(state, 10, tmp_path)
+def model_record(start, tmp_path):
+    """A run b record made by the World itself from the given start."""
+    state = agreement.read_start(start)
+    phases, codes, dither = agreement.run_model(state, CYCLES, tmp_path)
     return {"divider_phase_s": phases.tolist(), "cycle_codes": [int(code) for code in codes],
-            "dco_periods_s": [3.1e-10] * 10, "reference_edges_s": state_start["reference_edges_s"]}
+            "dither_codes": [int(code) for code in dither], "dco_periods_s": [PERIOD] * CYCLES,
+            "reference_edges_s": start["reference_edges_s"]}
+
+
+def scaled_kdco(start, scale):
+    changed = copy.deepcopy(start)
+    curve = np.array(changed["world"]["fine_curve_hz"])
+    preset = changed["registers"]["fine"]
+    changed["world"]["fine_curve_hz"] = (curve[preset] + scale * (curve - curve[preset])).tolist()
+    return changed
+
+
+def reversed_refdtc(start):
+    changed = copy.deepcopy(start)
+    delays = np.array(changed["world"]["refdtc_s"])
+    changed["world"]["refdtc_s"] = (2 * delays[0] - delays).tolist()
+    return changed
+
+
+def without_steps(start):
+    changed = copy.deepcopy(start)
+    table = changed["world"]["fine_excess"]["excess_s"]
+    changed["world"]["fine_excess"]["excess_s"] = [[0.0] * len(row) for row in table]
+    return changed
+
+
+def advance(state, steps=4):
+    for _ in range(steps):
+        state = ((state << 1) | (((state >> 14) ^ (state >> 13)) & 1)) & 0x7FFF
+    return state
 
 
 # KNOWN ANSWERS WITHOUT THE RTL
@@ -61,150 +110,80 @@ def test_too_small_a_correction_fails():
         agreement.difference_pct(free, free + 0.5e-12, free, 1e-12)
 
 
-def test_world_moves_the_edge_by_kdco():
-    state = agreement.read_start(start())
-    world = agreement.StepWorld(state, 10)
-    world.codes = [97, 97, 97, 98, 98]
-    last = state["divider_edges"][-1] - state["divider_delay"]
-    held = world.rises[3] - last
-    faster = 1 / state["period"] + state["kdco"]
-    expected = world.rises[3] + (state["ratio"] - held / state["period"]) / faster + state["divider_delay"]
-    assert world.divider_edge(4) == pytest.approx(expected, abs=1e-16)
-    assert expected < state["divider_edges"][-1] + state["ratio"] * state["period"] - 0.5e-12
+@pytest.mark.parametrize("state", [1, 0x1234, 0x7FFF, 0x4000])
+def test_lfsr_state_from_its_dither_codes(state):
+    codes, value = [], state
+    for _ in range(6):
+        value = advance(value)
+        codes.append(value & 0xF)
+    assert agreement.lfsr_at_load(codes) == state
 
 
-def test_code_change_adds_the_excess_of_its_bits():
-    plain, stepped = start(), start()
-    stepped["fine_steps"] = {"rise_s": [0.0, 0.0, -3e-12] + [0.0] * 5, "fall_s": [-5e-12, -4e-12] + [0.0] * 6}
-    edges = []
-    for value in (plain, stepped):
-        world = agreement.StepWorld(agreement.read_start(value), 10)
-        world.codes = [97, 97, 97, 98, 98]      # 97 to 98: bit 0 falls, bit 1 rises
-        edges.append(world.divider_edge(4))
-    assert edges[1] - edges[0] == pytest.approx(5e-12, rel=1e-6)
-    stepped["fine_steps"]["rise_s"][1] = 2e-12
-    world = agreement.StepWorld(agreement.read_start(stepped), 10)
-    world.codes = [97, 97, 97, 98, 98]
-    assert world.divider_edge(4) - edges[0] == pytest.approx(3e-12, rel=1e-6)
+@pytest.mark.parametrize("codes", [[1, 2, 3], [0, 0, 0, 0, 15, 15, 15, 15, 15, 15, 15], [16, 0, 0, 0], ["1", 0, 0, 0]])
+def test_lfsr_state_that_codes_do_not_fix_fails(codes):
+    with pytest.raises(ValueError):
+        agreement.lfsr_at_load(codes)
 
 
-def test_held_code_runs_free():
-    state = agreement.read_start(start())
-    world = agreement.StepWorld(state, 10)
-    world.codes = [97] * 10
-    phases = [world.phase(index) for index in range(1, 11)]
-    assert phases[3:] == pytest.approx(list(agreement.free_phases(state, 10)[3:]), abs=1e-16)
+def test_excess_table_within_its_codes():
+    table = agreement.ExcessTable(120, [[0.0, 1e-12], [-2e-12, 0.0]])
+    assert table.excess(120, 121) == 1e-12
+    assert table.excess(121, 120) == -2e-12
+    with pytest.raises(ValueError, match="outside"):
+        table.excess(121, 122)
 
 
-def test_tdc_word_counts_ones_for_an_early_edge():
-    state = agreement.read_start(start())
-    world = agreement.StepWorld(state, 10)
-    step = state["tdc_step"]
-    offsets = (-8.5, 0.5, -0.1)
-    world.edges = [world.references[index] + state["lock_target"] + offset * step
-                   for index, offset in enumerate(offsets, start=1)]
-    assert world.word(1) == (1 << 24) - 1
-    assert world.word(2) == (1 << 15) - 1
-    assert world.word(3) == (1 << 16) - 1
-    assert world.word(0) == 0
+def test_world_starts_on_run_b_first_edge():
+    state = agreement.read_start(synthetic_start())
+    world = agreement.start_world(state)
+    codes = agreement.codes_at(state, PRESET, 0)
+    world.to_falling()
+    for _ in range(3):
+        world.to_rising()
+        world.apply(codes)
+        world.to_falling()
+    edges = world.records["edges"]
+    assert edges[0] == pytest.approx(state["divider_edges"][0], abs=1e-15)
+    assert np.diff(edges) == pytest.approx(32 * PERIOD, abs=1e-15)
+
+
+def test_world_sees_run_b_reference_step():
+    state = agreement.read_start(synthetic_start(lead_s=0.5 * STEP))
+    world = agreement.start_world(state)
+    codes = agreement.codes_at(state, PRESET, 0)
+    words = []
+    world.to_falling()
+    for _ in range(5):
+        words.append(world.to_rising())
+        world.apply(codes)
+        world.to_falling()
+    assert [word.bit_count() for word in words] == [15, 15, 15, 7, 7]
 
 
 # CLOSED LOOP WITH THE RTL
 
 def test_model_against_itself(tmp_path):
-    assert agreement.step_error_pct(start(), model_record(start(), tmp_path), tmp_path) == pytest.approx(0, abs=1e-9)
+    start = synthetic_start()
+    result = agreement.compare(start, model_record(start, tmp_path), tmp_path)
+    assert result["step_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["correction_s"] > 1.2 * STEP
 
 
-def test_factor_two_in_kdco_fails_either_way(tmp_path):
-    double = start()
-    double["kdco_hz"] *= 2
-    assert agreement.step_error_pct(double, model_record(start(), tmp_path), tmp_path) > LIMIT_PCT
-    assert agreement.step_error_pct(start(), model_record(double, tmp_path), tmp_path) > LIMIT_PCT
+def test_kdco_off_by_a_third_fails_either_way(tmp_path):
+    start = synthetic_start()
+    faster = scaled_kdco(start, 1.3)
+    assert agreement.step_error_pct(faster, model_record(start, tmp_path), tmp_path) > LIMIT_PCT
+    assert agreement.step_error_pct(start, model_record(faster, tmp_path), tmp_path) > LIMIT_PCT
 
 
-def test_ci_run_b_at_tt(tmp_path):
-    result = agreement.compare(start(), record(), tmp_path)
-    assert result["step_error_pct"] == pytest.approx(14.0, abs=0.5)
-    assert result["correction_s"] == pytest.approx(-96.2e-12, abs=0.5e-12)
-    assert list(result["model_codes"][:4]) == [97, 97, 97, 94]
-    for scale in (2.0, 0.5):
-        changed = start()
-        changed["kdco_hz"] *= scale
-        assert agreement.step_error_pct(changed, record(), tmp_path) > LIMIT_PCT
+def test_another_lfsr_state_fails(tmp_path):
+    with pytest.raises(ValueError, match="LFSR"):
+        agreement.step_error_pct(synthetic_start(lfsr=0x1234), model_record(synthetic_start(), tmp_path), tmp_path)
 
 
-def test_step_response_in_the_model_of_a_later_run_b(tmp_path):
-    with_steps = agreement.compare(copy.deepcopy(STEPS_CASE["start"]), STEPS_CASE["record"], tmp_path)
-    assert with_steps["step_error_pct"] == pytest.approx(7.4, abs=0.3)
-    assert list(with_steps["model_codes"][:4]) == [126, 126, 126, 123]
-    without = copy.deepcopy(STEPS_CASE["start"])
-    without["fine_steps"] = {"rise_s": [0.0] * 8, "fall_s": [0.0] * 8}
-    assert agreement.step_error_pct(without, STEPS_CASE["record"], tmp_path) == pytest.approx(21.7, abs=0.3)
-
-
-# GARBLED INPUT
-
-def _without(mapping, key):
-    del mapping[key]
-    return mapping
-
-
-START_FAULTS = {
-    "no divider delay": lambda value: _without(value, "divider_delay_s"),
-    "no registers": lambda value: _without(value, "registers"),
-    "no fine steps": lambda value: _without(value, "fine_steps"),
-    "seven fine bits": lambda value: value["fine_steps"].update(rise_s=[0.0] * 7),
-    "nan fine step": lambda value: value["fine_steps"]["fall_s"].__setitem__(3, math.nan),
-    "text period": lambda value: value.update(dco_period_s="311 ps"),
-    "nan kdco": lambda value: value.update(kdco_hz=math.nan),
-    "integral off the load": lambda value: value["registers"].update(integral_code=100),
-    "dither running": lambda value: value["registers"].update(dither_stop=0),
-    "gain out of range": lambda value: value["registers"].update(kp=64),
-    "edges falling": lambda value: value.update(divider_edges_s=value["divider_edges_s"][::-1]),
-    "phase not from its edges": lambda value: value["divider_phase_s"].__setitem__(0, -250e-12),
-    "change before an edge": lambda value: value.update(first_code_change_s=value["divider_edges_s"][-1] - 1e-9),
-    "another ratio": lambda value: value.update(dco_period_s=value["dco_period_s"] * 32 / 31),
-}
-
-RECORD_FAULTS = {
-    "no phases": lambda value: _without(value, "divider_phase_s"),
-    "nan phase": lambda value: value["divider_phase_s"].__setitem__(5, math.nan),
-    "short codes": lambda value: value.update(cycle_codes=value["cycle_codes"][:-1]),
-    "code as text": lambda value: value["cycle_codes"].__setitem__(4, "94"),
-    "references shifted": lambda value: value.update(
-        reference_edges_s=[edge + 5e-12 for edge in value["reference_edges_s"]]),
-    "release edge left out": lambda value: value.update(reference_edges_s=value["reference_edges_s"][1:]),
-    "code change too early": lambda value: value["cycle_codes"].__setitem__(1, 95),
-    "another start": lambda value: value["divider_phase_s"].__setitem__(0, -300e-12),
-}
-
-
-@pytest.mark.parametrize("fault", sorted(START_FAULTS))
-def test_garbled_start_fails(fault, tmp_path):
-    garbled = start()
-    START_FAULTS[fault](garbled)
-    with pytest.raises(ValueError):
-        agreement.step_error_pct(garbled, record(), tmp_path)
-
-
-@pytest.mark.parametrize("fault", sorted(RECORD_FAULTS))
-def test_garbled_record_fails(fault, tmp_path):
-    garbled = record()
-    RECORD_FAULTS[fault](garbled)
-    with pytest.raises(ValueError):
-        agreement.step_error_pct(start(), garbled, tmp_path)
-
-
-def test_missing_input_fails(tmp_path):
-    with pytest.raises(ValueError):
-        agreement.step_error_pct(None, record(), tmp_path)
-    with pytest.raises(ValueError):
-        agreement.step_error_pct(start(), {}, tmp_path)
-
-
-def test_record_that_runs_free_fails(tmp_path):
-    state = agreement.read_start(start())
-    free = record()
-    free["divider_phase_s"] = [*free["divider_phase_s"][:3], *agreement.free_phases(state, 10)[3:].tolist()]
-    with pytest.raises(ValueError, match="below"):
-        agreement.step_error_pct(start(), free, tmp_path)
+def test_record_dither_off_its_lfsr_fails(tmp_path):
+    start = synthetic_start()
+    record = model_record(start, tmp_path)
+    record["dither_codes"][6] ^= 1
+    with pytest.raises(ValueError, match="dither"):
+        agreement.step_error_pct(start, record, tmp_path)

@@ -50,18 +50,32 @@ def test_instance_holds_every_port_of_the_top():
     assert len(mapped) == len(ports)
     assert mapped[ports.index("vss")] == "0"
     for port, node in zip(ports, mapped):
-        if port not in deck.DITHER and port != "vss":
+        if port != "vss":
             assert node == port
-    for name in ["ref", "ckr", "restart", "vcc", "vdd"] + deck.THERM + deck.FINE + deck.COUNTS:
+    for name in ["ref", "ckr", "restart", "vcc", "vdd"] + deck.THERM + deck.FINE + deck.COUNTS + deck.DITHER:
         assert name in mapped
 
 
-def test_dither_ports_are_tied_low():
+def test_dither_ports_follow_the_logic():
     stimulus = deck.stimulus_text(DITHERED, "adpll_top", MACROS)
-    mapped = instance_ports(stimulus, "xtop")
-    assert mapped[8:12] == ["xtop_d3", "xtop_d2", "xtop_d1", "xtop_d0"]
-    for bit in range(4):
-        assert f"rxtop_d{bit} xtop_d{bit} 0 {deck.CODE_DRIVE_OHMS}" in stimulus
+    assert instance_ports(stimulus, "xtop")[8:12] == deck.DITHER
+    logic = deck.logic_text("filter.vvp")
+    outputs = re.search(r"^afilter \[.*?\] \[(.*?)\]", logic, re.MULTILINE).group(1).split()
+    assert outputs[:5] == ["l_d3", "l_d2", "l_d1", "l_d0", "l_restart"]
+    for name in deck.DITHER:
+        assert f"rdrive_{name} o_{name} {name} {deck.CODE_DRIVE_OHMS}" in logic
+        assert f"rcode_{name} " not in stimulus
+
+
+def test_dither_ports_rest_low_at_power_up():
+    stimulus = deck.stimulus_text(DITHERED, "adpll_top", MACROS, power_up=True)
+    for name in deck.DITHER:
+        assert f"rcode_{name} {name} 0 {deck.CODE_DRIVE_OHMS}" in stimulus
+
+
+def test_other_cells_tie_their_dither_ports_low():
+    text = deck.instance("xcell", "cell", ["a", "d0"], {"a": "n1"})
+    assert f"rxcell_d0 xcell_d0 0 {deck.CODE_DRIVE_OHMS}" in text
 
 
 def test_unknown_port_fails():

@@ -39,8 +39,8 @@ def test_loop_fit_of_known_blocks():
     assert fit["table"][128] == pytest.approx(3.2e9 + 4 * KDCO)
     assert fit["cstep"] == pytest.approx(1 - table().frequency(21, 128) / table().frequency(20, 128), rel=1e-9)
     assert fit["cstep"] == pytest.approx(0.01, rel=0.01)
-    assert (fit["kp"], fit["ki"]) == (11, 11)
-    assert fit["gain"] == pytest.approx(2 * 11 / 64 * KDCO * 1e-8 / (3.2e9 * STEP))
+    assert (fit["kp"], fit["ki"]) == (176, 176)
+    assert fit["gain"] == pytest.approx(2 * 176 / 1024 * KDCO * 1e-8 / (3.2e9 * STEP))
 
 
 def test_low_band_takes_its_own_table():
@@ -50,14 +50,16 @@ def test_low_band_takes_its_own_table():
     assert fits.loop_fit(blocks(), lock(coarse=4))["table"][128] == pytest.approx(3.2e9 * 0.99 ** -16 + 4 * KDCO)
 
 
-def test_gains_round_to_the_deck_filter_units():
+def test_gains_pass_as_the_trim_gives_them():
+    for kp in (107, 179, 1023):
+        fit = fits.loop_fit(blocks(), lock(kp=kp, ki=kp))
+        assert (fit["kp"], fit["ki"]) == (kp, kp)
     fit = fits.loop_fit(blocks(), lock(kp=184, ki=200))
-    assert (fit["kp"], fit["ki"]) == (12, 12)
-    assert (fit["kp_rtl"], fit["ki_rtl"]) == (184, 200)
+    assert (fit["kp"], fit["ki"]) == (184, 200)
 
 
 @pytest.mark.parametrize("changes", [{"band": "xb"}, {"coarse": 32}, {"fine_mean": float("nan")},
-                                     {"kp": 2000}, {"ki": 0}, {"kp": "many"}])
+                                     {"kp": 1024}, {"ki": 0}, {"kp": "many"}])
 def test_garbled_calibration_fails(changes):
     with pytest.raises(BenchError):
         fits.loop_fit(blocks(), lock(**changes))

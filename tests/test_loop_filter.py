@@ -18,8 +18,8 @@ OVERRIDES = {
     "PRESET_SEL": 0,
     "PRESET_PM1": 4,
     "PRESET_S": 3,
-    "KP": 32,
-    "KI": 9,
+    "KP": 512,
+    "KI": 144,
     "LOAD_CYCLES": 2,
 }
 PLUSARGS = {

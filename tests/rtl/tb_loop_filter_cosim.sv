@@ -7,7 +7,7 @@ module tb_loop_filter_cosim;
   logic [31:0] therm;
   logic        ckr = 1'b0;
   logic        rst_n;
-  logic [21:0] dout;
+  logic [25:0] dout;
 
   // expected presets, overridden by plusargs when the wrapper gets macros
   int expect_fine = 128;
@@ -15,8 +15,8 @@ module tb_loop_filter_cosim;
   int expect_sel = 1;
   int expect_pm1 = 7;
   int expect_s = 0;
-  int expect_kp = 18;
-  int expect_ki = 18;
+  int expect_kp = 287;
+  int expect_ki = 287;
   int expect_load = 4;
 
   int failures = 0;
@@ -35,6 +35,7 @@ module tb_loop_filter_cosim;
   logic       sel, en_lb, en_hb, restart;
   logic [2:0] pm1;
   logic [1:0] s;
+  logic [3:0] dither;
 
   assign fine    = dout[7:0];
   assign coarse  = dout[12:8];
@@ -44,6 +45,7 @@ module tb_loop_filter_cosim;
   assign pm1     = dout[18:16];
   assign s       = dout[20:19];
   assign restart = dout[21];
+  assign dither  = dout[25:22];
 
   // HELPERS
   task automatic check(input logic condition, input string message);
@@ -67,10 +69,12 @@ module tb_loop_filter_cosim;
           $sformatf("en_lb %0d en_hb %0d with sel %0d", en_lb, en_hb, sel));
     check(pm1 == expect_pm1, $sformatf("pm1 %0d", pm1));
     check(s == expect_s, $sformatf("s %0d", s));
+    check(dither == dut.core.dither, $sformatf("dither %0d leaves as %0d", dut.core.dither, dither));
   endtask
 
   initial begin
-    int edges, error;
+    int edges, error, moves;
+    logic [3:0] last_dither;
     logic [25:0] last_integral;
 
     void'($value$plusargs("expect_fine=%d", expect_fine));
@@ -99,6 +103,7 @@ module tb_loop_filter_cosim;
     for (edges = 1; edges <= expect_load; edges++) begin
       @(posedge ckr);
       #1;
+      check(dither == 0, $sformatf("dither %0d before the loop closes", dither));
       if (edges < expect_load)
         check(restart, $sformatf("restart fell on rising edge %0d", edges));
       else
@@ -120,20 +125,28 @@ module tb_loop_filter_cosim;
     check(dut.core.ones == 8, $sformatf("ones %0d for 8 set bits", dut.core.ones));
 
     // GAINS
+    // The dither runs, so each update is checked against the error less the
+    // dither that the filter registered with it.
     therm = 32'h00FF_FFFF;
     step(3);
     error = 17;
+    moves = 0;
+    last_dither = dither;
     repeat (20) begin
       last_integral = dut.core.integral;
       step(1);
-      // KI in 2^-12 is 2^-14 per quarter of e, 16 LSB of the 2^-18 integral
-      check(int'(dut.core.integral) - int'(last_integral) == -expect_ki * 64 * error,
+      check(dut.core.err == error, $sformatf("error %0d", dut.core.err));
+      check(int'(dut.core.integral) - int'(last_integral) == -expect_ki * int'(dut.core.err_fine),
             $sformatf("integral step %0d", int'(dut.core.integral) - int'(last_integral)));
-      check(int'(dut.core.value) - int'(dut.core.integral) == -expect_kp * error * 4096,
+      check(int'(dut.core.value) - int'(dut.core.integral) == -expect_kp * int'(dut.core.err_fine) * 64,
             $sformatf("proportional term %0d", int'(dut.core.value) - int'(dut.core.integral)));
       check(fine < expect_fine, $sformatf("fine %0d not below the preset", fine));
       check_static();
+      if (dither != last_dither)
+        moves++;
+      last_dither = dither;
     end
+    check(moves >= 10, $sformatf("dither moved %0d times in 20 cycles", moves));
 
     // RESET AGAIN
     #2000;
