@@ -331,14 +331,18 @@ async def world_replay(dut):
             raise ValueError(f"the World gave {len(edges)} divider edges in {cycles} cycles")
         result = {"phases": [edges[index] - state["references"][index + 1] - state["lock_target"]
                              for index in range(cycles)],
-                  "codes": fine[:cycles], "dither": dither[:cycles]}
+                  "codes": fine[:cycles], "dither": dither[:cycles], "ones": world.records["ones"][:cycles]}
     except ValueError as error:
         result = {"error": str(error)}
     Path(os.environ["AGREEMENT_RESULT"]).write_text(json.dumps(result))
 
 
 def run_model(state, cycles, workdir=None):
-    """Divider phases, fine codes and dither codes of the World stepped with the loop deck's RTL in Icarus."""
+    """The World stepped with the loop deck's RTL in Icarus, cycle by cycle.
+
+    Gives the divider phases, the fine and dither codes in effect in each cycle, and the ones of
+    the TDC word of each cycle's reference edge.
+    """
     from cocotb_tools.runner import get_results, get_runner
 
     for tool in ("iverilog", "vvp"):
@@ -352,7 +356,8 @@ def run_model(state, cycles, workdir=None):
         result.unlink(missing_ok=True)
         runner = get_runner("icarus")
         build = work / "sim_build"
-        defines = {"PRESET_FINE": state["preset"], "KP": state["kp"], "KI": state["ki"], "LOAD_CYCLES": 1}
+        defines = {"PRESET_FINE": state["preset"], "KP": state["kp"], "KI": state["ki"], "LOAD_CYCLES": 1,
+                   "DITHER_SEED": state["lfsr"]}
         runner.build(sources=list(SOURCES), hdl_toplevel=TOP, build_dir=build, always=True, defines=defines,
                      build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=work / "build.log")
         environment = {"AGREEMENT_JOB": str(job), "AGREEMENT_RESULT": str(result),
@@ -370,7 +375,7 @@ def run_model(state, cycles, workdir=None):
         values = json.loads(result.read_text())
     if "error" in values:
         raise ValueError(f"the model of run b: {values['error']}")
-    return np.array(values["phases"]), np.array(values["codes"]), np.array(values["dither"])
+    return {key: np.array(values[key]) for key in ("phases", "codes", "dither", "ones")}
 
 
 # COMPARISON
@@ -412,14 +417,14 @@ def compare(start, record, workdir=None):
     state = read_start(start)
     run_b = read_record(record, state)
     cycles = run_b["phases"].size
-    model, codes, dither = run_model(state, cycles, workdir)
-    if not np.array_equal(dither, run_b["dither"]):
-        raise ValueError(f"the model's dither codes {dither.tolist()} are not run b's {run_b['dither'].tolist()}, "
-                         "so it does not start from run b's LFSR state")
+    model = run_model(state, cycles, workdir)
+    if not np.array_equal(model["dither"], run_b["dither"]):
+        raise ValueError(f"the model's dither codes {model['dither'].tolist()} are not run b's "
+                         f"{run_b['dither'].tolist()}, so it does not start from run b's LFSR state")
     free = free_phases(state, cycles)
-    result = difference_pct(model, run_b["phases"], free, MIN_CORRECTION_STEPS * state["tdc_step"])
-    result.update(model_phase_s=model, model_codes=codes, run_b_phase_s=run_b["phases"],
-                  run_b_codes=run_b["codes"], free_phase_s=free)
+    result = difference_pct(model["phases"], run_b["phases"], free, MIN_CORRECTION_STEPS * state["tdc_step"])
+    result.update(model_phase_s=model["phases"], model_codes=model["codes"], model_ones=model["ones"],
+                  run_b_phase_s=run_b["phases"], run_b_codes=run_b["codes"], free_phase_s=free)
     return result
 
 

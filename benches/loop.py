@@ -31,6 +31,9 @@ XTOR_LOCK_CYCLES = 3            # reference cycles at the fitted lock phase befo
 XTOR_RELEASE_S = 0.9e-9         # start of the reference ramp that releases restart
 XTOR_AIM_S = 16e-9              # aim run length after that ramp
 XTOR_STEP_STEPS = 8             # then the reference edge moves this many TDC steps early
+# The LFSR's reset state gives three zero dither codes first, so the deck's filter starts from the
+# state that 1,000 cycles of dither reach, and the cycles in lock see codes 1 and 10.
+DITHER_SEED = 0x7B0F
 XTOR_SETTLE_S = T_REF / 4       # DCO edges left out after each code change
 # The fine bus holds the filter's reset code (128) for about 1.7 ns before the preset, and the DAC
 # takes over 10 ns to recover from that step, so the aim run's period is taken at its end.
@@ -410,6 +413,7 @@ def block_ready(block):
 def logic_macros(fit, preset):
     return {"PRESET_FINE": preset, "PRESET_COARSE": fit["coarse"], "PRESET_SEL": fit["sel"],
             "PRESET_PM1": RATIO // 4 - 1, "PRESET_S": RATIO % 4, "KP": fit["kp"], "KI": fit["ki"],
+            "DITHER_SEED": DITHER_SEED,
             "LOAD_CYCLES": LOAD_CYCLES}
 
 
@@ -542,7 +546,13 @@ def main():
         xtor = step_run(bench, fit, macros)
         agreement_error = None
         try:
-            step_error = agreement.step_error_pct(xtor["start"], xtor["record"], bench.workdir)
+            comparison = agreement.compare(xtor["start"], xtor["record"], bench.workdir)
+            step_error = comparison["step_error_pct"]
+            print(f"model from run b's start: phase errors {listed(comparison['model_phase_s'], 1e12, 1)} ps, "
+                  f"codes {listed(comparison['model_codes'])}, against run b's "
+                  f"{listed(comparison['run_b_phase_s'], 1e12, 1)} ps and {listed(comparison['run_b_codes'])}; "
+                  f"run b corrects {comparison['correction_s'] * 1e12:.1f} ps, worst in cycle "
+                  f"{comparison['worst_cycle'] + 1}", flush=True)
         except (RuntimeError, ValueError) as error:
             step_error, agreement_error = None, f"no model comparison with run b: {error}"
         step_s, full_minutes = estimate(xtor)
@@ -564,6 +574,9 @@ def main():
             "run_form": form,
             "run_a_cpu_s": settle["cpu"],
             "run_b_cpu_s": xtor["cpu"],
+            "run_b_cycles": XTOR_CYCLES,  # reference cycles after release, XTOR_LOCK_CYCLES of them in lock
+            "run_b_steps": int(xtor["timepoints"]),
+            "run_b_ns": xtor["simulated"] * 1e9,
             "run_b_aim_cpu_s": xtor["aim_cpu"],
             "preset_fine": xtor["preset"],  # run b, from the aim run
             "aim_period_ps": xtor["aim_period"] * 1e12,  # aim run, last 4 ns at the model's fine code

@@ -1,7 +1,9 @@
 // PI loop filter with subtractive dither and a first-order sigma-delta on the DCO fine code.
 `timescale 1ps/1ps
 
-module loop_filter (
+module loop_filter #(
+  parameter logic [14:0] SEED = 15'h0001   // LFSR state after reset
+) (
   input  logic              clk,          // CKR
   input  logic              rst_n,
   input  logic [31:0]       therm,        // therm[0] is the first tap
@@ -24,7 +26,6 @@ module loop_filter (
 
   localparam logic [CODE-1:0] MID = 26'h2000000;  // fine code 128 in reset
   localparam logic signed [WIDTH-1:0] TOP = 30'sh03FFFFFF;
-  localparam logic [14:0] SEED = 15'h0001;
 
   function automatic logic [CODE-1:0] clip(input logic signed [WIDTH-1:0] x);
     if (x < 0)

@@ -37,6 +37,9 @@
 `ifndef DITHER_STOP
 `define DITHER_STOP 0
 `endif
+`ifndef DITHER_SEED
+`define DITHER_SEED 1
+`endif
 
 // d_cosim with Icarus maps one input and one output vector, so the ports
 // stay packed.
@@ -54,6 +57,7 @@ module loop_filter_cosim (
   localparam int          KI            = `KI;
   localparam int          LOAD_CYCLES   = `LOAD_CYCLES;
   localparam logic        DITHER_STOP   = `DITHER_STOP;
+  localparam logic [14:0] DITHER_SEED   = `DITHER_SEED;
 
   // A gain outside the filter's 10 bits would wrap, so it stops the
   // elaboration instead.
@@ -94,7 +98,7 @@ module loop_filter_cosim (
   logic              sat;
 
   // The dither runs once the loop closes, as adpll_ctrl runs it in lock.
-  loop_filter core (
+  loop_filter #(.SEED(DITHER_SEED)) core (
     .clk         (ckr),
     .rst_n       (rst_n),
     .therm       (therm),

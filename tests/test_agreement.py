@@ -44,9 +44,9 @@ def synthetic_start(lead_s=2e-12, lfsr=1, lock_cycles=3, step_steps=8):
 def model_record(start, tmp_path):
     """A run b record made by the World itself from the given start."""
     state = agreement.read_start(start)
-    phases, codes, dither = agreement.run_model(state, CYCLES, tmp_path)
-    return {"divider_phase_s": phases.tolist(), "cycle_codes": [int(code) for code in codes],
-            "dither_codes": [int(code) for code in dither], "dco_periods_s": [PERIOD] * CYCLES,
+    model = agreement.run_model(state, CYCLES, tmp_path)
+    return {"divider_phase_s": model["phases"].tolist(), "cycle_codes": [int(code) for code in model["codes"]],
+            "dither_codes": [int(code) for code in model["dither"]], "dco_periods_s": [PERIOD] * CYCLES,
             "reference_edges_s": start["reference_edges_s"]}
 
 

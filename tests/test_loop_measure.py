@@ -166,11 +166,13 @@ def _reversed(code):
     return int(f"{code:08b}"[::-1], 2)
 
 
-def _step_record(reverse=False, lead_steps=8, cycles=10, kp=12, ki=12):
+def _step_record(reverse=False, lead_steps=8, cycles=10, kp=12, ki=12, lock_cycles=0):
     """Edges of a loop that starts with its divider edge lead_steps TDC steps early.
 
     The DCO runs at F_LOCK at the preset and follows the fine code with KDCO, or follows the
     bit-reversed code when reverse is set. The filter has two cycles of latency like the RTL.
+    With lock_cycles the divider starts at its reference edge, as run b does, and the reference
+    edges after that many cycles move so that it is lead_steps TDC steps early.
     """
     def frequency(code):
         dac = _reversed(code) if reverse else code
@@ -178,9 +180,11 @@ def _step_record(reverse=False, lead_steps=8, cycles=10, kp=12, ki=12):
         return F_LOCK + KDCO * (dac - reference)
 
     references = np.arange(cycles + 1) * T_REF
+    if lock_cycles:
+        references[lock_cycles + 1:] += lead_steps * T_RES
     boundaries = references + CKR_DELAY
     schedule = {0: PRESET, 1: PRESET}
-    first = references[1] - lead_steps * T_RES
+    first = references[1] - (0.4 if lock_cycles else lead_steps) * T_RES
     edges = [first - 40 / F_LOCK]
     dividers, errors, integral = [], [], 0.0
     count = None
@@ -205,12 +209,12 @@ def _step_record(reverse=False, lead_steps=8, cycles=10, kp=12, ki=12):
     return np.array(edges), np.array(dividers), boundaries, codes, references
 
 
-def _judge(record, tolerance=2.0):
+def _judge(record, tolerance=2.0, lock_cycles=0):
     edges, dividers, boundaries, codes, references = record
     periods = loop_measure.cycle_periods(edges, boundaries, settle=T_REF / 4)
     middles = (boundaries[:-1] + boundaries[1:]) / 2
     ratio, _ = loop_measure.period_gain(periods, codes, KDCO, F_LOCK, middles)
-    phases = loop_measure.phase_errors(dividers, references, 0.0)
+    phases = loop_measure.phase_errors(dividers, references, 0.0)[lock_cycles:]
     return ratio, phases, loop_measure.correction_ok(ratio, phases, tolerance, 0.1, 2 * T_RES)
 
 
@@ -264,6 +268,19 @@ def test_late_step_passes_too():
 
 def test_reversed_fine_bus_fails():
     ratio, phases, ok = _judge(_step_record(reverse=True))
+    assert not ok
+    assert not 0.5 <= ratio <= 2
+
+
+def test_late_step_after_cycles_in_lock_passes():
+    ratio, phases, ok = _judge(_step_record(lead_steps=-8, lock_cycles=3, kp=24, ki=24), lock_cycles=3)
+    assert ok
+    assert phases[0] == pytest.approx(7.6 * T_RES, abs=1e-12)
+
+
+def test_reversed_fine_bus_after_cycles_in_lock_fails():
+    ratio, phases, ok = _judge(_step_record(reverse=True, lead_steps=-8, lock_cycles=3, kp=24, ki=24),
+                               lock_cycles=3)
     assert not ok
     assert not 0.5 <= ratio <= 2
 
