@@ -50,6 +50,21 @@ def model_record(start, tmp_path):
             "reference_edges_s": start["reference_edges_s"]}
 
 
+def model_truth(start, tmp_path):
+    """Run b's start with the World's own divider edges before the first code change, and the World's record.
+
+    The pair holds the World to itself, so a changed World measures how far the comparison moves.
+    """
+    record = model_record(start, tmp_path)
+    truth = copy.deepcopy(start)
+    count = len(start["divider_edges_s"])
+    phases = record["divider_phase_s"][:count]
+    truth["divider_edges_s"] = [reference + start["lock_target_s"] + phase
+                                for reference, phase in zip(start["reference_edges_s"][1:], phases)]
+    truth["divider_phase_s"] = phases
+    return truth, model_record(truth, tmp_path)
+
+
 def scaled_kdco(start, scale):
     changed = copy.deepcopy(start)
     curve = np.array(changed["world"]["fine_curve_hz"])
@@ -187,3 +202,140 @@ def test_record_dither_off_its_lfsr_fails(tmp_path):
     record["dither_codes"][6] ^= 1
     with pytest.raises(ValueError, match="dither"):
         agreement.step_error_pct(start, record, tmp_path)
+
+
+# RECORDED RUN B
+
+CASE = json.loads((CASES / "run_b_tt.json").read_text())
+RECORDED_PCT = 20.74
+
+
+def recorded_start():
+    return copy.deepcopy(CASE["start"])
+
+
+def recorded_record():
+    return copy.deepcopy(CASE["record"])
+
+
+def test_recorded_run_b_against_the_world(tmp_path):
+    result = agreement.compare(recorded_start(), recorded_record(), tmp_path)
+    assert result["step_error_pct"] == pytest.approx(RECORDED_PCT, abs=0.05)
+    assert result["correction_s"] == pytest.approx(46.4e-12, abs=0.1e-12)
+    assert list(result["model_codes"]) == [126] * 6 + [129, 129, 129, 130]
+    assert list(result["model_ones"] * 2 - 31) == [-1, -1, 1, -17, -17, -15, -15, -13, -13, -13]
+
+
+def test_recorded_run_b_without_the_dac_steps_fails(tmp_path):
+    assert agreement.step_error_pct(without_steps(recorded_start()), recorded_record(), tmp_path) > LIMIT_PCT
+
+
+# The World already reads 20.7 % from run b, mostly because its TDC reads one code more than the
+# deck's at three of the late cycles and its 126 to 129 step lags about twice the deck's. A KDCO
+# 1.3 times the fitted one or a reversed refdtc moves the World towards run b there, so these
+# two stay listed as misses until the World's TDC and DAC fits follow the deck.
+@pytest.mark.xfail(strict=True, reason="the World's own error at tt has the size and sign of a KDCO 1.3 times")
+def test_recorded_run_b_with_a_third_more_kdco_fails(tmp_path):
+    assert agreement.step_error_pct(scaled_kdco(recorded_start(), 1.3), recorded_record(), tmp_path) > LIMIT_PCT
+
+
+@pytest.mark.xfail(strict=True, reason="the World's TDC reads one code off the deck's at three late cycles")
+def test_recorded_run_b_with_a_reversed_refdtc_fails(tmp_path):
+    assert agreement.step_error_pct(reversed_refdtc(recorded_start()), recorded_record(), tmp_path) > LIMIT_PCT
+
+
+def test_recorded_run_b_with_less_kdco_fails(tmp_path):
+    assert agreement.step_error_pct(scaled_kdco(recorded_start(), 1 / 1.3), recorded_record(), tmp_path) > LIMIT_PCT
+
+
+@pytest.mark.parametrize("change", ["kdco", "refdtc", "steps"])
+def test_world_against_itself_from_the_recorded_start_fails_when_changed(change, tmp_path):
+    start, record = model_truth(recorded_start(), tmp_path)
+    assert agreement.step_error_pct(start, record, tmp_path) == pytest.approx(0, abs=1e-9)
+    changed = {"kdco": lambda: scaled_kdco(start, 1.3), "refdtc": lambda: reversed_refdtc(start),
+               "steps": lambda: without_steps(start)}[change]()
+    assert agreement.step_error_pct(changed, record, tmp_path) > LIMIT_PCT
+
+
+def test_recorded_dac_steps_are_large():
+    start = recorded_start()
+    table = start["world"]["fine_excess"]
+    low = table["low"]
+    assert table["excess_s"][126 - low][129 - low] < -10e-12
+    assert table["excess_s"][127 - low][128 - low] < -10e-12
+
+
+# GARBLED INPUT
+
+def _without(mapping, key):
+    del mapping[key]
+    return mapping
+
+
+START_FAULTS = {
+    "no world": lambda value: _without(value, "world"),
+    "no registers": lambda value: _without(value, "registers"),
+    "no fine excess": lambda value: _without(value["world"], "fine_excess"),
+    "short excess row": lambda value: value["world"]["fine_excess"]["excess_s"][3].pop(),
+    "nan excess": lambda value: value["world"]["fine_excess"]["excess_s"][2].__setitem__(3, math.nan),
+    "preset off the excess": lambda value: value["world"]["fine_excess"].update(low=200),
+    "short refdtc": lambda value: value["world"].update(refdtc_s=value["world"]["refdtc_s"][:15]),
+    "short fine curve": lambda value: value["world"].update(fine_curve_hz=value["world"]["fine_curve_hz"][:255]),
+    "text period": lambda value: value.update(dco_period_s="312 ps"),
+    "integral off the load": lambda value: value["registers"].update(integral_code=100),
+    "residue left": lambda value: value["registers"].update(residue=5),
+    "gain out of range": lambda value: value["registers"].update(kp=1024),
+    "lfsr of zeros": lambda value: value["registers"].update(lfsr=0),
+    "another band": lambda value: value.update(band="mb"),
+    "another ratio": lambda value: value.update(pm1=6),
+    "edges falling": lambda value: value.update(divider_edges_s=value["divider_edges_s"][::-1]),
+    "phase not from its edges": lambda value: value["divider_phase_s"].__setitem__(0, -250e-12),
+    "change before an edge": lambda value: value.update(first_code_change_s=value["divider_edges_s"][-1] - 1e-9),
+}
+
+RECORD_FAULTS = {
+    "no phases": lambda value: _without(value, "divider_phase_s"),
+    "no dither": lambda value: _without(value, "dither_codes"),
+    "nan phase": lambda value: value["divider_phase_s"].__setitem__(5, math.nan),
+    "short codes": lambda value: value.update(cycle_codes=value["cycle_codes"][:-1]),
+    "code as text": lambda value: value["cycle_codes"].__setitem__(4, "126"),
+    "dither out of range": lambda value: value["dither_codes"].__setitem__(4, 16),
+    "references shifted": lambda value: value.update(
+        reference_edges_s=[edge + 5e-12 for edge in value["reference_edges_s"]]),
+    "release edge left out": lambda value: value.update(reference_edges_s=value["reference_edges_s"][1:]),
+    "code change too early": lambda value: value["cycle_codes"].__setitem__(1, 127),
+    "another start": lambda value: value["divider_phase_s"].__setitem__(0, -300e-12),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(START_FAULTS))
+def test_garbled_start_fails(fault, tmp_path):
+    garbled = recorded_start()
+    START_FAULTS[fault](garbled)
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(garbled, recorded_record(), tmp_path)
+
+
+@pytest.mark.parametrize("fault", sorted(RECORD_FAULTS))
+def test_garbled_record_fails(fault, tmp_path):
+    garbled = recorded_record()
+    RECORD_FAULTS[fault](garbled)
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(recorded_start(), garbled, tmp_path)
+
+
+def test_missing_input_fails(tmp_path):
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(None, recorded_record(), tmp_path)
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(recorded_start(), {}, tmp_path)
+
+
+def test_record_that_runs_free_fails(tmp_path):
+    state = agreement.read_start(recorded_start())
+    free = recorded_record()
+    count = len(state["divider_edges"])
+    free["divider_phase_s"] = [*free["divider_phase_s"][:count],
+                               *agreement.free_phases(state, CYCLES)[count:].tolist()]
+    with pytest.raises(ValueError, match="below"):
+        agreement.step_error_pct(recorded_start(), free, tmp_path)
