@@ -26,7 +26,7 @@ def main():
     result = agreement.compare(start, record, folder)
     case = {
         "source": f"{args.source}: run_b_start.json and run_b_record.json as the loop bench wrote them, "
-                  f"copied by scripts/run_b_case.py; the bench read {result['step_error_pct']:.2f} % there",
+                  f"copied by scripts/run_b_case.py, which finds {result['step_error_pct']:.2f} % on them",
         "start": start,
         "record": record,
     }

@@ -102,6 +102,9 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **DCO table taken too early.** The table was taken 1.2 ns after the kick while the period grew by 0.6% up to 25 ns. Each point now starts from a warmed-up state and counts once its period changes by less than 0.05% between two windows. Since the table's points share transients, a window is three cycles.
 - **Fine-code glitch after reset.** The fine bus holds its reset code 128 for about 1.7 ns, and the DAC takes over 10 ns to recover, so the aim run's period is taken at its end.
 - **Slow power-up stall.** The whole deck's ramp at slow stopped on a time step too small where the prescaler's converter output switches as its bias rises, with every integration method, step and tolerance tried. The ramp is now 60 ns, followed by a hold with a temporary 25 mV split on the mux outputs and 50 ps steps around the stall, and run b ran and locked at slow in the CI run of 8bb216e.
+- **Deck gains rounded to 16.** The deck's filter took Kp and Ki in 2^-6 and 2^-12 and widened them by 16, so run b ran the trim's 107 as 112 at fast. It now takes the trim's 10-bit gains in the filter's own 2^-10 and 2^-16.
+- **Run b out of lock.** Run b started with the divider 8 TDC steps early and the dither stopped, so its reference spur came from cycles that were not in lock, and the falling code that an early divider asks for is the direction in which the DAC's carries help the correction. It now holds three cycles in lock with the dither into refdtc, reads the spur there, and then moves the reference edge so that the divider is 8 steps late.
+- **Dither of zeros in lock.** From its reset state the LFSR puts out 0 on its first three cycles, because the single set bit takes that long to reach the low four bits, so run b's cycles in lock would have seen no dither. The deck's filter starts from the state that 1,000 cycles of dither reach (0x7B0F), which gives codes 1 and 10 there.
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 
 ## Logic
@@ -136,6 +139,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Both tone sets in one record.** A randomised greedy search found no placement of the 11 reference tones and the 11 injected tones together on whole-period bins of one record, within 20% of their targets for 8,192 cycles or 10% for 16,384, with no tone on a harmonic or a second- or third-order two-tone product of another. Each set alone is placed within 1% (reference) and 2.3% (injection), so each set has a record of its own after one lock, and one quiet twin repeats both.
 - **A ratio on the carry stopped the model bench.** With bandwidth measured at all 13 ratios, N = 31 at fast locked at fine 128.0 on the 127/128 carry, where its closed loop stayed within 3 dB of unity up to 4.5 MHz and its loop gain above unity up to 3 MHz. The bench raised an error after printing, and signoff judged every model row at fast as not measured (branch run of 8771409). A response that never falls 3 dB is now printed as the grid's end, a bound outside the row's range, and a ratio with no unity crossing leaves pm_deg unprinted, so only the bandwidth and phase margin rows fail there. Both stay listed until the segmented fine DAC is in.
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
+- **Run b compared with a model of its own.** StepWorld, a linear KDCO, a uniform TDC and the loop filter alone, followed run b within 7.2% at tt, but it was not the World that makes the model rows. The World of adpll/model.py, started from run b's measured state and driving the deck's RTL, reads 20.74% at tt (branch run of e15a68b). Its TDC reads one code more than the deck's at three of the seven cycles after the step (by up to 11 ps at dither 12, 8 steps from the lock code), and the bit sums of the fine DAC's steps, fitted at coarse 16 around 128, give the 126 to 129 step a lag of 15.4 ps where run b shows about 8 ps. That error has the size and sign of a KDCO 1.3 times the fitted one, so such a KDCO reads 18.2% and a reversed refdtc 12.9% against run b, and neither fails the row there. Held to its own record from run b's start, the World catches both (42.8% and 23.2%). The comparison stays with the World, and the row and those two tests are listed.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
 - **Kicks taken in the order that waits least.** Taking, after each kick, whichever waiting kick's phase comes first kept the 48 phases of the in-turn schedule and shortened the kick runs from 111 to 87 periods (about 19% of their CPU). Kicks then follow one another at the least gap of 1.6 periods, so the window read after the one-period settle holds about 0.6 periods, and at tt the samples at the same phases moved by up to 45% (main tail), white FM by -0.48 dB and the 1/f^3 corner by +11% (slow: -0.03 dB and +0.7%). The nodes are still kicked in turn.
