@@ -256,16 +256,6 @@ def world_params(state):
                   restart_edges=world["restart_edges"], fine_steps={state["band"]: steps})
 
 
-def bus_code(value, cycle):
-    """Fine code from the wrapper's output word, whose low 19 bits hold the bus."""
-    lines = {f"f{bit}": (value >> bit) & 1 for bit in range(fine_bus.BINARY_BITS)}
-    lines.update({f"ft{cell}": (value >> (fine_bus.BINARY_BITS + cell)) & 1 for cell in range(fine_bus.CELLS)})
-    try:
-        return fine_bus.code_of(lines)
-    except ValueError as error:
-        raise ValueError(f"cycle {cycle}: {error}") from None
-
-
 def codes_at(state, fine, dither):
     high = int(state["band"] == "hb")
     return Codes(bias_en=1, en_lb=1 - high, en_hb=high, sel=high, coarse=state["coarse"], fine=fine,
@@ -337,7 +327,7 @@ async def world_replay(dut):
             if not value.is_resolvable:
                 raise ValueError(f"cycle {cycle}: the filter's output is unknown ({value})")
             value = value.to_unsigned()
-            fine.append(bus_code(value, cycle))
+            fine.append(bus_code(value))
             dither.append((value >> 33) & 0xF)
             world.apply(codes_at(state, fine[-1], dither[-1]))
             world.to_falling()

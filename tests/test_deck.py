@@ -132,7 +132,8 @@ def test_behavioural_block_swap():
 
 def test_logic_outputs_match_the_wrapper_ports():
     widths = [int(width) + 1 for width in re.findall(r"output \[(\d+):0\]", deck.ADAPTER)]
-    assert widths == [len(deck.LOGIC_OUT) - len(deck.FINE), len(deck.FINE)]
+    assert widths == [len(deck.DITHER), len(deck.LOGIC_OUT) - len(deck.DITHER) - len(deck.FINE), len(deck.FINE)]
+    assert deck.LOGIC_OUT[:len(deck.DITHER)] == deck.DITHER
     assert deck.LOGIC_OUT[-len(deck.FINE):] == deck.FINE
     text = deck.logic_text(Path("logic.vvp"))
     for line in deck.FINE:
@@ -164,7 +165,7 @@ def test_logic_puts_out_every_code_in_port_order(tmp_path):
     assert loop_measure.level_at(signals["l_restart"], [14e-9])[0] == 1
     levels = {name: int(loop_measure.level_at(signals["l_" + name], [17e-9])[0]) for name in deck.LOGIC_OUT}
     expected = {"restart": 0, "s1": 1, "s0": 0, "pm1_2": 1, "pm1_1": 1, "pm1_0": 0, "en_hb": 1, "en_lb": 0,
-                "sel": 1, "c4": 1, "c3": 0, "c2": 1, "c1": 0, "c0": 0}
+                "sel": 1, "c4": 1, "c3": 0, "c2": 1, "c1": 0, "c0": 0, "d3": 0, "d2": 0, "d1": 0, "d0": 0}
     expected.update(fine_bus.levels(91))
     assert levels == expected
 
