@@ -265,6 +265,25 @@ def test_recorded_dac_steps_are_large():
     assert table["excess_s"][127 - low][128 - low] < -10e-12
 
 
+# At fast run b corrects 45.8 ps by its last cycle with two codes of change, too little for a
+# KDCO 1.3 times the fitted one or a reversed refdtc to move the World by the row's 20 %.
+FAST_CASE = json.loads((CASES / "run_b_fast.json").read_text())
+
+
+def test_recorded_run_b_at_fast_against_the_world(tmp_path):
+    result = agreement.compare(copy.deepcopy(FAST_CASE["start"]), FAST_CASE["record"], tmp_path)
+    assert result["step_error_pct"] == pytest.approx(12.54, abs=0.05)
+    assert result["correction_s"] == pytest.approx(45.8e-12, abs=0.1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="run b at fast shows too little correction for the change to reach 20 %")
+@pytest.mark.parametrize("change", ["kdco", "refdtc"])
+def test_recorded_run_b_at_fast_with_a_changed_world_fails(change, tmp_path):
+    start = copy.deepcopy(FAST_CASE["start"])
+    changed = scaled_kdco(start, 1.3) if change == "kdco" else reversed_refdtc(start)
+    assert agreement.step_error_pct(changed, FAST_CASE["record"], tmp_path) > LIMIT_PCT
+
+
 # GARBLED INPUT
 
 def _without(mapping, key):

@@ -33,10 +33,10 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | phase_margin (least, every ratio) | >= 50 deg | 61.2 | 60.7 | none at N = 31 (missed), 61.4 at the others | model, CI run of 84acfa0 |
 | jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.14 | 8.18 | 8.54 | model, estimate, CI run of 84acfa0 |
 | jitter_mismatch (5 samples at tt) | <= 12 ps | 9.83, 9.02, 12.05 (missed), 15.49 (missed), 8.46 | | | jitter bench (model), estimate, CI run of 84acfa0 |
-| lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
-| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.26 | 13.62 | 12.70 | loop run b, schematic, tt from the signoff sim of e15a68b |
-| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -67.8 | not run | not run | loop run b, schematic, signoff sim of e15a68b |
-| model_agreement | <= 20% | 20.7 (missed) | not run | not run | loop run b against the model's World, signoff sim of e15a68b |
+| lock_typical, lock | locked | 1 | not run | 0 (missed) | loop (two-run form), schematic, signoff sims of e15a68b at tt and 3e451f9 at fast |
+| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.26 | 13.62 | 12.70 | loop run b, schematic, tt and fast from the signoff sims of e15a68b and 3e451f9 |
+| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -67.8 | not run | -61.8 | loop run b, schematic, signoff sims of e15a68b and 3e451f9 |
+| model_agreement | <= 20% | 20.7 (missed) | not run | 12.5 | loop run b against the model's World, signoff sims of e15a68b and 3e451f9 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
@@ -44,7 +44,7 @@ The model bench fits every block at its corner, the rise and fall of each fine D
 
 The model sums the measured excess phase of every bit that a code change toggles. A step that carries into a higher bit lags by a few ps more when the code rises than it leads when the code falls, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps and every ratio measured, most ratios read 0.79 to 1.18 MHz, but at tt N = 27 and N = 30 read 1.295 and 1.512 MHz (both locked near fine 136), and at fast N = 28 and 32 read 0.742 and 1.407 MHz. At fast N = 31 locks at fine 127.9 on the 127/128 carry, and its closed loop stays within 3 dB of unity up to 4.5 MHz while its loop gain stays above unity up to 3 MHz. So the bandwidth row misses at tt and fast and the phase margin at fast, both listed with design review findings 19 and 21 (CI run of 84acfa0). At slow every ratio lies within 0.780 to 1.177 MHz, but single ratios scatter by about 5% with the loop's noise (0.728 MHz at N = 20 in a branch run of 8771409, and at tt N = 30 read 1.472 MHz in the CI run of 7450da5, whose DCO fits took the bias cell itself). The jitter is almost all the DCO's estimated phase noise (8.75, 7.85 and 8.46 ps), from -84.6, -86.1 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.42 to 0.52 MHz (doc/noise.md, CI run of 84acfa0). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz, CI run of e4cf5ed), and 1.41, 2.44 and 1.48 MHz at tt, slow and fast in the CI run of 84acfa0. Those tones keep one record each, because ten tones in one record would dither the detector themselves. Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gave 9.01 ps at tt (branch run of 54f7b5b), as the model bench did with the same fits. The DAC's step response upsets two samples. Sample 3 locks at fine 111.2 beside the 111/112 carry and reaches 12.05 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and read 14.84 ps with no device noise at all (branch run of afa7601) and 15.49 ps with it (CI runs of 7450da5 and 84acfa0). The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs 4,800 to 7,500 reference cycles a second with the RTL in cocotb on a machine about twice as slow as the one of the CI run of e4cf5ed, where the model bench took 17.3, 19.0 and 21.6 CPU minutes at tt, slow and fast beside other runs (CI run of 84acfa0).
 
-The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL's calibration in the model choose the band and coarse code at N = 32 (adpll/afc_choice.py), and then fits only the chosen band's fine curve and bit steps, so its calibration runs on the same table as a whole fit and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b's logic runs the trim's gains as they are (kp and ki of 179 at tt, in the filter's 2^-10 and 2^-16 fine LSB) and puts its dither out to refdtc, with the LFSR started from the state that 1,000 cycles of dither reach. It holds three reference cycles in lock, from which the reference spur is read, and then every reference edge comes 8 TDC steps early, so the divider is late and the code must rise across the DAC's 127/128 carry. At tt the divider phase sat at 9.7 to 14.4 ps in lock, jumped to 294.5 ps at the step and came back to 257.4 ps by the tenth cycle, the DCO period followed the code with 0.99 times the fitted KDCO, every divider period counted 32 DCO cycles and the spur in lock read -67.8 dBc (signoff sim of e15a68b at tt). The model's own World, started from run b's measured state and driving the same RTL in cocotb, differs from run b by 20.7% of its 46.4 ps correction there, so model_agreement misses (doc/failures.md). The run keeps its ten reference cycles and took 17,568 steps over 107.7 ns, against 17,631 steps over 108.3 ns before (branch runs of 62f1987 and ce3a3ed side by side, 55.9 and 54.3 ms a step). The corners have not been run with this form of run b. A full settling run on the whole transistor deck is estimated at about 480 minutes and is not run (`make loop-full`).
+The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL's calibration in the model choose the band and coarse code at N = 32 (adpll/afc_choice.py), and then fits only the chosen band's fine curve and bit steps, so its calibration runs on the same table as a whole fit and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b's logic runs the trim's gains as they are (kp and ki of 179 at tt, in the filter's 2^-10 and 2^-16 fine LSB) and puts its dither out to refdtc, with the LFSR started from the state that 1,000 cycles of dither reach. It holds three reference cycles in lock, from which the reference spur is read, and then every reference edge comes 8 TDC steps early, so the divider is late and the code must rise across the DAC's 127/128 carry. At tt the divider phase sat at 9.7 to 14.4 ps in lock, jumped to 294.5 ps at the step and came back to 257.4 ps by the tenth cycle, the DCO period followed the code with 0.99 times the fitted KDCO, every divider period counted 32 DCO cycles and the spur in lock read -67.8 dBc (signoff sim of e15a68b at tt). The model's own World, started from run b's measured state and driving the same RTL in cocotb, differs from run b by 20.7% of its 46.4 ps correction there, so model_agreement misses (doc/failures.md). The run keeps its ten reference cycles and took 17,568 steps over 107.7 ns, against 17,631 steps over 108.3 ns before (branch runs of 62f1987 and ce3a3ed side by side, 55.9 and 54.3 ms a step). At fast (low band, coarse 4, kp 107) run b started at fine 115, its spur in lock read -61.8 dBc and the World followed it within 12.5%, but its phase came back only 6% from the step by the tenth cycle, so locked read 0 there (signoff sim of 3e451f9 at fast, doc/failures.md). Slow has not been run with this form of run b. A full settling run on the whole transistor deck is estimated at about 480 minutes and is not run (`make loop-full`).
 
 Block figures of the project's own rows:
 

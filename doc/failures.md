@@ -105,6 +105,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Deck gains rounded to 16.** The deck's filter took Kp and Ki in 2^-6 and 2^-12 and widened them by 16, so run b ran the trim's 107 as 112 at fast. It now takes the trim's 10-bit gains in the filter's own 2^-10 and 2^-16.
 - **Run b out of lock.** Run b started with the divider 8 TDC steps early and the dither stopped, so its reference spur came from cycles that were not in lock, and the falling code that an early divider asks for is the direction in which the DAC's carries help the correction. It now holds three cycles in lock with the dither into refdtc, reads the spur there, and then moves the reference edge so that the divider is 8 steps late.
 - **Dither of zeros in lock.** From its reset state the LFSR puts out 0 on its first three cycles, because the single set bit takes that long to reach the low four bits, so run b's cycles in lock would have seen no dither. The deck's filter starts from the state that 1,000 cycles of dither reach (0x7B0F), which gives codes 1 and 10 there.
+- **Too few cycles after the step at fast.** With three cycles in lock inside the same ten reference cycles, the code first answers the step two cycles later, so only four divider edges follow its answer. At fast (kp 107, 25.0 ps steps, fine 115 for a lock code of 115.44) the phase drifted about 5.4 ps a cycle late in lock, rose from 231.3 ps at the step to 238.1 ps before the code answered and came back only to 217.6 ps, 6% below the first, against the judgement's 10%, so locked read 0 there although the period followed the code with 1.05 times the fitted KDCO and every divider period counted 32 (signoff sim of 3e451f9 at fast). At tt it passed with 13% (294.5 to 257.4 ps). The same shortness leaves run b's correction at about 46 ps, 1.3 TDC steps at tt and 1.8 at fast, which is too little for the 20% row to tell a KDCO 1.3 times the fitted one from the World's own error at either corner. Two or three more cycles after the step (a run 20 to 30% longer), or a judgement against the phase that the held code would reach, would answer both; neither is made here.
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 
 ## Logic
