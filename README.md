@@ -33,10 +33,10 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | phase_margin (least, every ratio) | >= 50 deg | 61.2 | 60.7 | none at N = 31 (missed), 61.4 at the others | model, CI run of 84acfa0 |
 | jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.14 | 8.18 | 8.54 | model, estimate, CI run of 84acfa0 |
 | jitter_mismatch (5 samples at tt) | <= 12 ps | 9.83, 9.02, 12.05 (missed), 15.49 (missed), 8.46 | | | jitter bench (model), estimate, CI run of 84acfa0 |
-| lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic |
-| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.26 | 13.62 | 12.70 | loop run b, schematic, tt from the signoff sim of e15a68b |
-| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -67.8 | not run | not run | loop run b, schematic, signoff sim of e15a68b |
-| model_agreement | <= 20% | 20.7 (missed) | not run | not run | loop run b against the model's World, signoff sim of e15a68b |
+| lock_typical, lock | locked | 1 | not run | 0 (missed) | loop (two-run form), schematic, signoff sims of e15a68b at tt and 3e451f9 at fast |
+| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.26 | 13.62 | 12.70 | loop run b, schematic, tt and fast from the signoff sims of e15a68b and 3e451f9 |
+| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -67.8 | not run | -61.8 | loop run b, schematic, signoff sims of e15a68b and 3e451f9 |
+| model_agreement | <= 20% | 20.7 (missed) | not run | 12.5 | loop run b against the model's World, signoff sims of e15a68b and 3e451f9 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
