@@ -162,6 +162,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 
 - **Cell walk CPU (open).** The cell walk holds 43 steps a band (30 lone-cell steps that the figures need, the 10 judged boundaries and 3 moves), 225 ns in all, against the bit fit's 16 steps in 130.5 ns. In dco_step's deck, with both DCOs and both segmented DACs on one bus, it took 507 s (low band) and 738 s (high band) of CPU at tt, each after a warm-up of about 55 s (branch runs of d2bbde1 on a machine shared with other runs). The one-DCO deck of the binary DAC ran a 295 ns walk of the low band in 99 s (branch run of cb06ac4), so the deck costs several times more a simulated ns than the bit fit's did.
 - **Shorter holds of the lone-cell steps.** Holding a lone cell's step 4.5 ns with 1.5 ns to settle, instead of dco_step's 6.5 and 2.5 ns, took the low band's walk at tt from 513 to 414 s of CPU, moved the cell figures by 0.12 ps at most and the judged boundaries by 0.04 ps at most, against about 5 ps of step (runs of adf6836 with an early form of the bus deck of 804731e, on the DAC of f05d80e). The walk keeps the shorter hold, and its judged steps keep dco_step's.
+- **Lone-cell steps of 3.5 ns (not taken).** With 3.5 ns holds and 1 ns to settle the walk shrinks from 225 to 194 ns, and at tt the cell figures moved by 0.063 ps (low band) and 0.034 ps (high band) at most and the judged boundaries by 0.037 ps at most (branch runs of ce26d17 against those of d2bbde1). Each fitted window is then 2.5 ns, which holds about five cycles of a low band near 2 GHz, the least that a line is fitted through, so a slower band at slow would stop the fit. The walk keeps 4.5 ns.
 - **Bench limits on a slower machine.** On the 8-core machine of the CI run of afa7601, which runs the benches about twice as slowly as the one the plan's CPU table was measured on, the loop bench passed its 60-minute limit at every corner while run b ran, the model bench at fast, and, in branch runs beside eight other runs, the dco bench at slow and fast and the divider bench at slow passed their 30. Every row of those benches then read as not measured. The limits now follow the measured durations (loop 100, model 90, jitter 90, dco, divider and tdc 60 minutes), and the whole run stays over CI's 120 minutes there until the plan's CPU levers are in.
 - **Coarser time step in the loop runs.** With 40 steps a DCO period instead of 50, the aim run at tt took 254 s against 291 s of CPU, but trapezoidal integration's period error moved its DCO period at fine 142 from 310.449 to 310.581 ps (+0.043 %). The lock code moved from 126.32 to 127.32, so run b would start at fine 127 instead of 126 and every code of run b would change. The error grows as the square of the step, so 45 steps would still move the code by about 0.4 LSB, more than the 0.18 LSB that tt's code has before it rounds up. The aim run and run b keep 50 steps a period (branch runs of 48237d5 at tt, the aim run from the bench's own fits saved once).
 - **Looser Newton tolerances in the loop runs.** The whole deck takes about 3.8 Newton iterations a time point, and about 82 % of the CPU goes to loading the devices. reltol = 2e-3 took the aim run at tt from 10,684 to 10,508 iterations (291 to 286 s) with the same period and code, and on the first 2 ns of that run vntol = 1e-5 gave 1,370 and abstol = 1e-10 gave 1,322 iterations against 1,374. No tolerance cuts enough to be worth its loss of accuracy, so the decks keep ngspice's defaults (branch runs of 48237d5 at tt).
