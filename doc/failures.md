@@ -137,7 +137,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Both tone sets in one record.** A randomised greedy search found no placement of the 11 reference tones and the 11 injected tones together on whole-period bins of one record, within 20% of their targets for 8,192 cycles or 10% for 16,384, with no tone on a harmonic or a second- or third-order two-tone product of another. Each set alone is placed within 1% (reference) and 2.3% (injection), so each set has a record of its own after one lock, and one quiet twin repeats both.
 - **A ratio on the carry stopped the model bench.** With bandwidth measured at all 13 ratios, N = 31 at fast locked at fine 128.0 on the 127/128 carry, where its closed loop stayed within 3 dB of unity up to 4.5 MHz and its loop gain above unity up to 3 MHz. The bench raised an error after printing, and signoff judged every model row at fast as not measured (branch run of 8771409). A response that never falls 3 dB is now printed as the grid's end, a bound outside the row's range, and a ratio with no unity crossing leaves pm_deg unprinted, so only the bandwidth and phase margin rows fail there. Both stay listed until the segmented fine DAC is in.
 - **Fine steps taken as instant.** The model stepped the DCO at once on every code change, while run b's periods showed about 10 ps of lag on each 123 to 124 step, so the model corrected more slowly than run b (21.7% at tt). Each bit's rise and fall is now fitted from one run of the lone DCO (adpll/fine_step.py), and the model and the run b comparison sum the bits that a change toggles.
-- **Bits fitted at one code.** The model fitted the DAC bit by bit from fine 128 at coarse 16, where bit 7 went from 128 to 0 and back (a recovery from cut-off), and summed the bits that a change toggled, so its 127/128 carry led going down where dco_step lagged both ways, and one fit served every coarse code of both bands (design review finding 22). The transient also moves with the code, because lbias and mbias sit apart by different amounts along the DAC (finding 29). Each kind of cell of the segmented DAC (a unary cell and the binary cells of 8, 4, 2 and 1 units) is now fitted rising and falling near fine 104, 128 and 152, in one walk a band in dco_step's deck, at the coarse code that calibration picks for the middle of the band's ratios (the lock code's own in the loop bench), and the model takes each figure at the middle of a step, straight between the fitted codes and held beyond them. The walk also takes dco_step's boundaries, which stay out of the fit, so the model bench prints its own sums against them. On the low band at tt (coarse 7) the sums came within 1.9 % of the step at 111/112, 124/125, 127/128 and 143/144, and within 11.7 % at 63/64, which takes the figures of 104. The high band (coarse 24) came within 0.4 % and 11.9 % (scripts/cell_fit.py, branch runs of d2bbde1). At slow the high band at coarse 2, where run b runs, came within 1.2 % at the four upper boundaries, but 63/64 missed by 13.7 % going up and 17.9 % going down, where the walk measured +17 % and -32 % of the step against the model's +4 % and -14 % (branch run of 20f8661). A fit code near 64 would carry that region instead of holding the figures of 104.
+- **Bits fitted at one code.** The model fitted the DAC bit by bit from fine 128 at coarse 16, where bit 7 went from 128 to 0 and back (a recovery from cut-off), and summed the bits that a change toggled, so its 127/128 carry led going down where dco_step lagged both ways, and one fit served every coarse code of both bands (design review finding 22). The transient also moves with the code, because lbias and mbias sit apart by different amounts along the DAC (finding 29). Each kind of cell of the segmented DAC (a unary cell and the binary cells of 8, 4, 2 and 1 units) is now fitted rising and falling near fine 104, 128 and 152, in one walk a band in dco_step's deck, at the coarse code that calibration picks for the middle of the band's ratios (the lock code's own in the loop bench), and the model takes each figure at the middle of a step, straight between the fitted codes and held beyond them. The walk also takes dco_step's boundaries, which stay out of the fit, so the model bench prints its own sums against them. On the low band at tt (coarse 7) the sums came within 1.9 % of the step at 111/112, 124/125, 127/128 and 143/144, and within 11.7 % at 63/64, which takes the figures of 104. The high band (coarse 24) came within 0.4 % and 11.9 % (scripts/cell_fit.py, branch runs of d2bbde1). At slow the high band at coarse 2, where run b runs, came within 1.2 % at the four upper boundaries, but 63/64 missed by 13.7 % going up and 17.9 % going down, where the walk measured +17 % and -32 % of the step against the model's +4 % and -14 % (branch run of 20f8661). At fast the low band at coarse 4 came within 1.9 % and 10.9 %, and the high band at coarse 31 within 0.2 % and 11.2 % (branch runs of d1fddcc). A fit code near 64 would carry that region instead of holding the figures of 104.
 - **Dither-off case stopped the bench.** With the vbn filter capacitor slipped to 20 fF, the dither-off bandwidth at tt found no -3 dB point in its grid, and the model bench stopped before its judged rows. That figure is our own, so a missing one is now logged and not printed.
 - **Lock code on the 127/128 carry under mismatch (open).** In mismatch sample 4 at tt the jitter bench locks at fine 127.7, so nearly every sigma-delta toggle switches all eight DAC bits. With that sample's measured step responses a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and the run with no device noise already reads 14.84 ps (15.51 ps with it). Sample 3 locks at fine 111.1 beside the 111/112 carry, and its floor rises to 3.5 ps (12.85 ps in all). The model bench stopped on the same sample before, because its N = 32 tone response never crossed -3 dB. The fix is the segmented fine DAC of the plan, and jitter_mismatch stays listed until it is in.
 - **Kicks taken in the order that waits least.** Taking, after each kick, whichever waiting kick's phase comes first kept the 48 phases of the in-turn schedule and shortened the kick runs from 111 to 87 periods (about 19% of their CPU). Kicks then follow one another at the least gap of 1.6 periods, so the window read after the one-period settle holds about 0.6 periods, and at tt the samples at the same phases moved by up to 45% (main tail), white FM by -0.48 dB and the 1/f^3 corner by +11% (slow: -0.03 dB and +0.7%). The nodes are still kicked in turn.
@@ -160,7 +160,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 
 ## Verification runs
 
-- **Cell walk CPU (open).** The cell walk holds 43 steps a band (30 lone-cell steps that the figures need, the 10 judged boundaries and 3 moves), 225 ns in all, against the bit fit's 16 steps in 130.5 ns. In dco_step's deck, with both DCOs and both segmented DACs on one bus, it took 507 s (low band) and 738 s (high band) of CPU at tt, each after a warm-up of about 55 s (branch runs of d2bbde1 on a machine shared with other runs). The one-DCO deck of the binary DAC ran a 295 ns walk of the low band in 99 s (branch run of cb06ac4), so the deck costs several times more a simulated ns than the bit fit's did.
+- **Cell walk CPU (open).** The cell walk holds 43 steps a band (30 lone-cell steps that the figures need, the 10 judged boundaries and 3 moves), 225 ns in all, against the bit fit's 16 steps in 130.5 ns. In dco_step's deck, with both DCOs and both segmented DACs on one bus, it took 507 s (low band) and 738 s (high band) of CPU at tt, each after a warm-up of about 55 s (branch runs of d2bbde1 on a machine shared with other runs), and with its warm-up 576 s (high band) at slow and 710 s (low band) and 838 s (high band) at fast (branch runs of 20f8661 and d1fddcc). The one-DCO deck of the binary DAC ran a 295 ns walk of the low band in 99 s (branch run of cb06ac4), so the deck costs several times more a simulated ns than the bit fit's did.
 - **Shorter holds of the lone-cell steps.** Holding a lone cell's step 4.5 ns with 1.5 ns to settle, instead of dco_step's 6.5 and 2.5 ns, took the low band's walk at tt from 513 to 414 s of CPU, moved the cell figures by 0.12 ps at most and the judged boundaries by 0.04 ps at most, against about 5 ps of step (runs of adf6836 with an early form of the bus deck of 804731e, on the DAC of f05d80e). The walk keeps the shorter hold, and its judged steps keep dco_step's.
 - **Lone-cell steps of 3.5 ns (not taken).** With 3.5 ns holds and 1 ns to settle the walk shrinks from 225 to 194 ns, and at tt the cell figures moved by 0.063 ps (low band) and 0.034 ps (high band) at most and the judged boundaries by 0.037 ps at most (branch runs of ce26d17 against those of d2bbde1). Each fitted window is then 2.5 ns, which holds about five cycles of a low band near 2 GHz, the least that a line is fitted through, so a slower band at slow would stop the fit. The walk keeps 4.5 ns.
 - **Bench limits on a slower machine.** On the 8-core machine of the CI run of afa7601, which runs the benches about twice as slowly as the one the plan's CPU table was measured on, the loop bench passed its 60-minute limit at every corner while run b ran, the model bench at fast, and, in branch runs beside eight other runs, the dco bench at slow and fast and the divider bench at slow passed their 30. Every row of those benches then read as not measured. The limits now follow the measured durations (loop 100, model 90, jitter 90, dco, divider and tdc 60 minutes), and the whole run stays over CI's 120 minutes there until the plan's CPU levers are in.
