@@ -45,7 +45,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l24 lab=vdd}
 T {CASCODE BIAS} 960 -120 0 0 0.4 0.4 {}
-T {A replica of one 16-unit cell's path into a diode at a quarter of the current density of lbias and mbias at mid-scale. pcas then follows the diodes over corners and temperature about 0.1 V below them, so the narrow cascodes keep their drains on u small and still leave the units 0.16 V at slow.} 900 60 0 0 0.2 0.2 {}
+T {A replica of one 16-unit cell's path into a diode at a sixteenth of the current density of lbias and mbias at mid-scale. pcas then follows the diodes over corners and temperature about 0.15 V below them, so the narrow cascodes keep their drains on u small and still leave the units 0.21 V at slow.} 900 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MUR l=4u w=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X comment="one cell's units"}
 C {lab_pin.sym} 980 30 0 0 {name=l325 lab=xr}
 C {lab_pin.sym} 940 0 0 0 {name=l326 lab=pbias}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1140 30 0 0 {name=l329 lab=pcas}
 C {lab_pin.sym} 1100 0 0 0 {name=l330 lab=pcas}
 C {lab_pin.sym} 1140 -30 0 0 {name=l331 lab=xr}
 C {lab_pin.sym} 1140 0 0 0 {name=l332 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MDR l=0.26u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X comment="four times ML or MM scaled to 16 of their 127.5 units at mid-scale, so pcas sits about 0.1 V below them"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MDR l=0.26u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X comment="sixteen times ML or MM scaled to 16 of their 127.5 units at mid-scale, so pcas sits about 0.15 V below them"}
 C {lab_pin.sym} 1300 -30 0 0 {name=l333 lab=pcas}
 C {lab_pin.sym} 1260 0 0 0 {name=l334 lab=pcas}
 C {lab_pin.sym} 1300 30 0 0 {name=l335 lab=vss}
