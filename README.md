@@ -68,7 +68,7 @@ Block figures of the project's own rows:
 | output swing at 3.2 GHz into 100 fF (mV) | 356 | 454 | 289 | outbuf |
 | least fine range (% of f) | 8.6 | 8.2 | 9.2 | dco |
 | vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.053, 0.89 | 153, 0.275, 2.55 | 161, 0.041, 0.40 | dco_start |
-| worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20) | 350, 356 | 274, 290 | 416, 423 | dco_step |
+| worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20; segmented DAC, branch runs of c101f3f) | 12.5, 12.1 | 21.2, 20.9 | 15.1, 14.6 | dco_step |
 
 What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature and its carries, and with those carries the model's bandwidth at every corner, its phase margin at fast and its jitter in two mismatch samples.
 

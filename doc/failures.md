@@ -36,7 +36,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Settling within one transient.** A first dco_range sweep that stepped eleven coarse codes a run left the codes after a carry into bit 4 up to 0.065 % slow while the bank plates it let float recovered. Runs now start at the carries into bits 3 and 4, eight codes each, and every point agrees with the dco bench's table at tt within 0.06 %.
 - **Fine curves stepped inside one transient.** A first dco bench sweep took each fine curve (coarse 0, 15 and 31) in one run from fine 255 down through 192, 128, 127 and 64. After each fine step the period moved for several nanoseconds (0.2 % ten cycles after the step from 255 to 192, high band, coarse 0, branch run of that sweep at tt), so that code never settled within its hold, and the later codes of a run read a warmer ring than the first. Read from the last cycles of each hold, fine_gain_ratio came to 1.173 against 1.244 from one run a point and the 127 to 128 step to 0.72 against 0.82 MHz. The fine curves stay one run a point, and only the bank's codes at fine 0 and 255 are stepped.
 - **Segmented DAC, driver chain of two inverters.** The first segmented DAC (15 cells of 16 cascoded units over 4 binary bits, one switch pair a unit) drove MS from an inverter and MN from a second one. Every segment boundary then led by 62 to 99 % of its step whichever way the code moved (dco_step, branch run of f05d80e's DAC at tt, worst 64 to 63 at -99 % in the low band), while 124/125 stayed within 6 %. With ideal gate drives in a DAC-only deck, a skew of 30 ps between a and b alone gave +52 % at 127/128 and the opposite skew -53 %, and no skew gave 1 %. Whichever switch moves first, its channel charge on the unit side ends on the other diode, so each pair moves charge between lbias and mbias in every event, and at a boundary 31 pairs do it on one edge. Sizing the chain for fast rises (make before break) made it worse (81 to 128 %) and for fast falls gave 45 %. b now comes through a pass gate (l = 0.7 um) beside the inverter that makes a.
-- **Boundary charge that follows lbias - mbias.** With the skew gone, 63/64 still led by about 30 % both ways at tt in the DAC-only deck, and 127/128 by 1 %. A switch pair that moves from one diode to the other carries the charge of its node u and of its channel across the 80 to 105 mV between them, and a boundary moved 31 pairs. The units now share switch pairs (four units a pair in the binary quads, 16 units on five pairs in a thermometer cell, five pairs in the binary cells together), which took 63/64 to +12 and -21 % in the low band at tt, -32 % at slow and -19 % at fast (dco_step, branch runs of 804731e). Two more changes followed. The thermometer cell's switches went from 0.15 to 0.18 um, which evened the gate charge of the cell against the binary cells' (the boundaries had lagged by 4 to 6 % both ways), and the cascodes went to 0.15 um, with the replica diode four times wider so that pcas sits 0.1 V lower and the units keep 0.16 V at slow. Worst steps then read 13 % at tt and 24 % at slow in the low band (branch run of the next commit). What is left at 63/64 at slow is the listed miss; a switch node held by a common cascode per side would take it further.
+- **Boundary charge that follows lbias - mbias.** With the skew gone, 63/64 still led by about 30 % both ways at tt in the DAC-only deck, and 127/128 by 1 %. A switch pair that moves from one diode to the other carries the charge of its node u and of its channel across the 80 to 105 mV between them, and a boundary moved 31 pairs. The units now share switch pairs (four units a pair in the binary quads, 16 units on five pairs in a thermometer cell, five pairs in the binary cells together), which took 63/64 to +12 and -21 % in the low band at tt, -32 % at slow and -19 % at fast (dco_step, branch runs of 804731e). Two more changes followed. The thermometer cell's switches went from 0.15 to 0.18 um, which evened the gate charge of the cell against the binary cells' (the boundaries had lagged by 4 to 6 % both ways), and the cascodes went to 0.15 um, with the replica diode four times wider so that pcas sits 0.1 V lower and the units keep 0.16 V at slow. Worst steps then read 13 % at tt, 24 % at slow and 16 % at fast in the low band (branch runs of 987d5ce).
+- **Units short of headroom at slow.** With the narrow cascodes the units kept 0.16 V at slow, and there the boundary steps came out 17 % smaller than the ordinary LSB (4.66 against 5.58 ps at 127/128 and 124/125, low band, branch run of 987d5ce), which also inflated their share. The cascode replica's diode is now sixteen times the density-matched size, so pcas sits about 0.15 V below the diodes and the units keep 0.21 V. Worst steps read 12.5, 21.2 and 15.1 % in the low band and 12.1, 20.9 and 14.6 % in the high band at tt, slow and fast, all at 64 to 63 (branch runs of c101f3f). Thermometer switches of 0.19 um instead of 0.18 gave 20.4 and 20.1 % at slow (branch run of c101f3f with that change), still over the row, and were not taken. What is left at 63/64 at slow is the listed miss; a switch node held by a common cascode per side would take it further.
 - **Nested multiplier.** A cell netlisted with two units inside (m = 2 on the unit source) and instantiated with m = 8 gave half the current, because the instance's m replaced the inner one. Units that share a pair are now one multi-finger device (ng), and instances carry m only on cells whose devices have m = 1.
 - **Two-unit cascode lost headroom at slow.** A 0.15 um cascode for two units left the unit source 0.12 V of drain-source voltage at slow, and the full scale fell by 7 %. The cascodes now keep 0.15 um of width a unit, as the replica does, which leaves 0.17 V at slow.
 
