@@ -81,7 +81,7 @@ The bias path sets the estimate at every corner. At tt, by device class:
 | Class | Devices | White FM (dBc/Hz) | Flicker FM (dBc/Hz) |
 |---|---|---|---|
 | bias cell | PTAT core, its resistor and PMOS mirrors (xm2, xr1, xm10 lead) | -79.1 | -89.2 |
-| vbn diode | dco_dac xmd, mirrored 50:1 into each main tail | -88.6 | -81.8 |
+| vbn diode | dco_dac_bias xmd, mirrored 50:1 into each main tail | -88.6 | -81.8 |
 | main pair | xq1, xq2 of each stage | -87.5 | -114.7 |
 | main tail | xmt, xmm | -91.4 | -100.4 |
 | loads | xr1, xr2 | -92.9 | -103.2 |
