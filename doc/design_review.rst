@@ -168,3 +168,43 @@ The first cut was reviewed against the specification and the updated plan by a r
      - medium
      - refdtc spans two steps (16 levels of t_res/8), and the tdc bench measures the DNL around the lock code with a sweep step of a tenth of a bin.
      - tdc bench rows dtc_step, dtc_monotonic and dtc_span, and its DNL figures near the lock code. The model takes the 32 bins from the tap arrival times of the TDC fit at its corner.
+
+Review of calibration, model and corners
+----------------------------------------
+
+The work on calibration, the model and the corners was reviewed by a reviewer who had no part in it, from the specification, the plan, the netlists, the logic, the model and the benches, and from a clean-clone CI run and the bench records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The binary fine DAC's 127/128 carry lagged by 274 to 423 % of the step's own phase whichever way the code moved, and 63/64 by 34 to 57 %, at every corner. A falling bit broke before it made, up to 255 units changed diode at once between lbias and mbias, and calibration centres the lock code next to 128, so the loop gain followed how often the sigma-delta crossed the carry (bandwidth 0.704 MHz at slow, 1.283 MHz at fast).
+     - high
+     - The fine DAC is segmented into fifteen unary cells of 16 units on a thermometer bus over four binary bits, each cell's two switches driven by the true and complement outputs of one driver, every line out of a flop on one CKR edge.
+     - dco_step bench rows fine_step_lb and fine_step_hb: one-LSB steps up and down at 124/125 and at the boundaries 111/112, 127/128, 143/144 and 63/64, in both bands, with both DACs on one 19-line bus as in the top deck, at every corner. The worst step is 12.5 % and 12.1 % at tt, 21.2 % and 20.9 % at slow (64 to 63) and 15.1 % and 14.6 % at fast in the low and high band (branch runs of c101f3f), so slow stays in ``signoff/pending``. The bandwidth is measured at all 13 ratios on the model bench.
+   * - 22
+     - The model fitted the DAC bit by bit from fine 128 at coarse 16 and summed the bits a change toggled, so its 127/128 carry led going down where dco_step lagged both ways, and one fit served every coarse code of both bands. Bandwidth was measured at 4 of the 13 ratios with a tone smaller than one carry's lag.
+     - high
+     - The model carries each kind of cell's measured rise and fall at the lock code's coarse code and compares its boundary steps with dco_step. Bandwidth and phase margin are measured at every ratio, and at N = 32 also with a half-step tone.
+     - The model bench's own rows fine_model_lb_pct and fine_model_hb_pct print the model's sum at each boundary that dco_step judges against the cell walk's own measurement in dco_step's deck, at the lock code's coarse code (within 12 % of the step at tt and fast and 17.9 % at slow in branch runs of d2bbde1, 20f8661 and d1fddcc), and tests/test_fine_step.py covers the interpolation and the sums. Bandwidth and phase margin are measured at all 13 ratios, and at N = 32 with a half-step tone as well.
+   * - 23
+     - model_agreement compared run b with StepWorld, a model of its own with a linear KDCO, uniform TDC steps and the loop filter alone, not with the World that makes the model rows. Run b ran Kp rounded to a multiple of 16 (107 as 112 at fast) with the dither stopped, started with the divider early, where a lagging DAC helps the correction, and gave the reference spur from a run not in lock.
+     - high
+     - The comparison runs the model's own World from run b's measured state with the same RTL. Run b runs the trimmed gains exactly and the dither into refdtc, holds at least three cycles in lock, from which the spur is read, and then steps the divider about 8 TDC steps late.
+     - Loop bench rows model_agreement and reference_spur. tests/test_agreement.py runs the World against recorded run b cases at tt and fast: a World without the DAC's steps fails, while a KDCO 1.3 times the fitted one and a reversed refdtc sign do not yet fail against run b, so those cases are listed misses (strict expected failures) with model_agreement in ``signoff/pending``. The run b judgement's test with the edges of a reversed fine bus is kept.
+   * - 24
+     - The high band's schematic top at slow is 3.609 GHz. An extracted ring runs at 0.45 to 0.8 of its bare schematic, and below r = 0.887 of the wire-loaded one the high band cannot make 3.2 GHz at slow, where it is the only band that reaches it.
+     - high
+     - The layout measures r at every corner and re-sizes the high band's loads and bank so that its extracted top at slow keeps at least 3 % of margin, and the low band takes the node capacitance that the same r implies.
+     - Row hb_top on the extracted high band, with the range rows and lock at slow. The high band is not drawn yet, so this stands in ``signoff/pending`` (dco_hb_layout).
+   * - 25
+     - CI took 81.5 minutes on 8 cores (about 600 CPU minutes). A mismatch sample reran its whole bench, the loop bench repeated the model bench's fits, each DCO table point was its own process, and each tone had its own record and quiet twin.
+     - medium
+     - Sampled rows read short benches of their own, no bench repeats another's work for rows it does not print, table points share a transient and tones share a record.
+     - The wall and CPU time that ``.ci/run`` prints, and the README's section CI time. The jitter and dco_range benches serve the sampled rows, and the model and loop benches share one set of fits. The CI run of 0799353 took 40.3 minutes and 292.1 CPU minutes, over the aims of 30 and 200, which stand in ``signoff/pending`` (ci_time, block_bench_time).
