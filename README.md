@@ -28,15 +28,15 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
 | band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 280.0, 300.3, 308.8, 299.2, 300.6 | | | dco_range, schematic, branch run of afa7601 |
 | band_coverage_mismatch (5 samples at tt) | >= 0 MHz | 173.7, 193.8, 192.8, 187.2, 186.5 | | | dco_range, schematic, branch run of afa7601 |
-| lock_time (worst of 13 ratios) | <= 20 us | 15.19 | 14.01 | 15.50 | model, CI run of 84acfa0 |
-| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.512 (missed, N = 30) | 0.780 (N = 20) | at least 4.5 (missed, N = 31) | model, with the fine DAC's measured steps, CI run of 84acfa0 |
-| phase_margin (least, every ratio) | >= 50 deg | 61.2 | 60.7 | none at N = 31 (missed), 61.4 at the others | model, CI run of 84acfa0 |
-| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.14 | 8.18 | 8.54 | model, estimate, CI run of 84acfa0 |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.83, 9.02, 12.05 (missed), 15.49 (missed), 8.46 | | | jitter bench (model), estimate, CI run of 84acfa0 |
-| lock_typical, lock | locked | 1 | not run | 0 (missed) | loop (two-run form), schematic, signoff sims of e15a68b at tt and 3e451f9 at fast |
-| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.26 | 13.62 | 12.70 | loop run b, schematic, tt and fast from the signoff sims of e15a68b and 3e451f9 |
-| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -67.8 | not run | -61.8 | loop run b, schematic, signoff sims of e15a68b and 3e451f9 |
-| model_agreement | <= 20% | 20.7 (missed) | not run | 12.5 | loop run b against the model's World, signoff sims of e15a68b and 3e451f9 |
+| lock_time (worst of 13 ratios) | <= 20 us | 14.64 | 13.48 | 15.62 | model, CI run of 4b4ec08 |
+| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.108 (N = 25) | 1.072 (N = 24) | 1.084 (N = 20) | model, with the segmented DAC's measured cell steps, CI run of 4b4ec08 |
+| phase_margin (least, every ratio) | >= 50 deg | 60.8 | 59.9 | 61.6 | model, CI run of 4b4ec08 |
+| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.07 | 7.57 | 10.22 (stretch missed) | model, estimate, CI run of 4b4ec08 |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.95, 9.69, 8.93, 9.05, 8.75 | | | jitter bench (model), estimate, CI run of 4b4ec08 |
+| lock_typical, lock | locked | 1 | 1 | 0 (missed) | loop (two-run form), schematic, CI run of 4b4ec08 |
+| power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.29 | 13.68 | 12.72 | loop run b, schematic, CI run of 4b4ec08 |
+| reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -66.4 | -55.2 | -68.7 | loop run b, schematic, CI run of 4b4ec08 |
+| model_agreement | <= 20% | 16.9 | 14.4 | 18.5 | loop run b against the model's World, CI run of 4b4ec08 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
@@ -68,9 +68,9 @@ Block figures of the project's own rows:
 | output swing at 3.2 GHz into 100 fF (mV) | 356 | 454 | 289 | outbuf |
 | least fine range (% of f) | 8.6 | 8.2 | 9.2 | dco |
 | vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.053, 0.89 | 153, 0.275, 2.55 | 161, 0.041, 0.40 | dco_start |
-| worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20; segmented DAC, branch runs of c101f3f) | 12.5, 12.1 | 21.2, 20.9 | 15.1, 14.6 | dco_step |
+| worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20; segmented DAC, CI run of 4b4ec08) | 12.5, 12.1 | 21.2, 20.9 (missed) | 15.1, 14.6 | dco_step |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature and its carries, and with those carries the model's bandwidth at every corner, its phase margin at fast and its jitter in two mismatch samples.
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature, the segmented DAC's 63/64 boundary at slow (21.2 % and 20.9 % against 20), and run b's lock judgement at fast, where only four divider edges follow the correction within its ten cycles. With the segmented DAC the model's bandwidth, phase margin and jitter under mismatch are met at every corner and sample (CI run of 4b4ec08).
 
 ### Planted faults
 
@@ -105,6 +105,8 @@ These commands do all the set-up on a fresh machine with the chip tools and the 
 CI runs `.ci/run`, which installs what it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The last lines of the CI log give the wall time and the CPU time of the whole run.
 
 ## CI time
+
+The `.ci/run` of commit 4b4ec08 on a clean clone took 4,552 s (75.9 minutes) of wall time and 573.7 CPU minutes on the same 8-core machine as the run of 0799353 below, with make test 632 passed and 4 listed misses (expected failures). Its signoff verdict was FAIL only because four pending rows (bandwidth, phase_margin, jitter_mismatch, model_agreement) were met and signoff asks for such rows to be removed, which the next commit did. The segmented DAC doubled several benches: the cell walk of the fine DAC took 431 and 641 CPU s for the low and high band in the model bench at tt, the jitter bench took 1,449 to 1,525 CPU s a sample, the model bench 29.0, 26.9 and 40.4 CPU minutes, the loop bench 43.8, 49.1 and 53.0 (run b 1,240, 1,312 and 1,512 CPU s), dco_step 610, 522 and 902 CPU s and dco_start 586, 524 and 807 at tt, slow and fast. The best figures for the time rows stay those of 0799353.
 
 The `.ci/run` of commit 0799353 on a clean clone took 2,415 s (40.3 minutes) of wall time and 292.1 CPU minutes, and ended SIGNOFF OPEN with make test 562 passed. It ran on an 8-core machine about twice as fast as the one of the run of 84acfa0 below. Its block benches printed their CPU seconds (tt, slow, fast): tdc 446, 418, 485; divider 324, 411, 354; dco_start 295, 274, 442; dco_step 146, 124, 219; prescaler_quiet 45, 49, 38; prescaler_fmax 77, 85, 86. With the deck benches that is about 90 CPU minutes, against the plan's 40 (signoff/pending, block_bench_time). The cuts are in doc/failures.md and doc/divider.md and doc/tdc.md.
 
