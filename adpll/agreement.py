@@ -293,8 +293,7 @@ async def _level(dut, therm, ckr, rst_n):
 
 def bus_code(vector):
     """Fine code from the wrapper's output vector, whose low bits hold the bus with ft14 on top."""
-    width = len(fine_bus.LINES)
-    return fine_bus.code_of({name: (vector >> (width - 1 - index)) & 1 for index, name in enumerate(fine_bus.LINES)})
+    return fine_bus.code_of_words(vector >> fine_bus.BINARY_BITS, vector)
 
 
 @cocotb.test()

@@ -120,9 +120,7 @@ FIELDS = _fields()
 
 def fine_code(therm, binary):
     """The fine code of the DAC's bus, ft0 in bit 0 of therm; a broken thermometer raises ValueError."""
-    lines = {f"ft{cell}": (therm >> cell) & 1 for cell in range(fine_bus.CELLS)}
-    lines.update({f"f{bit}": (binary >> bit) & 1 for bit in range(fine_bus.BINARY_BITS)})
-    return fine_bus.code_of(lines)
+    return fine_bus.code_of_words(therm, binary)
 
 
 def unpack(value):

@@ -30,6 +30,13 @@ def code_of(lines):
     return (count << BINARY_BITS) | sum(int(lines[f"f{bit}"]) << bit for bit in range(BINARY_BITS))
 
 
+def code_of_words(therm, binary):
+    """Fine code from the thermometer word (ft0 in bit 0) and the binary word, each masked to its width."""
+    lines = {f"ft{cell}": (therm >> cell) & 1 for cell in range(CELLS)}
+    lines.update({f"f{bit}": (binary >> bit) & 1 for bit in range(BINARY_BITS)})
+    return code_of(lines)
+
+
 def changed(old, new):
     """Lines that a step from one code to another moves, with their new levels."""
     before, after = levels(old), levels(new)

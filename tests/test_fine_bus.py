@@ -22,3 +22,10 @@ def test_broken_thermometer_is_refused():
 
 def test_lines_are_nineteen():
     assert len(fine_bus.LINES) == 19 and fine_bus.LINES[0] == "ft14" and fine_bus.LINES[-1] == "f0"
+
+
+def test_words_give_the_code_of_their_lines():
+    for code in (0, 15, 16, 127, 128, 255):
+        lines = fine_bus.levels(code)
+        therm = sum(lines[f"ft{cell}"] << cell for cell in range(fine_bus.CELLS))
+        assert fine_bus.code_of_words(therm, code & 0xF) == code
