@@ -2,7 +2,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from adpll import dco_table, deck, fine_step, fits, measure
+from adpll import dco_rise, dco_table, deck, fine_step, fits, measure
 from adpll.bench_env import BenchError, cpu_seconds
 from adpll.model import T_REF, Params, tdc_line
 
@@ -32,6 +32,7 @@ class Blocks:
     divider: dict                           # fits.fit_divider at 3.2 GHz
     bands: dict = field(default_factory=dict)  # band to the warm states and runs of its table fit so far
     boundaries: dict = field(default_factory=dict)  # band to the judged steps of its cell fit
+    reads: dict = field(default_factory=dict)  # band to its frequencies at dco_rise.READS_S after enable
 
 
 def fit_rings(bench):
@@ -125,18 +126,28 @@ def fit_bias(bench, band, log):
     return bias
 
 
-def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent=True):
+def fit_rise(bench, band, table, log):
+    """The band's frequency after enable at its step_coarse code and fine 128, on the bias cell."""
+    code = (step_coarse(table), dco_table.MID_FINE)
+    return timed(log, f"fit dco_{band} rise after enable",
+                 lambda: dco_rise.measure_rise(bench, band, code, table.frequency(*code), log))
+
+
+def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent=True, rise_bands=()):
     """Every block fit at the bench's corner, and the model's parameters made from them.
 
     With equivalent the DCO fits take the bias cell's Norton equivalent (dco_table.bias_equivalent),
     and without it the bias cell itself.
+
+    A band in rise_bands gets its frequency after enable (fit_rise), and the others are taken as
+    settled from their enable on.
 
     A band left out of fine_bands is fitted at fine 128 only and gets no fine steps, for a model
     run that never moves its fine code. With whole_runs its points at fine 128 come from the runs
     of the whole table's fit (dco_table.bank_runs), so they are those of the whole fit bit for bit
     and finish_band can add the fine curve and steps later.
     """
-    tables, steps, bands, boundaries = {}, {}, {}, {}
+    tables, steps, bands, boundaries, rises, reads = {}, {}, {}, {}, {}, {}
     for band in ("lb", "hb"):
         moving = band in fine_bands
         states, done = {}, {}
@@ -147,6 +158,8 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
         bands[band] = {"states": states, "done": done, "bias": bias}
         if moving:
             steps[band], boundaries[band] = fit_steps(bench, band, log, bias, step_coarse(tables[band]))
+        if band in rise_bands:
+            rises[band], reads[band] = fit_rise(bench, band, tables[band], log)
     tdc = timed(log, "fit tdc", lambda: fits.fit_tdc(bench))
     t_res = tdc["step"]
     divider = timed(log, "fit divider", lambda: fits.fit_divider(bench, DIVIDER_RATIO / T_REF))
@@ -161,8 +174,8 @@ def fit_blocks(bench, log, fine_bands=("lb", "hb"), whole_runs=False, equivalent
     params = Params(dco=tables, tdc_bins=bins, tdc_offset_s=offset, ring32_hz=rings["long"],
                     ring16_hz=rings["short"], refdtc_s=refdtc,
                     divider_delay_s=divider["steady_delay"], ckr_delay_s=tdc["ckr_delay"],
-                    div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps)
-    return Blocks(params, tdc, divider, bands, boundaries)
+                    div_high_s=divider["high"] / (DIVIDER_RATIO / T_REF), fine_steps=steps, dco_rise=rises)
+    return Blocks(params, tdc, divider, bands, boundaries, reads)
 
 
 def finish_band(bench, blocks, band, log, coarse=None):

@@ -340,12 +340,12 @@ def bias_equivalent(bench, band):
     return BiasEquivalent(bench.vcc, result)
 
 
-def band_deck(bench, band, points, rest, steps=None, bias=None):
+def band_deck(bench, band, points, rest, steps=None, bias=None, enable=None):
     """DCOs of one band at the given codes, each loaded by a dcomux and fed by the bias cell.
 
     steps, from dco_sweep.pin_steps, makes the code pins of the first DCO follow its level points.
     bias, a BiasEquivalent, feeds each DCO and mux from its own Norton equivalent instead of a
-    bias cell output.
+    bias cell output. With enable the DCOs' enable rises at that time instead of with the supplies.
     """
     from adpll.deck import block_levels
 
@@ -353,7 +353,12 @@ def band_deck(bench, band, points, rest, steps=None, bias=None):
         lines = ["vcc vcc 0 pwl(0 0 20n {vcc})", "vdd vdd 0 pwl(0 0 20n {vdd})"]
     else:
         lines = ["vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"]
-    lines += [f"ren vdd en {DRIVE_OHMS}", f"rsel {'vdd' if band == 'hb' else '0'} sel {DRIVE_OHMS}"]
+    if enable is None:
+        lines.append(f"ren vdd en {DRIVE_OHMS}")
+    else:
+        lines += [f"ven ensource 0 pwl(0 0 {enable:.4e} 0 {enable + 0.1e-9:.4e} {{vdd}})",
+                  f"ren ensource en {DRIVE_OHMS}"]
+    lines += [f"rsel {'vdd' if band == 'hb' else '0'} sel {DRIVE_OHMS}"]
     for index, (coarse, fine) in enumerate(points):
         pins = []
         levels = dco_sweep.code_levels(coarse, fine)

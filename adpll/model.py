@@ -61,6 +61,7 @@ class Params:
     div_high_s: float = 5e-9
     restart_edges: int = 2                  # retiming flops of restart on the prescaler output
     fine_steps: dict = field(default_factory=dict)  # band to its FineSteps; a band without one steps at once
+    dco_rise: dict = field(default_factory=dict)    # band to its dco_rise.EnableRise; a band without one is settled
     t_ref: float = T_REF
     noise: Noise = field(default_factory=Noise)
 
@@ -180,6 +181,7 @@ class World:
         self.frequency = 0.0
         self.codes = Codes()
         self.bias_since = None
+        self.enabled_since = {"lb": None, "hb": None}
         self.taps = params.taps
         self.tap_list = self.taps.tolist()
 
@@ -216,7 +218,12 @@ class World:
         codes = self.codes
         if not codes.bias_en or not (codes.en_hb if band == "hb" else codes.en_lb):
             return 0.0
-        return self.params.dco[band].frequency(coarse, fine)
+        frequency = self.params.dco[band].frequency(coarse, fine)
+        rise = self.params.dco_rise.get(band)
+        since = self.enabled_since[band]
+        if rise is None or since is None:
+            return frequency
+        return frequency * rise.factor(self.time - since)
 
     def _update_frequency(self):
         band = "hb" if self.codes.sel else "lb"
@@ -389,6 +396,13 @@ class World:
             self.bias_since = self.time
         if not codes.bias_en:
             self.bias_since = None
+
+        # DCO ENABLES
+        for band, now, before in (("lb", codes.en_lb, old.en_lb), ("hb", codes.en_hb, old.en_hb)):
+            if not (codes.bias_en and now):
+                self.enabled_since[band] = None
+            elif not (old.bias_en and before):
+                self.enabled_since[band] = self.time
 
         # RESTART
         if codes.restart and not old.restart:

@@ -80,9 +80,14 @@ def measure(bench, started):
     figures = {}
 
     # BLOCK FITS AT THIS CORNER (transistors)
-    blocks = fit_blocks(bench, log)
+    blocks = fit_blocks(bench, log, rise_bands=("lb", "hb"))
     params = blocks.params
     log(f"block fits: {(time.time() - started) / 60:.1f} min")
+
+    # FREQUENCY AFTER ENABLE (transistors, first read to last)
+    for band, reads in blocks.reads.items():
+        figures[f"rise_{band}_pct"] = (reads[-1] / reads[0] - 1) * 100
+    figures["rise_pct"] = max(abs(figures[f"rise_{band}_pct"]) for band in blocks.reads)
 
     # MODEL STEPS AT THE JUDGED BOUNDARIES (against the steps of the cell fits' own runs)
     for band, judged in blocks.boundaries.items():
