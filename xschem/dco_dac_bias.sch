@@ -112,13 +112,13 @@ C {sg13g2_pr/cap_cmim.sym} 160 1200 0 0 {name=CF model=cap_cmim w=26u l=26u m=2 
 C {lab_pin.sym} 160 1170 0 0 {name=l257 lab=vbn}
 C {lab_pin.sym} 160 1230 0 0 {name=l258 lab=vss}
 T {2 pF. The bias unit charges it through MSH before the timer opens the short} 100 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MSH l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MSH l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1170 0 0 {name=l259 lab=ibias}
 C {lab_pin.sym} 300 1200 0 0 {name=l260 lab=short}
 C {lab_pin.sym} 340 1230 0 0 {name=l261 lab=vbn}
 C {lab_pin.sym} 340 1200 0 0 {name=l262 lab=vss}
-T {shorts RF from enable until the ramp trips, kept small for its charge injection} 260 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MSD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {shorts RF from enable until the ramp trips. 8 um so that vbn has caught up with ibias by then (0.6 um, about 20 kOhm at slow, left it 16 mV short, and the filter took 10 us to close the gap)} 260 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MSD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l263 lab=vbn}
 C {lab_pin.sym} 460 1200 0 0 {name=l264 lab=release}
 C {lab_pin.sym} 500 1230 0 0 {name=l265 lab=vbn}
