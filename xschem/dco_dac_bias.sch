@@ -118,12 +118,12 @@ C {lab_pin.sym} 300 1200 0 0 {name=l260 lab=short}
 C {lab_pin.sym} 340 1230 0 0 {name=l261 lab=vbn}
 C {lab_pin.sym} 340 1200 0 0 {name=l262 lab=vss}
 T {shorts RF from enable until the ramp trips. 8 um so that vbn has caught up with ibias by then (0.6 um, about 20 kOhm at slow, left it 16 mV short, and the filter took 10 us to close the gap)} 260 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MSD l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MSD l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 0 {name=l263 lab=vbn}
 C {lab_pin.sym} 460 1200 0 0 {name=l264 lab=release}
 C {lab_pin.sym} 500 1230 0 0 {name=l265 lab=vbn}
 C {lab_pin.sym} 500 1200 0 0 {name=l266 lab=vss}
-T {half-size dummy takes back the channel charge that MSH leaves on vbn. It is driven after MSH has opened, so none of its charge escapes through MSH} 440 1280 0 0 0.2 0.2 {}
+T {dummy on vbn alone, takes back the charge that MSH leaves there. It turns on after MSH is off, so none of its charge comes through MSH. 5 um balances vbn against ibias after the slow edges at every corner} 440 1280 0 0 0.2 0.2 {}
 T {START-UP TIMER} 0 1360 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MTU l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l267 lab=ramp}
@@ -131,10 +131,10 @@ C {lab_pin.sym} -20 1480 0 0 {name=l268 lab=pbias}
 C {lab_pin.sym} 20 1450 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 20 1480 0 0 {name=l270 lab=vdd}
 T {one DAC unit, so the delay follows the bias unit that charges vbn} -60 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1480 0 0 {name=CT model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 1480 0 0 {name=CT model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1450 0 0 {name=l271 lab=ramp}
 C {lab_pin.sym} 160 1510 0 0 {name=l272 lab=vss}
-T {30 fF, trips about 175 ns after enable at tt} 120 1560 0 0 0.2 0.2 {}
+T {16 fF, so that short has crossed half supply within 200 ns at slow despite its slow fall} 120 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1480 0 0 {name=MTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1450 0 0 {name=l273 lab=ramp}
 C {lab_pin.sym} 300 1480 0 0 {name=l274 lab=enb}
@@ -166,12 +166,14 @@ C {lab_pin.sym} 820 1470 0 0 {name=l293 lab=short}
 C {lab_pin.sym} 780 1440 0 0 {name=l294 lab=shortb}
 C {lab_pin.sym} 820 1410 0 0 {name=l295 lab=vdd}
 C {lab_pin.sym} 820 1440 0 0 {name=l296 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=MTN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=MTN3 l=35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1510 0 0 {name=l297 lab=short}
 C {lab_pin.sym} 780 1540 0 0 {name=l298 lab=shortb}
 C {lab_pin.sym} 820 1570 0 0 {name=l299 lab=vss}
 C {lab_pin.sym} 820 1540 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MTP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-down, so short falls over about 30 ns and MSH opens gradually. With a fast edge the release shifted one period by 0.6 % at fast} 760 1640 0 0 0.2 0.2 {}
+T {weak pull-up, so the dummy closes as gradually as MSH opens} 920 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MTP4 l=35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1470 0 0 {name=l311 lab=release}
 C {lab_pin.sym} 940 1440 0 0 {name=l312 lab=short}
 C {lab_pin.sym} 980 1410 0 0 {name=l313 lab=vdd}
