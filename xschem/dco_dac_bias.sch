@@ -131,10 +131,10 @@ C {lab_pin.sym} -20 1480 0 0 {name=l268 lab=pbias}
 C {lab_pin.sym} 20 1450 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 20 1480 0 0 {name=l270 lab=vdd}
 T {one DAC unit, so the delay follows the bias unit that charges vbn} -60 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1480 0 0 {name=CT model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 1480 0 0 {name=CT model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1450 0 0 {name=l271 lab=ramp}
 C {lab_pin.sym} 160 1510 0 0 {name=l272 lab=vss}
-T {16 fF, so that short has crossed half supply within 200 ns at slow despite its slow fall} 120 1560 0 0 0.2 0.2 {}
+T {14 fF, so that short has crossed half supply within 200 ns at slow despite its slow fall} 120 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1480 0 0 {name=MTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1450 0 0 {name=l273 lab=ramp}
 C {lab_pin.sym} 300 1480 0 0 {name=l274 lab=enb}
@@ -166,14 +166,14 @@ C {lab_pin.sym} 820 1470 0 0 {name=l293 lab=short}
 C {lab_pin.sym} 780 1440 0 0 {name=l294 lab=shortb}
 C {lab_pin.sym} 820 1410 0 0 {name=l295 lab=vdd}
 C {lab_pin.sym} 820 1440 0 0 {name=l296 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=MTN3 l=35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=MTN3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1510 0 0 {name=l297 lab=short}
 C {lab_pin.sym} 780 1540 0 0 {name=l298 lab=shortb}
 C {lab_pin.sym} 820 1570 0 0 {name=l299 lab=vss}
 C {lab_pin.sym} 820 1540 0 0 {name=l300 lab=vss}
-T {weak pull-down, so short falls over about 30 ns and MSH opens gradually. With a fast edge the release shifted one period by 0.6 % at fast} 760 1640 0 0 0.2 0.2 {}
+T {weak pull-down, so short falls over 70 to 160 ns (fast to slow) and MSH opens gradually. With a fast edge the release stretched one period by 0.6 % at fast} 760 1640 0 0 0.2 0.2 {}
 T {weak pull-up, so the dummy closes as gradually as MSH opens} 920 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MTP4 l=35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MTP4 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1470 0 0 {name=l311 lab=release}
 C {lab_pin.sym} 940 1440 0 0 {name=l312 lab=short}
 C {lab_pin.sym} 980 1410 0 0 {name=l313 lab=vdd}

@@ -40,7 +40,7 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
-The model bench fits every block at its corner, the rise and fall of each kind of fine DAC cell among them (one run a band in dco_step's deck that moves each kind alone near fine 104, 128 and 152, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin are measured at all 13 ratios after trim, with the dither on. After lock, one record of 8,192 cycles carries eleven reference tones of a fifth of a step each, and a second record eleven tones injected at the detector. Each tone sits on a whole number of periods of its record, clear of the others' harmonics and third-order products, and a quiet twin run with the same noise and no tones is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps the tones. On a linear loop of known gain the shared records give the -3 dB point and the margin of one tone a record within 2% (tests/test_loop_analysis.py). At N = 32 the tones are also run at half a step each, and gave 0.972 MHz and 63.6 deg at tt against 1.033 MHz and 61.2 deg (CI run of 84acfa0). A response that never falls 3 dB within the grid is printed as the grid's end, a bound outside the row's range, and a ratio whose loop gain never crosses unity gives no margin, so pm_deg is then not printed and the row fails.
+The model bench fits every block at its corner, the rise and fall of each kind of fine DAC cell among them (one run a band in dco_step's deck that moves each kind alone near fine 104, 128 and 152, adpll/fine_step.py), and then runs calibration from its start at all 13 ratios. It also reads each band's DCO 0.5, 3 and 15 us after its enable, at that coarse code and fine 128, with the ring held at its balanced point between reads and the bias cell in the deck, and the model raises the DCO's frequency from its table along the exponential through those reads from every enable of the band on (adpll/dco_rise.py), because the logic enables the chosen DCO again at CAL_HB and SELECT. At tt the low band is chosen from N = 20 to 27 and the high band from N = 28 to 32 (coarse 19, fine 142 at N = 32, Kp 179 in 2^-10 steps). At slow the high band serves N = 32 at coarse 2 (Kp 274), and at fast calibration chooses the low band at N = 32 (coarse 4, fine 148, Kp 107), because the high band starts at 3.29 GHz there. Bandwidth and phase margin are measured at all 13 ratios after trim, with the dither on. After lock, one record of 8,192 cycles carries eleven reference tones of a fifth of a step each, and a second record eleven tones injected at the detector. Each tone sits on a whole number of periods of its record, clear of the others' harmonics and third-order products, and a quiet twin run with the same noise and no tones is subtracted, because the loop's own wander (about 20 ps rms) otherwise swamps the tones. On a linear loop of known gain the shared records give the -3 dB point and the margin of one tone a record within 2% (tests/test_loop_analysis.py). At N = 32 the tones are also run at half a step each, and gave 0.972 MHz and 63.6 deg at tt against 1.033 MHz and 61.2 deg (CI run of 84acfa0). A response that never falls 3 dB within the grid is printed as the grid's end, a bound outside the row's range, and a ratio whose loop gain never crosses unity gives no margin, so pm_deg is then not printed and the row fails.
 
 On the binary DAC of the CI run of 84acfa0 the model summed the measured excess phase of every bit that a code change toggled. A step that carried into a higher bit lagged by a few ps more when the code rose than it led when the code fell, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps and every ratio measured, most ratios read 0.79 to 1.18 MHz, but at tt N = 27 and N = 30 read 1.295 and 1.512 MHz (both locked near fine 136), and at fast N = 28 and 32 read 0.742 and 1.407 MHz. At fast N = 31 locks at fine 127.9 on the 127/128 carry, and its closed loop stays within 3 dB of unity up to 4.5 MHz while its loop gain stays above unity up to 3 MHz. So the bandwidth row misses at tt and fast and the phase margin at fast, both listed with design review findings 19 and 21 (CI run of 84acfa0). At slow every ratio lies within 0.780 to 1.177 MHz, but single ratios scatter by about 5% with the loop's noise (0.728 MHz at N = 20 in a branch run of 8771409, and at tt N = 30 read 1.472 MHz in the CI run of 7450da5, whose DCO fits took the bias cell itself). The jitter is almost all the DCO's estimated phase noise (8.75, 7.85 and 8.46 ps), from -84.6, -86.1 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.42 to 0.52 MHz (doc/noise.md, CI run of 84acfa0). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz, CI run of e4cf5ed), and 1.41, 2.44 and 1.48 MHz at tt, slow and fast in the CI run of 84acfa0. Those tones keep one record each, because ten tones in one record would dither the detector themselves. Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gave 9.01 ps at tt (branch run of 54f7b5b), as the model bench did with the same fits. The DAC's step response upsets two samples. Sample 3 locks at fine 111.2 beside the 111/112 carry and reaches 12.05 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and read 14.84 ps with no device noise at all (branch run of afa7601) and 15.49 ps with it (CI runs of 7450da5 and 84acfa0). The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs 4,800 to 7,500 reference cycles a second with the RTL in cocotb on a machine about twice as slow as the one of the CI run of e4cf5ed, where the model bench took 17.3, 19.0 and 21.6 CPU minutes at tt, slow and fast beside other runs (CI run of 84acfa0).
 
