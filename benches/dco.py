@@ -33,7 +33,7 @@ MID_CODE = (15, 128)
 
 # START-UP RUN
 # Codes near 3.2 GHz (high band) and 2.0 GHz (low band) at tt. At tt and slow the time step gives
-# 51 steps a period at the corner's settled period there (runs of 58f811e). Near a whole number of
+# 51 steps a period at the corner's settled period there (runs of 5e3bb83). Near a whole number of
 # steps a period the crossings are sampled at nearly the same phase every cycle. At 63 and 80 steps
 # the periods after the release scattered by 12 to 18 fs rms from the step alone, at 51 by 3 to 5 fs
 # (tt). Fast keeps 8 and 5 ps, which leaves its high band 49.1 steps a period, because at 51 steps
@@ -42,8 +42,8 @@ MID_CODE = (15, 128)
 START_CODES = {"lb": (16, 128), "hb": (20, 128)}
 START_STEPS = 51
 START_STEP = {
-    "tt": {"lb": 509.0e-12 / START_STEPS, "hb": 317.3e-12 / START_STEPS},
-    "slow": {"lb": 643.8e-12 / START_STEPS, "hb": 407.4e-12 / START_STEPS},
+    "tt": {"lb": 506.6e-12 / START_STEPS, "hb": 315.5e-12 / START_STEPS},
+    "slow": {"lb": 628.1e-12 / START_STEPS, "hb": 396.8e-12 / START_STEPS},
     "fast": {"lb": 8e-12, "hb": 5e-12},
 }
 ENABLE_TIME = 1e-9

@@ -208,3 +208,8 @@ The work on calibration, the model and the corners was reviewed by a reviewer wh
      - medium
      - Sampled rows read short benches of their own, no bench repeats another's work for rows it does not print, table points share a transient and tones share a record.
      - The wall and CPU time that ``.ci/run`` prints, and the README's section CI time. The jitter and dco_range benches serve the sampled rows, and the model and loop benches share one set of fits. The CI run of 0799353 took 40.3 minutes and 292.1 CPU minutes, over the aims of 30 and 200, which stand in ``signoff/pending`` (ci_time, block_bench_time).
+   * - 26
+     - After every enable the DCO ran up to 2 % slow for microseconds, as vbn was released early.
+     - high
+     - An 8 um short opened on slow edges. The model reads the DCO after enable.
+     - Model bench lock_time; dco_start rows.

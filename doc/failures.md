@@ -27,7 +27,9 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Gate of the DAC's reference on vbn.** Hanging the DAC reference's gate on the filtered vbn cut the release step to 0.03%, but the table runs then drifted by about 0.09% over ten cycles. Reverted.
 - **Later dummy drive.** Driving the short's dummy later had no effect on the release step (0.057% against 0.058%).
 - **Operating point with the bias cell in the dco bench.** The operating point failed at slow for eight odd coarse codes and at tt with the ring's initial imbalance. A 0.45 V nodeset and a kick pulse start every point.
-- **Second vbn filter: release and noise met, drift not.** About 3 MOhm rhigh and 2 pF MIM (a corner near 25 kHz), with a 0.6 um short and a half-size dummy released by a timer that charges 30 fF from one DAC unit (150 to 162 ns after enable). The noise estimate at tt improved from -75.0 to -82.9 dBc/Hz at 1 MHz, and the ring's start kicks vbn by about 2.5 mV, which the filter holds for microseconds. The drift after release is the bank plates' (above).
+- **Second vbn filter: release and noise met, drift not.** About 3 MOhm rhigh and 2 pF MIM (a corner near 25 kHz), with a 0.6 um short and a half-size dummy released by a timer that charges 30 fF from one DAC unit (150 to 162 ns after enable). The noise estimate at tt improved from -75.0 to -82.9 dBc/Hz at 1 MHz, and the ring's start kicks vbn by about 2.5 mV, which the filter holds for microseconds. Part of the drift after release was the short's (below), the rest the bank plates'.
+- **Frequency rising for microseconds after each enable.** The 0.6 um short of the second filter had about 20 kOhm at slow, so vbn still trailed ibias by 16 mV (2.9 mV at tt) when the timer opened it, and the filter then took 11 to 14 us to close the gap. Each DCO's frequency rose by about 0.5 % at tt and 2 % at slow over the 15 us after every enable, and the logic enables the chosen DCO again at CAL_HB and SELECT, while the model ran from tables taken 0.5 us after enable. The model bench now reads each band 0.5, 3 and 15 us after its enable (adpll/dco_rise.py). On the old short it read rises of 0.49 % and 0.45 % at tt and 1.97 % and 1.98 % at slow (low and high band), and lock_time came to 15.19 us at tt and 22.83 us at slow, against 14.64 and 13.48 us from settled tables (branch runs of 5272645 and the CI run of 4b4ec08). In a hand deck at slow (low band, coarse 8, ring held at rest between reads) the frequency rose 1.96 % from 0.3 to 15 us, 0.12 % with vbn tied to ibias, and stayed within 0.04 % with 100 kOhm from every off bank plate to vdd as well, so the plates' share is the smaller one.
+- **Charge of a wide short at release.** An 8 um short with a 4 um dummy brought vbn within 0.5 mV of ibias at release and the rises to 0.09 % (tt) and 0.19 % (slow), with lock_time 14.94 and 13.57 us (branch runs of 965475c). On its fast gate edge, though, it dumped about 1.6 mV onto vbn and 28 mV onto ibias for a nanosecond, and one period stretched by 0.6 % at fast, so dco_start_step read 0.62 % there against 0.05 (0.34 % at tt). A dummy on ibias as well, or a dummy driven with MSH, left 0.5 to 0.7 %. The short's pull-down and the dummy's pull-up are now 0.15 um wide and 30 um long, so the short opens over 70 to 160 ns and the dummy closes after it, and a 5 um dummy balances what MSH leaves on vbn. The slow edges leave a swing of vbn of about 1.5 mV that decays within about 300 ns of the release, which dco_start_drift reads over its 100 ns window. With 35 um edges the release came 208.7 ns after enable at slow (dco_start, branch run of 2330ba1), so the timer capacitor went from 4.5 to 3 um square.
 - **Gate charge of equal DAC switches.** Every bit had the same 4 um switch pair, so each bit that changed kicked the two diodes by the same gate charge whatever its weight, and a falling bit broke before it made (its main switch follows the bit, its latch switch the bit's inverter). The dco_step bench at tt (coarse 16) measured about 6 ps of lag for each falling low bit against the 4.2 ps that one LSB gives over a reference cycle, and -812 % of the step at the 127 to 128 carry, where seven bits fall. The switches are now one 0.15 um finger per unit (m = 2^b), so the charge of the bits that fall cancels that of the bit that rises, and each bit's inverter is sized with its switch gates. The steps at 124/125 came to -4 % and 0 %.
 - **Carries still lag (open).** With weighted switches the 127 to 128 carry still lags whichever way the code moves (-217 % and +356 % at tt in the high band, -216 % and +350 % in the low band) and 63/64 gives -34 % and +57 %, because every unit breaks before it makes on its falling bit and the two diode nodes sit apart. Listed as fine_step_lb and fine_step_hb.
 - **Cascode and NOR driver: steps met more, operating point lost.** A second try used switch widths following the bit weight (0.15 um up to 4 um), a PMOS cascode on each unit (gate from 16 units into a 4/0.26 um diode, about 0.32 V) to hold the unit drain still, and a cross-coupled NOR driver per bit. At tt it gave +2 % and +3 % at 124/125, +28 % and -63 % at 127/128 and +47 % and -61 % at 63/64 (high band, coarse 19), with every dco bench row met at tt and fast, but at slow the operating point failed at four low-band points, and a stiffer cascode bias still failed at one. It was not put in. Sharper edges, larger NOR gates, drivers scaled with the bit, 100 fF on each diode and skewed inverters did not bring 127/128 within 20 % either.
