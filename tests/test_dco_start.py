@@ -20,7 +20,7 @@ def fake_bench(tmp_path, corner="tt"):
 
 @pytest.mark.parametrize("corner", ["tt", "slow"])
 def test_step_gives_51_steps_at_the_corners_period(corner):
-    periods = {"tt": (509.0e-12, 317.3e-12), "slow": (643.8e-12, 407.4e-12)}[corner]
+    periods = {"tt": (506.6e-12, 315.5e-12), "slow": (628.1e-12, 396.8e-12)}[corner]
     for band, period in zip(("lb", "hb"), periods):
         assert period / dco.start_step(corner, band) == pytest.approx(51)
 
@@ -41,6 +41,6 @@ def test_deck_keeps_only_the_written_vectors(tmp_path):
     assert "save v(outp) v(outn) v(xdco.xdac.short)" in lines
     tran = [line.split() for line in lines if line.startswith("tran ")]
     assert len(tran) == 1
-    assert float(tran[0][1]) == pytest.approx(407.4e-12 / 51, rel=1e-4)
+    assert float(tran[0][1]) == pytest.approx(396.8e-12 / 51, rel=1e-4)
     assert float(tran[0][4]) == float(tran[0][1])
     assert float(tran[0][2]) == pytest.approx(dco.START_STOP)
