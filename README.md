@@ -67,10 +67,10 @@ Block figures of the project's own rows:
 | bias settling (ns) | 278 | 325 | 241 | bias |
 | output swing at 3.2 GHz into 100 fF (mV) | 356 | 454 | 289 | outbuf |
 | least fine range (% of f) | 8.6 | 8.2 | 9.2 | dco |
-| vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 162, 0.053, 0.89 | 153, 0.275, 2.55 | 161, 0.041, 0.40 | dco_start |
+| vbn short released after enable (ns), period change over ten cycles after it (%), drift (ps/us) | 169, 0.027, 13.9 | 186, 0.013, 1.69 | 158, 0.041, 21.1 | dco_start, branch runs of 7b3d21d (tt, slow) and 5e3bb83 (fast) |
 | worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20; segmented DAC, CI run of 4b4ec08) | 12.5, 12.1 | 21.2, 20.9 (missed) | 15.1, 14.6 | dco_step |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released, the CML swing at slow, the fine DAC's curvature, the segmented DAC's 63/64 boundary at slow (21.2 % and 20.9 % against 20), and run b's lock judgement at fast, where only four divider edges follow the correction within its ten cycles. With the segmented DAC the model's bandwidth, phase margin and jitter under mismatch are met at every corner and sample (CI run of 4b4ec08).
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released (vbn swings by about 1.5 mV for about 300 ns after the short's slow release), the CML swing at slow, the fine DAC's curvature, the segmented DAC's 63/64 boundary at slow (21.2 % and 20.9 % against 20), and run b's lock judgement at fast, where only four divider edges follow the correction within its ten cycles. With the segmented DAC the model's bandwidth, phase margin and jitter under mismatch are met at every corner and sample (CI run of 4b4ec08).
 
 ### Planted faults
 
