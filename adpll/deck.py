@@ -26,6 +26,11 @@ POWER_UP_S = 500e-9
 POWER_UP_STEPS = ((1e-9, 1e-9), (0.2e-9, 1e-9), (0.2e-9, 50e-12))  # first and longest step of each try
 POWER_SPLIT_S = 60e-9
 POWER_HOLD_STEP_S = 1e-9
+# The vbn short opens on slow edges, and vbn then takes several hundred ns to come back to ibias, so
+# the whole deck holds its supplies this much longer before the ring is kicked. Run b started 0.5 us
+# after enable saw the period move by -1.1 ps/us and drifted about 3 ps from the model in its lock
+# cycles (loop bench at tt).
+VBN_SETTLE_S = 1.5e-6
 HOLD_FINE_STEP_S = 50e-12
 HOLD_FINE_BEFORE_S = 5e-9
 HOLD_FINE_AFTER_S = 15e-9
@@ -582,7 +587,8 @@ def transistor_state(bench, name, macros):
     ramp = "\n".join(common + [stimulus_text(top_text, "adpll_top", macros, power_up=True)])
     steady = "\n".join(common + [stimulus_text(top_text, "adpll_top", macros, power_up=True, ramp=False)])
     state = power_up(bench, ramp, f"{name}_power_up", stop=POWER_SPLIT_S)
-    state = hold_supplies(bench, steady + POWER_UP_TILT, state, f"{name}_power_hold", POWER_UP_S - POWER_SPLIT_S)
+    state = hold_supplies(bench, steady + POWER_UP_TILT, state, f"{name}_power_hold",
+                          POWER_UP_S - POWER_SPLIT_S + VBN_SETTLE_S)
     state += ring_kick(f"xtop.xdco_{band_of(macros)}", band_of(macros))
     return warm_up(bench, steady, state, f"{name}_warm_up", WARM_UP_S)
 

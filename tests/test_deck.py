@@ -300,7 +300,7 @@ def test_one_deck_for_run_b_and_the_full_run(tmp_path, monkeypatch):
     assert calls[0][2] is None
     assert "rtilt" not in calls[0][1] and "rtilt xtop.muxn" in calls[1][1]
     assert "rtilt" not in calls[2][1] and "rtilt" not in text
-    assert calls[0][3] + calls[1][3] == pytest.approx(deck.POWER_UP_S)
+    assert calls[0][3] + calls[1][3] == pytest.approx(deck.POWER_UP_S + deck.VBN_SETTLE_S)
     assert calls[1][2] == ".ic v(xtop.hbp)=1.3\n" and calls[1][4] == "gear" and "ikick" not in calls[1][2]
     assert "ikick_hb 0 xtop.xdco_hb.ring1p" in calls[2][2] and ".ic v(xtop.hbp)=1.2" in calls[2][2]
     assert f"vref refsource 0 {reference}" in text
