@@ -116,6 +116,7 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Negative divider delay at fast.** The divider fit gave -442 ps at fast, because the count from release took in a prescaler cycle begun before it. The model comparison takes the delay wrapped into one prescaler cycle.
 - **Supplies lost past the 99th port.** With the fine bus in, adpll_top took 106 ports and behav_settle_top 102, and ngspice 45 read vcc and vdd, which then sat past the 99th port, as the .params of the same name inside the subcircuit. The settling top's parked outputs hung on a node named {vcc}, the operating point failed on a singular matrix at outp, and CKR never toggled in a short settling deck. Both tops now list vcc, vdd and vss first, and a unit test keeps every port named like a parameter within the first 99.
 - **Fine steps started from another deck's state.** The loop and model benches handed the DCO table's warm state at coarse 16, fine 128 to the fine-step fit, which now runs on its own deck of both DCOs and the mux on one bus. None of that state's nodes exist in the bus deck, and ngspice ignores an .ic on a missing node, so the fit would have started cold and without the ring's kick (found by reading, not run). The fit now warms up on its own deck, which took 82 s of CPU before its 416 s step run for the high band at tt (fine_step.fit_bits run alone at tt on 0d4bd68, outside signoff).
+- **Run b before vbn had settled.** With the vbn short opening on slow edges, run b at tt started 0.5 us after the DCO's enable while vbn was still coming back to ibias. The period moved by -1.1 ps/us through the run, its three lock cycles drifted about 3 ps from the model's, and model_agreement read 21.8 % against 20 (loop bench, branch run of 2330ba1). The whole deck now holds its supplies 1.5 us longer before the ring is kicked.
 
 ## Logic
 
