@@ -141,8 +141,7 @@ def measure_rise(bench, band, code, frequency, log=print):
         rise = fit(READS_S, frequencies)
     except ValueError as error:
         raise BenchError(f"dco_{band} rise after enable: {error}") from None
-    reads = ", ".join(f"{frequency / 1e9:.5f} GHz at {read * 1e6:g} us" for read, frequency in
-                      zip(READS_S, frequencies))
+    reads = ", ".join(f"{value / 1e9:.5f} GHz at {read * 1e6:g} us" for read, value in zip(READS_S, frequencies))
     log(f"dco_{band} after enable at coarse {code[0]}, fine {code[1]}: {reads}; a = {rise.a:.5f}, "
         f"tau = {rise.tau_s * 1e6:.2f} us")
     return rise, np.array(frequencies)
