@@ -90,9 +90,9 @@ def refdtc_steps(bench, t_res, log):
 
 
 def tdc_shape(tdc):
-    """Stage delays and first-tap lead of the fitted line, from its tap arrival times."""
+    """Tap spacings and first-tap lead of the fitted line, from its tap arrivals and lock taps."""
     try:
-        return tdc_line(tdc["arrivals"], tdc["step"], tdc["code"], tdc["lead"], tdc["refbuf_delay"])
+        return tdc_line(tdc["arrivals"], tdc["step"], tdc["thresholds"], tdc["refbuf_delay"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"tdc fit: {error!r}") from None
 

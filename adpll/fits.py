@@ -14,34 +14,52 @@ FINE_CODES = (0, 64, 128, 192, 255)     # points of run a's behavioural fine cur
 KDCO_SPAN = 16
 TDC_LAUNCH = 0.2e-9
 TDC_RUN = 2.5e-9                        # after the launch, for the slowest line and flop at slow
+THRESHOLD_ONES = (16, 17)               # the word's taps about the lock code, one of each parity
+THRESHOLD_RESOLUTION_S = 0.5e-12        # a tenth of the refdtc step that dithers the lock phase
+THRESHOLD_SEARCH = 4                    # steps that a first guess may miss by
 DIV_PERIODS = 60                        # input periods after restart, past the first divider edge's fall
 DIV_POWER_UP_STEPS = POWER_UP_STEPS[1:]
 
 
 def fit_tdc(bench):
-    """Stage delay of the TDC line from one divider edge, and the reference buffer's delay."""
+    """Stage delays of the TDC line from one divider edge, the reference buffer's delay, and the
+    leads at which the lock taps are taken.
+
+    The arrivals of the taps give the line, but a flop takes a rising tap later than a falling one,
+    so the thresholds of the word alternate in width beyond what the arrivals show (17.5 and 32.5 ps
+    at fast against 27.2 and 22.7 ps of arrivals). The leads at which the word gains its 16th and
+    17th one, an odd and an even tap, are found by bisection on the divider edge, and set the
+    sampling offset of each tap of their parity.
+    """
     launch = TDC_LAUNCH
     lines = [f"tdc fit at {bench.corner}", bench.includes(), block_levels(),
              "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}", "vlow low 0 0",
              f"vref refsource 0 pwl(0 0 {launch:.4e} 0 {launch + 100e-12:.4e} {{vdd}})", "rref refsource ref 50",
-             f"vdiv divsource 0 pwl(0 0 {launch:.4e} 0 {launch + 40e-12:.4e} {{vdd}})", "rdiv divsource div 50",
+             "rdiv divsource div 50",
              "xref ref refi vdd 0 refbuf",
              tdc_instance(),
              "xwref refi 0 cparasitic c=20f", "xwdiv div 0 cparasitic c=15f", "xwckr ckr 0 cparasitic c=30f",
              "xwring ring 0 cparasitic c=10f"]
     lines += [f"xw{name} {name} 0 cparasitic c=30f" for name in THERM]
+    source_line = lines.index("rdiv divsource div 50")
     taps = [f"v(xtdc.n{stage})" for stage in range(32)]
-    saves = ["v(refsource)", "v(refi)", "v(div)", "v(ckr)"] + taps + [f"v({name})" for name in THERM]
+    words = [f"v({name})" for name in THERM]
     stop = launch + TDC_RUN
 
-    def deck(options):
-        control = [f".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
-                   "set wr_vecnames", f"save {' '.join(saves)}", f"tran 2e-12 {stop:.4e} 0 2e-12",
-                   f"wrdata tdc_fit.dat {' '.join(saves)}", "quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n" + "\n".join(control) + "\n"
+    def deck(name, later, saves):
+        start = launch + later
+        source = f"vdiv divsource 0 pwl(0 0 {start:.6e} 0 {start + 40e-12:.6e} {{vdd}})"
+        body = "\n".join(lines[:source_line] + [source] + lines[source_line:])
 
-    run_by_sources(bench, deck, "tdc_fit")
-    data = wrdata(bench, "tdc_fit.dat")
+        def make(options):
+            control = [f".options method=trap {options}", ".control", "set num_threads=1", "set wr_singlescale",
+                       "set wr_vecnames", f"save {' '.join(saves)}", f"tran 2e-12 {stop:.4e} 0 2e-12",
+                       f"wrdata {name}.dat {' '.join(saves)}", "quit", ".endc", ".end"]
+            return body + "\n" + "\n".join(control) + "\n"
+        run_by_sources(bench, make, name)
+        return wrdata(bench, f"{name}.dat")
+
+    data = deck("tdc_fit", 0.0, ["v(refsource)", "v(refi)", "v(div)", "v(ckr)"] + taps + words)
     time = data["time"]
     half = bench.vdd / 2
     try:
@@ -68,8 +86,59 @@ def fit_tdc(bench):
     # The behavioural TDC reads 16 + floor((lead + skew) / step); the skew puts the measured
     # code in the middle of its bin.
     skew = (code - 15.5) * step_s - lead
+
+    # LOCK TAPS
+    # A later divider edge is a smaller lead. The first guess of each threshold takes the code read
+    # in the middle of its bin and the arrivals' spacing.
+    reached = np.asarray(arrivals) - arrivals[0] + step_s
+    read = {0.0: {item: data[f"v({item})"][-1] for item in THERM}}
+
+    def reaches(later, ones):
+        """Whether the word holds ones ones with the divider edge later by later: its tap ones - 1 is
+        high. None while that tap's flop is still deciding at the end of the run."""
+        later = round(later, 15)
+        if later not in read:
+            run = deck(f"tdc_threshold_{len(read)}", later, words)
+            read[later] = {item: run[f"v({item})"][-1] for item in THERM}
+        level = read[later][f"t{ones - 1}"]
+        if 0.1 * bench.vdd < level < 0.9 * bench.vdd:
+            return None
+        return bool(level > bench.vdd / 2)
+
+    thresholds = {}
+    for ones in THRESHOLD_ONES:
+        guess = (reached[code - 1] + reached[code]) / 2 - reached[ones - 1]
+        early, late = guess - step_s / 2, guess + step_s / 2
+        for _ in range(THRESHOLD_SEARCH):
+            if reaches(early, ones) is not False:
+                break
+            early -= step_s
+        for _ in range(THRESHOLD_SEARCH):
+            if reaches(late, ones) is not True:
+                break
+            late += step_s
+        if reaches(early, ones) is False or reaches(late, ones) is True:
+            raise BenchError(f"tdc fit: no divider edge within {THRESHOLD_SEARCH} steps reads {ones} ones")
+        early = max(value for value in read if value <= late and reaches(value, ones) is True) \
+            if reaches(early, ones) is True else early
+        late = min(value for value in read if value >= early and reaches(value, ones) is False) \
+            if reaches(late, ones) is False else late
+        # A flop still deciding at the end is taken at its threshold; else bisect.
+        while late - early > THRESHOLD_RESOLUTION_S:
+            if reaches(early, ones) is None:
+                late = early
+            elif reaches(late, ones) is None:
+                early = late
+            else:
+                middle = (early + late) / 2
+                if reaches(middle, ones) is not False:
+                    early = middle
+                else:
+                    late = middle
+        thresholds[ones] = float(lead - (early + late) / 2)
     return {"step": step_s, "refbuf_delay": float(buffered - reference), "ckr_delay": float(clocked - reference),
-            "code": code, "lead": float(lead), "skew": float(skew), "arrivals": [float(value) for value in arrivals]}
+            "code": code, "lead": float(lead), "skew": float(skew), "arrivals": [float(value) for value in arrivals],
+            "thresholds": thresholds, "threshold_runs": len(read) - 1}
 
 
 def thermometer_code(levels, vdd):

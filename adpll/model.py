@@ -51,7 +51,7 @@ class Noise:
 @dataclass
 class Params:
     dco: dict                               # band "lb" or "hb" to its DcoTable
-    tdc_bins: np.ndarray                    # delay of each of the 32 stages, s
+    tdc_bins: np.ndarray                    # spacing of the 32 taps as the flops take them, s
     tdc_offset_s: float                     # lead of the reference at which the first tap is reached
     ring32_hz: float
     ring16_hz: float
@@ -93,19 +93,33 @@ def tdc_offset(step, refbuf_delay, skew):
     return -(16 * step + refbuf_delay + skew)
 
 
-def tdc_line(arrivals, step, code, lead, refbuf_delay):
-    """Stage delays and first-tap lead from the tap arrival times of one divider edge.
+def tdc_line(arrivals, step, thresholds, refbuf_delay):
+    """Tap spacings and first-tap lead from the tap arrival times of one divider edge and the leads
+    at which the word gains two of its ones.
 
-    The first stage is taken as one mean step. The offset puts the fit's own lead (after refbuf) in the
-    middle of the bin of the code that it read.
+    thresholds maps a count of ones to the lead (after refbuf) at which the word reaches it, one
+    count of each parity. A flop takes a rising tap later than a falling one, so each tap is offset
+    from its arrival by the offset of the measured tap of its parity. The first stage is taken as
+    one mean step.
     """
     arrivals = np.asarray(arrivals, dtype=float)
-    if arrivals.shape != (STAGES,) or np.any(np.diff(arrivals) <= 0) or not 0 < code < STAGES:
-        raise ValueError("the TDC fit needs 32 rising arrival times and a code inside the line")
-    bins = np.concatenate([[step], np.diff(arrivals)])
-    reached = np.cumsum(bins)
-    offset = lead - refbuf_delay - (reached[code - 1] + reached[code]) / 2
-    return bins, offset
+    if arrivals.shape != (STAGES,) or np.any(np.diff(arrivals) <= 0):
+        raise ValueError("the TDC fit needs 32 rising arrival times")
+    counts = sorted(int(count) for count in thresholds)
+    if len(counts) != 2 or counts[0] % 2 == counts[1] % 2 or not all(0 < count <= STAGES for count in counts):
+        raise ValueError(f"the TDC fit needs the leads of one odd and one even count of ones, not {counts}")
+    reached = np.concatenate([[step], step + np.cumsum(np.diff(arrivals))])
+    offsets = {}
+    for count in counts:
+        lead = float(thresholds[count])
+        if not math.isfinite(lead):
+            raise ValueError(f"the lead of {count} ones is not finite")
+        offsets[(count - 1) % 2] = lead - refbuf_delay - reached[count - 1]
+    taps = reached + np.where(np.arange(STAGES) % 2, offsets[1], offsets[0])
+    bins = np.concatenate([[step], np.diff(taps)])
+    if np.any(bins <= 0):
+        raise ValueError("the measured leads put a tap before the one ahead of it")
+    return bins, float(taps[0] - step)
 
 
 @dataclass

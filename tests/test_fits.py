@@ -90,18 +90,21 @@ def test_tdc_instance_maps_every_port():
 
 def test_tdc_bins_come_from_the_tap_arrivals():
     arrivals = 1e-9 + np.cumsum(np.where(np.arange(32) % 2, 30e-12, 40e-12))
-    tdc = {"arrivals": list(arrivals), "step": 35e-12, "code": 16, "lead": 600e-12, "refbuf_delay": 50e-12}
+    reached = 35e-12 + arrivals - arrivals[0]
+    # the measured leads agree with the arrivals, so the spacings are the arrivals'
+    tdc = {"arrivals": list(arrivals), "step": 35e-12, "refbuf_delay": 50e-12,
+           "thresholds": {16: 200e-12 + reached[15], 17: 200e-12 + reached[16]}}
     bins, offset = tdc_shape(tdc)
     assert bins[0] == pytest.approx(35e-12)
     assert bins[1:] == pytest.approx(np.diff(arrivals))
-    reached = np.cumsum(bins)
-    assert offset == pytest.approx(600e-12 - 50e-12 - (reached[15] + reached[16]) / 2)
+    assert offset == pytest.approx(200e-12 - 50e-12)
 
 
 @pytest.mark.parametrize("change", ["missing", "falling", "short"])
 def test_garbled_tdc_fit_fails(change):
     arrivals = list(1e-9 + 35e-12 * np.arange(32))
-    tdc = {"arrivals": arrivals, "step": 35e-12, "code": 16, "lead": 600e-12, "refbuf_delay": 50e-12}
+    tdc = {"arrivals": arrivals, "step": 35e-12, "refbuf_delay": 50e-12,
+           "thresholds": {16: 1.1e-9, 17: 1.135e-9}}
     if change == "missing":
         del tdc["arrivals"]
     elif change == "falling":

@@ -146,24 +146,47 @@ def test_offset_from_the_fitted_tdc():
         assert int(world._therm(1e-6).sum()) == expected
 
 
-def test_line_from_arrivals_matches_the_uniform_fit():
-    step, refbuf, code, lead = 35e-12, 50e-12, 17, 30e-12
-    bins, offset = tdc_line(100e-12 + step * np.arange(32), step, code, lead, refbuf)
-    skew = (code - 15.5) * step - lead
-    assert np.allclose(bins, step)
-    assert offset == pytest.approx(tdc_offset(step, refbuf, skew), abs=1e-18)
+def test_line_from_arrivals_puts_the_measured_counts_at_their_leads():
+    step, refbuf = 35e-12, 50e-12
+    arrivals = 100e-12 + step * np.arange(32)
+    leads = {16: 40e-12, 17: 70e-12}
+    bins, offset = tdc_line(arrivals, step, leads, refbuf)
+    world = World(params(tdc_bins=bins, tdc_offset_s=offset))
+    for count, lead in leads.items():
+        # lead of the buffered reference over the divider edge, as the fit defines it
+        for beyond, expected in ((0.2e-12, count), (-0.2e-12, count - 1)):
+            world.div_rises = [1e-6 + refbuf - lead - beyond]
+            assert int(world._therm(1e-6).sum()) == expected
 
 
-def test_line_from_arrivals_keeps_unequal_bins():
+def test_line_from_arrivals_offsets_each_parity_by_its_measured_tap():
     delays = np.where(np.arange(32) % 2, 41e-12, 29e-12)
     arrivals = np.cumsum(delays)
-    bins, offset = tdc_line(arrivals, 35e-12, 16, 0.0, 0.0)
-    assert np.allclose(bins[1:], delays[1:])
-    world = World(params(tdc_bins=bins, tdc_offset_s=offset))
-    world.div_rises = [1e-6]
-    assert int(world._therm(1e-6).sum()) == 16
+    step = 35e-12
+    reached = step + arrivals - arrivals[0]
+    # The 16th one (tap 15) comes 6 ps and the 17th (tap 16) 2 ps later than the arrivals give.
+    leads = {16: reached[15] + 6e-12, 17: reached[16] + 2e-12}
+    bins, offset = tdc_line(arrivals, step, leads, 0.0)
+    taps = offset + np.cumsum(bins)
+    assert taps[1::2] == pytest.approx(reached[1::2] + 6e-12, abs=1e-18)
+    assert taps[2::2] == pytest.approx(reached[2::2] + 2e-12, abs=1e-18)
+    assert bins[0] == pytest.approx(step)
+
+
+@pytest.mark.parametrize("change", ["falling", "one parity", "one count", "crossed"])
+def test_line_from_garbled_fit_fails(change):
+    arrivals = 100e-12 + 35e-12 * np.arange(32)
+    leads = {16: 560e-12, 17: 595e-12}
+    if change == "falling":
+        arrivals = arrivals[::-1]
+    elif change == "one parity":
+        leads = {16: 560e-12, 18: 630e-12}
+    elif change == "one count":
+        leads = {16: 560e-12}
+    else:
+        leads = {16: 560e-12, 17: 500e-12}
     with pytest.raises(ValueError):
-        tdc_line(arrivals[::-1], 35e-12, 16, 0.0, 0.0)
+        tdc_line(arrivals, 35e-12, leads, 0.0)
 
 
 def test_thermometer_bit_order():
