@@ -233,7 +233,14 @@ def read_record(record, state):
         raise ValueError("record and start disagree on the divider phase before the first code change")
     if any(code != state["preset"] for code in codes[:measured.size]):
         raise ValueError("record cycle codes change before the start's first code change")
-    return {"phases": phases, "codes": np.array(codes), "dither": np.array(dither), "references": references}
+    # Records of the loop bench before it wrote the TDC's ones have none.
+    ones = record.get("tdc_ones")
+    if ones is not None:
+        if not isinstance(ones, (list, tuple)) or len(ones) != phases.size:
+            raise ValueError("record tdc_ones must hold one count per divider phase")
+        ones = np.array([_integer(count, f"record tdc_ones[{index}]", 0, 32) for index, count in enumerate(ones)])
+    return {"phases": phases, "codes": np.array(codes), "dither": np.array(dither), "references": references,
+            "ones": ones}
 
 
 # THE MODEL'S WORLD FROM RUN B'S START
@@ -430,7 +437,8 @@ def compare(start, record, workdir=None):
     free = free_phases(state, cycles)
     result = difference_pct(model["phases"], run_b["phases"], free, MIN_CORRECTION_STEPS * state["tdc_step"])
     result.update(model_phase_s=model["phases"], model_codes=model["codes"], model_ones=model["ones"],
-                  run_b_phase_s=run_b["phases"], run_b_codes=run_b["codes"], free_phase_s=free)
+                  run_b_phase_s=run_b["phases"], run_b_codes=run_b["codes"], run_b_ones=run_b["ones"],
+                  free_phase_s=free)
     return result
 
 

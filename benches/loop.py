@@ -368,8 +368,9 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
     """Run b cycle by cycle, for the comparison with the model.
 
     Cycle k ends on the k-th divider edge after restart and pairs with the reference edge after
-    the release edge. Its codes are the fine and dither codes in the middle of the cycle, and its
-    period the mean DCO period between the divider edges around it.
+    the release edge. Its codes are the fine and dither codes in the middle of the cycle, its
+    period the mean DCO period between the divider edges around it, and its TDC ones those of the
+    word that the logic registers on the falling CKR edge after that reference edge.
     """
     count = min(div_edges.size, references.size - 1)
     if count < 2:
@@ -379,6 +380,11 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
         codes = fine_codes(signals, edges - T_REF / 2)
         dither = loop_measure.word(signals, ["l_" + item for item in DITHER], edges - T_REF / 2)
         periods = loop_measure.cycle_periods(dco_edges, np.concatenate([[closed], edges]))
+        falls = loop_measure.edges(signals["l_ckr"], "fall")
+        falls = falls[falls > edges[0]][:count]
+        if falls.size != count:
+            raise ValueError(f"{falls.size} falling CKR edges after the first divider edge for {count} cycles")
+        ones = loop_measure.ones(signals, ["l_" + item for item in THERM], falls)
     except (KeyError, ValueError) as error:
         raise BenchError(f"run b record: {error}") from None
     record = {
@@ -387,6 +393,7 @@ def run_record(bench, fit, signals, closed, dco_edges, div_edges, references):
         "dither_codes": [int(value) for value in dither],
         "dco_periods_s": [float(value) for value in periods],
         "reference_edges_s": [float(value) for value in references[:count + 1]],
+        "tdc_ones": [int(value) for value in ones],
     }
     (Path(bench.workdir) / "run_b_record.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
@@ -550,7 +557,7 @@ def main():
 
         # RUN B (whole transistor deck, ten reference cycles from the deck's lock code and a phase step)
         xtor = step_run(bench, fit, macros)
-        agreement_error = None
+        agreement_error, ones_differ = None, None
         try:
             comparison = agreement.compare(xtor["start"], xtor["record"], bench.workdir)
             step_error = comparison["step_error_pct"]
@@ -558,7 +565,11 @@ def main():
                   f"codes {listed(comparison['model_codes'])}, against run b's "
                   f"{listed(comparison['run_b_phase_s'], 1e12, 1)} ps and {listed(comparison['run_b_codes'])}; "
                   f"run b corrects {comparison['correction_s'] * 1e12:.1f} ps, worst in cycle "
-                  f"{comparison['worst_cycle'] + 1}", flush=True)
+                  f"{comparison['worst_cycle'] + 1}; TDC ones {listed(comparison['model_ones'])} against run b's "
+                  f"{listed(comparison['run_b_ones'] if comparison['run_b_ones'] is not None else [])}", flush=True)
+            if comparison["run_b_ones"] is None:
+                raise ValueError("run b's record holds no TDC ones")
+            ones_differ = int(np.count_nonzero(comparison["model_ones"] != comparison["run_b_ones"]))
         except (RuntimeError, ValueError) as error:
             step_error, agreement_error = None, f"no model comparison with run b: {error}"
         step_s, full_minutes = estimate(xtor)
@@ -593,6 +604,7 @@ def main():
             "power_mw": xtor["power_w"] * 1e3,  # run b, last five reference cycles
             "spur_dbc": xtor["spur"],  # run b, noiseless, folded DCO edges of the cycles in lock
             "step_error_pct": step_error,  # model from run b's start against run b
+            "model_tdc_ones_differ": ones_differ,  # cycles in which the model's TDC word is not run b's
         })
         print(f"run a: errors {listed(settle['errors'])}")
         print(f"run b: errors {listed(xtor['errors'])}, codes {listed(xtor['codes'])}, preset {xtor['preset']}, "

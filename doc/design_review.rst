@@ -213,3 +213,8 @@ The work on calibration, the model and the corners was reviewed by a reviewer wh
      - high
      - An 8 um short opened on slow edges. The model reads the DCO after enable.
      - Model bench lock_time; dco_start rows.
+   * - 27
+     - The model took TDC taps at their arrivals; flops take rising and falling taps 10 ps apart, so at fast it read one more one than run b.
+     - high
+     - The fit bisects the 16th and 17th ones' leads.
+     - model_agreement.

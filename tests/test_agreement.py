@@ -293,6 +293,42 @@ def test_recorded_run_b_at_fast_with_a_changed_world_fails(change, tmp_path):
     assert agreement.step_error_pct(changed, FAST_CASE["record"], tmp_path) > LIMIT_PCT
 
 
+# At fast run b locks at fine 111 with its phase near a TDC threshold. The World of the signoff sim
+# of 1a9525b took the taps at their arrivals, so it read one more one than run b in every lock
+# cycle (run b read 15, 15 and 16, from the bench's log) and its code fell to 110 a cycle after the
+# step, where run b's held 111. The World of the next fit offsets each tap parity by the measured
+# leads of the 16th and 17th ones, and the same run b (its record is the same to the bit) follows.
+ARRIVAL_CASE = json.loads((CASES / "run_b_fast_arrival_taps.json").read_text())
+LOCK_TAP_CASE = json.loads((CASES / "run_b_fast_lock_taps.json").read_text())
+TDC_FIELDS = ("tdc_bins_s", "tdc_offset_s")
+
+
+def test_recorded_run_b_at_fast_is_the_same_in_both_cases():
+    assert ARRIVAL_CASE["record"] == LOCK_TAP_CASE["record"]
+
+
+def test_recorded_run_b_at_fast_with_arrival_taps_misses(tmp_path):
+    result = agreement.compare(copy.deepcopy(ARRIVAL_CASE["start"]), ARRIVAL_CASE["record"], tmp_path)
+    assert result["step_error_pct"] == pytest.approx(24.72, abs=0.05)
+    assert list(result["model_ones"][:3]) == [16, 16, 17]
+    assert list(result["model_codes"][:4]) == [111, 111, 111, 110]
+
+
+def test_recorded_run_b_at_fast_with_lock_taps_follows(tmp_path):
+    result = agreement.compare(copy.deepcopy(LOCK_TAP_CASE["start"]), LOCK_TAP_CASE["record"], tmp_path)
+    assert result["step_error_pct"] == pytest.approx(13.26, abs=0.05)
+    assert result["step_error_pct"] <= LIMIT_PCT
+    assert list(result["model_ones"][:2]) == [15, 15]
+    assert list(result["model_codes"][:6]) == [111] * 6
+
+
+def test_recorded_run_b_at_fast_with_the_taps_swapped_misses(tmp_path):
+    start = copy.deepcopy(LOCK_TAP_CASE["start"])
+    for key in TDC_FIELDS:
+        start["world"][key] = copy.deepcopy(ARRIVAL_CASE["start"]["world"][key])
+    assert agreement.step_error_pct(start, LOCK_TAP_CASE["record"], tmp_path) > LIMIT_PCT
+
+
 # GARBLED INPUT
 
 def _without(mapping, key):

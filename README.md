@@ -28,15 +28,15 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | band_coverage (least coarse-code overlap) | >= 0 MHz | 193 | 147 | 270 | dco, schematic |
 | band_overlap_mismatch (5 samples at tt) | >= 100 MHz | 280.0, 300.3, 308.8, 299.2, 300.6 | | | dco_range, schematic, branch run of afa7601 |
 | band_coverage_mismatch (5 samples at tt) | >= 0 MHz | 173.7, 193.8, 192.8, 187.2, 186.5 | | | dco_range, schematic, branch run of afa7601 |
-| lock_time (worst of 13 ratios) | <= 20 us | 14.61 | 13.50 | 15.80 | model, with each DCO's measured frequency after enable, CI run of f234008 |
-| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.114 | 0.883 | 1.085 | model, with the segmented DAC's measured cell steps, CI run of f234008 |
-| phase_margin (least, every ratio) | >= 50 deg | 61.9 | 59.7 | 61.7 | model, CI run of f234008 |
-| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.32 | 7.78 | 10.26 (stretch missed) | model, estimate, CI run of f234008 |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.25, 9.54, 8.89, 9.25, 9.33 | | | jitter bench (model), estimate, CI run of f234008 |
+| lock_time (worst of 13 ratios) | <= 20 us | 14.69 | 13.57 | 15.73 | model, with each DCO's measured frequency after enable and the TDC's measured lock taps, signoff sims of d045c01 |
+| bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.068 | 1.121 | 1.088 | model, with the segmented DAC's measured cell steps, signoff sims of d045c01 |
+| phase_margin (least, every ratio) | >= 50 deg | 61.8 | 61.9 | 61.8 | model, signoff sims of d045c01 |
+| jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.43 | 7.96 | 10.24 (stretch missed) | model, estimate, signoff sims of d045c01 |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.25, 9.54, 8.89, 9.25, 9.33 | | | jitter bench (model), estimate, CI run of f234008, before the TDC fit took the lock taps (not run since) |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic, CI run of f234008 |
 | power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.44 | 14.24 | 12.74 | loop run b, schematic, CI run of f234008 |
 | reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -66.1 | -54.7 | -63.2 | loop run b, schematic, CI run of f234008 |
-| model_agreement | <= 20% | 15.0 | 8.5 | 24.7 (missed) | loop run b against the model's World, CI run of f234008 |
+| model_agreement | <= 20% | 7.5 | 18.6 | 13.3 | loop run b against the model's World, signoff sims of d045c01 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic, RTL around the model |
 | flow_setup, flow_hold, flow_route, logic_power | | not built | | | flow |
 
@@ -44,7 +44,7 @@ The model bench fits every block at its corner, the rise and fall of each kind o
 
 On the binary DAC of the CI run of 84acfa0 the model summed the measured excess phase of every bit that a code change toggled. A step that carried into a higher bit lagged by a few ps more when the code rose than it led when the code fell, so the loop gain that a small tone sees depends on how often the sigma-delta carries. With the steps taken as instant the bandwidth read 1.062, 0.945 and 1.029 MHz (CI run of 8bb216e). With the measured steps and every ratio measured, most ratios read 0.79 to 1.18 MHz, but at tt N = 27 and N = 30 read 1.295 and 1.512 MHz (both locked near fine 136), and at fast N = 28 and 32 read 0.742 and 1.407 MHz. At fast N = 31 locks at fine 127.9 on the 127/128 carry, and its closed loop stays within 3 dB of unity up to 4.5 MHz while its loop gain stays above unity up to 3 MHz. So the bandwidth row misses at tt and fast and the phase margin at fast, both listed with design review findings 19 and 21 (CI run of 84acfa0). At slow every ratio lies within 0.780 to 1.177 MHz, but single ratios scatter by about 5% with the loop's noise (0.728 MHz at N = 20 in a branch run of 8771409, and at tt N = 30 read 1.472 MHz in the CI run of 7450da5, whose DCO fits took the bias cell itself). The jitter is almost all the DCO's estimated phase noise (8.75, 7.85 and 8.46 ps), from -84.6, -86.1 and -83.7 dBc/Hz at 1 MHz with 1/f^3 corners of 0.42 to 0.52 MHz (doc/noise.md, CI run of 84acfa0). With the dither stopped the bandwidth reads 1.53, 2.58 and 1.69 MHz (bw_nodither_mhz, CI run of e4cf5ed), and 1.41, 2.44 and 1.48 MHz at tt, slow and fast in the CI run of 84acfa0. Those tones keep one record each, because ten tones in one record would dither the detector themselves. Mismatch samples rerun their bench whole, so the sampled rows read short benches of their own. The jitter bench fits what calibration at N = 32 and the jitter case need (the high band in full, the low band at fine 128), estimates the noise at the chosen codes and runs the 1 ms jitter case with every source. With no mismatch it gave 9.01 ps at tt (branch run of 54f7b5b), as the model bench did with the same fits. The DAC's step response upsets two samples. Sample 3 locks at fine 111.2 beside the 111/112 carry and reaches 12.05 ps. Sample 4 locks at fine 127.7 on the 127/128 carry, where a step up loses about 16.7 ps and a step down about 12.1 ps of phase, and read 14.84 ps with no device noise at all (branch run of afa7601) and 15.49 ps with it (CI runs of 7450da5 and 84acfa0). The dco_range bench sweeps both bands' coarse codes at fine 0 and 255 in runs of eight codes, stepping the code inside one transient, and agrees with the dco bench's table within 0.06 % at tt. Its figures at slow and fast (225.7 and 401.8 MHz of overlap, 147.0 and 270.0 MHz of coverage, branch runs of afa7601) are within 1.3 MHz of the dco bench's. The model runs 4,800 to 7,500 reference cycles a second with the RTL in cocotb on a machine about twice as slow as the one of the CI run of e4cf5ed, where the model bench took 17.3, 19.0 and 21.6 CPU minutes at tt, slow and fast beside other runs (CI run of 84acfa0).
 
-The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL's calibration in the model choose the band and coarse code at N = 32 (adpll/afc_choice.py), and then fits only the chosen band's fine curve and cell steps, the latter at the chosen coarse code, so its calibration runs on the same table as a whole fit and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b's logic runs the trim's gains as they are (kp and ki of 179 at tt, in the filter's 2^-10 and 2^-16 fine LSB) and puts its dither out to refdtc, with the LFSR started from the state that 1,000 cycles of dither reach. It holds three reference cycles in lock, from which the reference spur is read, and then every reference edge comes 8 TDC steps early, so the divider is late and the code must rise (across the DAC's 127/128 carry in the runs of e15a68b, from fine 105 at tt in the CI run of f234008). At tt the divider phase sat at 9.7 to 14.4 ps in lock, jumped to 294.5 ps at the step and came back to 257.4 ps by the tenth cycle, the DCO period followed the code with 0.99 times the fitted KDCO, every divider period counted 32 DCO cycles and the spur in lock read -67.8 dBc (signoff sim of e15a68b at tt). The model's own World, started from run b's measured state and driving the same RTL in cocotb, differs from run b by 20.7% of its 46.4 ps correction there, so model_agreement misses (doc/failures.md). The run keeps its ten reference cycles and took 17,568 steps over 107.7 ns, against 17,631 steps over 108.3 ns before (branch runs of 62f1987 and ce3a3ed side by side, 55.9 and 54.3 ms a step). The corners have not been run with this form of run b. A full settling run on the whole transistor deck is estimated at 433 to 529 minutes at tt from run b's step time of 63 to 77 ms, and is not run (`make loop-full`).
+The loop bench fits both DCOs at fine 128 from the runs of their whole tables, lets the RTL's calibration in the model choose the band and coarse code at N = 32 (adpll/afc_choice.py), and then fits only the chosen band's fine curve and cell steps, the latter at the chosen coarse code, so its calibration runs on the same table as a whole fit and takes the band, coarse code and gains from it. The whole deck's DCO runs 0.35 to 2% faster than the lone DCO of the table at the same code, so the aim run's measured DCO period sets run b's fine code (126 at tt, 59 at slow, 115 on the low band at fast). Run b's logic runs the trim's gains as they are (kp and ki of 179 at tt, in the filter's 2^-10 and 2^-16 fine LSB) and puts its dither out to refdtc, with the LFSR started from the state that 1,000 cycles of dither reach. It holds three reference cycles in lock, from which the reference spur is read, and then every reference edge comes 8 TDC steps early, so the divider is late and the code must rise (across the DAC's 127/128 carry in the runs of e15a68b, from fine 105 at tt in the CI run of f234008). At tt the divider phase sat at 9.7 to 14.4 ps in lock, jumped to 294.5 ps at the step and came back to 257.4 ps by the tenth cycle, the DCO period followed the code with 0.99 times the fitted KDCO, every divider period counted 32 DCO cycles and the spur in lock read -67.8 dBc (signoff sim of e15a68b at tt). The model's TDC takes each tap at its arrival in the fit's deck, offset by the lead at which the word gains its 16th (odd taps) or 17th one (even taps), both found by bisection to 0.5 ps in the same deck, because the flops take rising and falling taps at different offsets and the bins alternate between about 17 and 33 ps at fast. The loop bench prints the model's TDC ones against run b's in every cycle (model_tdc_ones_differ). The model's own World, started from run b's measured state and driving the same RTL in cocotb, differed from run b by 20.7% of its 46.4 ps correction there, and with the TDC's measured lock taps it differs by 7.5, 18.6 and 13.3 % at tt, slow and fast (signoff sims of d045c01, doc/failures.md). The run keeps its ten reference cycles and took 17,568 steps over 107.7 ns, against 17,631 steps over 108.3 ns before (branch runs of 62f1987 and ce3a3ed side by side, 55.9 and 54.3 ms a step). The corners have not been run with this form of run b. A full settling run on the whole transistor deck is estimated at 433 to 529 minutes at tt from run b's step time of 63 to 77 ms, and is not run (`make loop-full`).
 
 Block figures of the project's own rows:
 
@@ -71,7 +71,7 @@ Block figures of the project's own rows:
 | DCO frequency change from 0.5 to 15 us after enable, low and high band (%) | 0.075, 0.051 | 0.211, 0.173 | 0.025, -0.031 | model bench's transistor reads, CI run of f234008 |
 | worst excess phase of a one-LSB fine step, low and high band (% of the step's own phase, at most 20; segmented DAC, CI run of f234008) | 12.8, 12.5 | 20.7, 20.7 (missed) | 15.1, 14.9 |  dco_step |
 
-What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released (vbn swings by about 1.5 mV for about 300 ns after the short's slow release), the CML swing at slow, the fine DAC's curvature, the segmented DAC's 63/64 boundary at slow (21.2 % and 20.9 % against 20), and model_agreement at fast (24.7 % against 20, CI run of f234008). Run b's lock judgement is met at every corner in that run. With the segmented DAC the model's bandwidth, phase margin and jitter under mismatch are met at every corner and sample (CI run of 4b4ec08).
+What misses its plan budget is listed in `signoff/pending` with its best figure: the TDC step at slow, the drift of the DCO after the vbn short is released (vbn swings by about 1.5 mV for about 300 ns after the short's slow release), the CML swing at slow, the fine DAC's curvature, and the segmented DAC's 63/64 boundary at slow (21.2 % and 20.9 % against 20). Run b's lock judgement and model_agreement are met at every corner (signoff sims of d045c01). With the segmented DAC the model's bandwidth, phase margin and jitter under mismatch are met at every corner and sample (CI run of 4b4ec08).
 
 ### Planted faults
 

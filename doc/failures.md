@@ -174,6 +174,8 @@ Each entry is a failure met while designing, with its cause and its fix. Where a
 - **Bias equivalent in the power-up.** The table and step fits feed the DCO and its mux from the bias cell's Norton equivalent. With the equivalent in the power-up as well, the DAC's vbn ended the 500 ns power-up 7 mV above the bias cell deck's (0.4586 against 0.4516 V, lb at tt), because the equivalent's current rises with vcc while the cell starts later and vbn charges through its 3 MOhm filter for microseconds. The low band's bank ends then read 2.0 % and 1.9 % fast. The power-up now keeps the bias cell and only the warm-ups and runs take the equivalent, and every table point then agreed within 0.01 % (the fits with the cell and with the equivalent at tt, branch run of 65a4376).
 - **Bias equivalent under mismatch (open).** The kit draws each device's mismatch in netlist order, so a deck without the bias cell ahead of its DCO draws other DCO devices than the power-up deck whose warm state it starts from (a second device ahead of a lone NMOS moved its drain current from 19.54 to 19.25 uA under mos_tt_mismatch, and one after it left the current alone). The jitter bench, whose only row is sampled, keeps the bias cell in its DCO fits. Placing the bias cell after the DCOs in every band deck, and probing it in a deck that holds the same instances ahead of it, should give the same draws, and a sampled check at tt is needed before the jitter bench takes the equivalent.
 
+- **The model's TDC taken from its tap arrivals.** The model placed each TDC tap at its arrival time and put the one code that the fit read in the middle of its bin. The flops take rising and falling taps at different offsets, so the transistor TDC's bins alternate far more than its arrivals do: a sweep of the fit's own deck in 2.5 ps steps at fast found bins of 17.5 and 32.5 ps where the arrivals give 27.2 and 22.7 ps, and thresholds from 5 to 17 ones 8 to 20 ps from the model's. With the vbn short's new release, run b at fast locks at fine 111 with its phase near such a threshold. The model read one more one than run b in each lock cycle (16, 16, 17 against 15, 15, 16), its code fell to 110 on the cycle of the step where run b's held 111, and model_agreement read 24.7 % against 20 (CI run of f234008, and the signoff sim of 1a9525b at fast). The fit now finds the leads at which the word gains its 16th and 17th ones by bisection to 0.5 ps, and the model offsets every tap of each parity by its measured tap, which puts the sweep's thresholds within 1.8 ps of the model's. The bisection costs 10 to 12 runs of the fit's deck, 185 to 280 CPU s a fit against about 24 s before.
+
 ## Verification runs
 
 - **Cell walk CPU (open).** The cell walk holds 43 steps a band (30 lone-cell steps that the figures need, the 10 judged boundaries and 3 moves), 225 ns in all, against the bit fit's 16 steps in 130.5 ns. In dco_step's deck, with both DCOs and both segmented DACs on one bus, it took 507 s (low band) and 738 s (high band) of CPU at tt, each after a warm-up of about 55 s (branch runs of d2bbde1 on a machine shared with other runs), and with its warm-up 576 s (high band) at slow and 710 s (low band) and 838 s (high band) at fast (branch runs of 20f8661 and d1fddcc). The one-DCO deck of the binary DAC ran a 295 ns walk of the low band in 99 s (branch run of cb06ac4), so the deck costs several times more a simulated ns than the bit fit's did.
