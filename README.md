@@ -32,7 +32,7 @@ The figures below were made by `signoff run signoff/adpll.toml` in the `.ci/run`
 | bandwidth (farthest from 1 MHz, every ratio) | 0.75 to 1.25 MHz | 1.068 | 1.121 | 1.088 | model, with the segmented DAC's measured cell steps, signoff sims of d045c01 |
 | phase_margin (least, every ratio) | >= 50 deg | 61.8 | 61.9 | 61.8 | model, signoff sims of d045c01 |
 | jitter, 10 kHz to 50 MHz at 3.2 GHz | <= 12 ps (stretch 9) | 9.43 | 7.96 | 10.24 (stretch missed) | model, estimate, signoff sims of d045c01 |
-| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.25, 9.54, 8.89, 9.25, 9.33 | | | jitter bench (model), estimate, CI run of f234008, before the TDC fit took the lock taps (not run since) |
+| jitter_mismatch (5 samples at tt) | <= 12 ps | 9.27, 9.58, 9.01, 9.34, 9.58 | | | jitter bench (model), estimate, CI run of 4cdb656 |
 | lock_typical, lock | locked | 1 | 1 | 1 | loop (two-run form), schematic, CI run of f234008 |
 | power (analog, in lock at 3.2 GHz) | <= 23 mW | 13.44 | 14.24 | 12.74 | loop run b, schematic, CI run of f234008 |
 | reference_spur (noiseless run b, three cycles in lock) | <= -35 dBc | -66.1 | -54.7 | -63.2 | loop run b, schematic, CI run of f234008 |
@@ -107,7 +107,7 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 ## CI time
 
-The `.ci/run` of commit f234008 on a clean clone took 3,952 s (65.9 minutes) of wall time and 500.7 CPU minutes on the same 8-core machine, with make test 647 passed and 4 listed misses. Its verdict was SIGNOFF FAIL, because model_agreement missed at fast (24.7 %) without a pending row and lock at fast was met under its pending row. The next commit lists model_agreement in `signoff/pending` and removes the lock row, and the whole `.ci/run` was not repeated on it.
+The `.ci/run` of commit 4cdb656 on a clean clone took 5,114 s (85.2 minutes) of wall time and 639.9 CPU minutes on the same 8-core machine, with make test 655 passed and 4 listed misses, and its verdict was SIGNOFF OPEN, every open row listed in `signoff/pending`. The TDC fit's bisection of the lock taps adds 10 to 12 runs of its deck to every fit of the model, loop and jitter benches (185 to 280 CPU s a fit against about 24 s), eleven fits in all. Its loop bench read model_agreement 7.5, 18.6 and 13.3 % and printed the model's TDC ones against run b's, which differ in 4, 4 and 1 of the ten cycles at tt, slow and fast; at slow the model reads one more one than run b in the three lock cycles. The `.ci/run` of commit f234008 on a clean clone took 3,952 s (65.9 minutes) of wall time and 500.7 CPU minutes on the same 8-core machine, with make test 647 passed and 4 listed misses. Its verdict was SIGNOFF FAIL, because model_agreement missed at fast (24.7 %) without a pending row and lock at fast was met under its pending row. The next commit lists model_agreement in `signoff/pending` and removes the lock row, and the whole `.ci/run` was not repeated on it.
 
 The `.ci/run` of commit 4b4ec08 on a clean clone took 4,552 s (75.9 minutes) of wall time and 573.7 CPU minutes on the same 8-core machine as the run of 0799353 below, with make test 632 passed and 4 listed misses (expected failures). Its signoff verdict was FAIL only because four pending rows (bandwidth, phase_margin, jitter_mismatch, model_agreement) were met and signoff asks for such rows to be removed, which the next commit did. The segmented DAC doubled several benches: the cell walk of the fine DAC took 431 and 641 CPU s for the low and high band in the model bench at tt, the jitter bench took 1,449 to 1,525 CPU s a sample, the model bench 29.0, 26.9 and 40.4 CPU minutes, the loop bench 43.8, 49.1 and 53.0 (run b 1,240, 1,312 and 1,512 CPU s), dco_step 610, 522 and 902 CPU s and dco_start 586, 524 and 807 at tt, slow and fast. The best figures for the time rows stay those of 0799353.
 
